@@ -1,0 +1,131 @@
+Design review
+=============
+
+Each row is a way the plan or the library can fail, what it costs, what we changed, and the
+test or run that shows the change holds. Rows R1 to R13 come from the review of the plan before
+any design work. Rows S1 onwards were found while building.
+
+Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not met), *costs*
+(time or area, no wrong result).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - R1
+     - The template script was to stop when two kit cells disagree, but the flip-flops, latches
+       and several gates (dfrbp_1, mux4_1, nor2b_1 and more) differ in NWell and pSD, so it
+       would never write a template.
+     - blocks
+     - Values come from a fixed list of drive-1 gates that agree; every other kit cell is
+       measured and listed in ``[differ]``. Measuring found that buf_1 and xnor2_1 (pSD side),
+       o21ai_1 (NWell side) and a21oi_1 (one VDD tap contact) differ as well, so they are listed
+       rather than used.
+     - ``tests/python/test_template.py``: kit values (rails 0.44 um, NWell 1.75 um, pSD
+       1.76 um, dfrbp_1 listed), a garbled and a truncated GDS, a reference cell moved 0.05 um.
+   * - R2
+     - Spare cells are removed by synthesis or lengthen the scan chain.
+     - blocks
+     - A ``spare_out`` port driven by the spare chain's own register.
+     - Step 3 (block); ``unbuilt:block:osc_add8`` in ``signoff/pending``.
+   * - R3
+     - No routed block until late in the plan.
+     - breaks
+     - The block is routed in step 3 with kit stand-ins.
+     - Step 3; ``osc_cells:routed`` stays pending until then.
+   * - R4
+     - A functional planted fault makes characterisation fail, which counts as no catch.
+     - breaks
+     - A fault build remakes only the layout of its cell.
+     - The ``poly-to-contact rule dropped`` fault builds only ``oscell`` and osc_pg_1; the two
+       functional faults come with their cells (``unbuilt:fault:*``).
+   * - R5
+     - A 0.69 RC hand check cannot tell a swapped rise and fall.
+     - breaks
+     - A second simulation with a lumped load, edge by edge within 3 %.
+     - Step 2 (``unbuilt:bench:fo4``).
+   * - R6
+     - The CI budget had no margin.
+     - costs
+     - 50 minutes planned, step times printed by ``make test``.
+     - ``make test`` prints ``time STEP: N s`` for every step; ``doc/ci_budget.rst`` comes
+       with the first characterisation.
+   * - R7
+     - An upward width search repeats the hardest query.
+     - costs
+     - The search starts at the committed width; counts go to ``cells/NAME/solve.txt`` and
+       the next solve allows four times as much.
+     - ``cells/osc_pg_1/solve.txt``; the proof test of each cell.
+   * - R8
+     - One undecided proof stops the whole build.
+     - costs
+     - The proof is a per-cell test (``oscell proof``); a miss must be listed as
+       ``minimal:NAME`` and the build goes on with the layout found.
+     - ``oscell/tests/solver.rs``: a proof count limit too small to decide reports
+       ``undecided`` and ``oscell proof`` fails for an unlisted cell.
+   * - R9
+     - cargo cannot run with an empty HOME.
+     - blocks
+     - ``RUSTUP_HOME=/root/.rustup``, ``CARGO_HOME`` inside the clone, toolchain pinned to
+       1.95.0, ``cargo fetch --locked``, pytest in ``build/venv``.
+     - ``.ci/run`` on a clean clone with an empty HOME.
+   * - R10
+     - Rules without a JSON key (M2.c1) and minimum-area rules were outside the model.
+     - breaks
+     - M2.c1 is read from ``sg13g2_maximal.drc`` by name. Metal2 ends are grown until a
+       jumper between neighbouring rows meets M2.d; every Metal1 island is held to M1.d by the
+       router, so a lone gate contact is grown with wire.
+     - ``oscell/tests/solver.rs``: a lone gate pin and a Metal2 jumper one grid step under
+       their limits.
+   * - R11
+     - Characterisation as first planned takes hours.
+     - blocks
+     - 5 x 5 tables, the slowest side state found once a corner.
+     - Step 2.
+   * - R12
+     - ``write_path_spice`` cannot build the path deck.
+     - breaks
+     - ``oscell path`` writes the deck.
+     - Step 6 (``unbuilt:study:path``).
+   * - R13
+     - The minimality query is a pigeonhole problem.
+     - blocks
+     - The placement model states each strip's width bound (devices plus the fewest diffusion
+       breaks) as a linear constraint on ``width_sites``.
+     - ``oscell/tests/solver.rs``: the one-site-less query of ``tests/cases/fan18.cdl``
+       answers unsat within a count of 25,000 (5,273 measured).
+   * - S1
+     - A placement and routing model solved as one z3 query did not finish for 14
+       transistors in a minute, at any width up to 14 sites.
+     - blocks
+     - Placement and routing are solved apart. Placements come in order of net span; each is
+       routed with its terminals fixed, and connectivity is added as cuts while z3 answers.
+       The width proof needs placement alone.
+     - Every solve's log in ``build/cells/NAME/solve.log``.
+   * - S2
+     - With gate contacts in one row at a 0.51 um gate pitch, two neighbouring gate pads
+       cannot both turn away from a diffusion column, so Metal1 can cross the gate row only
+       once in a run of gate columns, and a crossing inside the cell cuts it in two.
+     - costs
+     - The Metal1 placement pass puts every net that must cross at an end of the devices;
+       Metal2 jumpers and spans are tried after that. Cells come out wider than the kit's
+       hand-drawn ones where they need more crossings.
+     - ``cells/NAME/solve.txt`` (width); the area against the kit cell in the datasheets of
+       step 2.
+   * - S3
+     - A gate pad moved onto the diffusion column left a gap to its own gate line: the gate
+       floated and LVS failed.
+     - breaks
+     - The pad's poly reaches back over the gate line.
+     - ``drc`` and ``lvs`` of ``signoff run``.
+   * - S4
+     - Two gate contacts of one net in neighbouring columns, both turned inwards, came
+       0.12 um apart (Cnt.b).
+     - breaks
+     - Contacts are shapes of the routing model, held to Cnt.b like metal.
+     - ``drc`` of ``signoff run``.

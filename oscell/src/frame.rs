@@ -1,0 +1,400 @@
+// Cell frame: column lattice, rows, strips and every routing element that may be drawn.
+
+use crate::geom::Rect;
+use crate::netlist::Kind;
+use crate::rules::Rules;
+use crate::template::Template;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum Layer {
+    Poly,
+    Cont,
+    Metal1,
+    Via1,
+    Metal2,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Element {
+    Rail(Kind),
+    /// Metal1 along a row between lattice slots s and s+1.
+    Row { row: usize, slot: usize },
+    /// Metal1 along a slot between rows r and r+1.
+    Column { slot: usize, row: usize },
+    /// Metal1 over the contacts of a diffusion slot, reaching this many rows from its rail.
+    Strap { column: usize, kind: Kind, reach: usize },
+    /// Metal1 from a strap to its rail.
+    Tie { column: usize, kind: Kind },
+    /// Gate contact with its Metal1, centred on the gate (0), shifted towards one side as far as
+    /// the next gate allows (-1, 1), or onto the diffusion column where the next column is empty (-2, 2).
+    Pad { column: usize, shift: i8 },
+    Via { track: usize, row: usize },
+    Jumper { track: usize, row: usize },
+    /// Metal2 along a row between tracks t and t+1.
+    Span { track: usize, row: usize },
+    /// Room for the block router's via on a pin; never drawn.
+    Access { track: usize, row: usize, upright: bool },
+}
+
+#[derive(Clone, Debug)]
+pub struct Item {
+    pub element: Element,
+    pub shapes: Vec<(Layer, Rect)>,
+    /// Weight in the objective: wire length, or for a strap the contacts it leaves out.
+    pub cost: i64,
+    /// Large enough alone for the Metal1 minimum area.
+    pub big: bool,
+}
+
+impl Item {
+    pub fn rects(&self, layer: Layer) -> impl Iterator<Item = &Rect> {
+        self.shapes.iter().filter(move |(shape_layer, _)| *shape_layer == layer).map(|(_, rect)| rect)
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct Frame {
+    pub sites: i64,
+    pub width: i64,
+    pub height: i64,
+    pub columns: usize,
+    pub half_pitch: i64,
+    pub margin: i64,
+    /// Least distance from the cell side to the first diffusion column.
+    pub edge: i64,
+    pub break_columns: usize,
+    pub rows: Vec<i64>,
+    pub gate_row: usize,
+    pub nmos_bottom: i64,
+    pub nmos_top_max: i64,
+    pub pmos_top: i64,
+    pub pmos_bottom_min: i64,
+    pub nmos_strap: (i64, i64),
+    pub pmos_strap: (i64, i64),
+    pub wire: i64,
+    pub metal2: bool,
+    pub pad_metal: (i64, i64),
+    pub pad_poly: i64,
+    pub pad_shift: i64,
+    pub tracks: Vec<i64>,
+    pub items: Vec<Item>,
+}
+
+/// Offset of a gate contact from its gate.
+pub fn pad_offset(shift: i8, pad_shift: i64, half_pitch: i64) -> i64 {
+    match shift {
+        -2 => -half_pitch,
+        2 => half_pitch,
+        _ => shift as i64 * pad_shift,
+    }
+}
+
+fn up(value: i64, grid: i64) -> i64 {
+    (value + grid - 1).div_euclid(grid) * grid
+}
+
+/// Frame geometry that does not depend on the width.
+pub struct Lattice {
+    pub half_pitch: i64,
+    pub margin: i64,
+    pub break_columns: usize,
+}
+
+pub fn lattice(rules: &Rules, length: i64) -> Lattice {
+    let grid = rules.grid;
+    let strap = rules.contact_size + 2 * rules.metal1_endcap;
+    let pad_poly = rules.contact_size + 2 * rules.poly_over_contact;
+    // diffusion contact to gate, strap to strap, gate pad to gate pad
+    let half_pitch = up(length / 2 + rules.contact_to_gate + rules.contact_size / 2, grid)
+        .max(up((strap + rules.metal1_space + 1) / 2, grid))
+        .max(up((pad_poly + rules.poly_space + 1) / 2, grid));
+    let contact_reach = rules.contact_size / 2 + rules.activ_over_contact;
+    let margin = up(contact_reach + (rules.activ_space + 1) / 2, grid).max(up(strap / 2 + (rules.metal1_space + 1) / 2, grid));
+    let break_gap = 2 * contact_reach + rules.activ_space;
+    let break_columns = ((break_gap + 2 * half_pitch - 1) / (2 * half_pitch)) as usize;
+    Lattice { half_pitch, margin, break_columns }
+}
+
+impl Lattice {
+    pub fn columns(&self, width: i64) -> usize {
+        ((width - 2 * self.margin).max(0) / (2 * self.half_pitch)) as usize
+    }
+
+    /// Least width in nm that holds this many gate columns.
+    pub fn width_for(&self, columns: usize) -> i64 {
+        2 * self.margin + 2 * self.half_pitch * columns as i64
+    }
+}
+
+impl Frame {
+    pub fn new(rules: &Rules, template: &Template, length: i64, sites: i64, metal2: bool) -> Result<Frame, String> {
+        let grid = rules.grid;
+        let lattice = lattice(rules, length);
+        let width = sites * template.site_width;
+        let height = template.height;
+        let columns = lattice.columns(width);
+        let half_pitch = lattice.half_pitch;
+        // the lattice is centred in the cell
+        let margin = lattice.margin + ((width - lattice.width_for(columns)) / 2).div_euclid(grid) * grid;
+        let wire = rules.metal1_width;
+        let rail_edge = template.rail_width / 2;
+
+        // ROWS
+        let mut rows = Vec::new();
+        let mut y = template.metal1_offset;
+        while y < height {
+            if y - wire / 2 - rules.metal1_space >= rail_edge && y + wire / 2 + rules.metal1_space <= height - rail_edge {
+                rows.push(y);
+            }
+            y += template.metal1_pitch;
+        }
+        if rows.len() < 3 {
+            return Err("fewer than three Metal1 rows fit between the rails".into());
+        }
+
+        // GATE CONTACT ROW AND STRIPS
+        let contact = rules.contact_size;
+        let pad_poly = contact + 2 * rules.poly_over_contact;
+        let nmos_bottom = (template.psd_tap_top + rules.psd_to_ngate)
+            .max(template.psd_tap_top + rules.psd_to_nactiv)
+            .max(template.tap_vss.1 + rules.poly_to_activ + rules.poly_endcap);
+        let pmos_top = (template.psd_pmos_top - rules.psd_over_pgate)
+            .min(template.psd_pmos_top - rules.psd_over_pactiv)
+            .min(template.tap_vdd.0 - rules.poly_to_activ - rules.poly_endcap);
+        let nmos_limit = (template.nwell_bottom - rules.nwell_to_nactiv).min(template.psd_pmos_bottom - rules.psd_to_ngate);
+        let pmos_limit = (template.nwell_bottom + rules.nwell_over_pactiv).max(template.psd_pmos_bottom + rules.psd_over_pgate);
+        let mut best: Option<(i64, usize)> = None;
+        for (index, &row) in rows.iter().enumerate() {
+            let clear = (contact / 2 + rules.gate_contact_to_activ).max(pad_poly / 2 + rules.poly_to_activ);
+            let nmos_top = nmos_limit.min(row - clear);
+            let pmos_bottom = pmos_limit.max(row + clear);
+            let room = (nmos_top - nmos_bottom).min(pmos_top - pmos_bottom);
+            if best.map_or(true, |(value, _)| room > value) {
+                best = Some((room, index));
+            }
+        }
+        let gate_row = best.unwrap().1;
+        let gate_y = rows[gate_row];
+        let clear = (contact / 2 + rules.gate_contact_to_activ).max(pad_poly / 2 + rules.poly_to_activ);
+        let nmos_top_max = nmos_limit.min(gate_y - clear);
+        let pmos_bottom_min = pmos_limit.max(gate_y + clear);
+        if nmos_top_max - nmos_bottom < 2 * rules.activ_over_contact + contact
+            || pmos_top - pmos_bottom_min < 2 * rules.activ_over_contact + contact
+        {
+            return Err("no room for a contacted device in one of the strips".into());
+        }
+
+        // GATE PAD: the contact with its endcap on every side. It stays small so that via
+        // landings fit on the rows beside it; an island too small for M1.d is grown by wires.
+        let pad_x = contact + 2 * rules.metal1_endcap;
+        let pad_y = pad_x;
+        // A shifted pad leaves the far diffusion column free for a vertical wire.
+        // Its poly keeps clear of the next gate, its Metal1 ends flush with the contact.
+        let pad_shift = (2 * half_pitch - length / 2 - rules.poly_space - pad_poly / 2).div_euclid(grid) * grid;
+        let far_wire = half_pitch - wire / 2;
+        let shifted_ok = pad_shift > 0 && far_wire - (contact / 2 - pad_shift) >= rules.metal1_space;
+
+        // STRAPS, long enough to reach the rows of their strip
+        let strap_width = contact + 2 * rules.metal1_endcap;
+        let nmos_rows: Vec<i64> = rows[..gate_row].to_vec();
+        let pmos_rows: Vec<i64> = rows[gate_row + 1..].to_vec();
+        if nmos_rows.is_empty() || pmos_rows.is_empty() {
+            return Err("the gate row leaves no row over a strip".into());
+        }
+        let nmos_strap = (
+            (nmos_bottom + rules.activ_over_contact - rules.metal1_endcap).min(nmos_rows[0] - wire / 2),
+            nmos_rows[nmos_rows.len() - 1] + wire / 2,
+        );
+        let pmos_strap = (
+            pmos_rows[0] - wire / 2,
+            (pmos_top - rules.activ_over_contact + rules.metal1_endcap).max(pmos_rows[pmos_rows.len() - 1] + wire / 2),
+        );
+        if gate_y - pad_y / 2 - nmos_strap.1 < rules.metal1_space || pmos_strap.0 - (gate_y + pad_y / 2) < rules.metal1_space {
+            return Err("straps come too close to the gate pads".into());
+        }
+
+        // METAL2 TRACKS inside the cell, clear of its sides
+        let via = rules.via1_size;
+        let landing_x = via / 2 + rules.metal1_endcap_via1;
+        let landing_y = via / 2 + rules.metal1_over_via1;
+        let m2_half = (via / 2 + rules.metal2_over_via1).max(rules.metal2_width / 2);
+        // grow the Metal2 ends so a jumper between neighbouring rows meets its area
+        let mut m2_end = via / 2 + rules.metal2_endcap;
+        let step = template.metal1_pitch;
+        while 2 * m2_half * (step + 2 * m2_end) < rules.metal2_area {
+            m2_end += grid;
+        }
+        let mut tracks = Vec::new();
+        let mut x = template.metal2_offset;
+        while x < width {
+            let clear_m1 = x - landing_x >= (rules.metal1_space + 1) / 2 && x + landing_x <= width - (rules.metal1_space + 1) / 2;
+            let clear_m2 = x - m2_half >= (rules.metal2_space + 1) / 2 && x + m2_half <= width - (rules.metal2_space + 1) / 2;
+            if clear_m1 && clear_m2 {
+                tracks.push(x);
+            }
+            x += template.metal2_pitch;
+        }
+
+        // ELEMENTS
+        let slot_x = |slot: usize| margin + slot as i64 * half_pitch;
+        let slots = 2 * columns + 1;
+        let mut items = Vec::new();
+        let push = |items: &mut Vec<Item>, element, shapes: Vec<(Layer, Rect)>, cost, big| {
+            items.push(Item { element, shapes, cost, big });
+        };
+        let rail = template.rail_width;
+        push(&mut items, Element::Rail(Kind::Nmos), vec![(Layer::Metal1, Rect::new(0, -rail / 2, width, rail / 2))], 0, true);
+        push(&mut items, Element::Rail(Kind::Pmos), vec![(Layer::Metal1, Rect::new(0, height - rail / 2, width, height + rail / 2))], 0, true);
+        if columns > 0 {
+            for (row, &y) in rows.iter().enumerate() {
+                for slot in 0..slots - 1 {
+                    let rect = Rect::new(slot_x(slot) - wire / 2, y - wire / 2, slot_x(slot + 1) + wire / 2, y + wire / 2);
+                    push(&mut items, Element::Row { row, slot }, vec![(Layer::Metal1, rect)], half_pitch, false);
+                }
+            }
+            for slot in 0..slots {
+                for row in 0..rows.len() - 1 {
+                    let rect = Rect::new(slot_x(slot) - wire / 2, rows[row] - wire / 2, slot_x(slot) + wire / 2, rows[row + 1] + wire / 2);
+                    push(&mut items, Element::Column { slot, row }, vec![(Layer::Metal1, rect)], rows[row + 1] - rows[row], false);
+                }
+            }
+            for column in 0..=columns {
+                let x = slot_x(2 * column);
+                for (kind, strap, strip_rows) in [(Kind::Nmos, nmos_strap, &nmos_rows), (Kind::Pmos, pmos_strap, &pmos_rows)] {
+                    for reach in 1..=strip_rows.len() {
+                        let (bottom, top) = match kind {
+                            Kind::Nmos => (strap.0, strip_rows[reach - 1] + wire / 2),
+                            Kind::Pmos => (strip_rows[strip_rows.len() - reach] - wire / 2, strap.1),
+                        };
+                        let rect = Rect::new(x - strap_width / 2, bottom, x + strap_width / 2, top);
+                        let big = rect.area() >= rules.metal1_area;
+                        // a short strap holds fewer contacts; it costs as much wire as two rows
+                        let cost = (strip_rows.len() - reach) as i64 * 2 * template.metal1_pitch;
+                        push(&mut items, Element::Strap { column, kind, reach }, vec![(Layer::Metal1, rect)], cost, big);
+                    }
+                    let tie = match kind {
+                        Kind::Nmos => Rect::new(x - strap_width / 2, 0, x + strap_width / 2, strap.0),
+                        Kind::Pmos => Rect::new(x - strap_width / 2, strap.1, x + strap_width / 2, height),
+                    };
+                    push(&mut items, Element::Tie { column, kind }, vec![(Layer::Metal1, tie)], tie.height(), false);
+                }
+            }
+            for column in 0..columns {
+                let gate_x = slot_x(2 * column + 1);
+                for shift in [-2i8, -1, 0, 1, 2] {
+                    if shift != 0 && !shifted_ok {
+                        continue;
+                    }
+                    let centre = gate_x + pad_offset(shift, pad_shift, half_pitch);
+                    let metal = match shift {
+                        0 => Rect::centred(centre, gate_y, pad_x, pad_y),
+                        _ if shift < 0 => Rect::new(centre + contact / 2 - pad_x, gate_y - pad_y / 2, centre + contact / 2, gate_y + pad_y / 2),
+                        _ => Rect::new(centre - contact / 2, gate_y - pad_y / 2, centre - contact / 2 + pad_x, gate_y + pad_y / 2),
+                    };
+                    // a pad on the diffusion column reaches back to its gate line
+                    let mut poly = Rect::centred(centre, gate_y, pad_poly, pad_poly);
+                    poly = poly.union(&Rect::new(gate_x - length / 2, poly.y0, gate_x + length / 2, poly.y1));
+                    let cut = Rect::centred(centre, gate_y, contact, contact);
+                    let big = metal.area() >= rules.metal1_area;
+                    let shapes = vec![(Layer::Metal1, metal), (Layer::Poly, poly), (Layer::Cont, cut)];
+                    push(&mut items, Element::Pad { column, shift }, shapes, 0, big);
+                }
+            }
+        }
+        for (track, &x) in tracks.iter().enumerate() {
+            for (row, &y) in rows.iter().enumerate() {
+                if metal2 {
+                    let shapes = vec![
+                        (Layer::Metal1, Rect::new(x - landing_x, y - landing_y, x + landing_x, y + landing_y)),
+                        (Layer::Via1, Rect::centred(x, y, via, via)),
+                        (Layer::Metal2, Rect::new(x - m2_half, y - m2_end, x + m2_half, y + m2_end)),
+                    ];
+                    push(&mut items, Element::Via { track, row }, shapes, 0, false);
+                }
+                for upright in [false, true] {
+                    let (half_x, half_y) = if upright { (landing_y, landing_x) } else { (landing_x, landing_y) };
+                    let rect = Rect::new(x - half_x, y - half_y, x + half_x, y + half_y);
+                    // the router's via and the foot of its Metal2 are kept clear too
+                    let shapes = vec![
+                        (Layer::Metal1, rect),
+                        (Layer::Via1, Rect::centred(x, y, via, via)),
+                        (Layer::Metal2, Rect::new(x - m2_half, y - m2_end, x + m2_half, y + m2_end)),
+                    ];
+                    push(&mut items, Element::Access { track, row, upright }, shapes, 0, false);
+                }
+            }
+            if metal2 {
+                for row in 0..rows.len() - 1 {
+                    let rect = Rect::new(x - m2_half, rows[row], x + m2_half, rows[row + 1]);
+                    push(&mut items, Element::Jumper { track, row }, vec![(Layer::Metal2, rect)], rows[row + 1] - rows[row], false);
+                }
+                if track + 1 < tracks.len() {
+                    let next = tracks[track + 1];
+                    for (row, &y) in rows.iter().enumerate() {
+                        let rect = Rect::new(x - m2_half, y - m2_half, next + m2_half, y + m2_half);
+                        push(&mut items, Element::Span { track, row }, vec![(Layer::Metal2, rect)], next - x, false);
+                    }
+                }
+            }
+        }
+
+        Ok(Frame {
+            sites,
+            width,
+            height,
+            columns,
+            half_pitch,
+            margin,
+            edge: lattice.margin,
+            break_columns: lattice.break_columns,
+            rows,
+            gate_row,
+            nmos_bottom,
+            nmos_top_max,
+            pmos_top,
+            pmos_bottom_min,
+            nmos_strap,
+            pmos_strap,
+            wire,
+            metal2,
+            pad_metal: (pad_x, pad_y),
+            pad_poly,
+            pad_shift,
+            tracks,
+            items,
+        })
+    }
+
+    pub fn slot_x(&self, slot: usize) -> i64 {
+        self.margin + slot as i64 * self.half_pitch
+    }
+
+    pub fn gate_x(&self, column: usize) -> i64 {
+        self.slot_x(2 * column + 1)
+    }
+
+    pub fn diffusion_x(&self, column: usize) -> i64 {
+        self.slot_x(2 * column)
+    }
+
+    pub fn max_width(&self, kind: Kind) -> i64 {
+        match kind {
+            Kind::Nmos => self.nmos_top_max - self.nmos_bottom,
+            Kind::Pmos => self.pmos_top - self.pmos_bottom_min,
+        }
+    }
+
+    /// Metal1 extent of a strap that reaches this many rows from its rail.
+    pub fn strap_span(&self, kind: Kind, reach: usize) -> (i64, i64) {
+        let nmos_rows = &self.rows[..self.gate_row];
+        let pmos_rows = &self.rows[self.gate_row + 1..];
+        match kind {
+            Kind::Nmos => (self.nmos_strap.0, nmos_rows[reach - 1] + self.wire / 2),
+            Kind::Pmos => (pmos_rows[pmos_rows.len() - reach] - self.wire / 2, self.pmos_strap.1),
+        }
+    }
+
+    pub fn find(&self, element: Element) -> Option<usize> {
+        self.items.iter().position(|item| item.element == element)
+    }
+}

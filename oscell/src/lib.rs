@@ -1,0 +1,14 @@
+pub mod frame;
+pub mod geom;
+pub mod layout;
+pub mod netlist;
+pub mod place;
+pub mod problem;
+pub mod route;
+pub mod rules;
+pub mod session;
+pub mod smt;
+pub mod solve;
+pub mod template;
+pub mod views;
+pub mod z3;

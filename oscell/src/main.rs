@@ -1,0 +1,136 @@
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+use oscell::frame::Frame;
+use oscell::solve::{self, Limits, Proof};
+use oscell::{layout, views};
+
+const USAGE: &str = "\
+usage: oscell solve CELL [--limit N] [--proof-limit N]
+       oscell write CELL
+       oscell proof CELL
+       oscell bound CELL
+       oscell model CELL --sites N [--placement]
+options: --root DIR (project root, default .), --kit NAME (default ihp-sg13g2)";
+
+struct Arguments {
+    command: String,
+    cell: String,
+    root: PathBuf,
+    kit: String,
+    limits: Limits,
+    sites: Option<i64>,
+    placement: bool,
+    metal2: bool,
+}
+
+fn parse(mut words: Vec<String>) -> Result<Arguments, String> {
+    if words.len() < 2 {
+        return Err(USAGE.into());
+    }
+    let command = words.remove(0);
+    let cell = words.remove(0);
+    let mut arguments = Arguments { command, cell, root: PathBuf::from("."), kit: "ihp-sg13g2".into(), limits: Limits::default(), sites: None, placement: false, metal2: false };
+    let mut index = 0;
+    while index < words.len() {
+        if words[index] == "--placement" || words[index] == "--metal2" {
+            arguments.placement |= words[index] == "--placement";
+            arguments.metal2 |= words[index] == "--metal2";
+            index += 1;
+            continue;
+        }
+        let value = words.get(index + 1).ok_or_else(|| format!("{} needs a value\n{USAGE}", words[index]))?;
+        let count = || value.parse::<u64>().map_err(|_| format!("{} needs a count, not '{value}'", words[index]));
+        match words[index].as_str() {
+            "--root" => arguments.root = PathBuf::from(value),
+            "--kit" => arguments.kit = value.clone(),
+            "--limit" => arguments.limits.all = Some(count()?),
+            "--proof-limit" => arguments.limits.proof = Some(count()?),
+            "--sites" => arguments.sites = Some(count()? as i64),
+            other => return Err(format!("unknown option {other}\n{USAGE}")),
+        }
+        index += 2;
+    }
+    Ok(arguments)
+}
+
+fn write(root: &Path, cell: &str, kit: &str) -> Result<(), String> {
+    let setup = solve::load(root, cell, kit)?;
+    let solution = solve::read_solution_file(root, cell)?;
+    let frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, solution.sites, solution.metal2)?;
+    let shapes = layout::build(&setup.problem, &setup.rules, &setup.template, &frame, &solution)?;
+    views::write_gds(&shapes, &root.join(format!("build/gds/{cell}.gds")))?;
+    views::write_lef(&shapes, &setup.problem, &setup.template.site, &root.join(format!("build/lef/{cell}.lef")), &format!("oscell write {cell}"))?;
+    println!("{cell}: wrote build/gds/{cell}.gds and build/lef/{cell}.lef, {} x {} nm", shapes.width, shapes.height);
+    Ok(())
+}
+
+fn run(arguments: Arguments) -> Result<ExitCode, String> {
+    let (root, cell, kit) = (&arguments.root, arguments.cell.as_str(), arguments.kit.as_str());
+    match arguments.command.as_str() {
+        "solve" => {
+            let setup = solve::load(root, cell, kit)?;
+            let result = solve::solve(&setup, arguments.limits)?;
+            for line in &result.log {
+                println!("{cell}: {line}");
+            }
+            let best = if result.solution.optimal { "optimal" } else { "best found within the count limit" };
+            println!(
+                "{cell}: {} sites, Metal1 {} nm, Metal2 {} nm ({best})",
+                result.record.width_sites, result.solution.wire_length, result.solution.metal2_length
+            );
+            match &result.proof {
+                Proof::Undecided(reason) => println!("{cell}: minimality UNDECIDED: {reason}"),
+                _ => println!("{cell}: {} sites is impossible ({})", result.record.width_sites - 1, result.record.proof),
+            }
+            Ok(ExitCode::SUCCESS)
+        }
+        "write" => {
+            write(root, cell, kit)?;
+            Ok(ExitCode::SUCCESS)
+        }
+        "proof" => {
+            let path = solve::build_dir(root, cell).join("proof.txt");
+            let text = std::fs::read_to_string(&path).map_err(|error| format!("{}: {error}", path.display()))?;
+            print!("{cell}: {text}");
+            if text.starts_with("proved") {
+                return Ok(ExitCode::SUCCESS);
+            }
+            // an undecided proof fails unless signoff/pending lists it
+            let pending = std::fs::read_to_string(root.join("signoff/pending")).unwrap_or_default();
+            let key = format!("minimal:{cell}");
+            if pending.lines().any(|line| line.split_whitespace().next() == Some(key.as_str())) {
+                println!("{cell}: listed miss, {key} in signoff/pending");
+                Ok(ExitCode::SUCCESS)
+            } else {
+                println!("{cell}: minimality not proved and {key} is not in signoff/pending");
+                Ok(ExitCode::FAILURE)
+            }
+        }
+        "bound" => {
+            let setup = solve::load(root, cell, kit)?;
+            println!("{}", solve::lower_bound(&setup));
+            Ok(ExitCode::SUCCESS)
+        }
+        "model" => {
+            let setup = solve::load(root, cell, kit)?;
+            let sites = arguments.sites.ok_or("model needs --sites")?;
+            let frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, sites, false)?;
+            let written = oscell::place::write(&setup.problem, &frame, setup.template.site_width, arguments.placement, !arguments.placement, false);
+            print!("{}(check-sat)\n", written.text);
+            Ok(ExitCode::SUCCESS)
+        }
+        other => Err(format!("unknown command {other}\n{USAGE}")),
+    }
+}
+
+fn main() -> ExitCode {
+    let words: Vec<String> = std::env::args().skip(1).collect();
+    match parse(words).and_then(run) {
+        Ok(code) => code,
+        Err(message) => {
+            eprintln!("oscell: {message}");
+            ExitCode::from(2)
+        }
+    }
+}

@@ -1,0 +1,288 @@
+// Placement model: devices on gate columns of two strips, and the diffusion regions it makes.
+
+use std::collections::{BTreeMap, BTreeSet};
+use std::fmt::Write;
+
+use serde::{Deserialize, Serialize};
+
+use crate::frame::Frame;
+use crate::netlist::Kind;
+use crate::problem::Problem;
+use crate::smt::{and, or, sum};
+
+#[derive(Clone, Debug, PartialEq, Eq, Serialize, Deserialize)]
+pub struct Placement {
+    pub slot: Vec<usize>,
+    /// Unflipped: source on the left, drain on the right.
+    pub flip: Vec<bool>,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Region {
+    pub kind: Kind,
+    pub column: usize,
+    pub net: usize,
+    pub devices: Vec<usize>,
+    pub contacted: bool,
+}
+
+/// Boolean text for "this side of the device carries the net".
+pub fn side_is(problem: &Problem, device: usize, right: bool, net: usize) -> String {
+    let fet = &problem.fets[device];
+    let (plain, flipped) = if right { (fet.drain, fet.source) } else { (fet.source, fet.drain) };
+    match (plain == net, flipped == net) {
+        (true, true) => "true".into(),
+        (true, false) => format!("(not f{device})"),
+        (false, true) => format!("f{device}"),
+        (false, false) => "false".into(),
+    }
+}
+
+pub struct Written {
+    pub text: String,
+    pub values: Vec<String>,
+}
+
+/// Nets with diffusion in both strips and no gate: each needs a Metal1 path through the gate row.
+pub fn crossing_nets(problem: &Problem) -> Vec<usize> {
+    (0..problem.nets.len())
+        .filter(|&net| net != problem.vss && net != problem.vdd && !problem.drives_gate(net))
+        .filter(|&net| {
+            let kinds: BTreeSet<Kind> = problem.terminals(net).iter().map(|&(device, _)| problem.fets[device].kind).collect();
+            kinds.len() == 2
+        })
+        .collect()
+}
+
+/// Placement constraints, the width bound of each strip and, if asked, the span objective.
+pub fn write(problem: &Problem, frame: &Frame, site_width: i64, mirror: bool, span: bool, metal1: bool) -> Written {
+    let mut out = String::new();
+    let mut values = Vec::new();
+    let fets = &problem.fets;
+    let pitch = 2 * frame.half_pitch;
+    writeln!(out, "; {} placement at {} sites, {} gate columns", problem.cell, frame.sites, frame.columns).unwrap();
+    writeln!(out, "(set-option :produce-models true)").unwrap();
+    writeln!(out, "(set-logic QF_LIA)").unwrap();
+    writeln!(out, "(declare-const width_sites Int)").unwrap();
+    writeln!(out, "(assert (= width_sites {}))", frame.sites).unwrap();
+    let lattice_margin = frame.edge;
+    for device in 0..fets.len() {
+        writeln!(out, "(declare-const s{device} Int)").unwrap();
+        writeln!(out, "(declare-const f{device} Bool)").unwrap();
+        writeln!(out, "(assert (>= s{device} 0))").unwrap();
+        writeln!(out, "(assert (<= (+ {} (* {pitch} s{device})) (* {site_width} width_sites)))", 2 * lattice_margin + pitch).unwrap();
+        values.push(format!("s{device}"));
+        values.push(format!("f{device}"));
+    }
+
+    // WIDTH BOUND: devices plus the fewest diffusion breaks, per strip
+    for kind in [Kind::Nmos, Kind::Pmos] {
+        let count = problem.strip(kind).len();
+        if count == 0 {
+            continue;
+        }
+        let breaks = problem.trails(kind) - 1;
+        writeln!(
+            out,
+            "(assert (>= (* {site_width} width_sites) {}))  ; {kind:?}: {count} devices, {breaks} breaks",
+            2 * lattice_margin + pitch * (count + breaks * frame.break_columns) as i64
+        )
+        .unwrap();
+    }
+
+    // ABUTMENT RULES
+    for kind in [Kind::Nmos, Kind::Pmos] {
+        let strip = problem.strip(kind);
+        if strip.len() > 1 {
+            let names: Vec<String> = strip.iter().map(|device| format!("s{device}")).collect();
+            writeln!(out, "(assert (distinct {}))", names.join(" ")).unwrap();
+        }
+        for &first in &strip {
+            for &second in &strip {
+                if first == second {
+                    continue;
+                }
+                let (a, b) = (&fets[first], &fets[second]);
+                let shared: BTreeSet<usize> =
+                    [a.source, a.drain].into_iter().filter(|&net| net == b.source || net == b.drain).collect();
+                let facing: Vec<String> = shared
+                    .iter()
+                    .map(|&net| and(&[side_is(problem, first, true, net), side_is(problem, second, false, net)]))
+                    .collect();
+                writeln!(out, "(assert (=> (= s{second} (+ s{first} 1)) {}))", or(&facing)).unwrap();
+                for gap in 2..=frame.break_columns as i64 {
+                    writeln!(out, "(assert (not (= s{second} (+ s{first} {gap}))))").unwrap();
+                }
+            }
+        }
+    }
+    for &nmos in &problem.strip(Kind::Nmos) {
+        for &pmos in &problem.strip(Kind::Pmos) {
+            if fets[nmos].gate != fets[pmos].gate {
+                writeln!(out, "(assert (not (= s{nmos} s{pmos})))").unwrap();
+            }
+        }
+    }
+    // METAL1 CROSSINGS: a net with diffusion in both strips and no gate of its own goes
+    // straight through the gate row at an end of the placed devices, where both strips give it
+    // the same diffusion column. Metal1 is one layer, so a crossing further in would cut the
+    // cell in two, and the gate pads beside it could not both turn away.
+    if metal1 {
+        let columns = frame.columns;
+        let empty = |column: Option<usize>| -> String {
+            match column {
+                Some(column) if column < columns => {
+                    let taken: Vec<String> = (0..fets.len()).map(|device| format!("(= s{device} {column})")).collect();
+                    format!("(not {})", or(&taken))
+                }
+                _ => "true".into(),
+            }
+        };
+        let carries = |kind: Kind, column: usize, net: usize| -> String {
+            let mut terms = Vec::new();
+            for device in problem.strip(kind) {
+                if column > 0 {
+                    terms.push(and(&[format!("(= s{device} {})", column - 1), side_is(problem, device, true, net)]));
+                }
+                terms.push(and(&[format!("(= s{device} {column})"), side_is(problem, device, false, net)]));
+            }
+            or(&terms)
+        };
+        let all_empty = |range: std::ops::Range<usize>| -> String {
+            let terms: Vec<String> = range.map(|column| empty(Some(column))).collect();
+            and(&terms)
+        };
+        for net in crossing_nets(problem) {
+            let places: Vec<String> = (0..=columns)
+                .map(|column| {
+                    and(&[
+                        carries(Kind::Nmos, column, net),
+                        carries(Kind::Pmos, column, net),
+                        or(&[all_empty(0..column), all_empty(column..columns)]),
+                    ])
+                })
+                .collect();
+            writeln!(out, "(assert {})  ; {} crosses the gate row", or(&places), problem.nets[net]).unwrap();
+        }
+    }
+    if mirror {
+        writeln!(out, "(assert (<= s0 {}))  ; mirror images excluded", (frame.columns as i64 - 1) / 2).unwrap();
+    }
+
+    // SPAN OBJECTIVE: terminal spread of every net, in half columns
+    if span {
+        let mut spans = Vec::new();
+        for net in 0..problem.nets.len() {
+            if net == problem.vss || net == problem.vdd {
+                continue;
+            }
+            let mut positions = Vec::new();
+            for (device, fet) in fets.iter().enumerate() {
+                if fet.gate == net {
+                    positions.push(format!("(+ (* 2 s{device}) 1)"));
+                }
+                if fet.source == net || fet.drain == net {
+                    let left = side_is(problem, device, false, net);
+                    let right = side_is(problem, device, true, net);
+                    let position = match (left.as_str(), right.as_str()) {
+                        ("true", _) if fet.source == fet.drain => format!("(* 2 s{device})"),
+                        _ => format!("(ite {left} (* 2 s{device}) (+ (* 2 s{device}) 2))"),
+                    };
+                    positions.push(position);
+                }
+            }
+            if positions.len() < 2 {
+                continue;
+            }
+            writeln!(out, "(declare-const low{net} Int)\n(declare-const high{net} Int)").unwrap();
+            for position in &positions {
+                writeln!(out, "(assert (<= low{net} {position}))\n(assert (>= high{net} {position}))").unwrap();
+            }
+            spans.push(format!("(- high{net} low{net})"));
+        }
+        writeln!(out, "(define-fun span () Int {})", sum(&spans)).unwrap();
+        values.push("span".into());
+    }
+    Written { text: out, values }
+}
+
+pub fn read(problem: &Problem, values: &BTreeMap<String, String>) -> Result<Placement, String> {
+    let mut slot = Vec::new();
+    let mut flip = Vec::new();
+    for device in 0..problem.fets.len() {
+        let column = values.get(&format!("s{device}")).ok_or_else(|| format!("z3 gave no column for device {device}"))?;
+        slot.push(column.parse::<usize>().map_err(|_| format!("bad column '{column}' for device {device}"))?);
+        flip.push(match values.get(&format!("f{device}")).map(String::as_str) {
+            Some("true") => true,
+            Some("false") => false,
+            other => return Err(format!("bad orientation {other:?} for device {device}")),
+        });
+    }
+    Ok(Placement { slot, flip })
+}
+
+/// The clause that rules this placement out.
+pub fn block(placement: &Placement) -> String {
+    let mut terms = Vec::new();
+    for (device, (&slot, &flip)) in placement.slot.iter().zip(&placement.flip).enumerate() {
+        terms.push(format!("(= s{device} {slot})"));
+        terms.push(if flip { format!("f{device}") } else { format!("(not f{device})") });
+    }
+    format!("(assert (not {}))", and(&terms))
+}
+
+fn side_net(problem: &Problem, placement: &Placement, device: usize, right: bool) -> usize {
+    let fet = &problem.fets[device];
+    if right != placement.flip[device] {
+        fet.drain
+    } else {
+        fet.source
+    }
+}
+
+/// Diffusion regions by strip and diffusion column, checked against the abutment rules.
+pub fn regions(problem: &Problem, columns: usize, placement: &Placement) -> Result<Vec<Region>, String> {
+    let mut at: BTreeMap<(Kind, usize), usize> = BTreeMap::new();
+    for (device, fet) in problem.fets.iter().enumerate() {
+        let column = placement.slot[device];
+        if column >= columns {
+            return Err(format!("{} is placed outside the cell", fet.name));
+        }
+        if at.insert((fet.kind, column), device).is_some() {
+            return Err(format!("two devices share column {column} of one strip"));
+        }
+    }
+    let mut found = Vec::new();
+    for kind in [Kind::Nmos, Kind::Pmos] {
+        for column in 0..=columns {
+            let mut region: Option<Region> = None;
+            for (neighbour, right) in [(column.checked_sub(1), true), (Some(column), false)] {
+                let Some(&device) = neighbour.and_then(|slot| at.get(&(kind, slot))) else { continue };
+                let net = side_net(problem, placement, device, right);
+                match region.as_mut() {
+                    None => region = Some(Region { kind, column, net, devices: vec![device], contacted: true }),
+                    Some(found) if found.net == net => found.devices.push(device),
+                    Some(_) => return Err(format!("diffusion column {column} of the {kind:?} strip joins two nets")),
+                }
+            }
+            if let Some(mut region) = region {
+                region.contacted = !(region.devices.len() == 2 && problem.mergeable(region.net).is_some());
+                found.push(region);
+            }
+        }
+    }
+    Ok(found)
+}
+
+/// Gate net of every used gate column.
+pub fn gates(problem: &Problem, placement: &Placement) -> Result<BTreeMap<usize, usize>, String> {
+    let mut found = BTreeMap::new();
+    for (device, fet) in problem.fets.iter().enumerate() {
+        if let Some(previous) = found.insert(placement.slot[device], fet.gate) {
+            if previous != fet.gate {
+                return Err(format!("column {} has two gate nets", placement.slot[device]));
+            }
+        }
+    }
+    Ok(found)
+}

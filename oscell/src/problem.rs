@@ -1,0 +1,213 @@
+// A cell's transistors, folded to fit its strips, with nets as indices.
+
+use std::collections::BTreeMap;
+
+use crate::netlist::{Direction, Kind, Subckt};
+
+#[derive(Clone, Debug)]
+pub struct Fet {
+    pub name: String,
+    pub kind: Kind,
+    pub drain: usize,
+    pub gate: usize,
+    pub source: usize,
+    pub width: i64,
+}
+
+#[derive(Clone, Debug)]
+pub struct Problem {
+    pub cell: String,
+    pub nets: Vec<String>,
+    pub ports: Vec<String>,
+    pub directions: BTreeMap<String, Direction>,
+    pub fets: Vec<Fet>,
+    pub length: i64,
+    pub vss: usize,
+    pub vdd: usize,
+}
+
+impl Problem {
+    /// Devices wider than their strip are split into equal fingers on the 5 nm grid.
+    pub fn new(subckt: &Subckt, max_width: impl Fn(Kind) -> i64, grid: i64) -> Result<Problem, String> {
+        let nets = subckt.nets();
+        let index = |name: &str| nets.iter().position(|net| net == name).unwrap();
+        let vss = subckt.supply(Kind::Nmos).ok_or("cell has no VSS port")?;
+        let vdd = subckt.supply(Kind::Pmos).ok_or("cell has no VDD port")?;
+        let mut fets = Vec::new();
+        let mut length = None;
+        for device in &subckt.devices {
+            let expected_bulk = match device.kind {
+                Kind::Nmos => vss,
+                Kind::Pmos => vdd,
+            };
+            if device.bulk != expected_bulk {
+                return Err(format!("{}: bulk must be {expected_bulk}, not {}", device.name, device.bulk));
+            }
+            if *length.get_or_insert(device.length_nm) != device.length_nm {
+                return Err(format!("{}: every device must have the same length", device.name));
+            }
+            let limit = max_width(device.kind);
+            for copy in 0..device.multiplier {
+                let fingers = (device.width_nm + limit - 1) / limit;
+                let steps = device.width_nm / grid;
+                if steps * grid != device.width_nm {
+                    return Err(format!("{}: width {} nm is off the {grid} nm grid", device.name, device.width_nm));
+                }
+                for finger in 0..fingers {
+                    // spread the remainder over the first fingers
+                    let base = steps / fingers;
+                    let extra = if finger < steps % fingers { 1 } else { 0 };
+                    let mut name = device.name.clone();
+                    if device.multiplier > 1 {
+                        name = format!("{name}.m{copy}");
+                    }
+                    if fingers > 1 {
+                        name = format!("{name}.f{finger}");
+                    }
+                    fets.push(Fet {
+                        name,
+                        kind: device.kind,
+                        drain: index(&device.drain),
+                        gate: index(&device.gate),
+                        source: index(&device.source),
+                        width: (base + extra) * grid,
+                    });
+                }
+            }
+        }
+        if fets.is_empty() {
+            return Err(format!("{} has no devices", subckt.name));
+        }
+        Ok(Problem {
+            cell: subckt.name.clone(),
+            ports: subckt.ports.clone(),
+            directions: subckt.directions.clone(),
+            vss: index(vss),
+            vdd: index(vdd),
+            nets,
+            fets,
+            length: length.unwrap(),
+        })
+    }
+
+    pub fn strip(&self, kind: Kind) -> Vec<usize> {
+        (0..self.fets.len()).filter(|&index| self.fets[index].kind == kind).collect()
+    }
+
+    pub fn is_port(&self, net: usize) -> bool {
+        self.ports.contains(&self.nets[net])
+    }
+
+    pub fn signal_ports(&self) -> Vec<usize> {
+        (0..self.nets.len())
+            .filter(|&net| self.is_port(net) && net != self.vss && net != self.vdd)
+            .collect()
+    }
+
+    /// Diffusion terminals of a net: (device, is_drain).
+    pub fn terminals(&self, net: usize) -> Vec<(usize, bool)> {
+        let mut found = Vec::new();
+        for (index, fet) in self.fets.iter().enumerate() {
+            if fet.source == net {
+                found.push((index, false));
+            }
+            if fet.drain == net {
+                found.push((index, true));
+            }
+        }
+        found
+    }
+
+    pub fn drives_gate(&self, net: usize) -> bool {
+        self.fets.iter().any(|fet| fet.gate == net)
+    }
+
+    /// An inner net with two diffusion terminals in one strip and no gate can stay uncontacted.
+    pub fn mergeable(&self, net: usize) -> Option<((usize, bool), (usize, bool))> {
+        if self.is_port(net) || self.drives_gate(net) {
+            return None;
+        }
+        let terminals = self.terminals(net);
+        if terminals.len() != 2 || terminals[0].0 == terminals[1].0 {
+            return None;
+        }
+        if self.fets[terminals[0].0].kind != self.fets[terminals[1].0].kind {
+            return None;
+        }
+        Some((terminals[0], terminals[1]))
+    }
+
+    /// Fewest diffusion trails in a strip: one per connected part, more for odd nets.
+    pub fn trails(&self, kind: Kind) -> usize {
+        let devices = self.strip(kind);
+        if devices.is_empty() {
+            return 0;
+        }
+        let count = self.nets.len();
+        let mut parent: Vec<usize> = (0..count).collect();
+        fn find(parent: &mut Vec<usize>, node: usize) -> usize {
+            let mut root = node;
+            while parent[root] != root {
+                root = parent[root];
+            }
+            parent[node] = root;
+            root
+        }
+        let mut degree = vec![0usize; count];
+        let mut used = vec![false; count];
+        for &device in &devices {
+            let fet = &self.fets[device];
+            degree[fet.source] += 1;
+            degree[fet.drain] += 1;
+            used[fet.source] = true;
+            used[fet.drain] = true;
+            let (a, b) = (find(&mut parent, fet.source), find(&mut parent, fet.drain));
+            parent[a] = b;
+        }
+        let mut odd: BTreeMap<usize, usize> = BTreeMap::new();
+        let mut parts: BTreeMap<usize, ()> = BTreeMap::new();
+        for net in 0..count {
+            if used[net] {
+                let root = find(&mut parent, net);
+                parts.insert(root, ());
+                if degree[net] % 2 == 1 {
+                    *odd.entry(root).or_default() += 1;
+                }
+            }
+        }
+        parts.keys().map(|root| (odd.get(root).copied().unwrap_or(0) / 2).max(1)).sum()
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::netlist::parse;
+
+    const NAND_AND: &str = "\
+.SUBCKT t A B Y VDD VSS
+*.PININFO A:I B:I Y:O VDD:B VSS:B
+MN0 n A i VSS sg13_lv_nmos w=640n l=130n
+MN1 i B VSS VSS sg13_lv_nmos w=640n l=130n
+MN2 Y n VSS VSS sg13_lv_nmos w=2000n l=130n
+MP0 n A VDD VDD sg13_lv_pmos w=840n l=130n
+MP1 n B VDD VDD sg13_lv_pmos w=840n l=130n
+MP2 Y n VDD VDD sg13_lv_pmos w=1120n l=130n m=2
+.ENDS
+";
+
+    #[test]
+    fn folds_and_counts_trails() {
+        let subckt = &parse(NAND_AND, "t.cdl").unwrap()[0];
+        let problem = Problem::new(subckt, |kind| if kind == Kind::Nmos { 960 } else { 1240 }, 5).unwrap();
+        let widths: Vec<i64> = problem.fets.iter().map(|fet| fet.width).collect();
+        assert_eq!(widths, [640, 640, 670, 665, 665, 840, 840, 1120, 1120]);
+        assert_eq!(widths[2..5].iter().sum::<i64>(), 2000);
+        let inner = problem.nets.iter().position(|net| net == "i").unwrap();
+        assert!(problem.mergeable(inner).is_some());
+        assert!(problem.mergeable(problem.vss).is_none());
+        // NMOS: n-i-VSS chain plus three Y-VSS fingers: odd nets n and Y, one trail
+        assert_eq!(problem.trails(Kind::Nmos), 1);
+        assert_eq!(problem.trails(Kind::Pmos), 1);
+    }
+}
