@@ -28,10 +28,10 @@ pub enum Element {
     /// Gate contact with its Metal1, centred on the gate (0), shifted towards one side as far as
     /// the next gate allows (-1, 1), or onto the diffusion column where the next column is empty (-2, 2).
     Pad { column: usize, shift: i8 },
-    Via { track: usize, row: usize },
-    Jumper { track: usize, row: usize },
-    /// Metal2 along a row between tracks t and t+1.
-    Span { track: usize, row: usize },
+    /// Via1 on an inner Metal2 lane, Metal2 between rows r and r+1, and Metal2 between lanes l and l+1.
+    Via { lane: usize, row: usize },
+    Jumper { lane: usize, row: usize },
+    Span { lane: usize, row: usize },
     /// Room for the block router's via on a pin; never drawn.
     Access { track: usize, row: usize, upright: bool },
 }
@@ -76,7 +76,10 @@ pub struct Frame {
     pub pad_metal: (i64, i64),
     pub pad_poly: i64,
     pub pad_shift: i64,
+    /// Metal2 tracks of the block, where pins are reached.
     pub tracks: Vec<i64>,
+    /// Inner Metal2 lanes, one on every lattice slot clear of the cell sides.
+    pub lanes: Vec<i64>,
     pub items: Vec<Item>,
 }
 
@@ -303,14 +306,6 @@ impl Frame {
         }
         for (track, &x) in tracks.iter().enumerate() {
             for (row, &y) in rows.iter().enumerate() {
-                if metal2 {
-                    let shapes = vec![
-                        (Layer::Metal1, Rect::new(x - landing_x, y - landing_y, x + landing_x, y + landing_y)),
-                        (Layer::Via1, Rect::centred(x, y, via, via)),
-                        (Layer::Metal2, Rect::new(x - m2_half, y - m2_end, x + m2_half, y + m2_end)),
-                    ];
-                    push(&mut items, Element::Via { track, row }, shapes, 0, false);
-                }
                 for upright in [false, true] {
                     let (half_x, half_y) = if upright { (landing_y, landing_x) } else { (landing_x, landing_y) };
                     let rect = Rect::new(x - half_x, y - half_y, x + half_x, y + half_y);
@@ -323,17 +318,32 @@ impl Frame {
                     push(&mut items, Element::Access { track, row, upright }, shapes, 0, false);
                 }
             }
-            if metal2 {
-                for row in 0..rows.len() - 1 {
-                    let rect = Rect::new(x - m2_half, rows[row], x + m2_half, rows[row + 1]);
-                    push(&mut items, Element::Jumper { track, row }, vec![(Layer::Metal2, rect)], rows[row + 1] - rows[row], false);
-                }
-                if track + 1 < tracks.len() {
-                    let next = tracks[track + 1];
-                    for (row, &y) in rows.iter().enumerate() {
-                        let rect = Rect::new(x - m2_half, y - m2_half, next + m2_half, y + m2_half);
-                        push(&mut items, Element::Span { track, row }, vec![(Layer::Metal2, rect)], next - x, false);
-                    }
+        }
+        let clear = |x: i64| {
+            x - landing_x >= (rules.metal1_space + 1) / 2
+                && x + landing_x <= width - (rules.metal1_space + 1) / 2
+                && x - m2_half >= (rules.metal2_space + 1) / 2
+                && x + m2_half <= width - (rules.metal2_space + 1) / 2
+        };
+        let lanes: Vec<i64> = if metal2 && columns > 0 { (0..slots).map(slot_x).filter(|&x| clear(x)).collect() } else { Vec::new() };
+        for (lane, &x) in lanes.iter().enumerate() {
+            for (row, &y) in rows.iter().enumerate() {
+                let shapes = vec![
+                    (Layer::Metal1, Rect::new(x - landing_x, y - landing_y, x + landing_x, y + landing_y)),
+                    (Layer::Via1, Rect::centred(x, y, via, via)),
+                    (Layer::Metal2, Rect::new(x - m2_half, y - m2_end, x + m2_half, y + m2_end)),
+                ];
+                push(&mut items, Element::Via { lane, row }, shapes, 0, false);
+            }
+            for row in 0..rows.len() - 1 {
+                let rect = Rect::new(x - m2_half, rows[row], x + m2_half, rows[row + 1]);
+                push(&mut items, Element::Jumper { lane, row }, vec![(Layer::Metal2, rect)], rows[row + 1] - rows[row], false);
+            }
+            if lane + 1 < lanes.len() {
+                let next = lanes[lane + 1];
+                for (row, &y) in rows.iter().enumerate() {
+                    let rect = Rect::new(x - m2_half, y - m2_half, next + m2_half, y + m2_half);
+                    push(&mut items, Element::Span { lane, row }, vec![(Layer::Metal2, rect)], next - x, false);
                 }
             }
         }
@@ -361,6 +371,7 @@ impl Frame {
             pad_poly,
             pad_shift,
             tracks,
+            lanes,
             items,
         })
     }

@@ -38,6 +38,9 @@ pub fn side_is(problem: &Problem, device: usize, right: bool, net: usize) -> Str
     }
 }
 
+/// Horizontal Metal1 rows free of straps when these are short: one over the NMOS, two over the PMOS.
+const CHANNELS: usize = 3;
+
 pub struct Written {
     pub text: String,
     pub values: Vec<String>,
@@ -165,6 +168,17 @@ pub fn write(problem: &Problem, frame: &Frame, site_width: i64, mirror: bool, sp
             writeln!(out, "(assert {})  ; {} crosses the gate row", or(&places), problem.nets[net]).unwrap();
         }
     }
+    // a chosen order guides the search only; the width proof must not assume it
+    let order: &[Vec<usize>] = if span { &problem.order } else { &[] };
+    for (index, group) in order.iter().enumerate() {
+        for later in &order[index + 1..] {
+            for &first in group {
+                for &second in later {
+                    writeln!(out, "(assert (< s{first} s{second}))").unwrap();
+                }
+            }
+        }
+    }
     if mirror {
         writeln!(out, "(assert (<= s0 {}))  ; mirror images excluded", (frame.columns as i64 - 1) / 2).unwrap();
     }
@@ -172,6 +186,7 @@ pub fn write(problem: &Problem, frame: &Frame, site_width: i64, mirror: bool, sp
     // SPAN OBJECTIVE: terminal spread of every net, in half columns
     if span {
         let mut spans = Vec::new();
+        let mut spanned = Vec::new();
         for net in 0..problem.nets.len() {
             if net == problem.vss || net == problem.vdd {
                 continue;
@@ -199,8 +214,21 @@ pub fn write(problem: &Problem, frame: &Frame, site_width: i64, mirror: bool, sp
                 writeln!(out, "(assert (<= low{net} {position}))\n(assert (>= high{net} {position}))").unwrap();
             }
             spans.push(format!("(- high{net} low{net})"));
+            spanned.push(net);
         }
         writeln!(out, "(define-fun span () Int {})", sum(&spans)).unwrap();
+
+        // CHANNEL DENSITY: Metal1 has one free row over the NMOS and two over the PMOS, so
+        // no more nets than that may pass any point between the columns
+        if metal1 {
+            for cut in 0..2 * frame.columns {
+                let passing: Vec<String> = spanned
+                    .iter()
+                    .map(|net| format!("(ite (and (<= low{net} {cut}) (>= high{net} {})) 1 0)", cut + 1))
+                    .collect();
+                writeln!(out, "(assert (<= {} {CHANNELS}))", sum(&passing)).unwrap();
+            }
+        }
         values.push("span".into());
     }
     Written { text: out, values }

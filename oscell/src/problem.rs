@@ -24,6 +24,8 @@ pub struct Problem {
     pub length: i64,
     pub vss: usize,
     pub vdd: usize,
+    /// Device groups placed left to right, from cell.toml; empty when the solver is free.
+    pub order: Vec<Vec<usize>>,
 }
 
 impl Problem {
@@ -87,7 +89,28 @@ impl Problem {
             nets,
             fets,
             length: length.unwrap(),
+            order: Vec::new(),
         })
+    }
+
+    /// Groups of device names, as the CDL names them, to be placed left to right.
+    pub fn set_order(&mut self, groups: &[Vec<String>]) -> Result<(), String> {
+        let mut order = Vec::new();
+        for group in groups {
+            let mut members = Vec::new();
+            for name in group {
+                let found: Vec<usize> = (0..self.fets.len())
+                    .filter(|&device| self.fets[device].name.split('.').next() == Some(name.as_str()))
+                    .collect();
+                if found.is_empty() {
+                    return Err(format!("order names {name}, which is not a device of {}", self.cell));
+                }
+                members.extend(found);
+            }
+            order.push(members);
+        }
+        self.order = order;
+        Ok(())
     }
 
     pub fn strip(&self, kind: Kind) -> Vec<usize> {

@@ -270,25 +270,25 @@ pub fn model(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
     }
 
     // METAL2 runs end on vias or go on, vias carry a run
-    let node = |track: usize, row: usize| -> Vec<usize> {
+    let node = |lane: usize, row: usize| -> Vec<usize> {
         let mut found: Vec<usize> = Vec::new();
-        found.extend(frame.find(Element::Via { track, row }));
-        found.extend(row.checked_sub(1).and_then(|below| frame.find(Element::Jumper { track, row: below })));
-        found.extend(frame.find(Element::Jumper { track, row }));
-        found.extend(track.checked_sub(1).and_then(|left| frame.find(Element::Span { track: left, row })));
-        found.extend(frame.find(Element::Span { track, row }));
+        found.extend(frame.find(Element::Via { lane, row }));
+        found.extend(row.checked_sub(1).and_then(|below| frame.find(Element::Jumper { lane, row: below })));
+        found.extend(frame.find(Element::Jumper { lane, row }));
+        found.extend(lane.checked_sub(1).and_then(|left| frame.find(Element::Span { lane: left, row })));
+        found.extend(frame.find(Element::Span { lane, row }));
         found
     };
     for (element, item) in items.iter().enumerate() {
         let ends: Vec<(usize, usize)> = match item.element {
-            Element::Jumper { track, row } => vec![(track, row), (track, row + 1)],
-            Element::Span { track, row } => vec![(track, row), (track + 1, row)],
-            Element::Via { track, row } => vec![(track, row)],
+            Element::Jumper { lane, row } => vec![(lane, row), (lane, row + 1)],
+            Element::Span { lane, row } => vec![(lane, row), (lane + 1, row)],
+            Element::Via { lane, row } => vec![(lane, row)],
             _ => continue,
         };
-        for (track, row) in ends {
+        for (lane, row) in ends {
             let is_via = matches!(item.element, Element::Via { .. });
-            let list: Vec<usize> = node(track, row)
+            let list: Vec<usize> = node(lane, row)
                 .into_iter()
                 .filter(|&other| other != element && !(is_via && matches!(items[other].element, Element::Via { .. })))
                 .collect();
@@ -404,6 +404,10 @@ fn cuts(model: &Model, frame: &Frame, rules: &Rules, nets: &[usize]) -> Vec<Stri
         }
         {
             for island in components(model, nets, net, true) {
+                // Metal2 alone is no Metal1 island
+                if island.iter().all(|&element| frame.items[element].rects(Layer::Metal1).next().is_none()) {
+                    continue;
+                }
                 let rects: Vec<Rect> = island.iter().flat_map(|&element| frame.items[element].rects(Layer::Metal1).copied()).collect();
                 if union_area(&rects) >= rules.metal1_area {
                     continue;

@@ -20,9 +20,9 @@ pub const DEFAULT_BUDGET: u64 = 400_000_000;
 pub const MIN_BUDGET: u64 = 1_000_000;
 /// Limit of a single check.
 pub const CHECK_LIMIT: u64 = 40_000_000;
-pub const PLACEMENTS: usize = 16;
+pub const PLACEMENTS: usize = 30;
 const SPAN_LIMIT: u64 = 2_000_000;
-pub const PLACEMENTS_METAL2: usize = 4;
+pub const PLACEMENTS_METAL2: usize = 6;
 const SEARCH_SPAN: i64 = 12;
 const ROUTING_ROUNDS: usize = 1500;
 const TIGHTEN_STEPS: usize = 30;
@@ -38,6 +38,8 @@ pub struct Setup {
 #[derive(Clone, Debug, Default, Serialize, Deserialize, PartialEq)]
 pub struct Record {
     pub width_sites: i64,
+    pub metal2: bool,
+    pub placement: Option<Placement>,
     pub placements: usize,
     pub sat_count: u64,
     pub optimal: bool,
@@ -94,7 +96,15 @@ pub fn load(root: &Path, cell: &str, kit: &str) -> Result<Setup, String> {
         return Err(format!("{cell}: gate length {length} nm is under Gat.a"));
     }
     let probe = Frame::new(&rules, &template, length, 1, false)?;
-    let problem = Problem::new(subckt, |kind| probe.max_width(kind), rules.grid)?;
+    let mut problem = Problem::new(subckt, |kind| probe.max_width(kind), rules.grid)?;
+    let settings = root.join(format!("cells/{cell}/cell.toml"));
+    if let Ok(text) = std::fs::read_to_string(&settings) {
+        let table: toml::Table = toml::from_str(&text).map_err(|error| format!("{}: {error}", settings.display()))?;
+        if let Some(order) = table.get("solve").and_then(|solve| solve.get("order")) {
+            let groups: Vec<Vec<String>> = order.clone().try_into().map_err(|error| format!("{}: solve.order: {error}", settings.display()))?;
+            problem.set_order(&groups)?;
+        }
+    }
     Ok(Setup { root: root.to_path_buf(), cell: cell.to_string(), problem, rules, template })
 }
 
@@ -171,6 +181,7 @@ struct Searcher<'a> {
     setup: &'a Setup,
     folder: PathBuf,
     log: Vec<String>,
+    hint: Option<Record>,
 }
 
 impl<'a> Searcher<'a> {
@@ -201,8 +212,56 @@ impl<'a> Searcher<'a> {
         Ok((outcome, spent))
     }
 
-    /// Metal1 alone over many placements first; Metal2 jumpers only over the first few after that.
+    /// Routes one placement; returns the layout, or whether the routing was left undecided.
+    fn try_route(&mut self, sites: i64, placement: &Placement, metal2: bool, budget: u64, spent: &mut u64, name: &str) -> Result<(Option<Solution>, bool), String> {
+        let frame = self.frame(sites, metal2)?;
+        let limits = route::Limits { check: CHECK_LIMIT, budget: budget.saturating_sub(*spent).max(1), rounds: ROUTING_ROUNDS, tighten: TIGHTEN_STEPS };
+        let layer = if metal2 { "metal2" } else { "metal1" };
+        let file = name.replace([' ', '(', ')', ','], "_");
+        let transcript = self.folder.join(format!("route_{file}_{layer}.smt2"));
+        let (outcome, count) = route::route(&self.setup.problem, &frame, &self.setup.rules, placement, &transcript, limits)?;
+        *spent += count;
+        self.note(format!(
+            "{name}, {layer}: {}, count {count}",
+            match &outcome {
+                Outcome::Routed(routing) => format!("routed, cost {}{}", routing.cost, if routing.optimal { " (optimal)" } else { "" }),
+                Outcome::Unroutable => "no routing".into(),
+                Outcome::Undecided(reason) => format!("undecided ({reason})"),
+            }
+        ));
+        Ok(match outcome {
+            Outcome::Routed(routing) => (
+                Some(Solution {
+                    cell: self.setup.cell.clone(),
+                    sites,
+                    columns: frame.columns,
+                    metal2,
+                    placement: placement.clone(),
+                    nets: routing.nets,
+                    cost: routing.cost,
+                    metal2_length: routing.metal2_length,
+                    wire_length: routing.wire_length,
+                    optimal: routing.optimal,
+                }),
+                false,
+            ),
+            Outcome::Unroutable => (None, false),
+            Outcome::Undecided(_) => (None, true),
+        })
+    }
+
+    /// The placement of the last solve first, then Metal1 alone over many placements, then
+    /// Metal2 over a few.
     fn search_within(&mut self, sites: i64, budget: u64, spent: &mut u64) -> Result<Search, String> {
+        if let Some(record) = self.hint.clone().filter(|record| record.width_sites == sites) {
+            if let Some(placement) = record.placement.filter(|placement| placement.slot.len() == self.setup.problem.fets.len()) {
+                if place::regions(&self.setup.problem, self.frame(sites, false)?.columns, &placement).is_ok() {
+                    if let (Some(solution), _) = self.try_route(sites, &placement, record.metal2, budget, spent, &format!("{sites} sites, last placement"))? {
+                        return Ok(Search::Found(solution, 1));
+                    }
+                }
+            }
+        }
         let mut tried = 0;
         let mut undecided = None;
         for (metal2, cap) in [(false, PLACEMENTS), (true, PLACEMENTS_METAL2)] {
@@ -286,44 +345,11 @@ impl<'a> Searcher<'a> {
             }
             let placement = place::read(problem, &values.unwrap())?;
             tried += 1;
-            {
-                let frame = self.frame(sites, metal2)?;
-                let limits = route::Limits {
-                    check: CHECK_LIMIT,
-                    budget: budget.saturating_sub(*spent).max(1),
-                    rounds: ROUTING_ROUNDS,
-                    tighten: TIGHTEN_STEPS,
-                };
-                let transcript = self.folder.join(format!("route_{sites}_{tried}_{layer}.smt2"));
-                let (outcome, count) = route::route(problem, &frame, &self.setup.rules, &placement, &transcript, limits)?;
-                *spent += count;
-                self.note(format!(
-                    "{sites} sites, placement {tried} (span {span}), {layer}: {}, count {count}",
-                    match &outcome {
-                        Outcome::Routed(routing) => format!("routed, cost {}{}", routing.cost, if routing.optimal { " (optimal)" } else { "" }),
-                        Outcome::Unroutable => "no routing".into(),
-                        Outcome::Undecided(reason) => format!("undecided ({reason})"),
-                    }
-                ));
-                match outcome {
-                    Outcome::Routed(routing) => {
-                        let solution = Solution {
-                            cell: self.setup.cell.clone(),
-                            sites,
-                            columns: frame.columns,
-                            metal2,
-                            placement,
-                            nets: routing.nets,
-                            cost: routing.cost,
-                            metal2_length: routing.metal2_length,
-                            wire_length: routing.wire_length,
-                            optimal: routing.optimal,
-                        };
-                        return Ok(Search::Found(solution, tried));
-                    }
-                    Outcome::Unroutable => {}
-                    Outcome::Undecided(_) => undecided = true,
-                }
+            let name = format!("{sites} sites, placement {tried} (span {span})");
+            match self.try_route(sites, &placement, metal2, budget, spent, &name)? {
+                (Some(solution), _) => return Ok(Search::Found(solution, tried)),
+                (None, true) => undecided = true,
+                (None, false) => {}
             }
             session.send(&place::block(&placement))?;
         }
@@ -345,7 +371,7 @@ pub fn solve(setup: &Setup, limits: Limits) -> Result<Report, String> {
     let lower = lower_bound(setup);
     let committed = committed_width(&setup.root, &setup.cell, site)?;
     let start = committed.unwrap_or(lower).max(lower);
-    let mut searcher = Searcher { setup, folder: folder.clone(), log: Vec::new() };
+    let mut searcher = Searcher { setup, folder: folder.clone(), log: Vec::new(), hint: previous.clone() };
     searcher.log.push(format!("lower bound {lower} sites, committed {committed:?}, start {start}"));
     let budget_for = |sites: i64, pick: fn(&Record) -> u64| -> u64 {
         limits.all.unwrap_or_else(|| recorded_budget(previous.as_ref().filter(|record| record.width_sites == sites).map(pick)))
@@ -408,6 +434,8 @@ pub fn solve(setup: &Setup, limits: Limits) -> Result<Report, String> {
 
     let record = Record {
         width_sites: sites,
+        metal2: solution.metal2,
+        placement: Some(solution.placement.clone()),
         placements,
         sat_count,
         optimal: solution.optimal,
@@ -435,7 +463,7 @@ pub fn solve(setup: &Setup, limits: Limits) -> Result<Report, String> {
 pub fn placeable(setup: &Setup, sites: i64, limit: u64) -> Result<(Answer, u64), String> {
     let folder = build_dir(&setup.root, &setup.cell);
     std::fs::create_dir_all(&folder).map_err(|error| error.to_string())?;
-    let mut searcher = Searcher { setup, folder, log: Vec::new() };
+    let mut searcher = Searcher { setup, folder, log: Vec::new(), hint: None };
     searcher.placeable(sites, limit)
 }
 

@@ -69,7 +69,7 @@ fn metal2_jumper_is_grown_to_its_area() {
     let mut setup = solve::load(&root, "inv", "ihp-sg13g2").unwrap();
     let jumper_area = |setup: &solve::Setup| {
         let frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, 6, true).unwrap();
-        let shapes: Vec<_> = [Element::Via { track: 1, row: 0 }, Element::Jumper { track: 1, row: 0 }, Element::Via { track: 1, row: 1 }]
+        let shapes: Vec<_> = [Element::Via { lane: 1, row: 0 }, Element::Jumper { lane: 1, row: 0 }, Element::Via { lane: 1, row: 1 }]
             .iter()
             .flat_map(|element| frame.items[frame.find(*element).unwrap()].rects(Layer::Metal2).copied().collect::<Vec<_>>())
             .collect();
