@@ -110,13 +110,15 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
    * - S2
      - With gate contacts in one row at a 0.51 um gate pitch, two neighbouring gate pads
        cannot both turn away from a diffusion column, so Metal1 can cross the gate row only
-       once in a run of gate columns, and a crossing inside the cell cuts it in two.
+       once in a run of gate columns, and a crossing inside the cell cuts Metal1 in two.
+       osc_pg_1 found no Metal1-only routing in 30 placements at each width up to 16 sites.
      - costs
-     - The Metal1 placement pass puts every net that must cross at an end of the devices;
-       Metal2 jumpers and spans are tried after that. Cells come out wider than the kit's
-       hand-drawn ones where they need more crossings.
-     - ``cells/NAME/solve.txt`` (width); the area against the kit cell in the datasheets of
-       step 2.
+     - The Metal1 pass puts every net that must cross at an end of the devices and keeps the
+       channel density at three; the Metal2 pass adds inner Metal2 lanes on every lattice slot,
+       with jumpers and spans. osc_pg_1 uses Metal2 and is wider than the kit's xor2_1 and
+       and2_1 together would suggest; a denser template is future work.
+     - ``cells/osc_pg_1/solve.txt`` (width, Metal2); ``minimal:osc_pg_1`` in
+       ``signoff/pending`` while the proof at one site less stays undecided.
    * - S3
      - A gate pad moved onto the diffusion column left a gap to its own gate line: the gate
        floated and LVS failed.
@@ -129,3 +131,18 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
      - breaks
      - Contacts are shapes of the routing model, held to Cnt.b like metal.
      - ``drc`` of ``signoff run``.
+   * - S5
+     - The Metal1 minimum-area cut treated a Metal2-only run as a Metal1 island of no area,
+       so every Metal2 jumper was refused and no cell could use Metal2.
+     - breaks
+     - Islands are formed from elements that have Metal1.
+     - ``oscell/tests/solver.rs`` (``two_inverters_need_metal2``): two inverters at four sites
+       route only with Metal2.
+   * - S6
+     - A routing search of minutes on every CI run, and a fault build that must solve again.
+     - costs
+     - ``solve.txt`` keeps the placement and routing of the last solve; the next solve checks
+       that routing in one query and searches only if the model refuses it. The fault
+       ``poly-to-contact rule dropped`` changes where diffusion contacts are drawn, not the
+       routing model, so its build reuses the routing and fails DRC on Cnt.f.
+     - The step times that ``make test`` prints; the ``faults`` check.

@@ -103,15 +103,21 @@ pub struct Lattice {
     pub break_columns: usize,
 }
 
+/// Distance from a gate's centre to the centre of the diffusion contacts beside it (Cnt.f).
+pub fn contact_offset(rules: &Rules, length: i64) -> i64 {
+    up(length / 2 + rules.contact_to_gate + rules.contact_size / 2, rules.grid)
+}
+
 pub fn lattice(rules: &Rules, length: i64) -> Lattice {
     let grid = rules.grid;
     let strap = rules.contact_size + 2 * rules.metal1_endcap;
     let pad_poly = rules.contact_size + 2 * rules.poly_over_contact;
-    // diffusion contact to gate, strap to strap, gate pad to gate pad
-    let half_pitch = up(length / 2 + rules.contact_to_gate + rules.contact_size / 2, grid)
+    let contact_reach = rules.contact_size / 2 + rules.activ_over_contact;
+    // contact to gate, two contacted diffusions across an empty column, strap to strap, pad to pad
+    let half_pitch = contact_offset(rules, length)
+        .max(up((2 * contact_reach + rules.activ_space + 1) / 2, grid))
         .max(up((strap + rules.metal1_space + 1) / 2, grid))
         .max(up((pad_poly + rules.poly_space + 1) / 2, grid));
-    let contact_reach = rules.contact_size / 2 + rules.activ_over_contact;
     let margin = up(contact_reach + (rules.activ_space + 1) / 2, grid).max(up(strap / 2 + (rules.metal1_space + 1) / 2, grid));
     let break_gap = 2 * contact_reach + rules.activ_space;
     let break_columns = ((break_gap + 2 * half_pitch - 1) / (2 * half_pitch)) as usize;

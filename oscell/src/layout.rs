@@ -66,6 +66,10 @@ impl Cell {
     fn add(&mut self, mask: Mask, rect: Rect) {
         self.shapes.entry(mask).or_default().push(rect);
     }
+
+    pub fn metal1_of(&self, net: usize) -> Vec<Rect> {
+        self.metal.iter().filter(|(owner, layer, _)| *owner == net && *layer == Layer::Metal1).map(|(_, _, rect)| *rect).collect()
+    }
 }
 
 pub fn build(problem: &Problem, rules: &Rules, template: &Template, frame: &Frame, solution: &Solution) -> Result<Cell, String> {
@@ -123,6 +127,7 @@ pub fn build(problem: &Problem, rules: &Rules, template: &Template, frame: &Fram
         Kind::Pmos => (frame.pmos_top - width, frame.pmos_top),
     };
     let reach = frame.half_pitch + contact / 2 + rules.activ_over_contact;
+    let contact_offset = crate::frame::contact_offset(rules, problem.length);
     // a wider device stops short of a narrower neighbour's gate, by Gat.d
     let short_reach = 2 * frame.half_pitch - half_length - rules.poly_to_activ;
 
@@ -175,7 +180,10 @@ pub fn build(problem: &Problem, rules: &Rules, template: &Template, frame: &Fram
         }
         let stack = count * contact + (count - 1) * rules.contact_space;
         let start = low + ((high - low - stack) / 2).div_euclid(rules.grid) * rules.grid;
-        let x = frame.diffusion_x(column);
+        // the contacts keep Cnt.f from the gate of the first device of the region
+        let first = region.devices[0];
+        let gate_x = frame.gate_x(placement.slot[first]);
+        let x = if placement.slot[first] < column { gate_x + contact_offset } else { gate_x - contact_offset };
         for index in 0..count {
             let y0 = start + index * pitch;
             cell.add(Mask::Cont, Rect::new(x - contact / 2, y0, x + contact / 2, y0 + contact));
@@ -205,12 +213,7 @@ pub fn build(problem: &Problem, rules: &Rules, template: &Template, frame: &Fram
     // PINS AND LABELS
     for port in &problem.ports {
         let net = problem.nets.iter().position(|name| name == port).unwrap();
-        let rects: Vec<Rect> = cell
-            .metal
-            .iter()
-            .filter(|(owner, layer, _)| *owner == net && *layer == Layer::Metal1)
-            .map(|(_, _, rect)| *rect)
-            .collect();
+        let rects = cell.metal1_of(net);
         if rects.is_empty() {
             return Err(format!("port {port} has no Metal1"));
         }

@@ -420,8 +420,32 @@ fn cuts(model: &Model, frame: &Frame, rules: &Rules, nets: &[usize]) -> Vec<Stri
     found
 }
 
-/// Routes one placement: connects, then shortens within the limits.
-pub fn route(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placement, transcript: &Path, limits: Limits) -> Result<(Outcome, u64), String> {
+fn read_nets(problem: &Problem, frame: &Frame, values: &BTreeMap<String, String>) -> Result<Vec<usize>, String> {
+    let mut nets = Vec::with_capacity(frame.items.len());
+    for (element, item) in frame.items.iter().enumerate() {
+        nets.push(match item.element {
+            Element::Rail(Kind::Nmos) => problem.vss + 1,
+            Element::Rail(Kind::Pmos) => problem.vdd + 1,
+            _ => values
+                .get(&format!("n{element}"))
+                .and_then(|value| value.parse::<usize>().ok())
+                .ok_or_else(|| format!("z3 gave no net for element {element}"))?,
+        });
+    }
+    Ok(nets)
+}
+
+/// Routes one placement: connects, then shortens within the limits. A seed, the used elements
+/// of an earlier routing as (element, net + 1), is tried first and kept if it still holds.
+pub fn route(
+    problem: &Problem,
+    frame: &Frame,
+    rules: &Rules,
+    placement: &Placement,
+    transcript: &Path,
+    limits: Limits,
+    seed: Option<&[[usize; 2]]>,
+) -> Result<(Outcome, u64), String> {
     let model = model(problem, frame, rules, placement)?;
     let mut session = Session::start(transcript)?;
     session.send(&model.text)?;
@@ -431,9 +455,29 @@ pub fn route(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
         .chain(["cost", "wire_length", "metal2_length"].map(String::from))
         .collect();
     let mut best: Option<Routing> = None;
+    let mut spent = 0u64;
+    if let Some(seed) = seed.filter(|seed| seed.iter().all(|&[element, net]| element < frame.items.len() && net > 0 && model.candidates[element].contains(&(net - 1)) || matches!(frame.items.get(element).map(|item| item.element), Some(Element::Rail(_))))) {
+        let fixed: Vec<String> = seed
+            .iter()
+            .filter(|&&[element, _]| !matches!(frame.items[element].element, Element::Rail(_)))
+            .map(|&[element, net]| format!("u{element}_{}", net - 1))
+            .collect();
+        session.send(&format!("(push 1)\n(assert {})", and(&fixed)))?;
+        let (answer, count) = session.check(limits.check.min(limits.budget))?;
+        spent += count;
+        if answer == Answer::Sat {
+            let values = session.values(&names)?;
+            let nets = read_nets(problem, frame, &values)?;
+            if cuts(&model, frame, rules, &nets).is_empty() {
+                let number = |name: &str| values.get(name).and_then(|value| value.parse::<i64>().ok()).unwrap_or(0);
+                let routing = Routing { nets, cost: number("cost"), wire_length: number("wire_length"), metal2_length: number("metal2_length"), optimal: false };
+                return Ok((Outcome::Routed(routing), spent));
+            }
+        }
+        session.send("(pop 1)")?;
+    }
     let mut rounds = 0;
     let mut tightened = 0;
-    let mut spent = 0u64;
     loop {
         if rounds >= limits.rounds || spent >= limits.budget {
             let reason = format!("count limit reached after {rounds} rounds");
@@ -461,14 +505,7 @@ pub fn route(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
         let number = |name: &str| -> Result<i64, String> {
             values.get(name).and_then(|value| value.parse::<i64>().ok()).ok_or_else(|| format!("z3 gave no number for {name}"))
         };
-        let mut nets = Vec::with_capacity(frame.items.len());
-        for (element, item) in frame.items.iter().enumerate() {
-            nets.push(match item.element {
-                Element::Rail(Kind::Nmos) => problem.vss + 1,
-                Element::Rail(Kind::Pmos) => problem.vdd + 1,
-                _ => number(&format!("n{element}"))? as usize,
-            });
-        }
+        let nets = read_nets(problem, frame, &values)?;
         let found = cuts(&model, frame, rules, &nets);
         if !found.is_empty() {
             session.send(&found.join("\n"))?;

@@ -24,7 +24,7 @@ pub const PLACEMENTS: usize = 30;
 const SPAN_LIMIT: u64 = 2_000_000;
 pub const PLACEMENTS_METAL2: usize = 6;
 const SEARCH_SPAN: i64 = 12;
-const ROUTING_ROUNDS: usize = 1500;
+const ROUTING_ROUNDS: usize = 6000;
 const TIGHTEN_STEPS: usize = 30;
 
 pub struct Setup {
@@ -40,6 +40,8 @@ pub struct Record {
     pub width_sites: i64,
     pub metal2: bool,
     pub placement: Option<Placement>,
+    /// Used elements of the routing, as (element, net + 1).
+    pub routing: Vec<[usize; 2]>,
     pub placements: usize,
     pub sat_count: u64,
     pub optimal: bool,
@@ -213,13 +215,22 @@ impl<'a> Searcher<'a> {
     }
 
     /// Routes one placement; returns the layout, or whether the routing was left undecided.
-    fn try_route(&mut self, sites: i64, placement: &Placement, metal2: bool, budget: u64, spent: &mut u64, name: &str) -> Result<(Option<Solution>, bool), String> {
+    fn try_route(
+        &mut self,
+        sites: i64,
+        placement: &Placement,
+        metal2: bool,
+        budget: u64,
+        spent: &mut u64,
+        name: &str,
+        seed: Option<&[[usize; 2]]>,
+    ) -> Result<(Option<Solution>, bool), String> {
         let frame = self.frame(sites, metal2)?;
         let limits = route::Limits { check: CHECK_LIMIT, budget: budget.saturating_sub(*spent).max(1), rounds: ROUTING_ROUNDS, tighten: TIGHTEN_STEPS };
         let layer = if metal2 { "metal2" } else { "metal1" };
         let file = name.replace([' ', '(', ')', ','], "_");
         let transcript = self.folder.join(format!("route_{file}_{layer}.smt2"));
-        let (outcome, count) = route::route(&self.setup.problem, &frame, &self.setup.rules, placement, &transcript, limits)?;
+        let (outcome, count) = route::route(&self.setup.problem, &frame, &self.setup.rules, placement, &transcript, limits, seed)?;
         *spent += count;
         self.note(format!(
             "{name}, {layer}: {}, count {count}",
@@ -256,7 +267,8 @@ impl<'a> Searcher<'a> {
         if let Some(record) = self.hint.clone().filter(|record| record.width_sites == sites) {
             if let Some(placement) = record.placement.filter(|placement| placement.slot.len() == self.setup.problem.fets.len()) {
                 if place::regions(&self.setup.problem, self.frame(sites, false)?.columns, &placement).is_ok() {
-                    if let (Some(solution), _) = self.try_route(sites, &placement, record.metal2, budget, spent, &format!("{sites} sites, last placement"))? {
+                    let seed = Some(record.routing.as_slice());
+                    if let (Some(solution), _) = self.try_route(sites, &placement, record.metal2, budget, spent, &format!("{sites} sites, last placement"), seed)? {
                         return Ok(Search::Found(solution, 1));
                     }
                 }
@@ -346,7 +358,7 @@ impl<'a> Searcher<'a> {
             let placement = place::read(problem, &values.unwrap())?;
             tried += 1;
             let name = format!("{sites} sites, placement {tried} (span {span})");
-            match self.try_route(sites, &placement, metal2, budget, spent, &name)? {
+            match self.try_route(sites, &placement, metal2, budget, spent, &name, None)? {
                 (Some(solution), _) => return Ok(Search::Found(solution, tried)),
                 (None, true) => undecided = true,
                 (None, false) => {}
@@ -413,7 +425,16 @@ pub fn solve(setup: &Setup, limits: Limits) -> Result<Report, String> {
         }
         let (outcome, search_count) = match below.take() {
             Some(outcome) if sites != start => outcome,
-            _ => searcher.search(less, limits.proof.or(limits.all).unwrap_or_else(|| budget_for(less, |record| record.proof_count)))?,
+            _ => {
+                // an undecided proof gets the count it had last time, and reaches the same end
+                let last = previous.as_ref().filter(|record| record.width_sites == sites);
+                let budget = match last {
+                    Some(record) if record.proof == "undecided" => record.proof_count.max(MIN_BUDGET),
+                    Some(record) => recorded_budget(Some(record.proof_count)),
+                    None => DEFAULT_BUDGET,
+                };
+                searcher.search(less, limits.proof.or(limits.all).unwrap_or(budget))?
+            }
         };
         let count = count + search_count;
         match outcome {
@@ -436,6 +457,7 @@ pub fn solve(setup: &Setup, limits: Limits) -> Result<Report, String> {
         width_sites: sites,
         metal2: solution.metal2,
         placement: Some(solution.placement.clone()),
+        routing: solution.nets.iter().enumerate().filter(|(_, &net)| net > 0).map(|(element, &net)| [element, net]).collect(),
         placements,
         sat_count,
         optimal: solution.optimal,

@@ -86,12 +86,7 @@ pub fn lef_text(cell: &Cell, problem: &Problem, site: &str) -> Result<String, St
     for port in &problem.ports {
         let net = problem.nets.iter().position(|name| name == port).unwrap();
         pin_nets.push(net);
-        let rects: Vec<Rect> = cell
-            .metal
-            .iter()
-            .filter(|(owner, layer, _)| *owner == net && *layer == Layer::Metal1)
-            .map(|(_, _, rect)| *rect)
-            .collect();
+        let rects = cell.metal1_of(net);
         let (direction, use_, shape) = if net == problem.vdd {
             (LefPinDirection::Inout, LefPinUse::Power, Some(LefPinShape::Abutment))
         } else if net == problem.vss {

@@ -58,7 +58,7 @@ fn lone_gate_pin_is_grown_to_its_area() {
     let frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, report.solution.sites, report.solution.metal2).unwrap();
     let cell = layout::build(&setup.problem, &setup.rules, &setup.template, &frame, &report.solution).unwrap();
     let input = setup.problem.nets.iter().position(|net| net == "A").unwrap();
-    let rects: Vec<_> = cell.metal.iter().filter(|(net, layer, _)| *net == input && *layer == Layer::Metal1).map(|(_, _, rect)| *rect).collect();
+    let rects = cell.metal1_of(input);
     assert!(rects.len() > 1, "the pad was not grown: {rects:?}");
     assert!(union_area(&rects) >= setup.rules.metal1_area);
 }
@@ -164,4 +164,15 @@ fn count_limit_too_small_fails_without_a_proof() {
     std::fs::create_dir_all(root.join("signoff")).unwrap();
     std::fs::write(root.join("signoff/pending"), "minimal:inv2  undecided in this test\n").unwrap();
     assert!(oscell(&root, &["proof", "inv2"]).status.success());
+}
+
+#[test]
+fn two_inverters_need_metal2() {
+    // both outputs cross the gate row, and one run of gates lets Metal1 through only once
+    let root = scratch("two-inverters", "inv2.cdl");
+    let setup = solve::load(&root, "inv2", "ihp-sg13g2").unwrap();
+    let report = solve::solve(&setup, Limits::default()).unwrap();
+    assert_eq!(report.record.width_sites, 4);
+    assert!(report.solution.metal2);
+    assert!(report.solution.metal2_length > 0);
 }

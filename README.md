@@ -4,9 +4,9 @@ Carry-path standard cells for IHP SG13G2, with layouts that a solver finds rathe
 person draws, and a registered 8-bit carry-lookahead adder that uses them. The cells sit in
 the kit's 3.78 um CoreSite rows and abut sg13g2_stdcell.
 
-| Cell | Function | State |
+| Cell | Function | Views |
 |---|---|---|
-| osc_pg_1 | G = A & B, P = A ^ B | layout, LEF |
+| osc_pg_1 | G = A & B, P = A ^ B | GDS (built), LEF, Verilog function |
 
 The plan of the library, its cells and the block is in `doc/`; the open items are in
 `signoff/pending`.
@@ -18,8 +18,10 @@ The plan of the library, its cells and the block is in `doc/`; the open items ar
 
 `make` starts from the committed LEF width of each cell, asks z3 for a layout, and proves in
 a fresh z3 process that one site less is impossible. Solver limits are counts (z3 rlimit), never
-seconds; `cells/NAME/solve.txt` keeps the last counts, and the next solve allows four times as
-much. `make views` copies the built LEF files over the committed ones in `lef/`.
+seconds. `cells/NAME/solve.txt` keeps the last counts, placement and routing: the next solve
+tries that routing first, allows four times the recorded count, and searches again only if the
+model no longer accepts it. `make views` copies the built LEF files over the committed ones in
+`lef/`, and `make template` measures the kit again.
 
 ## Tools
 
