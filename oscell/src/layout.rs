@@ -59,6 +59,9 @@ pub struct Cell {
     pub shapes: BTreeMap<Mask, Vec<Rect>>,
     /// Metal1 and Metal2 shapes by net.
     pub metal: Vec<(usize, Layer, Rect)>,
+    /// Gate area and diffusion area by net, from the drawn channels and diffusion regions (nm2).
+    pub gate_area: BTreeMap<usize, i64>,
+    pub diffusion_area: BTreeMap<usize, i64>,
     pub labels: Vec<Label>,
 }
 
@@ -85,6 +88,8 @@ pub fn build(problem: &Problem, rules: &Rules, template: &Template, frame: &Fram
         shapes: BTreeMap::new(),
         metal: Vec::new(),
         labels: Vec::new(),
+        gate_area: BTreeMap::new(),
+        diffusion_area: BTreeMap::new(),
     };
     let contact = rules.contact_size;
     let half_length = problem.length / 2;
@@ -131,6 +136,8 @@ pub fn build(problem: &Problem, rules: &Rules, template: &Template, frame: &Fram
     // a wider device stops short of a narrower neighbour's gate, by Gat.d
     let short_reach = 2 * frame.half_pitch - half_length - rules.poly_to_activ;
 
+    // diffusion beside the channels, by strip and diffusion column
+    let mut pieces: Vec<(Kind, usize, Rect)> = Vec::new();
     for (&(kind, column), &device) in &at {
         let fet = &problem.fets[device];
         let gate_x = frame.gate_x(column);
@@ -139,11 +146,19 @@ pub fn build(problem: &Problem, rules: &Rules, template: &Template, frame: &Fram
         let left = if column > 0 && narrower(at.get(&(kind, column - 1))) { short_reach } else { reach };
         let right = if narrower(at.get(&(kind, column + 1))) { short_reach } else { reach };
         cell.add(Mask::Activ, Rect::new(gate_x - left, bottom, gate_x + right, top));
+        *cell.gate_area.entry(fet.gate).or_default() += Rect::new(gate_x - half_length, bottom, gate_x + half_length, top).area();
+        pieces.push((kind, column, Rect::new(gate_x - left, bottom, gate_x - half_length, top)));
+        pieces.push((kind, column + 1, Rect::new(gate_x + half_length, bottom, gate_x + right, top)));
         let (poly_bottom, poly_top) = match kind {
             Kind::Nmos => (bottom - rules.poly_endcap, gate_y),
             Kind::Pmos => (gate_y, top + rules.poly_endcap),
         };
         cell.add(Mask::GatPoly, Rect::new(gate_x - half_length, poly_bottom, gate_x + half_length, poly_top));
+    }
+
+    for region in &regions {
+        let rects: Vec<Rect> = pieces.iter().filter(|(kind, column, _)| *kind == region.kind && *column == region.column).map(|(_, _, rect)| *rect).collect();
+        *cell.diffusion_area.entry(region.net).or_default() += crate::geom::union_area(&rects);
     }
 
     // GATE CONTACTS

@@ -248,14 +248,23 @@ pub fn model(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
         }
     }
 
-    // NO LOOSE WIRE: a used wire touches another shape of its net
+    // NO LOOSE WIRE: a used wire touches two shapes of its net, or one terminal (a stub that
+    // grows a pad or reaches a pin); a via lands on Metal1 of its net
+    let terminal: Vec<bool> = items.iter().map(|item| matches!(item.element, Element::Strap { .. } | Element::Pad { .. })).collect();
     for (element, item) in items.iter().enumerate() {
         if !matches!(item.element, Element::Row { .. } | Element::Column { .. } | Element::Via { .. } | Element::Jumper { .. } | Element::Span { .. }) {
             continue;
         }
         for &net in &candidates[element] {
-            let neighbours: Vec<String> = adjacent[element].iter().map(|&other| u(other, net)).collect();
-            writeln!(out, "(assert (=> {} {}))", u(element, net), or(&neighbours)).unwrap();
+            let near: Vec<usize> = adjacent[element].iter().copied().filter(|&other| candidates[other].contains(&net)).collect();
+            let count: Vec<String> = near.iter().map(|&other| format!("(ite {} 1 0)", u(other, net))).collect();
+            let mut reasons = vec![format!("(>= {} 2)", sum(&count))];
+            reasons.extend(near.iter().filter(|&&other| terminal[other]).map(|&other| u(other, net)));
+            writeln!(out, "(assert (=> {} {}))", u(element, net), or(&reasons)).unwrap();
+            if matches!(item.element, Element::Via { .. }) {
+                let landing: Vec<String> = adjacent_metal1[element].iter().map(|&other| u(other, net)).collect();
+                writeln!(out, "(assert (=> {} {}))", u(element, net), or(&landing)).unwrap();
+            }
         }
     }
 
@@ -462,7 +471,15 @@ pub fn route(
             .filter(|&&[element, _]| !matches!(frame.items[element].element, Element::Rail(_)))
             .map(|&[element, net]| format!("u{element}_{}", net - 1))
             .collect();
-        session.send(&format!("(push 1)\n(assert {})", and(&fixed)))?;
+        // exactly the seed: every other element stays unused, so the same routing comes back
+        let seeded: BTreeSet<usize> = seed.iter().map(|&[element, _]| element).collect();
+        let mut others: Vec<String> = (0..frame.items.len())
+            .filter(|element| !seeded.contains(element) && !model.candidates[*element].is_empty())
+            .filter(|&element| !matches!(frame.items[element].element, Element::Rail(_)))
+            .map(|element| format!("(not used{element})"))
+            .collect();
+        others.extend(fixed);
+        session.send(&format!("(push 1)\n(assert {})", and(&others)))?;
         let (answer, count) = session.check(limits.check.min(limits.budget))?;
         spent += count;
         if answer == Answer::Sat {

@@ -4,7 +4,7 @@ use std::path::Path;
 
 use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
 use lef21::{
-    LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection,
+    LefAntennaModel, LefDecimal, LefForeign, LefPinAntennaAttr, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection,
     LefPinShape, LefPinUse, LefPoint, LefPort, LefShape, LefSymmetry,
 };
 
@@ -98,8 +98,27 @@ pub fn lef_text(cell: &Cell, problem: &Problem, site: &str) -> Result<String, St
                 _ => return Err(format!("port {port} has no signal direction")),
             }
         };
+        // antenna data as the kit's LEF gives it: gate area on inputs, diffusion area on outputs
+        let mut antenna_attrs = Vec::new();
+        let mut antenna_model = None;
+        let um2 = |area: i64| LefDecimal::new(area, 6).normalize();
+        let attribute = |key: &str, area: i64| -> Result<LefPinAntennaAttr, String> {
+            serde_json::from_value(serde_json::json!({"key": key, "val": um2(area).to_string(), "layer": "Metal1"}))
+                .map_err(|error| format!("LEF antenna attribute: {error}"))
+        };
+        if net != problem.vdd && net != problem.vss {
+            if let Some(&area) = cell.gate_area.get(&net) {
+                antenna_model = Some(LefAntennaModel::Oxide1);
+                antenna_attrs.push(attribute("ANTENNAGATEAREA", area)?);
+            }
+            if let Some(&area) = cell.diffusion_area.get(&net) {
+                antenna_attrs.push(attribute("ANTENNADIFFAREA", area)?);
+            }
+        }
         pins.push(LefPin {
             name: port.clone(),
+            antenna_model,
+            antenna_attrs,
             ports: vec![LefPort { class: None, layers: vec![layer_geometries("Metal1", &rects)] }],
             direction: Some(direction),
             use_: Some(use_),

@@ -43,6 +43,14 @@ fn inverter_solves_and_proves() {
     assert_eq!(report.record.width_sites, 3);
     assert_eq!(report.proof, Proof::Placement);
     assert!(oscell(&root, &["proof", "inv"]).status.success());
+
+    // antenna data by hand: gate (0.74 + 1.12) x 0.13; drain 0.74 and 1.12 wide, each 0.34 long
+    // from the gate edge to the end of the diffusion (0.255 + 0.08 + 0.07 - 0.065)
+    assert!(oscell(&root, &["write", "inv"]).status.success());
+    let lef = std::fs::read_to_string(root.join("build/lef/inv.lef")).unwrap();
+    assert!(lef.contains("ANTENNAGATEAREA 0.2418 LAYER Metal1"), "{lef}");
+    assert!(lef.contains("ANTENNADIFFAREA 0.6324 LAYER Metal1"), "{lef}");
+    assert!(lef.contains("ANTENNAMODEL OXIDE1"), "{lef}");
 }
 
 #[test]
