@@ -14,13 +14,15 @@ endef
 
 .PHONY: all test views template faultcell cargo-test pytest proofs signoff
 .DELETE_ON_ERROR:
+.SECONDARY:
 
 all: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef)
 
 $(OSCELL): $(SOURCES)
 	$(call timed,cargo build,cargo build --release --locked)
 
-build/cells/%/solution.json: cells/%/%.cdl $(TECH) $(OSCELL)
+.SECONDEXPANSION:
+build/cells/%/solution.json: cells/$$*/$$*.cdl cells/$$*/solve.txt $(TECH) $(OSCELL)
 	$(call timed,solve $*,$(OSCELL) solve $*)
 
 build/gds/%.gds build/lef/%.lef: build/cells/%/solution.json

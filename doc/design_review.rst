@@ -146,3 +146,37 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        ``poly-to-contact rule dropped`` changes where diffusion contacts are drawn, not the
        routing model, so its build reuses the routing and fails DRC on Cnt.f.
      - The step times that ``make test`` prints; the ``faults`` check.
+   * - T1
+     - Second review, case 1. The plan measures each arc in its slowest side state only, and the
+       fast corner's tables serve hold, which needs the least delay: a path can pass STA hold and
+       fail on silicon when the other state is faster (A to P of osc_pg_1: A rising with B = 0
+       against A falling with B = 1).
+     - breaks
+     - The characteriser must also measure the fastest sensitising state of each arc and write it
+       as a second timing group, so that STA takes the minimum for hold. Not built yet.
+     - ``unbuilt:char:fastest_state`` in ``signoff/pending`` (step 2).
+   * - T2
+     - Second review, case 2. A 16-transistor transmission-function adder drives CO from CI
+       through a pass gate, so the CI driver charges CO's external load, which a fixed CI pin
+       capacitance cannot describe; a ripple of four such cells is slower than STA adds up.
+     - breaks
+     - osc_tfa_1 keeps its 16-transistor core and buffers S and CO inside the cell. Not built
+       yet.
+     - ``unbuilt:cell:tfa_buffers`` and ``unbuilt:cell:osc_tfa_1`` (step 7).
+   * - T3
+     - Second review, case 3. Replacing an arc's side state for the whole table when another
+       state is slower at one extreme point leaves other points faster than a delay already
+       measured, where the states cross (common in XOR cells); the path study cannot see it.
+     - breaks
+     - Where states cross, the table is measured in each competing state, every point keeps the
+       slowest delay, and the state of each point is recorded for the path deck. Not built yet.
+     - ``unbuilt:char:state_per_point`` (step 2).
+   * - T4
+     - Second review, case 4. The LEF listed no antenna data, so a router could not check or
+       repair the antenna ratio of a long wire to an input pin.
+     - breaks
+     - Every input pin carries ``ANTENNAMODEL OXIDE1`` and ``ANTENNAGATEAREA``, every output
+       ``ANTENNADIFFAREA``, on Metal1 as in the kit's LEF, summed from the drawn channels and
+       diffusion regions of the solved layout.
+     - ``oscell/tests/solver.rs`` (``inverter_solves_and_proves``): 0.2418 um2 of gate and
+       0.6324 um2 of drain by hand, the kit's own figures for sg13g2_inv_1.
