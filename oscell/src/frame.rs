@@ -73,7 +73,6 @@ pub struct Frame {
     pub pmos_strap: (i64, i64),
     pub wire: i64,
     pub metal2: bool,
-    pub pad_metal: (i64, i64),
     pub pad_poly: i64,
     pub pad_shift: i64,
     /// Metal2 tracks of the block, where pins are reached.
@@ -373,7 +372,6 @@ impl Frame {
             pmos_strap,
             wire,
             metal2,
-            pad_metal: (pad_x, pad_y),
             pad_poly,
             pad_shift,
             tracks,

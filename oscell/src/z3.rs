@@ -1,8 +1,6 @@
-// Running z3 on a query file and reading its answer.
+// Reading z3's answers.
 
 use std::collections::BTreeMap;
-use std::path::Path;
-use std::process::Command;
 
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub enum Answer {
@@ -149,20 +147,6 @@ pub fn parse(stdout: &str) -> Result<Outcome, String> {
         return Err(format!("z3 answered sat without values; last lines:\n{tail}"));
     }
     Ok(Outcome { answer, count, values, tail })
-}
-
-/// Runs one query in a fresh z3 process.
-pub fn run(path: &Path) -> Result<Outcome, String> {
-    let solver = binary();
-    let output = Command::new(&solver)
-        .arg("-smt2")
-        .arg(path)
-        .output()
-        .map_err(|error| format!("cannot run the solver '{solver}': {error}"))?;
-    let stdout = String::from_utf8_lossy(&output.stdout).to_string();
-    let stderr = String::from_utf8_lossy(&output.stderr).to_string();
-    std::fs::write(path.with_extension("out"), &stdout).map_err(|error| error.to_string())?;
-    parse(&stdout).map_err(|error| format!("{error}\n{}", last_lines(&stderr, 5)))
 }
 
 #[cfg(test)]

@@ -6,10 +6,13 @@ the kit's 3.78 um CoreSite rows and abut sg13g2_stdcell.
 
 | Cell | Function | Views |
 |---|---|---|
-| osc_pg_1 | G = A & B, P = A ^ B | GDS (built), LEF, Verilog function |
+| osc_pg_1 | G = A & B, P = A ^ B | GDS (built), LEF, Verilog function; 13 sites, Metal1 only |
 
-The plan of the library, its cells and the block is in `doc/`; the open items are in
-`signoff/pending`.
+Layouts use the kit's devices (sg13_lv_nmos, sg13_lv_pmos at L = 0.13 um), taps under both
+rails, Metal1 rails and pins, and Metal2 only where Metal1 cannot close a net. The width and
+layer of each cell are in `cells/NAME/solve.txt`, written by the last `oscell solve`. The review
+of the design, with what each finding changed, is `doc/design_review.rst`; the open items are
+in `signoff/pending`.
 
 ## Commands
 
