@@ -179,4 +179,5 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        ``ANTENNADIFFAREA``, on Metal1 as in the kit's LEF, summed from the drawn channels and
        diffusion regions of the solved layout.
      - ``oscell/tests/solver.rs`` (``inverter_solves_and_proves``): 0.2418 um2 of gate and
-       0.6324 um2 of drain by hand, the kit's own figures for sg13g2_inv_1.
+       0.6324 um2 of drain, worked out from the device sizes and the contacted pitch; these are
+       the kit's own figures for sg13g2_inv_1.

@@ -44,7 +44,7 @@ fn inverter_solves_and_proves() {
     assert_eq!(report.proof, Proof::Placement);
     assert!(oscell(&root, &["proof", "inv"]).status.success());
 
-    // antenna data by hand: gate (0.74 + 1.12) x 0.13; drain 0.74 and 1.12 wide, each 0.34 long
+    // expected antenna data from the sizes: gate (0.74 + 1.12) x 0.13; drain 0.74 and 1.12 wide, each 0.34 long
     // from the gate edge to the end of the diffusion (0.255 + 0.08 + 0.07 - 0.065)
     assert!(oscell(&root, &["write", "inv"]).status.success());
     let lef = std::fs::read_to_string(root.join("build/lef/inv.lef")).unwrap();
