@@ -465,7 +465,12 @@ pub fn route(
         .collect();
     let mut best: Option<Routing> = None;
     let mut spent = 0u64;
-    if let Some(seed) = seed.filter(|seed| seed.iter().all(|&[element, net]| element < frame.items.len() && net > 0 && model.candidates[element].contains(&(net - 1)) || matches!(frame.items.get(element).map(|item| item.element), Some(Element::Rail(_))))) {
+    // a seed from another frame or netlist names elements or nets this model does not have
+    let fits = |seed: &&[[usize; 2]]| {
+        !seed.is_empty()
+            && seed.iter().all(|&[element, net]| element < frame.items.len() && net > 0 && model.candidates[element].contains(&(net - 1)))
+    };
+    if let Some(seed) = seed.filter(fits) {
         let fixed: Vec<String> = seed
             .iter()
             .filter(|&&[element, _]| !matches!(frame.items[element].element, Element::Rail(_)))
