@@ -1,6 +1,8 @@
+pub mod cellspec;
 pub mod frame;
 pub mod geom;
 pub mod layout;
+pub mod logic;
 pub mod netlist;
 pub mod place;
 pub mod problem;
