@@ -1,4 +1,5 @@
 pub mod cellspec;
+pub mod char;
 pub mod frame;
 pub mod geom;
 pub mod layout;
@@ -6,6 +7,7 @@ pub mod logic;
 pub mod netlist;
 pub mod place;
 pub mod problem;
+pub mod raw;
 pub mod route;
 pub mod rules;
 pub mod session;

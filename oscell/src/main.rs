@@ -3,7 +3,7 @@ use std::process::ExitCode;
 
 use oscell::frame::Frame;
 use oscell::solve::{self, Limits, Proof};
-use oscell::{layout, views};
+use oscell::{char, layout, views};
 
 const USAGE: &str = "\
 usage: oscell solve CELL [--limit N] [--proof-limit N]
@@ -11,6 +11,8 @@ usage: oscell solve CELL [--limit N] [--proof-limit N]
        oscell proof CELL
        oscell bound CELL
        oscell model CELL --sites N [--placement]
+       oscell char CELL --corner NAME [--transients N] [--steps N] [--points N]
+       oscell lib CORNER CELL...
 options: --root DIR (project root, default .), --kit NAME (default ihp-sg13g2)";
 
 struct Arguments {
@@ -22,6 +24,9 @@ struct Arguments {
     sites: Option<i64>,
     placement: bool,
     metal2: bool,
+    corner: Option<String>,
+    char_limits: char::Limits,
+    rest: Vec<String>,
 }
 
 fn parse(mut words: Vec<String>) -> Result<Arguments, String> {
@@ -30,9 +35,14 @@ fn parse(mut words: Vec<String>) -> Result<Arguments, String> {
     }
     let command = words.remove(0);
     let cell = words.remove(0);
-    let mut arguments = Arguments { command, cell, root: PathBuf::from("."), kit: "ihp-sg13g2".into(), limits: Limits::default(), sites: None, placement: false, metal2: false };
+    let mut arguments = Arguments { command, cell, root: PathBuf::from("."), kit: "ihp-sg13g2".into(), limits: Limits::default(), sites: None, placement: false, metal2: false, corner: None, char_limits: char::Limits::default(), rest: Vec::new() };
     let mut index = 0;
     while index < words.len() {
+        if !words[index].starts_with("--") {
+            arguments.rest.push(words[index].clone());
+            index += 1;
+            continue;
+        }
         if words[index] == "--placement" || words[index] == "--metal2" {
             arguments.placement |= words[index] == "--placement";
             arguments.metal2 |= words[index] == "--metal2";
@@ -47,6 +57,10 @@ fn parse(mut words: Vec<String>) -> Result<Arguments, String> {
             "--limit" => arguments.limits.all = Some(count()?),
             "--proof-limit" => arguments.limits.proof = Some(count()?),
             "--sites" => arguments.sites = Some(count()? as i64),
+            "--corner" => arguments.corner = Some(value.clone()),
+            "--transients" => arguments.char_limits.transients = count()? as usize,
+            "--steps" => arguments.char_limits.steps = count()? as usize,
+            "--points" => arguments.char_limits.points = count()? as usize,
             other => return Err(format!("unknown option {other}\n{USAGE}")),
         }
         index += 2;
@@ -67,6 +81,9 @@ fn write(root: &Path, cell: &str, kit: &str) -> Result<(), String> {
 
 fn run(arguments: Arguments) -> Result<ExitCode, String> {
     let (root, cell, kit) = (&arguments.root, arguments.cell.as_str(), arguments.kit.as_str());
+    if arguments.command != "lib" && !arguments.rest.is_empty() {
+        return Err(format!("unexpected '{}'\n{USAGE}", arguments.rest.join(" ")));
+    }
     match arguments.command.as_str() {
         "solve" => {
             let setup = solve::load(root, cell, kit)?;
@@ -118,6 +135,28 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
             let frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, sites, false)?;
             let written = oscell::place::write(&setup.problem, &frame, setup.template.site_width, arguments.placement, !arguments.placement, false);
             print!("{}(check-sat)\n", written.text);
+            Ok(ExitCode::SUCCESS)
+        }
+        "char" => {
+            let corner = arguments.corner.as_deref().ok_or("char needs --corner")?;
+            let summary = char::characterise(root, cell, corner, kit, arguments.char_limits)?;
+            println!(
+                "{cell}: characterised at {corner}: {} transients, {} steps, {} points, {:.1} s of ngspice",
+                summary.transients, summary.steps, summary.points, summary.seconds
+            );
+            Ok(ExitCode::SUCCESS)
+        }
+        "char-pick" => {
+            let corner = arguments.corner.as_deref().ok_or("char-pick needs --corner")?;
+            char::pick(root, corner, cell)?;
+            Ok(ExitCode::SUCCESS)
+        }
+        "lib" => {
+            if arguments.rest.is_empty() {
+                return Err(format!("lib needs a corner and its cells\n{USAGE}"));
+            }
+            char::write_library(root, cell, &arguments.rest)?;
+            println!("wrote build/lib/osc_{cell}.lib and build/lib/osc_{cell}.states");
             Ok(ExitCode::SUCCESS)
         }
         other => Err(format!("unknown command {other}\n{USAGE}")),

@@ -1,0 +1,1210 @@
+// Characterisation of a cell from its extracted netlist with ngspice.
+
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use serde::{Deserialize, Serialize};
+
+use crate::cellspec::{CellSpec, PinKind};
+use crate::logic::{self, Expr};
+use crate::raw::{self, Waves};
+
+pub const SLEWS_NS: [f64; 5] = [0.0186, 0.0966, 0.3294, 1.263, 2.5074];
+pub const LOADS_PF: [f64; 5] = [0.001, 0.0234, 0.0648, 0.18, 0.3];
+
+// the middle point first, then the four extremes
+pub const SEARCH_POINTS: [(usize, usize); 5] = [(2, 2), (0, 0), (0, 4), (4, 0), (4, 4)];
+
+const SLEW_SPAN: f64 = 0.6; // a straight ramp spends 60% of its time between 20% and 80%
+const START_NS: f64 = 0.1;
+const SETTLE_OHMS: f64 = 40e3; // eight time constants of a drive-1 output at the slow corner
+// A maximum step of exactly 10 ps lands within 1e-21 s of the picosecond-grid ramp corners,
+// and ngspice then stops with "timestep too small"; a step that does not divide the grid avoids it.
+const MAX_STEP_NS: f64 = 0.00987654;
+// At 1 fF an output edge lasts 12 ps, and 20%-80% read between steps of 10 ps comes out 2 to 3 ps long.
+const FINE_STEP_NS: f64 = MAX_STEP_NS / 4.0;
+const SETTLED: f64 = 0.01; // of VDD, at the end of every step
+const KIT: &str = "ihp-sg13g2";
+
+// CORNERS
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Corner {
+    pub name: String,
+    pub process: String,
+    pub vdd: f64,
+    pub temp: f64,
+}
+
+/// The corners of the specification's limits file.
+pub fn corners(root: &Path) -> Result<Vec<Corner>, String> {
+    let path = root.join("signoff/osc_cells.limits.toml");
+    let text = std::fs::read_to_string(&path).map_err(|error| format!("{}: {error}", path.display()))?;
+    let document: toml::Table = text.parse().map_err(|error| format!("{}: {error}", path.display()))?;
+    let list = document.get("corner").and_then(|value| value.as_array()).ok_or_else(|| format!("{}: no [[corner]]", path.display()))?;
+    list.iter()
+        .map(|entry| {
+            let table = entry.as_table().ok_or("corner is not a table")?;
+            let number = |key: &str| {
+                table.get(key).and_then(|value| value.as_float().or_else(|| value.as_integer().map(|whole| whole as f64))).ok_or_else(|| format!("{}: corner without {key}", path.display()))
+            };
+            let text = |key: &str| table.get(key).and_then(|value| value.as_str()).map(String::from).ok_or_else(|| format!("{}: corner without {key}", path.display()));
+            Ok(Corner { name: text("name")?, process: text("process")?, vdd: number("vdd")?, temp: number("temp")? })
+        })
+        .collect()
+}
+
+pub fn corner(root: &Path, name: &str) -> Result<Corner, String> {
+    corners(root)?.into_iter().find(|corner| corner.name == name).ok_or_else(|| format!("no corner {name} in signoff/osc_cells.limits.toml"))
+}
+
+// LIMITS, all counts
+
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Limits {
+    pub transients: usize,
+    pub steps: usize,
+    pub points: usize,
+}
+
+impl Default for Limits {
+    fn default() -> Self {
+        Limits { transients: 40, steps: 600, points: 2_000_000 }
+    }
+}
+
+// ARCS
+
+/// Every side state under which an input switches an output, grouped by input, output and sense.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Group {
+    pub input: usize,
+    pub output: usize,
+    pub positive: bool,
+    pub states: Vec<Vec<bool>>, // full input vectors with the switching input low
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Logic {
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+    pub functions: Vec<String>,
+}
+
+impl Logic {
+    pub fn from_spec(spec: &CellSpec) -> Logic {
+        Logic {
+            inputs: spec.inputs(),
+            outputs: spec.outputs(),
+            functions: spec.outputs().iter().map(|output| spec.function(output).map(Expr::liberty).unwrap_or_default()).collect(),
+        }
+    }
+
+    pub fn evaluate(&self, vector: &[bool]) -> Result<Vec<bool>, String> {
+        let values: BTreeMap<String, bool> = self.inputs.iter().cloned().zip(vector.iter().copied()).collect();
+        self.functions.iter().map(|text| Expr::parse(text)?.eval(&values)).collect()
+    }
+
+    pub fn groups(&self) -> Result<Vec<Group>, String> {
+        let count = self.inputs.len();
+        let mut groups: Vec<Group> = Vec::new();
+        for output in 0..self.outputs.len() {
+            for input in 0..count {
+                for positive in [true, false] {
+                    let mut states = Vec::new();
+                    for code in 0..(1u64 << count) {
+                        let vector: Vec<bool> = (0..count).map(|bit| code >> (count - 1 - bit) & 1 == 1).collect();
+                        if vector[input] {
+                            continue;
+                        }
+                        let mut high = vector.clone();
+                        high[input] = true;
+                        let (before, after) = (self.evaluate(&vector)?[output], self.evaluate(&high)?[output]);
+                        if before != after && after == positive {
+                            states.push(vector);
+                        }
+                    }
+                    if !states.is_empty() {
+                        groups.push(Group { input, output, positive, states });
+                    }
+                }
+            }
+        }
+        Ok(groups)
+    }
+
+    /// Side state of a vector without the switching input, as (pin, value).
+    pub fn side(&self, input: usize, vector: &[bool]) -> Vec<(String, bool)> {
+        self.inputs.iter().zip(vector).enumerate().filter(|(index, _)| *index != input).map(|(_, (pin, value))| (pin.clone(), *value)).collect()
+    }
+
+    pub fn side_text(&self, input: usize, vector: &[bool]) -> String {
+        let side = self.side(input, vector);
+        if side.is_empty() {
+            return "-".into();
+        }
+        side.iter().map(|(pin, value)| format!("{pin}={}", *value as u8)).collect::<Vec<_>>().join(",")
+    }
+}
+
+// WALK
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Toggle {
+    pub input: usize,
+    pub base: Vec<bool>,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Step {
+    pub start_ns: f64,
+    pub from: Vec<bool>,
+    pub to: Vec<bool>,
+    pub measured: Option<usize>, // the one input that switches, when the step is an arc
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Transient {
+    pub slew: usize,
+    pub load: usize,
+    pub ramp_ns: f64,
+    pub step_ns: f64,
+    pub stop_ns: f64,
+    pub max_step_ns: f64,
+    pub steps: Vec<Step>,
+    pub raw: String,
+}
+
+/// Vectors visited: each toggle rises and falls from its base, with a set-up step where the base differs.
+pub fn walk(toggles: &[Toggle]) -> Vec<(Vec<bool>, Vec<bool>, Option<usize>)> {
+    let mut remaining: Vec<&Toggle> = toggles.iter().collect();
+    let mut moves = Vec::new();
+    let Some(first) = remaining.first() else { return moves };
+    let mut current = first.base.clone();
+    while !remaining.is_empty() {
+        let distance = |toggle: &&Toggle| toggle.base.iter().zip(&current).filter(|(a, b)| a != b).count();
+        let index = (0..remaining.len()).min_by_key(|&index| (distance(&remaining[index]), index)).unwrap();
+        let toggle = remaining.remove(index);
+        if toggle.base != current {
+            moves.push((current.clone(), toggle.base.clone(), None));
+        }
+        let mut high = toggle.base.clone();
+        high[toggle.input] = true;
+        moves.push((toggle.base.clone(), high.clone(), Some(toggle.input)));
+        moves.push((high, toggle.base.clone(), Some(toggle.input)));
+        current = toggle.base.clone();
+    }
+    moves
+}
+
+pub fn transient(slew: usize, load: usize, toggles: &[Toggle], limits: &Limits) -> Result<Transient, String> {
+    let ramp_ns = SLEWS_NS[slew] / SLEW_SPAN;
+    let step_ns = ramp_ns + 0.5 + SETTLE_OHMS * LOADS_PF[load] * 1e-3;
+    let moves = walk(toggles);
+    if moves.len() > limits.steps {
+        return Err(format!("point ({slew},{load}) needs {} steps, over the limit of {}", moves.len(), limits.steps));
+    }
+    let steps: Vec<Step> = moves
+        .into_iter()
+        .enumerate()
+        .map(|(index, (from, to, measured))| Step { start_ns: START_NS + index as f64 * step_ns, from, to, measured })
+        .collect();
+    Ok(Transient {
+        slew,
+        load,
+        ramp_ns,
+        step_ns,
+        stop_ns: START_NS + steps.len() as f64 * step_ns,
+        max_step_ns: if load == 0 { FINE_STEP_NS } else { MAX_STEP_NS },
+        steps,
+        raw: format!("grid_{slew}_{load}.raw"),
+    })
+}
+
+// PLAN
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Plan {
+    pub cell: String,
+    pub corner: Corner,
+    pub logic: Logic,
+    pub supply: String,
+    pub ground: String,
+    pub limits: Limits,
+    pub groups: Vec<Group>,
+    pub transients: Vec<Transient>,
+}
+
+fn all_toggles(groups: &[Group]) -> Vec<Toggle> {
+    let mut toggles: Vec<Toggle> = Vec::new();
+    for group in groups {
+        for state in &group.states {
+            let toggle = Toggle { input: group.input, base: state.clone() };
+            if !toggles.contains(&toggle) {
+                toggles.push(toggle);
+            }
+        }
+    }
+    toggles
+}
+
+/// The search transients: every arc in every side state at the middle and extreme points.
+pub fn search_plan(spec: &CellSpec, corner: &Corner, limits: Limits) -> Result<Plan, String> {
+    let logic = Logic::from_spec(spec);
+    let groups = logic.groups()?;
+    if groups.is_empty() {
+        return Err(format!("{}: no input switches any output", spec.name));
+    }
+    let total = SLEWS_NS.len() * LOADS_PF.len();
+    if total > limits.transients {
+        return Err(format!("{}: {total} transients, over the limit of {}", spec.name, limits.transients));
+    }
+    let toggles = all_toggles(&groups);
+    let transients = SEARCH_POINTS.iter().map(|&(slew, load)| transient(slew, load, &toggles, &limits)).collect::<Result<_, _>>()?;
+    Ok(Plan {
+        cell: spec.name.clone(),
+        corner: corner.clone(),
+        logic,
+        supply: spec.supply(PinKind::Power),
+        ground: spec.supply(PinKind::Ground),
+        limits,
+        groups,
+        transients,
+    })
+}
+
+// DECK
+
+fn seconds(ns: f64) -> String {
+    format!("{:.6e}", ns * 1e-9)
+}
+
+fn pwl(transient: &Transient, input: usize, vdd: f64) -> String {
+    let level = |high: bool| if high { vdd } else { 0.0 };
+    let mut points = vec![(0.0, level(transient.steps[0].from[input]))];
+    for step in &transient.steps {
+        if step.from[input] != step.to[input] {
+            points.push((step.start_ns, level(step.from[input])));
+            points.push((step.start_ns + transient.ramp_ns, level(step.to[input])));
+        }
+    }
+    points.iter().map(|(time, value)| format!("{} {value}", seconds(*time))).collect::<Vec<_>>().join(" ")
+}
+
+fn source(pin: &str) -> String {
+    format!("vpin_{}", pin.to_ascii_lowercase())
+}
+
+fn supply_source(pin: &str) -> String {
+    format!("vsup_{}", pin.to_ascii_lowercase())
+}
+
+/// Control lines of one transient: sources and loads, the run, the raw file.
+pub fn transient_commands(plan: &Plan, transient: &Transient) -> String {
+    let mut text = String::new();
+    for (index, pin) in plan.logic.inputs.iter().enumerate() {
+        let _ = writeln!(text, "alter @{}[pwl] = [ {} ]", source(pin), pwl(transient, index, plan.corner.vdd));
+    }
+    for pin in &plan.logic.outputs {
+        let _ = writeln!(text, "alter cload_{} {}", pin.to_ascii_lowercase(), format!("{:e}", LOADS_PF[transient.load] * 1e-12));
+    }
+    let _ = writeln!(text, "tran {} {} 0 {}", seconds(transient.max_step_ns), seconds(transient.stop_ns), seconds(transient.max_step_ns));
+    let mut vectors: Vec<String> = plan.logic.inputs.iter().chain(&plan.logic.outputs).map(|pin| format!("v({})", pin.to_ascii_lowercase())).collect();
+    vectors.push(format!("i({})", supply_source(&plan.supply)));
+    vectors.extend(plan.logic.inputs.iter().map(|pin| format!("i({})", source(pin))));
+    let _ = writeln!(text, "write {} {}", transient.raw, vectors.join(" "));
+    text += "destroy all\n";
+    text
+}
+
+pub fn leakage_raw(code: usize) -> String {
+    format!("leak_{code}.raw")
+}
+
+pub struct Kit {
+    pub models: PathBuf,
+    pub osdi: Vec<PathBuf>,
+}
+
+impl Kit {
+    pub fn find(kit: &str) -> Result<Kit, String> {
+        if kit != KIT {
+            return Err(format!("kit {kit} is not supported; only {KIT} is installed"));
+        }
+        let root = PathBuf::from(std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into())).join(KIT).join("libs.tech/ngspice");
+        let models = root.join("models");
+        if !models.join("cornerMOSlv.lib").is_file() {
+            return Err(format!("{}: no cornerMOSlv.lib", models.display()));
+        }
+        let mut osdi: Vec<PathBuf> = std::fs::read_dir(root.join("osdi"))
+            .map_err(|error| format!("{}: {error}", root.join("osdi").display()))?
+            .filter_map(|entry| entry.ok().map(|entry| entry.path()))
+            .filter(|path| path.extension().is_some_and(|extension| extension == "osdi"))
+            .collect();
+        osdi.sort();
+        if osdi.is_empty() {
+            return Err(format!("{}: no compiled device models", root.join("osdi").display()));
+        }
+        Ok(Kit { models, osdi })
+    }
+}
+
+pub fn deck(plan: &Plan, kit: &Kit, extracted: &Path, ports: &[String], pick: &str) -> String {
+    let corner = &plan.corner;
+    let mut text = format!("* {} at {}, written by oscell char\n", plan.cell, corner.name);
+    let _ = writeln!(text, ".lib \"{}\" mos_{}", kit.models.join("cornerMOSlv.lib").display(), corner.process);
+    let _ = writeln!(text, ".option seed=1");
+    let _ = writeln!(text, ".temp {}", corner.temp);
+    let _ = writeln!(text, ".include \"{}\"", extracted.display());
+    let _ = writeln!(text, "xdut {} {}", ports.join(" "), plan.cell);
+    let _ = writeln!(text, "{} {} 0 {}", supply_source(&plan.supply), plan.supply, corner.vdd);
+    let _ = writeln!(text, "{} {} 0 0", supply_source(&plan.ground), plan.ground);
+    for pin in &plan.logic.inputs {
+        let _ = writeln!(text, "{} {pin} 0 pwl(0 0 1 0)", source(pin));
+    }
+    for pin in &plan.logic.outputs {
+        let _ = writeln!(text, "cload_{} {pin} 0 1f", pin.to_ascii_lowercase());
+    }
+
+    text += ".control\nset num_threads=1\nset filetype=binary\n";
+
+    // LEAKAGE, every input state
+    let count = plan.logic.inputs.len();
+    for code in 0..(1usize << count) {
+        for (index, pin) in plan.logic.inputs.iter().enumerate() {
+            let level = if code >> (count - 1 - index) & 1 == 1 { corner.vdd } else { 0.0 };
+            let _ = writeln!(text, "alter @{}[pwl] = [ 0 {level} 1 {level} ]", source(pin));
+        }
+        let _ = writeln!(text, "op\nwrite {} i({})\ndestroy all", leakage_raw(code), supply_source(&plan.supply));
+    }
+
+    // SEARCH TRANSIENTS
+    for transient in &plan.transients {
+        text += &transient_commands(plan, transient);
+    }
+
+    // the rest of the grid, in the states that the search keeps
+    let _ = writeln!(text, "shell {pick}");
+    text += "source grid.ngs\nquit\n.endc\n.end\n";
+    text
+}
+
+// MEASUREMENT
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct OutputEdge {
+    pub output: usize,
+    pub rising: bool,
+    pub delay_ns: f64,
+    pub slew_ns: f64,
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Edge {
+    pub input: usize,
+    pub rising: bool,
+    pub base: Vec<bool>,
+    pub outputs: Vec<OutputEdge>,
+    pub energy_pj: f64,
+    pub capacitance_pf: f64,
+}
+
+pub struct Point {
+    pub slew: usize,
+    pub load: usize,
+    pub edges: Vec<Edge>,
+    pub points: usize,
+}
+
+fn code(vector: &[bool]) -> usize {
+    vector.iter().fold(0, |code, &bit| code << 1 | bit as usize)
+}
+
+/// Leakage power of each input state, in W.
+pub fn leakage(plan: &Plan, folder: &Path) -> Result<Vec<f64>, String> {
+    (0..1usize << plan.logic.inputs.len())
+        .map(|state| {
+            let waves = raw::read(&folder.join(leakage_raw(state)), 1)?;
+            let current = waves.column(&format!("i({})", supply_source(&plan.supply)))?;
+            Ok(-current[0] * plan.corner.vdd)
+        })
+        .collect()
+}
+
+pub fn measure(plan: &Plan, transient: &Transient, waves: &Waves, leakage: &[f64]) -> Result<Vec<Edge>, String> {
+    let vdd = plan.corner.vdd;
+    let time = waves.time()?;
+    let load = LOADS_PF[transient.load] * 1e-12;
+    let supply = waves.column(&format!("i({})", supply_source(&plan.supply)))?;
+    let place = || format!("{} at {} point ({},{})", plan.cell, plan.corner.name, transient.slew, transient.load);
+    let reached = time.last().copied().unwrap_or(0.0) * 1e9;
+    if reached < transient.stop_ns * (1.0 - 1e-9) {
+        return Err(format!("{}: the transient stopped at {reached:.3} ns of {:.3} ns; see ngspice.log", place(), transient.stop_ns));
+    }
+    let mut edges = Vec::new();
+    for step in &transient.steps {
+        let start = step.start_ns * 1e-9;
+        let end = start + transient.step_ns * 1e-9;
+        let before = plan.logic.evaluate(&step.from)?;
+        let after = plan.logic.evaluate(&step.to)?;
+
+        // settled at the step's end
+        for (index, pin) in plan.logic.outputs.iter().enumerate() {
+            let wave = waves.column(&format!("v({})", pin.to_ascii_lowercase()))?;
+            let expected = if after[index] { vdd } else { 0.0 };
+            let found = raw::value_at(time, wave, end);
+            if (found - expected).abs() > SETTLED * vdd {
+                return Err(format!("{}: {pin} is at {found:.3} V, not {expected} V, at {:.3} ns, the end of the step from {} to {}; the step is too short", place(), end * 1e9, code(&step.from), code(&step.to)));
+            }
+        }
+        let Some(input) = step.measured else { continue };
+
+        let rising = step.to[input];
+        let pin = &plan.logic.inputs[input];
+        let input_wave = waves.column(&format!("v({})", pin.to_ascii_lowercase()))?;
+        let input_half = raw::crossing(time, input_wave, 0.5 * vdd, rising, start, end).ok_or_else(|| format!("{}: input {pin} never crosses 50%", place()))?;
+        let mut outputs = Vec::new();
+        let mut charged = 0.0;
+        for (index, name) in plan.logic.outputs.iter().enumerate() {
+            if before[index] == after[index] {
+                continue;
+            }
+            let out_rising = after[index];
+            let wave = waves.column(&format!("v({})", name.to_ascii_lowercase()))?;
+            let what = |level: &str| {
+                format!("{}: {name} never crosses {level} after {pin} {} with {}", place(), if rising { "rises" } else { "falls" }, plan.logic.side_text(input, &step.from))
+            };
+            let half = raw::crossing(time, wave, 0.5 * vdd, out_rising, start, end).ok_or_else(|| what("50%"))?;
+            let (low, high) = if out_rising { (0.2, 0.8) } else { (0.8, 0.2) };
+            let first = raw::crossing(time, wave, low * vdd, out_rising, start, half).ok_or_else(|| what("its first slew threshold"))?;
+            let last = raw::crossing(time, wave, high * vdd, out_rising, half, end).ok_or_else(|| what("its second slew threshold"))?;
+            outputs.push(OutputEdge { output: index, rising: out_rising, delay_ns: (half - input_half) * 1e9, slew_ns: (last - first) * 1e9 });
+            if out_rising {
+                charged += load * vdd * vdd;
+            }
+        }
+        if outputs.is_empty() {
+            return Err(format!("{}: {pin} switches no output in state {}", place(), plan.logic.side_text(input, &step.from)));
+        }
+        let leak = 0.5 * (leakage[code(&step.from)] + leakage[code(&step.to)]);
+        let drawn = -raw::integral(time, supply, start, end) * vdd;
+        let charge = raw::integral(time, waves.column(&format!("i({})", source(pin)))?, start, end);
+        let mut base = step.from.clone();
+        base[input] = false;
+        edges.push(Edge {
+            input,
+            rising,
+            base,
+            outputs,
+            energy_pj: (drawn - leak * (end - start) - charged) * 1e12,
+            capacitance_pf: charge.abs() / vdd * 1e12,
+        });
+    }
+    Ok(edges)
+}
+
+pub fn measure_point(plan: &Plan, transient: &Transient, folder: &Path, leakage: &[f64]) -> Result<Point, String> {
+    let waves = raw::read(&folder.join(&transient.raw), plan.limits.points)?;
+    let edges = measure(plan, transient, &waves, leakage)?;
+    Ok(Point { slew: transient.slew, load: transient.load, edges, points: waves.points() })
+}
+
+// SIDE STATES
+
+/// Delay of a group's output edge in one state at one point.
+fn delay(point: &[Edge], group: &Group, state: &[bool], out_rising: bool) -> Option<f64> {
+    point
+        .iter()
+        .filter(|edge| edge.input == group.input && edge.base == state)
+        .flat_map(|edge| edge.outputs.iter())
+        .find(|output| output.output == group.output && output.rising == out_rising)
+        .map(|output| output.delay_ns)
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Chosen {
+    pub group: usize,
+    pub state: Vec<bool>,
+    pub reasons: Vec<String>,
+}
+
+/// States of each group that are slowest or fastest for either output edge at some search point.
+pub fn choose(groups: &[Group], search: &[(usize, usize, Vec<Edge>)]) -> Result<Vec<Chosen>, String> {
+    let mut chosen: Vec<Chosen> = Vec::new();
+    for (index, group) in groups.iter().enumerate() {
+        for (slew, load, edges) in search {
+            for out_rising in [true, false] {
+                let mut delays = Vec::new();
+                for state in &group.states {
+                    let found = delay(edges, group, state, out_rising).ok_or_else(|| format!("point ({slew},{load}) has no measurement of a state of group {index}"))?;
+                    delays.push((state, found));
+                }
+                let edge = if out_rising { "rise" } else { "fall" };
+                let slowest = delays.iter().fold(None, |best: Option<&(&Vec<bool>, f64)>, item| match best {
+                    Some(best) if best.1 >= item.1 => Some(best),
+                    _ => Some(item),
+                });
+                let fastest = delays.iter().fold(None, |best: Option<&(&Vec<bool>, f64)>, item| match best {
+                    Some(best) if best.1 <= item.1 => Some(best),
+                    _ => Some(item),
+                });
+                for (label, pick) in [("slowest", slowest), ("fastest", fastest)] {
+                    let Some((state, _)) = pick else { continue };
+                    let reason = format!("{label} {edge} at");
+                    let at = format!(" ({slew},{load})");
+                    let item = match chosen.iter().position(|item| item.group == index && &item.state == *state) {
+                        Some(position) => &mut chosen[position],
+                        None => {
+                            chosen.push(Chosen { group: index, state: (*state).clone(), reasons: Vec::new() });
+                            chosen.last_mut().unwrap()
+                        }
+                    };
+                    match item.reasons.iter_mut().find(|text| text.starts_with(&reason)) {
+                        Some(text) => *text += &at,
+                        None => item.reasons.push(reason + &at),
+                    }
+                }
+            }
+        }
+    }
+    chosen.sort_by(|a, b| (a.group, code(&a.state)).cmp(&(b.group, code(&b.state))));
+    Ok(chosen)
+}
+
+pub fn grid_plan(plan: &Plan, chosen: &[Chosen]) -> Result<Plan, String> {
+    let mut toggles: Vec<Toggle> = Vec::new();
+    for item in chosen {
+        let toggle = Toggle { input: plan.groups[item.group].input, base: item.state.clone() };
+        if !toggles.contains(&toggle) {
+            toggles.push(toggle);
+        }
+    }
+    let mut transients = Vec::new();
+    for slew in 0..SLEWS_NS.len() {
+        for load in 0..LOADS_PF.len() {
+            if !SEARCH_POINTS.contains(&(slew, load)) {
+                transients.push(transient(slew, load, &toggles, &plan.limits)?);
+            }
+        }
+    }
+    Ok(Plan { transients, ..plan.clone() })
+}
+
+// TABLES
+
+pub type Table = [[f64; 5]; 5];
+
+pub struct TimingGroup {
+    pub chosen: Chosen,
+    pub cell_rise: Table,
+    pub rise_transition: Table,
+    pub cell_fall: Table,
+    pub fall_transition: Table,
+    pub rise_power: Table,
+    pub fall_power: Table,
+}
+
+pub struct CellResult {
+    pub plan: Plan,
+    pub area: f64,
+    pub leakage_pw: Vec<f64>,
+    pub rise_capacitance_pf: Vec<f64>,
+    pub fall_capacitance_pf: Vec<f64>,
+    pub groups: Vec<TimingGroup>,
+    pub transients: usize,
+    pub steps: usize,
+    pub points: usize,
+}
+
+fn point_edges<'a>(points: &'a [Point], slew: usize, load: usize) -> Result<&'a [Edge], String> {
+    points.iter().find(|point| point.slew == slew && point.load == load).map(|point| point.edges.as_slice()).ok_or_else(|| format!("no transient at point ({slew},{load})"))
+}
+
+pub fn tables(plan: &Plan, chosen: &[Chosen], points: &[Point]) -> Result<Vec<TimingGroup>, String> {
+    let mut result = Vec::new();
+    for item in chosen {
+        let group = &plan.groups[item.group];
+        let zero = [[0.0; 5]; 5];
+        let mut timing = TimingGroup { chosen: item.clone(), cell_rise: zero, rise_transition: zero, cell_fall: zero, fall_transition: zero, rise_power: zero, fall_power: zero };
+        for slew in 0..5 {
+            for load in 0..5 {
+                let edges = point_edges(points, slew, load)?;
+                for out_rising in [true, false] {
+                    let in_rising = out_rising == group.positive;
+                    let edge = edges
+                        .iter()
+                        .find(|edge| edge.input == group.input && edge.base == item.state && edge.rising == in_rising)
+                        .ok_or_else(|| format!("point ({slew},{load}) lacks {} {} in {}", plan.logic.inputs[group.input], if in_rising { "rising" } else { "falling" }, plan.logic.side_text(group.input, &item.state)))?;
+                    let output = edge.outputs.iter().find(|output| output.output == group.output).ok_or("output edge missing")?;
+                    let energy = edge.energy_pj / edge.outputs.len() as f64;
+                    if out_rising {
+                        timing.cell_rise[slew][load] = output.delay_ns;
+                        timing.rise_transition[slew][load] = output.slew_ns;
+                        timing.rise_power[slew][load] = energy;
+                    } else {
+                        timing.cell_fall[slew][load] = output.delay_ns;
+                        timing.fall_transition[slew][load] = output.slew_ns;
+                        timing.fall_power[slew][load] = energy;
+                    }
+                }
+            }
+        }
+        result.push(timing);
+    }
+    Ok(result)
+}
+
+/// Mean charge over swing of each input's rising and falling edges at the middle point.
+pub fn capacitances(plan: &Plan, points: &[Point]) -> Result<(Vec<f64>, Vec<f64>), String> {
+    let edges = point_edges(points, SEARCH_POINTS[0].0, SEARCH_POINTS[0].1)?;
+    let mut rise = Vec::new();
+    let mut fall = Vec::new();
+    for (input, pin) in plan.logic.inputs.iter().enumerate() {
+        for (rising, list) in [(true, &mut rise), (false, &mut fall)] {
+            let values: Vec<f64> = edges.iter().filter(|edge| edge.input == input && edge.rising == rising).map(|edge| edge.capacitance_pf).collect();
+            if values.is_empty() {
+                return Err(format!("no edge of {pin} at the middle point"));
+            }
+            list.push(values.iter().sum::<f64>() / values.len() as f64);
+        }
+    }
+    Ok((rise, fall))
+}
+
+// LIBERTY
+
+/// Six significant digits, without trailing zeros.
+pub fn number(value: f64) -> String {
+    if value == 0.0 || !value.is_finite() {
+        return "0".into();
+    }
+    let digits = (5 - value.abs().log10().floor() as i32).max(0) as usize;
+    let text = format!("{value:.digits$}");
+    let text = if text.contains('.') { text.trim_end_matches('0').trim_end_matches('.').to_string() } else { text };
+    if text == "-0" { "0".into() } else { text }
+}
+
+fn index_line(values: &[f64]) -> String {
+    values.iter().map(|value| number(*value)).collect::<Vec<_>>().join(", ")
+}
+
+fn write_table(text: &mut String, name: &str, template: &str, table: &Table, indent: &str) {
+    let _ = writeln!(text, "{indent}{name} ({template}) {{");
+    let _ = writeln!(text, "{indent}  index_1 (\"{}\");", index_line(&SLEWS_NS));
+    let _ = writeln!(text, "{indent}  index_2 (\"{}\");", index_line(&LOADS_PF));
+    let _ = writeln!(text, "{indent}  values ( \\");
+    for (row, values) in table.iter().enumerate() {
+        let end = if row + 1 == table.len() { " \\" } else { ", \\" };
+        let _ = writeln!(text, "{indent}    \"{}\"{end}", index_line(values));
+    }
+    let _ = writeln!(text, "{indent}  );");
+    let _ = writeln!(text, "{indent}}}");
+}
+
+pub fn cell_liberty(result: &CellResult) -> String {
+    let plan = &result.plan;
+    let logic = &plan.logic;
+    let mut text = String::new();
+    let _ = writeln!(text, "  cell ({}) {{", plan.cell);
+    let _ = writeln!(text, "    area : {};", number(result.area));
+    let mean = result.leakage_pw.iter().sum::<f64>() / result.leakage_pw.len() as f64;
+    let _ = writeln!(text, "    cell_leakage_power : {};", number(mean));
+    let count = logic.inputs.len();
+    for (state, value) in result.leakage_pw.iter().enumerate() {
+        let vector: Vec<(String, bool)> = logic.inputs.iter().enumerate().map(|(index, pin)| (pin.clone(), state >> (count - 1 - index) & 1 == 1)).collect();
+        let _ = writeln!(text, "    leakage_power () {{\n      when : \"{}\";\n      value : {};\n    }}", logic::when(&vector), number(*value));
+    }
+
+    // INPUT PINS
+    for (index, pin) in logic.inputs.iter().enumerate() {
+        let (rise, fall) = (result.rise_capacitance_pf[index], result.fall_capacitance_pf[index]);
+        let _ = writeln!(text, "    pin ({pin}) {{");
+        let _ = writeln!(text, "      direction : input;");
+        let _ = writeln!(text, "      capacitance : {};", number(0.5 * (rise + fall)));
+        let _ = writeln!(text, "      rise_capacitance : {};", number(rise));
+        let _ = writeln!(text, "      fall_capacitance : {};", number(fall));
+        let _ = writeln!(text, "      max_transition : {};", number(SLEWS_NS[4]));
+        let _ = writeln!(text, "    }}");
+    }
+
+    // OUTPUT PINS
+    for (output, pin) in logic.outputs.iter().enumerate() {
+        let _ = writeln!(text, "    pin ({pin}) {{");
+        let _ = writeln!(text, "      direction : output;");
+        let _ = writeln!(text, "      function : \"{}\";", logic.functions[output]);
+        let _ = writeln!(text, "      max_capacitance : {};", number(LOADS_PF[4]));
+        for timing in result.groups.iter().filter(|timing| plan.groups[timing.chosen.group].output == output) {
+            let group = &plan.groups[timing.chosen.group];
+            let side = logic.side(group.input, &timing.chosen.state);
+            let related = &logic.inputs[group.input];
+            let _ = writeln!(text, "      timing () {{");
+            let _ = writeln!(text, "        related_pin : \"{related}\";");
+            let _ = writeln!(text, "        timing_sense : {};", if group.positive { "positive_unate" } else { "negative_unate" });
+            let _ = writeln!(text, "        timing_type : combinational;");
+            if !side.is_empty() {
+                let _ = writeln!(text, "        when : \"{}\";", logic::when(&side));
+                let _ = writeln!(text, "        sdf_cond : \"{}\";", logic::sdf_cond(&side));
+            }
+            write_table(&mut text, "cell_rise", "delay_5x5", &timing.cell_rise, "        ");
+            write_table(&mut text, "rise_transition", "delay_5x5", &timing.rise_transition, "        ");
+            write_table(&mut text, "cell_fall", "delay_5x5", &timing.cell_fall, "        ");
+            write_table(&mut text, "fall_transition", "delay_5x5", &timing.fall_transition, "        ");
+            let _ = writeln!(text, "      }}");
+        }
+        for timing in result.groups.iter().filter(|timing| plan.groups[timing.chosen.group].output == output) {
+            let group = &plan.groups[timing.chosen.group];
+            let side = logic.side(group.input, &timing.chosen.state);
+            let _ = writeln!(text, "      internal_power () {{");
+            let _ = writeln!(text, "        related_pin : \"{}\";", logic.inputs[group.input]);
+            if !side.is_empty() {
+                let _ = writeln!(text, "        when : \"{}\";", logic::when(&side));
+            }
+            write_table(&mut text, "rise_power", "energy_5x5", &timing.rise_power, "        ");
+            write_table(&mut text, "fall_power", "energy_5x5", &timing.fall_power, "        ");
+            let _ = writeln!(text, "      }}");
+        }
+        let _ = writeln!(text, "    }}");
+    }
+    text += "  }\n";
+    text
+}
+
+/// Side states beside the Liberty: why each group was kept, and the slowest kept state at every grid point.
+pub fn states_text(result: &CellResult) -> String {
+    let plan = &result.plan;
+    let logic = &plan.logic;
+    let mut text = String::new();
+    for timing in &result.groups {
+        let group = &plan.groups[timing.chosen.group];
+        let _ = writeln!(
+            text,
+            "kept {} {}->{} {} {} : {}",
+            plan.cell,
+            logic.inputs[group.input],
+            logic.outputs[group.output],
+            if group.positive { "positive" } else { "negative" },
+            logic.side_text(group.input, &timing.chosen.state),
+            if group.states.len() == 1 { "the only sensitising state".to_string() } else { timing.chosen.reasons.join(", ") }
+        );
+    }
+    for (input, input_pin) in logic.inputs.iter().enumerate() {
+        for (output, output_pin) in logic.outputs.iter().enumerate() {
+            let kept: Vec<&TimingGroup> = result.groups.iter().filter(|timing| plan.groups[timing.chosen.group].input == input && plan.groups[timing.chosen.group].output == output).collect();
+            if kept.is_empty() {
+                continue;
+            }
+            for (edge, pick) in [("rise", (|timing: &TimingGroup| timing.cell_rise) as fn(&TimingGroup) -> Table), ("fall", |timing: &TimingGroup| timing.cell_fall)] {
+                let _ = writeln!(text, "slowest {} {input_pin}->{output_pin} {edge}", plan.cell);
+                for slew in 0..5 {
+                    let row: Vec<String> = (0..5)
+                        .map(|load| {
+                            let slowest = kept.iter().fold(kept[0], |best, timing| if pick(timing)[slew][load] > pick(best)[slew][load] { timing } else { best });
+                            logic.side_text(input, &slowest.chosen.state)
+                        })
+                        .collect();
+                    let _ = writeln!(text, "  {}", row.join(" "));
+                }
+            }
+        }
+    }
+    text
+}
+
+pub fn library(corner: &Corner, cells: &[String], fragments: &[String]) -> String {
+    let mut text = format!(
+        "/* Written by `oscell lib {} {}` from the runs of `oscell char CELL --corner {}`\n   on build/extracted/CELL.spice, the netlist of `signoff extract`. Do not edit. */\n",
+        corner.name,
+        cells.join(" "),
+        corner.name
+    );
+    let _ = writeln!(text, "library (osc_{}) {{", corner.name);
+    for line in [
+        "delay_model : table_lookup;",
+        "time_unit : \"1ns\";",
+        "voltage_unit : \"1V\";",
+        "current_unit : \"1uA\";",
+        "pulling_resistance_unit : \"1kohm\";",
+        "leakage_power_unit : \"1pW\";",
+        "capacitive_load_unit (1,pf);",
+        "nom_process : 1;",
+    ] {
+        let _ = writeln!(text, "  {line}");
+    }
+    let _ = writeln!(text, "  nom_temperature : {};\n  nom_voltage : {};", number(corner.temp), number(corner.vdd));
+    let _ = writeln!(text, "  operating_conditions ({}) {{\n    process : 1;\n    temperature : {};\n    voltage : {};\n  }}", corner.name, number(corner.temp), number(corner.vdd));
+    let _ = writeln!(text, "  default_operating_conditions : {};", corner.name);
+    for (kind, value) in [("input_threshold_pct", 50), ("output_threshold_pct", 50), ("slew_lower_threshold_pct", 20), ("slew_upper_threshold_pct", 80)] {
+        let _ = writeln!(text, "  {kind}_rise : {value};\n  {kind}_fall : {value};");
+    }
+    let _ = writeln!(text, "  slew_derate_from_library : 1;");
+    let _ = writeln!(text, "  default_max_transition : {};\n  default_max_capacitance : {};", number(SLEWS_NS[4]), number(LOADS_PF[4]));
+    for (kind, name, variable) in [("lu_table_template", "delay_5x5", "input_net_transition"), ("power_lut_template", "energy_5x5", "input_transition_time")] {
+        let _ = writeln!(
+            text,
+            "  {kind} ({name}) {{\n    variable_1 : {variable};\n    variable_2 : total_output_net_capacitance;\n    index_1 (\"{}\");\n    index_2 (\"{}\");\n  }}",
+            index_line(&SLEWS_NS),
+            index_line(&LOADS_PF)
+        );
+    }
+    for fragment in fragments {
+        text += fragment;
+    }
+    text += "}\n";
+    text
+}
+
+// EXTRACTED NETLIST
+
+/// The ports of the cell's subcircuit in the extracted netlist; any line that is not understood fails.
+pub fn extracted_ports(path: &Path, cell: &str) -> Result<Vec<String>, String> {
+    let text = std::fs::read_to_string(path).map_err(|error| format!("{}: {error}; run signoff extract first", path.display()))?;
+    let file = path.display().to_string();
+    let mut ports = None;
+    let mut ended = false;
+    for (index, line) in text.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let fail = |message: &str| Err(format!("{file}:{}: {message}", index + 1));
+        let Some(first) = words.first() else { continue };
+        let lower = first.to_ascii_lowercase();
+        if lower.starts_with('*') {
+            continue;
+        }
+        match (lower.as_str(), &ports, ended) {
+            (".subckt", None, false) if words.len() >= 2 && words[1] == cell => ports = Some(words[2..].iter().map(|word| word.to_string()).collect::<Vec<_>>()),
+            (".subckt", _, _) => return fail("unexpected .subckt"),
+            (".ends", Some(_), false) => ended = true,
+            (_, Some(_), false) if lower.starts_with('x') && words.len() >= 6 => {}
+            (_, Some(_), false) if (lower.starts_with('c') || lower.starts_with('r')) && words.len() == 4 => {
+                if spice_number(words[3]).is_none() {
+                    return fail(&format!("bad value '{}'", words[3]));
+                }
+            }
+            (_, Some(_), false) if lower.starts_with('+') => {}
+            _ => return fail(&format!("line not understood: '{}'", line.trim())),
+        }
+    }
+    match (ports, ended) {
+        (Some(ports), true) => Ok(ports),
+        (Some(_), false) => Err(format!("{file}: no .ends")),
+        (None, _) => Err(format!("{file}: no subcircuit {cell}")),
+    }
+}
+
+fn spice_number(text: &str) -> Option<f64> {
+    let lower = text.to_ascii_lowercase();
+    let split = lower.find(|character: char| character.is_ascii_alphabetic() && character != 'e').unwrap_or(lower.len());
+    let (digits, suffix) = lower.split_at(split);
+    let scale = match suffix {
+        "" => 1.0,
+        "f" => 1e-15,
+        "p" => 1e-12,
+        "n" => 1e-9,
+        "u" => 1e-6,
+        "m" => 1e-3,
+        "k" => 1e3,
+        "meg" => 1e6,
+        _ => return None,
+    };
+    digits.parse::<f64>().ok().filter(|value| value.is_finite()).map(|value| value * scale)
+}
+
+/// Cell area from the SIZE of the built LEF.
+pub fn lef_area(path: &Path) -> Result<f64, String> {
+    let text = std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))?;
+    let line = text.lines().map(str::trim).find(|line| line.starts_with("SIZE ")).ok_or_else(|| format!("{}: no SIZE", path.display()))?;
+    let words: Vec<&str> = line.trim_end_matches(';').split_whitespace().collect();
+    match words.as_slice() {
+        ["SIZE", width, "BY", height] => {
+            let (width, height): (f64, f64) = (width.parse().map_err(|_| format!("bad SIZE '{line}'"))?, height.parse().map_err(|_| format!("bad SIZE '{line}'"))?);
+            Ok((width * height * 1e4).round() / 1e4)
+        }
+        _ => Err(format!("{}: bad SIZE '{line}'", path.display())),
+    }
+}
+
+// RUN
+
+pub fn run_folder(root: &Path, corner: &str, cell: &str) -> PathBuf {
+    root.join("build/char").join(corner).join(cell)
+}
+
+fn write(path: &Path, text: &str) -> Result<(), String> {
+    std::fs::write(path, text).map_err(|error| format!("{}: {error}", path.display()))
+}
+
+fn read_plan(path: &Path) -> Result<Plan, String> {
+    let text = std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))?;
+    serde_json::from_str(&text).map_err(|error| format!("{}: {error}", path.display()))
+}
+
+/// Called by ngspice between the search and the grid: keeps the states and writes grid.ngs.
+pub fn pick(root: &Path, corner: &str, cell: &str) -> Result<(), String> {
+    let folder = run_folder(root, corner, cell);
+    let result = (|| {
+        let plan = read_plan(&folder.join("search.json"))?;
+        let leak = leakage(&plan, &folder)?;
+        let mut search = Vec::new();
+        for transient in &plan.transients {
+            let point = measure_point(&plan, transient, &folder, &leak)?;
+            search.push((point.slew, point.load, point.edges));
+        }
+        let chosen = choose(&plan.groups, &search)?;
+        let grid = grid_plan(&plan, &chosen)?;
+        let searched = plan.transients.len();
+        if searched + grid.transients.len() > plan.limits.transients {
+            return Err(format!("{} transients, over the limit of {}", searched + grid.transients.len(), plan.limits.transients));
+        }
+        write(&folder.join("chosen.json"), &serde_json::to_string_pretty(&chosen).unwrap())?;
+        write(&folder.join("grid.json"), &serde_json::to_string_pretty(&grid).unwrap())?;
+        let mut script = String::from("*ng_script\n");
+        for transient in &grid.transients {
+            script += &transient_commands(&grid, transient);
+        }
+        write(&folder.join("grid.ngs"), &script)
+    })();
+    if let Err(message) = &result {
+        let _ = std::fs::write(folder.join("pick.error"), message);
+    }
+    result
+}
+
+const NGSPICE_ERRORS: [&str; 9] = [
+    "error",
+    "fatal",
+    "timestep too small",
+    "aborted",
+    "no such command",
+    "unable to",
+    "cannot",
+    "could not",
+    "singular matrix",
+];
+
+fn log_errors(log: &str) -> Vec<String> {
+    log.lines()
+        .filter(|line| {
+            let lower = line.to_ascii_lowercase();
+            NGSPICE_ERRORS.iter().any(|word| lower.contains(word))
+        })
+        .map(|line| line.trim().to_string())
+        .collect()
+}
+
+pub struct Summary {
+    pub transients: usize,
+    pub steps: usize,
+    pub points: usize,
+    pub seconds: f64,
+}
+
+pub fn characterise(root: &Path, cell: &str, corner_name: &str, kit: &str, limits: Limits) -> Result<Summary, String> {
+    let kit = Kit::find(kit)?;
+    let spec = CellSpec::load(root, cell)?;
+    let corner = corner(root, corner_name)?;
+    let extracted = root.join("build/extracted").join(format!("{cell}.spice")).canonicalize().map_err(|error| format!("build/extracted/{cell}.spice: {error}; run signoff extract first"))?;
+    let ports = extracted_ports(&extracted, cell)?;
+    let expected: Vec<String> = spec.pins.iter().map(|(pin, _)| pin.clone()).collect();
+    if ports != expected {
+        return Err(format!("{}: ports {} differ from the schematic's {}", extracted.display(), ports.join(" "), expected.join(" ")));
+    }
+    let area = lef_area(&root.join("build/lef").join(format!("{cell}.lef")))?;
+    let plan = search_plan(&spec, &corner, limits)?;
+
+    // RUN FOLDER
+    let folder = run_folder(root, corner_name, cell);
+    if folder.exists() {
+        std::fs::remove_dir_all(&folder).map_err(|error| format!("{}: {error}", folder.display()))?;
+    }
+    std::fs::create_dir_all(&folder).map_err(|error| format!("{}: {error}", folder.display()))?;
+    let root = root.canonicalize().map_err(|error| error.to_string())?;
+    let exe = std::env::current_exe().map_err(|error| error.to_string())?;
+    for path in [&exe, &root] {
+        if path.display().to_string().contains(char::is_whitespace) {
+            return Err(format!("{}: ngspice's shell command needs a path without spaces", path.display()));
+        }
+    }
+    let pick = format!("{} char-pick {cell} --corner {corner_name} --root {}", exe.display(), root.display());
+    let mut init = String::from("set num_threads=1\n");
+    for model in &kit.osdi {
+        let _ = writeln!(init, "osdi '{}'", model.display());
+    }
+    write(&folder.join(".spiceinit"), &init)?;
+    write(&folder.join("search.json"), &serde_json::to_string_pretty(&plan).unwrap())?;
+    write(&folder.join("deck.sp"), &deck(&plan, &kit, &extracted, &ports, &pick))?;
+
+    // NGSPICE, one process for the cell and corner
+    let started = std::time::Instant::now();
+    let output = Command::new("ngspice")
+        .arg("-b")
+        .arg("deck.sp")
+        .current_dir(&folder)
+        .env("SPICE_USERINIT_DIR", &folder)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .map_err(|error| format!("ngspice: {error}"))?;
+    let seconds = started.elapsed().as_secs_f64();
+    let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    write(&folder.join("ngspice.log"), &log)?;
+    if let Ok(message) = std::fs::read_to_string(folder.join("pick.error")) {
+        return Err(format!("{cell} at {corner_name}: {message}"));
+    }
+    let errors = log_errors(&log);
+    if !output.status.success() || !errors.is_empty() {
+        return Err(format!("{cell} at {corner_name}: ngspice failed ({}); {}; see {}", output.status, errors.first().map_or("", String::as_str), folder.join("ngspice.log").display()));
+    }
+
+    // MEASURE
+    let grid = read_plan(&folder.join("grid.json"))?;
+    let chosen: Vec<Chosen> = serde_json::from_str(&std::fs::read_to_string(folder.join("chosen.json")).map_err(|error| error.to_string())?).map_err(|error| error.to_string())?;
+    let leak = leakage(&plan, &folder)?;
+    let mut points = Vec::new();
+    for transient in plan.transients.iter().chain(&grid.transients) {
+        points.push(measure_point(&plan, transient, &folder, &leak)?);
+    }
+    let (rise_capacitance_pf, fall_capacitance_pf) = capacitances(&plan, &points)?;
+    let groups = tables(&plan, &chosen, &points)?;
+    let steps = plan.transients.iter().chain(&grid.transients).map(|transient| transient.steps.len()).sum();
+    let result = CellResult {
+        area,
+        leakage_pw: leak.iter().map(|watts| watts * 1e12).collect(),
+        rise_capacitance_pf,
+        fall_capacitance_pf,
+        groups,
+        transients: points.len(),
+        steps,
+        points: points.iter().map(|point| point.points).sum(),
+        plan,
+    };
+    let out = root.join("build/char").join(corner_name);
+    write(&out.join(format!("{cell}.lib")), &cell_liberty(&result))?;
+    write(&out.join(format!("{cell}.states")), &states_text(&result))?;
+    let summary = Summary { transients: result.transients, steps: result.steps, points: result.points, seconds };
+    write(
+        &out.join(format!("{cell}.counts")),
+        &format!("transients {}\nsteps {}\npoints {}\nseconds {:.1}\n", summary.transients, summary.steps, summary.points, summary.seconds),
+    )?;
+    Ok(summary)
+}
+
+/// build/lib/osc_CORNER.lib and .states from the cells' characterised fragments.
+pub fn write_library(root: &Path, corner_name: &str, cells: &[String]) -> Result<(), String> {
+    let corner = corner(root, corner_name)?;
+    let folder = root.join("build/char").join(corner_name);
+    let read = |name: String| std::fs::read_to_string(folder.join(&name)).map_err(|error| format!("build/char/{corner_name}/{name}: {error}; run oscell char first"));
+    let fragments = cells.iter().map(|cell| read(format!("{cell}.lib"))).collect::<Result<Vec<_>, _>>()?;
+    let mut states = format!("# Side states of each arc at {corner_name}, written by `oscell lib {corner_name} {}`. Do not edit.\n", cells.join(" "));
+    for cell in cells {
+        states += &read(format!("{cell}.states"))?;
+    }
+    let out = root.join("build/lib");
+    std::fs::create_dir_all(&out).map_err(|error| error.to_string())?;
+    write(&out.join(format!("osc_{corner_name}.lib")), &library(&corner, cells, &fragments))?;
+    write(&out.join(format!("osc_{corner_name}.states")), &states)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn pg() -> Logic {
+        Logic { inputs: vec!["A".into(), "B".into()], outputs: vec!["G".into(), "P".into()], functions: vec!["(A&B)".into(), "(A^B)".into()] }
+    }
+
+    #[test]
+    fn groups_of_pg() {
+        let groups = pg().groups().unwrap();
+        let summary: Vec<(usize, usize, bool, usize)> = groups.iter().map(|group| (group.input, group.output, group.positive, group.states.len())).collect();
+        assert_eq!(summary, vec![(0, 0, true, 1), (1, 0, true, 1), (0, 1, true, 1), (0, 1, false, 1), (1, 1, true, 1), (1, 1, false, 1)]);
+        assert_eq!(groups[0].states[0], vec![false, true]);
+    }
+
+    #[test]
+    fn walk_visits_every_toggle_once_each_way() {
+        let groups = pg().groups().unwrap();
+        let toggles = all_toggles(&groups);
+        assert_eq!(toggles.len(), 4);
+        let moves = walk(&toggles);
+        for toggle in &toggles {
+            let mut high = toggle.base.clone();
+            high[toggle.input] = true;
+            assert_eq!(moves.iter().filter(|(from, to, measured)| *from == toggle.base && *to == high && *measured == Some(toggle.input)).count(), 1);
+            assert_eq!(moves.iter().filter(|(from, to, measured)| *from == high && *to == toggle.base && *measured == Some(toggle.input)).count(), 1);
+        }
+        for pair in moves.windows(2) {
+            assert_eq!(pair[0].1, pair[1].0);
+        }
+        for (from, to, measured) in &moves {
+            if measured.is_some() {
+                assert_eq!(from.iter().zip(to).filter(|(a, b)| a != b).count(), 1);
+            }
+        }
+    }
+
+    fn edge(input: usize, base: Vec<bool>, output: usize, rising: bool, delay: f64) -> Edge {
+        Edge { input, rising, base, outputs: vec![OutputEdge { output, rising, delay_ns: delay, slew_ns: 0.1 }], energy_pj: 0.0, capacitance_pf: 0.0 }
+    }
+
+    // two states of one arc, the first slower in one case and the second in the other
+    fn two_states(first: f64, second: f64) -> Vec<Chosen> {
+        let group = Group { input: 0, output: 0, positive: true, states: vec![vec![false, false, true], vec![false, true, false]] };
+        let mut search = Vec::new();
+        for &(slew, load) in &SEARCH_POINTS {
+            let edges = vec![
+                edge(0, vec![false, false, true], 0, true, first),
+                edge(0, vec![false, false, true], 0, false, first),
+                edge(0, vec![false, true, false], 0, true, second),
+                edge(0, vec![false, true, false], 0, false, second),
+            ];
+            search.push((slew, load, edges));
+        }
+        choose(&[group], &search).unwrap()
+    }
+
+    #[test]
+    fn keeps_slowest_and_fastest_in_both_orders() {
+        for (first, second) in [(0.30, 0.20), (0.20, 0.30)] {
+            let chosen = two_states(first, second);
+            assert_eq!(chosen.len(), 2);
+            let slow_state = if first > second { vec![false, false, true] } else { vec![false, true, false] };
+            let slow = chosen.iter().find(|item| item.state == slow_state).unwrap();
+            assert!(slow.reasons.iter().all(|reason| reason.starts_with("slowest")), "{:?}", slow.reasons);
+            let fast = chosen.iter().find(|item| item.state != slow_state).unwrap();
+            assert!(fast.reasons.iter().all(|reason| reason.starts_with("fastest")), "{:?}", fast.reasons);
+        }
+    }
+
+    #[test]
+    fn missing_state_measurement_fails() {
+        let group = Group { input: 0, output: 0, positive: true, states: vec![vec![false, true]] };
+        let search = vec![(2, 2, vec![edge(0, vec![false, false], 0, true, 0.1)])];
+        assert!(choose(&[group], &search).is_err());
+    }
+
+    #[test]
+    fn step_and_transient_limits() {
+        let toggles = all_toggles(&pg().groups().unwrap());
+        let needed = walk(&toggles).len();
+        let exact = Limits { steps: needed, ..Limits::default() };
+        assert!(transient(0, 0, &toggles, &exact).is_ok());
+        let short = Limits { steps: needed - 1, ..Limits::default() };
+        assert!(transient(0, 0, &toggles, &short).unwrap_err().contains("over the limit"));
+    }
+
+    #[test]
+    fn numbers_keep_six_digits() {
+        assert_eq!(number(0.0718354), "0.0718354");
+        assert_eq!(number(1.23456789), "1.23457");
+        assert_eq!(number(-0.00012345678), "-0.000123457");
+        assert_eq!(number(25.0), "25");
+        assert_eq!(number(0.0), "0");
+    }
+
+    #[test]
+    fn spice_numbers() {
+        assert_eq!(spice_number("3.7829e-16"), Some(3.7829e-16));
+        assert_eq!(spice_number("0.2516p"), Some(0.2516e-12));
+        assert_eq!(spice_number("2x"), None);
+    }
+}
