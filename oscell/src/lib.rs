@@ -2,6 +2,7 @@ pub mod cellspec;
 pub mod frame;
 pub mod geom;
 pub mod layout;
+pub mod liberty;
 pub mod logic;
 pub mod netlist;
 pub mod place;
