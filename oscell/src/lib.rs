@@ -1,4 +1,5 @@
 pub mod cellspec;
+pub mod cellviews;
 pub mod frame;
 pub mod geom;
 pub mod layout;
