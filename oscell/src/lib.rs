@@ -1,8 +1,10 @@
 pub mod cellspec;
+pub mod cellviews;
 pub mod char;
 pub mod frame;
 pub mod geom;
 pub mod layout;
+pub mod liberty;
 pub mod logic;
 pub mod netlist;
 pub mod place;
