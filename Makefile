@@ -1,26 +1,33 @@
 CELLS := osc_pg_1
+CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 OSCELL := target/release/oscell
 PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := build/venv
+CONFIG := signoff/osc_cells.toml
 export PDK_ROOT ?= /opt/pdk
 
 SOURCES := $(wildcard oscell/src/*.rs) oscell/Cargo.toml Cargo.toml Cargo.lock
 TECH := tech/sg13g2_template.toml tech/rule_terms.toml
+LIBS := $(CORNERS:%=build/lib/osc_%.lib)
+MODELS := $(CELLS:%=build/verilog/%.v) $(CELLS:%=build/doc/datasheets/%.md)
 
 # step with its wall time
 define timed
 	@start=$$(date +%s); $(2); status=$$?; echo "time $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all test views template faultcell cargo-test pytest proofs signoff
+.PHONY: all layouts test views template faultcell cargo-test pytest proofs fo4 signoff
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef)
+all: layouts $(LIBS) $(MODELS)
+
+layouts: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef)
 
 $(OSCELL): $(SOURCES)
 	$(call timed,cargo build,cargo build --release --locked)
 
+# LAYOUT
 .SECONDEXPANSION:
 build/cells/%/solution.json: cells/$$*/$$*.cdl cells/$$*/solve.txt $(TECH) $(OSCELL)
 	$(call timed,solve $*,$(OSCELL) solve $*)
@@ -28,9 +35,37 @@ build/cells/%/solution.json: cells/$$*/$$*.cdl cells/$$*/solve.txt $(TECH) $(OSC
 build/gds/%.gds build/lef/%.lef: build/cells/%/solution.json
 	$(call timed,write $*,$(OSCELL) write $*)
 
-# copy the built LEF over the committed one
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
+	$(call timed,extract $*,signoff extract $(CONFIG) $*)
+
+# CHARACTERISATION, one ngspice process a cell and corner; the stem is CORNER/CELL
+build/char/%.lib: build/extracted/$$(*F).spice build/lef/$$(*F).lef cells/$$(*F)/cell.toml signoff/osc_cells.limits.toml $(OSCELL)
+	$(call timed,char $(*F) $(*D),$(OSCELL) char $(*F) --corner $(*D))
+
+build/lib/osc_%.lib: $$(foreach cell,$(CELLS),build/char/$$*/$$(cell).lib)
+	$(OSCELL) lib $* $(CELLS)
+
+# FO4 BENCH and its lumped-load check
+build/bench/fo4.csv: benches/fo4.sp benches/fo4_lumped.sp benches/fo4_compare.py $(CELLS:%=build/gds/%.gds) $(CONFIG)
+	$(call timed,fo4 bench,signoff sim $(CONFIG) fo4 > build/bench_fo4.out)
+	$(call timed,fo4 lumped,signoff sim $(CONFIG) fo4_lumped > build/bench_fo4_lumped.out)
+	mkdir -p build/bench
+	cp build/signoff/osc_cells.sim.fo4/spec/values.csv build/bench/fo4.csv
+	cp build/signoff/osc_cells.sim.fo4_lumped/spec/values.csv build/bench/fo4_lumped.csv
+
+fo4: build/bench/fo4.csv $(VENV)/bin/pytest
+	$(call timed,fo4 compare,$(VENV)/bin/python benches/fo4_compare.py build/bench/fo4.csv build/bench/fo4_lumped.csv)
+
+# VERILOG AND DATASHEETS
+build/verilog/%.v build/doc/datasheets/%.md: $(LIBS) build/bench/fo4.csv cells/$$*/cell.toml build/lef/%.lef
+	$(OSCELL) views $*
+
+# copy the built views over the committed ones
 views: all
 	cp $(CELLS:%=build/lef/%.lef) lef/
+	cp $(LIBS) $(LIBS:.lib=.states) lib/
+	cp $(CELLS:%=build/verilog/%.v) verilog/
+	cp $(CELLS:%=build/doc/datasheets/%.md) doc/datasheets/
 
 template:
 	$(PYTHON_EXE) scripts/measure_template.py -o tech/sg13g2_template.toml
@@ -51,16 +86,18 @@ cargo-test:
 pytest: $(VENV)/bin/pytest
 	$(call timed,pytest,$(VENV)/bin/python -m pytest -q -p no:cacheprovider tests/python)
 
-proofs: all
+proofs: layouts
 	$(call timed,proofs,for cell in $(CELLS); do $(OSCELL) proof $$cell || exit 1; done)
 
 signoff: all
-	$(call timed,signoff cells,signoff run signoff/osc_cells.toml)
+	$(call timed,signoff cells,signoff run $(CONFIG))
 
 test: all
 	@echo "== signoff/pending"; cat signoff/pending
+	@for cell in $(CELLS); do for corner in $(CORNERS); do echo "counts $$cell $$corner: $$(tr '\n' ' ' < build/char/$$corner/$$cell.counts)"; done; done
 	$(MAKE) --no-print-directory cargo-test
 	$(MAKE) --no-print-directory pytest
 	$(MAKE) --no-print-directory proofs
+	$(MAKE) --no-print-directory fo4
 	$(MAKE) --no-print-directory signoff
 	@echo "== signoff/pending"; cat signoff/pending

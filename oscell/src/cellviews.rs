@@ -692,10 +692,7 @@ pub fn write_views(root: &Path, cell: &str) -> Result<(), String> {
     let spec = CellSpec::load(root, cell)?;
     let build = root.join("build");
     let liberty = |corner: &str| build.join("lib").join(format!("osc_{corner}.lib"));
-    let mut libs = vec![(TYPICAL.to_string(), Liberty::read(&liberty(TYPICAL))?), (SLOW.to_string(), Liberty::read(&liberty(SLOW))?)];
-    if liberty(FAST).exists() {
-        libs.push((FAST.to_string(), Liberty::read(&liberty(FAST))?));
-    }
+    let libs = [TYPICAL, SLOW, FAST].iter().map(|corner| Ok((corner.to_string(), Liberty::read(&liberty(corner))?))).collect::<Result<Vec<_>, String>>()?;
     let size = lef_size(&build.join("lef").join(format!("{cell}.lef")), cell)?;
     let fo4 = Fo4Values::read(&build.join("bench").join("fo4.csv"))?;
     let pdk = std::env::var("PDK_ROOT").ok().filter(|root| !root.is_empty()).unwrap_or_else(|| "/opt/pdk".into());

@@ -64,14 +64,14 @@ pub fn corner(root: &Path, name: &str) -> Result<Corner, String> {
 
 #[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Limits {
-    pub transients: usize,
-    pub steps: usize,
-    pub points: usize,
+    pub transients: usize, // a cell at a corner
+    pub edges: usize,      // at one grid point
+    pub points: usize,     // in one transient
 }
 
 impl Default for Limits {
     fn default() -> Self {
-        Limits { transients: 40, steps: 600, points: 2_000_000 }
+        Limits { transients: 4000, edges: 200, points: 100_000 }
     }
 }
 
@@ -177,50 +177,33 @@ pub struct Transient {
     pub raw: String,
 }
 
-/// Vectors visited: each toggle rises and falls from its base, with a set-up step where the base differs.
-pub fn walk(toggles: &[Toggle]) -> Vec<(Vec<bool>, Vec<bool>, Option<usize>)> {
-    let mut remaining: Vec<&Toggle> = toggles.iter().collect();
-    let mut moves = Vec::new();
-    let Some(first) = remaining.first() else { return moves };
-    let mut current = first.base.clone();
-    while !remaining.is_empty() {
-        let distance = |toggle: &&Toggle| toggle.base.iter().zip(&current).filter(|(a, b)| a != b).count();
-        let index = (0..remaining.len()).min_by_key(|&index| (distance(&remaining[index]), index)).unwrap();
-        let toggle = remaining.remove(index);
-        if toggle.base != current {
-            moves.push((current.clone(), toggle.base.clone(), None));
-        }
-        let mut high = toggle.base.clone();
-        high[toggle.input] = true;
-        moves.push((toggle.base.clone(), high.clone(), Some(toggle.input)));
-        moves.push((high, toggle.base.clone(), Some(toggle.input)));
-        current = toggle.base.clone();
+// One transient a measured edge, started from the DC operating point of the state before it.
+// A walk through every arc in one transient left the OAI stack node of osc_pg_1 where the walk's
+// history put it, 0.2 V under its DC level, and A to P came out 2.8% fast.
+pub fn edge_transients(slew: usize, load: usize, toggles: &[Toggle], limits: &Limits) -> Result<Vec<Transient>, String> {
+    if 2 * toggles.len() > limits.edges {
+        return Err(format!("point ({slew},{load}) needs {} edges, over the limit of {}", 2 * toggles.len(), limits.edges));
     }
-    moves
-}
-
-pub fn transient(slew: usize, load: usize, toggles: &[Toggle], limits: &Limits) -> Result<Transient, String> {
     let ramp_ns = SLEWS_NS[slew] / SLEW_SPAN;
     let step_ns = ramp_ns + 0.5 + SETTLE_OHMS * LOADS_PF[load] * 1e-3;
-    let moves = walk(toggles);
-    if moves.len() > limits.steps {
-        return Err(format!("point ({slew},{load}) needs {} steps, over the limit of {}", moves.len(), limits.steps));
+    let mut transients = Vec::new();
+    for toggle in toggles {
+        let mut high = toggle.base.clone();
+        high[toggle.input] = true;
+        for (from, to) in [(toggle.base.clone(), high.clone()), (high, toggle.base.clone())] {
+            transients.push(Transient {
+                slew,
+                load,
+                ramp_ns,
+                step_ns,
+                stop_ns: START_NS + step_ns,
+                max_step_ns: if load == 0 { FINE_STEP_NS } else { MAX_STEP_NS },
+                steps: vec![Step { start_ns: START_NS, from, to, measured: Some(toggle.input) }],
+                raw: format!("edge_{slew}_{load}_{}.raw", transients.len()),
+            });
+        }
     }
-    let steps: Vec<Step> = moves
-        .into_iter()
-        .enumerate()
-        .map(|(index, (from, to, measured))| Step { start_ns: START_NS + index as f64 * step_ns, from, to, measured })
-        .collect();
-    Ok(Transient {
-        slew,
-        load,
-        ramp_ns,
-        step_ns,
-        stop_ns: START_NS + steps.len() as f64 * step_ns,
-        max_step_ns: if load == 0 { FINE_STEP_NS } else { MAX_STEP_NS },
-        steps,
-        raw: format!("grid_{slew}_{load}.raw"),
-    })
+    Ok(transients)
 }
 
 // PLAN
@@ -257,12 +240,14 @@ pub fn search_plan(spec: &CellSpec, corner: &Corner, limits: Limits) -> Result<P
     if groups.is_empty() {
         return Err(format!("{}: no input switches any output", spec.name));
     }
-    let total = SLEWS_NS.len() * LOADS_PF.len();
-    if total > limits.transients {
-        return Err(format!("{}: {total} transients, over the limit of {}", spec.name, limits.transients));
-    }
     let toggles = all_toggles(&groups);
-    let transients = SEARCH_POINTS.iter().map(|&(slew, load)| transient(slew, load, &toggles, &limits)).collect::<Result<_, _>>()?;
+    let mut transients = Vec::new();
+    for &(slew, load) in &SEARCH_POINTS {
+        transients.extend(edge_transients(slew, load, &toggles, &limits)?);
+    }
+    if transients.len() > limits.transients {
+        return Err(format!("{}: the search needs {} transients, over the limit of {}", spec.name, transients.len(), limits.transients));
+    }
     Ok(Plan {
         cell: spec.name.clone(),
         corner: corner.clone(),
@@ -505,10 +490,21 @@ pub fn measure(plan: &Plan, transient: &Transient, waves: &Waves, leakage: &[f64
     Ok(edges)
 }
 
-pub fn measure_point(plan: &Plan, transient: &Transient, folder: &Path, leakage: &[f64]) -> Result<Point, String> {
-    let waves = raw::read(&folder.join(&transient.raw), plan.limits.points)?;
-    let edges = measure(plan, transient, &waves, leakage)?;
-    Ok(Point { slew: transient.slew, load: transient.load, edges, points: waves.points() })
+/// The edges of each grid point, from its transients.
+pub fn measure_points(plan: &Plan, transients: &[Transient], folder: &Path, leakage: &[f64]) -> Result<Vec<Point>, String> {
+    let mut points: Vec<Point> = Vec::new();
+    for transient in transients {
+        let waves = raw::read(&folder.join(&transient.raw), plan.limits.points)?;
+        let edges = measure(plan, transient, &waves, leakage)?;
+        match points.iter_mut().find(|point| point.slew == transient.slew && point.load == transient.load) {
+            Some(point) => {
+                point.edges.extend(edges);
+                point.points += waves.points();
+            }
+            None => points.push(Point { slew: transient.slew, load: transient.load, edges, points: waves.points() }),
+        }
+    }
+    Ok(points)
 }
 
 // SIDE STATES
@@ -585,7 +581,7 @@ pub fn grid_plan(plan: &Plan, chosen: &[Chosen]) -> Result<Plan, String> {
     for slew in 0..SLEWS_NS.len() {
         for load in 0..LOADS_PF.len() {
             if !SEARCH_POINTS.contains(&(slew, load)) {
-                transients.push(transient(slew, load, &toggles, &plan.limits)?);
+                transients.extend(edge_transients(slew, load, &toggles, &plan.limits)?);
             }
         }
     }
@@ -614,7 +610,7 @@ pub struct CellResult {
     pub fall_capacitance_pf: Vec<f64>,
     pub groups: Vec<TimingGroup>,
     pub transients: usize,
-    pub steps: usize,
+    pub edges: usize,
     pub points: usize,
 }
 
@@ -945,11 +941,7 @@ pub fn pick(root: &Path, corner: &str, cell: &str) -> Result<(), String> {
     let result = (|| {
         let plan = read_plan(&folder.join("search.json"))?;
         let leak = leakage(&plan, &folder)?;
-        let mut search = Vec::new();
-        for transient in &plan.transients {
-            let point = measure_point(&plan, transient, &folder, &leak)?;
-            search.push((point.slew, point.load, point.edges));
-        }
+        let search: Vec<(usize, usize, Vec<Edge>)> = measure_points(&plan, &plan.transients, &folder, &leak)?.into_iter().map(|point| (point.slew, point.load, point.edges)).collect();
         let chosen = choose(&plan.groups, &search)?;
         let grid = grid_plan(&plan, &chosen)?;
         let searched = plan.transients.len();
@@ -994,7 +986,7 @@ fn log_errors(log: &str) -> Vec<String> {
 
 pub struct Summary {
     pub transients: usize,
-    pub steps: usize,
+    pub edges: usize,
     pub points: usize,
     pub seconds: f64,
 }
@@ -1059,31 +1051,29 @@ pub fn characterise(root: &Path, cell: &str, corner_name: &str, kit: &str, limit
     let grid = read_plan(&folder.join("grid.json"))?;
     let chosen: Vec<Chosen> = serde_json::from_str(&std::fs::read_to_string(folder.join("chosen.json")).map_err(|error| error.to_string())?).map_err(|error| error.to_string())?;
     let leak = leakage(&plan, &folder)?;
-    let mut points = Vec::new();
-    for transient in plan.transients.iter().chain(&grid.transients) {
-        points.push(measure_point(&plan, transient, &folder, &leak)?);
-    }
+    let transients: Vec<Transient> = plan.transients.iter().chain(&grid.transients).cloned().collect();
+    let points = measure_points(&plan, &transients, &folder, &leak)?;
     let (rise_capacitance_pf, fall_capacitance_pf) = capacitances(&plan, &points)?;
     let groups = tables(&plan, &chosen, &points)?;
-    let steps = plan.transients.iter().chain(&grid.transients).map(|transient| transient.steps.len()).sum();
+    let edges = transients.iter().map(|transient| transient.steps.len()).sum();
     let result = CellResult {
         area,
         leakage_pw: leak.iter().map(|watts| watts * 1e12).collect(),
         rise_capacitance_pf,
         fall_capacitance_pf,
         groups,
-        transients: points.len(),
-        steps,
+        transients: transients.len(),
+        edges,
         points: points.iter().map(|point| point.points).sum(),
         plan,
     };
     let out = root.join("build/char").join(corner_name);
     write(&out.join(format!("{cell}.lib")), &cell_liberty(&result))?;
     write(&out.join(format!("{cell}.states")), &states_text(&result))?;
-    let summary = Summary { transients: result.transients, steps: result.steps, points: result.points, seconds };
+    let summary = Summary { transients: result.transients, edges: result.edges, points: result.points, seconds };
     write(
         &out.join(format!("{cell}.counts")),
-        &format!("transients {}\nsteps {}\npoints {}\nseconds {:.1}\n", summary.transients, summary.steps, summary.points, summary.seconds),
+        &format!("transients {}\nedges {}\npoints {}\nseconds {:.1}\n", summary.transients, summary.edges, summary.points, summary.seconds),
     )?;
     Ok(summary)
 }
@@ -1121,25 +1111,24 @@ mod tests {
     }
 
     #[test]
-    fn walk_visits_every_toggle_once_each_way() {
-        let groups = pg().groups().unwrap();
-        let toggles = all_toggles(&groups);
+    fn every_toggle_rises_and_falls_from_its_own_state() {
+        let toggles = all_toggles(&pg().groups().unwrap());
         assert_eq!(toggles.len(), 4);
-        let moves = walk(&toggles);
+        let transients = edge_transients(2, 2, &toggles, &Limits::default()).unwrap();
+        assert_eq!(transients.len(), 8);
         for toggle in &toggles {
             let mut high = toggle.base.clone();
             high[toggle.input] = true;
-            assert_eq!(moves.iter().filter(|(from, to, measured)| *from == toggle.base && *to == high && *measured == Some(toggle.input)).count(), 1);
-            assert_eq!(moves.iter().filter(|(from, to, measured)| *from == high && *to == toggle.base && *measured == Some(toggle.input)).count(), 1);
-        }
-        for pair in moves.windows(2) {
-            assert_eq!(pair[0].1, pair[1].0);
-        }
-        for (from, to, measured) in &moves {
-            if measured.is_some() {
-                assert_eq!(from.iter().zip(to).filter(|(a, b)| a != b).count(), 1);
+            for (from, to) in [(&toggle.base, &high), (&high, &toggle.base)] {
+                let found: Vec<&Transient> = transients.iter().filter(|transient| transient.steps[0].from == *from && transient.steps[0].to == *to).collect();
+                assert_eq!(found.len(), 1);
+                assert_eq!(found[0].steps.len(), 1);
+                assert_eq!(found[0].steps[0].measured, Some(toggle.input));
             }
         }
+        let mut raws: Vec<&str> = transients.iter().map(|transient| transient.raw.as_str()).collect();
+        raws.dedup();
+        assert_eq!(raws.len(), 8);
     }
 
     fn edge(input: usize, base: Vec<bool>, output: usize, rising: bool, delay: f64) -> Edge {
@@ -1183,13 +1172,24 @@ mod tests {
     }
 
     #[test]
-    fn step_and_transient_limits() {
+    fn edge_and_transient_limits() {
         let toggles = all_toggles(&pg().groups().unwrap());
-        let needed = walk(&toggles).len();
-        let exact = Limits { steps: needed, ..Limits::default() };
-        assert!(transient(0, 0, &toggles, &exact).is_ok());
-        let short = Limits { steps: needed - 1, ..Limits::default() };
-        assert!(transient(0, 0, &toggles, &short).unwrap_err().contains("over the limit"));
+        let exact = Limits { edges: 8, ..Limits::default() };
+        assert!(edge_transients(0, 0, &toggles, &exact).is_ok());
+        let short = Limits { edges: 7, ..Limits::default() };
+        assert!(edge_transients(0, 0, &toggles, &short).unwrap_err().contains("8 edges, over the limit of 7"));
+
+        let spec = pg_spec();
+        let corner = Corner { name: "typ".into(), process: "tt".into(), vdd: 1.2, temp: 25.0 };
+        assert_eq!(search_plan(&spec, &corner, Limits { transients: 40, ..Limits::default() }).unwrap().transients.len(), 40);
+        let error = search_plan(&spec, &corner, Limits { transients: 39, ..Limits::default() }).unwrap_err();
+        assert!(error.contains("40 transients, over the limit of 39"), "{error}");
+    }
+
+    fn pg_spec() -> CellSpec {
+        let text = "[cell]\nname = \"pg\"\nabout = \"pg\"\n[pins]\nA = \"input\"\nB = \"input\"\nG = \"output\"\nP = \"output\"\nVDD = \"power\"\nVSS = \"ground\"\n[function]\nG = \"A & B\"\nP = \"A ^ B\"\n";
+        let ports: Vec<String> = ["A", "B", "G", "P", "VDD", "VSS"].iter().map(|port| port.to_string()).collect();
+        CellSpec::parse(text, "cell.toml", &ports).unwrap()
     }
 
     #[test]

@@ -3,7 +3,7 @@ use std::process::ExitCode;
 
 use oscell::frame::Frame;
 use oscell::solve::{self, Limits, Proof};
-use oscell::{char, layout, views};
+use oscell::{cellviews, char, layout, views};
 
 const USAGE: &str = "\
 usage: oscell solve CELL [--limit N] [--proof-limit N]
@@ -11,8 +11,9 @@ usage: oscell solve CELL [--limit N] [--proof-limit N]
        oscell proof CELL
        oscell bound CELL
        oscell model CELL --sites N [--placement]
-       oscell char CELL --corner NAME [--transients N] [--steps N] [--points N]
+       oscell char CELL --corner NAME [--transients N] [--edges N] [--points N]
        oscell lib CORNER CELL...
+       oscell views CELL
 options: --root DIR (project root, default .), --kit NAME (default ihp-sg13g2)";
 
 struct Arguments {
@@ -59,7 +60,7 @@ fn parse(mut words: Vec<String>) -> Result<Arguments, String> {
             "--sites" => arguments.sites = Some(count()? as i64),
             "--corner" => arguments.corner = Some(value.clone()),
             "--transients" => arguments.char_limits.transients = count()? as usize,
-            "--steps" => arguments.char_limits.steps = count()? as usize,
+            "--edges" => arguments.char_limits.edges = count()? as usize,
             "--points" => arguments.char_limits.points = count()? as usize,
             other => return Err(format!("unknown option {other}\n{USAGE}")),
         }
@@ -141,8 +142,8 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
             let corner = arguments.corner.as_deref().ok_or("char needs --corner")?;
             let summary = char::characterise(root, cell, corner, kit, arguments.char_limits)?;
             println!(
-                "{cell}: characterised at {corner}: {} transients, {} steps, {} points, {:.1} s of ngspice",
-                summary.transients, summary.steps, summary.points, summary.seconds
+                "{cell}: characterised at {corner}: {} transients, {} edges, {} points, {:.1} s of ngspice",
+                summary.transients, summary.edges, summary.points, summary.seconds
             );
             Ok(ExitCode::SUCCESS)
         }
@@ -157,6 +158,11 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
             }
             char::write_library(root, cell, &arguments.rest)?;
             println!("wrote build/lib/osc_{cell}.lib and build/lib/osc_{cell}.states");
+            Ok(ExitCode::SUCCESS)
+        }
+        "views" => {
+            cellviews::write_views(root, cell)?;
+            println!("{cell}: wrote build/verilog/{cell}.v and build/doc/datasheets/{cell}.md");
             Ok(ExitCode::SUCCESS)
         }
         other => Err(format!("unknown command {other}\n{USAGE}")),
