@@ -435,16 +435,21 @@ pub fn measure(plan: &Plan, transient: &Transient, waves: &Waves, leakage: &[f64
         let before = plan.logic.evaluate(&step.from)?;
         let after = plan.logic.evaluate(&step.to)?;
 
-        // settled at the step's end
-        for (index, pin) in plan.logic.outputs.iter().enumerate() {
-            let wave = waves.column(&format!("v({})", pin.to_ascii_lowercase()))?;
-            let expected = if after[index] { vdd } else { 0.0 };
-            let found = raw::value_at(time, wave, end);
-            if (found - expected).abs() > SETTLED * vdd {
-                return Err(format!("{}: {pin} is at {found:.3} V, not {expected} V, at {:.3} ns, the end of the step from {} to {}; the step is too short", place(), end * 1e9, code(&step.from), code(&step.to)));
+        let settled = || -> Result<(), String> {
+            for (index, pin) in plan.logic.outputs.iter().enumerate() {
+                let wave = waves.column(&format!("v({})", pin.to_ascii_lowercase()))?;
+                let expected = if after[index] { vdd } else { 0.0 };
+                let found = raw::value_at(time, wave, end);
+                if (found - expected).abs() > SETTLED * vdd {
+                    return Err(format!("{}: {pin} is at {found:.3} V, not {expected} V, at {:.3} ns, the end of the step from {} to {}; the step is too short", place(), end * 1e9, code(&step.from), code(&step.to)));
+                }
             }
-        }
-        let Some(input) = step.measured else { continue };
+            Ok(())
+        };
+        let Some(input) = step.measured else {
+            settled()?;
+            continue;
+        };
 
         let rising = step.to[input];
         let pin = &plan.logic.inputs[input];
@@ -473,6 +478,7 @@ pub fn measure(plan: &Plan, transient: &Transient, waves: &Waves, leakage: &[f64
         if outputs.is_empty() {
             return Err(format!("{}: {pin} switches no output in state {}", place(), plan.logic.side_text(input, &step.from)));
         }
+        settled()?;
         let leak = 0.5 * (leakage[code(&step.from)] + leakage[code(&step.to)]);
         let drawn = -raw::integral(time, supply, start, end) * vdd;
         let charge = raw::integral(time, waves.column(&format!("i({})", source(pin)))?, start, end);
@@ -1190,6 +1196,57 @@ mod tests {
         let text = "[cell]\nname = \"pg\"\nabout = \"pg\"\n[pins]\nA = \"input\"\nB = \"input\"\nG = \"output\"\nP = \"output\"\nVDD = \"power\"\nVSS = \"ground\"\n[function]\nG = \"A & B\"\nP = \"A ^ B\"\n";
         let ports: Vec<String> = ["A", "B", "G", "P", "VDD", "VSS"].iter().map(|port| port.to_string()).collect();
         CellSpec::parse(text, "cell.toml", &ports).unwrap()
+    }
+
+    // A rises with B = 1 at the middle point: G rises and P falls, each a straight ramp
+    fn measured(g_high: f64, stop_ns: f64) -> Result<Vec<Edge>, String> {
+        let corner = Corner { name: "typ".into(), process: "tt".into(), vdd: 1.2, temp: 25.0 };
+        let plan = search_plan(&pg_spec(), &corner, Limits::default()).unwrap();
+        let transient = plan.transients.iter().find(|transient| transient.steps[0].from == [false, true] && transient.steps[0].to == [true, true]).unwrap().clone();
+        let ramp = |at: f64, from: f64, to: f64, length: f64| move |time: f64| from + (to - from) * ((time - at) / length).clamp(0.0, 1.0);
+        let input = ramp(START_NS, 0.0, 1.2, transient.ramp_ns);
+        let g = ramp(START_NS + 0.2, 0.0, g_high, 0.1);
+        let p = ramp(START_NS + 0.3, 1.2, 0.0, 0.2);
+        let mut rows = Vec::new();
+        let mut time = 0.0;
+        while time <= stop_ns + 1e-9 {
+            rows.push(vec![time * 1e-9, input(time), 1.2, g(time), p(time), -2e-6, -1e-7, 0.0]);
+            time += 0.001;
+        }
+        let bytes = raw::write_raw(&["time", "v(a)", "v(b)", "v(g)", "v(p)", "i(vsup_vdd)", "i(vpin_a)", "i(vpin_b)"], &rows);
+        let waves = raw::parse(&bytes, "test.raw", 1_000_000).unwrap();
+        measure(&plan, &transient, &waves, &[1e-9; 4])
+    }
+
+    #[test]
+    fn measures_straight_ramps_by_hand() {
+        let transient_stop = START_NS + SLEWS_NS[2] / SLEW_SPAN + 0.5 + SETTLE_OHMS * LOADS_PF[2] * 1e-3;
+        let edges = measured(1.2, transient_stop).unwrap();
+        let edge = &edges[0];
+        let ramp = SLEWS_NS[2] / SLEW_SPAN;
+        let (g, p) = (&edge.outputs[0], &edge.outputs[1]);
+        assert!(g.rising && !p.rising);
+        // G crosses 50% at 0.25 ns after the step starts, A at half its ramp
+        assert!((g.delay_ns - (0.25 - ramp / 2.0)).abs() < 1e-6, "{}", g.delay_ns);
+        assert!((p.delay_ns - (0.4 - ramp / 2.0)).abs() < 1e-6, "{}", p.delay_ns);
+        assert!((g.slew_ns - 0.06).abs() < 1e-6 && (p.slew_ns - 0.12).abs() < 1e-6);
+        // 2 uA from VDD over the step, less 1 nW of leakage and the load that G charges
+        let window = transient_stop - START_NS;
+        let expected = (1.2 * 2e-6 * window * 1e-9 - 1e-9 * window * 1e-9 - LOADS_PF[2] * 1e-12 * 1.44) * 1e12;
+        assert!((edge.energy_pj - expected).abs() < 1e-6 * expected.abs(), "{} {expected}", edge.energy_pj);
+        // 0.1 uA into A over the step
+        assert!((edge.capacitance_pf - 1e-7 * window * 1e-9 / 1.2 * 1e12).abs() < 1e-6);
+    }
+
+    #[test]
+    fn an_output_that_never_crosses_fails() {
+        let stop = START_NS + SLEWS_NS[2] / SLEW_SPAN + 0.5 + SETTLE_OHMS * LOADS_PF[2] * 1e-3;
+        for high in [0.0, 0.55] {
+            let error = measured(high, stop).unwrap_err();
+            assert!(error.contains("G never crosses 50% after A rises with B=1"), "{error}");
+        }
+        let error = measured(1.2, stop - 0.1).unwrap_err();
+        assert!(error.contains("the transient stopped"), "{error}");
     }
 
     #[test]

@@ -1,0 +1,4 @@
+MACRO inv ;
+    CLASS CORE ;
+    SIZE 1.44 BY 3.78 ;
+END inv
