@@ -85,8 +85,12 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
    * - R11
      - Characterisation as first planned takes hours.
      - blocks
-     - 5 x 5 tables, the slowest side state found once a corner.
-     - Step 2.
+     - 5 x 5 tables. The side states are searched once a corner, at the middle and the four
+       extreme grid points, and the rest of the grid is run only in the states kept. One ngspice
+       process a cell and corner, with one thread, a fixed seed and count limits on transients,
+       edges and points.
+     - ``doc/ci_budget.rst`` (200 transients a corner for osc_pg_1);
+       ``oscell/tests/char.rs`` (a case just past each count limit).
    * - R12
      - ``write_path_spice`` cannot build the path deck.
      - breaks
@@ -152,9 +156,12 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        fail on silicon when the other state is faster (A to P of osc_pg_1: A rising with B = 0
        against A falling with B = 1).
      - breaks
-     - The characteriser must also measure the fastest sensitising state of each arc and write it
-       as a second timing group, so that STA takes the minimum for hold. Not built yet.
-     - ``unbuilt:char:fastest_state`` in ``signoff/pending`` (step 2).
+     - Every side state that is slowest or fastest for either output edge at one of the five
+       search points gets a timing group of its own, with its ``when`` and ``sdf_cond``, and
+       is measured on the whole grid in that state. STA takes the greatest group for setup and
+       the least for hold.
+     - ``oscell/src/char.rs`` (``keeps_slowest_and_fastest_in_both_orders``); ``arcs`` of
+       ``signoff run`` on A to P of osc_pg_1 with B = 0 and B = 1.
    * - T2
      - Second review, case 2. A 16-transistor transmission-function adder drives CO from CI
        through a pass gate, so the CI driver charges CO's external load, which a fixed CI pin
@@ -168,9 +175,15 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        state is slower at one extreme point leaves other points faster than a delay already
        measured, where the states cross (common in XOR cells); the path study cannot see it.
      - breaks
-     - Where states cross, the table is measured in each competing state, every point keeps the
-       slowest delay, and the state of each point is recorded for the path deck. Not built yet.
-     - ``unbuilt:char:state_per_point`` (step 2).
+     - Each kept state is measured over the whole grid and written as its own group, so STA
+       finds the slowest kept state at every point. ``lib/osc_CORNER.states`` records, for each
+       arc and output edge, the slowest kept state at each grid point for the path deck. A
+       state that is neither slowest nor fastest at any of the five search points is not
+       measured, so a state that is slowest only between them would be missed. osc_pg_1 has
+       one state a sense and cannot show this. The cells with more states an arc
+       (osc_mfa_1, osc_cla4_1) need a check of the kept states against every state at more
+       points, which is not built.
+     - ``lib/osc_CORNER.states``; ``arcs`` of ``signoff run``.
    * - T4
      - Second review, case 4. The LEF listed no antenna data, so a router could not check or
        repair the antenna ratio of a long wire to an input pin.
@@ -181,3 +194,32 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
      - ``oscell/tests/solver.rs`` (``inverter_solves_and_proves``): 0.2418 um2 of gate and
        0.6324 um2 of drain, worked out from the device sizes and the contacted pitch; these are
        the kit's own figures for sg13g2_inv_1.
+   * - U1
+     - One transient a grid point, walking every arc, left weakly driven stack nodes where
+       the walk's history put them. In osc_pg_1 the OAI node ``m`` sat 0.2 V under its DC level
+       of 1.02 V before A rose with B = 0, and the table gave 100.5 ps where a run from the DC
+       operating point gives 103.4 ps (typical corner, 96.6 ps slew, 1 fF). ``arcs`` of
+       ``signoff run`` saw the same arc 2.3 to 2.8% fast at three points.
+     - breaks
+     - Every measured edge is a transient of its own that starts from the DC operating point of
+       the state before it. osc_pg_1 takes 200 short transients a corner instead of 25 long
+       ones, in less ngspice time (55 s against 70 s), because the set-up steps between arcs
+       are gone. The worst table error in ``arcs`` fell to 1.2%.
+     - ``oscell/src/char.rs`` (``every_toggle_rises_and_falls_from_its_own_state``); ``arcs``
+       of ``signoff run``.
+   * - U2
+     - With a maximum step of exactly 10 ps and ramp corners on a picosecond grid, ngspice
+       reached one ramp corner 1e-21 s early and stopped with "timestep too small" (osc_pg_1,
+       typical corner, B falling with A = 0).
+     - blocks
+     - The maximum step is 9.87654 ps, which does not divide the grid. A transient that stops
+       early is refused by its length, whatever the log says.
+     - ``oscell/src/char.rs`` (``an_output_that_never_crosses_fails`` includes a transient
+       that stops early).
+   * - U3
+     - At 1 fF an output edge lasts about 12 ps, and 20%-80% read between steps of 10 ps came
+       out 2 to 3 ps long. ``arcs`` failed two slews at the fast corner by more than its 2 ps.
+     - breaks
+     - The smallest load is run with a maximum step of 2.47 ps. Against a run at 0.1 ps the
+       slews then agree within 0.2 ps.
+     - ``arcs`` of ``signoff run``.
