@@ -12,7 +12,7 @@ define timed
 	@start=$$(date +%s); $(2); status=$$?; echo "time $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all test views template faultcell cargo-test pytest proofs signoff
+.PHONY: all test views template faultcell cargo-test pytest proofs signoff fo4
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -56,6 +56,16 @@ proofs: all
 
 signoff: all
 	$(call timed,signoff cells,signoff run signoff/osc_cells.toml)
+
+# FO4 delays against a lumped load; build/bench keeps signoff's values.csv for the datasheets
+fo4: all
+	rm -f build/bench/fo4.csv build/bench/fo4_lumped.csv
+	$(call timed,fo4,signoff sim signoff/osc_cells.toml fo4)
+	$(call timed,fo4 lumped,signoff sim signoff/osc_cells.toml fo4_lumped)
+	mkdir -p build/bench
+	cp build/signoff/osc_cells.sim.fo4/spec/values.csv build/bench/fo4.csv
+	cp build/signoff/osc_cells.sim.fo4_lumped/spec/values.csv build/bench/fo4_lumped.csv
+	$(PYTHON_EXE) benches/fo4_compare.py build/bench/fo4.csv build/bench/fo4_lumped.csv
 
 test: all
 	@echo "== signoff/pending"; cat signoff/pending
