@@ -48,7 +48,8 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
      - A 0.69 RC hand check cannot tell a swapped rise and fall.
      - breaks
      - A second simulation with a lumped load, edge by edge within 3 %.
-     - Step 2 (``unbuilt:bench:fo4``).
+     - ``make fo4`` (``benches/fo4_compare.py``); ``tests/python/test_fo4_compare.py``: the
+       lumped rise and fall exchanged, and no arc with edges more than 10 % apart, both fail.
    * - R6
      - The CI budget had no margin.
      - costs
