@@ -97,6 +97,8 @@ def lookup(values, path, row, corner):
 
 def compare(config, fo4_path, lumped_path):
     corners, specs = read_config(config)
+    # a corner named in the limits file and again in the configuration, for its Liberty
+    corners = list(dict.fromkeys(corners))
     if not corners:
         raise InputError(f"{config} names no corner")
     rows = compared_rows(specs)

@@ -184,7 +184,8 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        one state a sense and cannot show this. The cells with more states an arc
        (osc_mfa_1, osc_cla4_1) need a check of the kept states against every state at more
        points, which is not built.
-     - ``lib/osc_CORNER.states``; ``arcs`` of ``signoff run``.
+     - ``lib/osc_CORNER.states``; ``arcs`` of ``signoff run``; the missing check is
+       ``unbuilt:char:state_check`` in ``signoff/pending``.
    * - T4
      - Second review, case 4. The LEF listed no antenna data, so a router could not check or
        repair the antenna ratio of a long wire to an input pin.

@@ -531,7 +531,9 @@ pub fn datasheet(spec: &CellSpec, libs: &[(String, Liberty)], kit: &Liberty, fo4
 
     // ENERGY
     text += "## Energy\n\n";
-    text += &format!("Internal energy of each output transition, at an input slew of {slew} ps and a load of {load} fF.\n\n");
+    text += &format!(
+        "Internal energy of each output transition, at an input slew of {slew} ps and a load of {load} fF. It is the supply energy of the edge less leakage and the energy that charges the load, and an edge that switches two outputs shares it equally between them.\n\n"
+    );
     let mut rows: Vec<Vec<String>> = Vec::new();
     let mut keys: Vec<(String, String, Option<State>)> = Vec::new();
     for (corner, cell) in both.iter().zip(&cells) {

@@ -12,9 +12,9 @@ SPREAD_ARC = {"osc_pg_1_g_rise": 125.0, "osc_pg_1_g_fall": 102.5}  # 18 % apart
 CLOSE_ARC = {"fo4_inv_rise": 42.8, "fo4_inv_fall": 40.3}  # 6 % apart
 
 
-def write_config(directory, rows, corners=CORNERS):
+def write_config(directory, rows, corners=CORNERS, twice=False):
     lines = []
-    for corner in corners:
+    for corner in corners + (corners if twice else []):
         lines += ["[[corner]]", f'name = "{corner}"', ""]
     for row in rows:
         lines += ["[[spec]]", f'name = "{row}"', f'figure = "fo4.{row}_ps"', 'unit = "ps"', "stretch = true", ""]
@@ -65,6 +65,15 @@ def scaled(delays, factor, row=None):
 
 
 # AGREEMENT
+
+def test_corner_named_twice_is_compared_once(tmp_path):
+    delays = {**SPREAD_ARC, **CLOSE_ARC}
+    config = write_config(tmp_path, delays, twice=True)
+    fo4 = write_values(tmp_path / "fo4.csv", delays)
+    lumped = write_values(tmp_path / "fo4_lumped.csv", delays, prefix="lumped_")
+    result = compare(config, fo4, lumped)
+    assert_passed(result)
+    assert len(result.stdout.splitlines()) == len(delays) * len(CORNERS) + 1
 
 def test_pass(tmp_path):
     delays = SPREAD_ARC | CLOSE_ARC

@@ -4,38 +4,82 @@ Carry-path standard cells for IHP SG13G2, with layouts that a solver finds rathe
 person draws, and a registered 8-bit carry-lookahead adder that uses them. The cells sit in
 the kit's 3.78 um CoreSite rows and abut sg13g2_stdcell.
 
-| Cell | Function | Views |
-|---|---|---|
-| osc_pg_1 | G = A & B, P = A ^ B | GDS (built), LEF, Verilog function; 13 sites, Metal1 only |
+| Cell | Function | Width | Views |
+|---|---|---|---|
+| osc_pg_1 | G = A & B, P = A ^ B | 13 sites, Metal1 only | GDS (built), LEF, Liberty at three corners, Verilog, datasheet |
 
 Layouts use the kit's devices (sg13_lv_nmos, sg13_lv_pmos at L = 0.13 um), taps under both
 rails, Metal1 rails and pins, and Metal2 only where Metal1 cannot close a net. The width and
 layer of each cell are in `cells/NAME/solve.txt`, written by the last `oscell solve`. The review
-of the design, with what each finding changed, is `doc/design_review.rst`; the open items are
-in `signoff/pending`.
+of the design, with what each finding changed, is `doc/design_review.rst`, and the open items
+are in `signoff/pending`. Each cell has a one-page datasheet in `doc/datasheets/`.
+
+## Views
+
+| Path | Contents | Written by |
+|---|---|---|
+| `lef/NAME.lef` | abstract with antenna data | `oscell write NAME` |
+| `lib/osc_CORNER.lib` | NLDM Liberty, 5 x 5 tables, one file a corner | `oscell char`, `oscell lib` |
+| `lib/osc_CORNER.states` | side states kept for each arc, and the slowest one at each grid point | `oscell lib` |
+| `verilog/NAME.v` | function and specify delays from the typical Liberty | `oscell views NAME` |
+| `doc/datasheets/NAME.md` | pins, area, delay, energy, leakage, FO4 comparison | `oscell views NAME` |
+
+The committed views are copies of the built ones (`make views`), and `signoff run` holds them
+equal. The corners are those of `signoff/osc_cells.limits.toml`: typ_1p20V_25C (mos_tt),
+slow_1p08V_125C (mos_ss) and fast_1p32V_m40C (mos_ff).
+
+## Characterisation
+
+`oscell char NAME --corner CORNER` simulates `build/extracted/NAME.spice`, the netlist that
+`signoff extract` writes, with the kit's models and one ngspice process a cell and corner.
+Inputs are straight ramps. Delays are taken at 50% of VDD and slews from 20% to 80%, on a grid
+of five input slews (18.6 ps to 2.51 ns) and five loads (1 fF to 300 fF).
+
+- Every measured edge is a transient of its own, started from the DC operating point of the
+  state before it.
+- The side states of each arc are searched once a corner, at the middle and the four extreme
+  grid points. Every state that is slowest or fastest there becomes a timing group with its
+  `when`, measured over the whole grid. ngspice calls `oscell char-pick` between the search
+  and the grid to make that choice.
+- Input capacitance is charge over swing at the middle point. Leakage is the DC supply power of
+  every input state. Internal energy is the supply energy of each edge, less leakage and the
+  CV2 of the load it charges, shared equally between outputs that switch together.
+- Limits are counts (transients, edges a grid point, points a transient), never seconds.
+
+## FO4 bench
+
+`benches/fo4.sp` drives each cell through two sg13g2_inv_1 and loads each output with four,
+as in Design of a CLA-type adder (bachelor thesis), section 5. osc_pg_1 runs beside
+sg13g2_xor2_1 (for P) and sg13g2_and2_1 (for G) in the same deck. `benches/fo4_lumped.sp`
+is the second simulation: the same cells with each load replaced by four inverter input
+capacitances, each the charge that an inverter input draws up to its 50% crossing.
+`benches/fo4_compare.py` holds the two edge by edge within 3%.
 
 ## Commands
 
-    make          # solve and write every cell: build/gds, build/lef
-    make test     # the cargo and pytest tests, the proofs, then signoff run
+    make          # solve and write every cell, extract, characterise, views: build/
+    make views    # copy the built LEF, Liberty, Verilog and datasheets over the committed ones
+    make fo4      # the FO4 bench, its lumped-load run and the comparison
+    make test     # the cargo and pytest tests, the proofs, the FO4 check, then signoff run
 
 `make` starts from the committed LEF width of each cell, asks z3 for a layout, and proves in
 a fresh z3 process that one site less is impossible. Solver limits are counts (z3 rlimit), never
 seconds. `cells/NAME/solve.txt` keeps the last counts, placement and routing: the next solve
 tries that routing first, allows four times the recorded count, and searches again only if the
-model no longer accepts it. `make views` copies the built LEF files over the committed ones in
-`lef/`, and `make template` measures the kit again.
+model no longer accepts it. `make template` measures the kit again.
 
 ## Tools
 
 | Tool | Use |
 |---|---|
-| Rust 1.95.0 and cargo | `oscell`, the solver front end and view writer |
+| Rust 1.95.0 and cargo | `oscell`, the solver front end, characteriser and view writers |
 | z3 (Debian package `z3`) | the SMT solver behind placement, routing and proofs |
+| ngspice 45 | characterisation (`oscell char`) |
+| Icarus Verilog and Yosys | the tests of the Verilog models |
 | KLayout Python (`$PYTHON_EXE`) | `scripts/measure_template.py` |
-| Python 3.11 with pytest | the Python tests, in `build/venv` |
+| Python 3.11 with pytest | the Python tests and `benches/fo4_compare.py`, in `build/venv` |
 | the IHP SG13G2 kit under `$PDK_ROOT` | rule values, the cell template, models |
-| `signoff` | the project's sign-off |
+| `signoff` | the project's sign-off: extraction, the FO4 bench runs, and `signoff run` |
 
 z3 comes from the machine's Debian package, not the z3-solver wheel. `oscell` runs the z3
 binary and records its rlimit counts, so the counts in `solve.txt` belong to one z3 build; the
