@@ -225,3 +225,17 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
      - The smallest load is run with a maximum step of 2.47 ps. Against a run at 0.1 ps the
        slews then agree within 0.2 ps.
      - ``arcs`` of ``signoff run``.
+   * - U4
+     - The lumped load of the FO4 check was first four times an inverter's input capacitance
+       taken as charge over the whole swing (3.10 fF at the typical corner). Every lumped
+       delay came out 8 to 24% slow (the FO4 inverter rise 23.7%), because that charge
+       includes the Miller and inversion charge that the load inverters draw after the
+       driving output has crossed 50%. The 3% check could not pass on a correct bench.
+     - breaks
+     - The lumped capacitance is the charge that an inverter input draws up to its own 50%
+       crossing (2.18 fF rising and 2.20 fF falling at the typical corner), measured in the
+       same run for each edge direction. The whole-swing figures are still printed
+       (``inv_cin_swing_*``). The worst edge is then -2.6% (sg13g2_xor2_1 rise, fast corner).
+       The lumped delays come out slightly fast, because the capacitance is measured on the
+       sharper edge of the driver chain.
+     - ``make fo4`` (``benches/fo4_compare.py``), and the stretch rows of ``signoff run``.

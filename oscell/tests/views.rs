@@ -379,7 +379,7 @@ fn fo4_values_refuse_garbled_lines() {
 
 // FILES
 
-fn lay_out_project(name: &str, fast: bool) -> PathBuf {
+fn lay_out_project(name: &str) -> PathBuf {
     let folder = scratch(name);
     let copy = |from: &str, to: &str| {
         std::fs::create_dir_all(folder.join(to).parent().unwrap()).unwrap();
@@ -391,15 +391,13 @@ fn lay_out_project(name: &str, fast: bool) -> PathBuf {
     copy("tests/cases/fo4_sample.csv", "build/bench/fo4.csv");
     copy("tests/cases/osc_sample.lib", "build/lib/osc_typ_1p20V_25C.lib");
     std::fs::write(folder.join("build/lib/osc_slow_1p08V_125C.lib"), corner_text(SLOW, "1.08", "125", 1.5)).unwrap();
-    if fast {
-        std::fs::write(folder.join("build/lib/osc_fast_1p32V_m40C.lib"), corner_text(FAST, "1.32", "-40", 0.7)).unwrap();
-    }
+    std::fs::write(folder.join("build/lib/osc_fast_1p32V_m40C.lib"), corner_text(FAST, "1.32", "-40", 0.7)).unwrap();
     folder
 }
 
 #[test]
 fn writes_both_views() {
-    let folder = lay_out_project("project", true);
+    let folder = lay_out_project("project");
     write_views(&folder, "osc_pg_1").unwrap();
     let written = std::fs::read_to_string(folder.join("build/verilog/osc_pg_1.v")).unwrap();
     assert_eq!(written, verilog(&spec(), &libs()[0].1).unwrap());
@@ -408,14 +406,16 @@ fn writes_both_views() {
     assert_eq!(lef_size(&folder.join("build/lef/osc_pg_1.lef"), "osc_pg_1").unwrap(), (6.24, 3.78));
     assert!(lef_size(&folder.join("build/lef/osc_pg_1.lef"), "osc_nokit_1").unwrap_err().contains("no SIZE in MACRO osc_nokit_1"));
 
-    // without the slow Liberty nothing is written
-    let folder = lay_out_project("no_slow", false);
-    std::fs::remove_file(folder.join("build/lib/osc_slow_1p08V_125C.lib")).unwrap();
-    let error = write_views(&folder, "osc_pg_1").unwrap_err();
-    assert!(error.contains("osc_slow_1p08V_125C.lib"), "{error}");
-    assert!(!folder.join("build/verilog").exists() && !folder.join("build/doc").exists());
+    // without any one corner's Liberty nothing is written
+    for corner in [SLOW, FAST] {
+        let folder = lay_out_project(&format!("no_{corner}"));
+        std::fs::remove_file(folder.join(format!("build/lib/osc_{corner}.lib"))).unwrap();
+        let error = write_views(&folder, "osc_pg_1").unwrap_err();
+        assert!(error.contains(&format!("osc_{corner}.lib")), "{error}");
+        assert!(!folder.join("build/verilog").exists() && !folder.join("build/doc").exists());
+    }
 
-    let folder = lay_out_project("no_fo4", false);
+    let folder = lay_out_project("no_fo4");
     std::fs::remove_file(folder.join("build/bench/fo4.csv")).unwrap();
     assert!(write_views(&folder, "osc_pg_1").unwrap_err().contains("fo4.csv"));
 }
