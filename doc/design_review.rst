@@ -32,12 +32,12 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
      - Spare cells are removed by synthesis or lengthen the scan chain.
      - blocks
      - A ``spare_out`` port driven by the spare chain's own register.
-     - Step 3 (block); ``unbuilt:block:osc_add8`` in ``signoff/pending``.
+     - Step 5 (block); ``unbuilt:block:osc_add8`` in ``signoff/pending``.
    * - R3
      - No routed block until late in the plan.
      - breaks
-     - The block is routed in step 3 with kit stand-ins.
-     - Step 3; ``osc_cells:routed`` stays pending until then.
+     - The block is routed in step 5 with kit stand-ins.
+     - Step 5; ``osc_cells:routed`` stays pending until then.
    * - R4
      - A functional planted fault makes characterisation fail, which counts as no catch.
      - breaks
@@ -96,7 +96,7 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
      - ``write_path_spice`` cannot build the path deck.
      - breaks
      - ``oscell path`` writes the deck.
-     - Step 6 (``unbuilt:study:path``).
+     - Step 7 (``unbuilt:study:path``).
    * - R13
      - The minimality query is a pigeonhole problem.
      - blocks
@@ -170,7 +170,7 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
      - breaks
      - osc_tfa_1 keeps its 16-transistor core and buffers S and CO inside the cell. Not built
        yet.
-     - ``unbuilt:cell:tfa_buffers`` and ``unbuilt:cell:osc_tfa_1`` (step 7).
+     - ``unbuilt:cell:tfa_buffers`` and ``unbuilt:cell:osc_tfa_1`` (step 8).
    * - T3
      - Second review, case 3. Replacing an arc's side state for the whole table when another
        state is slower at one extreme point leaves other points faster than a delay already
