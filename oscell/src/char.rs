@@ -8,6 +8,7 @@ use std::process::Command;
 use serde::{Deserialize, Serialize};
 
 use crate::cellspec::{CellSpec, PinKind};
+use crate::cellviews;
 use crate::logic::{self, Expr};
 use crate::raw::{self, Waves};
 
@@ -157,23 +158,17 @@ pub struct Toggle {
     pub base: Vec<bool>,
 }
 
-#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
-pub struct Step {
-    pub start_ns: f64,
-    pub from: Vec<bool>,
-    pub to: Vec<bool>,
-    pub measured: Option<usize>, // the one input that switches, when the step is an arc
-}
-
+/// One input switches from `from` to `to`, with its ramp starting at START_NS.
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct Transient {
     pub slew: usize,
     pub load: usize,
+    pub input: usize,
+    pub from: Vec<bool>,
+    pub to: Vec<bool>,
     pub ramp_ns: f64,
-    pub step_ns: f64,
     pub stop_ns: f64,
     pub max_step_ns: f64,
-    pub steps: Vec<Step>,
     pub raw: String,
 }
 
@@ -185,7 +180,7 @@ pub fn edge_transients(slew: usize, load: usize, toggles: &[Toggle], limits: &Li
         return Err(format!("point ({slew},{load}) needs {} edges, over the limit of {}", 2 * toggles.len(), limits.edges));
     }
     let ramp_ns = SLEWS_NS[slew] / SLEW_SPAN;
-    let step_ns = ramp_ns + 0.5 + SETTLE_OHMS * LOADS_PF[load] * 1e-3;
+    let window_ns = ramp_ns + 0.5 + SETTLE_OHMS * LOADS_PF[load] * 1e-3;
     let mut transients = Vec::new();
     for toggle in toggles {
         let mut high = toggle.base.clone();
@@ -194,11 +189,12 @@ pub fn edge_transients(slew: usize, load: usize, toggles: &[Toggle], limits: &Li
             transients.push(Transient {
                 slew,
                 load,
+                input: toggle.input,
+                from,
+                to,
                 ramp_ns,
-                step_ns,
-                stop_ns: START_NS + step_ns,
+                stop_ns: START_NS + window_ns,
                 max_step_ns: if load == 0 { FINE_STEP_NS } else { MAX_STEP_NS },
-                steps: vec![Step { start_ns: START_NS, from, to, measured: Some(toggle.input) }],
                 raw: format!("edge_{slew}_{load}_{}.raw", transients.len()),
             });
         }
@@ -268,12 +264,11 @@ fn seconds(ns: f64) -> String {
 
 fn pwl(transient: &Transient, input: usize, vdd: f64) -> String {
     let level = |high: bool| if high { vdd } else { 0.0 };
-    let mut points = vec![(0.0, level(transient.steps[0].from[input]))];
-    for step in &transient.steps {
-        if step.from[input] != step.to[input] {
-            points.push((step.start_ns, level(step.from[input])));
-            points.push((step.start_ns + transient.ramp_ns, level(step.to[input])));
-        }
+    let (from, to) = (level(transient.from[input]), level(transient.to[input]));
+    let mut points = vec![(0.0, from)];
+    if from != to {
+        points.push((START_NS, from));
+        points.push((START_NS + transient.ramp_ns, to));
     }
     points.iter().map(|(time, value)| format!("{} {value}", seconds(*time))).collect::<Vec<_>>().join(" ")
 }
@@ -418,7 +413,7 @@ pub fn leakage(plan: &Plan, folder: &Path) -> Result<Vec<f64>, String> {
         .collect()
 }
 
-pub fn measure(plan: &Plan, transient: &Transient, waves: &Waves, leakage: &[f64]) -> Result<Vec<Edge>, String> {
+pub fn measure(plan: &Plan, transient: &Transient, waves: &Waves, leakage: &[f64]) -> Result<Edge, String> {
     let vdd = plan.corner.vdd;
     let time = waves.time()?;
     let load = LOADS_PF[transient.load] * 1e-12;
@@ -428,72 +423,60 @@ pub fn measure(plan: &Plan, transient: &Transient, waves: &Waves, leakage: &[f64
     if reached < transient.stop_ns * (1.0 - 1e-9) {
         return Err(format!("{}: the transient stopped at {reached:.3} ns of {:.3} ns; see ngspice.log", place(), transient.stop_ns));
     }
-    let mut edges = Vec::new();
-    for step in &transient.steps {
-        let start = step.start_ns * 1e-9;
-        let end = start + transient.step_ns * 1e-9;
-        let before = plan.logic.evaluate(&step.from)?;
-        let after = plan.logic.evaluate(&step.to)?;
+    let (start, end) = (START_NS * 1e-9, transient.stop_ns * 1e-9);
+    let (from, to, input) = (&transient.from, &transient.to, transient.input);
+    let before = plan.logic.evaluate(from)?;
+    let after = plan.logic.evaluate(to)?;
+    let rising = to[input];
+    let pin = &plan.logic.inputs[input];
+    let input_wave = waves.column(&format!("v({})", pin.to_ascii_lowercase()))?;
+    let input_half = raw::crossing(time, input_wave, 0.5 * vdd, rising, start, end).ok_or_else(|| format!("{}: input {pin} never crosses 50%", place()))?;
 
-        let settled = || -> Result<(), String> {
-            for (index, pin) in plan.logic.outputs.iter().enumerate() {
-                let wave = waves.column(&format!("v({})", pin.to_ascii_lowercase()))?;
-                let expected = if after[index] { vdd } else { 0.0 };
-                let found = raw::value_at(time, wave, end);
-                if (found - expected).abs() > SETTLED * vdd {
-                    return Err(format!("{}: {pin} is at {found:.3} V, not {expected} V, at {:.3} ns, the end of the step from {} to {}; the step is too short", place(), end * 1e9, code(&step.from), code(&step.to)));
-                }
-            }
-            Ok(())
-        };
-        let Some(input) = step.measured else {
-            settled()?;
+    // OUTPUT EDGES
+    let mut outputs = Vec::new();
+    let mut charged = 0.0;
+    for (index, name) in plan.logic.outputs.iter().enumerate() {
+        if before[index] == after[index] {
             continue;
-        };
-
-        let rising = step.to[input];
-        let pin = &plan.logic.inputs[input];
-        let input_wave = waves.column(&format!("v({})", pin.to_ascii_lowercase()))?;
-        let input_half = raw::crossing(time, input_wave, 0.5 * vdd, rising, start, end).ok_or_else(|| format!("{}: input {pin} never crosses 50%", place()))?;
-        let mut outputs = Vec::new();
-        let mut charged = 0.0;
-        for (index, name) in plan.logic.outputs.iter().enumerate() {
-            if before[index] == after[index] {
-                continue;
-            }
-            let out_rising = after[index];
-            let wave = waves.column(&format!("v({})", name.to_ascii_lowercase()))?;
-            let what = |level: &str| {
-                format!("{}: {name} never crosses {level} after {pin} {} with {}", place(), if rising { "rises" } else { "falls" }, plan.logic.side_text(input, &step.from))
-            };
-            let half = raw::crossing(time, wave, 0.5 * vdd, out_rising, start, end).ok_or_else(|| what("50%"))?;
-            let (low, high) = if out_rising { (0.2, 0.8) } else { (0.8, 0.2) };
-            let first = raw::crossing(time, wave, low * vdd, out_rising, start, half).ok_or_else(|| what("its first slew threshold"))?;
-            let last = raw::crossing(time, wave, high * vdd, out_rising, half, end).ok_or_else(|| what("its second slew threshold"))?;
-            outputs.push(OutputEdge { output: index, rising: out_rising, delay_ns: (half - input_half) * 1e9, slew_ns: (last - first) * 1e9 });
-            if out_rising {
-                charged += load * vdd * vdd;
-            }
         }
-        if outputs.is_empty() {
-            return Err(format!("{}: {pin} switches no output in state {}", place(), plan.logic.side_text(input, &step.from)));
+        let out_rising = after[index];
+        let wave = waves.column(&format!("v({})", name.to_ascii_lowercase()))?;
+        let what = |level: &str| format!("{}: {name} never crosses {level} after {pin} {} with {}", place(), if rising { "rises" } else { "falls" }, plan.logic.side_text(input, from));
+        let half = raw::crossing(time, wave, 0.5 * vdd, out_rising, start, end).ok_or_else(|| what("50%"))?;
+        let (low, high) = if out_rising { (0.2, 0.8) } else { (0.8, 0.2) };
+        let first = raw::crossing(time, wave, low * vdd, out_rising, start, half).ok_or_else(|| what("its first slew threshold"))?;
+        let last = raw::crossing(time, wave, high * vdd, out_rising, half, end).ok_or_else(|| what("its second slew threshold"))?;
+        outputs.push(OutputEdge { output: index, rising: out_rising, delay_ns: (half - input_half) * 1e9, slew_ns: (last - first) * 1e9 });
+        if out_rising {
+            charged += load * vdd * vdd;
         }
-        settled()?;
-        let leak = 0.5 * (leakage[code(&step.from)] + leakage[code(&step.to)]);
-        let drawn = -raw::integral(time, supply, start, end) * vdd;
-        let charge = raw::integral(time, waves.column(&format!("i({})", source(pin)))?, start, end);
-        let mut base = step.from.clone();
-        base[input] = false;
-        edges.push(Edge {
-            input,
-            rising,
-            base,
-            outputs,
-            energy_pj: (drawn - leak * (end - start) - charged) * 1e12,
-            capacitance_pf: charge.abs() / vdd * 1e12,
-        });
     }
-    Ok(edges)
+    if outputs.is_empty() {
+        return Err(format!("{}: {pin} switches no output in state {}", place(), plan.logic.side_text(input, from)));
+    }
+
+    // settled at the end of the window
+    for (index, name) in plan.logic.outputs.iter().enumerate() {
+        let expected = if after[index] { vdd } else { 0.0 };
+        let found = raw::value_at(time, waves.column(&format!("v({})", name.to_ascii_lowercase()))?, end);
+        if (found - expected).abs() > SETTLED * vdd {
+            return Err(format!("{}: {name} is at {found:.3} V, not {expected} V, at {:.3} ns, the end of the window; the window is too short", place(), end * 1e9));
+        }
+    }
+
+    let leak = 0.5 * (leakage[code(from)] + leakage[code(to)]);
+    let drawn = -raw::integral(time, supply, start, end) * vdd;
+    let charge = raw::integral(time, waves.column(&format!("i({})", source(pin)))?, start, end);
+    let mut base = from.clone();
+    base[input] = false;
+    Ok(Edge {
+        input,
+        rising,
+        base,
+        outputs,
+        energy_pj: (drawn - leak * (end - start) - charged) * 1e12,
+        capacitance_pf: charge.abs() / vdd * 1e12,
+    })
 }
 
 /// The edges of each grid point, from its transients.
@@ -501,13 +484,13 @@ pub fn measure_points(plan: &Plan, transients: &[Transient], folder: &Path, leak
     let mut points: Vec<Point> = Vec::new();
     for transient in transients {
         let waves = raw::read(&folder.join(&transient.raw), plan.limits.points)?;
-        let edges = measure(plan, transient, &waves, leakage)?;
+        let edge = measure(plan, transient, &waves, leakage)?;
         match points.iter_mut().find(|point| point.slew == transient.slew && point.load == transient.load) {
             Some(point) => {
-                point.edges.extend(edges);
+                point.edges.push(edge);
                 point.points += waves.points();
             }
-            None => points.push(Point { slew: transient.slew, load: transient.load, edges, points: waves.points() }),
+            None => points.push(Point { slew: transient.slew, load: transient.load, edges: vec![edge], points: waves.points() }),
         }
     }
     Ok(points)
@@ -912,20 +895,6 @@ fn spice_number(text: &str) -> Option<f64> {
     digits.parse::<f64>().ok().filter(|value| value.is_finite()).map(|value| value * scale)
 }
 
-/// Cell area from the SIZE of the built LEF.
-pub fn lef_area(path: &Path) -> Result<f64, String> {
-    let text = std::fs::read_to_string(path).map_err(|error| format!("{}: {error}", path.display()))?;
-    let line = text.lines().map(str::trim).find(|line| line.starts_with("SIZE ")).ok_or_else(|| format!("{}: no SIZE", path.display()))?;
-    let words: Vec<&str> = line.trim_end_matches(';').split_whitespace().collect();
-    match words.as_slice() {
-        ["SIZE", width, "BY", height] => {
-            let (width, height): (f64, f64) = (width.parse().map_err(|_| format!("bad SIZE '{line}'"))?, height.parse().map_err(|_| format!("bad SIZE '{line}'"))?);
-            Ok((width * height * 1e4).round() / 1e4)
-        }
-        _ => Err(format!("{}: bad SIZE '{line}'", path.display())),
-    }
-}
-
 // RUN
 
 pub fn run_folder(root: &Path, corner: &str, cell: &str) -> PathBuf {
@@ -1007,7 +976,8 @@ pub fn characterise(root: &Path, cell: &str, corner_name: &str, kit: &str, limit
     if ports != expected {
         return Err(format!("{}: ports {} differ from the schematic's {}", extracted.display(), ports.join(" "), expected.join(" ")));
     }
-    let area = lef_area(&root.join("build/lef").join(format!("{cell}.lef")))?;
+    let (width, height) = cellviews::lef_size(&root.join("build/lef").join(format!("{cell}.lef")), cell)?;
+    let area = (width * height * 1e4).round() / 1e4;
     let plan = search_plan(&spec, &corner, limits)?;
 
     // RUN FOLDER
@@ -1061,7 +1031,7 @@ pub fn characterise(root: &Path, cell: &str, corner_name: &str, kit: &str, limit
     let points = measure_points(&plan, &transients, &folder, &leak)?;
     let (rise_capacitance_pf, fall_capacitance_pf) = capacitances(&plan, &points)?;
     let groups = tables(&plan, &chosen, &points)?;
-    let edges = transients.iter().map(|transient| transient.steps.len()).sum();
+    let edges = transients.len();
     let result = CellResult {
         area,
         leakage_pw: leak.iter().map(|watts| watts * 1e12).collect(),
@@ -1126,10 +1096,9 @@ mod tests {
             let mut high = toggle.base.clone();
             high[toggle.input] = true;
             for (from, to) in [(&toggle.base, &high), (&high, &toggle.base)] {
-                let found: Vec<&Transient> = transients.iter().filter(|transient| transient.steps[0].from == *from && transient.steps[0].to == *to).collect();
+                let found: Vec<&Transient> = transients.iter().filter(|transient| transient.from == *from && transient.to == *to).collect();
                 assert_eq!(found.len(), 1);
-                assert_eq!(found[0].steps.len(), 1);
-                assert_eq!(found[0].steps[0].measured, Some(toggle.input));
+                assert_eq!(found[0].input, toggle.input);
             }
         }
         let mut raws: Vec<&str> = transients.iter().map(|transient| transient.raw.as_str()).collect();
@@ -1199,10 +1168,10 @@ mod tests {
     }
 
     // A rises with B = 1 at the middle point: G rises and P falls, each a straight ramp
-    fn measured(g_high: f64, stop_ns: f64) -> Result<Vec<Edge>, String> {
+    fn measured(g_high: f64, stop_ns: f64) -> Result<Edge, String> {
         let corner = Corner { name: "typ".into(), process: "tt".into(), vdd: 1.2, temp: 25.0 };
         let plan = search_plan(&pg_spec(), &corner, Limits::default()).unwrap();
-        let transient = plan.transients.iter().find(|transient| transient.steps[0].from == [false, true] && transient.steps[0].to == [true, true]).unwrap().clone();
+        let transient = plan.transients.iter().find(|transient| transient.from == [false, true] && transient.to == [true, true]).unwrap().clone();
         let ramp = |at: f64, from: f64, to: f64, length: f64| move |time: f64| from + (to - from) * ((time - at) / length).clamp(0.0, 1.0);
         let input = ramp(START_NS, 0.0, 1.2, transient.ramp_ns);
         let g = ramp(START_NS + 0.2, 0.0, g_high, 0.1);
@@ -1221,8 +1190,7 @@ mod tests {
     #[test]
     fn measures_straight_ramps_by_hand() {
         let transient_stop = START_NS + SLEWS_NS[2] / SLEW_SPAN + 0.5 + SETTLE_OHMS * LOADS_PF[2] * 1e-3;
-        let edges = measured(1.2, transient_stop).unwrap();
-        let edge = &edges[0];
+        let edge = measured(1.2, transient_stop).unwrap();
         let ramp = SLEWS_NS[2] / SLEW_SPAN;
         let (g, p) = (&edge.outputs[0], &edge.outputs[1]);
         assert!(g.rising && !p.rising);
