@@ -360,9 +360,9 @@ impl Fo4Values {
                     return Err(format!("{at}: {row} is in '{unit}', where the datasheet takes ps"));
                 }
             }
-            // a row printed more than once at a corner keeps its slowest value
-            let entry = values.entry((row, corner)).or_insert(value);
-            *entry = entry.max(value);
+            if values.insert((row.clone(), corner.clone()), value).is_some() {
+                return Err(format!("{at}: {row} at {corner} is given twice"));
+            }
         }
         Ok(Fo4Values { file: file.to_string(), values })
     }

@@ -348,10 +348,11 @@ fn fo4_values_by_header() {
     let text = "value,note,unit,where,row\n41.5,\"first, run\",ps,\"typ_1p20V_25C vdd=1.2\",osc_pg_1_g_rise\n";
     assert_eq!(Fo4Values::parse(text, "moved.csv").unwrap().value("osc_pg_1_g_rise", TYPICAL).unwrap(), 41.5);
 
-    // a row printed twice at a corner keeps the slower value, in either order
-    for (first, second) in [("41.5", "47.25"), ("47.25", "41.5")] {
+    // a row given twice at a corner is refused, as the FO4 comparison refuses it
+    for (first, second) in [("41.5", "47.25"), ("47.25", "41.5"), ("41.5", "41.5")] {
         let text = format!("row,where,value,unit,netlist\nosc_pg_1_g_rise,{TYPICAL},{first},ps,layout\nosc_pg_1_g_rise,{TYPICAL},{second},ps,layout\n");
-        assert_eq!(Fo4Values::parse(&text, "twice.csv").unwrap().value("osc_pg_1_g_rise", TYPICAL).unwrap(), 47.25);
+        let error = Fo4Values::parse(&text, "twice.csv").unwrap_err();
+        assert!(error.contains("twice.csv:3: osc_pg_1_g_rise at typ_1p20V_25C is given twice"), "{error}");
     }
 }
 
