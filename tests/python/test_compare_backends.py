@@ -1,0 +1,203 @@
+import importlib.util
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parents[2]
+SCRIPT = REPO / "scripts" / "compare_backends.py"
+CASES = REPO / "tests" / "cases" / "compare"
+
+specification = importlib.util.spec_from_file_location("compare_backends", SCRIPT)
+compare = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(compare)
+
+# Each fake run waits for its partner to start, so runs made one after another
+# fail instead of passing slowly.
+FAKE_OSCELL = """\
+import os, shutil, sys, time
+from pathlib import Path
+
+arguments = sys.argv[1:]
+name = arguments[1]
+backend = arguments[arguments.index("--backend") + 1]
+root = Path(arguments[arguments.index("--root") + 1])
+print("affinity", *sorted(os.sched_getaffinity(0)))
+print("arguments", *arguments)
+
+compare = root.parents[1]
+(compare / f"{name}.{backend}.started").touch()
+partner = compare / f"{name}.{'smt' if backend == 'ilp' else 'ilp'}.started"
+deadline = time.monotonic() + 10
+while not partner.exists() and time.monotonic() < deadline:
+    time.sleep(0.05)
+
+fixture = Path(FIXTURES) / f"{name}.{backend}.json"
+if not partner.exists() or not fixture.exists():
+    print(f"oscell: resolve {name}: fake failure", file=sys.stderr)
+    sys.exit(3)
+output = root / "build" / "cells" / name
+output.mkdir(parents=True)
+shutil.copyfile(fixture, output / "search.json")
+"""
+
+
+def load(scenario):
+    results = {}
+    for path in sorted((CASES / scenario).glob("*.json")):
+        name, backend, _ = path.name.split(".")
+        results.setdefault(name, {})[backend] = compare.read_search(path, name, backend)
+    return results
+
+
+def section(study, title):
+    lines = study.splitlines()
+    start = lines.index(title) + 2
+    headings = [index - 1 for index in range(start + 1, len(lines)) if lines[index] and lines[index] == "-" * len(lines[index - 1])]
+    return "\n".join(lines[start:(headings + [len(lines)])[0]])
+
+
+# FIXTURES READ DIRECTLY
+
+@pytest.mark.parametrize("scenario, faster, slower, totals, ratio", [
+    ("ilp_faster", "ilp", "smt", (2.0, 9.0), "4.5"),
+    ("smt_faster", "smt", "ilp", (2.4, 6.0), "2.5"),
+])
+def test_faster_backend_is_default(scenario, faster, slower, totals, ratio):
+    results = load(scenario)
+    chosen, seconds, shared = compare.default_backend(results)
+    assert (chosen, shared) == (faster, 1)
+    assert (seconds[faster], seconds[slower]) == totals
+    study = compare.render(results, {"command": "compare", "commit": "ce9a02e", "date": "today", "cores": [0, 1]})
+    sentence = (f"{faster} routed in {totals[0]:.1f} s against {totals[1]:.1f} s for {slower}, "
+                f"{ratio} times faster. We use {faster} as the default")
+    assert sentence in " ".join(section(study, "Default back end").split())
+
+
+def test_undecided_width_is_a_miss_not_a_difference():
+    results = load("undecided")
+    assert compare.differences(results) == []
+    assert compare.misses(results) == [
+        "osc_pg_1, smt: 12 sites undecided after 30083622 z3 rlimit, where ilp routed",
+        "osc_pg_1, smt: 12 sites undecided after 30000000 z3 rlimit on the retry, where ilp routed",
+    ]
+    study = compare.render(results, {"command": "compare", "commit": "ce9a02e", "date": "today", "cores": [0, 1]})
+    assert "- osc_pg_1, smt: 12 sites undecided after 30083622 z3 rlimit, where ilp routed." in study
+    assert "reached the same width on every cell" in section(study, "Differences")
+
+
+def test_ruled_out_width_is_a_difference():
+    assert compare.differences(load("width_difference")) == ["osc_pg_1: ilp routed at 12 sites, smt at 13 sites"]
+
+
+def test_missing_search_json(tmp_path):
+    path = tmp_path / "search.json"
+    with pytest.raises(compare.CompareError, match="no search.json") as error:
+        compare.read_search(path, "osc_pg_1", "ilp")
+    assert str(path) in str(error.value)
+
+
+@pytest.mark.parametrize("fixture, reason", [
+    ("bad_json", "not JSON"),
+    ("missing_key", "missing key 'count_unit'"),
+    ("unknown_outcome", "widths[1]: unknown outcome 'infeasible'"),
+])
+def test_garbled_search_json(fixture, reason):
+    path = CASES / "garbled" / f"{fixture}.json"
+    with pytest.raises(compare.CompareError, match=reason.replace("[", r"\[").replace("]", r"\]")) as error:
+        compare.read_search(path, "osc_pg_1", "ilp")
+    assert str(error.value).startswith(str(path))
+
+
+# END TO END with a fake oscell
+
+@pytest.fixture
+def project(tmp_path):
+    root = tmp_path / "project"
+    for source, target in [
+        ("tech/sg13g2_template.toml", "tech/sg13g2_template.toml"),
+        ("tech/rule_terms.toml", "tech/rule_terms.toml"),
+        ("cells/osc_pg_1/osc_pg_1.cdl", "cells/osc_pg_1/osc_pg_1.cdl"),
+        ("cells/osc_pg_1/cell.toml", "cells/osc_pg_1/cell.toml"),
+        ("tests/cases/inv.cdl", "tests/cases/inv.cdl"),
+        ("tests/cases/inv.toml", "tests/cases/inv.toml"),
+    ]:
+        (root / target).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(REPO / source, root / target)
+
+    def git(*words):
+        subprocess.run(["git", "-C", str(root), "-c", "user.name=pytest", "-c", "user.email=pytest@localhost", *words],
+                       check=True, capture_output=True)
+
+    git("init", "--quiet")
+    git("add", ".")
+    git("commit", "--quiet", "-m", "cells")
+    return root
+
+
+def run(tmp_path, project, fixtures, *names, options=()):
+    oscell = tmp_path / "oscell"
+    oscell.write_text(f"#!{sys.executable}\nFIXTURES = {str(fixtures)!r}\n{FAKE_OSCELL}")
+    oscell.chmod(0o755)
+    cores = sorted(os.sched_getaffinity(0))
+    pair = f"{cores[0]},{cores[-1]}"
+    out = project / "doc" / "studies" / "backends.rst"
+    command = [sys.executable, str(SCRIPT), "--oscell", str(oscell), "--project", str(project), "--out", str(out),
+               "--cores", pair, *options, *names]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=60)
+    return result, out, [cores[0], cores[-1]]
+
+
+def test_end_to_end(tmp_path, project):
+    (project / "notes.txt").write_text("untracked\n")
+    result, out, cores = run(tmp_path, project, CASES / "ilp_faster", "osc_pg_1", "inv", options=["--limit-ilp", "500"])
+    assert result.returncode == 0, result.stderr
+    study = out.read_text()
+    assert study.startswith(".. Generated by scripts/compare_backends.py (make compare); do not edit.\n")
+    assert "+ changes" not in study
+    assert "   * - osc_pg_1\n     - 14\n     - 11\n     - 12\n     - 14.72\n     - 0.00\n     - 3\n" in study
+    assert "     - none up to 13\n" in study
+
+    for backend, core in zip(compare.BACKENDS, cores):
+        scratch = project / "build" / "compare" / backend / "osc_pg_1"
+        assert (scratch / "tech" / "rule_terms.toml").read_bytes() == (project / "tech" / "rule_terms.toml").read_bytes()
+        assert (scratch / "cells" / "osc_pg_1" / "cell.toml").is_file()
+        assert (project / "build" / "compare" / backend / "inv" / "cells" / "inv" / "cell.toml").is_file()
+        log = (scratch / "resolve.out").read_text().splitlines()
+        assert log[0] == f"affinity {core}"
+        limit = " --limit 500" if backend == "ilp" else ""
+        assert log[1] == f"arguments resolve osc_pg_1 --backend {backend} --jobs 1 --root {scratch}{limit}"
+
+
+def test_width_difference_exits_1(tmp_path, project):
+    with open(project / "cells" / "osc_pg_1" / "cell.toml", "a") as toml:
+        toml.write("\n")
+    result, out, _ = run(tmp_path, project, CASES / "width_difference", "osc_pg_1")
+    assert result.returncode == 1, result.stderr
+    study = out.read_text()
+    assert "+ changes" in study
+    assert "- osc_pg_1: ilp routed at 12 sites, smt at 13 sites." in section(study, "Differences")
+
+
+def test_failed_run_names_the_run(tmp_path, project):
+    fixtures = tmp_path / "fixtures"
+    fixtures.mkdir()
+    shutil.copyfile(CASES / "ilp_faster" / "inv.ilp.json", fixtures / "inv.ilp.json")
+    result, out, _ = run(tmp_path, project, fixtures, "inv")
+    assert result.returncode == 2
+    log = project / "build" / "compare" / "smt" / "inv" / "resolve.out"
+    assert "smt run of inv" in result.stderr
+    assert f"exited with status 3: oscell: resolve inv: fake failure (see {log})" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert not out.exists()
+
+
+def test_unknown_name_fails(tmp_path, project):
+    result, out, _ = run(tmp_path, project, CASES / "ilp_faster", "inv", "nand9")
+    assert result.returncode == 2
+    assert "nand9 is neither a cell" in result.stderr
+    assert not (project / "build" / "compare").exists()
+    assert not out.exists()
