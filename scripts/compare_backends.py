@@ -151,7 +151,8 @@ def make_scratch(project, backend, name, cdl, toml):
 
 
 def resolve_command(oscell, core, name, backend, scratch, limit):
-    command = ["taskset", "-c", str(core), str(oscell), "resolve", name,
+    taskset = os.environ.get("COMPARE_TASKSET", "taskset")
+    command = [taskset, "-c", str(core), str(oscell), "resolve", name,
                "--backend", backend, "--jobs", "1", "--root", str(scratch)]
     if limit is not None:
         command += ["--limit", str(limit)]

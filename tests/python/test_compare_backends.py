@@ -26,7 +26,7 @@ arguments = sys.argv[1:]
 name = arguments[1]
 backend = arguments[arguments.index("--backend") + 1]
 root = Path(arguments[arguments.index("--root") + 1])
-print("affinity", *sorted(os.sched_getaffinity(0)))
+print("affinity", os.environ.get("FAKE_CORE") or " ".join(map(str, sorted(os.sched_getaffinity(0)))))
 print("arguments", *arguments)
 
 compare = root.parents[1]
@@ -46,7 +46,7 @@ output.mkdir(parents=True)
 shutil.copyfile(fixture, output / "search.json")
 
 with open(EVENTS, "a") as events:
-    cores = " ".join(map(str, sorted(os.sched_getaffinity(0))))
+    cores = os.environ.get("FAKE_CORE") or " ".join(map(str, sorted(os.sched_getaffinity(0))))
     events.write(f"{name} {backend} {cores} {started} {time.monotonic()}\\n")
 """
 
@@ -146,9 +146,17 @@ def project(tmp_path):
 
 
 def run(tmp_path, project, fixtures, *names, pairs=1, delays=None, options=()):
+    # one pair runs under the real taskset; more pairs than the machine has cores go through a
+    # stand-in that passes the core on without pinning
+    environment = dict(os.environ)
     cores = sorted(os.sched_getaffinity(0))[:2 * pairs]
-    if len(cores) < 2 * pairs:
-        pytest.skip(f"needs {2 * pairs} cores")
+    if pairs > 1:
+        cores = list(range(2 * pairs))
+        taskset = tmp_path / "taskset"
+        taskset.write_text('#!/bin/sh\n[ "$1" = -c ] || exit 9\ncore=$2\nshift 2\nFAKE_CORE=$core exec "$@"\n')
+        taskset.chmod(0o755)
+        environment["COMPARE_TASKSET"] = str(taskset)
+    assert len(cores) == 2 * pairs, f"the test needs {2 * pairs} cores to pin to"
     oscell = tmp_path / "oscell"
     oscell.write_text(f"#!{sys.executable}\nFIXTURES = {str(fixtures)!r}\nDELAYS = {delays or {}!r}\n"
                       f"EVENTS = {str(tmp_path / 'events')!r}\n{FAKE_OSCELL}")
@@ -156,7 +164,7 @@ def run(tmp_path, project, fixtures, *names, pairs=1, delays=None, options=()):
     out = project / "doc" / "studies" / "backends.rst"
     command = [sys.executable, str(SCRIPT), "--oscell", str(oscell), "--project", str(project), "--out", str(out),
                "--cores", ",".join(map(str, cores)), *options, *names]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=60)
+    result = subprocess.run(command, capture_output=True, text=True, timeout=60, env=environment)
     return result, out, list(zip(cores[0::2], cores[1::2]))
 
 
