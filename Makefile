@@ -16,7 +16,7 @@ define timed
 	@start=$$(date +%s); $(2); status=$$?; echo "time $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all layouts test views template faultcell cargo-test pytest proofs fo4 signoff
+.PHONY: all layouts test views template faultcell cargo-test pytest proofs fo4 signoff resolve compare backends
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -27,7 +27,25 @@ layouts: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef)
 $(OSCELL): $(SOURCES)
 	$(call timed,cargo build,cargo build --release --locked)
 
-# LAYOUT
+# LAYOUT: builds replay cells/NAME/solve.txt; `make resolve CELL=NAME` searches and rewrites it
+JOBS ?= 1
+BACKEND ?= ilp
+COMPARE := osc_pg_1 inv inv2 aoi221 fan18 mfa28 dffr30
+COMPARE_CORES ?= 0,1
+
+resolve: $(OSCELL)
+	@test -n "$(CELL)" || { echo "usage: make resolve CELL=NAME [JOBS=N] [BACKEND=ilp|smt]"; exit 2; }
+	$(call timed,resolve $(CELL),$(OSCELL) resolve $(CELL) --backend $(BACKEND) --jobs $(JOBS))
+
+# CI: both back ends from scratch on the test netlists of up to 10 devices; the search of
+# aoi221 is held to about two minutes a back end, and a width left undecided is listed
+backends: $(OSCELL) $(VENV)/bin/pytest
+	$(call timed,backends,$(PYTHON_EXE) scripts/compare_backends.py --oscell $(OSCELL) --project . --out build/backends_small.rst --limit-ilp 40000 --limit-smt 120000000 inv inv2 aoi221)
+
+# every back end on every cell from scratch, one core a search
+compare: $(OSCELL)
+	$(call timed,compare,$(PYTHON_EXE) scripts/compare_backends.py --oscell $(OSCELL) --project . --out doc/studies/backends.rst --cores $(COMPARE_CORES) $(COMPARE))
+
 .SECONDEXPANSION:
 build/cells/%/solution.json: cells/$$*/$$*.cdl cells/$$*/solve.txt $(TECH) $(OSCELL)
 	$(call timed,solve $*,$(OSCELL) solve $*)
@@ -98,6 +116,7 @@ test: all
 	$(MAKE) --no-print-directory cargo-test
 	$(MAKE) --no-print-directory pytest
 	$(MAKE) --no-print-directory proofs
+	$(MAKE) --no-print-directory backends
 	$(MAKE) --no-print-directory fo4
 	$(MAKE) --no-print-directory signoff
 	@echo "== signoff/pending"; cat signoff/pending

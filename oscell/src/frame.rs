@@ -330,7 +330,7 @@ impl Frame {
                 && x - m2_half >= (rules.metal2_space + 1) / 2
                 && x + m2_half <= width - (rules.metal2_space + 1) / 2
         };
-        let lanes: Vec<i64> = if metal2 && columns > 0 { (0..slots).map(slot_x).filter(|&x| clear(x)).collect() } else { Vec::new() };
+        let lanes: Vec<i64> = if metal2 && columns > 0 { (0..slots).step_by(2).map(slot_x).filter(|&x| clear(x)).collect() } else { Vec::new() };
         for (lane, &x) in lanes.iter().enumerate() {
             for (row, &y) in rows.iter().enumerate() {
                 let shapes = vec![

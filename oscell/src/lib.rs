@@ -1,13 +1,16 @@
 pub mod cellspec;
 pub mod cellviews;
 pub mod char;
+pub mod clause;
 pub mod frame;
 pub mod geom;
+pub mod ilp;
 pub mod layout;
 pub mod liberty;
 pub mod logic;
 pub mod netlist;
 pub mod place;
+pub mod place_ilp;
 pub mod problem;
 pub mod raw;
 pub mod route;

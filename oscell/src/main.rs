@@ -2,11 +2,13 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use oscell::frame::Frame;
-use oscell::solve::{self, Limits, Proof};
+use oscell::solve::{self, Backend, Limits, Proof};
 use oscell::{cellviews, char, layout, views};
 
 const USAGE: &str = "\
-usage: oscell solve CELL [--limit N] [--proof-limit N]
+usage: oscell resolve CELL [--backend ilp|smt] [--jobs N] [--limit N] [--route-limit N] [--place-limit N] [--proof-limit N]
+       oscell solve CELL [--proof-limit N]
+       oscell route CELL [--backend ilp|smt] [--route-limit N]
        oscell write CELL
        oscell proof CELL
        oscell bound CELL
@@ -21,7 +23,12 @@ struct Arguments {
     cell: String,
     root: PathBuf,
     kit: String,
-    limits: Limits,
+    backend: Backend,
+    jobs: usize,
+    search_limit: Option<u64>,
+    route_limit: Option<u64>,
+    place_limit: Option<u64>,
+    proof_limit: Option<u64>,
     sites: Option<i64>,
     placement: bool,
     metal2: bool,
@@ -36,7 +43,7 @@ fn parse(mut words: Vec<String>) -> Result<Arguments, String> {
     }
     let command = words.remove(0);
     let cell = words.remove(0);
-    let mut arguments = Arguments { command, cell, root: PathBuf::from("."), kit: "ihp-sg13g2".into(), limits: Limits::default(), sites: None, placement: false, metal2: false, corner: None, char_limits: char::Limits::default(), rest: Vec::new() };
+    let mut arguments = Arguments { command, cell, root: PathBuf::from("."), kit: "ihp-sg13g2".into(), backend: solve::DEFAULT_BACKEND, jobs: 1, search_limit: None, route_limit: None, place_limit: None, proof_limit: None, sites: None, placement: false, metal2: false, corner: None, char_limits: char::Limits::default(), rest: Vec::new() };
     let mut index = 0;
     while index < words.len() {
         if !words[index].starts_with("--") {
@@ -55,8 +62,12 @@ fn parse(mut words: Vec<String>) -> Result<Arguments, String> {
         match words[index].as_str() {
             "--root" => arguments.root = PathBuf::from(value),
             "--kit" => arguments.kit = value.clone(),
-            "--limit" => arguments.limits.all = Some(count()?),
-            "--proof-limit" => arguments.limits.proof = Some(count()?),
+            "--backend" => arguments.backend = Backend::parse(value)?,
+            "--jobs" => arguments.jobs = (count()? as usize).max(1),
+            "--limit" => arguments.search_limit = Some(count()?),
+            "--route-limit" => arguments.route_limit = Some(count()?),
+            "--place-limit" => arguments.place_limit = Some(count()?),
+            "--proof-limit" => arguments.proof_limit = Some(count()?),
             "--sites" => arguments.sites = Some(count()? as i64),
             "--corner" => arguments.corner = Some(value.clone()),
             "--transients" => arguments.char_limits.transients = count()? as usize,
@@ -80,26 +91,64 @@ fn write(root: &Path, cell: &str, kit: &str) -> Result<(), String> {
     Ok(())
 }
 
+fn report_layout(cell: &str, replayed: &solve::Replayed) {
+    let solution = &replayed.solution;
+    let best = if solution.optimal { "optimal" } else { "best found within the count limit" };
+    println!("{cell}: {} sites, Metal1 {} nm, Metal2 {} nm ({best})", solution.sites, solution.wire_length, solution.metal2_length);
+    match &replayed.proof {
+        Proof::Undecided(reason) => println!("{cell}: minimality UNDECIDED: {reason}"),
+        _ => println!("{cell}: {} sites is impossible (count {})", solution.sites - 1, replayed.proof_count),
+    }
+}
+
 fn run(arguments: Arguments) -> Result<ExitCode, String> {
     let (root, cell, kit) = (&arguments.root, arguments.cell.as_str(), arguments.kit.as_str());
     if arguments.command != "lib" && !arguments.rest.is_empty() {
         return Err(format!("unexpected '{}'\n{USAGE}", arguments.rest.join(" ")));
     }
     match arguments.command.as_str() {
+        "resolve" => {
+            let setup = solve::load(root, cell, kit)?;
+            let mut limits = Limits::for_backend(arguments.backend);
+            limits.search = arguments.search_limit.unwrap_or(limits.search);
+            limits.route = arguments.route_limit.unwrap_or(limits.route);
+            limits.place = arguments.place_limit.unwrap_or(limits.place);
+            limits.proof = arguments.proof_limit.unwrap_or(limits.proof);
+            let options = solve::Options { backend: arguments.backend, jobs: arguments.jobs, limits };
+            let (report, replayed) = solve::resolve(&setup, &options)?;
+            let unit = arguments.backend.unit();
+            println!("{cell}: search took {} ({unit}) and {:.1} s", report.count, report.seconds);
+            let Some(replayed) = replayed else {
+                println!("{cell}: no routed layout up to {} sites; cells/{cell}/solve.txt is unchanged", report.widths.last().map_or(0, |outcome| outcome.sites));
+                return Ok(ExitCode::SUCCESS);
+            };
+            report_layout(cell, &replayed);
+            println!("{cell}: wrote cells/{cell}/solve.txt");
+            Ok(ExitCode::SUCCESS)
+        }
         "solve" => {
             let setup = solve::load(root, cell, kit)?;
-            let result = solve::solve(&setup, arguments.limits)?;
-            for line in &result.log {
-                println!("{cell}: {line}");
-            }
-            let best = if result.solution.optimal { "optimal" } else { "best found within the count limit" };
-            println!(
-                "{cell}: {} sites, Metal1 {} nm, Metal2 {} nm ({best})",
-                result.record.width_sites, result.solution.wire_length, result.solution.metal2_length
-            );
-            match &result.proof {
-                Proof::Undecided(reason) => println!("{cell}: minimality UNDECIDED: {reason}"),
-                _ => println!("{cell}: {} sites is impossible ({})", result.record.width_sites - 1, result.record.proof),
+            let replayed = solve::build(&setup, arguments.proof_limit)?;
+            println!("{cell}: replayed cells/{cell}/solve.txt, count {}", replayed.count);
+            report_layout(cell, &replayed);
+            Ok(ExitCode::SUCCESS)
+        }
+        "route" => {
+            let setup = solve::load(root, cell, kit)?;
+            let limit = arguments.route_limit.unwrap_or(Limits::for_backend(arguments.backend).route);
+            let (outcome, count) = solve::route_recorded(&setup, arguments.backend, limit)?;
+            let unit = arguments.backend.unit();
+            match outcome {
+                oscell::route::Outcome::Routed(routing) => println!(
+                    "{cell}: {}: routed, cost {}, Metal1 {} nm, Metal2 {} nm{}, count {count} ({unit})",
+                    arguments.backend.name(),
+                    routing.cost,
+                    routing.wire_length,
+                    routing.metal2_length,
+                    if routing.optimal { ", optimal" } else { "" }
+                ),
+                oscell::route::Outcome::Unroutable => println!("{cell}: {}: unroutable, count {count} ({unit})", arguments.backend.name()),
+                oscell::route::Outcome::Undecided(reason) => println!("{cell}: {}: undecided ({reason}), count {count} ({unit})", arguments.backend.name()),
             }
             Ok(ExitCode::SUCCESS)
         }

@@ -10,7 +10,7 @@ use crate::netlist::Kind;
 use crate::problem::Problem;
 use crate::smt::{and, or, sum};
 
-#[derive(Clone, Debug, PartialEq, Eq, Serialize, Deserialize)]
+#[derive(Clone, Debug, Default, PartialEq, Eq, Serialize, Deserialize)]
 pub struct Placement {
     pub slot: Vec<usize>,
     /// Unflipped: source on the left, drain on the right.

@@ -7,12 +7,14 @@ use std::path::Path;
 
 use crate::frame::{Element, Frame, Layer};
 use crate::geom::{union_area, Rect};
+use crate::ilp::{self, Linear};
 use crate::netlist::Kind;
 use crate::place::{self, Placement};
 use crate::problem::Problem;
 use crate::rules::Rules;
 use crate::session::Session;
-use crate::smt::{and, at_most_one, or, sum};
+use crate::clause::{self, Atom, Constraint, Literal};
+use crate::smt::{and, or, sum};
 use crate::z3::Answer;
 
 #[derive(Clone, Debug)]
@@ -51,6 +53,12 @@ pub struct Model {
     pub groups: BTreeMap<usize, Vec<Vec<usize>>>,
     /// Via room reserved for pins: no shape of its own.
     pub access: Vec<bool>,
+    pub rails: Vec<bool>,
+    pub constraints: Vec<Constraint>,
+    /// Weighted elements of the objective: (element, length, is Metal2).
+    pub costs: Vec<(usize, i64, bool)>,
+    /// Weight of Metal2 length against Metal1 length.
+    pub total_wire: i64,
 }
 
 fn space(rules: &Rules, layer: Layer) -> i64 {
@@ -60,24 +68,6 @@ fn space(rules: &Rules, layer: Layer) -> i64 {
         Layer::Metal1 => rules.metal1_space,
         Layer::Via1 => rules.via1_space,
         Layer::Metal2 => rules.metal2_space,
-    }
-}
-
-fn u(candidates: &[Vec<usize>], rails: &[bool], element: usize, net: usize) -> String {
-    if !candidates[element].contains(&net) {
-        "false".into()
-    } else if rails[element] {
-        "true".into()
-    } else {
-        format!("u{element}_{net}")
-    }
-}
-
-fn used(rails: &[bool], element: usize) -> String {
-    if rails[element] {
-        "true".into()
-    } else {
-        format!("used{element}")
     }
 }
 
@@ -136,43 +126,42 @@ pub fn model(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
         .collect();
     let rails: Vec<bool> = items.iter().map(|item| matches!(item.element, Element::Rail(_))).collect();
     let access: Vec<bool> = items.iter().map(|item| matches!(item.element, Element::Access { .. })).collect();
-    let u = |element: usize, net: usize| u(&candidates, &rails, element, net);
-    let used = |element: usize| used(&rails, element);
-
-    let mut out = String::new();
-    writeln!(out, "; {} routing at {} sites, placement {:?} {:?}", problem.cell, frame.sites, placement.slot, placement.flip).unwrap();
-    writeln!(out, "(set-option :produce-models true)").unwrap();
-    writeln!(out, "(set-logic QF_LIA)").unwrap();
-    for element in 0..count {
+    let u = |element: usize, net: usize| -> Literal {
+        if !candidates[element].contains(&net) {
+            Literal::False
+        } else if rails[element] {
+            Literal::True
+        } else {
+            Literal::Is(Atom::Carries(element, net), true)
+        }
+    };
+    let used = |element: usize| -> Literal {
         if rails[element] {
-            continue;
+            Literal::True
+        } else {
+            Literal::Is(Atom::Used(element), true)
         }
-        let names: Vec<String> = candidates[element].iter().map(|&net| format!("u{element}_{net}")).collect();
-        for name in &names {
-            writeln!(out, "(declare-const {name} Bool)").unwrap();
+    };
+    let mut constraints = Vec::new();
+
+    // ONE NET an element
+    for element in 0..count {
+        if !rails[element] && candidates[element].len() > 1 {
+            constraints.push(Constraint::AtMostOne(candidates[element].iter().map(|&net| u(element, net)).collect()));
         }
-        if names.len() > 1 {
-            writeln!(out, "(assert {})", at_most_one(&names)).unwrap();
-        }
-        writeln!(out, "(define-fun used{element} () Bool {})", or(&names)).unwrap();
-        let mut value = "0".to_string();
-        for &net in candidates[element].iter().rev() {
-            value = format!("(ite u{element}_{net} {} {value})", net + 1);
-        }
-        writeln!(out, "(define-fun n{element} () Int {value})").unwrap();
     }
 
     // TERMINALS, one option of each group; supply diffusion is tied to its rail
     for options in groups.values().flatten() {
-        let names: Vec<String> = options.iter().map(|&element| used(element)).collect();
-        writeln!(out, "(assert {})", or(&names)).unwrap();
+        let names: Vec<Literal> = options.iter().map(|&element| used(element)).collect();
+        constraints.push(Constraint::Clause(names.clone()));
         if names.len() > 1 {
-            writeln!(out, "(assert {})", at_most_one(&names)).unwrap();
+            constraints.push(Constraint::AtMostOne(names));
         }
     }
     for (element, item) in items.iter().enumerate() {
         if matches!(item.element, Element::Tie { .. }) && !candidates[element].is_empty() {
-            writeln!(out, "(assert {})", used(element)).unwrap();
+            constraints.push(Constraint::Clause(vec![used(element)]));
         }
     }
 
@@ -203,47 +192,43 @@ pub fn model(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
                     }
                 }
             }
-            let both = and(&[used(first), used(second)]);
+            let both = [used(first), used(second)];
             let shared: Vec<usize> = candidates[first].iter().copied().filter(|net| candidates[second].contains(net)).collect();
-            if touching {
-                if shared.is_empty() {
-                    writeln!(out, "(assert (not {both}))").unwrap();
-                } else {
-                    for &net in &candidates[first] {
-                        writeln!(out, "(assert (=> (and {} {}) {}))", u(first, net), used(second), u(second, net)).unwrap();
-                    }
-                    for &net in &candidates[second] {
-                        if !candidates[first].contains(&net) {
-                            writeln!(out, "(assert (=> {} (not {})))", u(second, net), used(first)).unwrap();
-                        }
-                    }
-                    if !access[first] && !access[second] {
-                        adjacent[first].push(second);
-                        adjacent[second].push(first);
-                        if touching_metal1 {
-                            adjacent_metal1[first].push(second);
-                            adjacent_metal1[second].push(first);
-                        }
+            // shapes that touch, or come closer than their spacing, carry one net
+            if (touching || !gaps.is_empty()) && shared.is_empty() {
+                constraints.push(Constraint::Clause(vec![both[0].not(), both[1].not()]));
+            } else if touching || !gaps.is_empty() {
+                for &net in &candidates[first] {
+                    constraints.push(Constraint::Clause(vec![u(first, net).not(), used(second).not(), u(second, net)]));
+                }
+                for &net in &candidates[second] {
+                    if !candidates[first].contains(&net) {
+                        constraints.push(Constraint::Clause(vec![u(second, net).not(), used(first).not()]));
                     }
                 }
             }
+            if touching && !shared.is_empty() && !access[first] && !access[second] {
+                adjacent[first].push(second);
+                adjacent[second].push(first);
+                if touching_metal1 {
+                    adjacent_metal1[first].push(second);
+                    adjacent_metal1[second].push(first);
+                }
+            }
+            // a gap under the spacing rule must be filled by a third shape of the same net
             for (layer, gap) in gaps {
+                if shared.is_empty() {
+                    break;
+                }
                 let bridges: Vec<usize> = (0..count)
                     .filter(|&other| other != first && other != second && !access[other] && live(other))
                     .filter(|&other| items[other].rects(layer).any(|rect| rect.contains_rect(&gap)))
                     .collect();
-                let joined: Vec<String> = if bridges.is_empty() {
-                    Vec::new()
-                } else {
-                    shared
-                        .iter()
-                        .map(|&net| {
-                            let over: Vec<String> = bridges.iter().map(|&bridge| u(bridge, net)).collect();
-                            and(&[u(first, net), u(second, net), or(&over)])
-                        })
-                        .collect()
-                };
-                writeln!(out, "(assert (=> {both} {}))", or(&joined)).unwrap();
+                for &net in &shared {
+                    let mut clause = vec![u(first, net).not(), u(second, net).not()];
+                    clause.extend(bridges.iter().map(|&bridge| u(bridge, net)));
+                    constraints.push(Constraint::Clause(clause));
+                }
             }
         }
     }
@@ -256,14 +241,16 @@ pub fn model(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
             continue;
         }
         for &net in &candidates[element] {
-            let near: Vec<usize> = adjacent[element].iter().copied().filter(|&other| candidates[other].contains(&net)).collect();
-            let count: Vec<String> = near.iter().map(|&other| format!("(ite {} 1 0)", u(other, net))).collect();
-            let mut reasons = vec![format!("(>= {} 2)", sum(&count))];
-            reasons.extend(near.iter().filter(|&&other| terminal[other]).map(|&other| u(other, net)));
-            writeln!(out, "(assert (=> {} {}))", u(element, net), or(&reasons)).unwrap();
+            let near: Vec<(Literal, i64)> = adjacent[element]
+                .iter()
+                .filter(|&&other| candidates[other].contains(&net))
+                .map(|&other| (u(other, net), if terminal[other] { 2 } else { 1 }))
+                .collect();
+            constraints.push(Constraint::Loose { wire: u(element, net), near });
             if matches!(item.element, Element::Via { .. }) {
-                let landing: Vec<String> = adjacent_metal1[element].iter().map(|&other| u(other, net)).collect();
-                writeln!(out, "(assert (=> {} {}))", u(element, net), or(&landing)).unwrap();
+                let mut landing = vec![u(element, net).not()];
+                landing.extend(adjacent_metal1[element].iter().map(|&other| u(other, net)));
+                constraints.push(Constraint::Clause(landing));
             }
         }
     }
@@ -272,8 +259,9 @@ pub fn model(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
     for options in model_groups_routed(&groups, &routed) {
         for &element in options {
             for &net in &candidates[element] {
-                let neighbours: Vec<String> = adjacent[element].iter().map(|&other| u(other, net)).collect();
-                writeln!(out, "(assert (=> {} {}))", u(element, net), or(&neighbours)).unwrap();
+                let mut neighbours = vec![u(element, net).not()];
+                neighbours.extend(adjacent[element].iter().map(|&other| u(other, net)));
+                constraints.push(Constraint::Clause(neighbours));
             }
         }
     }
@@ -302,8 +290,9 @@ pub fn model(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
                 .filter(|&other| other != element && !(is_via && matches!(items[other].element, Element::Via { .. })))
                 .collect();
             for &net in &candidates[element] {
-                let options: Vec<String> = list.iter().map(|&end| u(end, net)).collect();
-                writeln!(out, "(assert (=> {} {}))", u(element, net), or(&options)).unwrap();
+                let mut options = vec![u(element, net).not()];
+                options.extend(list.iter().map(|&end| u(end, net)));
+                constraints.push(Constraint::Clause(options));
             }
         }
     }
@@ -317,32 +306,62 @@ pub fn model(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
                 .filter(|&other| items[other].rects(Layer::Metal1).any(|rect| rect.contains_point(x, y)))
                 .collect();
             for &net in &candidates[element] {
-                let options: Vec<String> = holders.iter().map(|&holder| u(holder, net)).collect();
-                writeln!(out, "(assert (=> {} {}))", u(element, net), or(&options)).unwrap();
+                let mut options = vec![u(element, net).not()];
+                options.extend(holders.iter().map(|&holder| u(holder, net)));
+                constraints.push(Constraint::Clause(options));
             }
         }
     }
     for net in problem.signal_ports() {
-        let claims: Vec<String> = (0..count).filter(|&element| access[element]).map(|element| u(element, net)).collect();
-        writeln!(out, "(assert {})  ; pin {}", or(&claims), problem.nets[net]).unwrap();
+        let claims: Vec<Literal> = (0..count).filter(|&element| access[element]).map(|element| u(element, net)).collect();
+        constraints.push(Constraint::Clause(claims));
     }
 
     // OBJECTIVE: Metal2 length first, then Metal1 length and missing contacts
-    let length_of = |filter: &dyn Fn(&Element) -> bool| -> Vec<String> {
-        (0..count)
-            .filter(|&element| !rails[element] && live(element) && items[element].cost > 0 && filter(&items[element].element))
-            .map(|element| format!("(ite used{element} {} 0)", items[element].cost))
-            .collect()
-    };
-    let metal2 = length_of(&|element| matches!(element, Element::Jumper { .. } | Element::Span { .. }));
-    let wire = length_of(&|element| !matches!(element, Element::Jumper { .. } | Element::Span { .. }));
+    let costs: Vec<(usize, i64, bool)> = (0..count)
+        .filter(|&element| !rails[element] && live(element) && items[element].cost > 0)
+        .map(|element| (element, items[element].cost, matches!(items[element].element, Element::Jumper { .. } | Element::Span { .. })))
+        .collect();
     let total_wire: i64 = items.iter().map(|item| item.cost).sum::<i64>() + 1;
-    writeln!(out, "(define-fun metal2_length () Int {})", sum(&metal2)).unwrap();
-    writeln!(out, "(define-fun wire_length () Int {})", sum(&wire)).unwrap();
-    writeln!(out, "(define-fun cost () Int (+ (* {total_wire} metal2_length) wire_length))").unwrap();
 
     let groups = groups.into_iter().filter(|(net, _)| routed.contains(net)).collect();
-    Ok(Model { text: out, candidates, adjacent, adjacent_metal1, groups, access })
+    let header = format!("; {} routing at {} sites, placement {:?} {:?}", problem.cell, frame.sites, placement.slot, placement.flip);
+    let mut model = Model { text: String::new(), constraints, candidates, adjacent, adjacent_metal1, groups, access, rails, costs, total_wire };
+    model.text = smt_model(&model, &header);
+    Ok(model)
+}
+
+/// The SMT-LIB2 text of a routing model.
+fn smt_model(model: &Model, header: &str) -> String {
+    let mut out = String::new();
+    writeln!(out, "{header}").unwrap();
+    writeln!(out, "(set-option :produce-models true)").unwrap();
+    writeln!(out, "(set-logic QF_LIA)").unwrap();
+    for (element, candidates) in model.candidates.iter().enumerate() {
+        if model.rails[element] {
+            continue;
+        }
+        let names: Vec<String> = candidates.iter().map(|&net| format!("u{element}_{net}")).collect();
+        for name in &names {
+            writeln!(out, "(declare-const {name} Bool)").unwrap();
+        }
+        writeln!(out, "(define-fun used{element} () Bool {})", or(&names)).unwrap();
+        let mut value = "0".to_string();
+        for &net in candidates.iter().rev() {
+            value = format!("(ite u{element}_{net} {} {value})", net + 1);
+        }
+        writeln!(out, "(define-fun n{element} () Int {value})").unwrap();
+    }
+    for constraint in &model.constraints {
+        writeln!(out, "{}", clause::smt_text(constraint)).unwrap();
+    }
+    let length_of = |metal2: bool| -> Vec<String> {
+        model.costs.iter().filter(|cost| cost.2 == metal2).map(|&(element, cost, _)| format!("(ite used{element} {cost} 0)")).collect()
+    };
+    writeln!(out, "(define-fun metal2_length () Int {})", sum(&length_of(true))).unwrap();
+    writeln!(out, "(define-fun wire_length () Int {})", sum(&length_of(false))).unwrap();
+    writeln!(out, "(define-fun cost () Int (+ (* {} metal2_length) wire_length))", model.total_wire).unwrap();
+    out
 }
 
 fn model_groups_routed<'a>(groups: &'a BTreeMap<usize, Vec<Vec<usize>>>, routed: &'a [usize]) -> impl Iterator<Item = &'a Vec<usize>> {
@@ -375,16 +394,16 @@ fn components(model: &Model, nets: &[usize], net: usize, metal1_only: bool) -> V
 
 /// Clauses that the present answer breaks: a terminal cut off from its net's first terminal,
 /// a piece of a net that joins nothing, or a Metal1 island under the M1.d area.
-fn cuts(model: &Model, frame: &Frame, rules: &Rules, nets: &[usize]) -> Vec<String> {
+fn cuts(model: &Model, frame: &Frame, rules: &Rules, nets: &[usize]) -> Vec<Constraint> {
     let mut found = Vec::new();
-    let boundary = |inside: &BTreeSet<usize>, net: usize, adjacency: &Vec<Vec<usize>>| -> String {
+    let carries = |element: usize, net: usize| Literal::Is(Atom::Carries(element, net), true);
+    let boundary = |inside: &BTreeSet<usize>, net: usize, adjacency: &Vec<Vec<usize>>| -> Vec<Literal> {
         let outside: BTreeSet<usize> = inside
             .iter()
             .flat_map(|&element| adjacency[element].iter().copied())
             .filter(|other| !inside.contains(other) && model.candidates[*other].contains(&net))
             .collect();
-        let terms: Vec<String> = outside.iter().map(|&other| format!("u{other}_{net}")).collect();
-        or(&terms)
+        outside.iter().map(|&other| carries(other, net)).collect()
     };
     for (&net, groups) in &model.groups {
         let parts = components(model, nets, net, false);
@@ -393,40 +412,42 @@ fn cuts(model: &Model, frame: &Frame, rules: &Rules, nets: &[usize]) -> Vec<Stri
             if groups.iter().all(holds) {
                 continue;
             }
+            let mut clause = boundary(part, net, &model.adjacent);
             if groups.iter().any(holds) {
                 // leave the part by a neighbour, or choose another option for one of its terminals
-                let mut others = Vec::new();
                 for options in groups.iter().filter(|options| holds(options)) {
-                    others.extend(
+                    clause.extend(
                         options
                             .iter()
                             .filter(|&&element| nets[element] != net + 1 && model.candidates[element].contains(&net))
-                            .map(|&element| format!("u{element}_{net}")),
+                            .map(|&element| carries(element, net)),
                     );
                 }
-                found.push(format!("(assert (or {} {}))", boundary(part, net, &model.adjacent), or(&others)));
             } else {
                 // a piece with no terminal
-                let all: Vec<String> = part.iter().map(|&element| format!("u{element}_{net}")).collect();
-                found.push(format!("(assert (or (not {}) {}))", and(&all), boundary(part, net, &model.adjacent)));
+                clause.extend(part.iter().map(|&element| carries(element, net).not()));
             }
+            found.push(Constraint::Clause(clause));
         }
-        {
-            for island in components(model, nets, net, true) {
-                // Metal2 alone is no Metal1 island
-                if island.iter().all(|&element| frame.items[element].rects(Layer::Metal1).next().is_none()) {
-                    continue;
-                }
-                let rects: Vec<Rect> = island.iter().flat_map(|&element| frame.items[element].rects(Layer::Metal1).copied()).collect();
-                if union_area(&rects) >= rules.metal1_area {
-                    continue;
-                }
-                let all: Vec<String> = island.iter().map(|&element| format!("u{element}_{net}")).collect();
-                found.push(format!("(assert (or (not {}) {}))", and(&all), boundary(&island, net, &model.adjacent_metal1)));
+        for island in components(model, nets, net, true) {
+            // Metal2 alone is no Metal1 island
+            if island.iter().all(|&element| frame.items[element].rects(Layer::Metal1).next().is_none()) {
+                continue;
             }
+            let rects: Vec<Rect> = island.iter().flat_map(|&element| frame.items[element].rects(Layer::Metal1).copied()).collect();
+            if union_area(&rects) >= rules.metal1_area {
+                continue;
+            }
+            let mut clause = boundary(&island, net, &model.adjacent_metal1);
+            clause.extend(island.iter().map(|&element| carries(element, net).not()));
+            found.push(Constraint::Clause(clause));
         }
     }
     found
+}
+
+fn cut_text(found: &[Constraint]) -> String {
+    found.iter().map(clause::smt_text).collect::<Vec<_>>().join("\n")
 }
 
 fn read_nets(problem: &Problem, frame: &Frame, values: &BTreeMap<String, String>) -> Result<Vec<usize>, String> {
@@ -444,17 +465,72 @@ fn read_nets(problem: &Problem, frame: &Frame, values: &BTreeMap<String, String>
     Ok(nets)
 }
 
-/// Routes one placement: connects, then shortens within the limits. A seed, the used elements
-/// of an earlier routing as (element, net + 1), is tried first and kept if it still holds.
-pub fn route(
+/// Outcome of checking a recorded routing.
+#[derive(Clone, Debug)]
+pub enum Replay {
+    Accepted(Routing),
+    Refused(String),
+    Undecided(String),
+}
+
+/// Checks a recorded routing, the used elements as (element, net + 1), in one query that
+/// fixes every element: those not recorded stay unused.
+pub fn replay(
     problem: &Problem,
     frame: &Frame,
     rules: &Rules,
     placement: &Placement,
+    routing: &[[usize; 2]],
     transcript: &Path,
-    limits: Limits,
-    seed: Option<&[[usize; 2]]>,
-) -> Result<(Outcome, u64), String> {
+    limit: u64,
+) -> Result<(Replay, u64), String> {
+    let model = match model(problem, frame, rules, placement) {
+        Ok(model) => model,
+        Err(reason) => return Ok((Replay::Refused(format!("the recorded placement does not fit: {reason}")), 0)),
+    };
+    for &[element, net] in routing {
+        if element >= frame.items.len() || net == 0 || !model.candidates[element].contains(&(net - 1)) {
+            return Ok((Replay::Refused(format!("element {element} cannot carry net {net} in this frame")), 0));
+        }
+    }
+    let mut session = Session::start(transcript)?;
+    session.send(&model.text)?;
+    let recorded: BTreeSet<usize> = routing.iter().map(|&[element, _]| element).collect();
+    let mut fixed: Vec<String> = routing
+        .iter()
+        .filter(|&&[element, _]| !matches!(frame.items[element].element, Element::Rail(_)))
+        .map(|&[element, net]| format!("u{element}_{}", net - 1))
+        .collect();
+    fixed.extend(
+        (0..frame.items.len())
+            .filter(|element| !recorded.contains(element) && !model.candidates[*element].is_empty())
+            .filter(|&element| !matches!(frame.items[element].element, Element::Rail(_)))
+            .map(|element| format!("(not used{element})")),
+    );
+    session.send(&format!("(assert {})", and(&fixed)))?;
+    let (answer, count) = session.check(limit)?;
+    match answer {
+        Answer::Unsat => return Ok((Replay::Refused("the model refuses the recorded routing".into()), count)),
+        Answer::Unknown(reason) => return Ok((Replay::Undecided(reason), count)),
+        Answer::Sat => {}
+    }
+    let names: Vec<String> = (0..frame.items.len())
+        .filter(|&element| !matches!(frame.items[element].element, Element::Rail(_)))
+        .map(|element| format!("n{element}"))
+        .collect();
+    let values = session.values(&names)?;
+    let nets = read_nets(problem, frame, &values)?;
+    let found = cuts(&model, frame, rules, &nets);
+    if !found.is_empty() {
+        return Ok((Replay::Refused(format!("the recorded routing leaves {} net pieces apart or under M1.d", found.len())), count));
+    }
+    let (wire_length, metal2_length) = lengths(&model, &nets);
+    let cost = model.total_wire * metal2_length + wire_length;
+    Ok((Replay::Accepted(Routing { nets, cost, wire_length, metal2_length, optimal: false }), count))
+}
+
+/// Routes one placement with z3: connects, adding cuts while it answers, then shortens within the limits.
+pub fn route(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placement, transcript: &Path, limits: Limits) -> Result<(Outcome, u64), String> {
     let model = model(problem, frame, rules, placement)?;
     let mut session = Session::start(transcript)?;
     session.send(&model.text)?;
@@ -465,39 +541,6 @@ pub fn route(
         .collect();
     let mut best: Option<Routing> = None;
     let mut spent = 0u64;
-    // a seed from another frame or netlist names elements or nets this model does not have
-    let fits = |seed: &&[[usize; 2]]| {
-        !seed.is_empty()
-            && seed.iter().all(|&[element, net]| element < frame.items.len() && net > 0 && model.candidates[element].contains(&(net - 1)))
-    };
-    if let Some(seed) = seed.filter(fits) {
-        let fixed: Vec<String> = seed
-            .iter()
-            .filter(|&&[element, _]| !matches!(frame.items[element].element, Element::Rail(_)))
-            .map(|&[element, net]| format!("u{element}_{}", net - 1))
-            .collect();
-        // exactly the seed: every other element stays unused, so the same routing comes back
-        let seeded: BTreeSet<usize> = seed.iter().map(|&[element, _]| element).collect();
-        let mut others: Vec<String> = (0..frame.items.len())
-            .filter(|element| !seeded.contains(element) && !model.candidates[*element].is_empty())
-            .filter(|&element| !matches!(frame.items[element].element, Element::Rail(_)))
-            .map(|element| format!("(not used{element})"))
-            .collect();
-        others.extend(fixed);
-        session.send(&format!("(push 1)\n(assert {})", and(&others)))?;
-        let (answer, count) = session.check(limits.check.min(limits.budget))?;
-        spent += count;
-        if answer == Answer::Sat {
-            let values = session.values(&names)?;
-            let nets = read_nets(problem, frame, &values)?;
-            if cuts(&model, frame, rules, &nets).is_empty() {
-                let number = |name: &str| values.get(name).and_then(|value| value.parse::<i64>().ok()).unwrap_or(0);
-                let routing = Routing { nets, cost: number("cost"), wire_length: number("wire_length"), metal2_length: number("metal2_length"), optimal: false };
-                return Ok((Outcome::Routed(routing), spent));
-            }
-        }
-        session.send("(pop 1)")?;
-    }
     let mut rounds = 0;
     let mut tightened = 0;
     loop {
@@ -530,7 +573,7 @@ pub fn route(
         let nets = read_nets(problem, frame, &values)?;
         let found = cuts(&model, frame, rules, &nets);
         if !found.is_empty() {
-            session.send(&found.join("\n"))?;
+            session.send(&cut_text(&found))?;
             continue;
         }
         let routing = Routing {
@@ -547,4 +590,148 @@ pub fn route(
             return Ok((Outcome::Routed(best.unwrap()), spent));
         }
     }
+}
+
+/// Routing rows for CP-SAT: every constraint, a single-commodity flow over the elements of each
+/// net from its first terminal to the others, and the objective. A piece of wire that joins no
+/// terminal is not ruled out by the flow; the cuts catch one in an answer.
+pub fn ilp_model(model: &Model, extra: &[Constraint]) -> ilp::Model {
+    let mut rows = ilp::Model::default();
+    let mut index: BTreeMap<(usize, usize), usize> = BTreeMap::new();
+    let mut by_element: Vec<Vec<usize>> = vec![Vec::new(); model.candidates.len()];
+    for (element, candidates) in model.candidates.iter().enumerate() {
+        if model.rails[element] {
+            continue;
+        }
+        for &net in candidates {
+            let variable = rows.binary(&format!("u{element}_{net}"));
+            index.insert((element, net), variable);
+            by_element[element].push(variable);
+        }
+    }
+    let carries = |element: usize, net: usize| index.get(&(element, net)).copied();
+    let used = |element: usize| if model.rails[element] { Err(()) } else { Ok(by_element[element].clone()) };
+    let encoding = clause::Encoding { carries: &carries, used: &used };
+    for (tag, constraint) in model.constraints.iter().chain(extra).enumerate() {
+        clause::rows(&mut rows, &encoding, constraint, tag);
+    }
+
+    // FLOW: one unit from the first terminal group of each net to every other group
+    for (&net, groups) in &model.groups {
+        if groups.len() < 2 {
+            continue;
+        }
+        let nodes: Vec<usize> = (0..model.candidates.len())
+            .filter(|&element| !model.access[element] && !model.rails[element] && carries(element, net).is_some())
+            .collect();
+        let capacity = groups.len() as i64 - 1;
+        let mut balance: BTreeMap<usize, Linear> = nodes.iter().map(|&element| (element, Linear::default())).collect();
+        for &first in &nodes {
+            for &second in &model.adjacent[first] {
+                if !balance.contains_key(&second) {
+                    continue;
+                }
+                let flow = rows.variable(&format!("f{first}_{second}_{net}"), 0, capacity);
+                for end in [first, second] {
+                    rows.at_most(Linear::var(flow).plus(&Linear::var(carries(end, net).unwrap()), -capacity), 0);
+                }
+                balance.get_mut(&first).unwrap().add(&Linear::var(flow), -1);
+                balance.get_mut(&second).unwrap().add(&Linear::var(flow), 1);
+            }
+        }
+        for (index, options) in groups.iter().enumerate() {
+            for &element in options {
+                let Some(entry) = balance.get_mut(&element) else { continue };
+                let chosen = Linear::var(carries(element, net).unwrap());
+                if index == 0 {
+                    entry.add(&chosen, capacity);
+                } else {
+                    entry.add(&chosen, -1);
+                }
+            }
+        }
+        for (_, value) in balance {
+            rows.equal(value, 0);
+        }
+    }
+
+    // OBJECTIVE, Metal2 length first, in units of the costs' common divisor so that CP-SAT
+    // keeps it integral
+    let gcd = |mut a: i64, mut b: i64| {
+        while b != 0 {
+            (a, b) = (b, a % b);
+        }
+        a
+    };
+    let unit = model.costs.iter().fold(0, |unit, cost| gcd(unit, cost.1)).max(1);
+    let weight = model.costs.iter().filter(|cost| !cost.2).map(|cost| cost.1 / unit).sum::<i64>() + 1;
+    for &(element, cost, metal2) in &model.costs {
+        let value = if metal2 { cost / unit * weight } else { cost / unit };
+        for &variable in &by_element[element] {
+            rows.objective.push((variable, value));
+        }
+    }
+    rows
+}
+
+fn nets_from(model: &Model, problem: &Problem, frame: &Frame, rows: &ilp::Model, values: &[i64]) -> Vec<usize> {
+    (0..frame.items.len())
+        .map(|element| match frame.items[element].element {
+            Element::Rail(Kind::Nmos) => problem.vss + 1,
+            Element::Rail(Kind::Pmos) => problem.vdd + 1,
+            _ => model.candidates[element]
+                .iter()
+                .find(|&&net| rows.index(&format!("u{element}_{net}")).map_or(false, |variable| values[variable] == 1))
+                .map_or(0, |&net| net + 1),
+        })
+        .collect()
+}
+
+fn lengths(model: &Model, nets: &[usize]) -> (i64, i64) {
+    let mut wire = 0;
+    let mut metal2 = 0;
+    for &(element, cost, is_metal2) in &model.costs {
+        if nets[element] > 0 {
+            if is_metal2 {
+                metal2 += cost;
+            } else {
+                wire += cost;
+            }
+        }
+    }
+    (wire, metal2)
+}
+
+/// Routes one placement with CP-SAT within a deterministic-time limit in thousandths. A Metal1
+/// island under M1.d, which can only form across Metal2, or a loop of wire that joins no
+/// terminal, is cut where an answer has one, and the model is run again.
+pub fn route_ilp(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placement, path: &Path, limit: u64, rounds: usize) -> Result<(Outcome, u64), String> {
+    let model = model(problem, frame, rules, placement)?;
+    let mut extra: Vec<Constraint> = Vec::new();
+    let mut spent = 0u64;
+    for round in 0..rounds {
+        if spent >= limit {
+            break;
+        }
+        let rows = ilp_model(&model, &extra);
+        let file = if round == 0 { path.to_path_buf() } else { path.with_file_name(format!("{}_{round}.mps", path.file_stem().unwrap().to_string_lossy())) };
+        let answer = ilp::solve(&rows, &file, limit - spent)?;
+        spent += answer.count;
+        let optimal = match answer.status {
+            ilp::Status::Infeasible => return Ok((Outcome::Unroutable, spent)),
+            ilp::Status::Unknown(reason) => return Ok((Outcome::Undecided(reason), spent)),
+            ilp::Status::Optimal => true,
+            ilp::Status::Feasible => false,
+        };
+        let nets = nets_from(&model, problem, frame, &rows, &answer.values);
+        let found = cuts(&model, frame, rules, &nets);
+        if !found.is_empty() {
+            extra.extend(found);
+            continue;
+        }
+        let (wire_length, metal2_length) = lengths(&model, &nets);
+        let cost = model.total_wire * metal2_length + wire_length;
+        return Ok((Outcome::Routed(Routing { nets, cost, wire_length, metal2_length, optimal }), spent));
+    }
+    Ok((Outcome::Undecided(format!("count limit reached after {} island cuts", extra.len())), spent))
 }

@@ -76,6 +76,10 @@ impl Session {
     /// Asks for an answer within a count limit; returns the answer and the count this check used.
     pub fn check(&mut self, limit: u64) -> Result<(Answer, u64), String> {
         self.send(&format!("(set-option :rlimit {limit})\n(check-sat)\n(get-info :rlimit)\n(get-info :reason-unknown)"))?;
+        self.read_check()
+    }
+
+    fn read_check(&mut self) -> Result<(Answer, u64), String> {
         self.input.flush().map_err(|error| error.to_string())?;
         let answer = read_sexpr(&mut self.output)?;
         let count = read_sexpr(&mut self.output)?;
@@ -85,6 +89,13 @@ impl Session {
         self.count = parsed.count;
         self.save()?;
         Ok((parsed.answer, used))
+    }
+
+    /// A check at base level under one assumption. Unlike a check inside a push scope, it
+    /// spends its own limit: z3 4.13.3 keeps the smaller limit of an earlier check in a scope.
+    pub fn check_assuming(&mut self, limit: u64, literal: &str) -> Result<(Answer, u64), String> {
+        self.send(&format!("(set-option :rlimit {limit})\n(check-sat-assuming ({literal}))\n(get-info :rlimit)\n(get-info :reason-unknown)"))?;
+        self.read_check()
     }
 
     pub fn values(&mut self, names: &[String]) -> Result<BTreeMap<String, String>, String> {

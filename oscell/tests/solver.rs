@@ -6,7 +6,7 @@ use std::process::Command;
 use oscell::frame::{Element, Frame, Layer};
 use oscell::geom::union_area;
 use oscell::layout;
-use oscell::solve::{self, Limits, Proof};
+use oscell::solve::{self, Backend, Limits, Options, Proof};
 use oscell::z3::Answer;
 
 fn project() -> PathBuf {
@@ -31,6 +31,18 @@ fn oscell(root: &Path, arguments: &[&str]) -> std::process::Output {
     Command::new(env!("CARGO_BIN_EXE_oscell")).args(arguments).arg("--root").arg(root).output().unwrap()
 }
 
+fn options(backend: Backend) -> Options {
+    Options { backend, jobs: 1, limits: Limits::for_backend(backend) }
+}
+
+/// Searches with the default back end and replays what it found, as a build does.
+fn resolve_and_build(root: &Path, cell: &str) -> solve::Replayed {
+    let setup = solve::load(root, cell, "ihp-sg13g2").unwrap();
+    let (report, replayed) = solve::resolve(&setup, &options(solve::DEFAULT_BACKEND)).unwrap();
+    assert!(replayed.is_some(), "{}", report.log.join("\n"));
+    solve::build(&setup, None).unwrap()
+}
+
 fn text(output: &std::process::Output) -> String {
     format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr))
 }
@@ -38,10 +50,9 @@ fn text(output: &std::process::Output) -> String {
 #[test]
 fn inverter_solves_and_proves() {
     let root = scratch("inverter", "inv.cdl");
-    let setup = solve::load(&root, "inv", "ihp-sg13g2").unwrap();
-    let report = solve::solve(&setup, Limits::default()).unwrap();
-    assert_eq!(report.record.width_sites, 3);
-    assert_eq!(report.proof, Proof::Placement);
+    let replayed = resolve_and_build(&root, "inv");
+    assert_eq!(replayed.solution.sites, 3);
+    assert_eq!(replayed.proof, Proof::Placement);
     assert!(oscell(&root, &["proof", "inv"]).status.success());
 
     // expected antenna data from the sizes: gate (0.74 + 1.12) x 0.13; drain 0.74 and 1.12 wide, each 0.34 long
@@ -62,9 +73,10 @@ fn lone_gate_pin_is_grown_to_its_area() {
     let pad_area = pad.rects(Layer::Metal1).next().unwrap().area();
     // one 5 nm step of the pad's side past its own area
     setup.rules.metal1_area = pad_area + setup.rules.grid * pad.rects(Layer::Metal1).next().unwrap().height();
-    let report = solve::solve(&setup, Limits::default()).unwrap();
-    let frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, report.solution.sites, report.solution.metal2).unwrap();
-    let cell = layout::build(&setup.problem, &setup.rules, &setup.template, &frame, &report.solution).unwrap();
+    let report = solve::search(&setup, &options(solve::DEFAULT_BACKEND)).unwrap();
+    let solution = report.found.unwrap().solution;
+    let frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, solution.sites, solution.metal2).unwrap();
+    let cell = layout::build(&setup.problem, &setup.rules, &setup.template, &frame, &solution).unwrap();
     let input = setup.problem.nets.iter().position(|net| net == "A").unwrap();
     let rects = cell.metal1_of(input);
     assert!(rects.len() > 1, "the pad was not grown: {rects:?}");
@@ -106,6 +118,7 @@ fn same_input_gives_the_same_gds() {
     let mut images = Vec::new();
     for run in ["first", "second"] {
         let root = scratch(&format!("repeat-{run}"), "inv.cdl");
+        assert!(oscell(&root, &["resolve", "inv"]).status.success());
         assert!(oscell(&root, &["solve", "inv"]).status.success());
         assert!(oscell(&root, &["write", "inv"]).status.success());
         images.push(std::fs::read(root.join("build/gds/inv.gds")).unwrap());
@@ -116,7 +129,7 @@ fn same_input_gives_the_same_gds() {
 #[test]
 fn garbled_netlist_fails_with_its_line() {
     let root = scratch("garbled", "garbled.cdl");
-    let output = oscell(&root, &["solve", "garbled"]);
+    let output = oscell(&root, &["resolve", "garbled"]);
     assert!(!output.status.success());
     assert!(text(&output).contains("garbled.cdl:4"), "{}", text(&output));
 }
@@ -126,7 +139,7 @@ fn missing_rule_key_fails_with_its_name() {
     let root = scratch("missing-key", "inv.cdl");
     let terms = std::fs::read_to_string(root.join("tech/rule_terms.toml")).unwrap();
     std::fs::write(root.join("tech/rule_terms.toml"), terms.replace("key = \"Cnt_f\"", "key = \"Cnt_nokey\"")).unwrap();
-    let output = oscell(&root, &["solve", "inv"]);
+    let output = oscell(&root, &["resolve", "inv"]);
     assert!(!output.status.success());
     assert!(text(&output).contains("Cnt_nokey"), "{}", text(&output));
 }
@@ -134,34 +147,57 @@ fn missing_rule_key_fails_with_its_name() {
 #[test]
 fn unknown_kit_fails() {
     let root = scratch("nokit", "inv.cdl");
-    let output = oscell(&root, &["solve", "inv", "--kit", "nokit"]);
+    let output = oscell(&root, &["resolve", "inv", "--kit", "nokit"]);
     assert!(!output.status.success());
     assert!(text(&output).contains("nokit"), "{}", text(&output));
 }
 
 #[test]
 fn missing_solver_fails_without_a_proof() {
+    // z3: the SMT search, and a build's replay and proof
     let root = scratch("no-z3", "inv.cdl");
-    let output = Command::new(env!("CARGO_BIN_EXE_oscell"))
-        .args(["solve", "inv", "--root"])
-        .arg(&root)
-        .env("OSCELL_Z3", root.join("no-such-z3"))
-        .output()
-        .unwrap();
+    let run = |arguments: &[&str], variable: &str, value: &Path| {
+        Command::new(env!("CARGO_BIN_EXE_oscell")).args(arguments).arg("--root").arg(&root).env(variable, value).output().unwrap()
+    };
+    let output = run(&["resolve", "inv", "--backend", "smt"], "OSCELL_Z3", &root.join("no-such-z3"));
     assert!(!output.status.success());
     assert!(text(&output).contains("no-such-z3"), "{}", text(&output));
     assert!(!root.join("build/cells/inv/proof.txt").exists());
+    assert!(!root.join("cells/inv/solve.txt").exists());
     assert!(!oscell(&root, &["proof", "inv"]).status.success());
+
+    // the OR-Tools solve binary
+    let output = run(&["resolve", "inv", "--backend", "ilp"], "OSCELL_SOLVE", &root.join("no-such-solve"));
+    assert!(!output.status.success());
+    assert!(text(&output).contains("no-such-solve"), "{}", text(&output));
+    assert!(!root.join("cells/inv/solve.txt").exists());
+
+    assert!(oscell(&root, &["resolve", "inv"]).status.success());
+    std::fs::remove_dir_all(root.join("build")).unwrap();
+    let output = run(&["solve", "inv"], "OSCELL_Z3", &root.join("no-such-z3"));
+    assert!(!output.status.success());
+    assert!(!root.join("build/cells/inv/proof.txt").exists());
 }
 
 #[test]
 fn count_limit_too_small_fails_without_a_proof() {
-    let root = scratch("small-limit", "inv2.cdl");
-    let output = oscell(&root, &["solve", "inv2", "--limit", "10"]);
-    assert!(!output.status.success(), "{}", text(&output));
-    assert!(!root.join("build/cells/inv2/proof.txt").exists());
+    // a search that cannot decide any width finds no layout and writes no solve.txt
+    for backend in ["smt", "ilp"] {
+        let root = scratch(&format!("small-limit-{backend}"), "inv2.cdl");
+        let output = oscell(&root, &["resolve", "inv2", "--backend", backend, "--limit", "1"]);
+        assert!(output.status.success(), "{}", text(&output));
+        assert!(text(&output).contains("no routed layout"), "{}", text(&output));
+        assert!(!root.join("cells/inv2/solve.txt").exists());
+        let search = std::fs::read_to_string(root.join("build/cells/inv2/search.json")).unwrap();
+        assert!(search.contains("\"status\": \"none\""), "{search}");
+        assert!(!search.contains("\"outcome\": \"unroutable\""), "{search}");
+        assert!(!oscell(&root, &["solve", "inv2"]).status.success());
+    }
 
     // a layout, but a proof that cannot be decided: reported, and the proof test fails
+    let root = scratch("small-proof", "inv2.cdl");
+    let output = oscell(&root, &["resolve", "inv2", "--proof-limit", "1"]);
+    assert!(output.status.success(), "{}", text(&output));
     let output = oscell(&root, &["solve", "inv2", "--proof-limit", "1"]);
     assert!(output.status.success(), "{}", text(&output));
     let proof = std::fs::read_to_string(root.join("build/cells/inv2/proof.txt")).unwrap();
@@ -175,12 +211,191 @@ fn count_limit_too_small_fails_without_a_proof() {
 }
 
 #[test]
+fn route_limit_too_small_is_undecided() {
+    // CP-SAT stopped by its deterministic time before it decides: undecided, never unroutable
+    let root = scratch("small-route-limit", "inv2.cdl");
+    let output = oscell(&root, &["resolve", "inv2", "--backend", "ilp", "--route-limit", "1"]);
+    assert!(output.status.success(), "{}", text(&output));
+    let search = std::fs::read_to_string(root.join("build/cells/inv2/search.json")).unwrap();
+    assert!(search.contains("\"outcome\": \"undecided\""), "{search}");
+    assert!(!search.contains("\"outcome\": \"unroutable\""), "{search}");
+    assert!(!root.join("cells/inv2/solve.txt").exists());
+}
+
+#[test]
 fn two_inverters_need_metal2() {
     // both outputs cross the gate row, and one run of gates lets Metal1 through only once
     let root = scratch("two-inverters", "inv2.cdl");
-    let setup = solve::load(&root, "inv2", "ihp-sg13g2").unwrap();
-    let report = solve::solve(&setup, Limits::default()).unwrap();
-    assert_eq!(report.record.width_sites, 4);
-    assert!(report.solution.metal2);
-    assert!(report.solution.metal2_length > 0);
+    let replayed = resolve_and_build(&root, "inv2");
+    assert_eq!(replayed.solution.sites, 4);
+    assert!(replayed.solution.metal2);
+    assert!(replayed.solution.metal2_length > 0);
+}
+
+#[test]
+fn changed_frame_refuses_the_recorded_routing() {
+    let root = scratch("changed-frame", "inv.cdl");
+    assert!(oscell(&root, &["resolve", "inv"]).status.success());
+    assert!(oscell(&root, &["solve", "inv"]).status.success());
+    std::fs::remove_dir_all(root.join("build")).unwrap();
+
+    // Metal1 rows half a pitch up: the frame's elements move and renumber
+    let path = root.join("tech/sg13g2_template.toml");
+    let template = std::fs::read_to_string(&path).unwrap();
+    assert!(template.contains("metal1_offset = 0.0\n"));
+    std::fs::write(&path, template.replace("metal1_offset = 0.0\n", "metal1_offset = 0.21\n")).unwrap();
+    let record = std::fs::read_to_string(root.join("cells/inv/solve.txt")).unwrap();
+    let output = oscell(&root, &["solve", "inv"]);
+    assert!(!output.status.success());
+    assert!(text(&output).contains("cells/inv/solve.txt is stale"), "{}", text(&output));
+    assert!(text(&output).contains("make resolve CELL=inv"), "{}", text(&output));
+    assert!(!root.join("build/cells/inv/solution.json").exists());
+    assert!(!root.join("build/cells/inv/proof.txt").exists());
+    assert_eq!(std::fs::read_to_string(root.join("cells/inv/solve.txt")).unwrap(), record, "a build rewrote solve.txt");
+    assert!(!root.join("build/cells/inv/search_ilp").exists() && !root.join("build/cells/inv/search_smt").exists(), "a build searched");
+}
+
+#[test]
+fn jobs_do_not_change_the_layout() {
+    let mut results = Vec::new();
+    for jobs in ["1", "3"] {
+        let root = scratch(&format!("jobs-{jobs}"), "inv2.cdl");
+        let output = oscell(&root, &["resolve", "inv2", "--jobs", jobs]);
+        assert!(output.status.success(), "{}", text(&output));
+        assert!(oscell(&root, &["solve", "inv2"]).status.success());
+        assert!(oscell(&root, &["write", "inv2"]).status.success());
+        let record = solve::read_record(&root, "inv2").unwrap().unwrap();
+        let gds = std::fs::read(root.join("build/gds/inv2.gds")).unwrap();
+        results.push((record.placement, record.routing, record.search.count, gds));
+    }
+    assert_eq!(results[0].0, results[1].0, "placement");
+    assert_eq!(results[0].1, results[1].1, "routing");
+    assert_eq!(results[0].2, results[1].2, "search count");
+    assert!(results[0].3 == results[1].3, "GDS differs");
+}
+
+/// A stand-in for the OR-Tools solve binary: prints a CP-SAT summary and writes this answer.
+fn fake_solve(root: &Path, answer: &str) -> PathBuf {
+    let path = root.join("fake-solve");
+    let script = format!(
+        "#!/bin/sh\nwhile [ $# -gt 0 ]; do [ \"$1\" = --sol_file ] && sol=$2; shift; done\nprintf '{answer}' > \"$sol\"\n\
+         printf 'CpSolverResponse summary:\\nstatus: OPTIMAL\\ndeterministic_time: 0.001\\n'\n"
+    );
+    std::fs::write(&path, script).unwrap();
+    let mut permissions = std::fs::metadata(&path).unwrap().permissions();
+    std::os::unix::fs::PermissionsExt::set_mode(&mut permissions, 0o755);
+    std::fs::set_permissions(&path, permissions).unwrap();
+    path
+}
+
+#[test]
+fn garbled_ilp_answer_fails_without_a_layout() {
+    for (case, answer, message) in [("cut", "=obj= 0\\n", "cut short"), ("unknown", "=obj= 0\\nnokit_var 1\\n", "unknown variable nokit_var")] {
+        let root = scratch(&format!("garbled-answer-{case}"), "inv.cdl");
+        let solver = fake_solve(&root, answer);
+        let output = Command::new(env!("CARGO_BIN_EXE_oscell"))
+            .args(["resolve", "inv", "--backend", "ilp", "--root"])
+            .arg(&root)
+            .env("OSCELL_SOLVE", &solver)
+            .output()
+            .unwrap();
+        assert!(!output.status.success(), "{}", text(&output));
+        assert!(text(&output).contains(message), "{}", text(&output));
+        assert!(!root.join("cells/inv/solve.txt").exists());
+        assert!(!root.join("build/cells/inv/proof.txt").exists());
+        assert!(!root.join("build/cells/inv/solution.json").exists());
+    }
+}
+
+#[test]
+fn flow_needs_an_open_path() {
+    use oscell::clause::{Atom, Constraint, Literal};
+    use oscell::ilp::{self, Status};
+    use oscell::route::{ilp_model, Model};
+    use std::collections::BTreeMap;
+
+    // two terminals of net 0 (elements 0 and 2) joined only through the wire element 1
+    let used = |element: usize| Literal::Is(Atom::Used(element), true);
+    let model = Model {
+        text: String::new(),
+        constraints: vec![Constraint::Clause(vec![used(0)]), Constraint::Clause(vec![used(2)])],
+        candidates: vec![vec![0], vec![0], vec![0]],
+        adjacent: vec![vec![1], vec![0, 2], vec![1]],
+        adjacent_metal1: vec![vec![1], vec![0, 2], vec![1]],
+        groups: BTreeMap::from([(0, vec![vec![0], vec![2]])]),
+        access: vec![false; 3],
+        rails: vec![false; 3],
+        costs: vec![(1, 10, false)],
+        total_wire: 11,
+    };
+    let folder = std::env::temp_dir().join(format!("oscell-{}-flow", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    let open = ilp::solve(&ilp_model(&model, &[]), &folder.join("open.mps"), 10_000).unwrap();
+    assert_eq!(open.status, Status::Optimal);
+
+    // the wire blocked: the terminals are still placed, but no flow joins them
+    let blocked = [Constraint::Clause(vec![used(1).not()])];
+    let cut = ilp::solve(&ilp_model(&model, &blocked), &folder.join("blocked.mps"), 10_000).unwrap();
+    assert_eq!(cut.status, Status::Infeasible);
+}
+
+#[test]
+fn every_check_spends_its_own_limit() {
+    use oscell::session::Session;
+
+    // seven pigeons in six holes, unsat only under the assumption
+    let mut text = String::from("(set-logic QF_LIA)\n(declare-const full Bool)\n");
+    let names: Vec<String> = (0..7).map(|pigeon| format!("h{pigeon}")).collect();
+    for name in &names {
+        text.push_str(&format!("(declare-const {name} Int)\n(assert (and (>= {name} 0) (< {name} 6)))\n"));
+    }
+    text.push_str(&format!("(assert (= full (distinct {})))\n", names.join(" ")));
+    let folder = std::env::temp_dir().join(format!("oscell-{}-rlimit", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    let mut session = Session::start(&folder.join("pigeons.smt2")).unwrap();
+    session.send(&text).unwrap();
+
+    // a short check first, as the span search makes
+    let (answer, count) = session.check_assuming(1_000, "full").unwrap();
+    assert!(matches!(answer, Answer::Unknown(_)), "{answer:?}");
+    assert!(count < 10_000, "{count}");
+
+    // the next check must get its own, larger limit and decide
+    let (answer, count) = session.check_assuming(200_000_000, "full").unwrap();
+    assert_eq!(answer, Answer::Unsat, "count {count}");
+    assert!(count > 10_000, "{count}");
+}
+
+#[test]
+fn back_ends_agree_on_the_recorded_placement_of_osc_pg_1() {
+    use oscell::route::Outcome;
+
+    let root = scratch("pg-both", "inv.cdl");
+    let cell = root.join("cells/osc_pg_1");
+    std::fs::create_dir_all(&cell).unwrap();
+    for file in ["osc_pg_1.cdl", "solve.txt"] {
+        std::fs::copy(project().join("cells/osc_pg_1").join(file), cell.join(file)).unwrap();
+    }
+    let setup = solve::load(&root, "osc_pg_1", "ihp-sg13g2").unwrap();
+    let outcomes: Vec<(Outcome, u64)> = std::thread::scope(|scope| {
+        let jobs: Vec<_> = [Backend::Ilp, Backend::Smt]
+            .into_iter()
+            .map(|backend| {
+                let setup = &setup;
+                scope.spawn(move || solve::route_recorded(setup, backend, Limits::for_backend(backend).route).unwrap())
+            })
+            .collect();
+        jobs.into_iter().map(|job| job.join().unwrap()).collect()
+    });
+    match (&outcomes[0].0, &outcomes[1].0) {
+        (Outcome::Routed(ilp), Outcome::Routed(smt)) => {
+            if ilp.optimal && smt.optimal {
+                assert_eq!(ilp.cost, smt.cost);
+            }
+            // CP-SAT's answer is optimal or the best in its limit, and z3 stops at its count
+            assert!(!ilp.optimal || ilp.cost <= smt.cost, "ilp {} against smt {}", ilp.cost, smt.cost);
+        }
+        (Outcome::Unroutable, Outcome::Unroutable) => {}
+        (ilp, smt) => panic!("the back ends disagree: ilp {ilp:?}, smt {smt:?}"),
+    }
 }

@@ -1,0 +1,300 @@
+// Placement rows for CP-SAT: a binary for each device and gate column, the same rules as the
+// SMT form, and the total net span as the objective.
+
+use std::collections::BTreeSet;
+
+use crate::frame::Frame;
+use crate::ilp::{self, Linear};
+use crate::netlist::Kind;
+use crate::place::{self, Placement};
+use crate::problem::Problem;
+
+/// Side of a device that carries a net, in its flip variable: always, never, when flipped, when not.
+#[derive(Clone, Copy, PartialEq, Eq)]
+enum Side {
+    Always,
+    Never,
+    Flipped,
+    Plain,
+}
+
+fn side(problem: &Problem, device: usize, right: bool, net: usize) -> Side {
+    let fet = &problem.fets[device];
+    let (plain, flipped) = if right { (fet.drain, fet.source) } else { (fet.source, fet.drain) };
+    match (plain == net, flipped == net) {
+        (true, true) => Side::Always,
+        (true, false) => Side::Plain,
+        (false, true) => Side::Flipped,
+        (false, false) => Side::Never,
+    }
+}
+
+pub struct Rows {
+    pub model: ilp::Model,
+    /// Variable of device d in column c.
+    pub at: Vec<Vec<usize>>,
+    pub flip: Vec<usize>,
+    pub span: Linear,
+}
+
+fn side_linear(flip: usize, value: Side) -> Option<Linear> {
+    match value {
+        Side::Always => Some(Linear::constant(1)),
+        Side::Never => None,
+        Side::Flipped => Some(Linear::var(flip)),
+        Side::Plain => Some(Linear::constant(1).plus(&Linear::var(flip), -1)),
+    }
+}
+
+/// Placement at this width: every rule of the SMT form, the span objective and, for a Metal1
+/// search, the crossing and channel rules.
+pub fn rows(problem: &Problem, frame: &Frame, site_width: i64, metal1: bool) -> Rows {
+    let fets = &problem.fets;
+    let pitch = 2 * frame.half_pitch;
+    let mut model = ilp::Model::default();
+    let width = site_width * frame.sites;
+    let columns = frame.columns;
+    let mut at = Vec::new();
+    let mut flip = Vec::new();
+    for device in 0..fets.len() {
+        let row: Vec<usize> = (0..columns).map(|column| model.binary(&format!("x{device}_{column}"))).collect();
+        let mut one = Linear::default();
+        for &variable in &row {
+            one.add(&Linear::var(variable), 1);
+        }
+        model.equal(one, 1);
+        at.push(row);
+        flip.push(model.binary(&format!("f{device}")));
+    }
+    let column_of = |device: usize| -> Linear {
+        let mut value = Linear::default();
+        for (column, &variable) in at[device].iter().enumerate() {
+            value.add(&Linear::var(variable), column as i64);
+        }
+        value
+    };
+
+    // WIDTH BOUND: devices plus the fewest diffusion breaks, per strip
+    for kind in [Kind::Nmos, Kind::Pmos] {
+        let count = problem.strip(kind).len();
+        if count > 0 {
+            let breaks = problem.trails(kind) - 1;
+            let need = 2 * frame.edge + pitch * (count + breaks * frame.break_columns) as i64;
+            model.at_least(Linear::constant(width), need);
+        }
+    }
+
+    // ABUTMENT RULES
+    for kind in [Kind::Nmos, Kind::Pmos] {
+        let strip = problem.strip(kind);
+        for column in 0..columns {
+            let mut taken = Linear::default();
+            for &device in &strip {
+                taken.add(&Linear::var(at[device][column]), 1);
+            }
+            model.at_most(taken, 1);
+        }
+        for &first in &strip {
+            for &second in &strip {
+                if first == second {
+                    continue;
+                }
+                let (a, b) = (&fets[first], &fets[second]);
+                let shared: BTreeSet<usize> = [a.source, a.drain].into_iter().filter(|&net| net == b.source || net == b.drain).collect();
+                // orientations of the pair that face a shared net
+                let faces = |flip_first: bool, flip_second: bool| {
+                    shared.iter().any(|&net| {
+                        let holds = |value: Side, flipped: bool| match value {
+                            Side::Always => true,
+                            Side::Never => false,
+                            Side::Flipped => flipped,
+                            Side::Plain => !flipped,
+                        };
+                        holds(side(problem, first, true, net), flip_first) && holds(side(problem, second, false, net), flip_second)
+                    })
+                };
+                for column in 0..columns.saturating_sub(1) {
+                    let pair = Linear::var(at[first][column]).plus(&Linear::var(at[second][column + 1]), 1);
+                    for (flip_first, flip_second) in [(false, false), (false, true), (true, false), (true, true)] {
+                        if faces(flip_first, flip_second) {
+                            continue;
+                        }
+                        let mut value = pair.clone();
+                        value.add(&if flip_first { Linear::var(flip[first]) } else { Linear::constant(1).plus(&Linear::var(flip[first]), -1) }, 1);
+                        value.add(&if flip_second { Linear::var(flip[second]) } else { Linear::constant(1).plus(&Linear::var(flip[second]), -1) }, 1);
+                        model.at_most(value, 3);
+                    }
+                    for gap in 2..=frame.break_columns {
+                        if column + gap < columns {
+                            model.at_most(Linear::var(at[first][column]).plus(&Linear::var(at[second][column + gap]), 1), 1);
+                        }
+                    }
+                }
+            }
+        }
+    }
+    for &nmos in &problem.strip(Kind::Nmos) {
+        for &pmos in &problem.strip(Kind::Pmos) {
+            if fets[nmos].gate != fets[pmos].gate {
+                for column in 0..columns {
+                    model.at_most(Linear::var(at[nmos][column]).plus(&Linear::var(at[pmos][column]), 1), 1);
+                }
+            }
+        }
+    }
+
+    // METAL1 CROSSINGS at an end of the placed devices, as in the SMT form
+    if metal1 {
+        let empty: Vec<usize> = (0..columns).map(|column| model.binary(&format!("e{column}"))).collect();
+        for (column, &variable) in empty.iter().enumerate() {
+            for device in 0..fets.len() {
+                model.at_most(Linear::var(variable).plus(&Linear::var(at[device][column]), 1), 1);
+            }
+        }
+        // all columns before c empty, or all from c on
+        let mut ends = Vec::new();
+        for column in 0..=columns {
+            let end = model.binary(&format!("end{column}"));
+            let left = model.binary(&format!("left{column}"));
+            let right = model.binary(&format!("right{column}"));
+            for &variable in &empty[..column] {
+                model.at_most(Linear::var(left).plus(&Linear::var(variable), -1), 0);
+            }
+            for &variable in &empty[column..] {
+                model.at_most(Linear::var(right).plus(&Linear::var(variable), -1), 0);
+            }
+            model.at_most(Linear::var(end).plus(&Linear::var(left), -1).plus(&Linear::var(right), -1), 0);
+            ends.push(end);
+        }
+        for net in place::crossing_nets(problem) {
+            let mut places = Linear::default();
+            for column in 0..=columns {
+                let here = model.binary(&format!("cross{net}_{column}"));
+                model.at_most(Linear::var(here).plus(&Linear::var(ends[column]), -1), 0);
+                for kind in [Kind::Nmos, Kind::Pmos] {
+                    let mut carriers = Linear::default();
+                    for device in problem.strip(kind) {
+                        let options = [(column.checked_sub(1), true), (Some(column), false)];
+                        for (slot, right) in options {
+                            let Some(slot) = slot.filter(|&slot| slot < columns) else { continue };
+                            let Some(side) = side_linear(flip[device], side(problem, device, right, net)) else { continue };
+                            let term = model.binary(&format!("c{net}_{column}_{device}_{}", right as u8));
+                            model.at_most(Linear::var(term).plus(&Linear::var(at[device][slot]), -1), 0);
+                            model.at_most(Linear::var(term).plus(&side, -1), 0);
+                            carriers.add(&Linear::var(term), 1);
+                        }
+                    }
+                    model.at_most(Linear::var(here).plus(&carriers, -1), 0);
+                }
+                places.add(&Linear::var(here), 1);
+            }
+            model.at_least(places, 1);
+        }
+    }
+
+    // ORDER GROUPS guide the search
+    for (index, group) in problem.order.iter().enumerate() {
+        for later in &problem.order[index + 1..] {
+            for &first in group {
+                for &second in later {
+                    model.at_most(column_of(first).plus(&column_of(second), -1), -1);
+                }
+            }
+        }
+    }
+
+    // SPAN: terminal spread of every net, in half columns
+    let top = 2 * columns as i64 + 2;
+    let mut span = Linear::default();
+    let mut spanned = Vec::new();
+    for net in 0..problem.nets.len() {
+        if net == problem.vss || net == problem.vdd {
+            continue;
+        }
+        let mut positions = Vec::new();
+        for (device, fet) in fets.iter().enumerate() {
+            let twice = Linear::default().plus(&column_of(device), 2);
+            if fet.gate == net {
+                positions.push(twice.clone().plus(&Linear::constant(1), 1));
+            }
+            if fet.source == net || fet.drain == net {
+                let position = match side(problem, device, false, net) {
+                    Side::Always => twice.clone(),
+                    Side::Never => twice.clone().plus(&Linear::constant(2), 1),
+                    // left when flipped: 2s + 2 - 2f
+                    Side::Flipped => twice.clone().plus(&Linear::constant(2), 1).plus(&Linear::var(flip[device]), -2),
+                    Side::Plain => twice.clone().plus(&Linear::var(flip[device]), 2),
+                };
+                positions.push(position);
+            }
+        }
+        if positions.len() < 2 {
+            continue;
+        }
+        let low = model.variable(&format!("low{net}"), 0, top);
+        let high = model.variable(&format!("high{net}"), 0, top);
+        for position in &positions {
+            model.at_most(Linear::var(low).plus(position, -1), 0);
+            model.at_least(Linear::var(high).plus(position, -1), 0);
+        }
+        span.add(&Linear::var(high), 1);
+        span.add(&Linear::var(low), -1);
+        spanned.push((net, low, high));
+    }
+
+    // CHANNEL DENSITY: three free Metal1 rows, so no more nets than that pass a cut
+    if metal1 {
+        for cut in 0..2 * columns as i64 {
+            let mut passing = Linear::default();
+            for &(net, low, high) in &spanned {
+                let starts = model.binary(&format!("lo{net}_{cut}"));
+                let ends = model.binary(&format!("hi{net}_{cut}"));
+                let passes = model.binary(&format!("pass{net}_{cut}"));
+                // low > cut unless starts, high <= cut unless ends
+                model.at_least(Linear::var(low).plus(&Linear::var(starts), cut + 1), cut + 1);
+                model.at_most(Linear::var(high).plus(&Linear::var(ends), -top), cut);
+                model.at_least(Linear::var(passes).plus(&Linear::var(starts), -1).plus(&Linear::var(ends), -1), -1);
+                passing.add(&Linear::var(passes), 1);
+            }
+            model.at_most(passing, 3);
+        }
+    }
+    model.objective = span.terms.clone();
+    Rows { model, at, flip, span }
+}
+
+/// The placement in an answer.
+pub fn read(rows: &Rows, values: &[i64]) -> Result<Placement, String> {
+    let mut slot = Vec::new();
+    for (device, row) in rows.at.iter().enumerate() {
+        let chosen: Vec<usize> = (0..row.len()).filter(|&column| values[row[column]] == 1).collect();
+        match chosen[..] {
+            [column] => slot.push(column),
+            _ => return Err(format!("device {device} takes {} columns in the answer", chosen.len())),
+        }
+    }
+    let flip = rows.flip.iter().map(|&variable| values[variable] == 1).collect();
+    Ok(Placement { slot, flip })
+}
+
+/// Rules out one placement.
+pub fn exclude(rows: &mut Rows, placement: &Placement) {
+    let mut value = Linear::default();
+    for device in 0..placement.slot.len() {
+        value.add(&Linear::var(rows.at[device][placement.slot[device]]), 1);
+        let flip = Linear::var(rows.flip[device]);
+        value.add(&if placement.flip[device] { flip } else { Linear::constant(1).plus(&flip, -1) }, 1);
+    }
+    let count = 2 * placement.slot.len() as i64;
+    rows.model.at_most(value, count - 1);
+}
+
+/// Keeps the span at or under a value.
+pub fn cap_span(rows: &mut Rows, span: i64) {
+    rows.model.at_most(rows.span.clone(), span);
+}
+
+/// Span of an answer.
+pub fn span_of(rows: &Rows, values: &[i64]) -> i64 {
+    rows.span.terms.iter().map(|&(variable, coefficient)| coefficient * values[variable]).sum::<i64>() + rows.span.constant
+}
