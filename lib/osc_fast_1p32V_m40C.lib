@@ -41,7 +41,7 @@ library (osc_fast_1p32V_m40C) {
     index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
   }
   cell (osc_pg_1) {
-    area : 23.5872;
+    area : 19.9584;
     cell_leakage_power : 441.418;
     leakage_power () {
       when : "!A&!B";
@@ -53,7 +53,7 @@ library (osc_fast_1p32V_m40C) {
     }
     leakage_power () {
       when : "A&!B";
-      value : 498.302;
+      value : 498.301;
     }
     leakage_power () {
       when : "A&B";
@@ -61,16 +61,16 @@ library (osc_fast_1p32V_m40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00522176;
-      rise_capacitance : 0.00524578;
-      fall_capacitance : 0.00519774;
+      capacitance : 0.00588579;
+      rise_capacitance : 0.00590853;
+      fall_capacitance : 0.00586306;
       max_transition : 2.5074;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.00499423;
-      rise_capacitance : 0.00500649;
-      fall_capacitance : 0.00498196;
+      capacitance : 0.00497835;
+      rise_capacitance : 0.00499051;
+      fall_capacitance : 0.00496618;
       max_transition : 2.5074;
     }
     pin (G) {
@@ -87,44 +87,44 @@ library (osc_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0576501, 0.107929, 0.181421, 0.38276, 0.592319", \
-            "0.0855626, 0.136115, 0.209653, 0.41107, 0.620655", \
-            "0.135459, 0.194088, 0.268581, 0.470052, 0.67962", \
-            "0.231713, 0.315618, 0.394371, 0.59628, 0.806168", \
-            "0.309283, 0.415813, 0.505458, 0.711856, 0.923049" \
+            "0.0621506, 0.112477, 0.186072, 0.387457, 0.597031", \
+            "0.0902042, 0.1406, 0.214257, 0.415785, 0.625372", \
+            "0.142328, 0.200041, 0.274603, 0.476116, 0.6857", \
+            "0.242979, 0.324375, 0.402938, 0.604629, 0.81449", \
+            "0.32424, 0.426835, 0.516095, 0.721855, 0.932809" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0163793, 0.0717562, 0.173901, 0.468103, 0.775394", \
-            "0.0174781, 0.0718116, 0.173884, 0.468147, 0.77541", \
-            "0.0263333, 0.0770506, 0.175615, 0.468364, 0.775485", \
-            "0.0466944, 0.100862, 0.184016, 0.470999, 0.777706", \
-            "0.0661904, 0.130155, 0.202045, 0.479183, 0.78292" \
+            "0.0181554, 0.0733385, 0.175439, 0.469674, 0.776963", \
+            "0.0190649, 0.0734895, 0.175487, 0.469694, 0.776937", \
+            "0.0286399, 0.0789146, 0.177358, 0.46987, 0.777029", \
+            "0.0510509, 0.103019, 0.186132, 0.472717, 0.77937", \
+            "0.0725048, 0.133001, 0.204825, 0.480898, 0.784524" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0463585, 0.0873406, 0.149709, 0.318216, 0.493626", \
-            "0.0752214, 0.11747, 0.179818, 0.348371, 0.523791", \
-            "0.118968, 0.170391, 0.233948, 0.402688, 0.578028", \
-            "0.188723, 0.265911, 0.336347, 0.505979, 0.681491", \
-            "0.230147, 0.329911, 0.412143, 0.587638, 0.765287" \
+            "0.0499509, 0.0910574, 0.153435, 0.321959, 0.497373", \
+            "0.07931, 0.12136, 0.183715, 0.352334, 0.527772", \
+            "0.12534, 0.175981, 0.239537, 0.408226, 0.583573", \
+            "0.199685, 0.274391, 0.344593, 0.514031, 0.689479", \
+            "0.244915, 0.340665, 0.422477, 0.597507, 0.77488" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0123452, 0.0579423, 0.139381, 0.371879, 0.615995", \
-            "0.0143037, 0.0584635, 0.139302, 0.371916, 0.615975", \
-            "0.0228362, 0.065085, 0.14167, 0.372512, 0.616077", \
-            "0.0432996, 0.0905121, 0.153154, 0.375823, 0.618636", \
-            "0.0632972, 0.1197, 0.173039, 0.386425, 0.62584" \
+            "0.01371, 0.0594161, 0.140674, 0.373225, 0.61728", \
+            "0.0155264, 0.0595001, 0.140559, 0.373223, 0.617306", \
+            "0.0248301, 0.0665373, 0.14298, 0.373781, 0.617404", \
+            "0.0474143, 0.0924521, 0.15517, 0.377446, 0.620166", \
+            "0.0694297, 0.122176, 0.176037, 0.388293, 0.627402" \
           );
         }
       }
@@ -138,44 +138,44 @@ library (osc_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0580775, 0.108483, 0.181985, 0.383328, 0.592889", \
-            "0.0821414, 0.132844, 0.206377, 0.407792, 0.617373", \
-            "0.126502, 0.183689, 0.257943, 0.459371, 0.668948", \
-            "0.214134, 0.293621, 0.372889, 0.575187, 0.784803", \
-            "0.281361, 0.381472, 0.470619, 0.678833, 0.89054" \
+            "0.0621769, 0.112649, 0.186278, 0.387689, 0.597295", \
+            "0.0863979, 0.137, 0.21071, 0.412179, 0.621805", \
+            "0.132421, 0.188896, 0.263246, 0.464772, 0.674368", \
+            "0.2241, 0.301354, 0.380501, 0.582667, 0.792264", \
+            "0.294779, 0.391428, 0.480205, 0.687984, 0.89949" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0163614, 0.0717237, 0.173903, 0.468005, 0.775396", \
-            "0.0172584, 0.0719499, 0.173906, 0.468132, 0.775468", \
-            "0.0237855, 0.0760886, 0.175073, 0.468284, 0.77549", \
-            "0.041718, 0.0966161, 0.183588, 0.470577, 0.776801", \
-            "0.0584596, 0.121817, 0.200273, 0.480233, 0.783387" \
+            "0.0181611, 0.0733373, 0.175431, 0.46958, 0.776952", \
+            "0.0189042, 0.0734872, 0.175468, 0.469577, 0.776953", \
+            "0.0258544, 0.0778991, 0.176787, 0.469804, 0.777025", \
+            "0.0454434, 0.0984823, 0.185557, 0.472222, 0.778422", \
+            "0.0638752, 0.124365, 0.202823, 0.48196, 0.784989" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0474628, 0.0892002, 0.151381, 0.319959, 0.495406", \
-            "0.0773951, 0.120005, 0.182196, 0.350837, 0.526304", \
-            "0.125617, 0.176737, 0.239829, 0.408477, 0.583885", \
-            "0.207219, 0.281715, 0.35077, 0.520007, 0.695429", \
-            "0.263747, 0.358529, 0.437246, 0.610679, 0.787559" \
+            "0.0508007, 0.0926459, 0.154869, 0.323499, 0.498965", \
+            "0.0810854, 0.123522, 0.18583, 0.354568, 0.530032", \
+            "0.13145, 0.181738, 0.244853, 0.413548, 0.588963", \
+            "0.217235, 0.289549, 0.358439, 0.527521, 0.702864", \
+            "0.277179, 0.368432, 0.446898, 0.619948, 0.7966" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0127671, 0.0581902, 0.139103, 0.371998, 0.616084", \
-            "0.0142777, 0.058629, 0.139219, 0.372112, 0.616155", \
-            "0.0227994, 0.0644536, 0.140944, 0.372428, 0.61624", \
-            "0.0420607, 0.0873115, 0.151054, 0.375223, 0.618055", \
-            "0.0601089, 0.112447, 0.167419, 0.383194, 0.62361" \
+            "0.0142217, 0.0596576, 0.140537, 0.373322, 0.617438", \
+            "0.0155635, 0.0595589, 0.140416, 0.373426, 0.617445", \
+            "0.0247698, 0.0656306, 0.142414, 0.37377, 0.617534", \
+            "0.0460174, 0.0893171, 0.153098, 0.376797, 0.619518", \
+            "0.0659064, 0.115249, 0.170386, 0.385079, 0.625202" \
           );
         }
       }
@@ -186,22 +186,22 @@ library (osc_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00733611, 0.00778303, 0.00789796, 0.00794772, 0.00795855", \
-            "0.00722647, 0.00756469, 0.00770245, 0.00777704, 0.00779595", \
-            "0.00810594, 0.00815436, 0.0082705, 0.00836377, 0.00839354", \
-            "0.0132354, 0.0124516, 0.0124173, 0.0124631, 0.0124931", \
-            "0.0207334, 0.0191531, 0.0188755, 0.0187633, 0.0187481" \
+            "0.0079576, 0.00847933, 0.00861589, 0.00867509, 0.00868853", \
+            "0.00778828, 0.00819319, 0.00836023, 0.00845092, 0.00847379", \
+            "0.00860341, 0.00869726, 0.00884639, 0.00896537, 0.00900277", \
+            "0.0137113, 0.0128987, 0.0128905, 0.0129672, 0.0130102", \
+            "0.0212605, 0.0195631, 0.0192965, 0.0192123, 0.0192114" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.01202, 0.0124648, 0.0125771, 0.0126337, 0.0126505", \
-            "0.0117666, 0.0121329, 0.0122856, 0.0123661, 0.012389", \
-            "0.0125466, 0.0126419, 0.0127918, 0.0128989, 0.012931", \
-            "0.0175754, 0.0168108, 0.0168187, 0.0168916, 0.0169272", \
-            "0.0248091, 0.0232097, 0.0229846, 0.022938, 0.0229445" \
+            "0.0132087, 0.0137232, 0.0138484, 0.0139141, 0.0139339", \
+            "0.012897, 0.0133288, 0.0135062, 0.0135999, 0.0136266", \
+            "0.0136218, 0.0137654, 0.013948, 0.0140758, 0.0141135", \
+            "0.0186604, 0.017864, 0.0178994, 0.0180023, 0.0180487", \
+            "0.0259433, 0.0242292, 0.0240173, 0.0240013, 0.024022" \
           );
         }
       }
@@ -212,22 +212,22 @@ library (osc_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00684129, 0.00727904, 0.00738697, 0.00742466, 0.00743043", \
-            "0.00674181, 0.00711219, 0.00724505, 0.00730779, 0.00732108", \
-            "0.00735957, 0.0075024, 0.00762995, 0.0077187, 0.00774338", \
-            "0.0119201, 0.011352, 0.0113499, 0.0114016, 0.0114298", \
-            "0.0186393, 0.0173744, 0.0171875, 0.0171334, 0.0171351" \
+            "0.00764916, 0.00816246, 0.00829686, 0.00834741, 0.0083554", \
+            "0.00754085, 0.00798241, 0.00814533, 0.00822326, 0.00824016", \
+            "0.00813851, 0.00833513, 0.00849733, 0.0086116, 0.00864379", \
+            "0.0126907, 0.0121209, 0.0121476, 0.01223, 0.0122716", \
+            "0.0194501, 0.0181089, 0.0179405, 0.0179167, 0.0179334" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0121536, 0.0126165, 0.0127418, 0.0128031, 0.0128215", \
-            "0.0121423, 0.0125314, 0.012689, 0.0127751, 0.0128004", \
-            "0.0131041, 0.0132049, 0.0133584, 0.013472, 0.0135079", \
-            "0.0182351, 0.0175071, 0.0175196, 0.0175988, 0.0176378", \
-            "0.0253486, 0.0238446, 0.0236437, 0.0236117, 0.023625" \
+            "0.0128866, 0.0134317, 0.0135774, 0.0136473, 0.0136678", \
+            "0.0128594, 0.0133202, 0.013507, 0.0136077, 0.0136364", \
+            "0.0138037, 0.0139565, 0.014145, 0.0142831, 0.0143262", \
+            "0.018974, 0.0182181, 0.0182585, 0.0183688, 0.0184203", \
+            "0.0261533, 0.0245404, 0.0243525, 0.0243502, 0.0243775" \
           );
         }
       }
@@ -246,44 +246,44 @@ library (osc_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0507386, 0.0950711, 0.167707, 0.36895, 0.578507", \
-            "0.0748185, 0.119799, 0.192524, 0.39385, 0.603408", \
-            "0.113464, 0.163664, 0.236895, 0.438272, 0.64782", \
-            "0.187126, 0.25613, 0.334009, 0.537171, 0.746841", \
-            "0.245836, 0.330959, 0.418283, 0.629258, 0.842337" \
+            "0.0530263, 0.0973137, 0.170059, 0.371314, 0.58087", \
+            "0.0770441, 0.121895, 0.194722, 0.396107, 0.605673", \
+            "0.116253, 0.165898, 0.239303, 0.440792, 0.650344", \
+            "0.191561, 0.25905, 0.33667, 0.539786, 0.749521", \
+            "0.251776, 0.334802, 0.421504, 0.632126, 0.845128" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0133704, 0.0680442, 0.172906, 0.467826, 0.775196", \
-            "0.0143715, 0.068161, 0.172938, 0.467883, 0.77521", \
-            "0.0208111, 0.07144, 0.174011, 0.468078, 0.775224", \
-            "0.0380293, 0.0892405, 0.182846, 0.471398, 0.777057", \
-            "0.0532274, 0.111142, 0.199862, 0.48443, 0.786665" \
+            "0.014407, 0.0690641, 0.174093, 0.468881, 0.77626", \
+            "0.0155033, 0.0692523, 0.174081, 0.468982, 0.776311", \
+            "0.0221422, 0.0725985, 0.175315, 0.469269, 0.776326", \
+            "0.040794, 0.0906425, 0.184279, 0.472823, 0.77851", \
+            "0.057393, 0.113298, 0.201624, 0.485883, 0.788083" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0556578, 0.096861, 0.158574, 0.327502, 0.50306", \
-            "0.0812563, 0.122951, 0.184788, 0.353782, 0.529356", \
-            "0.123394, 0.169367, 0.231974, 0.401462, 0.577023", \
-            "0.193372, 0.252562, 0.31784, 0.488281, 0.66438", \
-            "0.239501, 0.311386, 0.382837, 0.558058, 0.73652" \
+            "0.0586212, 0.0995407, 0.161307, 0.330214, 0.505766", \
+            "0.0840933, 0.125432, 0.187312, 0.356294, 0.531871", \
+            "0.126549, 0.171953, 0.234696, 0.404295, 0.579852", \
+            "0.197738, 0.255651, 0.320654, 0.491051, 0.667237", \
+            "0.2452, 0.315267, 0.386174, 0.561045, 0.739431" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.014199, 0.0574226, 0.13968, 0.373364, 0.617383", \
-            "0.0152154, 0.0576805, 0.139727, 0.373424, 0.617409", \
-            "0.0220624, 0.0616536, 0.141766, 0.374237, 0.617579", \
-            "0.0380387, 0.0753483, 0.148449, 0.377645, 0.62083", \
-            "0.052767, 0.0929496, 0.161184, 0.387321, 0.628305" \
+            "0.0151154, 0.058506, 0.140689, 0.374473, 0.618465", \
+            "0.0161569, 0.0588256, 0.140768, 0.374526, 0.618488", \
+            "0.0234239, 0.0626408, 0.143223, 0.375436, 0.618683", \
+            "0.0407354, 0.0769114, 0.149942, 0.379147, 0.622506", \
+            "0.0569125, 0.0954847, 0.16309, 0.388957, 0.629861" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (osc_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0862407, 0.128593, 0.201109, 0.402358, 0.611951", \
-            "0.11428, 0.156845, 0.22934, 0.430588, 0.640191", \
-            "0.164541, 0.203786, 0.275803, 0.477067, 0.686646", \
-            "0.250232, 0.282985, 0.35406, 0.554614, 0.763964", \
-            "0.304082, 0.332111, 0.401748, 0.60172, 0.810944" \
+            "0.0903604, 0.131968, 0.204398, 0.405645, 0.61526", \
+            "0.118552, 0.160331, 0.232754, 0.43405, 0.643654", \
+            "0.171269, 0.209077, 0.280776, 0.482, 0.691563", \
+            "0.262135, 0.291553, 0.362052, 0.562295, 0.771516", \
+            "0.320048, 0.343095, 0.411731, 0.611266, 0.82035" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0142527, 0.0683502, 0.173233, 0.467888, 0.775269", \
-            "0.014376, 0.0683734, 0.173234, 0.467904, 0.775287", \
-            "0.0153432, 0.0686111, 0.17327, 0.468158, 0.775407", \
-            "0.0203245, 0.0703184, 0.173783, 0.467899, 0.775229", \
-            "0.0254564, 0.0720945, 0.17451, 0.468305, 0.77532" \
+            "0.0154896, 0.0695743, 0.174336, 0.469017, 0.776393", \
+            "0.01561, 0.0696767, 0.174271, 0.469041, 0.776389", \
+            "0.0167045, 0.0697657, 0.174246, 0.469263, 0.776487", \
+            "0.022226, 0.0714067, 0.174832, 0.468808, 0.776066", \
+            "0.0280739, 0.0732112, 0.17549, 0.4693, 0.776257" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0892824, 0.123677, 0.184111, 0.352414, 0.527777", \
-            "0.117017, 0.151614, 0.212044, 0.380364, 0.555722", \
-            "0.174765, 0.206765, 0.266692, 0.434809, 0.610138", \
-            "0.290371, 0.316923, 0.376347, 0.544134, 0.719208", \
-            "0.38419, 0.406173, 0.465181, 0.633486, 0.808335" \
+            "0.0944428, 0.128024, 0.188441, 0.356769, 0.532139", \
+            "0.122019, 0.155867, 0.216275, 0.384592, 0.559943", \
+            "0.181879, 0.21248, 0.272158, 0.440233, 0.61555", \
+            "0.302653, 0.325781, 0.384565, 0.552036, 0.726994", \
+            "0.400844, 0.4175, 0.475385, 0.643172, 0.817884" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0120768, 0.0547754, 0.137845, 0.371948, 0.615883", \
-            "0.0121931, 0.0547332, 0.13786, 0.371939, 0.615902", \
-            "0.0137114, 0.0551622, 0.137756, 0.37193, 0.615984", \
-            "0.0190339, 0.0576837, 0.139019, 0.371947, 0.615624", \
-            "0.0238928, 0.0607849, 0.141486, 0.37349, 0.616189" \
+            "0.0131756, 0.0555003, 0.138713, 0.37279, 0.616784", \
+            "0.0132966, 0.055716, 0.138663, 0.372824, 0.616773", \
+            "0.0149067, 0.0558206, 0.138442, 0.372808, 0.616865", \
+            "0.0207712, 0.0584958, 0.139807, 0.372643, 0.61626", \
+            "0.0261097, 0.0618094, 0.142249, 0.37426, 0.61693" \
           );
         }
       }
@@ -348,44 +348,44 @@ library (osc_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0553127, 0.10009, 0.172997, 0.374367, 0.583978", \
-            "0.0802302, 0.125459, 0.198442, 0.399886, 0.609508", \
-            "0.123618, 0.173532, 0.246843, 0.448404, 0.658035", \
-            "0.213718, 0.279828, 0.356371, 0.558927, 0.768667", \
-            "0.293718, 0.374226, 0.457765, 0.665666, 0.87744" \
+            "0.0565707, 0.101283, 0.174259, 0.375698, 0.585314", \
+            "0.081684, 0.126788, 0.199836, 0.401343, 0.610994", \
+            "0.125764, 0.175066, 0.248436, 0.450036, 0.659679", \
+            "0.217252, 0.281956, 0.358269, 0.560702, 0.770418", \
+            "0.298563, 0.37711, 0.460148, 0.667729, 0.879399" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0140045, 0.0681131, 0.173213, 0.467886, 0.775277", \
-            "0.0147121, 0.0682741, 0.173231, 0.468011, 0.775356", \
-            "0.0206286, 0.0713596, 0.174094, 0.46828, 0.775433", \
-            "0.0360828, 0.0857995, 0.180677, 0.470718, 0.776928", \
-            "0.0495489, 0.10411, 0.193612, 0.479708, 0.783378" \
+            "0.015011, 0.0693155, 0.174315, 0.469045, 0.776395", \
+            "0.0156677, 0.0694691, 0.174331, 0.469146, 0.776475", \
+            "0.0219392, 0.0723552, 0.175167, 0.469396, 0.776538", \
+            "0.0386126, 0.0871616, 0.182024, 0.471987, 0.778117", \
+            "0.0532643, 0.106191, 0.195269, 0.481082, 0.784657" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0587887, 0.100056, 0.161812, 0.330722, 0.506274", \
-            "0.0794691, 0.12129, 0.183095, 0.352057, 0.527635", \
-            "0.113692, 0.159935, 0.222543, 0.391772, 0.56734", \
-            "0.169739, 0.229065, 0.295921, 0.467201, 0.643202", \
-            "0.199235, 0.270588, 0.344257, 0.52207, 0.701353" \
+            "0.0603806, 0.101444, 0.163193, 0.332108, 0.507667", \
+            "0.0811006, 0.122616, 0.184446, 0.35344, 0.529017", \
+            "0.115697, 0.161384, 0.223975, 0.393224, 0.568793", \
+            "0.172891, 0.231023, 0.297708, 0.468877, 0.644839", \
+            "0.203514, 0.273215, 0.346517, 0.524071, 0.703245" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0141451, 0.0575726, 0.13965, 0.373429, 0.617338", \
-            "0.0148932, 0.0577745, 0.139764, 0.373401, 0.617419", \
-            "0.0201958, 0.0614225, 0.141266, 0.373931, 0.617564", \
-            "0.0340016, 0.0746147, 0.149305, 0.377924, 0.620234", \
-            "0.0464656, 0.0905206, 0.162614, 0.389478, 0.629757" \
+            "0.0151708, 0.0586362, 0.140732, 0.37451, 0.618412", \
+            "0.0159266, 0.0585521, 0.140743, 0.374517, 0.618517", \
+            "0.0214262, 0.0623196, 0.142408, 0.375038, 0.61868", \
+            "0.0362714, 0.076142, 0.150726, 0.379188, 0.621496", \
+            "0.0498689, 0.0924287, 0.164319, 0.390926, 0.631123" \
           );
         }
       }
@@ -399,44 +399,44 @@ library (osc_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0828285, 0.124766, 0.197113, 0.398252, 0.607796", \
-            "0.112585, 0.154709, 0.227171, 0.428323, 0.637854", \
-            "0.167093, 0.206561, 0.278539, 0.479603, 0.689111", \
-            "0.262876, 0.296671, 0.367937, 0.568469, 0.777782", \
-            "0.330113, 0.359838, 0.429874, 0.629918, 0.839128" \
+            "0.0868014, 0.127954, 0.200335, 0.401457, 0.610993", \
+            "0.116818, 0.158258, 0.230609, 0.431755, 0.641293", \
+            "0.173466, 0.211613, 0.283475, 0.484487, 0.693989", \
+            "0.273871, 0.304595, 0.375364, 0.575746, 0.785022", \
+            "0.344768, 0.369957, 0.439105, 0.63881, 0.847941" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.013892, 0.0681955, 0.172944, 0.467761, 0.775146", \
-            "0.0140153, 0.0679557, 0.17303, 0.467789, 0.775161", \
-            "0.0153894, 0.0683451, 0.172943, 0.46788, 0.775204", \
-            "0.0204513, 0.0697381, 0.173665, 0.467761, 0.774996", \
-            "0.0253414, 0.0715878, 0.174289, 0.468069, 0.77517" \
+            "0.0151713, 0.0691695, 0.174137, 0.468844, 0.776247", \
+            "0.0152228, 0.0692836, 0.174109, 0.468961, 0.776273", \
+            "0.0167864, 0.0696358, 0.174142, 0.468962, 0.776316", \
+            "0.0225309, 0.0710347, 0.174716, 0.46885, 0.776104", \
+            "0.028059, 0.0727813, 0.175344, 0.469159, 0.776254" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0897254, 0.124269, 0.184698, 0.352996, 0.528349", \
-            "0.113958, 0.148611, 0.209043, 0.377353, 0.552714", \
-            "0.163982, 0.197106, 0.257331, 0.425539, 0.600884", \
-            "0.268331, 0.296869, 0.356307, 0.524049, 0.699256", \
-            "0.349983, 0.374433, 0.432853, 0.600026, 0.775073" \
+            "0.0945015, 0.128212, 0.188612, 0.35689, 0.532258", \
+            "0.118811, 0.152648, 0.213025, 0.381303, 0.556678", \
+            "0.170402, 0.202344, 0.262438, 0.430619, 0.605947", \
+            "0.279208, 0.304897, 0.363898, 0.531472, 0.706644", \
+            "0.364896, 0.38485, 0.44244, 0.609259, 0.784221" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0120152, 0.0547368, 0.13785, 0.371809, 0.615873", \
-            "0.0121776, 0.0548094, 0.137835, 0.371954, 0.615967", \
-            "0.0133502, 0.0552156, 0.137941, 0.37195, 0.61599", \
-            "0.0178959, 0.0569924, 0.13843, 0.371919, 0.615928", \
-            "0.0222549, 0.0590163, 0.139291, 0.372271, 0.616092" \
+            "0.0131772, 0.0554813, 0.138702, 0.372629, 0.616762", \
+            "0.0132621, 0.0555667, 0.138734, 0.372648, 0.61678", \
+            "0.0145372, 0.0559531, 0.138748, 0.372836, 0.616863", \
+            "0.019445, 0.0577224, 0.139355, 0.372778, 0.616791", \
+            "0.0241945, 0.0601286, 0.140151, 0.373145, 0.616965" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (osc_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00517064, 0.00571302, 0.00583604, 0.00589392, 0.00591369", \
-            "0.00493638, 0.0053589, 0.0055241, 0.00561723, 0.00564578", \
-            "0.00590232, 0.00599277, 0.00617207, 0.00631613, 0.00636417", \
-            "0.0145296, 0.0136944, 0.0136688, 0.0137724, 0.0138364", \
-            "0.0274194, 0.0257053, 0.0254264, 0.0253821, 0.0254148" \
+            "0.00451809, 0.00515935, 0.00530246, 0.00536152, 0.00538058", \
+            "0.00420488, 0.00469025, 0.00489079, 0.00499974, 0.00503056", \
+            "0.00517134, 0.0053131, 0.00552527, 0.00569941, 0.005756", \
+            "0.0137946, 0.0129815, 0.0129802, 0.0131139, 0.0131935", \
+            "0.0267241, 0.0249793, 0.0247203, 0.0247032, 0.0247504" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0135517, 0.0140488, 0.014207, 0.014305, 0.0143423", \
-            "0.0136721, 0.0140327, 0.0142331, 0.0143689, 0.0144167", \
-            "0.0155762, 0.0155358, 0.0157161, 0.0158871, 0.0159509", \
-            "0.025073, 0.0240464, 0.0240228, 0.0241375, 0.0242083", \
-            "0.0382722, 0.0362942, 0.0360126, 0.0359882, 0.03603" \
+            "0.0153684, 0.0159391, 0.0161022, 0.0161974, 0.0162331", \
+            "0.0153822, 0.0158066, 0.0160266, 0.016168, 0.0162159", \
+            "0.0172345, 0.0172531, 0.0174635, 0.0176523, 0.0177196", \
+            "0.0267425, 0.0257279, 0.0257336, 0.0258788, 0.0259599", \
+            "0.0400049, 0.0379686, 0.037707, 0.0377132, 0.037769" \
           );
         }
       }
@@ -473,22 +473,22 @@ library (osc_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.01202, 0.0124648, 0.0125771, 0.0126337, 0.0126505", \
-            "0.0117666, 0.0121329, 0.0122856, 0.0123661, 0.012389", \
-            "0.0125466, 0.0126419, 0.0127918, 0.0128989, 0.012931", \
-            "0.0175754, 0.0168108, 0.0168187, 0.0168916, 0.0169272", \
-            "0.0248091, 0.0232097, 0.0229846, 0.022938, 0.0229445" \
+            "0.0132087, 0.0137232, 0.0138484, 0.0139141, 0.0139339", \
+            "0.012897, 0.0133288, 0.0135062, 0.0135999, 0.0136266", \
+            "0.0136218, 0.0137654, 0.013948, 0.0140758, 0.0141135", \
+            "0.0186604, 0.017864, 0.0178994, 0.0180023, 0.0180487", \
+            "0.0259433, 0.0242292, 0.0240173, 0.0240013, 0.024022" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00733611, 0.00778303, 0.00789796, 0.00794772, 0.00795855", \
-            "0.00722647, 0.00756469, 0.00770245, 0.00777704, 0.00779595", \
-            "0.00810594, 0.00815436, 0.0082705, 0.00836377, 0.00839354", \
-            "0.0132354, 0.0124516, 0.0124173, 0.0124631, 0.0124931", \
-            "0.0207334, 0.0191531, 0.0188755, 0.0187633, 0.0187481" \
+            "0.0079576, 0.00847933, 0.00861589, 0.00867509, 0.00868853", \
+            "0.00778828, 0.00819319, 0.00836023, 0.00845092, 0.00847379", \
+            "0.00860341, 0.00869726, 0.00884639, 0.00896537, 0.00900277", \
+            "0.0137113, 0.0128987, 0.0128905, 0.0129672, 0.0130102", \
+            "0.0212605, 0.0195631, 0.0192965, 0.0192123, 0.0192114" \
           );
         }
       }
@@ -499,22 +499,22 @@ library (osc_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00649992, 0.00695952, 0.00708872, 0.00714994, 0.00716795", \
-            "0.00638065, 0.00674173, 0.00690159, 0.00699119, 0.00701642", \
-            "0.00733475, 0.00736626, 0.00752664, 0.00766131, 0.00770496", \
-            "0.0157977, 0.014962, 0.0149024, 0.0149794, 0.0150341", \
-            "0.0283198, 0.0266892, 0.0263784, 0.0263016, 0.0263215" \
+            "0.00642164, 0.0069567, 0.0071247, 0.00720704, 0.00723026", \
+            "0.00631784, 0.00673921, 0.00693931, 0.00705661, 0.00708943", \
+            "0.00729559, 0.00737783, 0.00757155, 0.00774125, 0.00779755", \
+            "0.015759, 0.0149454, 0.0149074, 0.0150133, 0.0150844", \
+            "0.0283222, 0.0266687, 0.0263731, 0.0263197, 0.0263532" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0138196, 0.0143379, 0.0145094, 0.014628, 0.0146766", \
-            "0.0137324, 0.0141507, 0.0143444, 0.0144772, 0.0145289", \
-            "0.0149769, 0.0150641, 0.015262, 0.015431, 0.0154947", \
-            "0.0236984, 0.0229362, 0.0229673, 0.0231081, 0.0231828", \
-            "0.0361415, 0.0345763, 0.0343952, 0.0344279, 0.034484" \
+            "0.0148091, 0.0154013, 0.0155893, 0.0157137, 0.0157631", \
+            "0.014707, 0.0151969, 0.015414, 0.0155569, 0.0156103", \
+            "0.0159284, 0.0160811, 0.0163112, 0.0165004, 0.0165691", \
+            "0.0246538, 0.0239237, 0.0239865, 0.0241591, 0.0242453", \
+            "0.0371411, 0.035556, 0.0353994, 0.035464, 0.0355347" \
           );
         }
       }
@@ -525,22 +525,22 @@ library (osc_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0121536, 0.0126165, 0.0127418, 0.0128031, 0.0128215", \
-            "0.0121423, 0.0125314, 0.012689, 0.0127751, 0.0128004", \
-            "0.0131041, 0.0132049, 0.0133584, 0.013472, 0.0135079", \
-            "0.0182351, 0.0175071, 0.0175196, 0.0175988, 0.0176378", \
-            "0.0253486, 0.0238446, 0.0236437, 0.0236117, 0.023625" \
+            "0.0128866, 0.0134317, 0.0135774, 0.0136473, 0.0136678", \
+            "0.0128594, 0.0133202, 0.013507, 0.0136077, 0.0136364", \
+            "0.0138037, 0.0139565, 0.014145, 0.0142831, 0.0143262", \
+            "0.018974, 0.0182181, 0.0182585, 0.0183688, 0.0184203", \
+            "0.0261533, 0.0245404, 0.0243525, 0.0243502, 0.0243775" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00684129, 0.00727904, 0.00738697, 0.00742466, 0.00743043", \
-            "0.00674181, 0.00711219, 0.00724505, 0.00730779, 0.00732108", \
-            "0.00735957, 0.0075024, 0.00762995, 0.0077187, 0.00774338", \
-            "0.0119201, 0.011352, 0.0113499, 0.0114016, 0.0114298", \
-            "0.0186393, 0.0173744, 0.0171875, 0.0171334, 0.0171351" \
+            "0.00764916, 0.00816246, 0.00829686, 0.00834741, 0.0083554", \
+            "0.00754085, 0.00798241, 0.00814533, 0.00822326, 0.00824016", \
+            "0.00813851, 0.00833513, 0.00849733, 0.0086116, 0.00864379", \
+            "0.0126907, 0.0121209, 0.0121476, 0.01223, 0.0122716", \
+            "0.0194501, 0.0181089, 0.0179405, 0.0179167, 0.0179334" \
           );
         }
       }

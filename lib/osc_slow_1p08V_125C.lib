@@ -41,7 +41,7 @@ library (osc_slow_1p08V_125C) {
     index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
   }
   cell (osc_pg_1) {
-    area : 23.5872;
+    area : 19.9584;
     cell_leakage_power : 1464.22;
     leakage_power () {
       when : "!A&!B";
@@ -49,11 +49,11 @@ library (osc_slow_1p08V_125C) {
     }
     leakage_power () {
       when : "!A&B";
-      value : 1694.69;
+      value : 1694.68;
     }
     leakage_power () {
       when : "A&!B";
-      value : 1538.29;
+      value : 1538.28;
     }
     leakage_power () {
       when : "A&B";
@@ -61,16 +61,16 @@ library (osc_slow_1p08V_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00490962;
-      rise_capacitance : 0.00493637;
-      fall_capacitance : 0.00488287;
+      capacitance : 0.00557398;
+      rise_capacitance : 0.00559989;
+      fall_capacitance : 0.00554808;
       max_transition : 2.5074;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.00457825;
-      rise_capacitance : 0.00459409;
-      fall_capacitance : 0.00456241;
+      capacitance : 0.00456172;
+      rise_capacitance : 0.00457739;
+      fall_capacitance : 0.00454605;
       max_transition : 2.5074;
     }
     pin (G) {
@@ -87,44 +87,44 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.13475, 0.254468, 0.434895, 0.932084, 1.44967", \
-            "0.164048, 0.28392, 0.464465, 0.961715, 1.47932", \
-            "0.253854, 0.376005, 0.556594, 1.05406, 1.57174", \
-            "0.448098, 0.607906, 0.790621, 1.28896, 1.80635", \
-            "0.592164, 0.797314, 0.985178, 1.48254, 2.00116" \
+            "0.146315, 0.266041, 0.446701, 0.943943, 1.46153", \
+            "0.175373, 0.295209, 0.476001, 0.973317, 1.49093", \
+            "0.266648, 0.387723, 0.568654, 1.06627, 1.58397", \
+            "0.470462, 0.625999, 0.808662, 1.30693, 1.8243", \
+            "0.622326, 0.820791, 1.00809, 1.50512, 2.02363" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0380912, 0.170565, 0.418798, 1.1293, 1.87043", \
-            "0.0380885, 0.170663, 0.418815, 1.12932, 1.87048", \
-            "0.0443511, 0.171264, 0.418799, 1.12931, 1.87047", \
-            "0.0812314, 0.194031, 0.425486, 1.13149, 1.87107", \
-            "0.114037, 0.230156, 0.435124, 1.13503, 1.87454" \
+            "0.0422235, 0.17432, 0.422678, 1.1331, 1.87421", \
+            "0.0422534, 0.174303, 0.422677, 1.1331, 1.87425", \
+            "0.0480204, 0.174865, 0.422692, 1.1331, 1.87425", \
+            "0.0878651, 0.197935, 0.429789, 1.1353, 1.87477", \
+            "0.124183, 0.234915, 0.440312, 1.1393, 1.87854" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.106512, 0.207685, 0.362771, 0.785157, 1.22494", \
-            "0.140475, 0.24201, 0.397182, 0.819616, 1.2594", \
-            "0.233613, 0.339544, 0.494518, 0.917092, 1.35692", \
-            "0.418173, 0.562786, 0.721744, 1.14508, 1.58436", \
-            "0.546861, 0.734589, 0.901801, 1.32428, 1.76441" \
+            "0.115846, 0.217304, 0.372286, 0.794738, 1.23453", \
+            "0.149636, 0.251444, 0.406545, 0.82904, 1.26884", \
+            "0.244996, 0.350084, 0.505138, 0.92784, 1.36769", \
+            "0.439437, 0.580321, 0.739057, 1.16227, 1.60146", \
+            "0.576199, 0.757646, 0.924206, 1.3464, 1.78636" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0296005, 0.140199, 0.336907, 0.901187, 1.49191", \
-            "0.0296925, 0.140151, 0.336886, 0.901204, 1.49192", \
-            "0.0375199, 0.141385, 0.336586, 0.90119, 1.49191", \
-            "0.0732616, 0.168948, 0.345764, 0.903813, 1.49302", \
-            "0.106235, 0.207077, 0.359998, 0.907893, 1.4967" \
+            "0.0330725, 0.143175, 0.340137, 0.904548, 1.49526", \
+            "0.0331362, 0.143171, 0.340096, 0.904576, 1.49529", \
+            "0.0405955, 0.144066, 0.339861, 0.904574, 1.49529", \
+            "0.0793305, 0.172311, 0.349667, 0.90729, 1.49636", \
+            "0.115878, 0.211234, 0.365088, 0.912148, 1.50046" \
           );
         }
       }
@@ -138,44 +138,44 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.134453, 0.254077, 0.434508, 0.931723, 1.44933", \
-            "0.166104, 0.286077, 0.466576, 0.963813, 1.48142", \
-            "0.2513, 0.372859, 0.553478, 1.05088, 1.56854", \
-            "0.450928, 0.602388, 0.785147, 1.28258, 1.80003", \
-            "0.606097, 0.796187, 0.984207, 1.48128, 1.99896" \
+            "0.14491, 0.264558, 0.445309, 0.942679, 1.46031", \
+            "0.176503, 0.296489, 0.477314, 0.974709, 1.49236", \
+            "0.2627, 0.383597, 0.56458, 1.0622, 1.57991", \
+            "0.470326, 0.61834, 0.801203, 1.29868, 1.81615", \
+            "0.633048, 0.817194, 1.00489, 1.50183, 2.01941" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0380983, 0.170565, 0.418801, 1.1293, 1.87045", \
-            "0.0381019, 0.170672, 0.418823, 1.12932, 1.87046", \
-            "0.0421404, 0.171151, 0.41884, 1.12931, 1.87046", \
-            "0.0711144, 0.189331, 0.423702, 1.13026, 1.87072", \
-            "0.100359, 0.218756, 0.432919, 1.13262, 1.87244" \
+            "0.0422584, 0.174319, 0.422662, 1.13305, 1.87421", \
+            "0.0422416, 0.174276, 0.422664, 1.13308, 1.87423", \
+            "0.0459341, 0.174765, 0.42267, 1.1331, 1.87422", \
+            "0.0766473, 0.193094, 0.427848, 1.13408, 1.87447", \
+            "0.108741, 0.223067, 0.437814, 1.13679, 1.87636" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.108166, 0.210861, 0.365546, 0.788267, 1.2282", \
-            "0.143266, 0.246364, 0.401125, 0.823886, 1.26383", \
-            "0.23956, 0.345646, 0.500456, 0.92335, 1.36333", \
-            "0.438606, 0.580795, 0.738735, 1.16147, 1.60106", \
-            "0.579563, 0.762037, 0.927401, 1.34957, 1.78928" \
+            "0.116773, 0.219652, 0.374453, 0.797297, 1.23726", \
+            "0.151826, 0.255089, 0.409989, 0.832877, 1.27285", \
+            "0.249853, 0.355199, 0.510239, 0.933325, 1.37335", \
+            "0.458005, 0.596666, 0.754496, 1.17713, 1.61667", \
+            "0.606547, 0.783253, 0.948196, 1.37007, 1.80958" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0306712, 0.140431, 0.336625, 0.901611, 1.49232", \
-            "0.0307301, 0.140423, 0.33662, 0.90161, 1.49232", \
-            "0.0372567, 0.14112, 0.336579, 0.901629, 1.49234", \
-            "0.0720124, 0.1661, 0.344069, 0.903289, 1.4931", \
-            "0.10376, 0.201046, 0.35731, 0.906656, 1.49561" \
+            "0.0342012, 0.143421, 0.339934, 0.905002, 1.4957", \
+            "0.0342456, 0.143426, 0.339945, 0.905003, 1.49571", \
+            "0.0403141, 0.144133, 0.33992, 0.905017, 1.49571", \
+            "0.0779703, 0.169641, 0.347895, 0.906758, 1.49647", \
+            "0.113157, 0.20566, 0.362361, 0.910757, 1.49929" \
           );
         }
       }
@@ -186,22 +186,22 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0048835, 0.00519688, 0.00526239, 0.00528707, 0.00529273", \
-            "0.00475527, 0.0050513, 0.00512431, 0.00515471, 0.0051617", \
-            "0.00466541, 0.00490984, 0.00499928, 0.00504986, 0.00506334", \
-            "0.00509635, 0.00519826, 0.00528807, 0.00535973, 0.00538404", \
-            "0.00596609, 0.00591222, 0.0059822, 0.00605458, 0.00608336" \
+            "0.00530696, 0.00567236, 0.00574965, 0.00577825, 0.00578474", \
+            "0.00516895, 0.00551309, 0.00560005, 0.00563554, 0.00564339", \
+            "0.0050345, 0.0053211, 0.00543014, 0.00549204, 0.00550802", \
+            "0.00542197, 0.00555701, 0.00566769, 0.00575713, 0.00578737", \
+            "0.00627884, 0.00624531, 0.00633511, 0.00642695, 0.0064634" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00793439, 0.00825049, 0.00831753, 0.00835261, 0.00836345", \
-            "0.00777567, 0.00807886, 0.00815643, 0.00819522, 0.00820696", \
-            "0.0076121, 0.00787125, 0.00797424, 0.00803146, 0.00804793", \
-            "0.00796991, 0.00807675, 0.00818373, 0.00826663, 0.0082934", \
-            "0.00878794, 0.00873367, 0.00881614, 0.00890136, 0.00893311" \
+            "0.00870102, 0.00906315, 0.00913542, 0.00917472, 0.00918729", \
+            "0.00853646, 0.00888513, 0.00896938, 0.00901208, 0.00902525", \
+            "0.00833079, 0.00863529, 0.00875404, 0.00881867, 0.00883722", \
+            "0.00864959, 0.00879008, 0.00891878, 0.009017, 0.00904787", \
+            "0.00945815, 0.0094226, 0.0095263, 0.00963066, 0.00966849" \
           );
         }
       }
@@ -212,22 +212,22 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00458288, 0.00488243, 0.00494004, 0.00495379, 0.00495215", \
-            "0.00450572, 0.00480259, 0.00486898, 0.00489001, 0.00489095", \
-            "0.00443745, 0.00469861, 0.00478222, 0.00482091, 0.00482771", \
-            "0.00467764, 0.00481986, 0.00491078, 0.00497662, 0.00499539", \
-            "0.00534783, 0.00535958, 0.00543485, 0.00550364, 0.00552837" \
+            "0.00512639, 0.00547752, 0.00555042, 0.00557012, 0.0055702", \
+            "0.00504828, 0.00539595, 0.00547829, 0.00550552, 0.00550759", \
+            "0.00497404, 0.00528048, 0.00538325, 0.00543226, 0.00544142", \
+            "0.00519935, 0.00537831, 0.00549031, 0.00557346, 0.0055979", \
+            "0.0058609, 0.00590021, 0.00599593, 0.00608407, 0.00611633" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00791283, 0.00823744, 0.00831559, 0.00835524, 0.00836823", \
-            "0.00783849, 0.00815302, 0.00823811, 0.00828176, 0.0082957", \
-            "0.00779104, 0.00806083, 0.00816774, 0.00823042, 0.00824971", \
-            "0.00823365, 0.0083461, 0.00845705, 0.00854635, 0.00857673", \
-            "0.00906544, 0.00901713, 0.00910316, 0.00919391, 0.00922931" \
+            "0.0083697, 0.00874749, 0.00883689, 0.00888084, 0.00889465", \
+            "0.00829509, 0.00866136, 0.00875877, 0.00880751, 0.00882254", \
+            "0.00823659, 0.00855397, 0.00867929, 0.00875148, 0.0087733", \
+            "0.00866437, 0.00881234, 0.00894631, 0.00905309, 0.0090889", \
+            "0.00949714, 0.0094695, 0.00957739, 0.00968868, 0.00973136" \
           );
         }
       }
@@ -246,44 +246,44 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.117276, 0.223976, 0.403264, 0.900303, 1.41787", \
-            "0.150577, 0.257539, 0.43694, 0.934017, 1.45159", \
-            "0.233751, 0.342651, 0.522188, 1.01944, 1.53706", \
-            "0.412608, 0.544617, 0.725215, 1.22265, 1.73998", \
-            "0.546472, 0.709697, 0.894136, 1.39137, 1.90901" \
+            "0.122583, 0.229255, 0.4087, 0.90576, 1.42331", \
+            "0.155298, 0.262132, 0.441735, 0.938874, 1.45644", \
+            "0.238285, 0.346812, 0.52656, 1.02395, 1.54158", \
+            "0.41928, 0.548857, 0.729583, 1.22737, 1.7447", \
+            "0.555385, 0.714565, 0.898519, 1.39586, 1.9137" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0311976, 0.16292, 0.417272, 1.12862, 1.86979", \
-            "0.0312068, 0.162965, 0.417299, 1.12865, 1.86982", \
-            "0.0354373, 0.163568, 0.417314, 1.12865, 1.86982", \
-            "0.0626358, 0.176882, 0.421214, 1.12989, 1.87023", \
-            "0.0896797, 0.20107, 0.429521, 1.13275, 1.87227" \
+            "0.0335503, 0.165627, 0.419994, 1.13134, 1.8725", \
+            "0.0335482, 0.165628, 0.419998, 1.13136, 1.87252", \
+            "0.0379134, 0.166224, 0.420005, 1.13136, 1.87252", \
+            "0.0665346, 0.179988, 0.424642, 1.13303, 1.87308", \
+            "0.0958211, 0.20462, 0.433211, 1.13648, 1.87574" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.133534, 0.234278, 0.388789, 0.812497, 1.25286", \
-            "0.161519, 0.262559, 0.417149, 0.840898, 1.28126", \
-            "0.244723, 0.347738, 0.502567, 0.926482, 1.3669", \
-            "0.410527, 0.532158, 0.688587, 1.11424, 1.55448", \
-            "0.519623, 0.664119, 0.823097, 1.24752, 1.68886" \
+            "0.140769, 0.240759, 0.3952, 0.81888, 1.25923", \
+            "0.16789, 0.268138, 0.422664, 0.846385, 1.28674", \
+            "0.251112, 0.353205, 0.507995, 0.931913, 1.37233", \
+            "0.418427, 0.537542, 0.693962, 1.12019, 1.56032", \
+            "0.529042, 0.669755, 0.82809, 1.25262, 1.69428" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0340521, 0.138492, 0.338857, 0.905186, 1.49586", \
-            "0.0340704, 0.138635, 0.338856, 0.905227, 1.4959", \
-            "0.0386887, 0.139759, 0.339087, 0.905278, 1.49593", \
-            "0.0668505, 0.154225, 0.345546, 0.908893, 1.49802", \
-            "0.0921432, 0.174703, 0.353306, 0.912411, 1.50216" \
+            "0.0362692, 0.140897, 0.341464, 0.907941, 1.49867", \
+            "0.0362694, 0.140869, 0.341459, 0.90799, 1.4987", \
+            "0.0410758, 0.142015, 0.341669, 0.90804, 1.49873", \
+            "0.0707192, 0.157277, 0.348987, 0.912406, 1.50118", \
+            "0.0980907, 0.178389, 0.3568, 0.916511, 1.50633" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.203558, 0.305342, 0.484194, 0.9814, 1.49913", \
-            "0.237032, 0.339234, 0.518089, 1.0153, 1.53302", \
-            "0.330456, 0.431217, 0.610025, 1.10721, 1.62493", \
-            "0.542794, 0.631735, 0.808828, 1.30554, 1.82327", \
-            "0.699454, 0.779176, 0.954768, 1.45037, 1.96766" \
+            "0.21325, 0.312972, 0.49169, 0.988898, 1.50664", \
+            "0.246672, 0.346773, 0.525493, 1.0227, 1.54044", \
+            "0.341197, 0.439917, 0.618604, 1.11579, 1.63352", \
+            "0.563733, 0.647673, 0.823993, 1.32024, 1.83792", \
+            "0.728909, 0.800619, 0.974944, 1.46987, 1.98678" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.032866, 0.163976, 0.418, 1.12923, 1.87037", \
-            "0.0328959, 0.163934, 0.418015, 1.12925, 1.87039", \
-            "0.033237, 0.164035, 0.418024, 1.12926, 1.87039", \
-            "0.0384185, 0.165144, 0.417978, 1.12951, 1.87083", \
-            "0.0472404, 0.167275, 0.418846, 1.12899, 1.87051" \
+            "0.0355589, 0.16666, 0.420731, 1.13191, 1.87305", \
+            "0.0355565, 0.166667, 0.420747, 1.13195, 1.87308", \
+            "0.035957, 0.166759, 0.420744, 1.13194, 1.87307", \
+            "0.0417808, 0.167577, 0.420263, 1.13192, 1.87345", \
+            "0.0518116, 0.169873, 0.421286, 1.13114, 1.87266" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.212934, 0.29711, 0.44859, 0.870606, 1.31031", \
-            "0.241998, 0.326604, 0.47805, 0.900071, 1.33977", \
-            "0.333819, 0.41766, 0.569072, 0.991068, 1.43077", \
-            "0.563616, 0.636921, 0.786457, 1.20732, 1.64687", \
-            "0.741737, 0.807128, 0.955334, 1.37551, 1.81448" \
+            "0.225584, 0.307723, 0.459081, 0.881089, 1.32079", \
+            "0.254381, 0.33693, 0.488249, 0.910263, 1.34997", \
+            "0.346294, 0.428199, 0.579467, 1.00145, 1.44116", \
+            "0.585637, 0.653877, 0.802634, 1.223, 1.66252", \
+            "0.772544, 0.829518, 0.976369, 1.39583, 1.83445" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0284302, 0.131865, 0.334077, 0.900988, 1.49168", \
-            "0.0284602, 0.131907, 0.334049, 0.900976, 1.49171", \
-            "0.0288296, 0.131923, 0.334083, 0.900988, 1.49172", \
-            "0.0357711, 0.133484, 0.33372, 0.900549, 1.49156", \
-            "0.0449932, 0.136879, 0.335152, 0.90039, 1.49096" \
+            "0.0310067, 0.134192, 0.336306, 0.903205, 1.4939", \
+            "0.0310241, 0.134163, 0.336315, 0.903196, 1.49393", \
+            "0.0314155, 0.134249, 0.336314, 0.903206, 1.49393", \
+            "0.0388368, 0.135596, 0.335599, 0.902484, 1.49369", \
+            "0.049042, 0.13916, 0.337152, 0.902072, 1.49262" \
           );
         }
       }
@@ -348,44 +348,44 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.127667, 0.235288, 0.415132, 0.912677, 1.43046", \
-            "0.161422, 0.26946, 0.449351, 0.946916, 1.46471", \
-            "0.247864, 0.357078, 0.537151, 1.03488, 1.55272", \
-            "0.446119, 0.575597, 0.756432, 1.25426, 1.77198", \
-            "0.599345, 0.756435, 0.940099, 1.43779, 1.95563" \
+            "0.129945, 0.23735, 0.417435, 0.915086, 1.4329", \
+            "0.163874, 0.271666, 0.451798, 0.949499, 1.46732", \
+            "0.250495, 0.359183, 0.539479, 1.03737, 1.55526", \
+            "0.450819, 0.577942, 0.758692, 1.2565, 1.77423", \
+            "0.605899, 0.759154, 0.942303, 1.43977, 1.95752" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0323178, 0.163689, 0.417935, 1.12921, 1.87035", \
-            "0.0322909, 0.163715, 0.417948, 1.12923, 1.87036", \
-            "0.035435, 0.164176, 0.417985, 1.12926, 1.87039", \
-            "0.0603844, 0.175611, 0.421377, 1.13041, 1.87094", \
-            "0.0853805, 0.1962, 0.428266, 1.1329, 1.87274" \
+            "0.0346471, 0.166434, 0.420673, 1.13195, 1.87307", \
+            "0.0346666, 0.166424, 0.420663, 1.13196, 1.87307", \
+            "0.0378382, 0.166881, 0.420746, 1.13198, 1.87311", \
+            "0.064034, 0.178555, 0.424292, 1.13316, 1.87365", \
+            "0.0909794, 0.199469, 0.431574, 1.13591, 1.87559" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.139966, 0.240748, 0.395257, 0.818977, 1.25934", \
-            "0.16957, 0.270716, 0.425267, 0.848997, 1.28936", \
-            "0.243784, 0.3466, 0.501383, 0.925236, 1.36563", \
-            "0.400843, 0.522183, 0.679426, 1.10397, 1.54421", \
-            "0.507064, 0.650643, 0.812209, 1.23697, 1.67763" \
+            "0.14328, 0.243285, 0.397784, 0.821504, 1.26186", \
+            "0.17285, 0.273198, 0.427751, 0.851492, 1.29185", \
+            "0.247138, 0.348969, 0.503767, 0.927656, 1.36806", \
+            "0.405372, 0.524492, 0.681522, 1.10599, 1.54619", \
+            "0.512915, 0.653134, 0.814148, 1.23866, 1.67924" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.03408, 0.138613, 0.338825, 0.905183, 1.49587", \
-            "0.0340753, 0.138562, 0.33885, 0.905223, 1.49589", \
-            "0.0372859, 0.139421, 0.339015, 0.90526, 1.49592", \
-            "0.0594229, 0.153412, 0.344748, 0.907349, 1.49711", \
-            "0.0822648, 0.172888, 0.353725, 0.910827, 1.49993" \
+            "0.0362718, 0.140861, 0.341407, 0.907932, 1.49866", \
+            "0.0362605, 0.140946, 0.341467, 0.907998, 1.4987", \
+            "0.0395421, 0.141769, 0.341654, 0.908048, 1.49874", \
+            "0.0627581, 0.155985, 0.347474, 0.910191, 1.49995", \
+            "0.0872434, 0.175983, 0.356827, 0.913986, 1.50302" \
           );
         }
       }
@@ -399,44 +399,44 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.194983, 0.295599, 0.474151, 0.970948, 1.48845", \
-            "0.229809, 0.330913, 0.509474, 1.00627, 1.52378", \
-            "0.327197, 0.42721, 0.605738, 1.10255, 1.62007", \
-            "0.552597, 0.642483, 0.81956, 1.31568, 1.83309", \
-            "0.718741, 0.800535, 0.976332, 1.47173, 1.98879" \
+            "0.204229, 0.302925, 0.481352, 0.978098, 1.4956", \
+            "0.239075, 0.338258, 0.516699, 1.01344, 1.53094", \
+            "0.337732, 0.435871, 0.61428, 1.11105, 1.62855", \
+            "0.572056, 0.657392, 0.833937, 1.3299, 1.84727", \
+            "0.74604, 0.820508, 0.995258, 1.49028, 2.00726" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.032185, 0.163175, 0.417328, 1.12865, 1.86982", \
-            "0.0322045, 0.163174, 0.417332, 1.12865, 1.86981", \
-            "0.0325326, 0.16325, 0.417327, 1.12865, 1.86982", \
-            "0.0387019, 0.164557, 0.417351, 1.1285, 1.8698", \
-            "0.0478309, 0.166701, 0.418275, 1.12831, 1.86951" \
+            "0.0349405, 0.165848, 0.420057, 1.13134, 1.8725", \
+            "0.0349801, 0.165848, 0.420069, 1.13135, 1.8725", \
+            "0.0352963, 0.165973, 0.42005, 1.13136, 1.8725", \
+            "0.0422894, 0.167153, 0.420074, 1.13121, 1.87249", \
+            "0.052658, 0.169393, 0.420947, 1.131, 1.87218" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.212578, 0.296744, 0.448193, 0.870135, 1.30978", \
-            "0.244222, 0.32886, 0.480297, 0.902293, 1.34197", \
-            "0.331254, 0.415453, 0.566865, 0.988858, 1.42855", \
-            "0.557432, 0.634587, 0.784984, 1.20654, 1.64613", \
-            "0.742434, 0.812464, 0.961542, 1.38236, 1.82179" \
+            "0.224128, 0.306214, 0.457491, 0.879367, 1.31899", \
+            "0.255742, 0.338302, 0.489574, 0.911507, 1.35117", \
+            "0.343325, 0.42545, 0.576684, 0.998614, 1.43828", \
+            "0.57701, 0.650011, 0.799926, 1.22132, 1.66087", \
+            "0.769982, 0.833046, 0.98115, 1.40162, 1.84097" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0284342, 0.131828, 0.334023, 0.900871, 1.49155", \
-            "0.0284497, 0.131871, 0.334059, 0.900945, 1.49165", \
-            "0.0286401, 0.131873, 0.334075, 0.900967, 1.49168", \
-            "0.0338732, 0.133277, 0.334302, 0.900989, 1.49171", \
-            "0.0414616, 0.135763, 0.334983, 0.900975, 1.49171" \
+            "0.0309896, 0.134137, 0.336251, 0.903019, 1.49372", \
+            "0.031009, 0.134124, 0.336304, 0.903148, 1.49385", \
+            "0.031187, 0.134145, 0.336319, 0.903183, 1.49387", \
+            "0.0367124, 0.135533, 0.336519, 0.903204, 1.49391", \
+            "0.0449659, 0.137978, 0.337185, 0.903202, 1.49392" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00364071, 0.00401174, 0.00409204, 0.00413705, 0.00415548", \
-            "0.00347729, 0.00381944, 0.00391346, 0.00396577, 0.00398525", \
-            "0.00336588, 0.00365199, 0.00377608, 0.00385695, 0.00388476", \
-            "0.00380612, 0.00392167, 0.00405379, 0.00417595, 0.00422132", \
-            "0.00509276, 0.00504085, 0.00513778, 0.00526471, 0.00532043" \
+            "0.00317906, 0.00361351, 0.00370481, 0.00374764, 0.00376451", \
+            "0.00294921, 0.00334165, 0.00345352, 0.00350752, 0.00352574", \
+            "0.00280008, 0.00312201, 0.00326877, 0.00336283, 0.00339256", \
+            "0.00324813, 0.00339204, 0.00354229, 0.00368453, 0.00373751", \
+            "0.00453569, 0.00450893, 0.00462178, 0.00476762, 0.00483279" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00883728, 0.00921756, 0.00933497, 0.0094187, 0.00945289", \
-            "0.00868569, 0.00904489, 0.00917269, 0.00926289, 0.00929868", \
-            "0.00872411, 0.00899957, 0.00915499, 0.00927265, 0.00931691", \
-            "0.00969884, 0.00975172, 0.00989198, 0.0100361, 0.0100941", \
-            "0.0113311, 0.0111863, 0.0112829, 0.0114213, 0.0114848" \
+            "0.0101014, 0.0105251, 0.0106418, 0.0107212, 0.0107536", \
+            "0.0098901, 0.0102875, 0.0104179, 0.0105046, 0.0105386", \
+            "0.00987533, 0.0101866, 0.0103549, 0.0104759, 0.0105197", \
+            "0.0108168, 0.0109024, 0.011062, 0.0112187, 0.0112791", \
+            "0.0124432, 0.0123254, 0.0124419, 0.0125978, 0.0126662" \
           );
         }
       }
@@ -473,22 +473,22 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00793439, 0.00825049, 0.00831753, 0.00835261, 0.00836345", \
-            "0.00777567, 0.00807886, 0.00815643, 0.00819522, 0.00820696", \
-            "0.0076121, 0.00787125, 0.00797424, 0.00803146, 0.00804793", \
-            "0.00796991, 0.00807675, 0.00818373, 0.00826663, 0.0082934", \
-            "0.00878794, 0.00873367, 0.00881614, 0.00890136, 0.00893311" \
+            "0.00870102, 0.00906315, 0.00913542, 0.00917472, 0.00918729", \
+            "0.00853646, 0.00888513, 0.00896938, 0.00901208, 0.00902525", \
+            "0.00833079, 0.00863529, 0.00875404, 0.00881867, 0.00883722", \
+            "0.00864959, 0.00879008, 0.00891878, 0.009017, 0.00904787", \
+            "0.00945815, 0.0094226, 0.0095263, 0.00963066, 0.00966849" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0048835, 0.00519688, 0.00526239, 0.00528707, 0.00529273", \
-            "0.00475527, 0.0050513, 0.00512431, 0.00515471, 0.0051617", \
-            "0.00466541, 0.00490984, 0.00499928, 0.00504986, 0.00506334", \
-            "0.00509635, 0.00519826, 0.00528807, 0.00535973, 0.00538404", \
-            "0.00596609, 0.00591222, 0.0059822, 0.00605458, 0.00608336" \
+            "0.00530696, 0.00567236, 0.00574965, 0.00577825, 0.00578474", \
+            "0.00516895, 0.00551309, 0.00560005, 0.00563554, 0.00564339", \
+            "0.0050345, 0.0053211, 0.00543014, 0.00549204, 0.00550802", \
+            "0.00542197, 0.00555701, 0.00566769, 0.00575713, 0.00578737", \
+            "0.00627884, 0.00624531, 0.00633511, 0.00642695, 0.0064634" \
           );
         }
       }
@@ -499,22 +499,22 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0045726, 0.00489712, 0.00498197, 0.00502712, 0.00504255", \
-            "0.00447358, 0.00478671, 0.00487809, 0.0049268, 0.00494267", \
-            "0.00440707, 0.00466338, 0.00477944, 0.00485208, 0.00487509", \
-            "0.00482725, 0.00491391, 0.00503144, 0.00514228, 0.00518265", \
-            "0.00605173, 0.00597792, 0.00605757, 0.00616857, 0.00621838" \
+            "0.00445664, 0.00482838, 0.00493617, 0.00499339, 0.00501171", \
+            "0.00435439, 0.00470975, 0.00482574, 0.00488842, 0.00490775", \
+            "0.00429358, 0.00458336, 0.00472299, 0.00481504, 0.0048439", \
+            "0.00473521, 0.00484964, 0.00498509, 0.00511738, 0.0051673", \
+            "0.00595939, 0.00590948, 0.0060044, 0.0061345, 0.00619464" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00883337, 0.00922827, 0.00936454, 0.00947371, 0.00952164", \
-            "0.0087374, 0.00911315, 0.00924609, 0.00935061, 0.00939657", \
-            "0.0086951, 0.00900884, 0.00916115, 0.00927897, 0.00932793", \
-            "0.00919897, 0.00931312, 0.00946567, 0.0096132, 0.00967369", \
-            "0.0105165, 0.0104505, 0.0105641, 0.0107115, 0.0107788" \
+            "0.00950989, 0.00994555, 0.0100893, 0.0102001, 0.0102479", \
+            "0.00941026, 0.00982622, 0.00996761, 0.0100738, 0.0101198", \
+            "0.00935512, 0.0097086, 0.00987487, 0.00999831, 0.010048", \
+            "0.00984185, 0.0099918, 0.0101647, 0.0103259, 0.0103899", \
+            "0.0111551, 0.0111202, 0.0112549, 0.0114207, 0.0114936" \
           );
         }
       }
@@ -525,22 +525,22 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00791283, 0.00823744, 0.00831559, 0.00835524, 0.00836823", \
-            "0.00783849, 0.00815302, 0.00823811, 0.00828176, 0.0082957", \
-            "0.00779104, 0.00806083, 0.00816774, 0.00823042, 0.00824971", \
-            "0.00823365, 0.0083461, 0.00845705, 0.00854635, 0.00857673", \
-            "0.00906544, 0.00901713, 0.00910316, 0.00919391, 0.00922931" \
+            "0.0083697, 0.00874749, 0.00883689, 0.00888084, 0.00889465", \
+            "0.00829509, 0.00866136, 0.00875877, 0.00880751, 0.00882254", \
+            "0.00823659, 0.00855397, 0.00867929, 0.00875148, 0.0087733", \
+            "0.00866437, 0.00881234, 0.00894631, 0.00905309, 0.0090889", \
+            "0.00949714, 0.0094695, 0.00957739, 0.00968868, 0.00973136" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00458288, 0.00488243, 0.00494004, 0.00495379, 0.00495215", \
-            "0.00450572, 0.00480259, 0.00486898, 0.00489001, 0.00489095", \
-            "0.00443745, 0.00469861, 0.00478222, 0.00482091, 0.00482771", \
-            "0.00467764, 0.00481986, 0.00491078, 0.00497662, 0.00499539", \
-            "0.00534783, 0.00535958, 0.00543485, 0.00550364, 0.00552837" \
+            "0.00512639, 0.00547752, 0.00555042, 0.00557012, 0.0055702", \
+            "0.00504828, 0.00539595, 0.00547829, 0.00550552, 0.00550759", \
+            "0.00497404, 0.00528048, 0.00538325, 0.00543226, 0.00544142", \
+            "0.00519935, 0.00537831, 0.00549031, 0.00557346, 0.0055979", \
+            "0.0058609, 0.00590021, 0.00599593, 0.00608407, 0.00611633" \
           );
         }
       }

@@ -41,7 +41,7 @@ library (osc_typ_1p20V_25C) {
     index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
   }
   cell (osc_pg_1) {
-    area : 23.5872;
+    area : 19.9584;
     cell_leakage_power : 256.708;
     leakage_power () {
       when : "!A&!B";
@@ -53,7 +53,7 @@ library (osc_typ_1p20V_25C) {
     }
     leakage_power () {
       when : "A&!B";
-      value : 282.929;
+      value : 282.928;
     }
     leakage_power () {
       when : "A&B";
@@ -61,16 +61,16 @@ library (osc_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00506169;
-      rise_capacitance : 0.00508759;
-      fall_capacitance : 0.0050358;
+      capacitance : 0.00572591;
+      rise_capacitance : 0.00575062;
+      fall_capacitance : 0.0057012;
       max_transition : 2.5074;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.00477698;
-      rise_capacitance : 0.00479081;
-      fall_capacitance : 0.00476315;
+      capacitance : 0.00476063;
+      rise_capacitance : 0.00477413;
+      fall_capacitance : 0.00474714;
       max_transition : 2.5074;
     }
     pin (G) {
@@ -87,44 +87,44 @@ library (osc_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0838226, 0.159864, 0.275066, 0.59236, 0.92266", \
-            "0.113593, 0.189776, 0.305074, 0.622467, 0.952794", \
-            "0.184196, 0.267031, 0.382579, 0.69998, 1.03033", \
-            "0.315829, 0.430922, 0.548753, 0.866545, 1.19736", \
-            "0.414668, 0.562785, 0.688384, 1.00582, 1.33633" \
+            "0.0907327, 0.166812, 0.282178, 0.599499, 0.929802", \
+            "0.120332, 0.196485, 0.311968, 0.62942, 0.959763", \
+            "0.193478, 0.275215, 0.390859, 0.708378, 1.03876", \
+            "0.331709, 0.443618, 0.561218, 0.878956, 1.20971", \
+            "0.435772, 0.578901, 0.704018, 1.02095, 1.35132" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0238342, 0.109705, 0.270501, 0.730157, 1.20968", \
-            "0.0239129, 0.109793, 0.270491, 0.730171, 1.20969", \
-            "0.0335171, 0.113152, 0.271041, 0.730165, 1.20968", \
-            "0.0605206, 0.135823, 0.27726, 0.732792, 1.21151", \
-            "0.084239, 0.168312, 0.28964, 0.734937, 1.21361" \
+            "0.0264694, 0.111956, 0.272893, 0.732453, 1.21196", \
+            "0.0264884, 0.112088, 0.272898, 0.732494, 1.212", \
+            "0.0362306, 0.115414, 0.273343, 0.732502, 1.21201", \
+            "0.0659858, 0.138653, 0.280184, 0.735319, 1.21391", \
+            "0.0922395, 0.171968, 0.293291, 0.737673, 1.21622" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0694632, 0.131506, 0.224797, 0.477355, 0.740268", \
-            "0.102273, 0.164729, 0.258077, 0.5107, 0.773635", \
-            "0.170899, 0.242194, 0.336056, 0.588579, 0.851491", \
-            "0.289174, 0.39384, 0.493128, 0.746086, 1.00947", \
-            "0.369236, 0.50634, 0.616416, 0.870597, 1.13354" \
+            "0.075221, 0.137432, 0.230691, 0.483299, 0.746227", \
+            "0.107939, 0.170555, 0.263892, 0.516588, 0.779528", \
+            "0.179539, 0.249897, 0.343695, 0.59629, 0.859222", \
+            "0.304645, 0.40622, 0.5053, 0.758177, 1.0215", \
+            "0.390127, 0.522215, 0.631743, 0.885552, 1.14832" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.018497, 0.0855737, 0.2037, 0.543299, 0.899454", \
-            "0.0187777, 0.0855915, 0.203623, 0.54338, 0.899514", \
-            "0.0289779, 0.0906724, 0.204553, 0.543399, 0.899508", \
-            "0.0556047, 0.117968, 0.21489, 0.546926, 0.901867", \
-            "0.0799641, 0.151574, 0.231966, 0.550927, 0.904506" \
+            "0.0206774, 0.0875337, 0.205724, 0.545383, 0.90152", \
+            "0.0209083, 0.0874445, 0.205637, 0.545444, 0.901527", \
+            "0.031368, 0.0924122, 0.206534, 0.545466, 0.901572", \
+            "0.0607445, 0.120468, 0.217785, 0.549395, 0.904102", \
+            "0.0877357, 0.154843, 0.235769, 0.553848, 0.907138" \
           );
         }
       }
@@ -138,44 +138,44 @@ library (osc_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0842883, 0.160362, 0.275563, 0.592869, 0.923185", \
-            "0.113025, 0.189342, 0.304607, 0.621956, 0.952285", \
-            "0.178959, 0.260351, 0.375844, 0.693256, 1.02361", \
-            "0.310864, 0.419514, 0.537709, 0.855077, 1.18545", \
-            "0.41236, 0.550582, 0.676002, 0.993974, 1.32421" \
+            "0.0905607, 0.16668, 0.282113, 0.599513, 0.929842", \
+            "0.119257, 0.195585, 0.311088, 0.628558, 0.958914", \
+            "0.186967, 0.267594, 0.383261, 0.700814, 1.0312", \
+            "0.324903, 0.430713, 0.54886, 0.866222, 1.19656", \
+            "0.43143, 0.565138, 0.690132, 1.00782, 1.33796" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0238542, 0.109739, 0.270512, 0.730161, 1.20967", \
-            "0.0239268, 0.109813, 0.270503, 0.730131, 1.20964", \
-            "0.0305332, 0.11236, 0.270898, 0.730161, 1.20969", \
-            "0.0538562, 0.131131, 0.276333, 0.731522, 1.21049", \
-            "0.0748155, 0.158669, 0.287741, 0.734082, 1.21214" \
+            "0.026468, 0.111954, 0.272897, 0.732476, 1.21201", \
+            "0.0265125, 0.112079, 0.272906, 0.732429, 1.21197", \
+            "0.0331798, 0.114446, 0.273245, 0.732491, 1.21202", \
+            "0.0584327, 0.133824, 0.279195, 0.733974, 1.21287", \
+            "0.0815933, 0.161932, 0.291064, 0.736814, 1.2147" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0708836, 0.133992, 0.226966, 0.479704, 0.742693", \
-            "0.104407, 0.167942, 0.261005, 0.513789, 0.776794", \
-            "0.177569, 0.248432, 0.341829, 0.594576, 0.857585", \
-            "0.307546, 0.409724, 0.508094, 0.760765, 1.02382", \
-            "0.398162, 0.529776, 0.637298, 0.890853, 1.15366" \
+            "0.0762041, 0.139413, 0.232502, 0.485314, 0.748325", \
+            "0.109698, 0.173313, 0.266509, 0.519382, 0.782422", \
+            "0.185396, 0.255323, 0.348755, 0.601638, 0.864675", \
+            "0.321761, 0.42111, 0.519337, 0.771925, 1.0349", \
+            "0.417346, 0.544526, 0.651734, 0.904978, 1.1676" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0192212, 0.085676, 0.203403, 0.543586, 0.899673", \
-            "0.0193824, 0.0857381, 0.203386, 0.543591, 0.899707", \
-            "0.0286725, 0.0898037, 0.204174, 0.543635, 0.899732", \
-            "0.0546246, 0.115002, 0.213387, 0.546054, 0.901285", \
-            "0.0772803, 0.144992, 0.228127, 0.549843, 0.903604" \
+            "0.0214264, 0.0877126, 0.2055, 0.545668, 0.901776", \
+            "0.0215816, 0.0877608, 0.205499, 0.545643, 0.901777", \
+            "0.0310394, 0.0916096, 0.206166, 0.545726, 0.9018", \
+            "0.0596269, 0.117576, 0.216266, 0.54846, 0.903463", \
+            "0.0847902, 0.148675, 0.232138, 0.55272, 0.906156" \
           );
         }
       }
@@ -186,22 +186,22 @@ library (osc_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00600776, 0.00640821, 0.00649635, 0.00653078, 0.00653831", \
-            "0.00582165, 0.0061816, 0.0062856, 0.00633507, 0.00634673", \
-            "0.00589684, 0.00614536, 0.00626366, 0.00634078, 0.00636291", \
-            "0.00730592, 0.00724283, 0.00733008, 0.00741794, 0.00745188", \
-            "0.00967436, 0.00926928, 0.00929947, 0.00937078, 0.00940631" \
+            "0.00652651, 0.00699151, 0.00709594, 0.0071362, 0.00714495", \
+            "0.00631673, 0.00673096, 0.00685686, 0.00691636, 0.00692998", \
+            "0.00632627, 0.00662414, 0.00676902, 0.00686425, 0.00689115", \
+            "0.00769509, 0.00765821, 0.00777052, 0.00788252, 0.00792569", \
+            "0.0100541, 0.00964293, 0.00969542, 0.00979226, 0.00983894" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00981294, 0.0102095, 0.0102967, 0.0103408, 0.0103543", \
-            "0.00954812, 0.00991909, 0.0100308, 0.0100869, 0.0101027", \
-            "0.00954397, 0.00980791, 0.00994641, 0.0100296, 0.0100533", \
-            "0.0109067, 0.0108488, 0.0109615, 0.0110664, 0.0111028", \
-            "0.0132015, 0.0127858, 0.0128338, 0.0129209, 0.012959" \
+            "0.0107787, 0.0112338, 0.0113289, 0.0113794, 0.0113952", \
+            "0.0104905, 0.0109171, 0.0110423, 0.0111056, 0.0111242", \
+            "0.0104312, 0.0107477, 0.0109103, 0.0110062, 0.0110335", \
+            "0.0117607, 0.0117276, 0.0118677, 0.0119954, 0.0120385", \
+            "0.0140604, 0.0136345, 0.0137067, 0.01382, 0.0138677" \
           );
         }
       }
@@ -212,22 +212,22 @@ library (osc_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00561892, 0.00600699, 0.00608838, 0.00611373, 0.00611504", \
-            "0.00549954, 0.00587109, 0.00596759, 0.00600752, 0.00601384", \
-            "0.00550604, 0.00579093, 0.00590814, 0.00597524, 0.00599179", \
-            "0.00657201, 0.00659447, 0.00669102, 0.00677856, 0.00680977", \
-            "0.00855845, 0.00829344, 0.0083416, 0.00841249, 0.00844523" \
+            "0.00628809, 0.0067405, 0.00684202, 0.00687584, 0.00687922", \
+            "0.00616599, 0.0065977, 0.00671712, 0.00676615, 0.00677525", \
+            "0.00616071, 0.0064989, 0.00664275, 0.00672684, 0.00674785", \
+            "0.0072042, 0.00726244, 0.00738512, 0.00749679, 0.00753716", \
+            "0.0091903, 0.00893547, 0.00900733, 0.00910345, 0.00914706" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0098559, 0.0102654, 0.0103656, 0.0104146, 0.0104298", \
-            "0.00974452, 0.0101343, 0.0102518, 0.0103119, 0.0103298", \
-            "0.00987657, 0.0101522, 0.0102955, 0.0103853, 0.0104126", \
-            "0.0113312, 0.0112793, 0.0113958, 0.0115072, 0.0115478", \
-            "0.0135928, 0.0131996, 0.0132516, 0.0133446, 0.0133862" \
+            "0.010443, 0.0109194, 0.0110349, 0.0110902, 0.0111068", \
+            "0.0103275, 0.0107805, 0.010917, 0.0109859, 0.0110056", \
+            "0.0104412, 0.0107723, 0.0109424, 0.0110483, 0.0110797", \
+            "0.0118883, 0.0118642, 0.0120091, 0.0121454, 0.0121944", \
+            "0.014168, 0.0137681, 0.0138443, 0.0139643, 0.0140165" \
           );
         }
       }
@@ -246,44 +246,44 @@ library (osc_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0736026, 0.141601, 0.256002, 0.573174, 0.903461", \
-            "0.103448, 0.171727, 0.286266, 0.603509, 0.933798", \
-            "0.164761, 0.237343, 0.352123, 0.669401, 0.999703", \
-            "0.277289, 0.371782, 0.488054, 0.805398, 1.13579", \
-            "0.366368, 0.484679, 0.607513, 0.926489, 1.25684" \
+            "0.0769584, 0.144994, 0.259487, 0.576681, 0.906958", \
+            "0.10651, 0.174708, 0.289419, 0.606715, 0.937012", \
+            "0.168159, 0.240285, 0.355261, 0.672616, 1.00294", \
+            "0.282909, 0.375361, 0.49149, 0.808999, 1.13953", \
+            "0.373669, 0.489034, 0.611241, 0.930045, 1.26043" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.019576, 0.105051, 0.269521, 0.729734, 1.20926", \
-            "0.0195893, 0.105014, 0.269503, 0.729753, 1.20926", \
-            "0.0261994, 0.107182, 0.269914, 0.729763, 1.20928", \
-            "0.0483549, 0.121708, 0.274443, 0.731421, 1.21028", \
-            "0.0675479, 0.145369, 0.286099, 0.735313, 1.21261" \
+            "0.0211319, 0.106701, 0.271178, 0.731442, 1.21096", \
+            "0.0211349, 0.106662, 0.271248, 0.731443, 1.21098", \
+            "0.0279155, 0.109053, 0.271781, 0.731452, 1.21098", \
+            "0.0516559, 0.123767, 0.276626, 0.733611, 1.21233", \
+            "0.0726248, 0.147961, 0.288375, 0.737622, 1.21491" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0855292, 0.147351, 0.240008, 0.493302, 0.756527", \
-            "0.113234, 0.175379, 0.268127, 0.521477, 0.784715", \
-            "0.177053, 0.243138, 0.336805, 0.59023, 0.85348", \
-            "0.285069, 0.36762, 0.462599, 0.716662, 0.980794", \
-            "0.355584, 0.4555, 0.555149, 0.810126, 1.07401" \
+            "0.0901465, 0.151566, 0.244189, 0.497468, 0.760684", \
+            "0.117316, 0.179015, 0.271733, 0.525091, 0.788323", \
+            "0.181527, 0.247022, 0.340796, 0.594196, 0.857447", \
+            "0.2909, 0.371671, 0.466463, 0.720701, 0.985112", \
+            "0.362777, 0.460174, 0.559228, 0.814004, 1.07795" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0212806, 0.0845883, 0.204656, 0.545752, 0.901818", \
-            "0.021351, 0.0845836, 0.204644, 0.545804, 0.901871", \
-            "0.0284121, 0.0879653, 0.206022, 0.545977, 0.901942", \
-            "0.0495936, 0.10159, 0.211706, 0.549757, 0.90513", \
-            "0.0676031, 0.120804, 0.221817, 0.553458, 0.907967" \
+            "0.0227092, 0.0859238, 0.206172, 0.547474, 0.903531", \
+            "0.0227967, 0.0859717, 0.206232, 0.547497, 0.903584", \
+            "0.0301492, 0.0898481, 0.207828, 0.547644, 0.903678", \
+            "0.0528953, 0.103817, 0.213844, 0.552324, 0.907577", \
+            "0.0726112, 0.123749, 0.224332, 0.555959, 0.910639" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (osc_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.129337, 0.194066, 0.308132, 0.625357, 0.955707", \
-            "0.161077, 0.226196, 0.340306, 0.657544, 0.987896", \
-            "0.234772, 0.296914, 0.41086, 0.728022, 1.05834", \
-            "0.376039, 0.429274, 0.541763, 0.858201, 1.18845", \
-            "0.474676, 0.521434, 0.632719, 0.948548, 1.27852" \
+            "0.135705, 0.199106, 0.313142, 0.630367, 0.960725", \
+            "0.167392, 0.231219, 0.345257, 0.662494, 0.99285", \
+            "0.243399, 0.303789, 0.417547, 0.734693, 1.06503", \
+            "0.392138, 0.441137, 0.553003, 0.869046, 1.19913", \
+            "0.496556, 0.536936, 0.647094, 0.962434, 1.29221" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0208187, 0.105676, 0.269895, 0.729958, 1.2095", \
-            "0.0208584, 0.105681, 0.26991, 0.730024, 1.20954", \
-            "0.0215274, 0.105852, 0.270015, 0.730054, 1.20954", \
-            "0.0273598, 0.107221, 0.270254, 0.729926, 1.20961", \
-            "0.0344953, 0.108807, 0.271124, 0.729971, 1.20935" \
+            "0.0225815, 0.107363, 0.271609, 0.731644, 1.21118", \
+            "0.0226222, 0.107292, 0.271554, 0.731676, 1.21118", \
+            "0.0233434, 0.107529, 0.271731, 0.731743, 1.21123", \
+            "0.0299426, 0.10872, 0.271771, 0.731323, 1.21104", \
+            "0.0380484, 0.110703, 0.27267, 0.731442, 1.21068" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.131968, 0.183335, 0.273973, 0.52629, 0.789153", \
-            "0.161317, 0.213088, 0.303746, 0.556071, 0.818938", \
-            "0.238457, 0.287841, 0.378248, 0.630477, 0.89332", \
-            "0.397762, 0.439764, 0.528831, 0.780122, 1.04253", \
-            "0.519599, 0.555893, 0.644323, 0.895614, 1.15807" \
+            "0.139689, 0.189889, 0.280496, 0.53281, 0.795682", \
+            "0.16878, 0.219448, 0.310024, 0.562337, 0.82521", \
+            "0.247552, 0.295423, 0.385693, 0.637885, 0.90073", \
+            "0.414275, 0.452128, 0.540542, 0.791447, 1.05362", \
+            "0.542208, 0.571882, 0.659123, 0.909839, 1.1721" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0176349, 0.0799756, 0.20153, 0.543245, 0.899365", \
-            "0.0177249, 0.0800178, 0.201541, 0.543251, 0.899373", \
-            "0.0187392, 0.0801757, 0.201565, 0.543254, 0.899379", \
-            "0.0253353, 0.0822952, 0.201923, 0.542622, 0.898907", \
-            "0.0319811, 0.0855878, 0.203902, 0.543678, 0.899182" \
+            "0.0193138, 0.0814695, 0.202933, 0.544516, 0.900671", \
+            "0.0193058, 0.0813056, 0.202874, 0.544586, 0.900679", \
+            "0.020355, 0.0814121, 0.202907, 0.544605, 0.900732", \
+            "0.0275849, 0.0837402, 0.203043, 0.543614, 0.899959", \
+            "0.0349486, 0.0871293, 0.204991, 0.544771, 0.900193" \
           );
         }
       }
@@ -348,44 +348,44 @@ library (osc_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0800226, 0.148567, 0.263317, 0.580727, 0.911112", \
-            "0.110294, 0.179339, 0.294099, 0.611577, 0.941966", \
-            "0.176332, 0.248751, 0.363747, 0.681307, 1.01173", \
-            "0.30516, 0.396782, 0.512819, 0.830407, 1.16091", \
-            "0.411349, 0.523667, 0.644224, 0.962607, 1.29308" \
+            "0.081686, 0.150164, 0.265032, 0.582526, 0.912935", \
+            "0.112116, 0.18102, 0.295949, 0.61352, 0.943925", \
+            "0.178681, 0.250513, 0.365596, 0.683255, 1.01372", \
+            "0.309488, 0.399185, 0.515044, 0.832561, 1.16303", \
+            "0.417068, 0.52665, 0.646657, 0.964775, 1.29517" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0203552, 0.105358, 0.269838, 0.73, 1.20953", \
-            "0.0203676, 0.105518, 0.26985, 0.730015, 1.2095", \
-            "0.0259344, 0.107136, 0.270218, 0.730067, 1.20956", \
-            "0.0463426, 0.11979, 0.27401, 0.731541, 1.21053", \
-            "0.0635304, 0.138906, 0.28251, 0.734473, 1.21241" \
+            "0.0218605, 0.107156, 0.271573, 0.731715, 1.21124", \
+            "0.0218665, 0.107118, 0.271506, 0.731717, 1.21118", \
+            "0.0276361, 0.108881, 0.27196, 0.731772, 1.21126", \
+            "0.0494195, 0.121622, 0.275898, 0.733346, 1.21226", \
+            "0.0681219, 0.141426, 0.284738, 0.736492, 1.21431" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0903079, 0.152184, 0.244828, 0.498125, 0.761344", \
-            "0.11593, 0.178175, 0.270868, 0.524203, 0.787427", \
-            "0.170887, 0.236974, 0.330361, 0.583776, 0.847025", \
-            "0.26876, 0.351039, 0.447381, 0.701392, 0.964931", \
-            "0.332636, 0.431589, 0.533652, 0.789979, 1.05384" \
+            "0.0926098, 0.15406, 0.246697, 0.500011, 0.763234", \
+            "0.118203, 0.180015, 0.272712, 0.526064, 0.789298", \
+            "0.173454, 0.238832, 0.332211, 0.585634, 0.84889", \
+            "0.27258, 0.35324, 0.449372, 0.703302, 0.966811", \
+            "0.337679, 0.434342, 0.535935, 0.792029, 1.0558" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0212863, 0.0845109, 0.20459, 0.545793, 0.901811", \
-            "0.0213241, 0.0845086, 0.204587, 0.545809, 0.901859", \
-            "0.0263609, 0.0871812, 0.205631, 0.545931, 0.901945", \
-            "0.0441901, 0.10093, 0.211878, 0.548603, 0.903862", \
-            "0.0599488, 0.118309, 0.22265, 0.553568, 0.907157" \
+            "0.0227114, 0.0859646, 0.206226, 0.547477, 0.903529", \
+            "0.0227618, 0.0860142, 0.20624, 0.547487, 0.903583", \
+            "0.0279835, 0.088789, 0.207228, 0.547655, 0.903683", \
+            "0.0469312, 0.102708, 0.213699, 0.550505, 0.905714", \
+            "0.0640552, 0.120788, 0.224884, 0.555694, 0.909244" \
           );
         }
       }
@@ -399,44 +399,44 @@ library (osc_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.124419, 0.188471, 0.302478, 0.619501, 0.94974", \
-            "0.157536, 0.222095, 0.336088, 0.653124, 0.98337", \
-            "0.235732, 0.297824, 0.411602, 0.728587, 1.05882", \
-            "0.386839, 0.441156, 0.553789, 0.870135, 1.2002", \
-            "0.493664, 0.542303, 0.653919, 0.969766, 1.29967" \
+            "0.130511, 0.193405, 0.307282, 0.6243, 0.954539", \
+            "0.163698, 0.227088, 0.340979, 0.657987, 0.98824", \
+            "0.244012, 0.304579, 0.418189, 0.73515, 1.06538", \
+            "0.401819, 0.452253, 0.564394, 0.880562, 1.21059", \
+            "0.513956, 0.556784, 0.667392, 0.982899, 1.31272" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0203894, 0.105117, 0.269554, 0.729724, 1.20925", \
-            "0.0204053, 0.105169, 0.269533, 0.729762, 1.20927", \
-            "0.0214094, 0.105325, 0.269568, 0.729764, 1.20928", \
-            "0.0277513, 0.106815, 0.269963, 0.729537, 1.20913", \
-            "0.0347124, 0.108408, 0.270764, 0.729745, 1.20904" \
+            "0.0222237, 0.106964, 0.271286, 0.731452, 1.21097", \
+            "0.0222379, 0.106985, 0.271297, 0.731446, 1.21097", \
+            "0.0232735, 0.107116, 0.271314, 0.731463, 1.21098", \
+            "0.0304588, 0.108395, 0.271623, 0.731231, 1.21082", \
+            "0.0384315, 0.110327, 0.272435, 0.73141, 1.2107" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.132444, 0.183875, 0.274506, 0.526803, 0.789654", \
-            "0.161052, 0.212848, 0.3035, 0.555806, 0.81867", \
-            "0.231854, 0.282355, 0.372883, 0.625124, 0.88798", \
-            "0.38638, 0.431038, 0.520638, 0.772406, 1.03515", \
-            "0.508588, 0.548205, 0.636848, 0.887998, 1.15057" \
+            "0.139533, 0.189781, 0.280352, 0.532614, 0.795459", \
+            "0.168134, 0.2188, 0.309348, 0.561622, 0.824476", \
+            "0.240379, 0.289449, 0.379846, 0.632057, 0.894898", \
+            "0.401025, 0.442279, 0.53143, 0.783041, 1.04575", \
+            "0.528947, 0.562969, 0.650727, 0.901561, 1.16405" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0176693, 0.0799333, 0.201511, 0.543223, 0.899308", \
-            "0.0177064, 0.0800015, 0.201534, 0.543178, 0.899306", \
-            "0.018504, 0.0802362, 0.201603, 0.543229, 0.899383", \
-            "0.0236848, 0.0818584, 0.201962, 0.54317, 0.899383", \
-            "0.029616, 0.084326, 0.202874, 0.543296, 0.899354" \
+            "0.0193141, 0.081462, 0.202919, 0.544539, 0.900679", \
+            "0.0192915, 0.0813463, 0.202887, 0.5445, 0.900661", \
+            "0.0201133, 0.0816964, 0.202966, 0.544593, 0.900718", \
+            "0.0256928, 0.0833179, 0.203311, 0.544539, 0.900722", \
+            "0.0322412, 0.085836, 0.204176, 0.544666, 0.900703" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (osc_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00434846, 0.00481879, 0.00491594, 0.00496384, 0.00498141", \
-            "0.00410524, 0.00451624, 0.00464388, 0.00471266, 0.00473495", \
-            "0.00410895, 0.00439825, 0.00456341, 0.00467675, 0.00471364", \
-            "0.00605216, 0.00598262, 0.00610899, 0.00626094, 0.00632323", \
-            "0.0099955, 0.00958061, 0.00962637, 0.00975117, 0.00981895" \
+            "0.00380374, 0.00435381, 0.00446708, 0.00451395, 0.00453002", \
+            "0.00347672, 0.00394282, 0.00409784, 0.00417496, 0.00419739", \
+            "0.00346182, 0.00379207, 0.00398519, 0.00412044, 0.0041623", \
+            "0.00541049, 0.00537436, 0.00552168, 0.00569905, 0.00577314", \
+            "0.00935304, 0.00895955, 0.00902433, 0.00917146, 0.00925133" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0109897, 0.0114422, 0.0115772, 0.0116663, 0.0117018", \
-            "0.0108342, 0.01124, 0.0114021, 0.0115105, 0.0115512", \
-            "0.0112431, 0.0114781, 0.0116649, 0.0118115, 0.0118651", \
-            "0.0140926, 0.0139191, 0.0140477, 0.0142113, 0.0142816", \
-            "0.0183863, 0.017821, 0.0178602, 0.0179941, 0.0180663" \
+            "0.0125218, 0.0130318, 0.0131681, 0.0132533, 0.0132871", \
+            "0.0122839, 0.012737, 0.0129088, 0.0130169, 0.0130565", \
+            "0.0126366, 0.012919, 0.0131269, 0.0132827, 0.0133373", \
+            "0.0154597, 0.0153242, 0.0154786, 0.0156631, 0.0157388", \
+            "0.0197629, 0.0192143, 0.0192776, 0.0194372, 0.0195185" \
           );
         }
       }
@@ -473,22 +473,22 @@ library (osc_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00981294, 0.0102095, 0.0102967, 0.0103408, 0.0103543", \
-            "0.00954812, 0.00991909, 0.0100308, 0.0100869, 0.0101027", \
-            "0.00954397, 0.00980791, 0.00994641, 0.0100296, 0.0100533", \
-            "0.0109067, 0.0108488, 0.0109615, 0.0110664, 0.0111028", \
-            "0.0132015, 0.0127858, 0.0128338, 0.0129209, 0.012959" \
+            "0.0107787, 0.0112338, 0.0113289, 0.0113794, 0.0113952", \
+            "0.0104905, 0.0109171, 0.0110423, 0.0111056, 0.0111242", \
+            "0.0104312, 0.0107477, 0.0109103, 0.0110062, 0.0110335", \
+            "0.0117607, 0.0117276, 0.0118677, 0.0119954, 0.0120385", \
+            "0.0140604, 0.0136345, 0.0137067, 0.01382, 0.0138677" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00600776, 0.00640821, 0.00649635, 0.00653078, 0.00653831", \
-            "0.00582165, 0.0061816, 0.0062856, 0.00633507, 0.00634673", \
-            "0.00589684, 0.00614536, 0.00626366, 0.00634078, 0.00636291", \
-            "0.00730592, 0.00724283, 0.00733008, 0.00741794, 0.00745188", \
-            "0.00967436, 0.00926928, 0.00929947, 0.00937078, 0.00940631" \
+            "0.00652651, 0.00699151, 0.00709594, 0.0071362, 0.00714495", \
+            "0.00631673, 0.00673096, 0.00685686, 0.00691636, 0.00692998", \
+            "0.00632627, 0.00662414, 0.00676902, 0.00686425, 0.00689115", \
+            "0.00769509, 0.00765821, 0.00777052, 0.00788252, 0.00792569", \
+            "0.0100541, 0.00964293, 0.00969542, 0.00979226, 0.00983894" \
           );
         }
       }
@@ -499,22 +499,22 @@ library (osc_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00546008, 0.00586569, 0.00597108, 0.00602259, 0.00603792", \
-            "0.00531835, 0.00569099, 0.00581457, 0.00587926, 0.00589794", \
-            "0.00535105, 0.00559956, 0.00575419, 0.00585942, 0.0058916", \
-            "0.00722037, 0.00711848, 0.00722263, 0.007359, 0.00741542", \
-            "0.0109938, 0.0105713, 0.010591, 0.0106936, 0.0107525" \
+            "0.00536244, 0.00582853, 0.00596429, 0.00603183, 0.00605122", \
+            "0.00522001, 0.00564252, 0.00579841, 0.00588361, 0.00590763", \
+            "0.00527285, 0.00556102, 0.00574391, 0.00587637, 0.00591754", \
+            "0.00715259, 0.0070826, 0.00720713, 0.00736945, 0.00743918", \
+            "0.0109271, 0.010525, 0.0105615, 0.0106854, 0.0107566" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0111111, 0.0115805, 0.0117307, 0.0118422, 0.0118901", \
-            "0.0109796, 0.0114107, 0.0115688, 0.0116816, 0.0117292", \
-            "0.0110681, 0.0113708, 0.011557, 0.0116966, 0.0117509", \
-            "0.0132108, 0.0131488, 0.0132983, 0.0134681, 0.0135395", \
-            "0.0170494, 0.0166574, 0.0167313, 0.0168811, 0.0169563" \
+            "0.0119398, 0.0124646, 0.0126259, 0.0127406, 0.0127888", \
+            "0.0118013, 0.0122861, 0.0124586, 0.0125765, 0.0126243", \
+            "0.011871, 0.0122261, 0.0124346, 0.0125854, 0.0126419", \
+            "0.0139963, 0.0139781, 0.0141548, 0.0143469, 0.0144247", \
+            "0.01784, 0.0174763, 0.0175761, 0.0177523, 0.0178375" \
           );
         }
       }
@@ -525,22 +525,22 @@ library (osc_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0098559, 0.0102654, 0.0103656, 0.0104146, 0.0104298", \
-            "0.00974452, 0.0101343, 0.0102518, 0.0103119, 0.0103298", \
-            "0.00987657, 0.0101522, 0.0102955, 0.0103853, 0.0104126", \
-            "0.0113312, 0.0112793, 0.0113958, 0.0115072, 0.0115478", \
-            "0.0135928, 0.0131996, 0.0132516, 0.0133446, 0.0133862" \
+            "0.010443, 0.0109194, 0.0110349, 0.0110902, 0.0111068", \
+            "0.0103275, 0.0107805, 0.010917, 0.0109859, 0.0110056", \
+            "0.0104412, 0.0107723, 0.0109424, 0.0110483, 0.0110797", \
+            "0.0118883, 0.0118642, 0.0120091, 0.0121454, 0.0121944", \
+            "0.014168, 0.0137681, 0.0138443, 0.0139643, 0.0140165" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00561892, 0.00600699, 0.00608838, 0.00611373, 0.00611504", \
-            "0.00549954, 0.00587109, 0.00596759, 0.00600752, 0.00601384", \
-            "0.00550604, 0.00579093, 0.00590814, 0.00597524, 0.00599179", \
-            "0.00657201, 0.00659447, 0.00669102, 0.00677856, 0.00680977", \
-            "0.00855845, 0.00829344, 0.0083416, 0.00841249, 0.00844523" \
+            "0.00628809, 0.0067405, 0.00684202, 0.00687584, 0.00687922", \
+            "0.00616599, 0.0065977, 0.00671712, 0.00676615, 0.00677525", \
+            "0.00616071, 0.0064989, 0.00664275, 0.00672684, 0.00674785", \
+            "0.0072042, 0.00726244, 0.00738512, 0.00749679, 0.00753716", \
+            "0.0091903, 0.00893547, 0.00900733, 0.00910345, 0.00914706" \
           );
         }
       }

@@ -6,8 +6,8 @@ Generate and propagate of one adder bit. The cell computes G = A & B and P = A ^
 
 | Pin | Direction | Capacitance at typ_1p20V_25C (fF) | Capacitance at slow_1p08V_125C (fF) |
 |---|---|---|---|
-| A | input | 5.06 | 4.91 |
-| B | input | 4.78 | 4.58 |
+| A | input | 5.73 | 5.57 |
+| B | input | 4.76 | 4.56 |
 
 | Pin | Direction | Function | Largest load at typ_1p20V_25C (fF) | Largest load at slow_1p08V_125C (fF) |
 |---|---|---|---|---|
@@ -16,16 +16,16 @@ Generate and propagate of one adder bit. The cell computes G = A & B and P = A ^
 
 ## Area
 
-The cell is 6.24 um wide and 3.78 um high, 23.5872 um2, and lib/osc_typ_1p20V_25C.lib gives 23.5872 um2. The kit cells that it is compared with take the areas below, from sg13g2_stdcell_typ_1p20V_25C.
+The cell is 5.28 um wide and 3.78 um high, 19.9584 um2, and lib/osc_typ_1p20V_25C.lib gives 19.9584 um2. The kit cells that it is compared with take the areas below, from sg13g2_stdcell_typ_1p20V_25C.
 
 | Cell | Area (um2) |
 |---|---|
 | sg13g2_xor2_1 | 14.5152 |
 | sg13g2_and2_1 | 9.0720 |
 | Kit cells together | 23.5872 |
-| osc_pg_1 | 23.5872 |
+| osc_pg_1 | 19.9584 |
 
-osc_pg_1 takes 1.00 times the area of the kit cells.
+osc_pg_1 takes 0.85 times the area of the kit cells.
 
 ## Delay
 
@@ -35,23 +35,23 @@ Delays are read from the Liberty tables at an input slew of 96.6 ps, with a load
 
 | Arc | Side inputs | Sense | Rise at 23.4 fF (ps) | Fall at 23.4 fF (ps) | Rise at 300 fF (ps) | Fall at 300 fF (ps) |
 |---|---|---|---|---|---|---|
-| A to G | B = 1 | positive unate | 189.8 | 164.7 | 952.8 | 773.6 |
-| B to G | A = 1 | positive unate | 189.3 | 167.9 | 952.3 | 776.8 |
-| A to P | B = 0 | positive unate | 171.7 | 175.4 | 933.8 | 784.7 |
-| A to P | B = 1 | negative unate | 226.2 | 213.1 | 987.9 | 818.9 |
-| B to P | A = 0 | positive unate | 179.3 | 178.2 | 942.0 | 787.4 |
-| B to P | A = 1 | negative unate | 222.1 | 212.8 | 983.4 | 818.7 |
+| A to G | B = 1 | positive unate | 196.5 | 170.6 | 959.8 | 779.5 |
+| B to G | A = 1 | positive unate | 195.6 | 173.3 | 958.9 | 782.4 |
+| A to P | B = 0 | positive unate | 174.7 | 179.0 | 937.0 | 788.3 |
+| A to P | B = 1 | negative unate | 231.2 | 219.4 | 992.9 | 825.2 |
+| B to P | A = 0 | positive unate | 181.0 | 180.0 | 943.9 | 789.3 |
+| B to P | A = 1 | negative unate | 227.1 | 218.8 | 988.2 | 824.5 |
 
 ### slow_1p08V_125C (1.08 V, 125 C)
 
 | Arc | Side inputs | Sense | Rise at 23.4 fF (ps) | Fall at 23.4 fF (ps) | Rise at 300 fF (ps) | Fall at 300 fF (ps) |
 |---|---|---|---|---|---|---|
-| A to G | B = 1 | positive unate | 283.9 | 242.0 | 1479.3 | 1259.4 |
-| B to G | A = 1 | positive unate | 286.1 | 246.4 | 1481.4 | 1263.8 |
-| A to P | B = 0 | positive unate | 257.5 | 262.6 | 1451.6 | 1281.3 |
-| A to P | B = 1 | negative unate | 339.2 | 326.6 | 1533.0 | 1339.8 |
-| B to P | A = 0 | positive unate | 269.5 | 270.7 | 1464.7 | 1289.4 |
-| B to P | A = 1 | negative unate | 330.9 | 328.9 | 1523.8 | 1342.0 |
+| A to G | B = 1 | positive unate | 295.2 | 251.4 | 1490.9 | 1268.8 |
+| B to G | A = 1 | positive unate | 296.5 | 255.1 | 1492.4 | 1272.9 |
+| A to P | B = 0 | positive unate | 262.1 | 268.1 | 1456.4 | 1286.7 |
+| A to P | B = 1 | negative unate | 346.8 | 336.9 | 1540.4 | 1350.0 |
+| B to P | A = 0 | positive unate | 271.7 | 273.2 | 1467.3 | 1291.9 |
+| B to P | A = 1 | negative unate | 338.3 | 338.3 | 1530.9 | 1351.2 |
 
 ## Energy
 
@@ -59,12 +59,12 @@ Internal energy of each output transition, at an input slew of 96.6 ps and a loa
 
 | Arc | Side inputs | Rise at typ_1p20V_25C (fJ) | Fall at typ_1p20V_25C (fJ) | Rise at slow_1p08V_125C (fJ) | Fall at slow_1p08V_125C (fJ) |
 |---|---|---|---|---|---|
-| A to G | B = 1 | 6.18 | 9.92 | 5.05 | 8.08 |
-| B to G | A = 1 | 5.87 | 10.13 | 4.80 | 8.15 |
-| A to P | B = 0 | 4.52 | 11.24 | 3.82 | 9.04 |
-| A to P | B = 1 | 9.92 | 6.18 | 8.08 | 5.05 |
-| B to P | A = 0 | 5.69 | 11.41 | 4.79 | 9.11 |
-| B to P | A = 1 | 10.13 | 5.87 | 8.15 | 4.80 |
+| A to G | B = 1 | 6.73 | 10.92 | 5.51 | 8.89 |
+| B to G | A = 1 | 6.60 | 10.78 | 5.40 | 8.66 |
+| A to P | B = 0 | 3.94 | 12.74 | 3.34 | 10.29 |
+| A to P | B = 1 | 10.92 | 6.73 | 8.89 | 5.51 |
+| B to P | A = 0 | 5.64 | 12.29 | 4.71 | 9.83 |
+| B to P | A = 1 | 10.78 | 6.60 | 8.66 | 5.40 |
 
 ## Leakage
 
@@ -82,12 +82,12 @@ Each arc is simulated in the FO4 bench beside the kit cell in the same arc. A ra
 
 | Arc | Kit cell | Corner | Rise (ps) | Kit rise (ps) | Rise ratio | Fall (ps) | Kit fall (ps) | Fall ratio |
 |---|---|---|---|---|---|---|---|---|
-| A to G, B = 1 | sg13g2_and2_1 | typ_1p20V_25C | 125.0 | 89.6 | 1.40 | 102.4 | 73.8 | 1.39 |
-| A to G, B = 1 | sg13g2_and2_1 | slow_1p08V_125C | 200.7 | 143.2 | 1.40 | 162.5 | 117.4 | 1.38 |
-| A to G, B = 1 | sg13g2_and2_1 | fast_1p32V_m40C | 83.8 | 59.9 | 1.40 | 67.3 | 48.8 | 1.38 |
-| A to P, B = 0 | sg13g2_xor2_1 | typ_1p20V_25C | 109.3 | 125.8 | 0.87 | 115.9 | 112.3 | 1.03 |
-| A to P, B = 0 | sg13g2_xor2_1 | slow_1p08V_125C | 176.2 | 197.5 | 0.89 | 184.2 | 179.3 | 1.03 |
-| A to P, B = 0 | sg13g2_xor2_1 | fast_1p32V_m40C | 72.2 | 82.2 | 0.88 | 75.3 | 72.8 | 1.03 |
+| A to G, B = 1 | sg13g2_and2_1 | typ_1p20V_25C | 133.6 | 89.6 | 1.49 | 109.5 | 73.8 | 1.49 |
+| A to G, B = 1 | sg13g2_and2_1 | slow_1p08V_125C | 214.8 | 143.2 | 1.50 | 174.2 | 117.4 | 1.48 |
+| A to G, B = 1 | sg13g2_and2_1 | fast_1p32V_m40C | 89.3 | 59.9 | 1.49 | 71.8 | 48.8 | 1.47 |
+| A to P, B = 0 | sg13g2_xor2_1 | typ_1p20V_25C | 114.2 | 125.8 | 0.91 | 121.3 | 112.3 | 1.08 |
+| A to P, B = 0 | sg13g2_xor2_1 | slow_1p08V_125C | 183.9 | 197.5 | 0.93 | 192.6 | 179.3 | 1.07 |
+| A to P, B = 0 | sg13g2_xor2_1 | fast_1p32V_m40C | 75.4 | 82.2 | 0.92 | 78.9 | 72.8 | 1.08 |
 
 The plain FO4 inverter of the same bench gives the scale.
 
