@@ -104,6 +104,48 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        breaks) as a linear constraint on ``width_sites``.
      - ``oscell/tests/solver.rs``: the one-site-less query of ``tests/cases/fan18.cdl``
        answers unsat within a count of 25,000 (5,273 measured).
+   * - R14
+     - A fault that changes a netlist needs a full solve inside its build: with one G device cut
+       from osc_cla4_1 the recorded placement names a device that no longer exists, and a
+       search of a 40-device cell can take longer than the whole fault step.
+     - breaks
+     - Builds only replay (R15), so such a fault carries the faulty cell's ``solve.txt`` in its
+       patch, written by ``make resolve`` on the patched copy and marked as generated. The D
+       and SI swap exchanges two pin names and replays by net name. Both faults come with
+       their cells (steps 4 and 6).
+     - ``unbuilt:fault:generate_cut`` and ``unbuilt:fault:d_si_swap`` in ``signoff/pending``
+       until then, and the ``faults`` check of ``signoff run`` once they are built.
+   * - R15
+     - The width never stepped down: if a denser frame still accepted the old routing, a build
+       replayed it at the old width, and if the frame renumbered its elements, every build
+       searched again, up to 30 core-minutes a cell.
+     - breaks
+     - The search is an offline step, ``make resolve CELL=NAME``, which starts at the placement
+       lower bound and steps up until a placement routes. Its result is committed. ``oscell
+       solve`` only replays ``solve.txt`` in one z3 query and fails with a message naming the
+       stale file if the model refuses it.
+     - ``oscell/tests/solver.rs`` (``changed_frame_refuses_the_recorded_routing``: Metal1 rows
+       moved half a pitch, the build fails naming ``cells/inv/solve.txt``, writes no layout
+       and no proof, and searches nothing); osc_pg_1 at 11 sites with its proof at 10 (V2).
+   * - R16
+     - ``signoff run`` holds a delay to the slowest side state that its ``when`` allows, so a
+       fast-state group without a full ``when`` is compared with the slow state and fails.
+     - breaks
+     - Built in step 2 (row T1): one timing group for each side state that is slowest or
+       fastest at a search point, each with a ``when`` and ``sdf_cond`` that fix every side
+       input, measured in that state.
+     - ``arcs`` of ``signoff run`` on A to P of osc_pg_1 (B = 0 and B = 1); the characteriser
+       test ``keeps_slowest_and_fastest_in_both_orders``. Cells with more than one side input
+       also need the check of ``unbuilt:char:state_check`` (T3).
+   * - R17
+     - A width comparison of both back ends needs a full search by each, which does not fit
+       CI, and a width that one back end leaves undecided would show as a difference.
+     - costs
+     - CI compares the back ends from scratch on the test netlists of up to 10 devices (inv,
+       inv2, and aoi221 under a search limit) and on the recorded placement of osc_pg_1. The
+       full comparison is ``make compare``, and an undecided width is a listed miss.
+     - ``make backends`` in ``make test``; ``back_ends_agree_on_the_recorded_placement_of_osc_pg_1``
+       in ``oscell/tests/solver.rs``; ``doc/studies/backends.rst``.
    * - S1
      - A placement and routing model solved as one z3 query did not finish for 14
        transistors in a minute, at any width up to 14 sites.
@@ -116,14 +158,13 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
      - With gate contacts in one row at a 0.51 um gate pitch, two neighbouring gate pads
        cannot both turn away from a diffusion column, so Metal1 can cross the gate row only
        once in a run of gate columns, and a crossing inside the cell cuts Metal1 in two.
-       osc_pg_1 found no Metal1-only routing in 30 placements at each width up to 16 sites.
+       osc_pg_1 first came out at 13 sites with Metal1 alone.
      - costs
      - The Metal1 pass puts every net that must cross at an end of the devices and keeps the
-       channel density at three; the Metal2 pass adds inner Metal2 lanes on every lattice slot,
-       with jumpers and spans. osc_pg_1 uses Metal2 and is wider than the kit's xor2_1 and
-       and2_1 together would suggest; a denser template is future work.
-     - ``cells/osc_pg_1/solve.txt`` (width, Metal2); ``minimal:osc_pg_1`` in
-       ``signoff/pending`` while the proof at one site less stays undecided.
+       channel density at three. The Metal2 pass adds Metal2 lanes with vias and jumpers.
+       osc_pg_1 is built at 11 sites with Metal2 (V2). The denser frame of hand layouts (gate
+       contacts at more than one height, widened gate gaps, poly bends) is not built.
+     - ``cells/osc_pg_1/solve.txt`` (width, Metal2); ``doc/studies/backends.rst``.
    * - S3
      - A gate pad moved onto the diffusion column left a gap to its own gate line: the gate
        floated and LVS failed.
@@ -146,10 +187,10 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
    * - S6
      - A routing search of minutes on every CI run, and a fault build that must solve again.
      - costs
-     - ``solve.txt`` keeps the placement and routing of the last solve; the next solve checks
-       that routing in one query and searches only if the model refuses it. The fault
-       ``poly-to-contact rule dropped`` changes where diffusion contacts are drawn, not the
-       routing model, so its build reuses the routing and fails DRC on Cnt.f.
+     - ``solve.txt`` keeps the placement and routing, and every build replays them in one
+       query (R15). The fault ``poly-to-contact rule dropped`` changes where diffusion contacts
+       are drawn, not the routing model, so its build replays the routing and fails DRC on
+       Cnt.f.
      - The step times that ``make test`` prints; the ``faults`` check.
    * - T1
      - Second review, case 1. The plan measures each arc in its slowest side state only, and the
@@ -239,3 +280,39 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        The lumped delays come out slightly fast, because the capacitance is measured on the
        sharper edge of the driver chain.
      - ``make fo4`` (``benches/fo4_compare.py``), and the stretch rows of ``signoff run``.
+   * - V1
+     - With z3 4.13.3, a check inside a push scope keeps the smaller ``:rlimit`` of an earlier
+       check in another scope. Every placement query after the span search ran with 2M counts
+       instead of 40M, and placements were given up before any was routed.
+     - breaks
+     - Every query is a check at base level. A span bound is a named literal passed to
+       ``check-sat-assuming``.
+     - ``oscell/tests/solver.rs`` (``every_check_spends_its_own_limit``: seven pigeons in six
+       holes decide after a 1,000-count check of the same query).
+   * - V2
+     - The plan took 12 sites as the placement width of osc_pg_1. Placement alone fits at 11
+       sites (z3 answers sat at 11 and unsat at 10, and ``oscell bound`` gives 11), so a
+       routing at 12 could not have closed the proof with a placement query.
+     - breaks
+     - The ILP search routes osc_pg_1 at 11 sites with Metal2 on the second placement it
+       tries, and the proof at 10 sites is the placement query.
+     - ``oscell proof osc_pg_1`` in ``make test`` (``cells/osc_pg_1/solve.txt``: proof count
+       2,069); ``drc`` and ``lvs`` of ``signoff run``.
+   * - V3
+     - Two shapes closer than their spacing were allowed together only through an auxiliary
+       for each shared net. osc_pg_1 at 11 sites with Metal2 had 21,759 such binaries, and
+       CP-SAT found no routing in 300 units of deterministic time.
+     - costs
+     - The rule is written as clauses: the two shapes carry one net, and for each shared net a
+       third shape of that net covers the gap. Both back ends read the same clauses.
+     - ``oscell/src/clause.rs`` tests; ``oscell/tests/solver.rs``.
+   * - V4
+     - Metal2 lanes stood on every lattice slot, 0.255 um apart, under the Metal2 pitch, so
+       neighbouring lanes always conflicted and the Metal2 model held twice the vias and
+       jumpers that could be used together.
+     - costs
+     - Lanes stand on the diffusion slots only, 0.51 um apart. The inv2 search fell from 20.6
+       to 7.3 units of deterministic time, and osc_pg_1 routed at 11 sites. Vias on gate
+       slots are no longer offered.
+     - ``two_inverters_need_metal2`` in ``oscell/tests/solver.rs``; ``drc`` and ``lvs`` of
+       osc_pg_1.

@@ -10,7 +10,7 @@ the kit's 3.78 um CoreSite rows and abut sg13g2_stdcell.
 
 Layouts use the kit's devices (sg13_lv_nmos, sg13_lv_pmos at L = 0.13 um), taps under both
 rails, Metal1 rails and pins, and Metal2 only where Metal1 cannot close a net. The width and
-layer of each cell are in `cells/NAME/solve.txt`, written by the last `oscell solve`. The review
+layer of each cell are in `cells/NAME/solve.txt`, written by the last `make resolve`. The review
 of the design, with what each finding changed, is `doc/design_review.rst`, and the open items
 are in `signoff/pending`. Each cell has a one-page datasheet in `doc/datasheets/`.
 
@@ -57,23 +57,39 @@ capacitances, each the charge that an inverter input draws up to its 50% crossin
 
 ## Commands
 
-    make          # solve and write every cell, extract, characterise, views: build/
-    make views    # copy the built LEF, Liberty, Verilog and datasheets over the committed ones
-    make fo4      # the FO4 bench, its lumped-load run and the comparison
-    make test     # the cargo and pytest tests, the proofs, the FO4 check, then signoff run
+    make                  # replay and write every cell, extract, characterise, views: build/
+    make views            # copy the built LEF, Liberty, Verilog and datasheets over the committed ones
+    make fo4              # the FO4 bench, its lumped-load run and the comparison
+    make test             # the cargo and pytest tests, the proofs, the back-end check, the FO4 check, then signoff run
+    make resolve CELL=osc_pg_1 [JOBS=4] [BACKEND=ilp|smt]   # search a cell's layout again
+    make compare          # both back ends on every cell and test netlist: doc/studies/backends.rst
 
-`make` starts from the committed LEF width of each cell, asks z3 for a layout, and proves in
-a fresh z3 process that one site less is impossible. Solver limits are counts (z3 rlimit), never
-seconds. `cells/NAME/solve.txt` keeps the last counts, placement and routing: the next solve
-tries that routing first, allows four times the recorded count, and searches again only if the
-model no longer accepts it. `make template` measures the kit again.
+A build never searches. `oscell solve NAME` checks the placement and routing recorded in
+`cells/NAME/solve.txt` against the model of today's netlist, rules and frame in one z3 query,
+and fails with a message naming the stale `solve.txt` if the model refuses it. It then asks a
+fresh z3 process whether any placement fits one site less, which is the width proof.
+
+The search is an offline step. `make resolve CELL=NAME` starts at the placement lower bound
+(`oscell bound NAME`) and steps up one site at a time until a placement routes. At each width
+placements are taken in order of net span, first for Metal1 alone and then with Metal2, and
+`JOBS` placements are routed at once, one solver process each. The first placement in span
+order that routes is kept, so the answer does not depend on `JOBS`. The result is committed,
+with the search's counts and the replay's counts kept apart.
+
+There are two back ends. The SMT form is run by z3 and adds connectivity as cuts while z3
+answers. The ILP form is written as MPS and run by the OR-Tools `solve` binary on CP-SAT with
+one worker, and joins each net by a single-commodity flow. Limits are counts (z3 rlimit, CP-SAT
+deterministic time), never seconds, and an undecided answer is never a pass. `make compare`
+runs both on every cell and test netlist from scratch and writes `doc/studies/backends.rst`.
+`make template` measures the kit again.
 
 ## Tools
 
 | Tool | Use |
 |---|---|
 | Rust 1.95.0 and cargo | `oscell`, the solver front end, characteriser and view writers |
-| z3 (Debian package `z3`) | the SMT solver behind placement, routing and proofs |
+| z3 (Debian package `z3`) | the SMT back end, replays and width proofs |
+| OR-Tools `solve` (`/opt/or-tools/bin/solve`, or `$OSCELL_SOLVE`) | the ILP back end (CP-SAT on MPS) |
 | ngspice 45 | characterisation (`oscell char`) |
 | Icarus Verilog and Yosys | the tests of the Verilog models |
 | KLayout Python (`$PYTHON_EXE`) | `scripts/measure_template.py` |
