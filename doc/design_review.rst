@@ -142,9 +142,11 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        CI, and a width that one back end leaves undecided would show as a difference.
      - costs
      - CI compares the back ends from scratch on the test netlists of up to 10 devices (inv,
-       inv2, and aoi221 under a search limit) and on the recorded placement of osc_pg_1. The
-       full comparison is ``make compare``, and an undecided width is a listed miss.
-     - ``make backends`` in ``make test``; ``back_ends_agree_on_the_recorded_placement_of_osc_pg_1``
+       inv2, and aoi221 under a search limit) and on a fixed Metal1 placement of osc_pg_1 at 13
+       sites (``tests/cases/osc_pg_1_13.toml``). The committed placement at 11 sites needs
+       Metal2, which z3 does not route within the 60M counts of a CI test. The full comparison
+       is ``make compare``, and an undecided width is a listed miss.
+     - ``make backends`` in ``make test``; ``back_ends_agree_on_a_fixed_placement_of_osc_pg_1``
        in ``oscell/tests/solver.rs``; ``doc/studies/backends.rst``.
    * - S1
      - A placement and routing model solved as one z3 query did not finish for 14

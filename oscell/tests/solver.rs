@@ -214,7 +214,7 @@ fn count_limit_too_small_fails_without_a_proof() {
 fn route_limit_too_small_is_undecided() {
     // CP-SAT stopped by its deterministic time before it decides: undecided, never unroutable
     let root = scratch("small-route-limit", "inv2.cdl");
-    let output = oscell(&root, &["resolve", "inv2", "--backend", "ilp", "--route-limit", "1"]);
+    let output = oscell(&root, &["resolve", "inv2", "--backend", "ilp", "--route-limit", "1", "--limit", "3000"]);
     assert!(output.status.success(), "{}", text(&output));
     let search = std::fs::read_to_string(root.join("build/cells/inv2/search.json")).unwrap();
     assert!(search.contains("\"outcome\": \"undecided\""), "{search}");
@@ -367,15 +367,14 @@ fn every_check_spends_its_own_limit() {
 }
 
 #[test]
-fn back_ends_agree_on_the_recorded_placement_of_osc_pg_1() {
+fn back_ends_agree_on_a_fixed_placement_of_osc_pg_1() {
     use oscell::route::Outcome;
 
     let root = scratch("pg-both", "inv.cdl");
     let cell = root.join("cells/osc_pg_1");
     std::fs::create_dir_all(&cell).unwrap();
-    for file in ["osc_pg_1.cdl", "solve.txt"] {
-        std::fs::copy(project().join("cells/osc_pg_1").join(file), cell.join(file)).unwrap();
-    }
+    std::fs::copy(project().join("cells/osc_pg_1/osc_pg_1.cdl"), cell.join("osc_pg_1.cdl")).unwrap();
+    std::fs::copy(project().join("tests/cases/osc_pg_1_13.toml"), cell.join("solve.txt")).unwrap();
     let setup = solve::load(&root, "osc_pg_1", "ihp-sg13g2").unwrap();
     let outcomes: Vec<(Outcome, u64)> = std::thread::scope(|scope| {
         let jobs: Vec<_> = [Backend::Ilp, Backend::Smt]

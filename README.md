@@ -6,7 +6,7 @@ the kit's 3.78 um CoreSite rows and abut sg13g2_stdcell.
 
 | Cell | Function | Width | Views |
 |---|---|---|---|
-| osc_pg_1 | G = A & B, P = A ^ B | 13 sites, Metal1 only | GDS (built), LEF, Liberty at three corners, Verilog, datasheet |
+| osc_pg_1 | G = A & B, P = A ^ B | 11 sites (5.28 um) with Metal2, proved minimal; sg13g2_xor2_1 and sg13g2_and2_1 together take 13 | GDS (built), LEF, Liberty at three corners, Verilog, datasheet |
 
 Layouts use the kit's devices (sg13_lv_nmos, sg13_lv_pmos at L = 0.13 um), taps under both
 rails, Metal1 rails and pins, and Metal2 only where Metal1 cannot close a net. The width and
