@@ -206,11 +206,21 @@ def finish_pair(name, runs):
             for backend, scratch, _, _ in runs}
 
 
-def run_names(oscell, project, sources, pairs, limits, report):
-    waiting = list(sources.items())
+def reused_results(project, names):
+    """Searches left in build/compare by an earlier run, read instead of run again."""
+    results = {}
+    for name in names:
+        results[name] = {backend: read_search(project / "build" / "compare" / backend / name / "build" / "cells" / name / "search.json",
+                                              name, backend) for backend in BACKENDS}
+    return results
+
+
+def run_names(oscell, project, sources, pairs, limits, report, reused=None):
+    reused = reused or {}
+    waiting = [(name, source) for name, source in sources.items() if name not in reused]
     free = list(pairs)
     running = []
-    results = {}
+    results = dict(reused)
     failures = {}
     try:
         while waiting or running:
@@ -246,13 +256,34 @@ def run_names(oscell, project, sources, pairs, limits, report):
 
 # FINDINGS
 
+def narrower(results):
+    """Cells where one back end found a narrower layout than the other, or the only one."""
+    found = {backend: [] for backend in BACKENDS}
+    for name, searches in results.items():
+        for backend in BACKENDS:
+            search, other = searches[backend], searches[BACKENDS[1 - BACKENDS.index(backend)]]
+            if search["status"] != "routed":
+                continue
+            if other["status"] != "routed":
+                found[backend].append(f"{name} ({search['width_sites']} sites, {other['backend']} none)")
+            elif search["width_sites"] < other["width_sites"]:
+                found[backend].append(f"{name} ({search['width_sites']} against {other['width_sites']} sites)")
+    return found
+
+
 def default_backend(results):
+    """The back end that alone finds narrower layouts, or else the faster over equal widths."""
     shared = [name for name, searches in results.items()
-              if all(searches[backend]["status"] == "routed" for backend in BACKENDS)]
+              if all(searches[backend]["status"] == "routed" for backend in BACKENDS)
+              and searches[BACKENDS[0]]["width_sites"] == searches[BACKENDS[1]]["width_sites"]]
     totals = {backend: sum(results[name][backend]["seconds"] for name in shared) for backend in BACKENDS}
+    wins = narrower(results)
+    winners = [backend for backend in BACKENDS if wins[backend]]
+    if len(winners) == 1:
+        return winners[0], totals, len(shared)
     faster = min(BACKENDS, key=totals.get)
     slower = max(BACKENDS, key=totals.get)
-    if not shared or totals[faster] == totals[slower]:
+    if winners or not shared or totals[faster] == totals[slower]:
         faster = None
     return faster, totals, len(shared)
 
@@ -406,6 +437,12 @@ def render(results, context):
                      "second, and the pairs searched cells in parallel. A pair held one cell at a time and took "
                      "the next cell in the order of the table once both searches of its last cell had ended.")
     lines += paragraph(sentence)
+    reused = context.get("reused") or []
+    if reused:
+        lines += paragraph(
+            f"The searches of {series(reused)} were not run again: they were read from ``build/compare``, "
+            "where an earlier run of this script on the same searcher had left them, and their times are "
+            "those of that run.")
     lines += paragraph(
         "The width is the narrowest one at which a layout was found, and the wire lengths and the "
         "placements routed belong to that width. The count is the solver's own measure of work over the "
@@ -415,15 +452,28 @@ def render(results, context):
 
     lines += heading("Default back end", "-")
     faster, totals, shared = default_backend(results)
+    wins = narrower(results)
     cells = "cell" if shared == 1 else f"{shared} cells"
-    if shared == 0:
+    timing = ""
+    if shared:
+        first, second = BACKENDS
+        timing = (f"Over the {cells} that both back ends routed at the same width, {first} took "
+                  f"{totals[first]:.1f} s and {second} {totals[second]:.1f} s.")
+    if wins[BACKENDS[0]] and wins[BACKENDS[1]]:
+        lines += paragraph(f"Each back end found a narrower layout than the other on some cell "
+                           f"({BACKENDS[0]}: {', '.join(wins[BACKENDS[0]])}; {BACKENDS[1]}: "
+                           f"{', '.join(wins[BACKENDS[1]])}), so no default back end is named. {timing}")
+    elif faster is not None and wins[faster]:
+        lines += paragraph(f"Only {faster} found the narrower layout on {', '.join(wins[faster])}, so "
+                           f"we use {faster} as the default back end for search. {timing}")
+    elif shared == 0:
         lines += paragraph("No cell was routed by both back ends, so no default back end is named.")
     elif faster is None:
-        lines += paragraph(f"Over the {cells} that both back ends routed, both took "
+        lines += paragraph(f"Over the {cells} that both back ends routed at the same width, both took "
                            f"{totals[BACKENDS[0]]:.1f} s, so no default back end is named.")
     else:
         slower = BACKENDS[1 - BACKENDS.index(faster)]
-        sentence = (f"Over the {cells} that both back ends routed, {faster} routed in {totals[faster]:.1f} s "
+        sentence = (f"Over the {cells} that both back ends routed at the same width, {faster} routed in {totals[faster]:.1f} s "
                     f"against {totals[slower]:.1f} s for {slower}")
         if totals[faster] > 0:
             sentence += f", {totals[slower] / totals[faster]:.1f} times faster"
@@ -501,6 +551,7 @@ def main(arguments=None):
                         help="pairs of cores, each the ilp and smt core of one cell at a time (default 0,1)")
     parser.add_argument("--limit-ilp", type=positive, help="--limit given to the ilp runs")
     parser.add_argument("--limit-smt", type=positive, help="--limit given to the smt runs")
+    parser.add_argument("--reuse", default="", help="comma-separated names whose searches an earlier run left in build/compare")
     parser.add_argument("names", nargs="+", metavar="NAME", help="library cell or test case")
     options = parser.parse_args(arguments)
 
@@ -517,7 +568,12 @@ def main(arguments=None):
             "date": datetime.date.today().isoformat(),
             "pairs": options.cores,
         }
-        results = run_names(oscell, project, sources, options.cores, limits, report)
+        reuse = [name for name in options.reuse.split(",") if name]
+        unknown = [name for name in reuse if name not in sources]
+        if unknown:
+            raise CompareError(f"--reuse names {', '.join(unknown)}, which are not among the names to compare")
+        context["reused"] = reuse
+        results = run_names(oscell, project, sources, options.cores, limits, report, reused_results(project, reuse))
         write_atomically(options.out, render(results, context))
     except (CompareError, OSError) as error:
         print(f"compare_backends: error: {error}", file=sys.stderr)

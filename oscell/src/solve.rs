@@ -341,9 +341,11 @@ impl Enumerator for IlpPlacements {
         // any placement within the present span first, then the least span of those left
         if let Some(span) = self.span {
             self.rows.model.objective.clear();
+            let rows = self.rows.model.rows.len();
             place_ilp::cap_span(&mut self.rows, span);
-            let answer = self.run()?;
-            self.rows.model.rows.pop();
+            let answer = self.run();
+            self.rows.model.rows.truncate(rows);
+            let answer = answer?;
             spent += answer.count;
             match answer.status {
                 Status::Optimal | Status::Feasible => {
@@ -383,7 +385,6 @@ pub struct Options {
 struct Routed {
     outcome: Outcome,
     count: u64,
-    name: String,
 }
 
 pub struct Found {
@@ -438,7 +439,7 @@ impl<'a> Searcher<'a> {
                 ISLAND_ROUNDS,
             )?,
         };
-        Ok(Routed { outcome, count, name: name.to_string() })
+        Ok(Routed { outcome, count })
     }
 
     /// Placements of one pass, routed `jobs` at a time. Counts are taken in span order, as one
@@ -508,7 +509,6 @@ impl<'a> Searcher<'a> {
                     },
                     routed.count
                 ));
-                let _ = &routed.name;
                 match routed.outcome {
                     Outcome::Routed(routing) => {
                         let solution = Solution {
