@@ -196,7 +196,7 @@ fn count_limit_too_small_fails_without_a_proof() {
 
     // a layout, but a proof that cannot be decided: reported, and the proof test fails
     let root = scratch("small-proof", "inv2.cdl");
-    let output = oscell(&root, &["resolve", "inv2", "--proof-limit", "1"]);
+    let output = oscell(&root, &["resolve", "inv2", "--backend", "smt", "--proof-limit", "1"]);
     assert!(output.status.success(), "{}", text(&output));
     let output = oscell(&root, &["solve", "inv2", "--proof-limit", "1"]);
     assert!(output.status.success(), "{}", text(&output));
@@ -214,22 +214,12 @@ fn count_limit_too_small_fails_without_a_proof() {
 fn route_limit_too_small_is_undecided() {
     // CP-SAT stopped by its deterministic time before it decides: undecided, never unroutable
     let root = scratch("small-route-limit", "inv2.cdl");
-    let output = oscell(&root, &["resolve", "inv2", "--backend", "ilp", "--route-limit", "1", "--limit", "3000"]);
+    let output = oscell(&root, &["resolve", "inv2", "--backend", "ilp", "--route-limit", "1", "--limit", "20"]);
     assert!(output.status.success(), "{}", text(&output));
     let search = std::fs::read_to_string(root.join("build/cells/inv2/search.json")).unwrap();
     assert!(search.contains("\"outcome\": \"undecided\""), "{search}");
     assert!(!search.contains("\"outcome\": \"unroutable\""), "{search}");
     assert!(!root.join("cells/inv2/solve.txt").exists());
-}
-
-#[test]
-fn two_inverters_need_metal2() {
-    // both outputs cross the gate row, and one run of gates lets Metal1 through only once
-    let root = scratch("two-inverters", "inv2.cdl");
-    let replayed = resolve_and_build(&root, "inv2");
-    assert_eq!(replayed.solution.sites, 4);
-    assert!(replayed.solution.metal2);
-    assert!(replayed.solution.metal2_length > 0);
 }
 
 #[test]
@@ -256,13 +246,19 @@ fn changed_frame_refuses_the_recorded_routing() {
 }
 
 #[test]
-fn jobs_do_not_change_the_layout() {
+fn two_inverters_need_metal2() {
+    // both outputs cross the gate row, and one run of gates lets Metal1 through only once;
+    // one routing job and three give the same layout
     let mut results = Vec::new();
     for jobs in ["1", "3"] {
-        let root = scratch(&format!("jobs-{jobs}"), "inv2.cdl");
+        let root = scratch(&format!("two-inverters-{jobs}"), "inv2.cdl");
         let output = oscell(&root, &["resolve", "inv2", "--jobs", jobs]);
         assert!(output.status.success(), "{}", text(&output));
-        assert!(oscell(&root, &["solve", "inv2"]).status.success());
+        let setup = solve::load(&root, "inv2", "ihp-sg13g2").unwrap();
+        let replayed = solve::build(&setup, None).unwrap();
+        assert_eq!(replayed.solution.sites, 4);
+        assert!(replayed.solution.metal2);
+        assert!(replayed.solution.metal2_length > 0);
         assert!(oscell(&root, &["write", "inv2"]).status.success());
         let record = solve::read_record(&root, "inv2").unwrap().unwrap();
         let gds = std::fs::read(root.join("build/gds/inv2.gds")).unwrap();

@@ -388,7 +388,7 @@ fn lay_out_project(name: &str) -> PathBuf {
     };
     copy("cells/osc_pg_1/cell.toml", "cells/osc_pg_1/cell.toml");
     copy("cells/osc_pg_1/osc_pg_1.cdl", "cells/osc_pg_1/osc_pg_1.cdl");
-    copy("lef/osc_pg_1.lef", "build/lef/osc_pg_1.lef");
+    copy("tests/cases/osc_pg_1_sample.lef", "build/lef/osc_pg_1.lef");
     copy("tests/cases/fo4_sample.csv", "build/bench/fo4.csv");
     copy("tests/cases/osc_sample.lib", "build/lib/osc_typ_1p20V_25C.lib");
     std::fs::write(folder.join("build/lib/osc_slow_1p08V_125C.lib"), corner_text(SLOW, "1.08", "125", 1.5)).unwrap();
