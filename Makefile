@@ -40,7 +40,7 @@ resolve: $(OSCELL)
 # CI: both back ends from scratch on the test netlists of up to 10 devices; the search of
 # aoi221 is held to about two minutes a back end, and a width left undecided is listed
 backends: $(OSCELL) $(VENV)/bin/pytest
-	$(call timed,backends,$(PYTHON_EXE) scripts/compare_backends.py --oscell $(OSCELL) --project . --out build/backends_small.rst --limit-ilp 40000 --limit-smt 120000000 inv inv2 aoi221)
+	$(call timed,backends,$(PYTHON_EXE) scripts/compare_backends.py --oscell $(OSCELL) --project . --out build/backends_small.rst --limit-ilp 25000 --limit-smt 120000000 inv inv2 aoi221)
 
 # every back end on every cell from scratch, one core a search
 compare: $(OSCELL)

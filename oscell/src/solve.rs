@@ -122,8 +122,10 @@ pub struct Limits {
 impl Limits {
     pub fn for_backend(backend: Backend) -> Limits {
         match backend {
-            Backend::Smt => Limits { search: 1_500_000_000, route: 60_000_000, place: 40_000_000, proof: 40_000_000 },
-            Backend::Ilp => Limits { search: 600_000, route: 60_000, place: 30_000, proof: 40_000_000 },
+            // about 30 minutes of one core each; CP-SAT's deterministic time ran four to six
+            // times slower than seconds on the loaded machine of doc/studies/backends.rst
+            Backend::Smt => Limits { search: 1_200_000_000, route: 60_000_000, place: 40_000_000, proof: 40_000_000 },
+            Backend::Ilp => Limits { search: 300_000, route: 60_000, place: 30_000, proof: 40_000_000 },
         }
     }
 }
@@ -419,13 +421,12 @@ impl<'a> Searcher<'a> {
         Frame::new(&self.setup.rules, &self.setup.template, self.setup.problem.length, sites, metal2)
     }
 
-    fn route_one(&self, sites: i64, metal2: bool, placement: &Placement, name: &str) -> Result<Routed, String> {
+    fn route_one(&self, sites: i64, metal2: bool, placement: &Placement, name: &str, limit: u64) -> Result<Routed, String> {
         let setup = self.setup;
         let frame = self.frame(sites, metal2)?;
         let file = name.replace([' ', '(', ')', ','], "_");
         let (outcome, count) = match self.options.backend {
             Backend::Smt => {
-                let limit = self.options.limits.route;
                 let limits = route::Limits { check: limit.min(CHECK_LIMIT), budget: limit, rounds: ROUTING_ROUNDS, tighten: TIGHTEN_STEPS };
                 route::route(&setup.problem, &frame, &setup.rules, placement, &self.folder.join(format!("{file}.smt2")), limits)?
             }
@@ -435,7 +436,7 @@ impl<'a> Searcher<'a> {
                 &setup.rules,
                 placement,
                 &self.folder.join(format!("{file}.mps")),
-                self.options.limits.route,
+                limit,
                 ISLAND_ROUNDS,
             )?,
         };
@@ -476,25 +477,40 @@ impl<'a> Searcher<'a> {
                 }
             }
             let names: Vec<String> = (0..batch.len()).map(|index| format!("route {sites} {layer} {}", tried + index + 1)).collect();
-            let results: Vec<Result<Routed, String>> = std::thread::scope(|scope| {
-                let handles: Vec<_> = batch
-                    .iter()
-                    .zip(&names)
-                    .map(|((placement, _), name)| {
-                        let searcher = &*self;
-                        scope.spawn(move || searcher.route_one(sites, metal2, placement, name))
-                    })
-                    .collect();
-                handles.into_iter().map(|handle| handle.join().unwrap_or_else(|_| Err("a routing job panicked".into()))).collect()
-            });
-            for ((placement, place_count), routed) in batch.into_iter().zip(results) {
-                if self.spent >= self.options.limits.search {
+
+            // Near the end of the search budget each routing gets only what is left, which is
+            // known only in order, so the batch is then routed one placement at a time.
+            let limits = self.options.limits;
+            let enumerated: u64 = batch.iter().map(|(_, count)| count).sum();
+            let room = limits.search.saturating_sub(self.spent + enumerated);
+            let parallel = room >= limits.route.saturating_mul(batch.len() as u64);
+            let mut results: Vec<Option<Result<Routed, String>>> = if parallel {
+                std::thread::scope(|scope| {
+                    let handles: Vec<_> = batch
+                        .iter()
+                        .zip(&names)
+                        .map(|((placement, _), name)| {
+                            let searcher = &*self;
+                            scope.spawn(move || searcher.route_one(sites, metal2, placement, name, limits.route))
+                        })
+                        .collect();
+                    handles.into_iter().map(|handle| Some(handle.join().unwrap_or_else(|_| Err("a routing job panicked".into())))).collect()
+                })
+            } else {
+                batch.iter().map(|_| None).collect()
+            };
+            for (index, (placement, place_count)) in batch.into_iter().enumerate() {
+                if self.spent >= limits.search {
                     return Ok((Next::Undecided("search count limit reached".into()), None, tried, undecided));
                 }
                 self.spent += place_count;
-                if self.spent >= self.options.limits.search {
+                if self.spent >= limits.search {
                     return Ok((Next::Undecided("search count limit reached".into()), None, tried, undecided));
                 }
+                let routed = match results[index].take() {
+                    Some(routed) => routed,
+                    None => self.route_one(sites, metal2, &placement, &names[index], limits.route.min(limits.search - self.spent)),
+                };
                 let routed = routed?;
                 self.spent += routed.count;
                 tried += 1;
