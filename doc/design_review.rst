@@ -318,3 +318,29 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        slots are no longer offered.
      - ``two_inverters_need_metal2`` in ``oscell/tests/solver.rs``; ``drc`` and ``lvs`` of
        osc_pg_1.
+   * - V5
+     - The search limits were first set as if a unit of CP-SAT's deterministic time took about
+       a second. On the loaded eight-core machine of the first ``make compare`` it took four to
+       six: the ILP search of aoi221 ran 3,558 s within 600 units, and a CI comparison held to
+       40 units ran 547 s, because the last routing before the limit still got its own full
+       60 units.
+     - costs
+     - Search limits of 300 units (ILP) and 1.2G rlimit (SMT), and near the end of the budget
+       each routing gets only what is left. Because that is known only in order, the batch is
+       then routed one placement at a time, and the answer still does not depend on
+       ``JOBS``. The CI comparison of aoi221 is held to 25 units.
+     - ``make backends`` step time in ``doc/ci_budget.rst``; ``two_inverters_need_metal2``
+       (one and three jobs).
+   * - V6
+     - None of the three scale netlists of ``tests/cases`` (aoi221, mfa28, dffr30) routes from
+       scratch within about 30 core-minutes with either back end. At every width tried the
+       Metal1 pass finds no routing, because one row of gate contacts lets Metal1 cross the gate
+       row only at the ends of a run of gates (S2), and each Metal2 routing stops undecided at
+       its 60 units. The kit's a221oi_1 takes 8 sites with Metal1 alone.
+     - breaks
+     - None yet. The remedy is the denser frame of hand layouts (gate contacts at more than one
+       height, a gate gap widened where Metal1 must cross, poly bends between an NMOS and a
+       PMOS gate of one net), one freedom at a time through the drawn checks, and ``solve.order``
+       groups for the larger cells. It is needed before osc_mfa_1 (step 3).
+     - ``scale:aoi221``, ``scale:mfa28`` and ``scale:dffr30`` in ``signoff/pending`` with their
+       counts; ``doc/studies/backends.rst``.
