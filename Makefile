@@ -32,6 +32,7 @@ JOBS ?= 1
 BACKEND ?= ilp
 COMPARE := osc_pg_1 inv inv2 aoi221 fan18 mfa28 dffr30
 COMPARE_CORES ?= 0,1
+COMPARE_REUSE ?=
 
 resolve: $(OSCELL)
 	@test -n "$(CELL)" || { echo "usage: make resolve CELL=NAME [JOBS=N] [BACKEND=ilp|smt]"; exit 2; }
@@ -42,9 +43,10 @@ resolve: $(OSCELL)
 backends: $(OSCELL) $(VENV)/bin/pytest
 	$(call timed,backends,$(PYTHON_EXE) scripts/compare_backends.py --oscell $(OSCELL) --project . --out build/backends_small.rst --limit-ilp 25000 --limit-smt 120000000 inv inv2 aoi221)
 
-# every back end on every cell from scratch, one core a search
+# every back end on every cell from scratch, one core a search; COMPARE_REUSE names cells whose
+# searches an earlier run left in build/compare
 compare: $(OSCELL)
-	$(call timed,compare,$(PYTHON_EXE) scripts/compare_backends.py --oscell $(OSCELL) --project . --out doc/studies/backends.rst --cores $(COMPARE_CORES) $(COMPARE))
+	$(call timed,compare,$(PYTHON_EXE) scripts/compare_backends.py --oscell $(OSCELL) --project . --out doc/studies/backends.rst --cores $(COMPARE_CORES) $(if $(COMPARE_REUSE),--reuse $(COMPARE_REUSE)) $(COMPARE))
 
 .SECONDEXPANSION:
 build/cells/%/solution.json: cells/$$*/$$*.cdl cells/$$*/solve.txt $(TECH) $(OSCELL)

@@ -333,10 +333,13 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        (one and three jobs).
    * - V6
      - None of the three scale netlists of ``tests/cases`` (aoi221, mfa28, dffr30) routes from
-       scratch within about 30 core-minutes with either back end. At every width tried the
-       Metal1 pass finds no routing, because one row of gate contacts lets Metal1 cross the gate
-       row only at the ends of a run of gates (S2), and each Metal2 routing stops undecided at
-       its 60 units. The kit's a221oi_1 takes 8 sites with Metal1 alone.
+       scratch within about 30 core-minutes with either back end. One row of gate contacts lets
+       Metal1 cross the gate row only at the ends of a run of gates (S2): the Metal1 pass has no
+       placement at all for mfa28 and dffr30, whose outputs and inner nets need more crossings,
+       and no routing in 30 placements of aoi221 at 8 sites. The Metal2 pass then stops at its
+       limits, each routing undecided at 60 units of CP-SAT's deterministic time, or, for z3,
+       the placement query itself undecided at 40M rlimit. The kit's a221oi_1 takes 8 sites
+       with Metal1 alone.
      - breaks
      - None yet. The remedy is the denser frame of hand layouts (gate contacts at more than one
        height, a gate gap widened where Metal1 must cross, poly bends between an NMOS and a
