@@ -4,8 +4,9 @@ CI budget
 CI must end within 60 minutes on two cores, and we plan for 50. ``make test`` prints the wall
 time of every step as ``time STEP: N s``, and ``.ci/run`` runs it with two jobs, so that two
 corners are characterised side by side. The figures below are from one run of ``.ci/run`` on
-a clean clone of commit 15f21d3, with an empty HOME and ``taskset -c 0,1``. It took 569 s in
-all and ended SIGNOFF OPEN, with only ``routed`` open.
+a clean clone of commit bc337b4, with an empty HOME and ``taskset -c 0,1``, while the other six
+cores of the machine were idle. It took 782 s in all and ended SIGNOFF OPEN, with only
+``routed`` open.
 
 Steps
 -----
@@ -24,41 +25,50 @@ overlap, so the column does not add up to the total.
      - 2
      - install and cargo build (4 min)
    * - cargo build
-     - 126
+     - 117
      - install and cargo build
-   * - solve osc_pg_1 (replay and proof at 12 sites)
-     - 25
+   * - solve osc_pg_1 (replay and proof at 10 sites)
+     - 1
      - solve and prove all cells (10 min)
    * - extract osc_pg_1
      - 2
      - extract and characterise (14 min)
    * - char osc_pg_1 typ_1p20V_25C (a)
-     - 63
+     - 52
      - extract and characterise
    * - char osc_pg_1 slow_1p08V_125C (b)
-     - 53
+     - 62
      - extract and characterise
    * - char osc_pg_1 fast_1p32V_m40C
-     - 60
+     - 83
      - extract and characterise
    * - FO4 bench, three corners (a)
-     - 76
+     - 66
      - own tests and benches (4 min)
    * - FO4 lumped-load run, three corners (b)
-     - 94
+     - 99
      - own tests and benches
    * - cargo test
-     - 34
+     - 140
      - own tests and benches
    * - pytest
-     - 9
+     - 13
      - own tests and benches
+   * - back ends from scratch on inv, inv2 and aoi221 (``make backends``)
+     - 118
+     - back-end comparison on small cells
    * - proofs, FO4 compare
      - 0
      - own tests and benches
    * - signoff run, cells, with its one fault build
-     - 186
+     - 181
      - signoff run, cells (7 min)
+
+The own tests, benches and the back-end comparison take about 7 minutes against their 4-minute
+line. Most of it is the solver tests (112 s of the 140 s of cargo test), which route inv2 with
+Metal2 on CP-SAT three times and osc_pg_1 at 13 sites with both back ends, and the comparison,
+in which aoi221 runs to its limit of 25 units of deterministic time and 120M rlimit. The total
+stays far inside the budget, so we keep them whole.
 
 Characterisation
 ----------------
@@ -82,17 +92,17 @@ for each input, output and sense.
      - 200
      - 200
      - 160,480
-     - 62.5
+     - 52.4
    * - slow_1p08V_125C
      - 200
      - 200
      - 160,480
-     - 53.1
+     - 61.8
    * - fast_1p32V_m40C
      - 200
      - 200
      - 160,480
-     - 59.7
+     - 82.3
 
 The count of time points is the same at every corner because the step windows and the
 maximum steps depend only on the grid. The time is that of a core shared with the FO4 benches.
@@ -100,15 +110,16 @@ maximum steps depend only on the grid. The time is that of a core shared with th
 Solver
 ------
 
-osc_pg_1 replays its recorded routing at 13 sites with a z3 rlimit count of 1,193,487 and
-finds placement alone satisfiable at 12 sites (count 32,042). The routing query at 12 sites
-stops undecided at about 24 million counts, which is ``minimal:osc_pg_1`` in
-``signoff/pending``.
+osc_pg_1 replays its recorded routing at 11 sites in one z3 query with an rlimit count of
+802,594, against a limit of four times that, and z3 answers unsat for placement alone at 10
+sites with a count of 2,069. The search itself, ``make resolve CELL=osc_pg_1``, is not part of
+CI: it took 120,629 units of CP-SAT deterministic time (thousandths) and 403 s on three cores
+(``cells/osc_pg_1/solve.txt``).
 
 Outlook
 -------
 
-osc_pg_1 uses about 1.5 minutes of the 14-minute characterisation line for its three corners
-on two cores. The time grows with the number of edges kept. The cells of step 3 and 4 have
+osc_pg_1 uses 196 s of ngspice for its three corners, about 2.5 minutes of the 14-minute
+characterisation line on two cores. The time grows with the number of edges kept. The cells of step 3 and 4 have
 more states for each arc, and only the states kept at the five search points are run over
 the whole grid, so their count is known only once they are searched.
