@@ -81,6 +81,8 @@ answers. The ILP form is written as MPS and run by the OR-Tools `solve` binary o
 one worker, and joins each net by a single-commodity flow. Limits are counts (z3 rlimit, CP-SAT
 deterministic time), never seconds, and an undecided answer is never a pass. `make compare`
 runs both on every cell and test netlist from scratch and writes `doc/studies/backends.rst`.
+Search uses ilp unless told otherwise, because in that study only ilp reached the 11 sites of
+osc_pg_1, while z3 was faster on the two small test cells.
 `make template` measures the kit again.
 
 ## Tools
