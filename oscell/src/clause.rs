@@ -2,7 +2,7 @@
 
 
 use crate::ilp::{self, Linear};
-use crate::smt::{and, at_most_one, or, sum};
+use crate::smt::{at_most_one, or, sum};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Atom {
@@ -34,8 +34,6 @@ pub enum Constraint {
     /// At least one literal holds.
     Clause(Vec<Literal>),
     AtMostOne(Vec<Literal>),
-    /// If both literals hold, one option holds: two literals, and at least one of a list.
-    Bridge { both: [Literal; 2], options: Vec<([Literal; 2], Vec<Literal>)> },
     /// If the literal holds, the weighted sum of the others reaches two.
     Loose { wire: Literal, near: Vec<(Literal, i64)> },
 }
@@ -63,13 +61,6 @@ pub fn smt_text(constraint: &Constraint) -> String {
     match constraint {
         Constraint::Clause(literals) => format!("(assert {})", or(&list(literals))),
         Constraint::AtMostOne(literals) => format!("(assert {})", at_most_one(&list(literals))),
-        Constraint::Bridge { both, options } => {
-            let joined: Vec<String> = options
-                .iter()
-                .map(|(pair, over)| and(&[smt(pair[0]), smt(pair[1]), or(&list(over))]))
-                .collect();
-            format!("(assert (=> {} {}))", and(&list(both)), or(&joined))
-        }
         Constraint::Loose { wire, near } => {
             let terms: Vec<String> = near.iter().map(|&(literal, weight)| format!("(ite {} {weight} 0)", smt(literal))).collect();
             format!("(assert (=> {} (>= {} 2)))", smt(*wire), sum(&terms))
@@ -111,8 +102,8 @@ fn linear(encoding: &Encoding, literal: Literal) -> Linear {
     }
 }
 
-/// Rows of one constraint; a bridge adds a binary for each of its options.
-pub fn rows(model: &mut ilp::Model, encoding: &Encoding, constraint: &Constraint, tag: usize) {
+/// Rows of one constraint.
+pub fn rows(model: &mut ilp::Model, encoding: &Encoding, constraint: &Constraint) {
     let total = |literals: &[Literal]| -> Linear {
         let mut value = Linear::default();
         for &literal in literals {
@@ -123,18 +114,6 @@ pub fn rows(model: &mut ilp::Model, encoding: &Encoding, constraint: &Constraint
     match constraint {
         Constraint::Clause(literals) => model.at_least(total(literals), 1),
         Constraint::AtMostOne(literals) => model.at_most(total(literals), 1),
-        Constraint::Bridge { both, options } => {
-            let mut chosen = Linear::default();
-            for (index, (pair, over)) in options.iter().enumerate() {
-                let option = model.binary(&format!("b{tag}_{index}"));
-                for &literal in pair {
-                    model.at_most(Linear::var(option).plus(&linear(encoding, literal), -1), 0);
-                }
-                model.at_most(Linear::var(option).plus(&total(over), -1), 0);
-                chosen.add(&Linear::var(option), 1);
-            }
-            model.at_most(total(both).plus(&chosen, -1), 1);
-        }
         Constraint::Loose { wire, near } => {
             let mut value = Linear::default();
             for &(literal, weight) in near {
@@ -170,7 +149,7 @@ mod tests {
         for name in ["u3_1", "u4_0", "u4_1"] {
             model.binary(name);
         }
-        rows(&mut model, &encoding, &clause, 0);
+        rows(&mut model, &encoding, &clause);
         // 1 - u3_1 + u4_0 + u4_1 >= 1
         assert_eq!(model.rows[0].terms, [(0, -1), (1, 1), (2, 1)]);
         assert_eq!(model.rows[0].rhs, 0);

@@ -612,8 +612,8 @@ pub fn ilp_model(model: &Model, extra: &[Constraint]) -> ilp::Model {
     let carries = |element: usize, net: usize| index.get(&(element, net)).copied();
     let used = |element: usize| if model.rails[element] { Err(()) } else { Ok(by_element[element].clone()) };
     let encoding = clause::Encoding { carries: &carries, used: &used };
-    for (tag, constraint) in model.constraints.iter().chain(extra).enumerate() {
-        clause::rows(&mut rows, &encoding, constraint, tag);
+    for constraint in model.constraints.iter().chain(extra) {
+        clause::rows(&mut rows, &encoding, constraint);
     }
 
     // FLOW: one unit from the first terminal group of each net to every other group
