@@ -347,3 +347,14 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        groups for the larger cells. It is needed before osc_mfa_1 (step 3).
      - ``scale:aoi221``, ``scale:mfa28`` and ``scale:dffr30`` in ``signoff/pending`` with their
        counts; ``doc/studies/backends.rst``.
+   * - V7
+     - Both search passes offer only the placements that the ``solve.order`` groups of
+       ``cell.toml`` allow, yet a pass that ran out of placements marked its width unplaceable
+       or unroutable. A replay then reported a width proof from a search that had seen part of
+       the placements.
+     - breaks
+     - With order groups such a width is undecided. The proof stays the z3 placement query
+       without the groups.
+     - ``oscell/tests/solver.rs`` (``an_ordered_search_proves_nothing_about_a_width``: inv with
+       MN0 ordered before MP0 has no ordered placement at 3 sites, which is undecided, and
+       the proof fails).

@@ -500,9 +500,6 @@ impl<'a> Searcher<'a> {
                 batch.iter().map(|_| None).collect()
             };
             for (index, (placement, place_count)) in batch.into_iter().enumerate() {
-                if self.spent >= limits.search {
-                    return Ok((Next::Undecided("search count limit reached".into()), None, tried, undecided));
-                }
                 self.spent += place_count;
                 if self.spent >= limits.search {
                     return Ok((Next::Undecided("search count limit reached".into()), None, tried, undecided));
@@ -572,9 +569,17 @@ impl<'a> Searcher<'a> {
                 return Ok((outcome, Some(found)));
             }
             match end {
-                // the Metal1 pass asks for crossings and free channels, so only the last pass can say no placement fits
-                Next::Unplaceable if metal2 => outcome.outcome = "unplaceable".into(),
-                Next::Exhausted if metal2 => outcome.outcome = if undecided { "undecided".into() } else { "unroutable".into() },
+                // The Metal1 pass asks for crossings and free channels, so only the last pass can
+                // say that no placement fits or routes. With solve.order groups both passes saw
+                // only the placements in that order, which proves nothing about the width.
+                Next::Unplaceable if metal2 => {
+                    let all = self.setup.problem.order.is_empty();
+                    outcome.outcome = if all { "unplaceable".into() } else { "undecided".into() };
+                }
+                Next::Exhausted if metal2 => {
+                    let all = !undecided && self.setup.problem.order.is_empty();
+                    outcome.outcome = if all { "unroutable".into() } else { "undecided".into() };
+                }
                 Next::Undecided(reason) => {
                     undecided = true;
                     self.note(format!("{sites} sites, {}: undecided ({reason})", if metal2 { "metal2" } else { "metal1" }));

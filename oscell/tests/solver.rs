@@ -394,3 +394,19 @@ fn back_ends_agree_on_a_fixed_placement_of_osc_pg_1() {
         (ilp, smt) => panic!("the back ends disagree: ilp {ilp:?}, smt {smt:?}"),
     }
 }
+
+#[test]
+fn an_ordered_search_proves_nothing_about_a_width() {
+    // MN0 before MP0 keeps them out of one column, so 3 sites hold no ordered placement, yet
+    // an unordered one fits there
+    let root = scratch("ordered", "inv.cdl");
+    std::fs::write(root.join("cells/inv/cell.toml"), "[solve]\norder = [[\"MN0\"], [\"MP0\"]]\n").unwrap();
+    let output = oscell(&root, &["resolve", "inv", "--backend", "smt"]);
+    assert!(output.status.success(), "{}", text(&output));
+    let record = solve::read_record(&root, "inv").unwrap().unwrap();
+    let three = record.search.widths.iter().find(|width| width.sites == 3).unwrap();
+    assert_eq!(three.outcome, "undecided");
+    assert_eq!(record.width_sites, 4);
+    assert_eq!(record.replay.proof, "undecided");
+    assert!(!oscell(&root, &["proof", "inv"]).status.success());
+}
