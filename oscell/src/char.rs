@@ -172,6 +172,14 @@ pub struct Transient {
     pub raw: String,
 }
 
+impl Transient {
+    pub fn toggle(&self) -> Toggle {
+        let mut base = self.from.clone();
+        base[self.input] = false;
+        Toggle { input: self.input, base }
+    }
+}
+
 // One transient a measured edge, started from the DC operating point of the state before it.
 // A walk through every arc in one transient left the OAI stack node of osc_pg_1 where the walk's
 // history put it, 0.2 V under its DC level, and A to P came out 2.8% fast.
@@ -558,7 +566,7 @@ pub fn choose(groups: &[Group], search: &[(usize, usize, Vec<Edge>)]) -> Result<
     Ok(chosen)
 }
 
-pub fn grid_plan(plan: &Plan, chosen: &[Chosen]) -> Result<Plan, String> {
+fn kept_toggles(plan: &Plan, chosen: &[Chosen]) -> Vec<Toggle> {
     let mut toggles: Vec<Toggle> = Vec::new();
     for item in chosen {
         let toggle = Toggle { input: plan.groups[item.group].input, base: item.state.clone() };
@@ -566,6 +574,19 @@ pub fn grid_plan(plan: &Plan, chosen: &[Chosen]) -> Result<Plan, String> {
             toggles.push(toggle);
         }
     }
+    toggles
+}
+
+/// The toggles that no kept state uses, measured off the search points for the state check only.
+pub fn check_toggles(plan: &Plan, chosen: &[Chosen]) -> Vec<Toggle> {
+    let kept = kept_toggles(plan, chosen);
+    all_toggles(&plan.groups).into_iter().filter(|toggle| !kept.contains(toggle)).collect()
+}
+
+/// The rest of the grid: every toggle, the kept ones first, at every point off the search.
+pub fn grid_plan(plan: &Plan, chosen: &[Chosen]) -> Result<Plan, String> {
+    let mut toggles = kept_toggles(plan, chosen);
+    toggles.extend(check_toggles(plan, chosen));
     let mut transients = Vec::new();
     for slew in 0..SLEWS_NS.len() {
         for load in 0..LOADS_PF.len() {
@@ -575,6 +596,76 @@ pub fn grid_plan(plan: &Plan, chosen: &[Chosen]) -> Result<Plan, String> {
         }
     }
     Ok(Plan { transients, ..plan.clone() })
+}
+
+// STATE CHECK
+
+const STATE_MARGIN: f64 = 0.01; // of the kept delay
+const STATE_MARGIN_NS: f64 = 0.001; // least margin
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct StateCheck {
+    pub points: usize,
+    pub states: usize,
+    pub added: usize,
+}
+
+fn state_margin(kept_ns: f64) -> f64 {
+    (STATE_MARGIN * kept_ns.abs()).max(STATE_MARGIN_NS)
+}
+
+/// Every sensitising state against the kept ones at every grid point, for both output edges.
+/// A state that is slower than the slowest kept state, or faster than the fastest, by more than
+/// the margin is kept as well; its grid is already measured for the check.
+pub fn check_states(logic: &Logic, groups: &[Group], chosen: &[Chosen], points: &[Point]) -> Result<(Vec<Chosen>, StateCheck), String> {
+    for item in chosen {
+        if !groups.get(item.group).is_some_and(|group| group.states.contains(&item.state)) {
+            return Err(format!("state check: kept state {:?} is not a sensitising state of group {}", item.state, item.group));
+        }
+    }
+    let mut kept = chosen.to_vec();
+    let mut added = 0;
+    for (index, group) in groups.iter().enumerate() {
+        let sense = if group.positive { "positive" } else { "negative" };
+        let arc = format!("{}->{} {sense}", logic.inputs[group.input], logic.outputs[group.output]);
+        if !kept.iter().any(|item| item.group == index) {
+            return Err(format!("state check: {arc} has no kept state"));
+        }
+        for slew in 0..SLEWS_NS.len() {
+            for load in 0..LOADS_PF.len() {
+                let edges = point_edges(points, slew, load).map_err(|error| format!("state check: {error}"))?;
+                for out_rising in [true, false] {
+                    let edge = if out_rising { "rise" } else { "fall" };
+                    let mut delays = Vec::new();
+                    for state in &group.states {
+                        let found = delay(edges, group, state, out_rising)
+                            .filter(|value| value.is_finite())
+                            .ok_or_else(|| format!("state check: {arc} in {} has no {edge} delay at point ({slew},{load})", logic.side_text(group.input, state)))?;
+                        delays.push((state, found));
+                    }
+
+                    for slowest in [true, false] {
+                        let beyond = |value: f64, bound: f64| if slowest { value > bound } else { value < bound };
+                        let is_kept = |state: &Vec<bool>| kept.iter().any(|item| item.group == index && item.state == *state);
+                        let bound = delays.iter().filter(|(state, _)| is_kept(state)).map(|(_, value)| *value).reduce(|best, value| if beyond(value, best) { value } else { best }).ok_or("state check: no kept delay")?;
+                        let candidate = delays.iter().filter(|(state, _)| !is_kept(state)).fold(None, |best: Option<&(&Vec<bool>, f64)>, item| match best {
+                            Some(best) if !beyond(item.1, best.1) => Some(best),
+                            _ => Some(item),
+                        });
+                        let Some(&(state, value)) = candidate else { continue };
+                        if (value - bound).abs() > state_margin(bound) && beyond(value, bound) {
+                            let label = if slowest { "slowest" } else { "fastest" };
+                            kept.push(Chosen { group: index, state: state.clone(), reasons: vec![format!("{label} {edge} at ({slew},{load}) in the state check")] });
+                            added += 1;
+                        }
+                    }
+                }
+            }
+        }
+    }
+    kept.sort_by(|a, b| (a.group, code(&a.state)).cmp(&(b.group, code(&b.state))));
+    let check = StateCheck { points: SLEWS_NS.len() * LOADS_PF.len(), states: groups.iter().map(|group| group.states.len()).sum(), added };
+    Ok((kept, check))
 }
 
 // TABLES
@@ -964,6 +1055,8 @@ pub struct Summary {
     pub edges: usize,
     pub points: usize,
     pub seconds: f64,
+    pub check: StateCheck,
+    pub check_transients: usize,
 }
 
 pub fn characterise(root: &Path, cell: &str, corner_name: &str, kit: &str, limits: Limits) -> Result<Summary, String> {
@@ -1030,6 +1123,9 @@ pub fn characterise(root: &Path, cell: &str, corner_name: &str, kit: &str, limit
     let transients: Vec<Transient> = plan.transients.iter().chain(&grid.transients).cloned().collect();
     let points = measure_points(&plan, &transients, &folder, &leak)?;
     let (rise_capacitance_pf, fall_capacitance_pf) = capacitances(&plan, &points)?;
+    let unkept = check_toggles(&plan, &chosen);
+    let check_transients = grid.transients.iter().filter(|transient| unkept.contains(&transient.toggle())).count();
+    let (chosen, check) = check_states(&plan.logic, &plan.groups, &chosen, &points)?;
     let groups = tables(&plan, &chosen, &points)?;
     let edges = transients.len();
     let result = CellResult {
@@ -1046,10 +1142,13 @@ pub fn characterise(root: &Path, cell: &str, corner_name: &str, kit: &str, limit
     let out = root.join("build/char").join(corner_name);
     write(&out.join(format!("{cell}.lib")), &cell_liberty(&result))?;
     write(&out.join(format!("{cell}.states")), &states_text(&result))?;
-    let summary = Summary { transients: result.transients, edges: result.edges, points: result.points, seconds };
+    let summary = Summary { transients: result.transients, edges: result.edges, points: result.points, seconds, check, check_transients };
     write(
         &out.join(format!("{cell}.counts")),
-        &format!("transients {}\nedges {}\npoints {}\nseconds {:.1}\n", summary.transients, summary.edges, summary.points, summary.seconds),
+        &format!(
+            "transients {}\nedges {}\npoints {}\nseconds {:.1}\ncheck_points {}\ncheck_states {}\ncheck_transients {}\ncheck_added {}\n",
+            summary.transients, summary.edges, summary.points, summary.seconds, summary.check.points, summary.check.states, summary.check_transients, summary.check.added
+        ),
     )?;
     Ok(summary)
 }
@@ -1144,6 +1243,166 @@ mod tests {
         let group = Group { input: 0, output: 0, positive: true, states: vec![vec![false, true]] };
         let search = vec![(2, 2, vec![edge(0, vec![false, false], 0, true, 0.1)])];
         assert!(choose(&[group], &search).is_err());
+    }
+
+    // Y = A & (B | C | D): A switches Y in seven side states, numbered by their code 1 to 7
+    fn wide() -> Logic {
+        Logic { inputs: vec!["A".into(), "B".into(), "C".into(), "D".into()], outputs: vec!["Y".into()], functions: vec!["(A&(B|C|D))".into()] }
+    }
+
+    fn wide_groups() -> Vec<Group> {
+        wide().groups().unwrap().into_iter().filter(|group| group.input == 0).collect()
+    }
+
+    // made-up delays of A to Y in every state at every grid point; None leaves the edge out
+    fn wide_grid(delays: impl Fn(usize, usize, usize, bool) -> Option<f64>) -> Vec<Point> {
+        let group = &wide_groups()[0];
+        let mut points = Vec::new();
+        for slew in 0..5 {
+            for load in 0..5 {
+                let mut edges = Vec::new();
+                for state in &group.states {
+                    for rising in [true, false] {
+                        if let Some(value) = delays(code(state), slew, load, rising) {
+                            edges.push(edge(0, state.clone(), 0, rising, value));
+                        }
+                    }
+                }
+                points.push(Point { slew, load, edges, points: 0 });
+            }
+        }
+        points
+    }
+
+    // state 7 is the slowest and state 1 the fastest at every search point
+    fn ordered(code: usize) -> f64 {
+        0.20 + 0.01 * code as f64
+    }
+
+    fn search_and_check(points: &[Point]) -> Result<(Vec<Chosen>, StateCheck), String> {
+        let logic = wide();
+        let groups = wide_groups();
+        let search: Vec<(usize, usize, Vec<Edge>)> = points.iter().filter(|point| SEARCH_POINTS.contains(&(point.slew, point.load))).map(|point| (point.slew, point.load, point.edges.clone())).collect();
+        let chosen = choose(&groups, &search)?;
+        assert_eq!(chosen.iter().map(|item| code(&item.state)).collect::<Vec<_>>(), vec![1, 7]);
+        check_states(&logic, &groups, &chosen, points)
+    }
+
+    fn kept_codes(points: &[Point]) -> Vec<usize> {
+        search_and_check(points).unwrap().0.iter().map(|item| code(&item.state)).collect()
+    }
+
+    #[test]
+    fn state_check_finds_states_off_the_search_points() {
+        let points = wide_grid(|state, slew, load, rising| {
+            Some(match (state, slew, load, rising) {
+                (4, 1, 3, true) => 0.40,
+                (5, 3, 1, false) => 0.10,
+                _ => ordered(state),
+            })
+        });
+        let (kept, check) = search_and_check(&points).unwrap();
+        assert_eq!((check.points, check.states, check.added), (25, 7, 2));
+        let codes: Vec<usize> = kept.iter().map(|item| code(&item.state)).collect();
+        assert_eq!(codes, vec![1, 4, 5, 7]);
+        assert_eq!(kept[1].reasons, vec!["slowest rise at (1,3) in the state check"]);
+        assert_eq!(kept[2].reasons, vec!["fastest fall at (3,1) in the state check"]);
+
+        let (kept, check) = search_and_check(&wide_grid(|state, _, _, _| Some(ordered(state)))).unwrap();
+        assert_eq!((kept.len(), check.added), (2, 0));
+    }
+
+    #[test]
+    fn state_check_picks_the_worst_in_both_orders() {
+        // two unchecked states past the kept ones at one point
+        for (three, five, slowest) in [(0.40, 0.45, 5), (0.45, 0.40, 3)] {
+            let points = wide_grid(|state, slew, load, rising| Some(if (slew, load, rising) == (1, 3, true) && state == 3 { three } else if (slew, load, rising) == (1, 3, true) && state == 5 { five } else { ordered(state) }));
+            assert_eq!(kept_codes(&points), vec![1, slowest, 7]);
+        }
+        for (three, five, fastest) in [(0.10, 0.05, 5), (0.05, 0.10, 3)] {
+            let points = wide_grid(|state, slew, load, rising| Some(if (slew, load, rising) == (2, 1, false) && state == 3 { three } else if (slew, load, rising) == (2, 1, false) && state == 5 { five } else { ordered(state) }));
+            assert_eq!(kept_codes(&points), vec![1, fastest, 7]);
+        }
+
+        // the kept states swap places at one point, and state 4 stays between them
+        for (one, seven) in [(0.50, 0.15), (0.15, 0.50)] {
+            let points = wide_grid(|state, slew, load, _| {
+                Some(match (state, (slew, load) == (1, 3)) {
+                    (1, true) => one,
+                    (7, true) => seven,
+                    (4, true) => 0.45,
+                    _ => ordered(state),
+                })
+            });
+            assert_eq!(kept_codes(&points), vec![1, 7], "{one} {seven}");
+        }
+    }
+
+    #[test]
+    fn state_check_margin() {
+        // 1% of a 0.5 ns delay, and 1 ps under a 44 ps one
+        for (kept, past, under) in [(0.50, 0.5051, 0.5049), (0.044, 0.0451, 0.0449)] {
+            for (value, expected) in [(past, vec![1, 4, 7]), (under, vec![1, 7])] {
+                let points = wide_grid(|state, slew, load, rising| {
+                    Some(match (state, (slew, load, rising) == (1, 3, true)) {
+                        (7, true) => kept,
+                        (4, true) => value,
+                        (_, true) => kept * 0.5,
+                        _ => ordered(state),
+                    })
+                });
+                assert_eq!(kept_codes(&points), expected, "{value} against {kept}");
+            }
+        }
+        for (value, expected) in [(0.2078, vec![1, 4, 7]), (0.2080, vec![1, 7])] {
+            let points = wide_grid(|state, slew, load, rising| Some(if state == 4 && (slew, load, rising) == (1, 3, false) { value } else { ordered(state) }));
+            assert_eq!(kept_codes(&points), expected, "{value} against 0.21");
+        }
+    }
+
+    #[test]
+    fn state_check_fails_on_a_missing_or_garbled_delay() {
+        let points = wide_grid(|state, slew, load, _| if state == 4 && (slew, load) == (3, 1) { None } else { Some(ordered(state)) });
+        let error = search_and_check(&points).err().unwrap();
+        assert_eq!(error, "state check: A->Y positive in B=1,C=0,D=0 has no rise delay at point (3,1)");
+
+        let points = wide_grid(|state, slew, load, rising| if state == 7 && (slew, load, rising) == (0, 1, false) { None } else { Some(ordered(state)) });
+        let error = search_and_check(&points).err().unwrap();
+        assert_eq!(error, "state check: A->Y positive in B=1,C=1,D=1 has no fall delay at point (0,1)");
+
+        let points = wide_grid(|state, slew, load, _| Some(if state == 2 && (slew, load) == (1, 1) { f64::NAN } else { ordered(state) }));
+        assert!(search_and_check(&points).err().unwrap().contains("B=0,C=1,D=0 has no rise delay at point (1,1)"));
+
+        let points: Vec<Point> = wide_grid(|state, _, _, _| Some(ordered(state))).into_iter().filter(|point| (point.slew, point.load) != (4, 2)).collect();
+        assert_eq!(search_and_check(&points).err().unwrap(), "state check: no transient at point (4,2)");
+
+        let logic = wide();
+        let groups = wide_groups();
+        let points = wide_grid(|state, _, _, _| Some(ordered(state)));
+        let stray = Chosen { group: 0, state: vec![false, false, false, false], reasons: Vec::new() };
+        assert!(check_states(&logic, &groups, &[stray], &points).unwrap_err().contains("is not a sensitising state"));
+        assert!(check_states(&logic, &groups, &[], &points).unwrap_err().contains("A->Y positive has no kept state"));
+    }
+
+    #[test]
+    fn full_adder_measures_every_state_on_the_grid() {
+        let text = "[cell]\nname = \"fa\"\nabout = \"fa\"\n[pins]\nA = \"input\"\nB = \"input\"\nCI = \"input\"\nCO = \"output\"\nS = \"output\"\nVDD = \"power\"\nVSS = \"ground\"\n[function]\nCO = \"A & B | A & CI | B & CI\"\nS = \"A ^ B ^ CI\"\n";
+        let ports: Vec<String> = ["A", "B", "CI", "CO", "S", "VDD", "VSS"].iter().map(|port| port.to_string()).collect();
+        let spec = CellSpec::parse(text, "cell.toml", &ports).unwrap();
+        let corner = Corner { name: "typ".into(), process: "tt".into(), vdd: 1.2, temp: 25.0 };
+        let plan = search_plan(&spec, &corner, Limits::default()).unwrap();
+        assert_eq!(plan.groups.iter().map(|group| group.states.len()).sum::<usize>(), 18);
+        assert_eq!(plan.transients.len(), 120);
+
+        // one state an arc and sense kept, or every state
+        let fewest: Vec<Chosen> = plan.groups.iter().enumerate().map(|(group, item)| Chosen { group, state: item.states[0].clone(), reasons: Vec::new() }).collect();
+        let every: Vec<Chosen> = plan.groups.iter().enumerate().flat_map(|(group, item)| item.states.iter().map(move |state| Chosen { group, state: state.clone(), reasons: Vec::new() })).collect();
+        for (chosen, checked) in [(&fewest, 240), (&every, 0)] {
+            let grid = grid_plan(&plan, chosen).unwrap();
+            assert_eq!(grid.transients.len(), 480);
+            let unkept = check_toggles(&plan, chosen);
+            assert_eq!(grid.transients.iter().filter(|transient| unkept.contains(&transient.toggle())).count(), checked);
+        }
     }
 
     #[test]

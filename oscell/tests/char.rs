@@ -45,6 +45,9 @@ fn inverter_is_characterised() {
     let (ok, text) = char(&root, &[]);
     assert!(ok, "{text}");
     assert!(text.contains("50 transients, 50 edges"), "{text}");
+    assert!(text.contains("state check of 1 states at 25 grid points in 0 more transients, 0 states added"), "{text}");
+    let counts = std::fs::read_to_string(root.join("build/char/typ_1p20V_25C/inv.counts")).unwrap();
+    assert!(counts.contains("check_points 25\ncheck_states 1\ncheck_transients 0\ncheck_added 0\n"), "{counts}");
     let cell = std::fs::read_to_string(root.join("build/char/typ_1p20V_25C/inv.lib")).unwrap();
     assert_eq!(cell.matches("timing ()").count(), 1);
     assert!(cell.contains("timing_sense : negative_unate;"));
