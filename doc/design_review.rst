@@ -135,8 +135,8 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        fastest at a search point, each with a ``when`` and ``sdf_cond`` that fix every side
        input, measured in that state.
      - ``arcs`` of ``signoff run`` on A to P of osc_pg_1 (B = 0 and B = 1); the characteriser
-       test ``keeps_slowest_and_fastest_in_both_orders``. Cells with more than one side input
-       also need the check of ``unbuilt:char:state_check`` (T3).
+       test ``keeps_slowest_and_fastest_in_both_orders``. For cells with more than one side
+       input, the kept states are checked against every state at each grid point (T3).
    * - R17
      - A width comparison of both back ends needs a full search by each, which does not fit
        CI, and a width that one back end leaves undecided would show as a difference.
@@ -202,8 +202,9 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
      - breaks
      - Every side state that is slowest or fastest for either output edge at one of the five
        search points gets a timing group of its own, with its ``when`` and ``sdf_cond``, and
-       is measured on the whole grid in that state. STA takes the greatest group for setup and
-       the least for hold.
+       is measured on the whole grid in that state. The state check of T3 adds any other
+       state that is slower or faster than these at a grid point. STA takes the greatest
+       group for setup and the least for hold.
      - ``oscell/src/char.rs`` (``keeps_slowest_and_fastest_in_both_orders``); ``arcs`` of
        ``signoff run`` on A to P of osc_pg_1 with B = 0 and B = 1.
    * - T2
@@ -221,14 +222,26 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
      - breaks
      - Each kept state is measured over the whole grid and written as its own group, so STA
        finds the slowest kept state at every point. ``lib/osc_CORNER.states`` records, for each
-       arc and output edge, the slowest kept state at each grid point for the path deck. A
-       state that is neither slowest nor fastest at any of the five search points is not
-       measured, so a state that is slowest only between them would be missed. osc_pg_1 has
-       one state a sense and cannot show this. The cells with more states an arc
-       (osc_mfa_1, osc_cla4_1) need a check of the kept states against every state at more
-       points, which is not built.
-     - ``lib/osc_CORNER.states``; ``arcs`` of ``signoff run``; the missing check is
-       ``unbuilt:char:state_check`` in ``signoff/pending``.
+       arc and output edge, the slowest kept state at each grid point for the path deck.
+       The states that the search does not keep are measured at the other 20 grid points as
+       well, and every sensitising state is then compared with the kept ones at all 25
+       points for both output edges. A state that is slower than every kept state, or
+       faster, by more than 1% of the kept delay or 1 ps, whichever is greater, is kept too:
+       it gets its own group, and its reason in the ``.states`` file names the edge and
+       point. A state without a delay at a checked point stops the run. The check costs 40
+       transients for each toggle (an input in one side state) that no kept state uses, so
+       every toggle takes 50 transients a corner: 600 for a full adder (12 toggles), where
+       the search alone takes 120. Each arc and sense of a full adder has two states, which
+       the search keeps as slowest and fastest unless they tie at every search point, so the
+       check adds transients there only for such a tie. ``build/char/CORNER/CELL.counts``
+       shows that the check ran (``check_points``, ``check_states``, ``check_transients``,
+       ``check_added``). osc_pg_1 has one state a sense, and its Liberty and ``.states``
+       files are unchanged at the three corners.
+     - ``oscell/src/char.rs`` (``state_check_finds_states_off_the_search_points``,
+       ``state_check_picks_the_worst_in_both_orders``, ``state_check_margin``,
+       ``state_check_fails_on_a_missing_or_garbled_delay``,
+       ``full_adder_measures_every_state_on_the_grid``); the counts in ``oscell/tests/char.rs``
+       (``inverter_is_characterised``); ``lib/osc_CORNER.states``; ``arcs`` of ``signoff run``.
    * - T4
      - Second review, case 4. The LEF listed no antenna data, so a router could not check or
        repair the antenna ratio of a long wire to an input pin.

@@ -41,6 +41,10 @@ of five input slews (18.6 ps to 2.51 ns) and five loads (1 fF to 300 fF).
   grid points. Every state that is slowest or fastest there becomes a timing group with its
   `when`, measured over the whole grid. ngspice calls `oscell char-pick` between the search
   and the grid to make that choice.
+- The other states are measured on the whole grid too, and a state that is slower or faster
+  than every kept state at some grid point, by more than 1% or 1 ps, is kept as well. The
+  `check_*` lines of `build/char/CORNER/NAME.counts` count the points, states, transients and
+  additions of this check.
 - Input capacitance is charge over swing at the middle point. Leakage is the DC supply power of
   every input state. Internal energy is the supply energy of each edge, less leakage and the
   CV2 of the load it charges, shared equally between outputs that switch together.
