@@ -284,6 +284,11 @@ pub fn check(model: &Model, values: &[i64]) -> Result<(), String> {
 
 /// Runs CP-SAT on one worker within a deterministic-time limit given in thousandths.
 pub fn solve(model: &Model, path: &Path, limit: u64) -> Result<Answer, String> {
+    solve_from(model, path, limit, &[])
+}
+
+/// As `solve`, with a hint of named variables and their values that CP-SAT tries first.
+pub fn solve_from(model: &Model, path: &Path, limit: u64, hint: &[(String, i64)]) -> Result<Answer, String> {
     let stem = path.with_extension("");
     let title = stem.file_name().and_then(|name| name.to_str()).unwrap_or("model").to_string();
     std::fs::write(path, model.mps(&title)).map_err(|error| format!("{}: {error}", path.display()))?;
@@ -291,11 +296,21 @@ pub fn solve(model: &Model, path: &Path, limit: u64) -> Result<Answer, String> {
     let _ = std::fs::remove_file(&solution);
     let solver = binary();
     let params = format!("num_workers:1,random_seed:1,max_deterministic_time:{}", limit as f64 / 1000.0);
-    let output = Command::new(&solver)
-        .arg("--input")
-        .arg(path)
-        .args(["--solver", "sat", "--num_threads", "1", "--params", &params, "--sol_file"])
-        .arg(&solution)
+    let mut command = Command::new(&solver);
+    command.arg("--input").arg(path).args(["--solver", "sat", "--num_threads", "1", "--params", &params, "--sol_file"]).arg(&solution);
+    if !hint.is_empty() {
+        let hint_path = stem.with_extension("hint.sol");
+        let mut text = String::new();
+        for (name, value) in hint {
+            if model.index(name).is_none() {
+                return Err(format!("the hint names {name}, which is not a variable of {}", path.display()));
+            }
+            text += &format!("{name} {value}\n");
+        }
+        std::fs::write(&hint_path, text).map_err(|error| format!("{}: {error}", hint_path.display()))?;
+        command.arg("--sol_hint").arg(&hint_path);
+    }
+    let output = command
         .output()
         .map_err(|error| format!("cannot run the ILP solver '{solver}': {error}"))?;
     let stdout = String::from_utf8_lossy(&output.stdout).to_string();

@@ -410,3 +410,43 @@ fn an_ordered_search_proves_nothing_about_a_width() {
     assert_eq!(record.replay.proof, "undecided");
     assert!(!oscell(&root, &["proof", "inv"]).status.success());
 }
+
+/// inv2 at 4 sites on its first placement, on Metal1 alone or with Metal2.
+fn inv2_placement(name: &str, metal2: bool) -> (PathBuf, solve::Setup, Frame, oscell::place::Placement) {
+    let root = scratch(name, "inv2.cdl");
+    let setup = solve::load(&root, "inv2", "ihp-sg13g2").unwrap();
+    let frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, 4, metal2).unwrap();
+    let placement = oscell::place::Placement { slot: vec![1, 1, 0, 0], flip: vec![false, false, true, true] };
+    std::fs::create_dir_all(root.join("build")).unwrap();
+    (root, setup, frame, placement)
+}
+
+#[test]
+fn nets_in_turn_give_a_routing_that_the_whole_model_accepts() {
+    use oscell::route::{self, Outcome, Replay};
+
+    let (root, setup, frame, placement) = inv2_placement("turn-routed", true);
+    let (outcome, count) = route::route_in_turn(&setup.problem, &frame, &setup.rules, &placement, &root.join("build/turn.mps"), 60_000, 20).unwrap();
+    let Outcome::Routed(routing) = outcome else { panic!("not routed in turn: {outcome:?}") };
+    assert!(count > 0 && !routing.optimal);
+
+    // z3 checks the answer against the whole model, as a build replays it
+    let recorded: Vec<[usize; 2]> = routing.nets.iter().enumerate().filter(|(_, &net)| net > 0).map(|(element, &net)| [element, net]).collect();
+    let (replay, _) = route::replay(&setup.problem, &frame, &setup.rules, &placement, &recorded, &root.join("build/turn.smt2"), 40_000_000).unwrap();
+    assert!(matches!(replay, Replay::Accepted(_)), "{replay:?}");
+}
+
+#[test]
+fn no_room_in_turn_is_undecided() {
+    use oscell::route::{self, Outcome};
+
+    // both outputs must cross the gate row in Metal1, and only one can: all nets at once
+    // prove it, one net at a time cannot
+    let (root, setup, frame, placement) = inv2_placement("turn-blocked", false);
+    let (jointly, _) = route::route_jointly(&setup.problem, &frame, &setup.rules, &placement, &root.join("build/joint.mps"), 60_000, 20).unwrap();
+    assert!(matches!(jointly, Outcome::Unroutable), "{jointly:?}");
+    let (in_turn, _) = route::route_in_turn(&setup.problem, &frame, &setup.rules, &placement, &root.join("build/turn.mps"), 60_000, 20).unwrap();
+    assert!(matches!(in_turn, Outcome::Undecided(_)), "{in_turn:?}");
+    let (either, _) = route::route_ilp(&setup.problem, &frame, &setup.rules, &placement, &root.join("build/either.mps"), 60_000, 20).unwrap();
+    assert!(matches!(either, Outcome::Unroutable), "{either:?}");
+}
