@@ -26,8 +26,9 @@ pub enum Element {
     /// Metal1 from a strap to its rail.
     Tie { column: usize, kind: Kind },
     /// Gate contact with its Metal1, centred on the gate (0), shifted towards one side as far as
-    /// the next gate allows (-1, 1), or onto the diffusion column where the next column is empty (-2, 2).
-    Pad { column: usize, shift: i8 },
+    /// the next gate allows (-1, 1), or onto the diffusion column where the next column is empty (-2, 2);
+    /// on the gate row (level 0), or on the row next to it over a strip whose devices leave room (-1, 1).
+    Pad { column: usize, shift: i8, level: i8 },
     /// Via1 stacked on a centred gate contact, with its Metal2 on the gate row.
     PadVia { column: usize },
     /// Via1 on an inner Metal2 lane, Metal2 between rows r and r+1, and Metal2 between lanes l and l+1.
@@ -194,6 +195,7 @@ impl Frame {
             return Err("no room for a contacted device in one of the strips".into());
         }
 
+        let slot_x = |slot: usize| margin + slot as i64 * half_pitch;
         // GATE PAD: the contact with its endcap on every side. It stays small so that via
         // landings fit on the rows beside it; an island too small for M1.d is grown by wires.
         let pad_x = contact + 2 * rules.metal1_endcap;
@@ -203,6 +205,21 @@ impl Frame {
         let pad_shift = (2 * half_pitch - length / 2 - rules.poly_space - pad_poly / 2).div_euclid(grid) * grid;
         let far_wire = half_pitch - wire / 2;
         let shifted_ok = pad_shift > 0 && far_wire - (contact / 2 - pad_shift) >= rules.metal1_space;
+        let pad_shapes = |column: usize, shift: i8, y: i64| -> (Vec<(Layer, Rect)>, bool) {
+            let gate_x = slot_x(2 * column + 1);
+            let centre = gate_x + pad_offset(shift, pad_shift, half_pitch);
+            let metal = match shift {
+                0 => Rect::centred(centre, y, pad_x, pad_y),
+                _ if shift < 0 => Rect::new(centre + contact / 2 - pad_x, y - pad_y / 2, centre + contact / 2, y + pad_y / 2),
+                _ => Rect::new(centre - contact / 2, y - pad_y / 2, centre - contact / 2 + pad_x, y + pad_y / 2),
+            };
+            // a pad on the diffusion column reaches back to its gate line
+            let mut poly = Rect::centred(centre, y, pad_poly, pad_poly);
+            poly = poly.union(&Rect::new(gate_x - length / 2, poly.y0, gate_x + length / 2, poly.y1));
+            let cut = Rect::centred(centre, y, contact, contact);
+            let big = metal.area() >= rules.metal1_area;
+            (vec![(Layer::Metal1, metal), (Layer::Poly, poly), (Layer::Cont, cut)], big)
+        };
 
         // STRAPS, long enough to reach the rows of their strip
         let strap_width = contact + 2 * rules.metal1_endcap;
@@ -246,7 +263,6 @@ impl Frame {
         }
 
         // ELEMENTS
-        let slot_x = |slot: usize| margin + slot as i64 * half_pitch;
         let slots = 2 * columns + 1;
         let mut items = Vec::new();
         let push = |items: &mut Vec<Item>, element, shapes: Vec<(Layer, Rect)>, cost, big| {
@@ -290,24 +306,12 @@ impl Frame {
                 }
             }
             for column in 0..columns {
-                let gate_x = slot_x(2 * column + 1);
                 for shift in [-2i8, -1, 0, 1, 2] {
                     if shift != 0 && !shifted_ok {
                         continue;
                     }
-                    let centre = gate_x + pad_offset(shift, pad_shift, half_pitch);
-                    let metal = match shift {
-                        0 => Rect::centred(centre, gate_y, pad_x, pad_y),
-                        _ if shift < 0 => Rect::new(centre + contact / 2 - pad_x, gate_y - pad_y / 2, centre + contact / 2, gate_y + pad_y / 2),
-                        _ => Rect::new(centre - contact / 2, gate_y - pad_y / 2, centre - contact / 2 + pad_x, gate_y + pad_y / 2),
-                    };
-                    // a pad on the diffusion column reaches back to its gate line
-                    let mut poly = Rect::centred(centre, gate_y, pad_poly, pad_poly);
-                    poly = poly.union(&Rect::new(gate_x - length / 2, poly.y0, gate_x + length / 2, poly.y1));
-                    let cut = Rect::centred(centre, gate_y, contact, contact);
-                    let big = metal.area() >= rules.metal1_area;
-                    let shapes = vec![(Layer::Metal1, metal), (Layer::Poly, poly), (Layer::Cont, cut)];
-                    push(&mut items, Element::Pad { column, shift }, shapes, 0, big);
+                    let (shapes, big) = pad_shapes(column, shift, gate_y);
+                    push(&mut items, Element::Pad { column, shift, level: 0 }, shapes, 0, big);
                 }
             }
         }
@@ -366,6 +370,24 @@ impl Frame {
                     (Layer::Metal2, Rect::new(x - m2_half, gate_y - m2_end, x + m2_half, gate_y + m2_end)),
                 ];
                 push(&mut items, Element::PadVia { column }, shapes, 0, false);
+            }
+        }
+
+        // Gate pads on the row beside the gate row; the route model keeps those that clear the
+        // placed diffusion, so that the gate row itself is free there for a Metal1 run.
+        for column in 0..columns {
+            for level in [-1i8, 1] {
+                let row = gate_row as i64 + level as i64;
+                if row < 0 || row as usize >= rows.len() {
+                    continue;
+                }
+                for shift in [-1i8, 0, 1] {
+                    if shift != 0 && !shifted_ok {
+                        continue;
+                    }
+                    let (shapes, big) = pad_shapes(column, shift, rows[row as usize]);
+                    push(&mut items, Element::Pad { column, shift, level }, shapes, 0, big);
+                }
             }
         }
 

@@ -5,7 +5,7 @@ use std::collections::BTreeMap;
 use crate::frame::{Element, Frame, Layer};
 use crate::geom::Rect;
 use crate::netlist::Kind;
-use crate::place;
+use crate::place::{self, Placement};
 use crate::problem::Problem;
 use crate::rules::Rules;
 use crate::solve::Solution;
@@ -75,6 +75,31 @@ impl Cell {
     }
 }
 
+/// Activ of every placed device, by device: the channel with the diffusion on both sides, which
+/// stops short of a narrower neighbour's gate by Gat.d.
+pub fn device_activ(problem: &Problem, rules: &Rules, frame: &Frame, placement: &Placement) -> BTreeMap<usize, Rect> {
+    let mut at: BTreeMap<(Kind, usize), usize> = BTreeMap::new();
+    for (device, fet) in problem.fets.iter().enumerate() {
+        at.insert((fet.kind, placement.slot[device]), device);
+    }
+    let reach = frame.half_pitch + rules.contact_size / 2 + rules.activ_over_contact;
+    let short_reach = 2 * frame.half_pitch - problem.length / 2 - rules.poly_to_activ;
+    let mut found = BTreeMap::new();
+    for (&(kind, column), &device) in &at {
+        let fet = &problem.fets[device];
+        let gate_x = frame.gate_x(column);
+        let (bottom, top) = match kind {
+            Kind::Nmos => (frame.nmos_bottom, frame.nmos_bottom + fet.width),
+            Kind::Pmos => (frame.pmos_top - fet.width, frame.pmos_top),
+        };
+        let narrower = |other: Option<&usize>| other.map_or(false, |&other| problem.fets[other].width < fet.width);
+        let left = if column > 0 && narrower(at.get(&(kind, column - 1))) { short_reach } else { reach };
+        let right = if narrower(at.get(&(kind, column + 1))) { short_reach } else { reach };
+        found.insert(device, Rect::new(gate_x - left, bottom, gate_x + right, top));
+    }
+    found
+}
+
 pub fn build(problem: &Problem, rules: &Rules, template: &Template, frame: &Frame, solution: &Solution) -> Result<Cell, String> {
     if solution.nets.len() != frame.items.len() || solution.placement.slot.len() != problem.fets.len() {
         return Err("the solution does not belong to this netlist and frame".into());
@@ -131,10 +156,8 @@ pub fn build(problem: &Problem, rules: &Rules, template: &Template, frame: &Fram
         Kind::Nmos => (frame.nmos_bottom, frame.nmos_bottom + width),
         Kind::Pmos => (frame.pmos_top - width, frame.pmos_top),
     };
-    let reach = frame.half_pitch + contact / 2 + rules.activ_over_contact;
     let contact_offset = crate::frame::contact_offset(rules, problem.length);
-    // a wider device stops short of a narrower neighbour's gate, by Gat.d
-    let short_reach = 2 * frame.half_pitch - half_length - rules.poly_to_activ;
+    let activ = device_activ(problem, rules, frame, placement);
 
     // diffusion beside the channels, by strip and diffusion column
     let mut pieces: Vec<(Kind, usize, Rect)> = Vec::new();
@@ -142,13 +165,11 @@ pub fn build(problem: &Problem, rules: &Rules, template: &Template, frame: &Fram
         let fet = &problem.fets[device];
         let gate_x = frame.gate_x(column);
         let (bottom, top) = strip_y(kind, fet.width);
-        let narrower = |other: Option<&usize>| other.map_or(false, |&other| problem.fets[other].width < fet.width);
-        let left = if column > 0 && narrower(at.get(&(kind, column - 1))) { short_reach } else { reach };
-        let right = if narrower(at.get(&(kind, column + 1))) { short_reach } else { reach };
-        cell.add(Mask::Activ, Rect::new(gate_x - left, bottom, gate_x + right, top));
+        let rect = activ[&device];
+        cell.add(Mask::Activ, rect);
         *cell.gate_area.entry(fet.gate).or_default() += Rect::new(gate_x - half_length, bottom, gate_x + half_length, top).area();
-        pieces.push((kind, column, Rect::new(gate_x - left, bottom, gate_x - half_length, top)));
-        pieces.push((kind, column + 1, Rect::new(gate_x + half_length, bottom, gate_x + right, top)));
+        pieces.push((kind, column, Rect::new(rect.x0, bottom, gate_x - half_length, top)));
+        pieces.push((kind, column + 1, Rect::new(gate_x + half_length, bottom, rect.x1, top)));
         let (poly_bottom, poly_top) = match kind {
             Kind::Nmos => (bottom - rules.poly_endcap, gate_y),
             Kind::Pmos => (gate_y, top + rules.poly_endcap),

@@ -71,6 +71,12 @@ fn space(rules: &Rules, layer: Layer) -> i64 {
     }
 }
 
+/// A gate contact keeps Cnt.e from every diffusion, and its poly keeps Gat.d.
+fn clears_diffusion(item: &crate::frame::Item, activ: &[Rect], rules: &Rules) -> bool {
+    let keeps = |layer: Layer, space: i64| item.rects(layer).all(|rect| activ.iter().all(|other| !rect.touches(other) && rect.distance(other) >= space as f64));
+    keeps(Layer::Cont, rules.gate_contact_to_activ) && keeps(Layer::Poly, rules.poly_to_activ)
+}
+
 pub fn model(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placement) -> Result<Model, String> {
     model_for(problem, frame, rules, placement, None)
 }
@@ -112,6 +118,7 @@ pub fn model_for(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Pl
         .collect();
 
     // CANDIDATE NETS
+    let activ: Vec<Rect> = crate::layout::device_activ(problem, rules, frame, placement).into_values().collect();
     let candidates: Vec<Vec<usize>> = items
         .iter()
         .map(|item| match item.element {
@@ -122,15 +129,23 @@ pub fn model_for(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Pl
                 _ => vec![],
             },
             Element::Strap { column, kind, .. } => region_at(column, kind).map(|region| vec![region.net]).unwrap_or_default(),
-            Element::Pad { column, shift } => {
+            Element::Pad { column, shift, level } => {
                 // a pad on the diffusion column needs the gate column beyond it empty
                 let beyond = match shift {
                     -2 => column.checked_sub(1).map_or(false, |next| gates.contains_key(&next)),
                     2 => gates.contains_key(&(column + 1)),
                     _ => false,
                 };
+                // a pad off the gate row sits on the gate line of its own strip, clear of all diffusion
+                let strip = match level {
+                    -1 => Some(Kind::Nmos),
+                    1 => Some(Kind::Pmos),
+                    _ => None,
+                };
+                let on_line = strip.map_or(true, |kind| problem.fets.iter().enumerate().any(|(device, fet)| fet.kind == kind && placement.slot[device] == column));
+                let clear = level == 0 || clears_diffusion(item, &activ, rules);
                 match gates.get(&column) {
-                    Some(&gate) if !beyond => vec![gate],
+                    Some(&gate) if !beyond && on_line && clear => vec![gate],
                     _ => vec![],
                 }
             }
