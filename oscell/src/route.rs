@@ -307,7 +307,8 @@ pub fn model_for(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Pl
 
     // NO LOOSE WIRE: a used wire touches two shapes of its net, or one terminal (a stub that
     // grows a pad or reaches a pin); a via lands on Metal1 of its net
-    let terminal: Vec<bool> = items.iter().map(|item| matches!(item.element, Element::Strap { .. } | Element::Pad { .. })).collect();
+    // a via stacked on a pad counts as the pad, so that a short Metal2 run may grow it to M2.e
+    let terminal: Vec<bool> = items.iter().map(|item| matches!(item.element, Element::Strap { .. } | Element::Pad { .. } | Element::PadVia { .. })).collect();
     for (element, item) in items.iter().enumerate() {
         if !matches!(item.element, Element::Row { .. } | Element::Column { .. } | Element::Via { .. } | Element::PadVia { .. } | Element::Jumper { .. } | Element::Span { .. }) {
             continue;

@@ -450,3 +450,82 @@ fn no_room_in_turn_is_undecided() {
     let (either, _) = route::route_ilp(&setup.problem, &frame, &setup.rules, &placement, &root.join("build/either.mps"), 60_000, 20).unwrap();
     assert!(matches!(either, Outcome::Unroutable), "{either:?}");
 }
+
+/// An inverter of the given widths in nm, as the only cell of a scratch project.
+fn sized_inverter(name: &str, nmos: i64, pmos: i64) -> (PathBuf, solve::Setup) {
+    let root = scratch(name, "inv.cdl");
+    let path = root.join("cells/inv/inv.cdl");
+    let text = std::fs::read_to_string(&path).unwrap();
+    let text = text.replace("w=740.00n", &format!("w={nmos}.00n")).replace("w=1.12u", &format!("w={pmos}.00n"));
+    std::fs::write(&path, text).unwrap();
+    let setup = solve::load(&root, "inv", "ihp-sg13g2").unwrap();
+    (root, setup)
+}
+
+/// Levels (-1, 1) at which the route model offers the inverter's gate pad beside the gate row.
+fn side_levels(setup: &solve::Setup) -> Vec<i8> {
+    let frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, 3, true).unwrap();
+    let placement = oscell::place::Placement { slot: vec![0, 0], flip: vec![false, false] };
+    let model = oscell::route::model(&setup.problem, &frame, &setup.rules, &placement).unwrap();
+    let mut levels: Vec<i8> = frame
+        .items
+        .iter()
+        .enumerate()
+        .filter_map(|(element, item)| match item.element {
+            Element::Pad { level, .. } if level != 0 && !model.candidates[element].is_empty() => Some(level),
+            _ => None,
+        })
+        .collect();
+    levels.sort();
+    levels.dedup();
+    levels
+}
+
+#[test]
+fn pads_beside_the_gate_row_keep_clear_of_diffusion() {
+    // Cnt.e of 0.14 um puts the last NMOS top at 1.04 um and the last PMOS bottom at 2.32 um,
+    // so 0.56 um and 0.98 um are the widest devices with a pad beside the gate row
+    let (_, narrow) = sized_inverter("levels-narrow", 560, 980);
+    assert_eq!(side_levels(&narrow), vec![-1, 1]);
+    let (_, nmos_wide) = sized_inverter("levels-nmos", 565, 980);
+    assert_eq!(side_levels(&nmos_wide), vec![1]);
+    let (_, pmos_wide) = sized_inverter("levels-pmos", 560, 985);
+    assert_eq!(side_levels(&pmos_wide), vec![-1]);
+    let (_, kit) = sized_inverter("levels-kit", 740, 1120);
+    assert_eq!(side_levels(&kit), Vec::<i8>::new());
+}
+
+#[test]
+fn via_on_a_pad_needs_a_metal2_run() {
+    use oscell::session::Session;
+
+    // the stacked via's own Metal2 is under M2.e, so it stands only with a run on the gate row
+    let (root, setup, frame, placement) = inv2_placement("pad-via", true);
+    let model = oscell::route::model(&setup.problem, &frame, &setup.rules, &placement).unwrap();
+    let (element, net) = frame
+        .items
+        .iter()
+        .enumerate()
+        .find_map(|(element, item)| match item.element {
+            Element::PadVia { .. } => model.candidates[element].first().map(|&net| (element, net)),
+            _ => None,
+        })
+        .unwrap();
+    let spans: Vec<String> = frame
+        .items
+        .iter()
+        .enumerate()
+        .filter(|(other, item)| matches!(item.element, Element::Span { .. } | Element::Jumper { .. }) && !model.candidates[*other].is_empty())
+        .map(|(other, _)| format!("(not used{other})"))
+        .collect();
+    for (with_runs, expected) in [(true, Answer::Sat), (false, Answer::Unsat)] {
+        let mut session = Session::start(&root.join(format!("build/pad_via_{with_runs}.smt2"))).unwrap();
+        session.send(&model.text).unwrap();
+        session.send(&format!("(assert u{element}_{net})")).unwrap();
+        if !with_runs {
+            session.send(&format!("(assert (and {}))", spans.join(" "))).unwrap();
+        }
+        let (answer, _) = session.check(40_000_000).unwrap();
+        assert_eq!(answer, expected, "runs allowed: {with_runs}");
+    }
+}
