@@ -389,4 +389,23 @@ mod tests {
         assert!(read_summary("CpSolverResponse summary:\nstatus: OPTIMAL\n").is_err());
         assert!(read_summary("CpSolverResponse summary:\nstatus: MODEL_INVALID\ndeterministic_time: 0\n").is_err());
     }
+
+    #[test]
+    fn hint_of_an_unknown_variable_fails() {
+        let folder = std::env::temp_dir().join(format!("oscell-{}-hint", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let error = solve_from(&pair(), &folder.join("pair.mps"), 1000, &[("z".into(), 1)]).unwrap_err();
+        assert!(error.contains("the hint names z"), "{error}");
+    }
+
+    #[test]
+    fn hinted_answer_is_the_optimum() {
+        // the hint is the worse of the two answers, and CP-SAT still proves the better one
+        let folder = std::env::temp_dir().join(format!("oscell-{}-hinted", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let answer = solve_from(&pair(), &folder.join("pair.mps"), 10_000, &[("x".into(), 0), ("y".into(), 1)]).unwrap();
+        assert_eq!(answer.status, Status::Optimal);
+        assert_eq!(answer.values, [1, 0]);
+        assert!(folder.join("pair.hint.sol").exists());
+    }
 }
