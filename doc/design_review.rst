@@ -354,10 +354,10 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        the placement query itself undecided at 40M rlimit. The kit's a221oi_1 takes 8 sites
        with Metal1 alone.
      - breaks
-     - None yet. The remedy is the denser frame of hand layouts (gate contacts at more than one
-       height, a gate gap widened where Metal1 must cross, poly bends between an NMOS and a
-       PMOS gate of one net), one freedom at a time through the drawn checks, and ``solve.order``
-       groups for the larger cells. It is needed before osc_mfa_1 (step 3).
+     - Partly built. Gate pads may now sit on the row beside the gate row, and a via may be
+       stacked on a pad (V10). Wider gate gaps, poly bends between an NMOS and a PMOS gate of
+       one net, and ``solve.order`` groups for the larger cells are not built. osc_mfa_1 still
+       has no layout (V8, V9).
      - ``scale:aoi221``, ``scale:mfa28`` and ``scale:dffr30`` in ``signoff/pending`` with their
        counts; ``doc/studies/backends.rst``.
    * - V7
@@ -371,3 +371,63 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
      - ``oscell/tests/solver.rs`` (``an_ordered_search_proves_nothing_about_a_width``: inv with
        MN0 ordered before MP0 has no ordered placement at 3 sites, which is undecided, and
        the proof fails).
+   * - V8
+     - All eleven routed nets of osc_mfa_1 at once find no routing on hand-made placements in
+       the order of the mirror adder's Euler paths, at 17 sites (no empty column inside) and at
+       19, 21 and 25 sites (empty columns before the S inverter, between the carry and the sum,
+       and between the carry's two B devices). CP-SAT gave no answer in any run we made, with
+       or without the objective, each stopped at its count or after up to 30 minutes on one
+       core, and none in 120 units with its interleaved LNS workers on one thread. z3 stopped
+       at its 40M check limit on the 19, 21 and 25-site placements.
+       A probe build that held each net within one gate pitch of its terminals proved the
+       17-site placement unroutable in 454 units. Before presolve, 45,950 of the 17-site
+       model's variables are flows; after it, the 19-site model holds 38,510 variables and
+       115,103 constraints.
+     - breaks
+     - When all nets at once are undecided within a quarter of a placement's count, the ILP
+       back end routes one net at a time, the nets with the most terminals first (V9). The
+       answer meets the whole model, and a build replays it in z3 as any other.
+     - ``oscell/tests/solver.rs`` (``nets_in_turn_give_a_routing_that_the_whole_model_accepts``
+       on inv2, replayed by z3; ``no_room_in_turn_is_undecided``: a Metal1 placement of inv2
+       that all nets at once prove unroutable is undecided in turn); ``unbuilt:cell:osc_mfa_1``
+       in ``signoff/pending``.
+   * - V9
+     - Routed in turn, osc_mfa_1 stops at the third to the eighth net on every placement tried
+       above, in four net orders, with 4 or 15 units for each net. The nets routed first box in
+       the pads of a later one: on the 25-site placement, after B and CO_N, a probe found that
+       one pad of A had a single open shift, cut off from the other three pads of A. Routing
+       the blocked net again together with all the nets before it, from a hint of their wires,
+       sometimes works (A with the seven nets before it at 19 sites, in 32 units), but the next
+       net then stops the same way.
+     - breaks
+     - None yet. A later net keeps its terminals and one wire touching each, which is not
+       enough to keep a way out. Candidates are a pass that fixes the pads and their first
+       wires for all nets together before any net is joined, and ripping up only the nets that
+       block the failing one.
+     - ``unbuilt:cell:osc_mfa_1`` in ``signoff/pending``.
+   * - V10
+     - A gate pad on the gate row can leave only by the gate column above or below it, or
+       along the gate row to a neighbour of its own net, so a row of gate columns leaves the
+       pads few ways out (S2, V6).
+     - costs
+     - Two elements are added at the end of the frame, so that recorded routings keep their
+       element numbers. A gate pad may sit on the row beside the gate row where every placed
+       Activ keeps Cnt.e from its contact and Gat.d from its poly, which allows NMOS up to
+       0.56 um and PMOS up to 0.98 um in and beside its column. A via may be stacked on a
+       centred pad, with its Metal2 carried on by a run along the gate row. No committed
+       layout uses either yet, so CI checks neither in ``drc`` or ``lvs``, and both stand in
+       ``signoff/pending``. One probe, an inverter of 0.42 and 0.84 um built by a probe binary
+       that offered no pad on the gate row, came out at 3 sites with its pad on the row below,
+       shifted right, and passed ``drc`` and ``lvs`` of ``signoff run``.
+     - ``oscell/tests/solver.rs`` (``pads_beside_the_gate_row_keep_clear_of_diffusion``: 0.56
+       and 0.98 um are offered, 0.565 and 0.985 um are not; ``via_on_a_pad_needs_a_metal2_run``:
+       a stacked via with every Metal2 run forbidden is unsat in z3, and sat with them).
+   * - V11
+     - The kit's Liberty gives sg13g2_a22oi_1 an area of 10.8486 um2 in every corner file,
+       where its LEF size gives 2.88 x 3.78 = 10.8864 um2. A sum of Liberty areas for the
+       kit-cell full adder of ``benches/kit_full_adder.sp`` comes to 45.3222 um2 instead of
+       45.36 um2.
+     - costs
+     - The kit's files are not ours to change. The adder's area is taken from the LEF sizes in
+       ``benches/kit_full_adder.toml``, and the finding stands in ``signoff/pending``.
+     - ``tests/python/test_kit_full_adder.py`` (LEF widths and area).
