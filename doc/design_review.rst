@@ -398,7 +398,12 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        one pad of A had a single open shift, cut off from the other three pads of A. Routing
        the blocked net again together with all the nets before it, from a hint of their wires,
        sometimes works (A with the seven nets before it at 19 sites, in 32 units), but the next
-       net then stops the same way.
+       net then stops the same way. At 19 sites the pad of A beside CO_N's diffusion is boxed
+       in by CO_N, whose NMOS and PMOS diffusion must meet across the gate row between the
+       pads of A and CI. With an empty column beside each CO_N and S_N diffusion (20 and 21
+       sites), CO_N and S_N route first and then cut B's pads into two groups. With every
+       device at most 0.56 um (NMOS) and 0.98 um (PMOS), so that every pad may leave the gate
+       row, A still stops after B and CO_N at 17, 19 and 21 sites.
      - breaks
      - None yet. A later net keeps its terminals and one wire touching each, which is not
        enough to keep a way out. Candidates are a pass that fixes the pads and their first
@@ -418,10 +423,14 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        layout uses either yet, so CI checks neither in ``drc`` or ``lvs``, and both stand in
        ``signoff/pending``. One probe, an inverter of 0.42 and 0.84 um built by a probe binary
        that offered no pad on the gate row, came out at 3 sites with its pad on the row below,
-       shifted right, and passed ``drc`` and ``lvs`` of ``signoff run``.
+       shifted right, and passed ``drc`` and ``lvs`` of ``signoff run``. With devices of 0.42 and
+       0.84 um, two inverters now route at 4 sites on Metal1 alone, where those of the kit's
+       widths need Metal2.
      - ``oscell/tests/solver.rs`` (``pads_beside_the_gate_row_keep_clear_of_diffusion``: 0.56
        and 0.98 um are offered, 0.565 and 0.985 um are not; ``via_on_a_pad_needs_a_metal2_run``:
-       a stacked via with every Metal2 run forbidden is unsat in z3, and sat with them).
+       a stacked via with every Metal2 run forbidden is unsat in z3, and sat with them;
+       ``narrow_inverters_cross_on_metal1_alone``: inv2 of 0.42 and 0.84 um at 4 sites on
+       Metal1, with a pad beside the gate row).
    * - V11
      - The kit's Liberty gives sg13g2_a22oi_1 an area of 10.8486 um2 in every corner file,
        where its LEF size gives 2.88 x 3.78 = 10.8864 um2. A sum of Liberty areas for the

@@ -529,3 +529,20 @@ fn via_on_a_pad_needs_a_metal2_run() {
         assert_eq!(answer, expected, "runs allowed: {with_runs}");
     }
 }
+
+#[test]
+fn narrow_inverters_cross_on_metal1_alone() {
+    // devices narrow enough for a pad beside the gate row leave the gate row to Metal1, so two
+    // inverters need no Metal2 at 4 sites, where those of the kit's widths do
+    let root = scratch("narrow-inverters", "inv2.cdl");
+    let path = root.join("cells/inv2/inv2.cdl");
+    let text = std::fs::read_to_string(&path).unwrap().replace("w=740.00n", "w=420.00n").replace("w=1.12u", "w=840.00n");
+    std::fs::write(&path, text).unwrap();
+    let replayed = resolve_and_build(&root, "inv2");
+    assert_eq!(replayed.solution.sites, 4);
+    assert!(!replayed.solution.metal2);
+    let setup = solve::load(&root, "inv2", "ihp-sg13g2").unwrap();
+    let frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, 4, false).unwrap();
+    let beside = replayed.solution.nets.iter().enumerate().any(|(element, &net)| net > 0 && matches!(frame.items[element].element, Element::Pad { level, .. } if level != 0));
+    assert!(beside, "no pad beside the gate row");
+}
