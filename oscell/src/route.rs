@@ -849,10 +849,11 @@ const TURN_METAL1_WEIGHT: i64 = 3;
 /// Count of one CP-SAT call for each net in turn, which takes the best answer found by then.
 const TURN_CALL_LIMIT: u64 = 4_000;
 
-/// Nets in turn, the widest first, each in the model of the nets before it with their wires
-/// fixed. A net that finds no room is routed again together with the nets before it. No routing
-/// is proved impossible this way, so a net that finds no room with them either leaves the
-/// placement undecided. The last model holds every net, so its answer meets the whole model.
+/// Nets in turn, those with the most terminals first, each in the model of the nets before it
+/// with their wires fixed. A net that finds no room is routed again together with the nets
+/// before it. No routing is proved impossible this way, so a net that finds no room with them
+/// either leaves the placement undecided. The last model holds every net, so its answer meets
+/// the whole model.
 pub fn route_in_turn(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placement, path: &Path, limit: u64, rounds: usize) -> Result<(Outcome, u64), String> {
     let full = model(problem, frame, rules, placement)?;
     let position = |element: usize| frame.items[element].shapes.iter().map(|(_, rect)| rect.x0 + rect.x1).min().unwrap_or(0);
