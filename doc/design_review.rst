@@ -392,7 +392,7 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        that all nets at once prove unroutable is undecided in turn); ``unbuilt:cell:osc_mfa_1``
        in ``signoff/pending``.
    * - V9
-     - Routed in turn, osc_mfa_1 stops at the third to the eighth net on every placement tried
+     - Routed in turn, osc_mfa_1 stops at the second to the ninth net on every placement tried
        above, in four net orders, with 4 or 15 units for each net. The nets routed first box in
        the pads of a later one: on the 25-site placement, after B and CO_N, a probe found that
        one pad of A had a single open shift, cut off from the other three pads of A. Routing
