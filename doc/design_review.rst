@@ -403,12 +403,15 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        pads of A and CI. With an empty column beside each CO_N and S_N diffusion (20 and 21
        sites), CO_N and S_N route first and then cut B's pads into two groups. With every
        device at most 0.56 um (NMOS) and 0.98 um (PMOS), so that every pad may leave the gate
-       row, A still stops after B and CO_N at 17, 19 and 21 sites.
+       row, A still stops after B and CO_N at 17, 19 and 21 sites. A probe build that kept a
+       way out to Metal2 for every terminal of the nets after the turn (a wire, a via and a
+       Metal2 run) stopped at A after B and CO_N at 17, 19 and 25 sites, and at B at 21 sites,
+       so the earlier nets cut the later ones off in Metal2 as well.
      - breaks
      - None yet. A later net keeps its terminals and one wire touching each, which is not
-       enough to keep a way out. Candidates are a pass that fixes the pads and their first
-       wires for all nets together before any net is joined, and ripping up only the nets that
-       block the failing one.
+       enough to keep a way out, and a way out to Metal2 is not enough either. The remedy is a
+       router that lets nets share elements at a rising cost until they agree (negotiated
+       congestion), whose answer CP-SAT then completes from a hint.
      - ``unbuilt:cell:osc_mfa_1`` in ``signoff/pending``.
    * - V10
      - A gate pad on the gate row can leave only by the gate column above or below it, or
