@@ -29,8 +29,6 @@ pub enum Element {
     /// the next gate allows (-1, 1), or onto the diffusion column where the next column is empty (-2, 2);
     /// on the gate row (level 0), or on the row next to it over a strip whose devices leave room (-1, 1).
     Pad { column: usize, shift: i8, level: i8 },
-    /// Via1 stacked on a centred gate contact, with its Metal2 on the gate row.
-    PadVia { column: usize },
     /// Via1 on an inner Metal2 lane, Metal2 between rows r and r+1, and Metal2 between lanes l and l+1.
     Via { lane: usize, row: usize },
     Jumper { lane: usize, row: usize },
@@ -359,22 +357,9 @@ impl Frame {
             }
         }
 
-        // a gate pad reaches Metal2 straight up, so that it needs no Metal1 stub over the strips;
-        // these come last so that the element numbers of recorded routings stay as they are
-        if metal2 {
-            for column in 0..columns {
-                let x = slot_x(2 * column + 1);
-                let shapes = vec![
-                    (Layer::Metal1, Rect::new(x - landing_x, gate_y - landing_y, x + landing_x, gate_y + landing_y)),
-                    (Layer::Via1, Rect::centred(x, gate_y, via, via)),
-                    (Layer::Metal2, Rect::new(x - m2_half, gate_y - m2_end, x + m2_half, gate_y + m2_end)),
-                ];
-                push(&mut items, Element::PadVia { column }, shapes, 0, false);
-            }
-        }
-
         // Gate pads on the row beside the gate row; the route model keeps those that clear the
-        // placed diffusion, so that the gate row itself is free there for a Metal1 run.
+        // placed diffusion, so that the gate row itself is free there for a Metal1 run. They
+        // come last so that the element numbers of recorded routings stay as they are.
         for column in 0..columns {
             for level in [-1i8, 1] {
                 let row = gate_row as i64 + level as i64;

@@ -284,11 +284,6 @@ pub fn check(model: &Model, values: &[i64]) -> Result<(), String> {
 
 /// Runs CP-SAT on one worker within a deterministic-time limit given in thousandths.
 pub fn solve(model: &Model, path: &Path, limit: u64) -> Result<Answer, String> {
-    solve_from(model, path, limit, &[])
-}
-
-/// As `solve`, with a hint of named variables and their values that CP-SAT tries first.
-pub fn solve_from(model: &Model, path: &Path, limit: u64, hint: &[(String, i64)]) -> Result<Answer, String> {
     let stem = path.with_extension("");
     let title = stem.file_name().and_then(|name| name.to_str()).unwrap_or("model").to_string();
     std::fs::write(path, model.mps(&title)).map_err(|error| format!("{}: {error}", path.display()))?;
@@ -296,21 +291,11 @@ pub fn solve_from(model: &Model, path: &Path, limit: u64, hint: &[(String, i64)]
     let _ = std::fs::remove_file(&solution);
     let solver = binary();
     let params = format!("num_workers:1,random_seed:1,max_deterministic_time:{}", limit as f64 / 1000.0);
-    let mut command = Command::new(&solver);
-    command.arg("--input").arg(path).args(["--solver", "sat", "--num_threads", "1", "--params", &params, "--sol_file"]).arg(&solution);
-    if !hint.is_empty() {
-        let hint_path = stem.with_extension("hint.sol");
-        let mut text = String::new();
-        for (name, value) in hint {
-            if model.index(name).is_none() {
-                return Err(format!("the hint names {name}, which is not a variable of {}", path.display()));
-            }
-            text += &format!("{name} {value}\n");
-        }
-        std::fs::write(&hint_path, text).map_err(|error| format!("{}: {error}", hint_path.display()))?;
-        command.arg("--sol_hint").arg(&hint_path);
-    }
-    let output = command
+    let output = Command::new(&solver)
+        .arg("--input")
+        .arg(path)
+        .args(["--solver", "sat", "--num_threads", "1", "--params", &params, "--sol_file"])
+        .arg(&solution)
         .output()
         .map_err(|error| format!("cannot run the ILP solver '{solver}': {error}"))?;
     let stdout = String::from_utf8_lossy(&output.stdout).to_string();
@@ -388,24 +373,5 @@ mod tests {
         assert!(read_summary("").is_err());
         assert!(read_summary("CpSolverResponse summary:\nstatus: OPTIMAL\n").is_err());
         assert!(read_summary("CpSolverResponse summary:\nstatus: MODEL_INVALID\ndeterministic_time: 0\n").is_err());
-    }
-
-    #[test]
-    fn hint_of_an_unknown_variable_fails() {
-        let folder = std::env::temp_dir().join(format!("oscell-{}-hint", std::process::id()));
-        std::fs::create_dir_all(&folder).unwrap();
-        let error = solve_from(&pair(), &folder.join("pair.mps"), 1000, &[("z".into(), 1)]).unwrap_err();
-        assert!(error.contains("the hint names z"), "{error}");
-    }
-
-    #[test]
-    fn hinted_answer_is_the_optimum() {
-        // the hint is the worse of the two answers, and CP-SAT still proves the better one
-        let folder = std::env::temp_dir().join(format!("oscell-{}-hinted", std::process::id()));
-        std::fs::create_dir_all(&folder).unwrap();
-        let answer = solve_from(&pair(), &folder.join("pair.mps"), 10_000, &[("x".into(), 0), ("y".into(), 1)]).unwrap();
-        assert_eq!(answer.status, Status::Optimal);
-        assert_eq!(answer.values, [1, 0]);
-        assert!(folder.join("pair.hint.sol").exists());
     }
 }

@@ -78,20 +78,6 @@ fn clears_diffusion(item: &crate::frame::Item, activ: &[Rect], rules: &Rules) ->
 }
 
 pub fn model(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placement) -> Result<Model, String> {
-    model_for(problem, frame, rules, placement, None)
-}
-
-/// One step of routing nets in turn: the nets being routed, and the wires of those before them.
-pub struct Turn {
-    pub nets: BTreeSet<usize>,
-    pub done: BTreeSet<(usize, usize)>,
-    pub done_nets: BTreeSet<usize>,
-}
-
-/// The routing model, or, for a turn, the model of its net with the nets before it on their
-/// wires. A net after it keeps its terminals with the wires that touch them, so that the nets
-/// routed first leave room for its stubs, but it is not connected yet.
-pub fn model_for(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placement, turn: Option<&Turn>) -> Result<Model, String> {
     let items = &frame.items;
     let count = items.len();
     let regions = place::regions(problem, frame.columns, placement)?;
@@ -149,53 +135,10 @@ pub fn model_for(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Pl
                     _ => vec![],
                 }
             }
-            Element::PadVia { column } => gates.get(&column).map(|&gate| vec![gate]).unwrap_or_default(),
             Element::Access { .. } => problem.signal_ports(),
             _ => routed.clone(),
         })
         .collect();
-    let mut candidates = candidates;
-    let connected = |net: usize| turn.map_or(true, |turn| turn.nets.contains(&net) || turn.done_nets.contains(&net));
-    if let Some(turn) = turn {
-        let stubs: BTreeSet<(usize, usize)> = groups
-            .iter()
-            .filter(|(net, _)| !connected(**net))
-            .flat_map(|(&net, list)| list.iter().flatten().map(move |&element| (element, net)))
-            .flat_map(|(terminal, net)| {
-                (0..count)
-                    .filter(move |&wire| items[wire].rects(Layer::Metal1).any(|a| items[terminal].rects(Layer::Metal1).any(|b| a.touches(b))))
-                    .map(move |wire| (wire, net))
-            })
-            .collect();
-        // and the Metal2 run over a via stacked on one of its pads
-        let mut stubs = stubs;
-        for (column, &gate) in &gates {
-            if connected(gate) {
-                continue;
-            }
-            let Some(stacked) = frame.find(Element::PadVia { column: *column }) else { continue };
-            for (element, item) in items.iter().enumerate() {
-                if matches!(item.element, Element::Span { .. }) && item.rects(Layer::Metal2).any(|a| items[stacked].rects(Layer::Metal2).any(|b| a.touches(b))) {
-                    stubs.insert((element, gate));
-                }
-            }
-        }
-        for (element, item) in items.iter().enumerate() {
-            if !matches!(item.element, Element::Row { .. } | Element::Column { .. } | Element::Via { .. } | Element::Jumper { .. } | Element::Span { .. } | Element::Access { .. }) {
-                continue;
-            }
-            let is_access = matches!(item.element, Element::Access { .. });
-            candidates[element].retain(|&net| {
-                if turn.nets.contains(&net) {
-                    true
-                } else if turn.done_nets.contains(&net) {
-                    turn.done.contains(&(element, net))
-                } else {
-                    !is_access && stubs.contains(&(element, net))
-                }
-            });
-        }
-    }
     let rails: Vec<bool> = items.iter().map(|item| matches!(item.element, Element::Rail(_))).collect();
     let access: Vec<bool> = items.iter().map(|item| matches!(item.element, Element::Access { .. })).collect();
     let u = |element: usize, net: usize| -> Literal {
@@ -307,10 +250,9 @@ pub fn model_for(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Pl
 
     // NO LOOSE WIRE: a used wire touches two shapes of its net, or one terminal (a stub that
     // grows a pad or reaches a pin); a via lands on Metal1 of its net
-    // a via stacked on a pad counts as the pad, so that a short Metal2 run may grow it to M2.e
-    let terminal: Vec<bool> = items.iter().map(|item| matches!(item.element, Element::Strap { .. } | Element::Pad { .. } | Element::PadVia { .. })).collect();
+    let terminal: Vec<bool> = items.iter().map(|item| matches!(item.element, Element::Strap { .. } | Element::Pad { .. })).collect();
     for (element, item) in items.iter().enumerate() {
-        if !matches!(item.element, Element::Row { .. } | Element::Column { .. } | Element::Via { .. } | Element::PadVia { .. } | Element::Jumper { .. } | Element::Span { .. }) {
+        if !matches!(item.element, Element::Row { .. } | Element::Column { .. } | Element::Via { .. } | Element::Jumper { .. } | Element::Span { .. }) {
             continue;
         }
         for &net in &candidates[element] {
@@ -320,21 +262,10 @@ pub fn model_for(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Pl
                 .map(|&other| (u(other, net), if terminal[other] { 2 } else { 1 }))
                 .collect();
             constraints.push(Constraint::Loose { wire: u(element, net), near });
-            if matches!(item.element, Element::Via { .. } | Element::PadVia { .. }) {
+            if matches!(item.element, Element::Via { .. }) {
                 let mut landing = vec![u(element, net).not()];
                 landing.extend(adjacent_metal1[element].iter().map(|&other| u(other, net)));
                 constraints.push(Constraint::Clause(landing));
-            }
-            // the Metal2 of a via on a pad is too small alone, so a Metal2 run takes it on
-            if matches!(item.element, Element::PadVia { .. }) {
-                let mut run = vec![u(element, net).not()];
-                run.extend(
-                    adjacent[element]
-                        .iter()
-                        .filter(|&&other| matches!(items[other].element, Element::Span { .. } | Element::Jumper { .. }))
-                        .map(|&other| u(other, net)),
-                );
-                constraints.push(Constraint::Clause(run));
             }
         }
     }
@@ -373,11 +304,9 @@ pub fn model_for(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Pl
                 .into_iter()
                 .filter(|&other| other != element && !(is_via && matches!(items[other].element, Element::Via { .. })))
                 .collect();
-            // a run may also end on a via stacked on a pad that it passes
-            let stacked: Vec<usize> = adjacent[element].iter().copied().filter(|&other| matches!(items[other].element, Element::PadVia { .. })).collect();
             for &net in &candidates[element] {
                 let mut options = vec![u(element, net).not()];
-                options.extend(list.iter().chain(&stacked).map(|&end| u(end, net)));
+                options.extend(list.iter().map(|&end| u(end, net)));
                 constraints.push(Constraint::Clause(options));
             }
         }
@@ -398,7 +327,7 @@ pub fn model_for(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Pl
             }
         }
     }
-    for net in problem.signal_ports().into_iter().filter(|&net| connected(net)) {
+    for net in problem.signal_ports() {
         let claims: Vec<Literal> = (0..count).filter(|&element| access[element]).map(|element| u(element, net)).collect();
         constraints.push(Constraint::Clause(claims));
     }
@@ -410,10 +339,7 @@ pub fn model_for(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Pl
         .collect();
     let total_wire: i64 = items.iter().map(|item| item.cost).sum::<i64>() + 1;
 
-    let groups = groups
-        .into_iter()
-        .filter(|(net, _)| routed.contains(net) && connected(*net))
-        .collect();
+    let groups = groups.into_iter().filter(|(net, _)| routed.contains(net)).collect();
     let header = format!("; {} routing at {} sites, placement {:?} {:?}", problem.cell, frame.sites, placement.slot, placement.flip);
     let mut model = Model { text: String::new(), constraints, candidates, adjacent, adjacent_metal1, groups, access, rails, costs, total_wire };
     model.text = smt_model(&model, &header);
@@ -685,11 +611,6 @@ pub fn route(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
 /// net from its first terminal to the others, and the objective. A piece of wire that joins no
 /// terminal is not ruled out by the flow; the cuts catch one in an answer.
 pub fn ilp_model(model: &Model, extra: &[Constraint]) -> ilp::Model {
-    ilp_model_weighted(model, extra, None)
-}
-
-/// Routing rows with the objective's weights of Metal1 and Metal2 length given, where they are.
-fn ilp_model_weighted(model: &Model, extra: &[Constraint], weights: Option<(i64, i64)>) -> ilp::Model {
     let mut rows = ilp::Model::default();
     let mut index: BTreeMap<(usize, usize), usize> = BTreeMap::new();
     let mut by_element: Vec<Vec<usize>> = vec![Vec::new(); model.candidates.len()];
@@ -760,12 +681,7 @@ fn ilp_model_weighted(model: &Model, extra: &[Constraint], weights: Option<(i64,
     let unit = model.costs.iter().fold(0, |unit, cost| gcd(unit, cost.1)).max(1);
     let weight = model.costs.iter().filter(|cost| !cost.2).map(|cost| cost.1 / unit).sum::<i64>() + 1;
     for &(element, cost, metal2) in &model.costs {
-        let value = match (weights, metal2) {
-            (Some((_, metal2_weight)), true) => cost / unit * metal2_weight,
-            (Some((metal1_weight, _)), false) => cost / unit * metal1_weight,
-            (None, true) => cost / unit * weight,
-            (None, false) => cost / unit,
-        };
+        let value = if metal2 { cost / unit * weight } else { cost / unit };
         for &variable in &by_element[element] {
             rows.objective.push((variable, value));
         }
@@ -801,20 +717,10 @@ fn lengths(model: &Model, nets: &[usize]) -> (i64, i64) {
     (wire, metal2)
 }
 
-/// Routes one placement with CP-SAT within a deterministic-time limit in thousandths: all nets
-/// at once with a quarter of the limit, then, if that is undecided, one net at a time.
+/// Routes one placement with CP-SAT within a deterministic-time limit in thousandths. A Metal1
+/// island under M1.d, which can only form across Metal2, or a loop of wire that joins no
+/// terminal, is cut where an answer has one, and the model is run again.
 pub fn route_ilp(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placement, path: &Path, limit: u64, rounds: usize) -> Result<(Outcome, u64), String> {
-    let (outcome, spent) = route_jointly(problem, frame, rules, placement, path, limit / 4, rounds)?;
-    if !matches!(outcome, Outcome::Undecided(_)) {
-        return Ok((outcome, spent));
-    }
-    let (outcome, more) = route_in_turn(problem, frame, rules, placement, path, limit.saturating_sub(spent), rounds)?;
-    Ok((outcome, spent + more))
-}
-
-/// All nets in one model. A Metal1 island under M1.d, which can only form across Metal2, or a
-/// loop of wire that joins no terminal, is cut where an answer has one, and the model is run again.
-pub fn route_jointly(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placement, path: &Path, limit: u64, rounds: usize) -> Result<(Outcome, u64), String> {
     let model = model(problem, frame, rules, placement)?;
     let mut extra: Vec<Constraint> = Vec::new();
     let mut spent = 0u64;
@@ -843,109 +749,4 @@ pub fn route_jointly(problem: &Problem, frame: &Frame, rules: &Rules, placement:
         return Ok((Outcome::Routed(Routing { nets, cost, wire_length, metal2_length, optimal }), spent));
     }
     Ok((Outcome::Undecided(format!("count limit reached after {} island cuts", extra.len())), spent))
-}
-
-const TURN_METAL1_WEIGHT: i64 = 3;
-/// Count of one CP-SAT call for each net in turn, which takes the best answer found by then.
-const TURN_CALL_LIMIT: u64 = 4_000;
-
-/// Nets in turn, those with the most terminals first, each in the model of the nets before it
-/// with their wires fixed. A net that finds no room is routed again together with the nets
-/// before it. No routing is proved impossible this way, so a net that finds no room with them
-/// either leaves the placement undecided. The last model holds every net, so its answer meets
-/// the whole model.
-pub fn route_in_turn(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placement, path: &Path, limit: u64, rounds: usize) -> Result<(Outcome, u64), String> {
-    let full = model(problem, frame, rules, placement)?;
-    let position = |element: usize| frame.items[element].shapes.iter().map(|(_, rect)| rect.x0 + rect.x1).min().unwrap_or(0);
-    let mut order: Vec<(usize, i64, usize)> = full
-        .groups
-        .iter()
-        .map(|(&net, groups)| {
-            let places: Vec<i64> = groups.iter().flatten().map(|&element| position(element)).collect();
-            let spread = places.iter().max().unwrap_or(&0) - places.iter().min().unwrap_or(&0);
-            (groups.len(), spread, net)
-        })
-        .collect();
-    order.sort_by(|a, b| (b.0, b.1, a.2).cmp(&(a.0, a.1, b.2)));
-    let order: Vec<usize> = order.into_iter().map(|(_, _, net)| net).collect();
-
-    let mut spent = 0u64;
-    let mut last: Option<(Model, Vec<usize>)> = None;
-    let mut state = Turn { nets: BTreeSet::new(), done: BTreeSet::new(), done_nets: BTreeSet::new() };
-    for (step, &net) in order.iter().enumerate() {
-        let mut routed = None;
-        let mut hint: Vec<(usize, usize, i64)> = Vec::new();
-        for together in [false, true] {
-            state.nets = BTreeSet::from([net]);
-            if together {
-                // the wires of the nets before are a hint now, which CP-SAT repairs where it must
-                for element in 0..frame.items.len() {
-                    for &done in full.candidates[element].iter().filter(|done| state.done_nets.contains(done)) {
-                        if !full.rails[element] {
-                            hint.push((element, done, state.done.contains(&(element, done)) as i64));
-                        }
-                    }
-                }
-                state.nets.extend(state.done_nets.iter().copied());
-                state.done.clear();
-                state.done_nets.clear();
-            }
-            let model = model_for(problem, frame, rules, placement, Some(&state))?;
-            // the wires and terminals of the nets before stay as they are
-            let mut extra: Vec<Constraint> = Vec::new();
-            for element in 0..frame.items.len() {
-                for &done in model.candidates[element].iter().filter(|done| state.done_nets.contains(done)) {
-                    if !model.rails[element] {
-                        extra.push(Constraint::Clause(vec![Literal::Is(Atom::Carries(element, done), state.done.contains(&(element, done)))]));
-                    }
-                }
-            }
-            for round in 0..rounds {
-                if spent >= limit {
-                    break;
-                }
-                // Metal2 costs less here, so that long runs leave Metal1 to the nets after
-                let rows = ilp_model_weighted(&model, &extra, Some((TURN_METAL1_WEIGHT, 1)));
-                let file = path.with_file_name(format!("{}_net{step}_{}{round}.mps", path.file_stem().unwrap().to_string_lossy(), if together { "all" } else { "" }));
-                let named: Vec<(String, i64)> = hint
-                    .iter()
-                    .map(|&(element, done, value)| (format!("u{element}_{done}"), value))
-                    .filter(|(name, _)| rows.index(name).is_some())
-                    .collect();
-                let answer = ilp::solve_from(&rows, &file, (limit - spent).min(TURN_CALL_LIMIT * state.nets.len() as u64), &named)?;
-                spent += answer.count;
-                if !matches!(answer.status, ilp::Status::Optimal | ilp::Status::Feasible) {
-                    break;
-                }
-                let nets = nets_from(&model, problem, frame, &rows, &answer.values);
-                let found = cuts(&model, frame, rules, &nets);
-                if found.is_empty() {
-                    routed = Some((model, nets));
-                    break;
-                }
-                extra.extend(found);
-            }
-            if routed.is_some() || step == 0 {
-                break;
-            }
-        }
-        let Some((model, nets)) = routed else {
-            let reason = format!("net {} found no room, alone or with the {step} nets before it", problem.nets[net]);
-            return Ok((Outcome::Undecided(reason), spent));
-        };
-        for &routed_net in &state.nets {
-            state.done.extend((0..nets.len()).filter(|&element| nets[element] == routed_net + 1 && !full.rails[element]).map(|element| (element, routed_net)));
-            state.done_nets.insert(routed_net);
-        }
-        last = Some((model, nets));
-    }
-    let Some((model, nets)) = last else {
-        return route_jointly(problem, frame, rules, placement, path, limit, rounds);
-    };
-    if !cuts(&full, frame, rules, &nets).is_empty() || model.groups.len() != full.groups.len() {
-        return Err("routing in turn left the whole model unmet".into());
-    }
-    let (wire_length, metal2_length) = lengths(&full, &nets);
-    let cost = full.total_wire * metal2_length + wire_length;
-    Ok((Outcome::Routed(Routing { nets, cost, wire_length, metal2_length, optimal: false }), spent))
 }

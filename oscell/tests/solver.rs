@@ -411,46 +411,6 @@ fn an_ordered_search_proves_nothing_about_a_width() {
     assert!(!oscell(&root, &["proof", "inv"]).status.success());
 }
 
-/// inv2 at 4 sites on its first placement, on Metal1 alone or with Metal2.
-fn inv2_placement(name: &str, metal2: bool) -> (PathBuf, solve::Setup, Frame, oscell::place::Placement) {
-    let root = scratch(name, "inv2.cdl");
-    let setup = solve::load(&root, "inv2", "ihp-sg13g2").unwrap();
-    let frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, 4, metal2).unwrap();
-    let placement = oscell::place::Placement { slot: vec![1, 1, 0, 0], flip: vec![false, false, true, true] };
-    std::fs::create_dir_all(root.join("build")).unwrap();
-    (root, setup, frame, placement)
-}
-
-#[test]
-fn nets_in_turn_give_a_routing_that_the_whole_model_accepts() {
-    use oscell::route::{self, Outcome, Replay};
-
-    let (root, setup, frame, placement) = inv2_placement("turn-routed", true);
-    let (outcome, count) = route::route_in_turn(&setup.problem, &frame, &setup.rules, &placement, &root.join("build/turn.mps"), 60_000, 20).unwrap();
-    let Outcome::Routed(routing) = outcome else { panic!("not routed in turn: {outcome:?}") };
-    assert!(count > 0 && !routing.optimal);
-
-    // z3 checks the answer against the whole model, as a build replays it
-    let recorded: Vec<[usize; 2]> = routing.nets.iter().enumerate().filter(|(_, &net)| net > 0).map(|(element, &net)| [element, net]).collect();
-    let (replay, _) = route::replay(&setup.problem, &frame, &setup.rules, &placement, &recorded, &root.join("build/turn.smt2"), 40_000_000).unwrap();
-    assert!(matches!(replay, Replay::Accepted(_)), "{replay:?}");
-}
-
-#[test]
-fn no_room_in_turn_is_undecided() {
-    use oscell::route::{self, Outcome};
-
-    // both outputs must cross the gate row in Metal1, and only one can: all nets at once
-    // prove it, one net at a time cannot
-    let (root, setup, frame, placement) = inv2_placement("turn-blocked", false);
-    let (jointly, _) = route::route_jointly(&setup.problem, &frame, &setup.rules, &placement, &root.join("build/joint.mps"), 60_000, 20).unwrap();
-    assert!(matches!(jointly, Outcome::Unroutable), "{jointly:?}");
-    let (in_turn, _) = route::route_in_turn(&setup.problem, &frame, &setup.rules, &placement, &root.join("build/turn.mps"), 60_000, 20).unwrap();
-    assert!(matches!(in_turn, Outcome::Undecided(_)), "{in_turn:?}");
-    let (either, _) = route::route_ilp(&setup.problem, &frame, &setup.rules, &placement, &root.join("build/either.mps"), 60_000, 20).unwrap();
-    assert!(matches!(either, Outcome::Unroutable), "{either:?}");
-}
-
 /// An inverter of the given widths in nm, as the only cell of a scratch project.
 fn sized_inverter(name: &str, nmos: i64, pmos: i64) -> (PathBuf, solve::Setup) {
     let root = scratch(name, "inv.cdl");
@@ -493,41 +453,6 @@ fn pads_beside_the_gate_row_keep_clear_of_diffusion() {
     assert_eq!(side_levels(&pmos_wide), vec![-1]);
     let (_, kit) = sized_inverter("levels-kit", 740, 1120);
     assert_eq!(side_levels(&kit), Vec::<i8>::new());
-}
-
-#[test]
-fn via_on_a_pad_needs_a_metal2_run() {
-    use oscell::session::Session;
-
-    // the stacked via's own Metal2 is under M2.e, so it stands only with a run on the gate row
-    let (root, setup, frame, placement) = inv2_placement("pad-via", true);
-    let model = oscell::route::model(&setup.problem, &frame, &setup.rules, &placement).unwrap();
-    let (element, net) = frame
-        .items
-        .iter()
-        .enumerate()
-        .find_map(|(element, item)| match item.element {
-            Element::PadVia { .. } => model.candidates[element].first().map(|&net| (element, net)),
-            _ => None,
-        })
-        .unwrap();
-    let spans: Vec<String> = frame
-        .items
-        .iter()
-        .enumerate()
-        .filter(|(other, item)| matches!(item.element, Element::Span { .. } | Element::Jumper { .. }) && !model.candidates[*other].is_empty())
-        .map(|(other, _)| format!("(not used{other})"))
-        .collect();
-    for (with_runs, expected) in [(true, Answer::Sat), (false, Answer::Unsat)] {
-        let mut session = Session::start(&root.join(format!("build/pad_via_{with_runs}.smt2"))).unwrap();
-        session.send(&model.text).unwrap();
-        session.send(&format!("(assert u{element}_{net})")).unwrap();
-        if !with_runs {
-            session.send(&format!("(assert (and {}))", spans.join(" "))).unwrap();
-        }
-        let (answer, _) = session.check(40_000_000).unwrap();
-        assert_eq!(answer, expected, "runs allowed: {with_runs}");
-    }
 }
 
 #[test]
