@@ -354,10 +354,9 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        the placement query itself undecided at 40M rlimit. The kit's a221oi_1 takes 8 sites
        with Metal1 alone.
      - breaks
-     - Partly built. Gate pads may now sit on the row beside the gate row, and a via may be
-       stacked on a pad (V10). Wider gate gaps, poly bends between an NMOS and a PMOS gate of
-       one net, and ``solve.order`` groups for the larger cells are not built. osc_mfa_1 still
-       has no layout (V8, V9).
+     - Partly built. Gate pads may now sit on the row beside the gate row (V10). Wider gate
+       gaps, poly bends between an NMOS and a PMOS gate of one net, and ``solve.order`` groups
+       for the larger cells are not built. osc_mfa_1 still has no layout (V8, V9).
      - ``scale:aoi221``, ``scale:mfa28`` and ``scale:dffr30`` in ``signoff/pending`` with their
        counts; ``doc/studies/backends.rst``.
    * - V7
@@ -384,15 +383,14 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        model's variables are flows; after it, the 19-site model holds 38,510 variables and
        115,103 constraints.
      - breaks
-     - When all nets at once are undecided within a quarter of a placement's count, the ILP
-       back end routes one net at a time, the nets with the most terminals first (V9). The
-       answer meets the whole model, and a build replays it in z3 as any other.
-     - ``oscell/tests/solver.rs`` (``nets_in_turn_give_a_routing_that_the_whole_model_accepts``
-       on inv2, replayed by z3; ``no_room_in_turn_is_undecided``: a Metal1 placement of inv2
-       that all nets at once prove unroutable is undecided in turn); ``unbuilt:cell:osc_mfa_1``
-       in ``signoff/pending``.
+     - None yet. Routing one net at a time (V9) was built and taken out again.
+     - ``unbuilt:cell:osc_mfa_1`` in ``signoff/pending``.
    * - V9
-     - Routed in turn, osc_mfa_1 stops at the second to the ninth net on every placement tried
+     - Commits c2e1d89 to f34abfb routed one net at a time when all nets at once were
+       undecided within a quarter of a placement's count: each net in the model of the nets
+       before it with their wires fixed, and a net that found no room again together with
+       them, from a CP-SAT solution hint of their wires. Routed so, osc_mfa_1 stops at the
+       second to the ninth net on every placement tried
        above, in four net orders, with 4 or 15 units for each net. The nets routed first box in
        the pads of a later one: on the 25-site placement, after B and CO_N, a probe found that
        one pad of A had a single open shift, cut off from the other three pads of A. Routing
@@ -408,30 +406,31 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        Metal2 run) stopped at A after B and CO_N at 17, 19 and 25 sites, and at B at 21 sites,
        so the earlier nets cut the later ones off in Metal2 as well.
      - breaks
-     - None yet. A later net keeps its terminals and one wire touching each, which is not
-       enough to keep a way out, and a way out to Metal2 is not enough either. The remedy is a
-       router that lets nets share elements at a rising cost until they agree (negotiated
-       congestion), whose answer CP-SAT then completes from a hint.
+     - Taken out again in 1ad209b, with the solution hint: it routed nothing that all nets
+       at once did not, and it left all nets at once a quarter of their count. A later net kept
+       its terminals and one wire touching each, which is not enough to keep a way out, and a
+       way out to Metal2 is not enough either. The remedy is a router that lets nets share
+       elements at a rising cost until they agree (negotiated congestion), whose answer CP-SAT
+       then completes from a hint. It is not built.
      - ``unbuilt:cell:osc_mfa_1`` in ``signoff/pending``.
    * - V10
      - A gate pad on the gate row can leave only by the gate column above or below it, or
        along the gate row to a neighbour of its own net, so a row of gate columns leaves the
        pads few ways out (S2, V6).
      - costs
-     - Two elements are added at the end of the frame, so that recorded routings keep their
-       element numbers. A gate pad may sit on the row beside the gate row where every placed
-       Activ keeps Cnt.e from its contact and Gat.d from its poly, which allows NMOS up to
-       0.56 um and PMOS up to 0.98 um in and beside its column. A via may be stacked on a
-       centred pad, with its Metal2 carried on by a run along the gate row. No committed
-       layout uses either yet, so CI checks neither in ``drc`` or ``lvs``, and both stand in
-       ``signoff/pending``. One probe, an inverter of 0.42 and 0.84 um built by a probe binary
+     - A gate pad may sit on the row beside the gate row where every placed Activ keeps Cnt.e
+       from its contact and Gat.d from its poly, which allows NMOS up to 0.56 um and PMOS up
+       to 0.98 um in and beside its column. These pads come at the end of the frame, so that
+       recorded routings keep their element numbers. No committed layout uses one yet, so CI
+       checks none in ``drc`` or ``lvs``, and the row stands in ``signoff/pending``. A via
+       stacked on a centred pad was tried as well (c2e1d89 to f34abfb) and taken out again in
+       1ad209b, because no routing used it and it was never drawn. One probe, an inverter of 0.42 and 0.84 um built by a probe binary
        that offered no pad on the gate row, came out at 3 sites with its pad on the row below,
        shifted right, and passed ``drc`` and ``lvs`` of ``signoff run``. With devices of 0.42 and
        0.84 um, two inverters now route at 4 sites on Metal1 alone, where those of the kit's
        widths need Metal2.
      - ``oscell/tests/solver.rs`` (``pads_beside_the_gate_row_keep_clear_of_diffusion``: 0.56
-       and 0.98 um are offered, 0.565 and 0.985 um are not; ``via_on_a_pad_needs_a_metal2_run``:
-       a stacked via with every Metal2 run forbidden is unsat in z3, and sat with them;
+       and 0.98 um are offered, 0.565 and 0.985 um are not;
        ``narrow_inverters_cross_on_metal1_alone``: inv2 of 0.42 and 0.84 um at 4 sites on
        Metal1, with a pad beside the gate row).
    * - V11

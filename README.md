@@ -9,7 +9,7 @@ the kit's 3.78 um CoreSite rows and abut sg13g2_stdcell.
 | osc_pg_1 | G = A & B, P = A ^ B | 11 sites (5.28 um) with Metal2, proved minimal; sg13g2_xor2_1 and sg13g2_and2_1 together take 13 | GDS (built), LEF, Liberty at three corners, Verilog, datasheet |
 
 osc_mfa_1, the mirror full adder, has its netlist and `cell.toml` in `cells/osc_mfa_1` but no
-layout yet: no placement of it has been routed (design review V8 to V10).
+layout yet: no placement of it has been routed (design review V8 and V9).
 
 Layouts use the kit's devices (sg13_lv_nmos, sg13_lv_pmos at L = 0.13 um), taps under both
 rails, Metal1 rails and pins, and Metal2 only where Metal1 cannot close a net. The width and
@@ -85,12 +85,8 @@ with the search's counts and the replay's counts kept apart.
 
 There are two back ends. The SMT form is run by z3 and adds connectivity as cuts while z3
 answers. The ILP form is written as MPS and run by the OR-Tools `solve` binary on CP-SAT with
-one worker, and joins each net by a single-commodity flow. It routes all nets at once with a
-quarter of a placement's count, and if that is undecided, one net at a time: each net is
-routed with the wires of the nets before it fixed, and a net that finds no room is routed
-again together with them, from a hint of their wires. Routing in turn never proves a placement
-unroutable. Limits are counts (z3 rlimit, CP-SAT deterministic time), never seconds, and an
-undecided answer is never a pass. `make compare`
+one worker, and joins each net by a single-commodity flow. Limits are counts (z3 rlimit, CP-SAT
+deterministic time), never seconds, and an undecided answer is never a pass. `make compare`
 runs both on every cell and test netlist from scratch and writes `doc/studies/backends.rst`.
 Search uses ilp unless told otherwise, because in that study only ilp reached the 11 sites of
 osc_pg_1, while z3 was faster on the two small test cells.
