@@ -148,10 +148,6 @@ pub fn build(problem: &Problem, rules: &Rules, template: &Template, frame: &Fram
     // DEVICES BY COLUMN
     let placement = &solution.placement;
     let regions = place::regions(problem, frame.columns, placement)?;
-    let mut at: BTreeMap<(Kind, usize), usize> = BTreeMap::new();
-    for (device, fet) in problem.fets.iter().enumerate() {
-        at.insert((fet.kind, placement.slot[device]), device);
-    }
     let strip_y = |kind: Kind, width: i64| match kind {
         Kind::Nmos => (frame.nmos_bottom, frame.nmos_bottom + width),
         Kind::Pmos => (frame.pmos_top - width, frame.pmos_top),
@@ -161,11 +157,11 @@ pub fn build(problem: &Problem, rules: &Rules, template: &Template, frame: &Fram
 
     // diffusion beside the channels, by strip and diffusion column
     let mut pieces: Vec<(Kind, usize, Rect)> = Vec::new();
-    for (&(kind, column), &device) in &at {
+    for (&device, &rect) in &activ {
         let fet = &problem.fets[device];
+        let (kind, column) = (fet.kind, placement.slot[device]);
         let gate_x = frame.gate_x(column);
         let (bottom, top) = strip_y(kind, fet.width);
-        let rect = activ[&device];
         cell.add(Mask::Activ, rect);
         *cell.gate_area.entry(fet.gate).or_default() += Rect::new(gate_x - half_length, bottom, gate_x + half_length, top).area();
         pieces.push((kind, column, Rect::new(rect.x0, bottom, gate_x - half_length, top)));
