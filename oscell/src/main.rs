@@ -16,7 +16,11 @@ usage: oscell resolve CELL [--backend ilp|smt] [--jobs N] [--limit N] [--route-l
        oscell char CELL --corner NAME [--transients N] [--edges N] [--points N]
        oscell lib CORNER CELL...
        oscell views CELL
-options: --root DIR (project root, default .), --kit NAME (default ihp-sg13g2)";
+       oscell [COMMAND] --help
+options: --root DIR (project root, default .), --kit NAME (default ihp-sg13g2)
+Options may come before or after the command and CELL.";
+
+const COMMANDS: [&str; 11] = ["resolve", "solve", "route", "write", "proof", "bound", "model", "char", "char-pick", "lib", "views"];
 
 struct Arguments {
     command: String,
@@ -37,47 +41,69 @@ struct Arguments {
     rest: Vec<String>,
 }
 
-fn parse(mut words: Vec<String>) -> Result<Arguments, String> {
-    if words.len() < 2 {
-        return Err(USAGE.into());
+enum Request {
+    Help,
+    Run(Arguments),
+}
+
+fn count(option: &str, value: &str) -> Result<u64, String> {
+    value.parse().map_err(|_| format!("{option} needs a count, not '{value}'"))
+}
+
+fn parse(words: Vec<String>) -> Result<Request, String> {
+    if words.iter().any(|word| word == "--help" || word == "-h") {
+        return Ok(Request::Help);
     }
-    let command = words.remove(0);
-    let cell = words.remove(0);
-    let mut arguments = Arguments { command, cell, root: PathBuf::from("."), kit: "ihp-sg13g2".into(), backend: solve::DEFAULT_BACKEND, jobs: 1, search_limit: None, route_limit: None, place_limit: None, proof_limit: None, sites: None, placement: false, metal2: false, corner: None, char_limits: char::Limits::default(), rest: Vec::new() };
-    let mut index = 0;
-    while index < words.len() {
-        if !words[index].starts_with("--") {
-            arguments.rest.push(words[index].clone());
-            index += 1;
+    let mut arguments = Arguments { command: String::new(), cell: String::new(), root: PathBuf::from("."), kit: "ihp-sg13g2".into(), backend: solve::DEFAULT_BACKEND, jobs: 1, search_limit: None, route_limit: None, place_limit: None, proof_limit: None, sites: None, placement: false, metal2: false, corner: None, char_limits: char::Limits::default(), rest: Vec::new() };
+
+    // OPTIONS AND PLAIN WORDS
+    let mut plain = Vec::new();
+    let mut words = words.into_iter().peekable();
+    while let Some(word) = words.next() {
+        if !word.starts_with('-') {
+            plain.push(word);
             continue;
         }
-        if words[index] == "--placement" || words[index] == "--metal2" {
-            arguments.placement |= words[index] == "--placement";
-            arguments.metal2 |= words[index] == "--metal2";
-            index += 1;
-            continue;
+
+        // The next option is never taken as a value, so that a value left out is reported
+        // as missing. A count such as -5 is still taken and then refused as a count.
+        let mut value = || words.next_if(|next| !next.starts_with("--")).ok_or_else(|| format!("{word} needs a value"));
+        match word.as_str() {
+            "--placement" => arguments.placement = true,
+            "--metal2" => arguments.metal2 = true,
+            "--root" => arguments.root = PathBuf::from(value()?),
+            "--kit" => arguments.kit = value()?,
+            "--backend" => arguments.backend = Backend::parse(&value()?)?,
+            "--jobs" => arguments.jobs = (count(&word, &value()?)? as usize).max(1),
+            "--limit" => arguments.search_limit = Some(count(&word, &value()?)?),
+            "--route-limit" => arguments.route_limit = Some(count(&word, &value()?)?),
+            "--place-limit" => arguments.place_limit = Some(count(&word, &value()?)?),
+            "--proof-limit" => arguments.proof_limit = Some(count(&word, &value()?)?),
+            "--sites" => arguments.sites = Some(count(&word, &value()?)? as i64),
+            "--corner" => arguments.corner = Some(value()?),
+            "--transients" => arguments.char_limits.transients = count(&word, &value()?)? as usize,
+            "--edges" => arguments.char_limits.edges = count(&word, &value()?)? as usize,
+            "--points" => arguments.char_limits.points = count(&word, &value()?)? as usize,
+            _ => return Err(format!("unknown option '{word}'")),
         }
-        let value = words.get(index + 1).ok_or_else(|| format!("{} needs a value\n{USAGE}", words[index]))?;
-        let count = || value.parse::<u64>().map_err(|_| format!("{} needs a count, not '{value}'", words[index]));
-        match words[index].as_str() {
-            "--root" => arguments.root = PathBuf::from(value),
-            "--kit" => arguments.kit = value.clone(),
-            "--backend" => arguments.backend = Backend::parse(value)?,
-            "--jobs" => arguments.jobs = (count()? as usize).max(1),
-            "--limit" => arguments.search_limit = Some(count()?),
-            "--route-limit" => arguments.route_limit = Some(count()?),
-            "--place-limit" => arguments.place_limit = Some(count()?),
-            "--proof-limit" => arguments.proof_limit = Some(count()?),
-            "--sites" => arguments.sites = Some(count()? as i64),
-            "--corner" => arguments.corner = Some(value.clone()),
-            "--transients" => arguments.char_limits.transients = count()? as usize,
-            "--edges" => arguments.char_limits.edges = count()? as usize,
-            "--points" => arguments.char_limits.points = count()? as usize,
-            other => return Err(format!("unknown option {other}\n{USAGE}")),
-        }
-        index += 2;
     }
-    Ok(arguments)
+
+    // COMMAND, CELL AND THE REST
+    let mut plain = plain.into_iter();
+    arguments.command = plain.next().ok_or("missing command")?;
+    if !COMMANDS.contains(&arguments.command.as_str()) {
+        return Err(format!("unknown command '{}'", arguments.command));
+    }
+    let needed = if arguments.command == "lib" { "a corner and its cells" } else { "a cell" };
+    arguments.cell = plain.next().ok_or_else(|| format!("{} needs {needed}", arguments.command))?;
+    arguments.rest = plain.collect();
+    if arguments.command == "lib" && arguments.rest.is_empty() {
+        return Err(format!("lib needs {needed}"));
+    }
+    if arguments.command != "lib" && !arguments.rest.is_empty() {
+        return Err(format!("unexpected '{}'", arguments.rest.join(" ")));
+    }
+    Ok(Request::Run(arguments))
 }
 
 fn write(root: &Path, cell: &str, kit: &str) -> Result<(), String> {
@@ -103,9 +129,6 @@ fn report_layout(cell: &str, replayed: &solve::Replayed) {
 
 fn run(arguments: Arguments) -> Result<ExitCode, String> {
     let (root, cell, kit) = (&arguments.root, arguments.cell.as_str(), arguments.kit.as_str());
-    if arguments.command != "lib" && !arguments.rest.is_empty() {
-        return Err(format!("unexpected '{}'\n{USAGE}", arguments.rest.join(" ")));
-    }
     match arguments.command.as_str() {
         "resolve" => {
             let setup = solve::load(root, cell, kit)?;
@@ -202,9 +225,6 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
             Ok(ExitCode::SUCCESS)
         }
         "lib" => {
-            if arguments.rest.is_empty() {
-                return Err(format!("lib needs a corner and its cells\n{USAGE}"));
-            }
             char::write_library(root, cell, &arguments.rest)?;
             println!("wrote build/lib/osc_{cell}.lib and build/lib/osc_{cell}.states");
             Ok(ExitCode::SUCCESS)
@@ -214,13 +234,26 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
             println!("{cell}: wrote build/verilog/{cell}.v and build/doc/datasheets/{cell}.md");
             Ok(ExitCode::SUCCESS)
         }
-        other => Err(format!("unknown command {other}\n{USAGE}")),
+        other => Err(format!("unknown command '{other}'")),
     }
 }
 
 fn main() -> ExitCode {
     let words: Vec<String> = std::env::args().skip(1).collect();
-    match parse(words).and_then(run) {
+
+    let arguments = match parse(words) {
+        Ok(Request::Help) => {
+            println!("{USAGE}");
+            return ExitCode::SUCCESS;
+        }
+        Ok(Request::Run(arguments)) => arguments,
+        Err(reason) => {
+            // reason last, where a log read from its end shows it
+            eprintln!("{USAGE}\noscell: {reason}");
+            return ExitCode::from(2);
+        }
+    };
+    match run(arguments) {
         Ok(code) => code,
         Err(message) => {
             eprintln!("oscell: {message}");
