@@ -21,6 +21,10 @@ FAKE_OSCELL = """\
 import os, shutil, sys, time
 from pathlib import Path
 
+# Rust's stdout is line-buffered even into a file, so a real oscell's lines reach the shared
+# log in the order written. Python's would wait for the exit and land after the error line.
+sys.stdout.reconfigure(line_buffering=True)
+
 started = time.monotonic()
 arguments = sys.argv[1:]
 name = arguments[1]
