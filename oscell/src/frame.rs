@@ -21,8 +21,9 @@ pub enum Element {
     Row { row: usize, slot: usize },
     /// Metal1 along a slot between rows r and r+1.
     Column { slot: usize, row: usize },
-    /// Metal1 over the contacts of a diffusion slot, reaching this many rows from its rail.
-    Strap { column: usize, kind: Kind, reach: usize },
+    /// Metal1 over the contacts of a diffusion slot on rows low to high of its strip. The run
+    /// that holds the strip's row nearest the rail goes on to the rail end of the diffusion.
+    Strap { column: usize, kind: Kind, low: usize, high: usize },
     /// Metal1 from a strap to its rail.
     Tie { column: usize, kind: Kind },
     /// Gate contact with its Metal1, centred on the gate (0), shifted towards one side as far as
@@ -35,6 +36,68 @@ pub enum Element {
     Span { lane: usize, row: usize },
     /// Room for the block router's via on a pin; never drawn.
     Access { track: usize, row: usize, upright: bool },
+}
+
+impl std::fmt::Display for Element {
+    fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
+        let strip = |kind: Kind| match kind {
+            Kind::Nmos => "nmos",
+            Kind::Pmos => "pmos",
+        };
+        match *self {
+            Element::Rail(kind) => write!(f, "rail {}", strip(kind)),
+            Element::Row { row, slot } => write!(f, "row {row} {slot}"),
+            Element::Column { slot, row } => write!(f, "column {slot} {row}"),
+            Element::Strap { column, kind, low, high } => write!(f, "strap {column} {} {low} {high}", strip(kind)),
+            Element::Tie { column, kind } => write!(f, "tie {column} {}", strip(kind)),
+            Element::Pad { column, shift, level } => write!(f, "pad {column} {shift} {level}"),
+            Element::Via { lane, row } => write!(f, "via {lane} {row}"),
+            Element::Jumper { lane, row } => write!(f, "jumper {lane} {row}"),
+            Element::Span { lane, row } => write!(f, "span {lane} {row}"),
+            Element::Access { track, row, upright } => write!(f, "access {track} {row} {}", if upright { "upright" } else { "flat" }),
+        }
+    }
+}
+
+/// An element from its name in solve.txt: kind, then lattice coordinates.
+impl std::str::FromStr for Element {
+    type Err = String;
+
+    fn from_str(text: &str) -> Result<Element, String> {
+        let words: Vec<&str> = text.split_whitespace().collect();
+        let bad = || format!("'{text}' names no frame element");
+        let index = |at: usize| words.get(at).and_then(|word| word.parse::<usize>().ok()).ok_or_else(bad);
+        let offset = |at: usize| words.get(at).and_then(|word| word.parse::<i8>().ok()).ok_or_else(bad);
+        let strip = |at: usize| match words.get(at) {
+            Some(&"nmos") => Ok(Kind::Nmos),
+            Some(&"pmos") => Ok(Kind::Pmos),
+            _ => Err(bad()),
+        };
+        let (element, length) = match words.first().copied() {
+            Some("rail") => (Element::Rail(strip(1)?), 2),
+            Some("row") => (Element::Row { row: index(1)?, slot: index(2)? }, 3),
+            Some("column") => (Element::Column { slot: index(1)?, row: index(2)? }, 3),
+            Some("strap") => (Element::Strap { column: index(1)?, kind: strip(2)?, low: index(3)?, high: index(4)? }, 5),
+            Some("tie") => (Element::Tie { column: index(1)?, kind: strip(2)? }, 3),
+            Some("pad") => (Element::Pad { column: index(1)?, shift: offset(2)?, level: offset(3)? }, 4),
+            Some("via") => (Element::Via { lane: index(1)?, row: index(2)? }, 3),
+            Some("jumper") => (Element::Jumper { lane: index(1)?, row: index(2)? }, 3),
+            Some("span") => (Element::Span { lane: index(1)?, row: index(2)? }, 3),
+            Some("access") => {
+                let upright = match words.get(3) {
+                    Some(&"upright") => true,
+                    Some(&"flat") => false,
+                    _ => return Err(bad()),
+                };
+                (Element::Access { track: index(1)?, row: index(2)?, upright }, 4)
+            }
+            _ => return Err(bad()),
+        };
+        if words.len() != length {
+            return Err(bad());
+        }
+        Ok(element)
+    }
 }
 
 #[derive(Clone, Debug)]
@@ -135,6 +198,32 @@ impl Lattice {
     }
 }
 
+/// Metal1 of a strap over rows low to high: the row wires, and on to the strap's rail end when
+/// the run holds the row nearest the rail.
+fn run_extent(rows: &[i64], wire: i64, strap: (i64, i64), kind: Kind, low: usize, high: usize) -> (i64, i64) {
+    match kind {
+        Kind::Nmos => (if low == 0 { strap.0 } else { rows[low] - wire / 2 }, rows[high] + wire / 2),
+        Kind::Pmos => (rows[low] - wire / 2, if high + 1 == rows.len() { strap.1 } else { rows[high] + wire / 2 }),
+    }
+}
+
+/// Diffusion contacts at x under a strap of this Metal1 extent, over diffusion of this extent:
+/// as many as fit, centred. The strap's width gives each contact its M1.c1 endcap at the sides,
+/// so M1.c is enough at its ends.
+pub fn strap_contacts(rules: &Rules, x: i64, span: (i64, i64), diffusion: (i64, i64)) -> Vec<Rect> {
+    let contact = rules.contact_size;
+    let low = (diffusion.0 + rules.activ_over_contact).max(span.0 + rules.metal1_over_contact);
+    let high = (diffusion.1 - rules.activ_over_contact).min(span.1 - rules.metal1_over_contact);
+    if high - low < contact {
+        return Vec::new();
+    }
+    let pitch = contact + rules.contact_space;
+    let count = (high - low + rules.contact_space) / pitch;
+    let stack = count * contact + (count - 1) * rules.contact_space;
+    let start = low + ((high - low - stack) / 2).div_euclid(rules.grid) * rules.grid;
+    (0..count).map(|index| Rect::new(x - contact / 2, start + index * pitch, x + contact / 2, start + index * pitch + contact)).collect()
+}
+
 impl Frame {
     pub fn new(rules: &Rules, template: &Template, length: i64, sites: i64, metal2: bool) -> Result<Frame, String> {
         let grid = rules.grid;
@@ -194,9 +283,13 @@ impl Frame {
         }
 
         let slot_x = |slot: usize| margin + slot as i64 * half_pitch;
-        // GATE PAD: the contact with its endcap on every side. It stays small so that via
-        // landings fit on the rows beside it; an island too small for M1.d is grown by wires.
-        let pad_x = contact + 2 * rules.metal1_endcap;
+        // GATE PAD: the contact with its endcap on every side, grown until it meets M1.d alone
+        // as far as the wires of the rows beside it and the pads of the next gates allow
+        let pad_room = (2 * (template.metal1_pitch - wire / 2 - rules.metal1_space)).min(2 * half_pitch - rules.metal1_space);
+        let mut pad_x = contact + 2 * rules.metal1_endcap;
+        while pad_x * pad_x < rules.metal1_area && pad_x + grid <= pad_room {
+            pad_x += grid;
+        }
         let pad_y = pad_x;
         // A shifted pad leaves the far diffusion column free for a vertical wire.
         // Its poly keeps clear of the next gate, its Metal1 ends flush with the contact.
@@ -284,17 +377,16 @@ impl Frame {
             }
             for column in 0..=columns {
                 let x = slot_x(2 * column);
-                for (kind, strap, strip_rows) in [(Kind::Nmos, nmos_strap, &nmos_rows), (Kind::Pmos, pmos_strap, &pmos_rows)] {
-                    for reach in 1..=strip_rows.len() {
-                        let (bottom, top) = match kind {
-                            Kind::Nmos => (strap.0, strip_rows[reach - 1] + wire / 2),
-                            Kind::Pmos => (strip_rows[strip_rows.len() - reach] - wire / 2, strap.1),
-                        };
-                        let rect = Rect::new(x - strap_width / 2, bottom, x + strap_width / 2, top);
-                        let big = rect.area() >= rules.metal1_area;
-                        // a short strap holds fewer contacts; it costs as much wire as two rows
-                        let cost = (strip_rows.len() - reach) as i64 * 2 * template.metal1_pitch;
-                        push(&mut items, Element::Strap { column, kind, reach }, vec![(Layer::Metal1, rect)], cost, big);
+                for (kind, strap, strip) in [(Kind::Nmos, nmos_strap, 0..gate_row), (Kind::Pmos, pmos_strap, gate_row + 1..rows.len())] {
+                    for low in strip.clone() {
+                        for high in low..strip.end {
+                            let (bottom, top) = run_extent(&rows, wire, strap, kind, low, high);
+                            let rect = Rect::new(x - strap_width / 2, bottom, x + strap_width / 2, top);
+                            let big = rect.area() >= rules.metal1_area;
+                            // a short run holds fewer contacts; each row it leaves out costs as much wire as two rows
+                            let cost = (strip.len() - (high + 1 - low)) as i64 * 2 * template.metal1_pitch;
+                            push(&mut items, Element::Strap { column, kind, low, high }, vec![(Layer::Metal1, rect)], cost, big);
+                        }
                     }
                     let tie = match kind {
                         Kind::Nmos => Rect::new(x - strap_width / 2, 0, x + strap_width / 2, strap.0),
@@ -415,6 +507,14 @@ impl Frame {
         self.slot_x(2 * column)
     }
 
+    /// Vertical extent of a device's diffusion.
+    pub fn diffusion(&self, kind: Kind, width: i64) -> (i64, i64) {
+        match kind {
+            Kind::Nmos => (self.nmos_bottom, self.nmos_bottom + width),
+            Kind::Pmos => (self.pmos_top - width, self.pmos_top),
+        }
+    }
+
     pub fn max_width(&self, kind: Kind) -> i64 {
         match kind {
             Kind::Nmos => self.nmos_top_max - self.nmos_bottom,
@@ -422,14 +522,13 @@ impl Frame {
         }
     }
 
-    /// Metal1 extent of a strap that reaches this many rows from its rail.
-    pub fn strap_span(&self, kind: Kind, reach: usize) -> (i64, i64) {
-        let nmos_rows = &self.rows[..self.gate_row];
-        let pmos_rows = &self.rows[self.gate_row + 1..];
-        match kind {
-            Kind::Nmos => (self.nmos_strap.0, nmos_rows[reach - 1] + self.wire / 2),
-            Kind::Pmos => (pmos_rows[pmos_rows.len() - reach] - self.wire / 2, self.pmos_strap.1),
-        }
+    /// Metal1 extent of a strap over rows low to high.
+    pub fn strap_span(&self, kind: Kind, low: usize, high: usize) -> (i64, i64) {
+        let strap = match kind {
+            Kind::Nmos => self.nmos_strap,
+            Kind::Pmos => self.pmos_strap,
+        };
+        run_extent(&self.rows, self.wire, strap, kind, low, high)
     }
 
     pub fn find(&self, element: Element) -> Option<usize> {

@@ -5,7 +5,7 @@ use std::collections::BTreeMap;
 use crate::frame::{Element, Frame, Layer};
 use crate::geom::Rect;
 use crate::netlist::Kind;
-use crate::place::{self, Placement};
+use crate::place;
 use crate::problem::Problem;
 use crate::rules::Rules;
 use crate::solve::Solution;
@@ -75,31 +75,6 @@ impl Cell {
     }
 }
 
-/// Activ of every placed device, by device: the channel with the diffusion on both sides, which
-/// stops short of a narrower neighbour's gate by Gat.d.
-pub fn device_activ(problem: &Problem, rules: &Rules, frame: &Frame, placement: &Placement) -> BTreeMap<usize, Rect> {
-    let mut at: BTreeMap<(Kind, usize), usize> = BTreeMap::new();
-    for (device, fet) in problem.fets.iter().enumerate() {
-        at.insert((fet.kind, placement.slot[device]), device);
-    }
-    let reach = frame.half_pitch + rules.contact_size / 2 + rules.activ_over_contact;
-    let short_reach = 2 * frame.half_pitch - problem.length / 2 - rules.poly_to_activ;
-    let mut found = BTreeMap::new();
-    for (&(kind, column), &device) in &at {
-        let fet = &problem.fets[device];
-        let gate_x = frame.gate_x(column);
-        let (bottom, top) = match kind {
-            Kind::Nmos => (frame.nmos_bottom, frame.nmos_bottom + fet.width),
-            Kind::Pmos => (frame.pmos_top - fet.width, frame.pmos_top),
-        };
-        let narrower = |other: Option<&usize>| other.map_or(false, |&other| problem.fets[other].width < fet.width);
-        let left = if column > 0 && narrower(at.get(&(kind, column - 1))) { short_reach } else { reach };
-        let right = if narrower(at.get(&(kind, column + 1))) { short_reach } else { reach };
-        found.insert(device, Rect::new(gate_x - left, bottom, gate_x + right, top));
-    }
-    found
-}
-
 pub fn build(problem: &Problem, rules: &Rules, template: &Template, frame: &Frame, solution: &Solution) -> Result<Cell, String> {
     if solution.nets.len() != frame.items.len() || solution.placement.slot.len() != problem.fets.len() {
         return Err("the solution does not belong to this netlist and frame".into());
@@ -116,9 +91,7 @@ pub fn build(problem: &Problem, rules: &Rules, template: &Template, frame: &Fram
         gate_area: BTreeMap::new(),
         diffusion_area: BTreeMap::new(),
     };
-    let contact = rules.contact_size;
     let half_length = problem.length / 2;
-    let gate_y = frame.rows[frame.gate_row];
 
     // WELLS, IMPLANT AND TAPS
     cell.add(Mask::Boundary, Rect::new(0, 0, width, height));
@@ -148,12 +121,9 @@ pub fn build(problem: &Problem, rules: &Rules, template: &Template, frame: &Fram
     // DEVICES BY COLUMN
     let placement = &solution.placement;
     let regions = place::regions(problem, frame.columns, placement)?;
-    let strip_y = |kind: Kind, width: i64| match kind {
-        Kind::Nmos => (frame.nmos_bottom, frame.nmos_bottom + width),
-        Kind::Pmos => (frame.pmos_top - width, frame.pmos_top),
-    };
     let contact_offset = crate::frame::contact_offset(rules, problem.length);
-    let activ = device_activ(problem, rules, frame, placement);
+    let activ = place::device_activ(problem, rules, frame, placement);
+    let poly = place::gate_poly(problem, rules, frame, placement);
 
     // diffusion beside the channels, by strip and diffusion column
     let mut pieces: Vec<(Kind, usize, Rect)> = Vec::new();
@@ -161,16 +131,12 @@ pub fn build(problem: &Problem, rules: &Rules, template: &Template, frame: &Fram
         let fet = &problem.fets[device];
         let (kind, column) = (fet.kind, placement.slot[device]);
         let gate_x = frame.gate_x(column);
-        let (bottom, top) = strip_y(kind, fet.width);
+        let (bottom, top) = frame.diffusion(kind, fet.width);
         cell.add(Mask::Activ, rect);
         *cell.gate_area.entry(fet.gate).or_default() += Rect::new(gate_x - half_length, bottom, gate_x + half_length, top).area();
         pieces.push((kind, column, Rect::new(rect.x0, bottom, gate_x - half_length, top)));
         pieces.push((kind, column + 1, Rect::new(gate_x + half_length, bottom, rect.x1, top)));
-        let (poly_bottom, poly_top) = match kind {
-            Kind::Nmos => (bottom - rules.poly_endcap, gate_y),
-            Kind::Pmos => (gate_y, top + rules.poly_endcap),
-        };
-        cell.add(Mask::GatPoly, Rect::new(gate_x - half_length, poly_bottom, gate_x + half_length, poly_top));
+        cell.add(Mask::GatPoly, poly[&device]);
     }
 
     for region in &regions {
@@ -195,30 +161,22 @@ pub fn build(problem: &Problem, rules: &Rules, template: &Template, frame: &Fram
     // DIFFUSION CONTACTS, within the strap that was chosen
     for region in regions.iter().filter(|region| region.contacted) {
         let (kind, column) = (region.kind, region.column);
-        let reach = frame.items.iter().enumerate().find_map(|(element, item)| match item.element {
-            Element::Strap { column: at, kind: strip, reach } if at == column && strip == kind && solution.nets[element] == region.net + 1 => Some(reach),
+        let run = frame.items.iter().enumerate().find_map(|(element, item)| match item.element {
+            Element::Strap { column: at, kind: strip, low, high } if at == column && strip == kind && solution.nets[element] == region.net + 1 => Some((low, high)),
             _ => None,
         });
-        let reach = reach.ok_or_else(|| format!("diffusion column {column} of the {kind:?} strip has no strap on {}", problem.nets[region.net]))?;
+        let (low, high) = run.ok_or_else(|| format!("diffusion column {column} of the {kind:?} strip has no strap on {}", problem.nets[region.net]))?;
         let narrow = region.devices.iter().map(|&device| problem.fets[device].width).min().unwrap();
-        let (bottom, top) = strip_y(kind, narrow);
-        let strap_span = frame.strap_span(kind, reach);
-        let low = (bottom + rules.activ_over_contact).max(strap_span.0 + rules.metal1_endcap);
-        let high = (top - rules.activ_over_contact).min(strap_span.1 - rules.metal1_endcap);
-        let pitch = contact + rules.contact_space;
-        let count = (high - low + rules.contact_space) / pitch;
-        if count < 1 {
-            return Err(format!("no room for a contact in diffusion column {column} of the {kind:?} strip"));
-        }
-        let stack = count * contact + (count - 1) * rules.contact_space;
-        let start = low + ((high - low - stack) / 2).div_euclid(rules.grid) * rules.grid;
         // the contacts keep Cnt.f from the gate of the first device of the region
         let first = region.devices[0];
         let gate_x = frame.gate_x(placement.slot[first]);
         let x = if placement.slot[first] < column { gate_x + contact_offset } else { gate_x - contact_offset };
-        for index in 0..count {
-            let y0 = start + index * pitch;
-            cell.add(Mask::Cont, Rect::new(x - contact / 2, y0, x + contact / 2, y0 + contact));
+        let contacts = crate::frame::strap_contacts(rules, x, frame.strap_span(kind, low, high), frame.diffusion(kind, narrow));
+        if contacts.is_empty() {
+            return Err(format!("no room for a contact in diffusion column {column} of the {kind:?} strip"));
+        }
+        for rect in contacts {
+            cell.add(Mask::Cont, rect);
         }
     }
 

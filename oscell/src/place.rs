@@ -6,8 +6,10 @@ use std::fmt::Write;
 use serde::{Deserialize, Serialize};
 
 use crate::frame::Frame;
+use crate::geom::Rect;
 use crate::netlist::Kind;
 use crate::problem::Problem;
+use crate::rules::Rules;
 use crate::smt::{and, or, sum};
 
 #[derive(Clone, Debug, Default, PartialEq, Eq, Serialize, Deserialize)]
@@ -313,4 +315,43 @@ pub fn gates(problem: &Problem, placement: &Placement) -> Result<BTreeMap<usize,
         }
     }
     Ok(found)
+}
+
+/// Activ of every placed device, by device: the channel with the diffusion on both sides, which
+/// stops short of a narrower neighbour's gate by Gat.d.
+pub fn device_activ(problem: &Problem, rules: &Rules, frame: &Frame, placement: &Placement) -> BTreeMap<usize, Rect> {
+    let mut at: BTreeMap<(Kind, usize), usize> = BTreeMap::new();
+    for (device, fet) in problem.fets.iter().enumerate() {
+        at.insert((fet.kind, placement.slot[device]), device);
+    }
+    let reach = frame.half_pitch + rules.contact_size / 2 + rules.activ_over_contact;
+    let short_reach = 2 * frame.half_pitch - problem.length / 2 - rules.poly_to_activ;
+    let mut found = BTreeMap::new();
+    for (&(kind, column), &device) in &at {
+        let fet = &problem.fets[device];
+        let gate_x = frame.gate_x(column);
+        let (bottom, top) = frame.diffusion(kind, fet.width);
+        let narrower = |other: Option<&usize>| other.map_or(false, |&other| problem.fets[other].width < fet.width);
+        let left = if column > 0 && narrower(at.get(&(kind, column - 1))) { short_reach } else { reach };
+        let right = if narrower(at.get(&(kind, column + 1))) { short_reach } else { reach };
+        found.insert(device, Rect::new(gate_x - left, bottom, gate_x + right, top));
+    }
+    found
+}
+
+/// Gate poly of every placed device, from its end cap past the diffusion to the gate row.
+pub fn gate_poly(problem: &Problem, rules: &Rules, frame: &Frame, placement: &Placement) -> BTreeMap<usize, Rect> {
+    let gate_y = frame.rows[frame.gate_row];
+    let half_length = problem.length / 2;
+    let mut found = BTreeMap::new();
+    for (device, fet) in problem.fets.iter().enumerate() {
+        let x = frame.gate_x(placement.slot[device]);
+        let (bottom, top) = frame.diffusion(fet.kind, fet.width);
+        let (bottom, top) = match fet.kind {
+            Kind::Nmos => (bottom - rules.poly_endcap, gate_y),
+            Kind::Pmos => (gate_y, top + rules.poly_endcap),
+        };
+        found.insert(device, Rect::new(x - half_length, bottom, x + half_length, top));
+    }
+    found
 }

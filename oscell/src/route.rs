@@ -5,7 +5,7 @@ use std::collections::{BTreeMap, BTreeSet, VecDeque};
 use std::fmt::Write;
 use std::path::Path;
 
-use crate::frame::{Element, Frame, Layer};
+use crate::frame::{strap_contacts, Element, Frame, Layer};
 use crate::geom::{union_area, Rect};
 use crate::ilp::{self, Linear};
 use crate::netlist::Kind;
@@ -85,27 +85,27 @@ pub fn model(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
     let supplies = [problem.vss, problem.vdd];
     let region_at = |column: usize, kind: Kind| regions.iter().find(|region| region.column == column && region.kind == kind && region.contacted);
 
-    // TERMINAL GROUPS
-    let mut groups: BTreeMap<usize, Vec<Vec<usize>>> = BTreeMap::new();
-    for region in regions.iter().filter(|region| region.contacted) {
-        let options: Vec<usize> = (0..count)
-            .filter(|&element| matches!(items[element].element, Element::Strap { column, kind, .. } if column == region.column && kind == region.kind))
-            .collect();
-        groups.entry(region.net).or_default().push(options);
-    }
-    for (&column, &gate) in &gates {
-        let options: Vec<usize> =
-            (0..count).filter(|&element| matches!(items[element].element, Element::Pad { column: at, .. } if at == column)).collect();
-        groups.entry(gate).or_default().push(options);
-    }
-    let routed: Vec<usize> = (0..problem.nets.len())
-        .filter(|net| !supplies.contains(net))
-        .filter(|&net| groups.get(&net).map_or(0, Vec::len) > 1 || problem.is_port(net))
-        .collect();
+    // STRAPS that hold a contact over the region's narrowest diffusion, kept Cnt.f from every gate;
+    // supply diffusion takes a run that goes on to its rail
+    let poly: Vec<Rect> = place::gate_poly(problem, rules, frame, placement).into_values().collect();
+    let offered = |column: usize, kind: Kind, low: usize, high: usize| -> bool {
+        let Some(region) = region_at(column, kind) else { return false };
+        let rail_row = match kind {
+            Kind::Nmos => low == 0,
+            Kind::Pmos => high + 1 == frame.rows.len(),
+        };
+        if supplies.contains(&region.net) && !rail_row {
+            return false;
+        }
+        let narrow = region.devices.iter().map(|&device| problem.fets[device].width).min().unwrap();
+        let contacts = strap_contacts(rules, frame.diffusion_x(column), frame.strap_span(kind, low, high), frame.diffusion(kind, narrow));
+        !contacts.is_empty() && contacts.iter().all(|contact| poly.iter().all(|gate| !contact.touches(gate) && contact.distance(gate) >= rules.contact_to_gate as f64))
+    };
 
     // CANDIDATE NETS
-    let activ: Vec<Rect> = crate::layout::device_activ(problem, rules, frame, placement).into_values().collect();
-    let candidates: Vec<Vec<usize>> = items
+    let activ: Vec<Rect> = place::device_activ(problem, rules, frame, placement).into_values().collect();
+    let ports = problem.signal_ports();
+    let mut candidates: Vec<Vec<usize>> = items
         .iter()
         .map(|item| match item.element {
             Element::Rail(Kind::Nmos) => vec![problem.vss],
@@ -114,7 +114,8 @@ pub fn model(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
                 Some(region) if supplies.contains(&region.net) => vec![region.net],
                 _ => vec![],
             },
-            Element::Strap { column, kind, .. } => region_at(column, kind).map(|region| vec![region.net]).unwrap_or_default(),
+            Element::Strap { column, kind, low, high } if offered(column, kind, low, high) => vec![region_at(column, kind).unwrap().net],
+            Element::Strap { .. } => vec![],
             Element::Pad { column, shift, level } => {
                 // a pad on the diffusion column needs the gate column beyond it empty
                 let beyond = match shift {
@@ -135,10 +136,41 @@ pub fn model(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
                     _ => vec![],
                 }
             }
-            Element::Access { .. } => problem.signal_ports(),
-            _ => routed.clone(),
+            Element::Access { .. } => ports.clone(),
+            _ => Vec::new(),
         })
         .collect();
+
+    // TERMINAL GROUPS: the offered straps of each contacted region, the pads of each gate column,
+    // and the block's access points of each signal pin
+    let mut groups: BTreeMap<usize, Vec<Vec<usize>>> = BTreeMap::new();
+    for region in regions.iter().filter(|region| region.contacted) {
+        let options: Vec<usize> = (0..count)
+            .filter(|&element| matches!(items[element].element, Element::Strap { column, kind, .. } if column == region.column && kind == region.kind))
+            .filter(|&element| !candidates[element].is_empty())
+            .collect();
+        groups.entry(region.net).or_default().push(options);
+    }
+    for (&column, &gate) in &gates {
+        let options: Vec<usize> = (0..count)
+            .filter(|&element| matches!(items[element].element, Element::Pad { column: at, .. } if at == column))
+            .filter(|&element| !candidates[element].is_empty())
+            .collect();
+        groups.entry(gate).or_default().push(options);
+    }
+    for &net in &ports {
+        let options: Vec<usize> = (0..count).filter(|&element| matches!(items[element].element, Element::Access { .. })).collect();
+        groups.entry(net).or_default().push(options);
+    }
+    let routed: Vec<usize> = (0..problem.nets.len())
+        .filter(|net| !supplies.contains(net))
+        .filter(|&net| groups.get(&net).map_or(0, Vec::len) > 1)
+        .collect();
+    for (element, item) in items.iter().enumerate() {
+        if matches!(item.element, Element::Row { .. } | Element::Column { .. } | Element::Via { .. } | Element::Jumper { .. } | Element::Span { .. }) {
+            candidates[element] = routed.clone();
+        }
+    }
     let rails: Vec<bool> = items.iter().map(|item| matches!(item.element, Element::Rail(_))).collect();
     let access: Vec<bool> = items.iter().map(|item| matches!(item.element, Element::Access { .. })).collect();
     let u = |element: usize, net: usize| -> Literal {
@@ -167,11 +199,13 @@ pub fn model(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
     }
 
     // TERMINALS, one option of each group; supply diffusion is tied to its rail
-    for options in groups.values().flatten() {
-        let names: Vec<Literal> = options.iter().map(|&element| used(element)).collect();
-        constraints.push(Constraint::Clause(names.clone()));
-        if names.len() > 1 {
-            constraints.push(Constraint::AtMostOne(names));
+    for (&net, list) in &groups {
+        for options in list {
+            let names: Vec<Literal> = options.iter().map(|&element| u(element, net)).collect();
+            constraints.push(Constraint::Clause(names.clone()));
+            if names.len() > 1 {
+                constraints.push(Constraint::AtMostOne(names));
+            }
         }
     }
     for (element, item) in items.iter().enumerate() {
@@ -248,9 +282,26 @@ pub fn model(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
         }
     }
 
+    // PIN ACCESS: an access point joins its net through the Metal1 that covers the point, so
+    // the flow and the cuts reach the pin like any other terminal
+    for element in 0..count {
+        if let Element::Access { track, row, .. } = items[element].element {
+            let (x, y) = (frame.tracks[track], frame.rows[row]);
+            for holder in 0..count {
+                if access[holder] || rails[holder] || !live(holder) || candidates[holder].iter().all(|net| !candidates[element].contains(net)) {
+                    continue;
+                }
+                if items[holder].rects(Layer::Metal1).any(|rect| rect.contains_point(x, y)) {
+                    adjacent[element].push(holder);
+                    adjacent[holder].push(element);
+                }
+            }
+        }
+    }
+
     // NO LOOSE WIRE: a used wire touches two shapes of its net, or one terminal (a stub that
     // grows a pad or reaches a pin); a via lands on Metal1 of its net
-    let terminal: Vec<bool> = items.iter().map(|item| matches!(item.element, Element::Strap { .. } | Element::Pad { .. })).collect();
+    let terminal: Vec<bool> = items.iter().map(|item| matches!(item.element, Element::Strap { .. } | Element::Pad { .. } | Element::Access { .. })).collect();
     for (element, item) in items.iter().enumerate() {
         if !matches!(item.element, Element::Row { .. } | Element::Column { .. } | Element::Via { .. } | Element::Jumper { .. } | Element::Span { .. }) {
             continue;
@@ -276,6 +327,17 @@ pub fn model(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
             for &net in &candidates[element] {
                 let mut neighbours = vec![u(element, net).not()];
                 neighbours.extend(adjacent[element].iter().map(|&other| u(other, net)));
+                constraints.push(Constraint::Clause(neighbours));
+            }
+        }
+    }
+
+    // SMALL TERMINALS: a strap or pad under M1.d alone is joined by Metal1 of its own net
+    for options in model_groups_routed(&groups, &routed) {
+        for &element in options.iter().filter(|&&element| !items[element].big && !access[element]) {
+            for &net in &candidates[element] {
+                let mut neighbours = vec![u(element, net).not()];
+                neighbours.extend(adjacent_metal1[element].iter().map(|&other| u(other, net)));
                 constraints.push(Constraint::Clause(neighbours));
             }
         }
@@ -310,26 +372,6 @@ pub fn model(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
                 constraints.push(Constraint::Clause(options));
             }
         }
-    }
-
-    // PIN ACCESS: each signal pin keeps room for the block router's via on a track crossing
-    for element in 0..count {
-        if let Element::Access { track, row, .. } = items[element].element {
-            let (x, y) = (frame.tracks[track], frame.rows[row]);
-            let holders: Vec<usize> = (0..count)
-                .filter(|&other| !access[other] && !rails[other] && live(other))
-                .filter(|&other| items[other].rects(Layer::Metal1).any(|rect| rect.contains_point(x, y)))
-                .collect();
-            for &net in &candidates[element] {
-                let mut options = vec![u(element, net).not()];
-                options.extend(holders.iter().map(|&holder| u(holder, net)));
-                constraints.push(Constraint::Clause(options));
-            }
-        }
-    }
-    for net in problem.signal_ports() {
-        let claims: Vec<Literal> = (0..count).filter(|&element| access[element]).map(|element| u(element, net)).collect();
-        constraints.push(Constraint::Clause(claims));
     }
 
     // OBJECTIVE: Metal2 length first, then Metal1 length and missing contacts
@@ -504,8 +546,12 @@ pub fn replay(
         Err(reason) => return Ok((Replay::Refused(format!("the recorded placement does not fit: {reason}")), 0)),
     };
     for &[element, net] in routing {
-        if element >= frame.items.len() || net == 0 || !model.candidates[element].contains(&(net - 1)) {
-            return Ok((Replay::Refused(format!("element {element} cannot carry net {net} in this frame")), 0));
+        if element >= frame.items.len() || net == 0 || net > problem.nets.len() {
+            return Ok((Replay::Refused(format!("element {element} or net {net} is out of range")), 0));
+        }
+        if !model.candidates[element].contains(&(net - 1)) {
+            let name = &problem.nets[net - 1];
+            return Ok((Replay::Refused(format!("{} cannot carry net {name} in this frame and placement", frame.items[element].element)), 0));
         }
     }
     let mut session = Session::start(transcript)?;
@@ -637,7 +683,7 @@ pub fn ilp_model(model: &Model, extra: &[Constraint]) -> ilp::Model {
             continue;
         }
         let nodes: Vec<usize> = (0..model.candidates.len())
-            .filter(|&element| !model.access[element] && !model.rails[element] && carries(element, net).is_some())
+            .filter(|&element| !model.rails[element] && carries(element, net).is_some())
             .collect();
         let capacity = groups.len() as i64 - 1;
         let mut balance: BTreeMap<usize, Linear> = nodes.iter().map(|&element| (element, Linear::default())).collect();
