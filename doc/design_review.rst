@@ -80,9 +80,10 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
      - breaks
      - M2.c1 is read from ``sg13g2_maximal.drc`` by name. Metal2 ends are grown until a
        jumper between neighbouring rows meets M2.d; every Metal1 island is held to M1.d by the
-       router, so a lone gate contact is grown with wire.
-     - ``oscell/tests/solver.rs``: a lone gate pin and a Metal2 jumper one grid step under
-       their limits.
+       router. Gate pads now meet M1.d by themselves where the rows beside them leave room (W2).
+     - ``oscell/tests/solver.rs``: ``gate_pad_meets_its_area_alone`` (the kit's M1.d, the
+       largest pad at its own area, and one grid step past it, which is grown with wire) and
+       ``metal2_jumper_is_grown_to_its_area``.
    * - R11
      - Characterisation as first planned takes hours.
      - blocks
@@ -148,6 +149,57 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        is ``make compare``, and an undecided width is a listed miss.
      - ``make backends`` in ``make test``; ``back_ends_agree_on_a_fixed_placement_of_osc_pg_1``
        in ``oscell/tests/solver.rs``; ``doc/studies/backends.rst``.
+   * - R18
+     - Third review. The proof's cut condition would count Metal1 rows, diffusion and poly as
+       the tracks that cross a cut between columns, but osc_pg_1's net ``nand`` crosses from
+       x = 2.02 to 3.26 um on Metal2 alone, so such a condition calls a real layout impossible
+       and an ``unsat`` at one site less could be false.
+     - breaks
+     - Not built. The routing conditions of the proof come with the placement side of the
+       frame: Metal2 spans count as crossing tracks, and every replay asserts the conditions
+       on the recorded layout.
+     - ``unbuilt:frame:density`` in ``signoff/pending``.
+   * - R19
+     - Third review. With a gate pitch that depends on the gap, a contacted gap taken from
+       ``contact_offset`` would shrink to 0.29 um under the poly-to-contact fault, every gate
+       would move and the fault's build would no longer replay.
+     - breaks
+     - Not built. The contacted gap gets a rule term of its own, apart from the term that
+       places diffusion contacts beside a gate. Until then the contacted pitch is the lattice's,
+       which the fault does not change. The route model places a strap's contacts on its
+       diffusion column, and only the layout draws them from ``contact_offset``.
+     - The ``faults`` check of ``signoff run`` (the patch applies to today's ``frame.rs``);
+       ``unbuilt:frame:density``.
+   * - R20
+     - Third review. Summing the least gap of 0.37 um for every device puts osc_pg_1's NMOS
+       strip at 9 sites against a true 11, and the query at 10 sites is a pigeonhole problem
+       again.
+     - breaks
+     - Not built. The strip bound is the contacted sum less one saving for each series node
+       that joins exactly two devices and nothing else.
+     - ``unbuilt:frame:density``; ``oscell bound osc_pg_1`` gives 11 today.
+   * - R21
+     - Third review. ``solve.txt`` named routing elements by their index in the frame, so a
+       frame that gains element kinds renumbers them, every committed cell needs a new search,
+       and a fault patch that carries a faulty cell's ``solve.txt`` no longer replays.
+     - breaks
+     - ``solve.txt`` names each routed element by its kind and lattice coordinates
+       (``strap 2 pmos 3 4``, ``pad 3 -1 1``) and each net by name, one element a line. A
+       name that the frame lacks, or a net that the netlist lacks, fails the build as a stale
+       ``solve.txt``. The frame of this change renumbered every element, and osc_pg_1 was
+       searched again on it.
+     - ``oscell/tests/solver.rs``: ``a_frame_with_one_more_kind_replays_osc_pg_1`` (the
+       committed record replays on today's frame and on one without straps short of the rail,
+       whose elements are numbered differently, to the same layout);
+       ``changed_frame_refuses_the_recorded_routing``; the replay of osc_pg_1 in every build.
+   * - R22
+     - Third review. A fallback from one back end to the other has no cap: about 36 placements
+       of mfa28 a width, each at z3's 60M limit, would take about 80 minutes over four widths
+       against a 30-minute search.
+     - costs
+     - Not built. One count for the whole search, with a fixed rate between CP-SAT units and
+       z3 counts, which every fallback draws on.
+     - ``unbuilt:flow:search_order`` in ``signoff/pending``.
    * - S1
      - A placement and routing model solved as one z3 query did not finish for 14
        transistors in a minute, at any width up to 14 sites.
@@ -424,15 +476,18 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        recorded routings keep their element numbers. No committed layout uses one yet, so CI
        checks none in ``drc`` or ``lvs``, and the row stands in ``signoff/pending``. A via
        stacked on a centred pad was tried as well (c2e1d89 to f34abfb) and taken out again in
-       1ad209b, because no routing used it and it was never drawn. One probe, an inverter of 0.42 and 0.84 um built by a probe binary
-       that offered no pad on the gate row, came out at 3 sites with its pad on the row below,
-       shifted right, and passed ``drc`` and ``lvs`` of ``signoff run``. With devices of 0.42 and
-       0.84 um, two inverters now route at 4 sites on Metal1 alone, where those of the kit's
-       widths need Metal2.
+       1ad209b, because no routing used it and it was never drawn. One probe, an inverter of
+       0.42 and 0.84 um built by a probe binary that offered no pad on the gate row, came out at
+       3 sites with its pad on the row below, shifted right, and passed ``drc`` and ``lvs`` of
+       ``signoff run``. With devices of 0.42 and 0.84 um, two inverters now route at 4 sites on
+       Metal1 alone, where those of the kit's widths need Metal2. Since W2 osc_pg_1 draws two
+       pads on the row above the gate row (``pad 3 -1 1`` and ``pad 6 1 1`` in its
+       ``solve.txt``), so ``drc`` and ``lvs`` of ``signoff run`` check the kind, and
+       ``frame:pad_levels`` has left ``signoff/pending``.
      - ``oscell/tests/solver.rs`` (``pads_beside_the_gate_row_keep_clear_of_diffusion``: 0.56
        and 0.98 um are offered, 0.565 and 0.985 um are not;
        ``narrow_inverters_cross_on_metal1_alone``: inv2 of 0.42 and 0.84 um at 4 sites on
-       Metal1, with a pad beside the gate row).
+       Metal1, with a pad beside the gate row); ``drc`` and ``lvs`` of osc_pg_1.
    * - V11
      - The kit's Liberty gives sg13g2_a22oi_1 an area of 10.8486 um2 in every corner file,
        where its LEF size gives 2.88 x 3.78 = 10.8864 um2. A sum of Liberty areas for the
@@ -442,3 +497,69 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
      - The kit's files are not ours to change. The adder's area is taken from the LEF sizes in
        ``benches/kit_full_adder.toml``, and the finding stands in ``signoff/pending``.
      - ``tests/python/test_kit_full_adder.py`` (LEF widths and area).
+   * - W1
+     - Every strap ran to the rail end of its diffusion, so two inner nets that interleave in
+       a strip could not pass each other on Metal1. On the kit's placement of sg13g2_a221oi_1
+       (``tests/cases/aoi221_kit.toml``) p2 lies on diffusion columns 1 and 3 and p1 on 2, 4
+       and 6, and CP-SAT proves that placement unroutable with straps that run to the rail.
+     - breaks
+     - A strap contacts its diffusion on any run of the strip's rows and goes on to the rail
+       end only when the run holds the row nearest the rail. Supply diffusion takes such a run,
+       because its tie meets the strap there. The route model offers a strap only where a
+       contact fits over the narrowest diffusion of the region, and keeps each contact Cnt.f
+       from every gate. The strap's width gives the contact its M1.c1 endcap at the sides, and
+       the deck's M1.c1 lets the two other sides fall to M1.c (0 um), so a strap over one row
+       is as tall as the row wire and holds its contact on the row. aoi221 now routes from
+       scratch at 8 sites, the kit's width, on Metal1 alone: 11.3 units of CP-SAT time and
+       33 s with ilp, 61M counts and 55 s with smt (one core each, 7836bc1), with 7 sites
+       proved impossible. Its layout, with a single contact on p1 under p2's wire, passed
+       ``drc``, ``lvs`` and ``lef`` of ``signoff run`` in a probe configuration. No library
+       cell draws a strap short of the rail yet, so CI checks none.
+     - ``oscell/tests/solver.rs`` (``inner_net_passes_over_a_single_row_contact``: the kit's
+       placement is infeasible with rail-bound straps and routes on Metal1 with a short one;
+       ``strap_contacts_keep_their_distance_from_the_gates``: Cnt.f one grid step larger than
+       the frame allows offers no strap); ``make backends`` (aoi221 from scratch with both
+       back ends); ``frame:short_straps`` in ``signoff/pending``.
+   * - W2
+     - A gate pad was the contact with its M1.c1 endcap on every side, 0.26 um square and
+       0.068 um2, so every lone gate pin needed a stub wire to meet M1.d, and the router found
+       that only through an area cut after an answer.
+     - costs
+     - A pad grows in grid steps until it meets M1.d, as far as the wires of the rows beside it
+       and the pads of the next gates allow (0.32 um). At the kit's 0.09 um2 it is 0.30 um
+       square. A strap or pad that is still under M1.d must touch Metal1 of its own net, which
+       the model states as a clause, not a cut. A 0.30 um pad comes 0.165 um from a via
+       landing on the row beside it at a neighbouring lane, under M1.b, so such a via must
+       carry the pad's net.
+     - ``oscell/tests/solver.rs`` (``gate_pad_meets_its_area_alone``).
+   * - W3
+     - A pin's access point was held by clauses outside the flow, so a wire that covered the
+       point could sit apart from its net until a cut found it.
+     - costs
+     - The access points of each signal pin are a terminal group of its net, joined to the
+       Metal1 elements that cover the point. The ILP flow and the z3 cuts reach a pin like a
+       strap or a pad, and a group takes exactly one access point.
+     - Every search and replay; ``inverter_solves_and_proves`` (the pin label of the layout).
+   * - W4
+     - With the frame of W1 to W3, z3 needs more cut rounds on the same placement. On the fixed
+       13-site placement of osc_pg_1 (``tests/cases/osc_pg_1_13.toml``) it routed within the
+       60M counts of a routing before, and now takes 204,717,062 counts and 195 s, over about
+       480 rounds in which each answer leaves 10 to 20 pieces of nets apart. CP-SAT routes the
+       same placement to its optimum in 15 units.
+     - costs
+     - The back-end test on that placement gives z3 300M counts, which costs about three minutes
+       of one core in CI. z3 still routes aoi221 from scratch within CI's 120M.
+     - ``back_ends_agree_on_a_fixed_placement_of_osc_pg_1``; ``backends:osc_pg_1`` in
+       ``signoff/pending``; ``doc/studies/backends.rst``.
+   * - W5
+     - The Metal1 placement pass still asks each net that crosses the gate row to cross at an
+       end of the devices (S2). With straps short of the rail a crossing inside the cell leaves
+       rows free above it, but the pass does not offer such placements, and osc_pg_1 has no
+       Metal1 placement at 11 sites. The placement that routes there with Metal2 is unroutable
+       on Metal1 alone (CP-SAT, 0.3 units).
+     - costs
+     - Not changed here. osc_pg_1 is built at 11 sites with Metal2, proved minimal. The search
+       order of the architecture, with the Metal1 placements first, is the place to drop the
+       rule.
+     - ``cells/osc_pg_1/solve.txt``; ``unbuilt:flow:search_order`` in ``signoff/pending``.
+

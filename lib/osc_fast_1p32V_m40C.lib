@@ -53,7 +53,7 @@ library (osc_fast_1p32V_m40C) {
     }
     leakage_power () {
       when : "A&!B";
-      value : 498.301;
+      value : 498.302;
     }
     leakage_power () {
       when : "A&B";
@@ -61,16 +61,16 @@ library (osc_fast_1p32V_m40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00588579;
-      rise_capacitance : 0.00590853;
-      fall_capacitance : 0.00586306;
+      capacitance : 0.00606703;
+      rise_capacitance : 0.00609207;
+      fall_capacitance : 0.00604198;
       max_transition : 2.5074;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.00497835;
-      rise_capacitance : 0.00499051;
-      fall_capacitance : 0.00496618;
+      capacitance : 0.00498967;
+      rise_capacitance : 0.00500125;
+      fall_capacitance : 0.0049781;
       max_transition : 2.5074;
     }
     pin (G) {
@@ -87,44 +87,44 @@ library (osc_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0621506, 0.112477, 0.186072, 0.387457, 0.597031", \
-            "0.0902042, 0.1406, 0.214257, 0.415785, 0.625372", \
-            "0.142328, 0.200041, 0.274603, 0.476116, 0.6857", \
-            "0.242979, 0.324375, 0.402938, 0.604629, 0.81449", \
-            "0.32424, 0.426835, 0.516095, 0.721855, 0.932809" \
+            "0.0601936, 0.109911, 0.183416, 0.384736, 0.594296", \
+            "0.0882318, 0.13814, 0.211675, 0.413111, 0.622694", \
+            "0.139279, 0.196527, 0.270943, 0.472403, 0.681963", \
+            "0.23782, 0.318895, 0.397333, 0.599041, 0.808863", \
+            "0.317312, 0.419948, 0.508987, 0.714977, 0.926008" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0181554, 0.0733385, 0.175439, 0.469674, 0.776963", \
-            "0.0190649, 0.0734895, 0.175487, 0.469694, 0.776937", \
-            "0.0286399, 0.0789146, 0.177358, 0.46987, 0.777029", \
-            "0.0510509, 0.103019, 0.186132, 0.472717, 0.77937", \
-            "0.0725048, 0.133001, 0.204825, 0.480898, 0.784524" \
+            "0.0178197, 0.0729898, 0.175337, 0.469509, 0.776837", \
+            "0.0189274, 0.0731728, 0.175265, 0.469539, 0.77684", \
+            "0.0282172, 0.0785605, 0.177088, 0.469759, 0.776891", \
+            "0.0500521, 0.102127, 0.185653, 0.472475, 0.779132", \
+            "0.070912, 0.131982, 0.204135, 0.480739, 0.784415" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0499509, 0.0910574, 0.153435, 0.321959, 0.497373", \
-            "0.07931, 0.12136, 0.183715, 0.352334, 0.527772", \
-            "0.12534, 0.175981, 0.239537, 0.408226, 0.583573", \
-            "0.199685, 0.274391, 0.344593, 0.514031, 0.689479", \
-            "0.244915, 0.340665, 0.422477, 0.597507, 0.77488" \
+            "0.0484833, 0.0890759, 0.151369, 0.319865, 0.495269", \
+            "0.0775804, 0.119315, 0.181561, 0.350122, 0.525544", \
+            "0.122521, 0.172772, 0.236187, 0.404848, 0.58018", \
+            "0.194708, 0.269182, 0.339233, 0.508669, 0.684102", \
+            "0.238163, 0.334113, 0.415598, 0.590707, 0.768192" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.01371, 0.0594161, 0.140674, 0.373225, 0.61728", \
-            "0.0155264, 0.0595001, 0.140559, 0.373223, 0.617306", \
-            "0.0248301, 0.0665373, 0.14298, 0.373781, 0.617404", \
-            "0.0474143, 0.0924521, 0.15517, 0.377446, 0.620166", \
-            "0.0694297, 0.122176, 0.176037, 0.388293, 0.627402" \
+            "0.0134675, 0.0590351, 0.140449, 0.373092, 0.617169", \
+            "0.0154729, 0.0594156, 0.140419, 0.373129, 0.617178", \
+            "0.0245073, 0.0660865, 0.142823, 0.373661, 0.617225", \
+            "0.0464776, 0.0918497, 0.154645, 0.377178, 0.619888", \
+            "0.0678892, 0.121113, 0.174948, 0.388013, 0.627237" \
           );
         }
       }
@@ -138,44 +138,44 @@ library (osc_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0621769, 0.112649, 0.186278, 0.387689, 0.597295", \
-            "0.0863979, 0.137, 0.21071, 0.412179, 0.621805", \
-            "0.132421, 0.188896, 0.263246, 0.464772, 0.674368", \
-            "0.2241, 0.301354, 0.380501, 0.582667, 0.792264", \
-            "0.294779, 0.391428, 0.480205, 0.687984, 0.89949" \
+            "0.0608759, 0.110769, 0.184295, 0.385639, 0.595232", \
+            "0.0849314, 0.135011, 0.208635, 0.410057, 0.619646", \
+            "0.130088, 0.186133, 0.260407, 0.461875, 0.671445", \
+            "0.219798, 0.296837, 0.375817, 0.578053, 0.787654", \
+            "0.288774, 0.385484, 0.47405, 0.682008, 0.893627" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0181611, 0.0733373, 0.175431, 0.46958, 0.776952", \
-            "0.0189042, 0.0734872, 0.175468, 0.469577, 0.776953", \
-            "0.0258544, 0.0778991, 0.176787, 0.469804, 0.777025", \
-            "0.0454434, 0.0984823, 0.185557, 0.472222, 0.778422", \
-            "0.0638752, 0.124365, 0.202823, 0.48196, 0.784989" \
+            "0.017872, 0.0730404, 0.175312, 0.469456, 0.776837", \
+            "0.0186301, 0.0731149, 0.175349, 0.46946, 0.776835", \
+            "0.0254905, 0.0775558, 0.176574, 0.469699, 0.776882", \
+            "0.0446359, 0.0978334, 0.185302, 0.472098, 0.7783", \
+            "0.0625727, 0.123539, 0.20224, 0.481876, 0.784963" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0508007, 0.0926459, 0.154869, 0.323499, 0.498965", \
-            "0.0810854, 0.123522, 0.18583, 0.354568, 0.530032", \
-            "0.13145, 0.181738, 0.244853, 0.413548, 0.588963", \
-            "0.217235, 0.289549, 0.358439, 0.527521, 0.702864", \
-            "0.277179, 0.368432, 0.446898, 0.619948, 0.7966" \
+            "0.0497692, 0.0911174, 0.15326, 0.321854, 0.497308", \
+            "0.0798271, 0.121904, 0.184081, 0.352774, 0.528247", \
+            "0.129176, 0.179079, 0.242107, 0.410773, 0.586166", \
+            "0.212968, 0.284991, 0.353625, 0.522739, 0.698129", \
+            "0.271291, 0.362485, 0.440615, 0.613749, 0.790505" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0142217, 0.0596576, 0.140537, 0.373322, 0.617438", \
-            "0.0155635, 0.0595589, 0.140416, 0.373426, 0.617445", \
-            "0.0247698, 0.0656306, 0.142414, 0.37377, 0.617534", \
-            "0.0460174, 0.0893171, 0.153098, 0.376797, 0.619518", \
-            "0.0659064, 0.115249, 0.170386, 0.385079, 0.625202" \
+            "0.0139824, 0.0593871, 0.140345, 0.373198, 0.617289", \
+            "0.0153864, 0.0594475, 0.140329, 0.373241, 0.617323", \
+            "0.0243887, 0.0653975, 0.142137, 0.373622, 0.617387", \
+            "0.0450034, 0.0882949, 0.152543, 0.376599, 0.619409", \
+            "0.0643171, 0.114076, 0.169261, 0.384822, 0.625052" \
           );
         }
       }
@@ -186,22 +186,22 @@ library (osc_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0079576, 0.00847933, 0.00861589, 0.00867509, 0.00868853", \
-            "0.00778828, 0.00819319, 0.00836023, 0.00845092, 0.00847379", \
-            "0.00860341, 0.00869726, 0.00884639, 0.00896537, 0.00900277", \
-            "0.0137113, 0.0128987, 0.0128905, 0.0129672, 0.0130102", \
-            "0.0212605, 0.0195631, 0.0192965, 0.0192123, 0.0192114" \
+            "0.00780792, 0.00828175, 0.00842591, 0.00850173, 0.00852143", \
+            "0.00763195, 0.00799453, 0.00816319, 0.00826796, 0.00829778", \
+            "0.00844948, 0.0085217, 0.00865874, 0.00877928, 0.00882104", \
+            "0.0135455, 0.012762, 0.0127404, 0.012806, 0.0128477", \
+            "0.0210657, 0.0194354, 0.0191618, 0.0190668, 0.0190629" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0132087, 0.0137232, 0.0138484, 0.0139141, 0.0139339", \
-            "0.012897, 0.0133288, 0.0135062, 0.0135999, 0.0136266", \
-            "0.0136218, 0.0137654, 0.013948, 0.0140758, 0.0141135", \
-            "0.0186604, 0.017864, 0.0178994, 0.0180023, 0.0180487", \
-            "0.0259433, 0.0242292, 0.0240173, 0.0240013, 0.024022" \
+            "0.012706, 0.013154, 0.013286, 0.0133744, 0.0134029", \
+            "0.012396, 0.0127822, 0.0129542, 0.0130631, 0.0130988", \
+            "0.0131385, 0.013256, 0.0134211, 0.013546, 0.0135882", \
+            "0.0181563, 0.0173853, 0.0174042, 0.0174931, 0.0175364", \
+            "0.0254104, 0.0237601, 0.0235387, 0.0235079, 0.023523" \
           );
         }
       }
@@ -212,22 +212,22 @@ library (osc_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00764916, 0.00816246, 0.00829686, 0.00834741, 0.0083554", \
-            "0.00754085, 0.00798241, 0.00814533, 0.00822326, 0.00824016", \
-            "0.00813851, 0.00833513, 0.00849733, 0.0086116, 0.00864379", \
-            "0.0126907, 0.0121209, 0.0121476, 0.01223, 0.0122716", \
-            "0.0194501, 0.0181089, 0.0179405, 0.0179167, 0.0179334" \
+            "0.00743325, 0.00789224, 0.00800565, 0.0080449, 0.00805024", \
+            "0.00731366, 0.00770444, 0.0078477, 0.00791325, 0.00792722", \
+            "0.00790842, 0.00807138, 0.00821345, 0.00831271, 0.00833999", \
+            "0.0124467, 0.0118875, 0.0118974, 0.0119644, 0.011999", \
+            "0.0191795, 0.0178877, 0.017708, 0.0176697, 0.0176798" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0128866, 0.0134317, 0.0135774, 0.0136473, 0.0136678", \
-            "0.0128594, 0.0133202, 0.013507, 0.0136077, 0.0136364", \
-            "0.0138037, 0.0139565, 0.014145, 0.0142831, 0.0143262", \
-            "0.018974, 0.0182181, 0.0182585, 0.0183688, 0.0184203", \
-            "0.0261533, 0.0245404, 0.0243525, 0.0243502, 0.0243775" \
+            "0.012525, 0.0130027, 0.0131291, 0.0131907, 0.0132093", \
+            "0.012488, 0.0128957, 0.0130608, 0.0131495, 0.0131753", \
+            "0.0134261, 0.0135476, 0.0137137, 0.0138352, 0.0138734", \
+            "0.0185559, 0.0178258, 0.0178488, 0.0179416, 0.0179857", \
+            "0.0256955, 0.0241481, 0.0239508, 0.0239324, 0.0239527" \
           );
         }
       }
@@ -246,44 +246,44 @@ library (osc_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0530263, 0.0973137, 0.170059, 0.371314, 0.58087", \
-            "0.0770441, 0.121895, 0.194722, 0.396107, 0.605673", \
-            "0.116253, 0.165898, 0.239303, 0.440792, 0.650344", \
-            "0.191561, 0.25905, 0.33667, 0.539786, 0.749521", \
-            "0.251776, 0.334802, 0.421504, 0.632126, 0.845128" \
+            "0.0530823, 0.0973176, 0.16987, 0.371005, 0.580527", \
+            "0.076742, 0.121653, 0.194327, 0.395591, 0.605117", \
+            "0.115607, 0.165628, 0.239038, 0.440503, 0.650015", \
+            "0.190359, 0.258773, 0.33661, 0.539872, 0.749674", \
+            "0.249708, 0.334144, 0.421239, 0.632191, 0.845313" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.014407, 0.0690641, 0.174093, 0.468881, 0.77626", \
-            "0.0155033, 0.0692523, 0.174081, 0.468982, 0.776311", \
-            "0.0221422, 0.0725985, 0.175315, 0.469269, 0.776326", \
-            "0.040794, 0.0906425, 0.184279, 0.472823, 0.77851", \
-            "0.057393, 0.113298, 0.201624, 0.485883, 0.788083" \
+            "0.0138282, 0.0683941, 0.173347, 0.46818, 0.775553", \
+            "0.0149005, 0.0686009, 0.173325, 0.468262, 0.775597", \
+            "0.0212859, 0.0718293, 0.174599, 0.468575, 0.775602", \
+            "0.0385613, 0.0894469, 0.183281, 0.472012, 0.777796", \
+            "0.0538293, 0.111253, 0.200238, 0.484879, 0.78721" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0586212, 0.0995407, 0.161307, 0.330214, 0.505766", \
-            "0.0840933, 0.125432, 0.187312, 0.356294, 0.531871", \
-            "0.126549, 0.171953, 0.234696, 0.404295, 0.579852", \
-            "0.197738, 0.255651, 0.320654, 0.491051, 0.667237", \
-            "0.2452, 0.315267, 0.386174, 0.561045, 0.739431" \
+            "0.0587623, 0.0996848, 0.161293, 0.330093, 0.505611", \
+            "0.0840017, 0.125471, 0.187214, 0.356077, 0.531611", \
+            "0.125931, 0.171906, 0.234714, 0.404334, 0.579858", \
+            "0.195952, 0.25509, 0.320456, 0.491027, 0.667293", \
+            "0.242285, 0.314107, 0.385687, 0.560943, 0.739457" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0151154, 0.058506, 0.140689, 0.374473, 0.618465", \
-            "0.0161569, 0.0588256, 0.140768, 0.374526, 0.618488", \
-            "0.0234239, 0.0626408, 0.143223, 0.375436, 0.618683", \
-            "0.0407354, 0.0769114, 0.149942, 0.379147, 0.622506", \
-            "0.0569125, 0.0954847, 0.16309, 0.388957, 0.629861" \
+            "0.0144787, 0.057825, 0.139873, 0.373651, 0.617642", \
+            "0.0156134, 0.0581417, 0.139951, 0.373696, 0.617664", \
+            "0.0224579, 0.0620058, 0.142549, 0.374686, 0.617862", \
+            "0.0385294, 0.0758438, 0.148984, 0.378279, 0.62174", \
+            "0.053419, 0.0936818, 0.161824, 0.387847, 0.628894" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (osc_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0903604, 0.131968, 0.204398, 0.405645, 0.61526", \
-            "0.118552, 0.160331, 0.232754, 0.43405, 0.643654", \
-            "0.171269, 0.209077, 0.280776, 0.482, 0.691563", \
-            "0.262135, 0.291553, 0.362052, 0.562295, 0.771516", \
-            "0.320048, 0.343095, 0.411731, 0.611266, 0.82035" \
+            "0.0876301, 0.129593, 0.202152, 0.403507, 0.613143", \
+            "0.115529, 0.157731, 0.230222, 0.431575, 0.641226", \
+            "0.166961, 0.205435, 0.277178, 0.47842, 0.688018", \
+            "0.254949, 0.286054, 0.35676, 0.557063, 0.766275", \
+            "0.310486, 0.336179, 0.405159, 0.604832, 0.813936" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0154896, 0.0695743, 0.174336, 0.469017, 0.776393", \
-            "0.01561, 0.0696767, 0.174271, 0.469041, 0.776389", \
-            "0.0167045, 0.0697657, 0.174246, 0.469263, 0.776487", \
-            "0.022226, 0.0714067, 0.174832, 0.468808, 0.776066", \
-            "0.0280739, 0.0732112, 0.17549, 0.4693, 0.776257" \
+            "0.0149032, 0.0686454, 0.173626, 0.468264, 0.775661", \
+            "0.0150464, 0.0688771, 0.173598, 0.468313, 0.775672", \
+            "0.0159563, 0.06873, 0.173432, 0.468521, 0.775759", \
+            "0.0212536, 0.0703805, 0.174108, 0.468072, 0.775309", \
+            "0.0267185, 0.0723302, 0.174761, 0.468573, 0.775533" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0944428, 0.128024, 0.188441, 0.356769, 0.532139", \
-            "0.122019, 0.155867, 0.216275, 0.384592, 0.559943", \
-            "0.181879, 0.21248, 0.272158, 0.440233, 0.61555", \
-            "0.302653, 0.325781, 0.384565, 0.552036, 0.726994", \
-            "0.400844, 0.4175, 0.475385, 0.643172, 0.817884" \
+            "0.0912902, 0.125364, 0.185848, 0.35424, 0.529634", \
+            "0.118763, 0.153045, 0.213503, 0.381911, 0.557313", \
+            "0.177299, 0.208683, 0.268375, 0.436457, 0.611822", \
+            "0.295131, 0.320122, 0.379128, 0.546681, 0.721642", \
+            "0.39085, 0.410267, 0.468615, 0.636589, 0.811335" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0131756, 0.0555003, 0.138713, 0.37279, 0.616784", \
-            "0.0132966, 0.055716, 0.138663, 0.372824, 0.616773", \
-            "0.0149067, 0.0558206, 0.138442, 0.372808, 0.616865", \
-            "0.0207712, 0.0584958, 0.139807, 0.372643, 0.61626", \
-            "0.0261097, 0.0618094, 0.142249, 0.37426, 0.61693" \
+            "0.0126232, 0.0550367, 0.138125, 0.372143, 0.616161", \
+            "0.0127411, 0.0549688, 0.138104, 0.372116, 0.616168", \
+            "0.0142585, 0.0553685, 0.137843, 0.372143, 0.616256", \
+            "0.0197992, 0.0579578, 0.139218, 0.372055, 0.615604", \
+            "0.0248851, 0.0610113, 0.141707, 0.373635, 0.616275" \
           );
         }
       }
@@ -348,44 +348,44 @@ library (osc_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0565707, 0.101283, 0.174259, 0.375698, 0.585314", \
-            "0.081684, 0.126788, 0.199836, 0.401343, 0.610994", \
-            "0.125764, 0.175066, 0.248436, 0.450036, 0.659679", \
-            "0.217252, 0.281956, 0.358269, 0.560702, 0.770418", \
-            "0.298563, 0.37711, 0.460148, 0.667729, 0.879399" \
+            "0.0556227, 0.100345, 0.173266, 0.374661, 0.58427", \
+            "0.0806241, 0.125772, 0.198763, 0.400225, 0.609844", \
+            "0.124445, 0.174126, 0.247446, 0.449017, 0.65865", \
+            "0.215518, 0.281113, 0.357599, 0.560119, 0.769859", \
+            "0.29608, 0.37595, 0.459336, 0.667163, 0.878911" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.015011, 0.0693155, 0.174315, 0.469045, 0.776395", \
-            "0.0156677, 0.0694691, 0.174331, 0.469146, 0.776475", \
-            "0.0219392, 0.0723552, 0.175167, 0.469396, 0.776538", \
-            "0.0386126, 0.0871616, 0.182024, 0.471987, 0.778117", \
-            "0.0532643, 0.106191, 0.195269, 0.481082, 0.784657" \
+            "0.0144559, 0.0684873, 0.173597, 0.468332, 0.775668", \
+            "0.0151801, 0.0686338, 0.173615, 0.468405, 0.775731", \
+            "0.0210891, 0.0717015, 0.17446, 0.468666, 0.775814", \
+            "0.036675, 0.0861025, 0.181063, 0.471095, 0.777316", \
+            "0.0502215, 0.104421, 0.193983, 0.480072, 0.783737" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0603806, 0.101444, 0.163193, 0.332108, 0.507667", \
-            "0.0811006, 0.122616, 0.184446, 0.35344, 0.529017", \
-            "0.115697, 0.161384, 0.223975, 0.393224, 0.568793", \
-            "0.172891, 0.231023, 0.297708, 0.468877, 0.644839", \
-            "0.203514, 0.273215, 0.346517, 0.524071, 0.703245" \
+            "0.0594389, 0.100572, 0.16227, 0.33114, 0.506681", \
+            "0.0801549, 0.12181, 0.183565, 0.352492, 0.528053", \
+            "0.1145, 0.160566, 0.223137, 0.392334, 0.567883", \
+            "0.170819, 0.22993, 0.296805, 0.468023, 0.643999", \
+            "0.200571, 0.271708, 0.345438, 0.523193, 0.702429" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0151708, 0.0586362, 0.140732, 0.37451, 0.618412", \
-            "0.0159266, 0.0585521, 0.140743, 0.374517, 0.618517", \
-            "0.0214262, 0.0623196, 0.142408, 0.375038, 0.61868", \
-            "0.0362714, 0.076142, 0.150726, 0.379188, 0.621496", \
-            "0.0498689, 0.0924287, 0.164319, 0.390926, 0.631123" \
+            "0.0145007, 0.0578863, 0.139896, 0.373659, 0.617587", \
+            "0.0152982, 0.0579714, 0.139979, 0.373657, 0.617679", \
+            "0.0205538, 0.0616791, 0.141541, 0.374182, 0.617817", \
+            "0.0344601, 0.074984, 0.149668, 0.378173, 0.620512", \
+            "0.0470976, 0.091047, 0.163071, 0.389739, 0.629993" \
           );
         }
       }
@@ -399,44 +399,44 @@ library (osc_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0868014, 0.127954, 0.200335, 0.401457, 0.610993", \
-            "0.116818, 0.158258, 0.230609, 0.431755, 0.641293", \
-            "0.173466, 0.211613, 0.283475, 0.484487, 0.693989", \
-            "0.273871, 0.304595, 0.375364, 0.575746, 0.785022", \
-            "0.344768, 0.369957, 0.439105, 0.63881, 0.847941" \
+            "0.0847607, 0.126294, 0.198587, 0.399713, 0.609247", \
+            "0.114596, 0.156369, 0.22872, 0.429846, 0.639377", \
+            "0.169912, 0.208756, 0.280583, 0.481593, 0.69109", \
+            "0.267532, 0.299973, 0.37084, 0.571227, 0.78052", \
+            "0.336225, 0.363858, 0.433333, 0.633159, 0.84232" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0151713, 0.0691695, 0.174137, 0.468844, 0.776247", \
-            "0.0152228, 0.0692836, 0.174109, 0.468961, 0.776273", \
-            "0.0167864, 0.0696358, 0.174142, 0.468962, 0.776316", \
-            "0.0225309, 0.0710347, 0.174716, 0.46885, 0.776104", \
-            "0.028059, 0.0727813, 0.175344, 0.469159, 0.776254" \
+            "0.0145199, 0.0685866, 0.173349, 0.468137, 0.77554", \
+            "0.0145777, 0.0684062, 0.173415, 0.468182, 0.775557", \
+            "0.0160354, 0.0689229, 0.173368, 0.468207, 0.775548", \
+            "0.021401, 0.0704185, 0.173982, 0.468149, 0.775375", \
+            "0.0265624, 0.0719157, 0.1745, 0.468458, 0.775563" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0945015, 0.128212, 0.188612, 0.35689, 0.532258", \
-            "0.118811, 0.152648, 0.213025, 0.381303, 0.556678", \
-            "0.170402, 0.202344, 0.262438, 0.430619, 0.605947", \
-            "0.279208, 0.304897, 0.363898, 0.531472, 0.706644", \
-            "0.364896, 0.38485, 0.44244, 0.609259, 0.784221" \
+            "0.092027, 0.126184, 0.186556, 0.354823, 0.530188", \
+            "0.116221, 0.150494, 0.210856, 0.379131, 0.554487", \
+            "0.166771, 0.199365, 0.259464, 0.427619, 0.60295", \
+            "0.272883, 0.30015, 0.359272, 0.526886, 0.702059", \
+            "0.356215, 0.378574, 0.436452, 0.60339, 0.778384" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0131772, 0.0554813, 0.138702, 0.372629, 0.616762", \
-            "0.0132621, 0.0555667, 0.138734, 0.372648, 0.61678", \
-            "0.0145372, 0.0559531, 0.138748, 0.372836, 0.616863", \
-            "0.019445, 0.0577224, 0.139355, 0.372778, 0.616791", \
-            "0.0241945, 0.0601286, 0.140151, 0.373145, 0.616965" \
+            "0.0125364, 0.0550149, 0.138118, 0.372041, 0.616148", \
+            "0.0126604, 0.0550519, 0.138125, 0.372076, 0.616153", \
+            "0.0138258, 0.0554815, 0.138171, 0.372171, 0.616233", \
+            "0.0185179, 0.0573427, 0.13869, 0.372187, 0.616171", \
+            "0.0230567, 0.0596217, 0.139387, 0.372495, 0.616355" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (osc_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00451809, 0.00515935, 0.00530246, 0.00536152, 0.00538058", \
-            "0.00420488, 0.00469025, 0.00489079, 0.00499974, 0.00503056", \
-            "0.00517134, 0.0053131, 0.00552527, 0.00569941, 0.005756", \
-            "0.0137946, 0.0129815, 0.0129802, 0.0131139, 0.0131935", \
-            "0.0267241, 0.0249793, 0.0247203, 0.0247032, 0.0247504" \
+            "0.00444372, 0.0049736, 0.00503056, 0.00502997, 0.00503174", \
+            "0.00404931, 0.00444, 0.00457843, 0.00462646, 0.00463531", \
+            "0.00497793, 0.00505634, 0.00522356, 0.00534517, 0.00537587", \
+            "0.0135628, 0.012752, 0.0127189, 0.0128117, 0.0128684", \
+            "0.0264217, 0.0247497, 0.0244664, 0.0244133, 0.0244406" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0153684, 0.0159391, 0.0161022, 0.0161974, 0.0162331", \
-            "0.0153822, 0.0158066, 0.0160266, 0.016168, 0.0162159", \
-            "0.0172345, 0.0172531, 0.0174635, 0.0176523, 0.0177196", \
-            "0.0267425, 0.0257279, 0.0257336, 0.0258788, 0.0259599", \
-            "0.0400049, 0.0379686, 0.037707, 0.0377132, 0.037769" \
+            "0.0152066, 0.0156407, 0.0157243, 0.0157726, 0.0157954", \
+            "0.0151462, 0.0154651, 0.0156155, 0.0157001, 0.0157299", \
+            "0.0169481, 0.0169051, 0.0170639, 0.017195, 0.0172374", \
+            "0.0263823, 0.0253852, 0.0253555, 0.0254549, 0.0255115", \
+            "0.0395659, 0.0376265, 0.0373406, 0.0373073, 0.037341" \
           );
         }
       }
@@ -473,22 +473,22 @@ library (osc_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0132087, 0.0137232, 0.0138484, 0.0139141, 0.0139339", \
-            "0.012897, 0.0133288, 0.0135062, 0.0135999, 0.0136266", \
-            "0.0136218, 0.0137654, 0.013948, 0.0140758, 0.0141135", \
-            "0.0186604, 0.017864, 0.0178994, 0.0180023, 0.0180487", \
-            "0.0259433, 0.0242292, 0.0240173, 0.0240013, 0.024022" \
+            "0.012706, 0.013154, 0.013286, 0.0133744, 0.0134029", \
+            "0.012396, 0.0127822, 0.0129542, 0.0130631, 0.0130988", \
+            "0.0131385, 0.013256, 0.0134211, 0.013546, 0.0135882", \
+            "0.0181563, 0.0173853, 0.0174042, 0.0174931, 0.0175364", \
+            "0.0254104, 0.0237601, 0.0235387, 0.0235079, 0.023523" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0079576, 0.00847933, 0.00861589, 0.00867509, 0.00868853", \
-            "0.00778828, 0.00819319, 0.00836023, 0.00845092, 0.00847379", \
-            "0.00860341, 0.00869726, 0.00884639, 0.00896537, 0.00900277", \
-            "0.0137113, 0.0128987, 0.0128905, 0.0129672, 0.0130102", \
-            "0.0212605, 0.0195631, 0.0192965, 0.0192123, 0.0192114" \
+            "0.00780792, 0.00828175, 0.00842591, 0.00850173, 0.00852143", \
+            "0.00763195, 0.00799453, 0.00816319, 0.00826796, 0.00829778", \
+            "0.00844948, 0.0085217, 0.00865874, 0.00877928, 0.00882104", \
+            "0.0135455, 0.012762, 0.0127404, 0.012806, 0.0128477", \
+            "0.0210657, 0.0194354, 0.0191618, 0.0190668, 0.0190629" \
           );
         }
       }
@@ -499,22 +499,22 @@ library (osc_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00642164, 0.0069567, 0.0071247, 0.00720704, 0.00723026", \
-            "0.00631784, 0.00673921, 0.00693931, 0.00705661, 0.00708943", \
-            "0.00729559, 0.00737783, 0.00757155, 0.00774125, 0.00779755", \
-            "0.015759, 0.0149454, 0.0149074, 0.0150133, 0.0150844", \
-            "0.0283222, 0.0266687, 0.0263731, 0.0263197, 0.0263532" \
+            "0.0059163, 0.00637349, 0.00651442, 0.00658413, 0.00660408", \
+            "0.00581124, 0.00616452, 0.00633377, 0.0064331, 0.00646134", \
+            "0.00680727, 0.0068367, 0.00699725, 0.00713998, 0.00718786", \
+            "0.015273, 0.0144605, 0.0143976, 0.0144733, 0.0145304", \
+            "0.0277777, 0.0261855, 0.0258719, 0.0257914, 0.0258108" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0148091, 0.0154013, 0.0155893, 0.0157137, 0.0157631", \
-            "0.014707, 0.0151969, 0.015414, 0.0155569, 0.0156103", \
-            "0.0159284, 0.0160811, 0.0163112, 0.0165004, 0.0165691", \
-            "0.0246538, 0.0239237, 0.0239865, 0.0241591, 0.0242453", \
-            "0.0371411, 0.035556, 0.0353994, 0.035464, 0.0355347" \
+            "0.0146935, 0.0152068, 0.0153759, 0.0154919, 0.0155394", \
+            "0.0146047, 0.0150219, 0.0152136, 0.0153442, 0.0153948", \
+            "0.0158368, 0.0159336, 0.0161304, 0.0162977, 0.0163604", \
+            "0.0245361, 0.0238032, 0.0238344, 0.0239747, 0.0240491", \
+            "0.0369711, 0.0354436, 0.0352619, 0.0352935, 0.0353494" \
           );
         }
       }
@@ -525,22 +525,22 @@ library (osc_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0128866, 0.0134317, 0.0135774, 0.0136473, 0.0136678", \
-            "0.0128594, 0.0133202, 0.013507, 0.0136077, 0.0136364", \
-            "0.0138037, 0.0139565, 0.014145, 0.0142831, 0.0143262", \
-            "0.018974, 0.0182181, 0.0182585, 0.0183688, 0.0184203", \
-            "0.0261533, 0.0245404, 0.0243525, 0.0243502, 0.0243775" \
+            "0.012525, 0.0130027, 0.0131291, 0.0131907, 0.0132093", \
+            "0.012488, 0.0128957, 0.0130608, 0.0131495, 0.0131753", \
+            "0.0134261, 0.0135476, 0.0137137, 0.0138352, 0.0138734", \
+            "0.0185559, 0.0178258, 0.0178488, 0.0179416, 0.0179857", \
+            "0.0256955, 0.0241481, 0.0239508, 0.0239324, 0.0239527" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00764916, 0.00816246, 0.00829686, 0.00834741, 0.0083554", \
-            "0.00754085, 0.00798241, 0.00814533, 0.00822326, 0.00824016", \
-            "0.00813851, 0.00833513, 0.00849733, 0.0086116, 0.00864379", \
-            "0.0126907, 0.0121209, 0.0121476, 0.01223, 0.0122716", \
-            "0.0194501, 0.0181089, 0.0179405, 0.0179167, 0.0179334" \
+            "0.00743325, 0.00789224, 0.00800565, 0.0080449, 0.00805024", \
+            "0.00731366, 0.00770444, 0.0078477, 0.00791325, 0.00792722", \
+            "0.00790842, 0.00807138, 0.00821345, 0.00831271, 0.00833999", \
+            "0.0124467, 0.0118875, 0.0118974, 0.0119644, 0.011999", \
+            "0.0191795, 0.0178877, 0.017708, 0.0176697, 0.0176798" \
           );
         }
       }

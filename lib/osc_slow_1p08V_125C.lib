@@ -61,16 +61,16 @@ library (osc_slow_1p08V_125C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00557398;
-      rise_capacitance : 0.00559989;
-      fall_capacitance : 0.00554808;
+      capacitance : 0.00575445;
+      rise_capacitance : 0.00578233;
+      fall_capacitance : 0.00572658;
       max_transition : 2.5074;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.00456172;
-      rise_capacitance : 0.00457739;
-      fall_capacitance : 0.00454605;
+      capacitance : 0.00457368;
+      rise_capacitance : 0.00458884;
+      fall_capacitance : 0.00455851;
       max_transition : 2.5074;
     }
     pin (G) {
@@ -87,44 +87,44 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.146315, 0.266041, 0.446701, 0.943943, 1.46153", \
-            "0.175373, 0.295209, 0.476001, 0.973317, 1.49093", \
-            "0.266648, 0.387723, 0.568654, 1.06627, 1.58397", \
-            "0.470462, 0.625999, 0.808662, 1.30693, 1.8243", \
-            "0.622326, 0.820791, 1.00809, 1.50512, 2.02363" \
+            "0.141107, 0.259587, 0.439984, 0.93711, 1.45468", \
+            "0.170369, 0.288963, 0.469495, 0.966705, 1.48428", \
+            "0.260984, 0.381212, 0.561878, 1.05935, 1.57701", \
+            "0.460357, 0.614942, 0.797328, 1.29547, 1.81282", \
+            "0.608545, 0.806054, 0.993019, 1.48998, 2.00841" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0422235, 0.17432, 0.422678, 1.1331, 1.87421", \
-            "0.0422534, 0.174303, 0.422677, 1.1331, 1.87425", \
-            "0.0480204, 0.174865, 0.422692, 1.1331, 1.87425", \
-            "0.0878651, 0.197935, 0.429789, 1.1353, 1.87477", \
-            "0.124183, 0.234915, 0.440312, 1.1393, 1.87854" \
+            "0.0414318, 0.173752, 0.422316, 1.13278, 1.87392", \
+            "0.0414451, 0.173762, 0.422281, 1.1328, 1.87393", \
+            "0.0475657, 0.17428, 0.422303, 1.13279, 1.87394", \
+            "0.0865286, 0.196946, 0.429038, 1.13492, 1.8745", \
+            "0.121929, 0.233363, 0.439171, 1.13864, 1.87802" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.115846, 0.217304, 0.372286, 0.794738, 1.23453", \
-            "0.149636, 0.251444, 0.406545, 0.82904, 1.26884", \
-            "0.244996, 0.350084, 0.505138, 0.92784, 1.36769", \
-            "0.439437, 0.580321, 0.739057, 1.16227, 1.60146", \
-            "0.576199, 0.757646, 0.924206, 1.3464, 1.78636" \
+            "0.111908, 0.212191, 0.366972, 0.789361, 1.22914", \
+            "0.145806, 0.246495, 0.401385, 0.823811, 1.26359", \
+            "0.24001, 0.344395, 0.499188, 0.921776, 1.3616", \
+            "0.429729, 0.569841, 0.728269, 1.15135, 1.59054", \
+            "0.562695, 0.743448, 0.909588, 1.33168, 1.77159" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0330725, 0.143175, 0.340137, 0.904548, 1.49526", \
-            "0.0331362, 0.143171, 0.340096, 0.904576, 1.49529", \
-            "0.0405955, 0.144066, 0.339861, 0.904574, 1.49529", \
-            "0.0793305, 0.172311, 0.349667, 0.90729, 1.49636", \
-            "0.115878, 0.211234, 0.365088, 0.912148, 1.50046" \
+            "0.0324264, 0.142547, 0.339717, 0.904179, 1.49491", \
+            "0.0325477, 0.142562, 0.339692, 0.904211, 1.49493", \
+            "0.0402602, 0.143553, 0.339404, 0.90421, 1.49492", \
+            "0.0781699, 0.171348, 0.3488, 0.906801, 1.49598", \
+            "0.113775, 0.209686, 0.363625, 0.91129, 1.49982" \
           );
         }
       }
@@ -138,44 +138,44 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.14491, 0.264558, 0.445309, 0.942679, 1.46031", \
-            "0.176503, 0.296489, 0.477314, 0.974709, 1.49236", \
-            "0.2627, 0.383597, 0.56458, 1.0622, 1.57991", \
-            "0.470326, 0.61834, 0.801203, 1.29868, 1.81615", \
-            "0.633048, 0.817194, 1.00489, 1.50183, 2.01941" \
+            "0.14146, 0.259892, 0.440395, 0.937635, 1.45525", \
+            "0.172937, 0.291703, 0.472293, 0.969571, 1.48718", \
+            "0.258489, 0.378432, 0.559204, 1.05668, 1.57435", \
+            "0.462251, 0.609415, 0.792086, 1.28955, 1.80699", \
+            "0.621361, 0.804774, 0.992234, 1.48921, 2.00684" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0422584, 0.174319, 0.422662, 1.13305, 1.87421", \
-            "0.0422416, 0.174276, 0.422664, 1.13308, 1.87423", \
-            "0.0459341, 0.174765, 0.42267, 1.1331, 1.87422", \
-            "0.0766473, 0.193094, 0.427848, 1.13408, 1.87447", \
-            "0.108741, 0.223067, 0.437814, 1.13679, 1.87636" \
+            "0.0414303, 0.173752, 0.422267, 1.13274, 1.87391", \
+            "0.0414529, 0.173806, 0.422313, 1.13275, 1.87392", \
+            "0.045323, 0.17428, 0.422342, 1.13279, 1.87393", \
+            "0.0755712, 0.192363, 0.427416, 1.13382, 1.8742", \
+            "0.106945, 0.221887, 0.436967, 1.13646, 1.8761" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.116773, 0.219652, 0.374453, 0.797297, 1.23726", \
-            "0.151826, 0.255089, 0.409989, 0.832877, 1.27285", \
-            "0.249853, 0.355199, 0.510239, 0.933325, 1.37335", \
-            "0.458005, 0.596666, 0.754496, 1.17713, 1.61667", \
-            "0.606547, 0.783253, 0.948196, 1.37007, 1.80958" \
+            "0.114014, 0.215756, 0.370376, 0.793133, 1.23307", \
+            "0.148986, 0.251151, 0.405855, 0.828652, 1.2686", \
+            "0.246099, 0.350672, 0.505478, 0.928455, 1.36846", \
+            "0.450004, 0.58778, 0.745407, 1.16808, 1.60761", \
+            "0.594954, 0.770747, 0.935283, 1.35722, 1.79682" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0342012, 0.143421, 0.339934, 0.905002, 1.4957", \
-            "0.0342456, 0.143426, 0.339945, 0.905003, 1.49571", \
-            "0.0403141, 0.144133, 0.33992, 0.905017, 1.49571", \
-            "0.0779703, 0.169641, 0.347895, 0.906758, 1.49647", \
-            "0.113157, 0.20566, 0.362361, 0.910757, 1.49929" \
+            "0.0335503, 0.142868, 0.339477, 0.90456, 1.49529", \
+            "0.0336161, 0.142865, 0.339458, 0.904579, 1.49531", \
+            "0.0398954, 0.143618, 0.339474, 0.904628, 1.49533", \
+            "0.0766382, 0.168658, 0.347272, 0.906409, 1.49613", \
+            "0.110841, 0.203903, 0.361068, 0.910242, 1.4989" \
           );
         }
       }
@@ -186,22 +186,22 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00530696, 0.00567236, 0.00574965, 0.00577825, 0.00578474", \
-            "0.00516895, 0.00551309, 0.00560005, 0.00563554, 0.00564339", \
-            "0.0050345, 0.0053211, 0.00543014, 0.00549204, 0.00550802", \
-            "0.00542197, 0.00555701, 0.00566769, 0.00575713, 0.00578737", \
-            "0.00627884, 0.00624531, 0.00633511, 0.00642695, 0.0064634" \
+            "0.00520667, 0.00553747, 0.00562018, 0.00566137, 0.00567232", \
+            "0.00507162, 0.00537984, 0.00547113, 0.00551978, 0.00553273", \
+            "0.00492867, 0.00518903, 0.00529639, 0.0053673, 0.00538834", \
+            "0.00532722, 0.00544129, 0.00554217, 0.00562942, 0.00566208", \
+            "0.00618357, 0.00614, 0.00621886, 0.0063041, 0.00634041" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00870102, 0.00906315, 0.00913542, 0.00917472, 0.00918729", \
-            "0.00853646, 0.00888513, 0.00896938, 0.00901208, 0.00902525", \
-            "0.00833079, 0.00863529, 0.00875404, 0.00881867, 0.00883722", \
-            "0.00864959, 0.00879008, 0.00891878, 0.009017, 0.00904787", \
-            "0.00945815, 0.0094226, 0.0095263, 0.00963066, 0.00966849" \
+            "0.00835776, 0.00867392, 0.00875187, 0.0088083, 0.00882745", \
+            "0.00819751, 0.00850409, 0.00859008, 0.00864908, 0.00866971", \
+            "0.00799499, 0.00827022, 0.00838272, 0.00845458, 0.00847979", \
+            "0.00833023, 0.00845001, 0.0085663, 0.00865873, 0.00869069", \
+            "0.00913942, 0.00909416, 0.00918527, 0.00928032, 0.00931649" \
           );
         }
       }
@@ -212,22 +212,22 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00512639, 0.00547752, 0.00555042, 0.00557012, 0.0055702", \
-            "0.00504828, 0.00539595, 0.00547829, 0.00550552, 0.00550759", \
-            "0.00497404, 0.00528048, 0.00538325, 0.00543226, 0.00544142", \
-            "0.00519935, 0.00537831, 0.00549031, 0.00557346, 0.0055979", \
-            "0.0058609, 0.00590021, 0.00599593, 0.00608407, 0.00611633" \
+            "0.00498595, 0.00529831, 0.00535817, 0.00537146, 0.00536977", \
+            "0.00490225, 0.00521143, 0.00528161, 0.00530229, 0.00530273", \
+            "0.0048222, 0.00509461, 0.00518566, 0.00522749, 0.00523418", \
+            "0.00504926, 0.00520221, 0.00530171, 0.00537532, 0.00539632", \
+            "0.00571131, 0.0057338, 0.00581689, 0.00589452, 0.00592289" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0083697, 0.00874749, 0.00883689, 0.00888084, 0.00889465", \
-            "0.00829509, 0.00866136, 0.00875877, 0.00880751, 0.00882254", \
-            "0.00823659, 0.00855397, 0.00867929, 0.00875148, 0.0087733", \
-            "0.00866437, 0.00881234, 0.00894631, 0.00905309, 0.0090889", \
-            "0.00949714, 0.0094695, 0.00957739, 0.00968868, 0.00973136" \
+            "0.00812806, 0.00846052, 0.00853845, 0.00857786, 0.00859097", \
+            "0.0080468, 0.00837088, 0.0084568, 0.00850012, 0.00851391", \
+            "0.00798502, 0.00826724, 0.00837961, 0.00844418, 0.00846368", \
+            "0.00841339, 0.00853848, 0.00865784, 0.00875378, 0.00878587", \
+            "0.00924087, 0.0092026, 0.0092968, 0.009396, 0.00943421" \
           );
         }
       }
@@ -246,44 +246,44 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.122583, 0.229255, 0.4087, 0.90576, 1.42331", \
-            "0.155298, 0.262132, 0.441735, 0.938874, 1.45644", \
-            "0.238285, 0.346812, 0.52656, 1.02395, 1.54158", \
-            "0.41928, 0.548857, 0.729583, 1.22737, 1.7447", \
-            "0.555385, 0.714565, 0.898519, 1.39586, 1.9137" \
+            "0.123059, 0.229506, 0.408499, 0.905249, 1.42271", \
+            "0.155217, 0.261836, 0.441034, 0.937843, 1.4553", \
+            "0.237675, 0.346405, 0.525875, 1.02296, 1.54047", \
+            "0.41753, 0.548541, 0.7294, 1.22734, 1.74464", \
+            "0.552914, 0.714353, 0.898791, 1.39653, 1.91456" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0335503, 0.165627, 0.419994, 1.13134, 1.8725", \
-            "0.0335482, 0.165628, 0.419998, 1.13136, 1.87252", \
-            "0.0379134, 0.166224, 0.420005, 1.13136, 1.87252", \
-            "0.0665346, 0.179988, 0.424642, 1.13303, 1.87308", \
-            "0.0958211, 0.20462, 0.433211, 1.13648, 1.87574" \
+            "0.0322182, 0.163883, 0.418193, 1.12956, 1.87072", \
+            "0.0322101, 0.163858, 0.418191, 1.12957, 1.87072", \
+            "0.036532, 0.16451, 0.418217, 1.12956, 1.87072", \
+            "0.0637849, 0.177957, 0.422732, 1.13131, 1.87134", \
+            "0.0910675, 0.201833, 0.430842, 1.1346, 1.87404" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.140769, 0.240759, 0.3952, 0.81888, 1.25923", \
-            "0.16789, 0.268138, 0.422664, 0.846385, 1.28674", \
-            "0.251112, 0.353205, 0.507995, 0.931913, 1.37233", \
-            "0.418427, 0.537542, 0.693962, 1.12019, 1.56032", \
-            "0.529042, 0.669755, 0.82809, 1.25262, 1.69428" \
+            "0.141549, 0.24147, 0.395507, 0.818918, 1.25918", \
+            "0.168151, 0.268367, 0.422501, 0.84593, 1.28619", \
+            "0.250913, 0.353505, 0.507996, 0.931601, 1.3719", \
+            "0.416577, 0.537643, 0.694359, 1.12091, 1.56104", \
+            "0.525519, 0.669197, 0.82827, 1.25327, 1.69521" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0362692, 0.140897, 0.341464, 0.907941, 1.49867", \
-            "0.0362694, 0.140869, 0.341459, 0.90799, 1.4987", \
-            "0.0410758, 0.142015, 0.341669, 0.90804, 1.49873", \
-            "0.0707192, 0.157277, 0.348987, 0.912406, 1.50118", \
-            "0.0980907, 0.178389, 0.3568, 0.916511, 1.50633" \
+            "0.034755, 0.139072, 0.339364, 0.905781, 1.49649", \
+            "0.0347832, 0.139034, 0.339362, 0.905815, 1.4965", \
+            "0.0395872, 0.140273, 0.339593, 0.905865, 1.49654", \
+            "0.0676705, 0.155221, 0.346989, 0.910564, 1.49921", \
+            "0.0931872, 0.175628, 0.354361, 0.914425, 1.50451" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.21325, 0.312972, 0.49169, 0.988898, 1.50664", \
-            "0.246672, 0.346773, 0.525493, 1.0227, 1.54044", \
-            "0.341197, 0.439917, 0.618604, 1.11579, 1.63352", \
-            "0.563733, 0.647673, 0.823993, 1.32024, 1.83792", \
-            "0.728909, 0.800619, 0.974944, 1.46987, 1.98678" \
+            "0.206393, 0.306972, 0.485914, 0.983409, 1.50124", \
+            "0.239929, 0.340899, 0.519785, 1.01729, 1.53514", \
+            "0.333233, 0.432856, 0.611611, 1.10898, 1.62684", \
+            "0.550052, 0.636317, 0.812733, 1.30897, 1.82672", \
+            "0.7101, 0.785854, 0.960498, 1.4555, 1.9724" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0355589, 0.16666, 0.420731, 1.13191, 1.87305", \
-            "0.0355565, 0.166667, 0.420747, 1.13195, 1.87308", \
-            "0.035957, 0.166759, 0.420744, 1.13194, 1.87307", \
-            "0.0417808, 0.167577, 0.420263, 1.13192, 1.87345", \
-            "0.0518116, 0.169873, 0.421286, 1.13114, 1.87266" \
+            "0.0341003, 0.164961, 0.41891, 1.13015, 1.8713", \
+            "0.034091, 0.164935, 0.418906, 1.13016, 1.8713", \
+            "0.0345043, 0.164927, 0.418941, 1.13016, 1.8713", \
+            "0.0400809, 0.165764, 0.418417, 1.13007, 1.87165", \
+            "0.0496072, 0.167877, 0.41944, 1.12929, 1.87078" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.225584, 0.307723, 0.459081, 0.881089, 1.32079", \
-            "0.254381, 0.33693, 0.488249, 0.910263, 1.34997", \
-            "0.346294, 0.428199, 0.579467, 1.00145, 1.44116", \
-            "0.585637, 0.653877, 0.802634, 1.223, 1.66252", \
-            "0.772544, 0.829518, 0.976369, 1.39583, 1.83445" \
+            "0.217501, 0.300704, 0.452273, 0.874499, 1.31427", \
+            "0.246416, 0.329989, 0.48152, 0.903764, 1.34355", \
+            "0.337621, 0.42056, 0.571948, 0.994137, 1.43393", \
+            "0.571273, 0.641972, 0.790893, 1.21128, 1.65088", \
+            "0.752942, 0.814158, 0.961432, 1.38104, 1.81967" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0310067, 0.134192, 0.336306, 0.903205, 1.4939", \
-            "0.0310241, 0.134163, 0.336315, 0.903196, 1.49393", \
-            "0.0314155, 0.134249, 0.336314, 0.903206, 1.49393", \
-            "0.0388368, 0.135596, 0.335599, 0.902484, 1.49369", \
-            "0.049042, 0.13916, 0.337152, 0.902072, 1.49262" \
+            "0.0295198, 0.132565, 0.334667, 0.901568, 1.49229", \
+            "0.0295952, 0.132501, 0.334698, 0.901603, 1.49231", \
+            "0.0300247, 0.132622, 0.334667, 0.901594, 1.49231", \
+            "0.0371539, 0.133913, 0.333884, 0.900741, 1.49199", \
+            "0.0468616, 0.137352, 0.335476, 0.900373, 1.49084" \
           );
         }
       }
@@ -348,44 +348,44 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.129945, 0.23735, 0.417435, 0.915086, 1.4329", \
-            "0.163874, 0.271666, 0.451798, 0.949499, 1.46732", \
-            "0.250495, 0.359183, 0.539479, 1.03737, 1.55526", \
-            "0.450819, 0.577942, 0.758692, 1.2565, 1.77423", \
-            "0.605899, 0.759154, 0.942303, 1.43977, 1.95752" \
+            "0.12771, 0.235074, 0.41496, 0.912538, 1.43033", \
+            "0.161506, 0.269269, 0.449208, 0.946814, 1.46462", \
+            "0.247965, 0.35685, 0.536947, 1.03473, 1.55258", \
+            "0.446905, 0.575457, 0.756233, 1.25407, 1.7718", \
+            "0.601309, 0.756828, 0.940328, 1.43798, 1.95583" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0346471, 0.166434, 0.420673, 1.13195, 1.87307", \
-            "0.0346666, 0.166424, 0.420663, 1.13196, 1.87307", \
-            "0.0378382, 0.166881, 0.420746, 1.13198, 1.87311", \
-            "0.064034, 0.178555, 0.424292, 1.13316, 1.87365", \
-            "0.0909794, 0.199469, 0.431574, 1.13591, 1.87559" \
+            "0.0333039, 0.16461, 0.418856, 1.13014, 1.87128", \
+            "0.0332772, 0.164613, 0.41887, 1.13014, 1.8713", \
+            "0.0364964, 0.165104, 0.418917, 1.13019, 1.87131", \
+            "0.061616, 0.17649, 0.422316, 1.13135, 1.87185", \
+            "0.0868554, 0.19692, 0.429174, 1.13385, 1.87369" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.14328, 0.243285, 0.397784, 0.821504, 1.26186", \
-            "0.17285, 0.273198, 0.427751, 0.851492, 1.29185", \
-            "0.247138, 0.348969, 0.503767, 0.927656, 1.36806", \
-            "0.405372, 0.524492, 0.681522, 1.10599, 1.54619", \
-            "0.512915, 0.653134, 0.814148, 1.23866, 1.67924" \
+            "0.140944, 0.241097, 0.395425, 0.819033, 1.25935", \
+            "0.170564, 0.271073, 0.425445, 0.849062, 1.28938", \
+            "0.244781, 0.346949, 0.501553, 0.925296, 1.36565", \
+            "0.401832, 0.522348, 0.679394, 1.10382, 1.54402", \
+            "0.507988, 0.650573, 0.811937, 1.23654, 1.67717" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0362718, 0.140861, 0.341407, 0.907932, 1.49866", \
-            "0.0362605, 0.140946, 0.341467, 0.907998, 1.4987", \
-            "0.0395421, 0.141769, 0.341654, 0.908048, 1.49874", \
-            "0.0627581, 0.155985, 0.347474, 0.910191, 1.49995", \
-            "0.0872434, 0.175983, 0.356827, 0.913986, 1.50302" \
+            "0.0347309, 0.139044, 0.339329, 0.905762, 1.49648", \
+            "0.0347727, 0.139028, 0.339315, 0.905794, 1.4965", \
+            "0.0379736, 0.139891, 0.339498, 0.905844, 1.49653", \
+            "0.0602381, 0.153904, 0.345181, 0.907917, 1.49771", \
+            "0.0833042, 0.173498, 0.354161, 0.91136, 1.50057" \
           );
         }
       }
@@ -399,44 +399,44 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.204229, 0.302925, 0.481352, 0.978098, 1.4956", \
-            "0.239075, 0.338258, 0.516699, 1.01344, 1.53094", \
-            "0.337732, 0.435871, 0.61428, 1.11105, 1.62855", \
-            "0.572056, 0.657392, 0.833937, 1.3299, 1.84727", \
-            "0.74604, 0.820508, 0.995258, 1.49028, 2.00726" \
+            "0.199129, 0.298603, 0.476993, 0.973726, 1.49122", \
+            "0.233878, 0.333837, 0.512227, 1.00897, 1.52646", \
+            "0.331735, 0.430665, 0.609004, 1.10575, 1.62325", \
+            "0.560508, 0.648074, 0.824721, 1.32067, 1.83805", \
+            "0.729539, 0.807865, 0.982902, 1.47801, 1.995" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0349405, 0.165848, 0.420057, 1.13134, 1.8725", \
-            "0.0349801, 0.165848, 0.420069, 1.13135, 1.8725", \
-            "0.0352963, 0.165973, 0.42005, 1.13136, 1.8725", \
-            "0.0422894, 0.167153, 0.420074, 1.13121, 1.87249", \
-            "0.052658, 0.169393, 0.420947, 1.131, 1.87218" \
+            "0.0334388, 0.164163, 0.418243, 1.12954, 1.87071", \
+            "0.033461, 0.164165, 0.418238, 1.12955, 1.87073", \
+            "0.0338045, 0.164188, 0.418268, 1.12957, 1.87073", \
+            "0.0404406, 0.165332, 0.418269, 1.12943, 1.87072", \
+            "0.0502058, 0.16749, 0.419129, 1.12925, 1.87042" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.224128, 0.306214, 0.457491, 0.879367, 1.31899", \
-            "0.255742, 0.338302, 0.489574, 0.911507, 1.35117", \
-            "0.343325, 0.42545, 0.576684, 0.998614, 1.43828", \
-            "0.57701, 0.650011, 0.799926, 1.22132, 1.66087", \
-            "0.769982, 0.833046, 0.98115, 1.40162, 1.84097" \
+            "0.217866, 0.300925, 0.452185, 0.874062, 1.31369", \
+            "0.249348, 0.332841, 0.484135, 0.906054, 1.34572", \
+            "0.336484, 0.419546, 0.570784, 0.9927, 1.43237", \
+            "0.565373, 0.640379, 0.790396, 1.21181, 1.65136", \
+            "0.753467, 0.820007, 0.968412, 1.38899, 1.82835" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0309896, 0.134137, 0.336251, 0.903019, 1.49372", \
-            "0.031009, 0.134124, 0.336304, 0.903148, 1.49385", \
-            "0.031187, 0.134145, 0.336319, 0.903183, 1.49387", \
-            "0.0367124, 0.135533, 0.336519, 0.903204, 1.49391", \
-            "0.0449659, 0.137978, 0.337185, 0.903202, 1.49392" \
+            "0.0295352, 0.132542, 0.334556, 0.901412, 1.49213", \
+            "0.0295633, 0.132546, 0.334676, 0.901506, 1.49224", \
+            "0.0297478, 0.13259, 0.334675, 0.901572, 1.49228", \
+            "0.0350782, 0.133879, 0.334934, 0.901582, 1.4923", \
+            "0.0429922, 0.136332, 0.335552, 0.901581, 1.49229" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00317906, 0.00361351, 0.00370481, 0.00374764, 0.00376451", \
-            "0.00294921, 0.00334165, 0.00345352, 0.00350752, 0.00352574", \
-            "0.00280008, 0.00312201, 0.00326877, 0.00336283, 0.00339256", \
-            "0.00324813, 0.00339204, 0.00354229, 0.00368453, 0.00373751", \
-            "0.00453569, 0.00450893, 0.00462178, 0.00476762, 0.00483279" \
+            "0.00314745, 0.00351333, 0.003549, 0.00355145, 0.00355659", \
+            "0.00288317, 0.00321099, 0.00327467, 0.0032851, 0.00328891", \
+            "0.00269125, 0.00296179, 0.00307598, 0.00313119, 0.00314358", \
+            "0.00311534, 0.00322355, 0.00334946, 0.00346319, 0.00350036", \
+            "0.0044021, 0.00435063, 0.00444227, 0.00456288, 0.00461415" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0101014, 0.0105251, 0.0106418, 0.0107212, 0.0107536", \
-            "0.0098901, 0.0102875, 0.0104179, 0.0105046, 0.0105386", \
-            "0.00987533, 0.0101866, 0.0103549, 0.0104759, 0.0105197", \
-            "0.0108168, 0.0109024, 0.011062, 0.0112187, 0.0112791", \
-            "0.0124432, 0.0123254, 0.0124419, 0.0125978, 0.0126662" \
+            "0.0100142, 0.0103489, 0.0104141, 0.0104634, 0.0104875", \
+            "0.00976445, 0.0100813, 0.0101617, 0.0102137, 0.0102375", \
+            "0.00971145, 0.00996365, 0.0100915, 0.0101734, 0.010203", \
+            "0.0106234, 0.0106742, 0.0108051, 0.010928, 0.0109714", \
+            "0.0122356, 0.0120974, 0.0121895, 0.0123159, 0.0123686" \
           );
         }
       }
@@ -473,22 +473,22 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00870102, 0.00906315, 0.00913542, 0.00917472, 0.00918729", \
-            "0.00853646, 0.00888513, 0.00896938, 0.00901208, 0.00902525", \
-            "0.00833079, 0.00863529, 0.00875404, 0.00881867, 0.00883722", \
-            "0.00864959, 0.00879008, 0.00891878, 0.009017, 0.00904787", \
-            "0.00945815, 0.0094226, 0.0095263, 0.00963066, 0.00966849" \
+            "0.00835776, 0.00867392, 0.00875187, 0.0088083, 0.00882745", \
+            "0.00819751, 0.00850409, 0.00859008, 0.00864908, 0.00866971", \
+            "0.00799499, 0.00827022, 0.00838272, 0.00845458, 0.00847979", \
+            "0.00833023, 0.00845001, 0.0085663, 0.00865873, 0.00869069", \
+            "0.00913942, 0.00909416, 0.00918527, 0.00928032, 0.00931649" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00530696, 0.00567236, 0.00574965, 0.00577825, 0.00578474", \
-            "0.00516895, 0.00551309, 0.00560005, 0.00563554, 0.00564339", \
-            "0.0050345, 0.0053211, 0.00543014, 0.00549204, 0.00550802", \
-            "0.00542197, 0.00555701, 0.00566769, 0.00575713, 0.00578737", \
-            "0.00627884, 0.00624531, 0.00633511, 0.00642695, 0.0064634" \
+            "0.00520667, 0.00553747, 0.00562018, 0.00566137, 0.00567232", \
+            "0.00507162, 0.00537984, 0.00547113, 0.00551978, 0.00553273", \
+            "0.00492867, 0.00518903, 0.00529639, 0.0053673, 0.00538834", \
+            "0.00532722, 0.00544129, 0.00554217, 0.00562942, 0.00566208", \
+            "0.00618357, 0.00614, 0.00621886, 0.0063041, 0.00634041" \
           );
         }
       }
@@ -499,22 +499,22 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00445664, 0.00482838, 0.00493617, 0.00499339, 0.00501171", \
-            "0.00435439, 0.00470975, 0.00482574, 0.00488842, 0.00490775", \
-            "0.00429358, 0.00458336, 0.00472299, 0.00481504, 0.0048439", \
-            "0.00473521, 0.00484964, 0.00498509, 0.00511738, 0.0051673", \
-            "0.00595939, 0.00590948, 0.0060044, 0.0061345, 0.00619464" \
+            "0.00411103, 0.0044344, 0.00452663, 0.00457675, 0.00459359", \
+            "0.00400971, 0.00431941, 0.00441871, 0.00447327, 0.00449097", \
+            "0.00395057, 0.00420085, 0.00432183, 0.0044016, 0.00442706", \
+            "0.00440154, 0.00448569, 0.0046019, 0.0047165, 0.00475973", \
+            "0.00564023, 0.005569, 0.00564661, 0.00575802, 0.00580984" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00950989, 0.00994555, 0.0100893, 0.0102001, 0.0102479", \
-            "0.00941026, 0.00982622, 0.00996761, 0.0100738, 0.0101198", \
-            "0.00935512, 0.0097086, 0.00987487, 0.00999831, 0.010048", \
-            "0.00984185, 0.0099918, 0.0101647, 0.0103259, 0.0103899", \
-            "0.0111551, 0.0111202, 0.0112549, 0.0114207, 0.0114936" \
+            "0.00942621, 0.00981264, 0.00994579, 0.010052, 0.0100986", \
+            "0.0093303, 0.00969799, 0.00982789, 0.00992935, 0.00997393", \
+            "0.00928532, 0.00959398, 0.0097438, 0.00985893, 0.00990645", \
+            "0.00978316, 0.00989897, 0.0100503, 0.0101955, 0.0102547", \
+            "0.0110964, 0.0110374, 0.0111507, 0.0112968, 0.0113629" \
           );
         }
       }
@@ -525,22 +525,22 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0083697, 0.00874749, 0.00883689, 0.00888084, 0.00889465", \
-            "0.00829509, 0.00866136, 0.00875877, 0.00880751, 0.00882254", \
-            "0.00823659, 0.00855397, 0.00867929, 0.00875148, 0.0087733", \
-            "0.00866437, 0.00881234, 0.00894631, 0.00905309, 0.0090889", \
-            "0.00949714, 0.0094695, 0.00957739, 0.00968868, 0.00973136" \
+            "0.00812806, 0.00846052, 0.00853845, 0.00857786, 0.00859097", \
+            "0.0080468, 0.00837088, 0.0084568, 0.00850012, 0.00851391", \
+            "0.00798502, 0.00826724, 0.00837961, 0.00844418, 0.00846368", \
+            "0.00841339, 0.00853848, 0.00865784, 0.00875378, 0.00878587", \
+            "0.00924087, 0.0092026, 0.0092968, 0.009396, 0.00943421" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00512639, 0.00547752, 0.00555042, 0.00557012, 0.0055702", \
-            "0.00504828, 0.00539595, 0.00547829, 0.00550552, 0.00550759", \
-            "0.00497404, 0.00528048, 0.00538325, 0.00543226, 0.00544142", \
-            "0.00519935, 0.00537831, 0.00549031, 0.00557346, 0.0055979", \
-            "0.0058609, 0.00590021, 0.00599593, 0.00608407, 0.00611633" \
+            "0.00498595, 0.00529831, 0.00535817, 0.00537146, 0.00536977", \
+            "0.00490225, 0.00521143, 0.00528161, 0.00530229, 0.00530273", \
+            "0.0048222, 0.00509461, 0.00518566, 0.00522749, 0.00523418", \
+            "0.00504926, 0.00520221, 0.00530171, 0.00537532, 0.00539632", \
+            "0.00571131, 0.0057338, 0.00581689, 0.00589452, 0.00592289" \
           );
         }
       }

@@ -61,16 +61,16 @@ library (osc_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00572591;
-      rise_capacitance : 0.00575062;
-      fall_capacitance : 0.0057012;
+      capacitance : 0.00590671;
+      rise_capacitance : 0.00593376;
+      fall_capacitance : 0.00587966;
       max_transition : 2.5074;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.00476063;
-      rise_capacitance : 0.00477413;
-      fall_capacitance : 0.00474714;
+      capacitance : 0.0047724;
+      rise_capacitance : 0.00478544;
+      fall_capacitance : 0.00475935;
       max_transition : 2.5074;
     }
     pin (G) {
@@ -87,44 +87,44 @@ library (osc_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0907327, 0.166812, 0.282178, 0.599499, 0.929802", \
-            "0.120332, 0.196485, 0.311968, 0.62942, 0.959763", \
-            "0.193478, 0.275215, 0.390859, 0.708378, 1.03876", \
-            "0.331709, 0.443618, 0.561218, 0.878956, 1.20971", \
-            "0.435772, 0.578901, 0.704018, 1.02095, 1.35132" \
+            "0.0876942, 0.163001, 0.278159, 0.595439, 0.925727", \
+            "0.117466, 0.192828, 0.30818, 0.625554, 0.955862", \
+            "0.189375, 0.270521, 0.386038, 0.703463, 1.03382", \
+            "0.324497, 0.435742, 0.553161, 0.870804, 1.20153", \
+            "0.426061, 0.568749, 0.693583, 1.01062, 1.34098" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0264694, 0.111956, 0.272893, 0.732453, 1.21196", \
-            "0.0264884, 0.112088, 0.272898, 0.732494, 1.212", \
-            "0.0362306, 0.115414, 0.273343, 0.732502, 1.21201", \
-            "0.0659858, 0.138653, 0.280184, 0.735319, 1.21391", \
-            "0.0922395, 0.171968, 0.293291, 0.737673, 1.21622" \
+            "0.0259582, 0.11177, 0.272681, 0.732345, 1.21186", \
+            "0.0260609, 0.111665, 0.272702, 0.732339, 1.21186", \
+            "0.0358069, 0.115151, 0.273252, 0.732353, 1.21187", \
+            "0.0648105, 0.137649, 0.279607, 0.735008, 1.21367", \
+            "0.0903865, 0.170575, 0.292383, 0.737322, 1.21584" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.075221, 0.137432, 0.230691, 0.483299, 0.746227", \
-            "0.107939, 0.170555, 0.263892, 0.516588, 0.779528", \
-            "0.179539, 0.249897, 0.343695, 0.59629, 0.859222", \
-            "0.304645, 0.40622, 0.5053, 0.758177, 1.0215", \
-            "0.390127, 0.522215, 0.631743, 0.885552, 1.14832" \
+            "0.0728022, 0.134247, 0.227348, 0.479921, 0.742834", \
+            "0.105577, 0.167481, 0.260665, 0.513296, 0.776219", \
+            "0.175702, 0.245545, 0.339185, 0.59172, 0.854624", \
+            "0.297589, 0.398623, 0.497451, 0.750219, 1.0135", \
+            "0.380509, 0.512366, 0.621516, 0.875317, 1.1381" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0206774, 0.0875337, 0.205724, 0.545383, 0.90152", \
-            "0.0209083, 0.0874445, 0.205637, 0.545444, 0.901527", \
-            "0.031368, 0.0924122, 0.206534, 0.545466, 0.901572", \
-            "0.0607445, 0.120468, 0.217785, 0.549395, 0.904102", \
-            "0.0877357, 0.154843, 0.235769, 0.553848, 0.907138" \
+            "0.0202905, 0.0870402, 0.205406, 0.545134, 0.901269", \
+            "0.0205762, 0.0869249, 0.205271, 0.545216, 0.901307", \
+            "0.0309988, 0.0921323, 0.206219, 0.545216, 0.901319", \
+            "0.0596386, 0.119478, 0.216906, 0.548885, 0.903729", \
+            "0.0859241, 0.153516, 0.234536, 0.553215, 0.906615" \
           );
         }
       }
@@ -138,44 +138,44 @@ library (osc_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0905607, 0.16668, 0.282113, 0.599513, 0.929842", \
-            "0.119257, 0.195585, 0.311088, 0.628558, 0.958914", \
-            "0.186967, 0.267594, 0.383261, 0.700814, 1.0312", \
-            "0.324903, 0.430713, 0.54886, 0.866222, 1.19656", \
-            "0.43143, 0.565138, 0.690132, 1.00782, 1.33796" \
+            "0.0885466, 0.163915, 0.279159, 0.596487, 0.926797", \
+            "0.117156, 0.192724, 0.30809, 0.625477, 0.955804", \
+            "0.183914, 0.263933, 0.379507, 0.696976, 1.02734", \
+            "0.318951, 0.424237, 0.542205, 0.85959, 1.18995", \
+            "0.423012, 0.556386, 0.681196, 0.998984, 1.32917" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.026468, 0.111954, 0.272897, 0.732476, 1.21201", \
-            "0.0265125, 0.112079, 0.272906, 0.732429, 1.21197", \
-            "0.0331798, 0.114446, 0.273245, 0.732491, 1.21202", \
-            "0.0584327, 0.133824, 0.279195, 0.733974, 1.21287", \
-            "0.0815933, 0.161932, 0.291064, 0.736814, 1.2147" \
+            "0.0259893, 0.111756, 0.272674, 0.7323, 1.21181", \
+            "0.0260401, 0.111687, 0.272706, 0.732287, 1.21184", \
+            "0.0327551, 0.114356, 0.273067, 0.73234, 1.21185", \
+            "0.0575312, 0.133176, 0.278785, 0.733849, 1.21275", \
+            "0.0801033, 0.160948, 0.290376, 0.736634, 1.21454" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0762041, 0.139413, 0.232502, 0.485314, 0.748325", \
-            "0.109698, 0.173313, 0.266509, 0.519382, 0.782422", \
-            "0.185396, 0.255323, 0.348755, 0.601638, 0.864675", \
-            "0.321761, 0.42111, 0.519337, 0.771925, 1.0349", \
-            "0.417346, 0.544526, 0.651734, 0.904978, 1.1676" \
+            "0.0745048, 0.136967, 0.229915, 0.482672, 0.745675", \
+            "0.107931, 0.170841, 0.263876, 0.516705, 0.77972", \
+            "0.182401, 0.251805, 0.345155, 0.59794, 0.860954", \
+            "0.31576, 0.414507, 0.512448, 0.765057, 1.02807", \
+            "0.408956, 0.535611, 0.642423, 0.895699, 1.1584" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0214264, 0.0877126, 0.2055, 0.545668, 0.901776", \
-            "0.0215816, 0.0877608, 0.205499, 0.545643, 0.901777", \
-            "0.0310394, 0.0916096, 0.206166, 0.545726, 0.9018", \
-            "0.0596269, 0.117576, 0.216266, 0.54846, 0.903463", \
-            "0.0847902, 0.148675, 0.232138, 0.55272, 0.906156" \
+            "0.0210061, 0.0873572, 0.205236, 0.545382, 0.901508", \
+            "0.0211947, 0.0873181, 0.205209, 0.545405, 0.901526", \
+            "0.0306239, 0.0911929, 0.205913, 0.54547, 0.901551", \
+            "0.0584309, 0.116775, 0.21564, 0.548173, 0.903221", \
+            "0.0828228, 0.147187, 0.230898, 0.552212, 0.905854" \
           );
         }
       }
@@ -186,22 +186,22 @@ library (osc_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00652651, 0.00699151, 0.00709594, 0.0071362, 0.00714495", \
-            "0.00631673, 0.00673096, 0.00685686, 0.00691636, 0.00692998", \
-            "0.00632627, 0.00662414, 0.00676902, 0.00686425, 0.00689115", \
-            "0.00769509, 0.00765821, 0.00777052, 0.00788252, 0.00792569", \
-            "0.0100541, 0.00964293, 0.00969542, 0.00979226, 0.00983894" \
+            "0.00640417, 0.00682851, 0.00693975, 0.00699398, 0.00700775", \
+            "0.00619217, 0.00656656, 0.00669689, 0.0067703, 0.00678958", \
+            "0.00620216, 0.00646994, 0.00660825, 0.0067096, 0.00674131", \
+            "0.00757379, 0.00752521, 0.00762466, 0.00773061, 0.00777479", \
+            "0.00992903, 0.00952954, 0.00956961, 0.00965616, 0.00970074" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0107787, 0.0112338, 0.0113289, 0.0113794, 0.0113952", \
-            "0.0104905, 0.0109171, 0.0110423, 0.0111056, 0.0111242", \
-            "0.0104312, 0.0107477, 0.0109103, 0.0110062, 0.0110335", \
-            "0.0117607, 0.0117276, 0.0118677, 0.0119954, 0.0120385", \
-            "0.0140604, 0.0136345, 0.0137067, 0.01382, 0.0138677" \
+            "0.0103594, 0.0107567, 0.0108572, 0.0109282, 0.0109522", \
+            "0.0100739, 0.0104521, 0.0105758, 0.0106564, 0.0106839", \
+            "0.0100283, 0.0103115, 0.0104616, 0.0105597, 0.0105931", \
+            "0.0113659, 0.0113208, 0.0114447, 0.0115616, 0.0116035", \
+            "0.0136556, 0.0132413, 0.0132989, 0.0133988, 0.0134426" \
           );
         }
       }
@@ -212,22 +212,22 @@ library (osc_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00628809, 0.0067405, 0.00684202, 0.00687584, 0.00687922", \
-            "0.00616599, 0.0065977, 0.00671712, 0.00676615, 0.00677525", \
-            "0.00616071, 0.0064989, 0.00664275, 0.00672684, 0.00674785", \
-            "0.0072042, 0.00726244, 0.00738512, 0.00749679, 0.00753716", \
-            "0.0091903, 0.00893547, 0.00900733, 0.00910345, 0.00914706" \
+            "0.00611386, 0.00651883, 0.00660375, 0.00662868, 0.00663001", \
+            "0.00598281, 0.0063686, 0.00647246, 0.00651307, 0.00651947", \
+            "0.00597298, 0.0062724, 0.00640067, 0.00647441, 0.00649182", \
+            "0.00701887, 0.00705577, 0.00716282, 0.00726156, 0.00729704", \
+            "0.00899718, 0.00874198, 0.00879933, 0.00888271, 0.00892058" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.010443, 0.0109194, 0.0110349, 0.0110902, 0.0111068", \
-            "0.0103275, 0.0107805, 0.010917, 0.0109859, 0.0110056", \
-            "0.0104412, 0.0107723, 0.0109424, 0.0110483, 0.0110797", \
-            "0.0118883, 0.0118642, 0.0120091, 0.0121454, 0.0121944", \
-            "0.014168, 0.0137681, 0.0138443, 0.0139643, 0.0140165" \
+            "0.0101453, 0.0105654, 0.0106658, 0.0107149, 0.0107302", \
+            "0.0100202, 0.0104232, 0.0105438, 0.0106047, 0.0106226", \
+            "0.0101331, 0.0104252, 0.0105772, 0.0106716, 0.0106998", \
+            "0.0115722, 0.0115345, 0.0116615, 0.0117827, 0.0118264", \
+            "0.0138342, 0.0134452, 0.0135061, 0.0136108, 0.0136569" \
           );
         }
       }
@@ -246,44 +246,44 @@ library (osc_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0769584, 0.144994, 0.259487, 0.576681, 0.906958", \
-            "0.10651, 0.174708, 0.289419, 0.606715, 0.937012", \
-            "0.168159, 0.240285, 0.355261, 0.672616, 1.00294", \
-            "0.282909, 0.375361, 0.49149, 0.808999, 1.13953", \
-            "0.373669, 0.489034, 0.611241, 0.930045, 1.26043" \
+            "0.0771337, 0.145019, 0.259228, 0.576223, 0.906448", \
+            "0.106303, 0.174374, 0.288861, 0.605957, 0.93618", \
+            "0.167473, 0.23993, 0.354845, 0.672046, 1.00229", \
+            "0.281498, 0.375128, 0.491457, 0.809109, 1.13972", \
+            "0.371637, 0.48869, 0.611356, 0.930509, 1.26103" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0211319, 0.106701, 0.271178, 0.731442, 1.21096", \
-            "0.0211349, 0.106662, 0.271248, 0.731443, 1.21098", \
-            "0.0279155, 0.109053, 0.271781, 0.731452, 1.21098", \
-            "0.0516559, 0.123767, 0.276626, 0.733611, 1.21233", \
-            "0.0726248, 0.147961, 0.288375, 0.737622, 1.21491" \
+            "0.0203101, 0.105639, 0.270089, 0.730347, 1.20988", \
+            "0.0202779, 0.105543, 0.270128, 0.73035, 1.20989", \
+            "0.0268927, 0.107986, 0.270712, 0.730344, 1.20987", \
+            "0.0491587, 0.122305, 0.275324, 0.732519, 1.21126", \
+            "0.0684914, 0.145649, 0.28665, 0.736296, 1.21373" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0901465, 0.151566, 0.244189, 0.497468, 0.760684", \
-            "0.117316, 0.179015, 0.271733, 0.525091, 0.788323", \
-            "0.181527, 0.247022, 0.340796, 0.594196, 0.857447", \
-            "0.2909, 0.371671, 0.466463, 0.720701, 0.985112", \
-            "0.362777, 0.460174, 0.559228, 0.814004, 1.07795" \
+            "0.0905371, 0.151954, 0.244338, 0.497454, 0.760619", \
+            "0.11736, 0.179097, 0.27159, 0.524764, 0.787935", \
+            "0.181099, 0.24722, 0.341009, 0.594258, 0.857444", \
+            "0.289028, 0.37135, 0.466497, 0.720964, 0.985537", \
+            "0.359543, 0.4592, 0.559001, 0.81418, 1.0783" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0227092, 0.0859238, 0.206172, 0.547474, 0.903531", \
-            "0.0227967, 0.0859717, 0.206232, 0.547497, 0.903584", \
-            "0.0301492, 0.0898481, 0.207828, 0.547644, 0.903678", \
-            "0.0528953, 0.103817, 0.213844, 0.552324, 0.907577", \
-            "0.0726112, 0.123749, 0.224332, 0.555959, 0.910639" \
+            "0.0217598, 0.0848607, 0.204902, 0.546134, 0.90219", \
+            "0.0218639, 0.0848312, 0.204925, 0.546161, 0.902236", \
+            "0.0289879, 0.0888405, 0.20668, 0.546309, 0.902336", \
+            "0.0502681, 0.102397, 0.212479, 0.55115, 0.906481", \
+            "0.0684591, 0.121538, 0.222558, 0.554402, 0.909282" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (osc_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.135705, 0.199106, 0.313142, 0.630367, 0.960725", \
-            "0.167392, 0.231219, 0.345257, 0.662494, 0.99285", \
-            "0.243399, 0.303789, 0.417547, 0.734693, 1.06503", \
-            "0.392138, 0.441137, 0.553003, 0.869046, 1.19913", \
-            "0.496556, 0.536936, 0.647094, 0.962434, 1.29221" \
+            "0.131389, 0.195393, 0.309525, 0.626925, 0.957348", \
+            "0.163044, 0.227449, 0.34155, 0.658963, 0.989401", \
+            "0.237534, 0.298598, 0.412467, 0.729684, 1.06008", \
+            "0.382068, 0.433153, 0.545191, 0.861259, 1.19133", \
+            "0.483008, 0.526787, 0.637286, 0.952729, 1.28252" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0225815, 0.107363, 0.271609, 0.731644, 1.21118", \
-            "0.0226222, 0.107292, 0.271554, 0.731676, 1.21118", \
-            "0.0233434, 0.107529, 0.271731, 0.731743, 1.21123", \
-            "0.0299426, 0.10872, 0.271771, 0.731323, 1.21104", \
-            "0.0380484, 0.110703, 0.27267, 0.731442, 1.21068" \
+            "0.0216217, 0.106237, 0.270465, 0.730552, 1.21009", \
+            "0.0217194, 0.106327, 0.270507, 0.730604, 1.21011", \
+            "0.0223795, 0.106222, 0.270593, 0.73063, 1.21012", \
+            "0.0286787, 0.107526, 0.270617, 0.730191, 1.2099", \
+            "0.036272, 0.109542, 0.271522, 0.730347, 1.20959" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.139689, 0.189889, 0.280496, 0.53281, 0.795682", \
-            "0.16878, 0.219448, 0.310024, 0.562337, 0.82521", \
-            "0.247552, 0.295423, 0.385693, 0.637885, 0.90073", \
-            "0.414275, 0.452128, 0.540542, 0.791447, 1.05362", \
-            "0.542208, 0.571882, 0.659123, 0.909839, 1.1721" \
+            "0.1349, 0.18576, 0.276472, 0.528927, 0.79183", \
+            "0.164019, 0.215302, 0.30601, 0.558454, 0.821375", \
+            "0.241443, 0.29003, 0.380379, 0.632673, 0.895572", \
+            "0.40386, 0.443867, 0.532466, 0.783431, 1.04559", \
+            "0.528245, 0.561369, 0.649054, 0.899963, 1.16225" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0193138, 0.0814695, 0.202933, 0.544516, 0.900671", \
-            "0.0193058, 0.0813056, 0.202874, 0.544586, 0.900679", \
-            "0.020355, 0.0814121, 0.202907, 0.544605, 0.900732", \
-            "0.0275849, 0.0837402, 0.203043, 0.543614, 0.899959", \
-            "0.0349486, 0.0871293, 0.204991, 0.544771, 0.900193" \
+            "0.0183779, 0.0803385, 0.201869, 0.543606, 0.899739", \
+            "0.0184334, 0.0805058, 0.201937, 0.543603, 0.899739", \
+            "0.0194088, 0.0804759, 0.201956, 0.543612, 0.899745", \
+            "0.0263121, 0.082676, 0.202043, 0.542536, 0.89887", \
+            "0.0332921, 0.0860235, 0.204014, 0.543786, 0.899167" \
           );
         }
       }
@@ -348,44 +348,44 @@ library (osc_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.081686, 0.150164, 0.265032, 0.582526, 0.912935", \
-            "0.112116, 0.18102, 0.295949, 0.61352, 0.943925", \
-            "0.178681, 0.250513, 0.365596, 0.683255, 1.01372", \
-            "0.309488, 0.399185, 0.515044, 0.832561, 1.16303", \
-            "0.417068, 0.52665, 0.646657, 0.964775, 1.29517" \
+            "0.0802846, 0.148687, 0.263469, 0.580905, 0.911295", \
+            "0.110603, 0.179496, 0.294288, 0.611796, 0.942199", \
+            "0.176849, 0.249013, 0.36401, 0.681599, 1.01203", \
+            "0.306936, 0.397803, 0.513783, 0.83136, 1.16186", \
+            "0.414046, 0.525281, 0.645675, 0.964014, 1.29448" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0218605, 0.107156, 0.271573, 0.731715, 1.21124", \
-            "0.0218665, 0.107118, 0.271506, 0.731717, 1.21118", \
-            "0.0276361, 0.108881, 0.27196, 0.731772, 1.21126", \
-            "0.0494195, 0.121622, 0.275898, 0.733346, 1.21226", \
-            "0.0681219, 0.141426, 0.284738, 0.736492, 1.21431" \
+            "0.0209919, 0.105981, 0.270446, 0.730587, 1.21011", \
+            "0.0210055, 0.106113, 0.270444, 0.73062, 1.21012", \
+            "0.0266808, 0.107713, 0.270831, 0.730666, 1.21015", \
+            "0.0472367, 0.120306, 0.274585, 0.732153, 1.21113", \
+            "0.064546, 0.13929, 0.283069, 0.735064, 1.21303" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0926098, 0.15406, 0.246697, 0.500011, 0.763234", \
-            "0.118203, 0.180015, 0.272712, 0.526064, 0.789298", \
-            "0.173454, 0.238832, 0.332211, 0.585634, 0.84889", \
-            "0.27258, 0.35324, 0.449372, 0.703302, 0.966811", \
-            "0.337679, 0.434342, 0.535935, 0.792029, 1.0558" \
+            "0.091152, 0.152728, 0.245273, 0.498509, 0.7617", \
+            "0.116782, 0.178731, 0.271325, 0.524592, 0.787799", \
+            "0.171818, 0.237593, 0.33089, 0.584229, 0.847458", \
+            "0.269901, 0.351764, 0.448045, 0.701977, 0.965503", \
+            "0.333959, 0.432435, 0.534481, 0.790718, 1.05454" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0227114, 0.0859646, 0.206226, 0.547477, 0.903529", \
-            "0.0227618, 0.0860142, 0.20624, 0.547487, 0.903583", \
-            "0.0279835, 0.088789, 0.207228, 0.547655, 0.903683", \
-            "0.0469312, 0.102708, 0.213699, 0.550505, 0.905714", \
-            "0.0640552, 0.120788, 0.224884, 0.555694, 0.909244" \
+            "0.0217937, 0.0848037, 0.204881, 0.546145, 0.9022", \
+            "0.021841, 0.0847973, 0.204903, 0.546152, 0.902224", \
+            "0.0268815, 0.0875851, 0.205935, 0.546275, 0.90232", \
+            "0.0447859, 0.101377, 0.212191, 0.548913, 0.90426", \
+            "0.0607532, 0.118946, 0.223084, 0.553923, 0.907532" \
           );
         }
       }
@@ -399,44 +399,44 @@ library (osc_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.130511, 0.193405, 0.307282, 0.6243, 0.954539", \
-            "0.163698, 0.227088, 0.340979, 0.657987, 0.98824", \
-            "0.244012, 0.304579, 0.418189, 0.73515, 1.06538", \
-            "0.401819, 0.452253, 0.564394, 0.880562, 1.21059", \
-            "0.513956, 0.556784, 0.667392, 0.982899, 1.31272" \
+            "0.127285, 0.190682, 0.30455, 0.621531, 0.951772", \
+            "0.160381, 0.224237, 0.338144, 0.655135, 0.985376", \
+            "0.239369, 0.300626, 0.414256, 0.731175, 1.0614", \
+            "0.393053, 0.445501, 0.557755, 0.873947, 1.20397", \
+            "0.501872, 0.547902, 0.658801, 0.974401, 1.30425" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0222237, 0.106964, 0.271286, 0.731452, 1.21097", \
-            "0.0222379, 0.106985, 0.271297, 0.731446, 1.21097", \
-            "0.0232735, 0.107116, 0.271314, 0.731463, 1.21098", \
-            "0.0304588, 0.108395, 0.271623, 0.731231, 1.21082", \
-            "0.0384315, 0.110327, 0.272435, 0.73141, 1.2107" \
+            "0.0212124, 0.105859, 0.270187, 0.730313, 1.20985", \
+            "0.0212561, 0.105782, 0.270164, 0.730346, 1.20987", \
+            "0.022233, 0.105952, 0.270207, 0.730325, 1.20986", \
+            "0.0290773, 0.107441, 0.270502, 0.730124, 1.20971", \
+            "0.0364945, 0.109139, 0.271292, 0.730325, 1.20964" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.139533, 0.189781, 0.280352, 0.532614, 0.795459", \
-            "0.168134, 0.2188, 0.309348, 0.561622, 0.824476", \
-            "0.240379, 0.289449, 0.379846, 0.632057, 0.894898", \
-            "0.401025, 0.442279, 0.53143, 0.783041, 1.04575", \
-            "0.528947, 0.562969, 0.650727, 0.901561, 1.16405" \
+            "0.135804, 0.186635, 0.277179, 0.529449, 0.792289", \
+            "0.164301, 0.215537, 0.30609, 0.558353, 0.82121", \
+            "0.235571, 0.285372, 0.375753, 0.627948, 0.890788", \
+            "0.392415, 0.435435, 0.524706, 0.776356, 1.03906", \
+            "0.516898, 0.553867, 0.641922, 0.892871, 1.15539" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0193141, 0.081462, 0.202919, 0.544539, 0.900679", \
-            "0.0192915, 0.0813463, 0.202887, 0.5445, 0.900661", \
-            "0.0201133, 0.0816964, 0.202966, 0.544593, 0.900718", \
-            "0.0256928, 0.0833179, 0.203311, 0.544539, 0.900722", \
-            "0.0322412, 0.085836, 0.204176, 0.544666, 0.900703" \
+            "0.0183814, 0.0803916, 0.201883, 0.543542, 0.899645", \
+            "0.0183714, 0.0805038, 0.201935, 0.543519, 0.899703", \
+            "0.0191881, 0.0805553, 0.201928, 0.543596, 0.899718", \
+            "0.0245214, 0.0823426, 0.20235, 0.543555, 0.899709", \
+            "0.0307333, 0.0847224, 0.203159, 0.54371, 0.899719" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (osc_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00380374, 0.00435381, 0.00446708, 0.00451395, 0.00453002", \
-            "0.00347672, 0.00394282, 0.00409784, 0.00417496, 0.00419739", \
-            "0.00346182, 0.00379207, 0.00398519, 0.00412044, 0.0041623", \
-            "0.00541049, 0.00537436, 0.00552168, 0.00569905, 0.00577314", \
-            "0.00935304, 0.00895955, 0.00902433, 0.00917146, 0.00925133" \
+            "0.00375462, 0.00421698, 0.00426118, 0.00425807, 0.00425962", \
+            "0.00337563, 0.00376004, 0.0038616, 0.00388642, 0.00389039", \
+            "0.00330946, 0.00358153, 0.00373769, 0.00382877, 0.00384914", \
+            "0.00524615, 0.00517675, 0.00529571, 0.00543927, 0.00549469", \
+            "0.00917257, 0.00877169, 0.00881211, 0.00892964, 0.00899314" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0125218, 0.0130318, 0.0131681, 0.0132533, 0.0132871", \
-            "0.0122839, 0.012737, 0.0129088, 0.0130169, 0.0130565", \
-            "0.0126366, 0.012919, 0.0131269, 0.0132827, 0.0133373", \
-            "0.0154597, 0.0153242, 0.0154786, 0.0156631, 0.0157388", \
-            "0.0197629, 0.0192143, 0.0192776, 0.0194372, 0.0195185" \
+            "0.0124, 0.0127976, 0.0128698, 0.0129177, 0.0129414", \
+            "0.0121099, 0.0124645, 0.0125763, 0.0126401, 0.0126663", \
+            "0.0124164, 0.0126346, 0.0127962, 0.0129038, 0.0129395", \
+            "0.0152059, 0.01504, 0.0151611, 0.0153061, 0.0153612", \
+            "0.0194778, 0.0189329, 0.0189684, 0.0190927, 0.0191554" \
           );
         }
       }
@@ -473,22 +473,22 @@ library (osc_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0107787, 0.0112338, 0.0113289, 0.0113794, 0.0113952", \
-            "0.0104905, 0.0109171, 0.0110423, 0.0111056, 0.0111242", \
-            "0.0104312, 0.0107477, 0.0109103, 0.0110062, 0.0110335", \
-            "0.0117607, 0.0117276, 0.0118677, 0.0119954, 0.0120385", \
-            "0.0140604, 0.0136345, 0.0137067, 0.01382, 0.0138677" \
+            "0.0103594, 0.0107567, 0.0108572, 0.0109282, 0.0109522", \
+            "0.0100739, 0.0104521, 0.0105758, 0.0106564, 0.0106839", \
+            "0.0100283, 0.0103115, 0.0104616, 0.0105597, 0.0105931", \
+            "0.0113659, 0.0113208, 0.0114447, 0.0115616, 0.0116035", \
+            "0.0136556, 0.0132413, 0.0132989, 0.0133988, 0.0134426" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00652651, 0.00699151, 0.00709594, 0.0071362, 0.00714495", \
-            "0.00631673, 0.00673096, 0.00685686, 0.00691636, 0.00692998", \
-            "0.00632627, 0.00662414, 0.00676902, 0.00686425, 0.00689115", \
-            "0.00769509, 0.00765821, 0.00777052, 0.00788252, 0.00792569", \
-            "0.0100541, 0.00964293, 0.00969542, 0.00979226, 0.00983894" \
+            "0.00640417, 0.00682851, 0.00693975, 0.00699398, 0.00700775", \
+            "0.00619217, 0.00656656, 0.00669689, 0.0067703, 0.00678958", \
+            "0.00620216, 0.00646994, 0.00660825, 0.0067096, 0.00674131", \
+            "0.00757379, 0.00752521, 0.00762466, 0.00773061, 0.00777479", \
+            "0.00992903, 0.00952954, 0.00956961, 0.00965616, 0.00970074" \
           );
         }
       }
@@ -499,22 +499,22 @@ library (osc_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00536244, 0.00582853, 0.00596429, 0.00603183, 0.00605122", \
-            "0.00522001, 0.00564252, 0.00579841, 0.00588361, 0.00590763", \
-            "0.00527285, 0.00556102, 0.00574391, 0.00587637, 0.00591754", \
-            "0.00715259, 0.0070826, 0.00720713, 0.00736945, 0.00743918", \
-            "0.0109271, 0.010525, 0.0105615, 0.0106854, 0.0107566" \
+            "0.00493911, 0.0053427, 0.00545788, 0.00551578, 0.00553307", \
+            "0.00479747, 0.00516418, 0.00529716, 0.00537014, 0.00539131", \
+            "0.00485256, 0.00509363, 0.00525135, 0.00536507, 0.00540071", \
+            "0.00675928, 0.00666063, 0.0067619, 0.00689998, 0.00695951", \
+            "0.0105316, 0.0101226, 0.0101397, 0.0102406, 0.0103006" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0119398, 0.0124646, 0.0126259, 0.0127406, 0.0127888", \
-            "0.0118013, 0.0122861, 0.0124586, 0.0125765, 0.0126243", \
-            "0.011871, 0.0122261, 0.0124346, 0.0125854, 0.0126419", \
-            "0.0139963, 0.0139781, 0.0141548, 0.0143469, 0.0144247", \
-            "0.01784, 0.0174763, 0.0175761, 0.0177523, 0.0178375" \
+            "0.011839, 0.0123006, 0.012448, 0.0125563, 0.0126035", \
+            "0.0117076, 0.0121322, 0.0122879, 0.0123981, 0.0124441", \
+            "0.0117913, 0.0120928, 0.0122772, 0.0124147, 0.0124677", \
+            "0.0139228, 0.0138708, 0.01402, 0.0141884, 0.0142588", \
+            "0.0177543, 0.0173795, 0.0174536, 0.0176032, 0.0176779" \
           );
         }
       }
@@ -525,22 +525,22 @@ library (osc_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.010443, 0.0109194, 0.0110349, 0.0110902, 0.0111068", \
-            "0.0103275, 0.0107805, 0.010917, 0.0109859, 0.0110056", \
-            "0.0104412, 0.0107723, 0.0109424, 0.0110483, 0.0110797", \
-            "0.0118883, 0.0118642, 0.0120091, 0.0121454, 0.0121944", \
-            "0.014168, 0.0137681, 0.0138443, 0.0139643, 0.0140165" \
+            "0.0101453, 0.0105654, 0.0106658, 0.0107149, 0.0107302", \
+            "0.0100202, 0.0104232, 0.0105438, 0.0106047, 0.0106226", \
+            "0.0101331, 0.0104252, 0.0105772, 0.0106716, 0.0106998", \
+            "0.0115722, 0.0115345, 0.0116615, 0.0117827, 0.0118264", \
+            "0.0138342, 0.0134452, 0.0135061, 0.0136108, 0.0136569" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00628809, 0.0067405, 0.00684202, 0.00687584, 0.00687922", \
-            "0.00616599, 0.0065977, 0.00671712, 0.00676615, 0.00677525", \
-            "0.00616071, 0.0064989, 0.00664275, 0.00672684, 0.00674785", \
-            "0.0072042, 0.00726244, 0.00738512, 0.00749679, 0.00753716", \
-            "0.0091903, 0.00893547, 0.00900733, 0.00910345, 0.00914706" \
+            "0.00611386, 0.00651883, 0.00660375, 0.00662868, 0.00663001", \
+            "0.00598281, 0.0063686, 0.00647246, 0.00651307, 0.00651947", \
+            "0.00597298, 0.0062724, 0.00640067, 0.00647441, 0.00649182", \
+            "0.00701887, 0.00705577, 0.00716282, 0.00726156, 0.00729704", \
+            "0.00899718, 0.00874198, 0.00879933, 0.00888271, 0.00892058" \
           );
         }
       }

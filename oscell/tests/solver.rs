@@ -64,23 +64,92 @@ fn inverter_solves_and_proves() {
     assert!(lef.contains("ANTENNAMODEL OXIDE1"), "{lef}");
 }
 
-#[test]
-fn lone_gate_pin_is_grown_to_its_area() {
-    let root = scratch("lone-pin", "inv.cdl");
-    let mut setup = solve::load(&root, "inv", "ihp-sg13g2").unwrap();
+/// Metal1 of the inverter's input after a search with these rules, and whether its pads stand alone.
+fn input_metal(setup: &solve::Setup) -> (Vec<oscell::geom::Rect>, bool) {
     let frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, 3, false).unwrap();
-    let pad = frame.items.iter().find(|item| matches!(item.element, Element::Pad { shift: 0, .. })).unwrap();
-    let pad_area = pad.rects(Layer::Metal1).next().unwrap().area();
-    // one 5 nm step of the pad's side past its own area
-    setup.rules.metal1_area = pad_area + setup.rules.grid * pad.rects(Layer::Metal1).next().unwrap().height();
-    let report = solve::search(&setup, &options(solve::DEFAULT_BACKEND)).unwrap();
+    let big = frame.items.iter().filter(|item| matches!(item.element, Element::Pad { .. })).all(|item| item.big);
+    let report = solve::search(setup, &options(solve::DEFAULT_BACKEND)).unwrap();
     let solution = report.found.unwrap().solution;
     let frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, solution.sites, solution.metal2).unwrap();
     let cell = layout::build(&setup.problem, &setup.rules, &setup.template, &frame, &solution).unwrap();
     let input = setup.problem.nets.iter().position(|net| net == "A").unwrap();
-    let rects = cell.metal1_of(input);
+    (cell.metal1_of(input), big)
+}
+
+#[test]
+fn gate_pad_meets_its_area_alone() {
+    // the kit's M1.d: the pad alone holds the pin, with no wire
+    let root = scratch("pad-area", "inv.cdl");
+    let mut setup = solve::load(&root, "inv", "ihp-sg13g2").unwrap();
+    let (rects, big) = input_metal(&setup);
+    assert!(big);
+    assert_eq!(rects.len(), 1, "{rects:?}");
+    assert!(rects[0].area() >= setup.rules.metal1_area);
+
+    // the largest pad between the wires of the rows beside it: 0.32 um, so M1.d at its area still
+    // stands alone, and one 5 nm step of its side past that is grown by wire
+    let room = 2 * (setup.template.metal1_pitch - setup.rules.metal1_width / 2 - setup.rules.metal1_space);
+    assert_eq!(room, 320);
+    setup.rules.metal1_area = room * room;
+    let (rects, big) = input_metal(&setup);
+    assert!(big);
+    assert_eq!(rects.len(), 1, "{rects:?}");
+    setup.rules.metal1_area = room * room + setup.rules.grid * room;
+    let (rects, big) = input_metal(&setup);
+    assert!(!big);
     assert!(rects.len() > 1, "the pad was not grown: {rects:?}");
     assert!(union_area(&rects) >= setup.rules.metal1_area);
+}
+
+#[test]
+fn strap_contacts_keep_their_distance_from_the_gates() {
+    // the inverter's diffusion contacts sit exactly Cnt.f from its gate; with Cnt.f one 5 nm step
+    // larger than the frame was built for, no strap is offered
+    let root = scratch("strap-cnt-f", "inv.cdl");
+    let setup = solve::load(&root, "inv", "ihp-sg13g2").unwrap();
+    let frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, 3, false).unwrap();
+    let placement = oscell::place::Placement { slot: vec![0, 0], flip: vec![false, false] };
+    let offered = |rules: &oscell::rules::Rules| {
+        let model = oscell::route::model(&setup.problem, &frame, rules, &placement).unwrap();
+        frame.items.iter().enumerate().filter(|(element, item)| matches!(item.element, Element::Strap { .. }) && !model.candidates[*element].is_empty()).count()
+    };
+    assert!(offered(&setup.rules) >= 4);
+    let mut closer = setup.rules.clone();
+    closer.contact_to_gate += closer.grid;
+    assert_eq!(offered(&closer), 0);
+}
+
+#[test]
+fn inner_net_passes_over_a_single_row_contact() {
+    use oscell::clause::{Atom, Constraint, Literal};
+    use oscell::ilp::{self, Status};
+
+    // the kit's a221oi_1 placement: p2 must pass p1's diffusion and p1 must pass p2's, which on
+    // Metal1 needs a contact on one row with the other net's wire beside it
+    let root = scratch("interleaved", "aoi221.cdl");
+    std::fs::copy(project().join("tests/cases/aoi221_kit.toml"), root.join("cells/aoi221/solve.txt")).unwrap();
+    let setup = solve::load(&root, "aoi221", "ihp-sg13g2").unwrap();
+    let record = solve::read_record(&root, "aoi221").unwrap().unwrap();
+    let frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, 8, false).unwrap();
+    let model = oscell::route::model(&setup.problem, &frame, &setup.rules, &record.placement).unwrap();
+    let inner = |element: usize| match frame.items[element].element {
+        Element::Strap { kind: oscell::netlist::Kind::Pmos, high, .. } => high + 1 < frame.rows.len(),
+        Element::Strap { low, .. } => low > 0,
+        _ => false,
+    };
+    let folder = root.join("build");
+    std::fs::create_dir_all(&folder).unwrap();
+
+    // straps that run to the rail end alone: proved unroutable
+    let railbound: Vec<Constraint> = (0..frame.items.len()).filter(|&element| inner(element)).map(|element| Constraint::Clause(vec![Literal::Is(Atom::Used(element), false)])).collect();
+    let answer = ilp::solve(&oscell::route::ilp_model(&model, &railbound), &folder.join("railbound.mps"), 60_000).unwrap();
+    assert_eq!(answer.status, Status::Infeasible);
+
+    // the whole frame routes it on Metal1 with a strap short of the rail
+    let (outcome, _) = solve::route_recorded(&setup, Backend::Ilp, 10_000).unwrap();
+    let oscell::route::Outcome::Routed(routing) = outcome else { panic!("{outcome:?}") };
+    assert_eq!(routing.metal2_length, 0);
+    assert!(routing.nets.iter().enumerate().any(|(element, &net)| net > 0 && inner(element)));
 }
 
 #[test]
@@ -377,7 +446,10 @@ fn back_ends_agree_on_a_fixed_placement_of_osc_pg_1() {
             .into_iter()
             .map(|backend| {
                 let setup = &setup;
-                scope.spawn(move || solve::route_recorded(setup, backend, Limits::for_backend(backend).route).unwrap())
+                // z3 took 204,717,062 counts on this placement after the frame gained short
+                // straps, larger pads and pins in each net's flow, more than a search's 60M
+                let limit = if backend == Backend::Smt { 300_000_000 } else { Limits::for_backend(backend).route };
+                scope.spawn(move || solve::route_recorded(setup, backend, limit).unwrap())
             })
             .collect();
         jobs.into_iter().map(|job| job.join().unwrap()).collect()
@@ -470,4 +542,38 @@ fn narrow_inverters_cross_on_metal1_alone() {
     let frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, 4, false).unwrap();
     let beside = replayed.solution.nets.iter().enumerate().any(|(element, &net)| net > 0 && matches!(frame.items[element].element, Element::Pad { level, .. } if level != 0));
     assert!(beside, "no pad beside the gate row");
+}
+
+#[test]
+fn a_frame_with_one_more_kind_replays_osc_pg_1() {
+    // The committed record names elements by kind and lattice coordinates. It uses no strap that
+    // stops short of the rail, so a frame without that kind, which numbers every element
+    // differently, could have made it; today's frame must read it the same.
+    let setup = solve::load(&project(), "osc_pg_1", "ihp-sg13g2").unwrap();
+    let record = solve::read_record(&project(), "osc_pg_1").unwrap().unwrap();
+    let today = Frame::new(&setup.rules, &setup.template, setup.problem.length, record.width_sites, record.metal2).unwrap();
+    let short = |element: &Element| match *element {
+        Element::Strap { kind: oscell::netlist::Kind::Nmos, low, .. } => low > 0,
+        Element::Strap { kind: oscell::netlist::Kind::Pmos, high, .. } => high + 1 < today.rows.len(),
+        _ => false,
+    };
+    assert!(record.routing.iter().all(|[name, _]| !short(&name.parse().unwrap())));
+    let mut older = today.clone();
+    older.items.retain(|item| !short(&item.element));
+    assert!(older.items.len() < today.items.len());
+
+    let folder = std::env::temp_dir().join(format!("oscell-{}-kinds", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    let mut found = Vec::new();
+    for (name, frame) in [("older", &older), ("today", &today)] {
+        let routing = solve::recorded_routing(&setup.problem, frame, &record).unwrap();
+        let path = folder.join(format!("{name}.smt2"));
+        let (outcome, _) = oscell::route::replay(&setup.problem, frame, &setup.rules, &record.placement, &routing, &path, 4 * record.replay.count).unwrap();
+        let oscell::route::Replay::Accepted(routed) = outcome else { panic!("{name}: {outcome:?}") };
+        let named: Vec<String> = routed.nets.iter().enumerate().filter(|(_, &net)| net > 0).map(|(element, &net)| format!("{} {}", frame.items[element].element, setup.problem.nets[net - 1])).collect();
+        found.push((routing, named, routed.wire_length, routed.metal2_length));
+    }
+    assert_ne!(found[0].0, found[1].0, "the two frames number the elements alike");
+    assert_eq!(found[0].1.len(), record.routing.len());
+    assert_eq!((&found[0].1, found[0].2, found[0].3), (&found[1].1, found[1].2, found[1].3));
 }

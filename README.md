@@ -17,6 +17,18 @@ layer of each cell are in `cells/NAME/solve.txt`, written by the last `make reso
 of the design, with what each finding changed, is `doc/design_review.rst`, and the open items
 are in `signoff/pending`. Each cell has a one-page datasheet in `doc/datasheets/`.
 
+The solver draws from the same freedoms as the kit's hand layouts. A diffusion contact may sit
+on one row or a run of rows and stop short of the rail, so another net's wire can pass over
+it. A gate pad meets M1.d by itself and may sit on the gate row or, beside narrow devices, on
+the row next to it. Each pin covers a point where the block router can drop a via.
+
+osc_pg_1 still uses Metal2, which no cell of sg13g2_stdcell does. The search recorded in its
+`solve.txt` found no placement at 11 sites for Metal1 alone, because the placement pass for
+Metal1 still asks every net that crosses the gate row to do so at an end of the devices. The
+placement that it routed with Metal2 is unroutable on Metal1 alone: CP-SAT proved this in 0.3
+units (`oscell route` of that placement with Metal2 taken away). The search order that tries
+Metal1 placements without that rule is not built yet (`unbuilt:flow:search_order`).
+
 ## Views
 
 | Path | Contents | Written by |
@@ -73,7 +85,10 @@ capacitances, each the charge that an inverter input draws up to its 50% crossin
 
 A build never searches. `oscell solve NAME` checks the placement and routing recorded in
 `cells/NAME/solve.txt` against the model of today's netlist, rules and frame in one z3 query,
-and fails with a message naming the stale `solve.txt` if the model refuses it. It then asks a
+and fails with a message naming the stale `solve.txt` if the model refuses it. The file names
+each routed element by its kind and lattice coordinates (`strap 2 pmos 3 4` is the strap on
+diffusion column 2 over rows 3 and 4) and each net by name, so a frame that gains element
+kinds still reads it. It then asks a
 fresh z3 process whether any placement fits one site less, which is the width proof.
 
 The search is an offline step. `make resolve CELL=NAME` starts at the placement lower bound

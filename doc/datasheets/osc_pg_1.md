@@ -6,8 +6,8 @@ Generate and propagate of one adder bit. The cell computes G = A & B and P = A ^
 
 | Pin | Direction | Capacitance at typ_1p20V_25C (fF) | Capacitance at slow_1p08V_125C (fF) |
 |---|---|---|---|
-| A | input | 5.73 | 5.57 |
-| B | input | 4.76 | 4.56 |
+| A | input | 5.91 | 5.75 |
+| B | input | 4.77 | 4.57 |
 
 | Pin | Direction | Function | Largest load at typ_1p20V_25C (fF) | Largest load at slow_1p08V_125C (fF) |
 |---|---|---|---|---|
@@ -35,23 +35,23 @@ Delays are read from the Liberty tables at an input slew of 96.6 ps, with a load
 
 | Arc | Side inputs | Sense | Rise at 23.4 fF (ps) | Fall at 23.4 fF (ps) | Rise at 300 fF (ps) | Fall at 300 fF (ps) |
 |---|---|---|---|---|---|---|
-| A to G | B = 1 | positive unate | 196.5 | 170.6 | 959.8 | 779.5 |
-| B to G | A = 1 | positive unate | 195.6 | 173.3 | 958.9 | 782.4 |
-| A to P | B = 0 | positive unate | 174.7 | 179.0 | 937.0 | 788.3 |
-| A to P | B = 1 | negative unate | 231.2 | 219.4 | 992.9 | 825.2 |
-| B to P | A = 0 | positive unate | 181.0 | 180.0 | 943.9 | 789.3 |
-| B to P | A = 1 | negative unate | 227.1 | 218.8 | 988.2 | 824.5 |
+| A to G | B = 1 | positive unate | 192.8 | 167.5 | 955.9 | 776.2 |
+| B to G | A = 1 | positive unate | 192.7 | 170.8 | 955.8 | 779.7 |
+| A to P | B = 0 | positive unate | 174.4 | 179.1 | 936.2 | 787.9 |
+| A to P | B = 1 | negative unate | 227.4 | 215.3 | 989.4 | 821.4 |
+| B to P | A = 0 | positive unate | 179.5 | 178.7 | 942.2 | 787.8 |
+| B to P | A = 1 | negative unate | 224.2 | 215.5 | 985.4 | 821.2 |
 
 ### slow_1p08V_125C (1.08 V, 125 C)
 
 | Arc | Side inputs | Sense | Rise at 23.4 fF (ps) | Fall at 23.4 fF (ps) | Rise at 300 fF (ps) | Fall at 300 fF (ps) |
 |---|---|---|---|---|---|---|
-| A to G | B = 1 | positive unate | 295.2 | 251.4 | 1490.9 | 1268.8 |
-| B to G | A = 1 | positive unate | 296.5 | 255.1 | 1492.4 | 1272.9 |
-| A to P | B = 0 | positive unate | 262.1 | 268.1 | 1456.4 | 1286.7 |
-| A to P | B = 1 | negative unate | 346.8 | 336.9 | 1540.4 | 1350.0 |
-| B to P | A = 0 | positive unate | 271.7 | 273.2 | 1467.3 | 1291.9 |
-| B to P | A = 1 | negative unate | 338.3 | 338.3 | 1530.9 | 1351.2 |
+| A to G | B = 1 | positive unate | 289.0 | 246.5 | 1484.3 | 1263.6 |
+| B to G | A = 1 | positive unate | 291.7 | 251.2 | 1487.2 | 1268.6 |
+| A to P | B = 0 | positive unate | 261.8 | 268.4 | 1455.3 | 1286.2 |
+| A to P | B = 1 | negative unate | 340.9 | 330.0 | 1535.1 | 1343.6 |
+| B to P | A = 0 | positive unate | 269.3 | 271.1 | 1464.6 | 1289.4 |
+| B to P | A = 1 | negative unate | 333.8 | 332.8 | 1526.5 | 1345.7 |
 
 ## Energy
 
@@ -59,12 +59,12 @@ Internal energy of each output transition, at an input slew of 96.6 ps and a loa
 
 | Arc | Side inputs | Rise at typ_1p20V_25C (fJ) | Fall at typ_1p20V_25C (fJ) | Rise at slow_1p08V_125C (fJ) | Fall at slow_1p08V_125C (fJ) |
 |---|---|---|---|---|---|
-| A to G | B = 1 | 6.73 | 10.92 | 5.51 | 8.89 |
-| B to G | A = 1 | 6.60 | 10.78 | 5.40 | 8.66 |
-| A to P | B = 0 | 3.94 | 12.74 | 3.34 | 10.29 |
-| A to P | B = 1 | 10.92 | 6.73 | 8.89 | 5.51 |
-| B to P | A = 0 | 5.64 | 12.29 | 4.71 | 9.83 |
-| B to P | A = 1 | 10.78 | 6.60 | 8.66 | 5.40 |
+| A to G | B = 1 | 6.57 | 10.45 | 5.38 | 8.50 |
+| B to G | A = 1 | 6.37 | 10.42 | 5.21 | 8.37 |
+| A to P | B = 0 | 3.76 | 12.46 | 3.21 | 10.08 |
+| A to P | B = 1 | 10.45 | 6.57 | 8.50 | 5.38 |
+| B to P | A = 0 | 5.16 | 12.13 | 4.32 | 9.70 |
+| B to P | A = 1 | 10.42 | 6.37 | 8.37 | 5.21 |
 
 ## Leakage
 
@@ -82,12 +82,12 @@ Each arc is simulated in the FO4 bench beside the kit cell in the same arc. A ra
 
 | Arc | Kit cell | Corner | Rise (ps) | Kit rise (ps) | Rise ratio | Fall (ps) | Kit fall (ps) | Fall ratio |
 |---|---|---|---|---|---|---|---|---|
-| A to G, B = 1 | sg13g2_and2_1 | typ_1p20V_25C | 133.6 | 89.6 | 1.49 | 109.5 | 73.8 | 1.49 |
-| A to G, B = 1 | sg13g2_and2_1 | slow_1p08V_125C | 214.8 | 143.2 | 1.50 | 174.2 | 117.4 | 1.48 |
-| A to G, B = 1 | sg13g2_and2_1 | fast_1p32V_m40C | 89.3 | 59.9 | 1.49 | 71.8 | 48.8 | 1.47 |
-| A to P, B = 0 | sg13g2_xor2_1 | typ_1p20V_25C | 114.2 | 125.8 | 0.91 | 121.3 | 112.3 | 1.08 |
-| A to P, B = 0 | sg13g2_xor2_1 | slow_1p08V_125C | 183.9 | 197.5 | 0.93 | 192.6 | 179.3 | 1.07 |
-| A to P, B = 0 | sg13g2_xor2_1 | fast_1p32V_m40C | 75.4 | 82.2 | 0.92 | 78.9 | 72.8 | 1.08 |
+| A to G, B = 1 | sg13g2_and2_1 | typ_1p20V_25C | 130.3 | 89.6 | 1.45 | 106.7 | 73.8 | 1.45 |
+| A to G, B = 1 | sg13g2_and2_1 | slow_1p08V_125C | 209.3 | 143.2 | 1.46 | 169.6 | 117.4 | 1.44 |
+| A to G, B = 1 | sg13g2_and2_1 | fast_1p32V_m40C | 87.1 | 59.9 | 1.45 | 70.1 | 48.8 | 1.44 |
+| A to P, B = 0 | sg13g2_xor2_1 | typ_1p20V_25C | 114.9 | 125.8 | 0.91 | 122.3 | 112.3 | 1.09 |
+| A to P, B = 0 | sg13g2_xor2_1 | slow_1p08V_125C | 185.2 | 197.5 | 0.94 | 194.2 | 179.3 | 1.08 |
+| A to P, B = 0 | sg13g2_xor2_1 | fast_1p32V_m40C | 75.8 | 82.2 | 0.92 | 79.5 | 72.8 | 1.09 |
 
 The plain FO4 inverter of the same bench gives the scale.
 
