@@ -577,3 +577,41 @@ fn a_frame_with_one_more_kind_replays_osc_pg_1() {
     assert_eq!(found[0].1.len(), record.routing.len());
     assert_eq!((&found[0].1, found[0].2, found[0].3), (&found[1].1, found[1].2, found[1].3));
 }
+
+#[test]
+fn element_names_read_back() {
+    let root = scratch("names", "inv.cdl");
+    let setup = solve::load(&root, "inv", "ihp-sg13g2").unwrap();
+    let frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, 6, true).unwrap();
+    let mut names = std::collections::BTreeSet::new();
+    for item in &frame.items {
+        let name = item.element.to_string();
+        assert_eq!(name.parse::<Element>().unwrap(), item.element, "{name}");
+        assert!(names.insert(name.clone()), "{name} names two elements");
+    }
+    for garbled in ["strap 2 pmos 3", "strap 2 nokit 3 4", "pad x 0 0", "row 1 2 3", "access 0 1 sideways", "nokit 1 2", ""] {
+        let error = garbled.parse::<Element>().unwrap_err();
+        assert!(error.contains("names no frame element"), "{error}");
+    }
+}
+
+#[test]
+fn strap_contacts_at_their_limits() {
+    use oscell::frame::strap_contacts;
+
+    // one contact needs Cnt.a inside both the strap (M1.c) and the diffusion (Cnt.c); a second
+    // needs Cnt.b and Cnt.a more
+    let root = scratch("contacts", "inv.cdl");
+    let rules = solve::load(&root, "inv", "ihp-sg13g2").unwrap().rules;
+    let (contact, grid) = (rules.contact_size, rules.grid);
+    let span = (1000, 1000 + contact + 2 * rules.metal1_over_contact);
+    let wide = (0, 3000);
+    assert_eq!(strap_contacts(&rules, 500, span, wide).len(), 1);
+    assert_eq!(strap_contacts(&rules, 500, (span.0, span.1 - grid), wide).len(), 0);
+    let diffusion = (1000 - rules.activ_over_contact, 1000 + contact + rules.activ_over_contact);
+    assert_eq!(strap_contacts(&rules, 500, (0, 3000), diffusion), vec![oscell::geom::Rect::new(420, 1000, 580, 1160)]);
+    assert_eq!(strap_contacts(&rules, 500, (0, 3000), (diffusion.0 + grid, diffusion.1)).len(), 0);
+    let two = (1000, 1000 + 2 * contact + rules.contact_space);
+    assert_eq!(strap_contacts(&rules, 500, two, wide).len(), 2);
+    assert_eq!(strap_contacts(&rules, 500, (two.0, two.1 - grid), wide).len(), 1);
+}
