@@ -563,3 +563,28 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        rule.
      - ``cells/osc_pg_1/solve.txt``; ``unbuilt:flow:search_order`` in ``signoff/pending``.
 
+   * - W6
+     - ``oscell resolve --help`` took ``--help`` for the cell name and stopped on
+       ``cells/--help/--help.cdl``; an unknown option after the cell was refused only when it
+       came with a value.
+     - costs
+     - Options may come before or after the command and cell. ``--help`` and ``-h`` print the
+       usage and exit 0. An unknown option, a missing value, a count that is not a number, a
+       cell name that starts with ``-`` and an unknown command stop with the usage and a
+       reason that names the word, before any file is read.
+     - ``oscell/tests/cli.rs`` (each case on an empty root, which must stay empty).
+   * - W7
+     - ``tests/python/test_compare_backends.py::test_failed_run_names_the_run`` passed only with
+       ``PYTHONUNBUFFERED`` set. The fake ``oscell`` of the test held its stdout in a block
+       buffer and wrote it after its stderr line, where the real ``oscell`` writes stdout a
+       line at a time, so the script read the wrong last line.
+     - costs
+     - The fake writes stdout a line at a time, as the real one does. The script was right.
+     - The test under ``env -i``; it still fails when the script reports another line.
+   * - W8
+     - ``layout.rs`` used ``solve::Solution``, ``solve.rs`` used ``route`` and ``route.rs`` used
+       ``layout::device_activ``, so the crate could not be read from the top down.
+     - costs
+     - ``device_activ`` and the gate poly of a placement live in ``place.rs``, which layout,
+       route and solve all read.
+     - ``cargo build`` (no module reads one above it).
