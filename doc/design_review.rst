@@ -587,4 +587,5 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
      - costs
      - ``device_activ`` and the gate poly of a placement live in ``place.rs``, which layout,
        route and solve all read.
-     - ``cargo build`` (no module reads one above it).
+     - The ``use crate::`` lines of the five modules: layout reads solve, solve reads route,
+       route reads place, and none of them reads back.
