@@ -33,6 +33,7 @@ BACKEND ?= ilp
 COMPARE := osc_pg_1 inv inv2 aoi221 fan18 mfa28 dffr30
 COMPARE_CORES ?= 0,1
 COMPARE_REUSE ?=
+BACKENDS_CORES ?= 0,1
 
 resolve: $(OSCELL)
 	@test -n "$(CELL)" || { echo "usage: make resolve CELL=NAME [JOBS=N] [BACKEND=ilp|smt]"; exit 2; }
@@ -41,7 +42,7 @@ resolve: $(OSCELL)
 # CI: both back ends from scratch on the test netlists of up to 10 devices; the search of
 # aoi221 is held to about two minutes a back end, and a width left undecided is listed
 backends: $(OSCELL) $(VENV)/bin/pytest
-	$(call timed,backends,$(PYTHON_EXE) scripts/compare_backends.py --oscell $(OSCELL) --project . --out build/backends_small.rst --limit-ilp 25000 --limit-smt 120000000 inv inv2 aoi221)
+	$(call timed,backends,$(PYTHON_EXE) scripts/compare_backends.py --oscell $(OSCELL) --project . --out build/backends_small.rst --cores $(BACKENDS_CORES) --limit-ilp 25000 --limit-smt 120000000 inv inv2 aoi221)
 
 # every back end on every cell from scratch, one core a search; COMPARE_REUSE names cells whose
 # searches an earlier run left in build/compare
