@@ -406,11 +406,14 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        the placement query itself undecided at 40M rlimit. The kit's a221oi_1 takes 8 sites
        with Metal1 alone.
      - breaks
-     - Partly built. Gate pads may now sit on the row beside the gate row (V10). Wider gate
-       gaps, poly bends between an NMOS and a PMOS gate of one net, and ``solve.order`` groups
-       for the larger cells are not built. osc_mfa_1 still has no layout (V8, V9).
-     - ``scale:aoi221``, ``scale:mfa28`` and ``scale:dffr30`` in ``signoff/pending`` with their
-       counts; ``doc/studies/backends.rst``.
+     - Partly built. Gate pads may sit on the row beside the gate row (V10), and straps may
+       stop short of the rail (W1), with which aoi221 routes at 8 sites on Metal1 alone with
+       both back ends. mfa28 and dffr30 still do not route within 30 core-minutes
+       (``doc/studies/backends.rst`` at 292b18c). Gate pitch by gap, poly jogs between an NMOS
+       and a PMOS gate of one net, the search order of the architecture and ``solve.order``
+       groups for the larger cells are not built. osc_mfa_1 still has no layout (V8, V9).
+     - ``scale:mfa28`` and ``scale:dffr30`` in ``signoff/pending`` with their counts;
+       ``doc/studies/backends.rst``; ``make backends`` for aoi221.
    * - V7
      - Both search passes offer only the placements that the ``solve.order`` groups of
        ``cell.toml`` allow, yet a pass that ran out of placements marked its width unplaceable
@@ -502,8 +505,8 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
    * - W1
      - Every strap ran to the rail end of its diffusion, so two inner nets that interleave in
        a strip could not pass each other on Metal1. On the kit's placement of sg13g2_a221oi_1
-       (``tests/cases/aoi221_kit.toml``) p2 lies on diffusion columns 1 and 3 and p1 on 2, 4
-       and 6, and CP-SAT proves that placement unroutable with straps that run to the rail.
+       (``tests/cases/aoi221_kit.toml``) p2 lies on diffusion columns 1 and 3 and p1 on 2 and 5,
+       and CP-SAT proves that placement unroutable with straps that run to the rail.
      - breaks
      - A strap contacts its diffusion on any run of the strip's rows and goes on to the rail
        end only when the run holds the row nearest the rail. Supply diffusion takes such a run,
@@ -512,11 +515,12 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        from every gate. The strap's width gives the contact its M1.c1 endcap at the sides, and
        the deck's M1.c1 lets the two other sides fall to M1.c (0 um), so a strap over one row
        is as tall as the row wire and holds its contact on the row. aoi221 now routes from
-       scratch at 8 sites, the kit's width, on Metal1 alone: 11.3 units of CP-SAT time and
-       33 s with ilp, 61M counts and 55 s with smt (one core each, 7836bc1), with 7 sites
-       proved impossible. Its layout, with a single contact on p1 under p2's wire, passed
-       ``drc``, ``lvs`` and ``lef`` of ``signoff run`` in a probe configuration. No library
-       cell draws a strap short of the rail yet, so CI checks none.
+       scratch at 8 sites, the kit's width, on Metal1 alone, with 7 sites proved impossible:
+       11,336 thousandths of CP-SAT time and 33 s with ilp, 61,085,413 counts and 60 s with
+       smt (``doc/studies/backends.rst`` at 292b18c, one core each). The placement that ilp
+       routes is the kit's. Its layout, with a single contact
+       on p1 under p2's wire, passed ``drc``, ``lvs`` and ``lef`` of ``signoff run`` in a probe
+       configuration. No library cell draws a strap short of the rail yet, so CI checks none.
      - ``oscell/tests/solver.rs`` (``inner_net_passes_over_a_single_row_contact``: the kit's
        placement is infeasible with rail-bound straps and routes on Metal1 with a short one;
        ``strap_contacts_keep_their_distance_from_the_gates``: Cnt.f one grid step larger than

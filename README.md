@@ -104,7 +104,8 @@ one worker, and joins each net by a single-commodity flow. Limits are counts (z3
 deterministic time), never seconds, and an undecided answer is never a pass. `make compare`
 runs both on every cell and test netlist from scratch and writes `doc/studies/backends.rst`.
 Search uses ilp unless told otherwise, because in that study only ilp reached the 11 sites of
-osc_pg_1, while z3 was faster on the two small test cells.
+osc_pg_1. Both routed aoi221 at 8 sites, the width of the kit's sg13g2_a221oi_1, and neither
+routed the 28-device and 30-device test netlists within its 30-minute count.
 `make template` measures the kit again.
 
 ## Tools
