@@ -216,8 +216,9 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
      - costs
      - The Metal1 pass puts every net that must cross at an end of the devices and keeps the
        channel density at three. The Metal2 pass adds Metal2 lanes with vias and jumpers.
-       osc_pg_1 is built at 11 sites with Metal2 (V2). The denser frame of hand layouts (gate
-       contacts at more than one height, widened gate gaps, poly bends) is not built.
+       osc_pg_1 is built at 11 sites with Metal2 (V2, W5). Of the denser frame of hand
+       layouts, gate contacts on the rows beside the gate row (V10) and straps that stop short
+       of the rail (W1) are built; gate pitch by gap and poly jogs are not.
      - ``cells/osc_pg_1/solve.txt`` (width, Metal2); ``doc/studies/backends.rst``.
    * - S3
      - A gate pad moved onto the diffusion column left a gap to its own gate line: the gate
