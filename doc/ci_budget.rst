@@ -4,15 +4,15 @@ CI budget
 CI must end within 60 minutes on two cores, and we plan for 50. ``make test`` prints the wall
 time of every step as ``time STEP: N s``, and ``.ci/run`` runs it with two jobs, so that two
 corners are characterised side by side. The figures below are from one run of ``.ci/run`` on
-a clean clone of commit bc337b4, with an empty HOME and ``taskset -c 0,1``, while the other six
-cores of the machine were idle. It took 782 s in all and ended SIGNOFF OPEN, with only
+a clean clone of commit 4fc05d3, with an empty HOME and ``taskset -c 0,1``, while the other six
+cores of the machine were idle. It took 1,014 s in all and ended SIGNOFF OPEN, with only
 ``routed`` open.
 
 Steps
 -----
 
-Steps that ran side by side under ``make -j2`` are marked with the same letter. Their times
-overlap, so the column does not add up to the total.
+The build steps up to the FO4 runs ran two at a time under ``make -j2``, so their times
+overlap and the column does not add up to the total.
 
 .. list-table::
    :header-rows: 1
@@ -25,50 +25,52 @@ overlap, so the column does not add up to the total.
      - 2
      - install and cargo build (4 min)
    * - cargo build
-     - 117
+     - 115
      - install and cargo build
    * - solve osc_pg_1 (replay and proof at 10 sites)
-     - 1
+     - 2
      - solve and prove all cells (10 min)
    * - extract osc_pg_1
      - 2
      - extract and characterise (14 min)
-   * - char osc_pg_1 typ_1p20V_25C (a)
-     - 52
+   * - char osc_pg_1 typ_1p20V_25C
+     - 42
      - extract and characterise
-   * - char osc_pg_1 slow_1p08V_125C (b)
-     - 62
+   * - char osc_pg_1 slow_1p08V_125C
+     - 66
      - extract and characterise
    * - char osc_pg_1 fast_1p32V_m40C
-     - 83
+     - 77
      - extract and characterise
-   * - FO4 bench, three corners (a)
-     - 66
+   * - FO4 bench, three corners
+     - 50
      - own tests and benches (4 min)
-   * - FO4 lumped-load run, three corners (b)
-     - 99
+   * - FO4 lumped-load run, three corners
+     - 155
      - own tests and benches
    * - cargo test
-     - 140
+     - 346
      - own tests and benches
    * - pytest
-     - 13
+     - 17
      - own tests and benches
    * - back ends from scratch on inv, inv2 and aoi221 (``make backends``)
-     - 118
+     - 88
      - back-end comparison on small cells
    * - proofs, FO4 compare
      - 0
      - own tests and benches
    * - signoff run, cells, with its one fault build
-     - 181
+     - 227
      - signoff run, cells (7 min)
 
-The own tests, benches and the back-end comparison take about 7 minutes against their 4-minute
-line. Most of it is the solver tests (112 s of the 140 s of cargo test), which route inv2 with
-Metal2 on CP-SAT three times and osc_pg_1 at 13 sites with both back ends, and the comparison,
-in which aoi221 runs to its limit of 25 units of deterministic time and 120M rlimit. The total
-stays far inside the budget, so we keep them whole.
+The own tests, benches and the back-end comparison take about 10 minutes against their 4-minute
+line. Most of it is the solver tests (311 s of the 346 s of cargo test). Three of them run
+longest: osc_pg_1 at 13 sites with both back ends, where z3 now needs about 205M counts
+(design review W4), the kit's placement of aoi221 routed with and without straps short of the
+rail, and inv2 searched with one and three jobs. ``make backends`` searches aoi221 from scratch
+with both back ends, and both now route it at 8 sites inside the limits of 25 units and 120M
+counts. The total stays far inside the budget, so we keep them whole.
 
 Characterisation
 ----------------
@@ -92,17 +94,17 @@ for each input, output and sense.
      - 200
      - 200
      - 160,480
-     - 52.4
+     - 42.6
    * - slow_1p08V_125C
      - 200
      - 200
      - 160,480
-     - 61.8
+     - 65.2
    * - fast_1p32V_m40C
      - 200
      - 200
      - 160,480
-     - 82.3
+     - 77.1
 
 The count of time points is the same at every corner because the step windows and the
 maximum steps depend only on the grid. The time is that of a core shared with the FO4 benches.
@@ -111,15 +113,16 @@ Solver
 ------
 
 osc_pg_1 replays its recorded routing at 11 sites in one z3 query with an rlimit count of
-802,594, against a limit of four times that, and z3 answers unsat for placement alone at 10
+1,172,293, against a limit of four times that, and z3 answers unsat for placement alone at 10
 sites with a count of 2,069. The search itself, ``make resolve CELL=osc_pg_1``, is not part of
-CI: it took 120,629 units of CP-SAT deterministic time (thousandths) and 403 s on three cores
-(``cells/osc_pg_1/solve.txt``).
+CI: it took 120,629 units of CP-SAT deterministic time (thousandths) and 619 s on one core
+(``cells/osc_pg_1/solve.txt``, and the ilp row of ``doc/studies/backends.rst``).
 
 Outlook
 -------
 
-osc_pg_1 uses 196 s of ngspice for its three corners, about 2.5 minutes of the 14-minute
-characterisation line on two cores. The time grows with the number of edges kept. The cells of step 3 and 4 have
-more states for each arc, and only the states kept at the five search points are run over
-the whole grid, so their count is known only once they are searched.
+osc_pg_1 uses 185 s of ngspice for its three corners, about 3 minutes of the 14-minute
+characterisation line on two cores. The time grows with the number of edges. The cells of
+steps 3 and 4 have more side states for each arc, and the state check of design review T3
+runs every sensitising state over the whole grid, so their counts are known only once they
+are characterised.
