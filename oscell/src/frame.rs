@@ -201,9 +201,17 @@ impl Lattice {
 /// Metal1 of a strap over rows low to high: the row wires, and on to the strap's rail end when
 /// the run holds the row nearest the rail.
 fn run_extent(rows: &[i64], wire: i64, strap: (i64, i64), kind: Kind, low: usize, high: usize) -> (i64, i64) {
+    let to_rail = holds_rail_row(rows.len(), kind, low, high);
     match kind {
-        Kind::Nmos => (if low == 0 { strap.0 } else { rows[low] - wire / 2 }, rows[high] + wire / 2),
-        Kind::Pmos => (rows[low] - wire / 2, if high + 1 == rows.len() { strap.1 } else { rows[high] + wire / 2 }),
+        Kind::Nmos => (if to_rail { strap.0 } else { rows[low] - wire / 2 }, rows[high] + wire / 2),
+        Kind::Pmos => (rows[low] - wire / 2, if to_rail { strap.1 } else { rows[high] + wire / 2 }),
+    }
+}
+
+fn holds_rail_row(rows: usize, kind: Kind, low: usize, high: usize) -> bool {
+    match kind {
+        Kind::Nmos => low == 0,
+        Kind::Pmos => high + 1 == rows,
     }
 }
 
@@ -520,6 +528,11 @@ impl Frame {
             Kind::Nmos => self.nmos_top_max - self.nmos_bottom,
             Kind::Pmos => self.pmos_top - self.pmos_bottom_min,
         }
+    }
+
+    /// Whether a strap element runs on to the rail end of its diffusion.
+    pub fn reaches_rail(&self, element: Element) -> bool {
+        matches!(element, Element::Strap { kind, low, high, .. } if holds_rail_row(self.rows.len(), kind, low, high))
     }
 
     /// Metal1 extent of a strap over rows low to high.

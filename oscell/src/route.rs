@@ -90,11 +90,7 @@ pub fn model(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
     let poly: Vec<Rect> = place::gate_poly(problem, rules, frame, placement).into_values().collect();
     let offered = |column: usize, kind: Kind, low: usize, high: usize| -> bool {
         let Some(region) = region_at(column, kind) else { return false };
-        let rail_row = match kind {
-            Kind::Nmos => low == 0,
-            Kind::Pmos => high + 1 == frame.rows.len(),
-        };
-        if supplies.contains(&region.net) && !rail_row {
+        if supplies.contains(&region.net) && !frame.reaches_rail(Element::Strap { column, kind, low, high }) {
             return false;
         }
         let narrow = region.devices.iter().map(|&device| problem.fets[device].width).min().unwrap();

@@ -132,10 +132,9 @@ fn inner_net_passes_over_a_single_row_contact() {
     let record = solve::read_record(&root, "aoi221").unwrap().unwrap();
     let frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, 8, false).unwrap();
     let model = oscell::route::model(&setup.problem, &frame, &setup.rules, &record.placement).unwrap();
-    let inner = |element: usize| match frame.items[element].element {
-        Element::Strap { kind: oscell::netlist::Kind::Pmos, high, .. } => high + 1 < frame.rows.len(),
-        Element::Strap { low, .. } => low > 0,
-        _ => false,
+    let inner = |element: usize| {
+        let element = frame.items[element].element;
+        matches!(element, Element::Strap { .. }) && !frame.reaches_rail(element)
     };
     let folder = root.join("build");
     std::fs::create_dir_all(&folder).unwrap();
@@ -552,11 +551,7 @@ fn a_frame_with_one_more_kind_replays_osc_pg_1() {
     let setup = solve::load(&project(), "osc_pg_1", "ihp-sg13g2").unwrap();
     let record = solve::read_record(&project(), "osc_pg_1").unwrap().unwrap();
     let today = Frame::new(&setup.rules, &setup.template, setup.problem.length, record.width_sites, record.metal2).unwrap();
-    let short = |element: &Element| match *element {
-        Element::Strap { kind: oscell::netlist::Kind::Nmos, low, .. } => low > 0,
-        Element::Strap { kind: oscell::netlist::Kind::Pmos, high, .. } => high + 1 < today.rows.len(),
-        _ => false,
-    };
+    let short = |element: &Element| matches!(element, Element::Strap { .. }) && !today.reaches_rail(*element);
     assert!(record.routing.iter().all(|[name, _]| !short(&name.parse().unwrap())));
     let mut older = today.clone();
     older.items.retain(|item| !short(&item.element));
