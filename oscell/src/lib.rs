@@ -2,6 +2,7 @@ pub mod cellspec;
 pub mod cellviews;
 pub mod char;
 pub mod clause;
+pub mod fault;
 pub mod frame;
 pub mod geom;
 pub mod ilp;

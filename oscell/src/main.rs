@@ -3,10 +3,10 @@ use std::process::ExitCode;
 
 use oscell::frame::Frame;
 use oscell::solve::{self, Backend, Limits, Proof};
-use oscell::{cellviews, char, layout, views};
+use oscell::{cellviews, char, fault, layout, views};
 
 const USAGE: &str = "\
-usage: oscell resolve CELL [--backend ilp|smt] [--jobs N] [--limit N] [--route-limit N] [--place-limit N] [--proof-limit N]
+usage: oscell resolve CELL [--backend ilp|smt] [--jobs N] [--limit N] [--route-limit N] [--fallback-limit N] [--place-limit N] [--proof-limit N]
        oscell solve CELL [--proof-limit N]
        oscell route CELL [--backend ilp|smt] [--route-limit N]
        oscell write CELL
@@ -31,6 +31,7 @@ struct Arguments {
     jobs: usize,
     search_limit: Option<u64>,
     route_limit: Option<u64>,
+    fallback_limit: Option<u64>,
     place_limit: Option<u64>,
     proof_limit: Option<u64>,
     sites: Option<i64>,
@@ -54,7 +55,7 @@ fn parse(words: Vec<String>) -> Result<Request, String> {
     if words.iter().any(|word| word == "--help" || word == "-h") {
         return Ok(Request::Help);
     }
-    let mut arguments = Arguments { command: String::new(), cell: String::new(), root: PathBuf::from("."), kit: "ihp-sg13g2".into(), backend: solve::DEFAULT_BACKEND, jobs: 1, search_limit: None, route_limit: None, place_limit: None, proof_limit: None, sites: None, placement: false, metal2: false, corner: None, char_limits: char::Limits::default(), rest: Vec::new() };
+    let mut arguments = Arguments { command: String::new(), cell: String::new(), root: PathBuf::from("."), kit: "ihp-sg13g2".into(), backend: solve::DEFAULT_BACKEND, jobs: 1, search_limit: None, route_limit: None, fallback_limit: None, place_limit: None, proof_limit: None, sites: None, placement: false, metal2: false, corner: None, char_limits: char::Limits::default(), rest: Vec::new() };
 
     // OPTIONS AND PLAIN WORDS
     let mut plain = Vec::new();
@@ -77,6 +78,7 @@ fn parse(words: Vec<String>) -> Result<Request, String> {
             "--jobs" => arguments.jobs = (count(&word, &value()?)? as usize).max(1),
             "--limit" => arguments.search_limit = Some(count(&word, &value()?)?),
             "--route-limit" => arguments.route_limit = Some(count(&word, &value()?)?),
+            "--fallback-limit" => arguments.fallback_limit = Some(count(&word, &value()?)?),
             "--place-limit" => arguments.place_limit = Some(count(&word, &value()?)?),
             "--proof-limit" => arguments.proof_limit = Some(count(&word, &value()?)?),
             "--sites" => arguments.sites = Some(count(&word, &value()?)? as i64),
@@ -135,6 +137,7 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
             let mut limits = Limits::for_backend(arguments.backend);
             limits.search = arguments.search_limit.unwrap_or(limits.search);
             limits.route = arguments.route_limit.unwrap_or(limits.route);
+            limits.fallback = arguments.fallback_limit.unwrap_or(limits.fallback);
             limits.place = arguments.place_limit.unwrap_or(limits.place);
             limits.proof = arguments.proof_limit.unwrap_or(limits.proof);
             let options = solve::Options { backend: arguments.backend, jobs: arguments.jobs, limits };
@@ -147,6 +150,17 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
             };
             report_layout(cell, &replayed);
             println!("{cell}: wrote cells/{cell}/solve.txt");
+
+            // netlist faults of the cell carry their own record
+            for patch in fault::patches(root, cell)? {
+                let refreshed = fault::refresh(root, cell, kit, &options, &patch)?;
+                println!(
+                    "{cell}: {} searched on the patched copy ({} sites, count {} ({unit})) and written again",
+                    patch.display(),
+                    refreshed.sites,
+                    refreshed.report.count
+                );
+            }
             Ok(ExitCode::SUCCESS)
         }
         "solve" => {

@@ -48,17 +48,6 @@ pub struct Written {
     pub values: Vec<String>,
 }
 
-/// Nets with diffusion in both strips and no gate: each needs a Metal1 path through the gate row.
-pub fn crossing_nets(problem: &Problem) -> Vec<usize> {
-    (0..problem.nets.len())
-        .filter(|&net| net != problem.vss && net != problem.vdd && !problem.drives_gate(net))
-        .filter(|&net| {
-            let kinds: BTreeSet<Kind> = problem.terminals(net).iter().map(|&(device, _)| problem.fets[device].kind).collect();
-            kinds.len() == 2
-        })
-        .collect()
-}
-
 /// Placement constraints, the width bound of each strip and, if asked, the span objective.
 pub fn write(problem: &Problem, frame: &Frame, site_width: i64, mirror: bool, span: bool, metal1: bool) -> Written {
     let mut out = String::new();
@@ -126,48 +115,6 @@ pub fn write(problem: &Problem, frame: &Frame, site_width: i64, mirror: bool, sp
             if fets[nmos].gate != fets[pmos].gate {
                 writeln!(out, "(assert (not (= s{nmos} s{pmos})))").unwrap();
             }
-        }
-    }
-    // METAL1 CROSSINGS: a net with diffusion in both strips and no gate of its own goes
-    // straight through the gate row at an end of the placed devices, where both strips give it
-    // the same diffusion column. Metal1 is one layer, so a crossing further in would cut the
-    // cell in two, and the gate pads beside it could not both turn away.
-    if metal1 {
-        let columns = frame.columns;
-        let empty = |column: Option<usize>| -> String {
-            match column {
-                Some(column) if column < columns => {
-                    let taken: Vec<String> = (0..fets.len()).map(|device| format!("(= s{device} {column})")).collect();
-                    format!("(not {})", or(&taken))
-                }
-                _ => "true".into(),
-            }
-        };
-        let carries = |kind: Kind, column: usize, net: usize| -> String {
-            let mut terms = Vec::new();
-            for device in problem.strip(kind) {
-                if column > 0 {
-                    terms.push(and(&[format!("(= s{device} {})", column - 1), side_is(problem, device, true, net)]));
-                }
-                terms.push(and(&[format!("(= s{device} {column})"), side_is(problem, device, false, net)]));
-            }
-            or(&terms)
-        };
-        let all_empty = |range: std::ops::Range<usize>| -> String {
-            let terms: Vec<String> = range.map(|column| empty(Some(column))).collect();
-            and(&terms)
-        };
-        for net in crossing_nets(problem) {
-            let places: Vec<String> = (0..=columns)
-                .map(|column| {
-                    and(&[
-                        carries(Kind::Nmos, column, net),
-                        carries(Kind::Pmos, column, net),
-                        or(&[all_empty(0..column), all_empty(column..columns)]),
-                    ])
-                })
-                .collect();
-            writeln!(out, "(assert {})  ; {} crosses the gate row", or(&places), problem.nets[net]).unwrap();
         }
     }
     // a chosen order guides the search only; the width proof must not assume it

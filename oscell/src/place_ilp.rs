@@ -6,7 +6,7 @@ use std::collections::BTreeSet;
 use crate::frame::Frame;
 use crate::ilp::{self, Linear};
 use crate::netlist::Kind;
-use crate::place::{self, Placement};
+use crate::place::Placement;
 use crate::problem::Problem;
 
 /// Side of a device that carries a net, in its flip variable: always, never, when flipped, when not.
@@ -37,17 +37,8 @@ pub struct Rows {
     pub span: Linear,
 }
 
-fn side_linear(flip: usize, value: Side) -> Option<Linear> {
-    match value {
-        Side::Always => Some(Linear::constant(1)),
-        Side::Never => None,
-        Side::Flipped => Some(Linear::var(flip)),
-        Side::Plain => Some(Linear::constant(1).plus(&Linear::var(flip), -1)),
-    }
-}
-
 /// Placement at this width: every rule of the SMT form, the span objective and, for a Metal1
-/// search, the crossing and channel rules.
+/// search, the channel rule.
 pub fn rows(problem: &Problem, frame: &Frame, site_width: i64, metal1: bool) -> Rows {
     let fets = &problem.fets;
     let pitch = 2 * frame.half_pitch;
@@ -140,55 +131,6 @@ pub fn rows(problem: &Problem, frame: &Frame, site_width: i64, metal1: bool) -> 
                     model.at_most(Linear::var(at[nmos][column]).plus(&Linear::var(at[pmos][column]), 1), 1);
                 }
             }
-        }
-    }
-
-    // METAL1 CROSSINGS at an end of the placed devices, as in the SMT form
-    if metal1 {
-        let empty: Vec<usize> = (0..columns).map(|column| model.binary(&format!("e{column}"))).collect();
-        for (column, &variable) in empty.iter().enumerate() {
-            for device in 0..fets.len() {
-                model.at_most(Linear::var(variable).plus(&Linear::var(at[device][column]), 1), 1);
-            }
-        }
-        // all columns before c empty, or all from c on
-        let mut ends = Vec::new();
-        for column in 0..=columns {
-            let end = model.binary(&format!("end{column}"));
-            let left = model.binary(&format!("left{column}"));
-            let right = model.binary(&format!("right{column}"));
-            for &variable in &empty[..column] {
-                model.at_most(Linear::var(left).plus(&Linear::var(variable), -1), 0);
-            }
-            for &variable in &empty[column..] {
-                model.at_most(Linear::var(right).plus(&Linear::var(variable), -1), 0);
-            }
-            model.at_most(Linear::var(end).plus(&Linear::var(left), -1).plus(&Linear::var(right), -1), 0);
-            ends.push(end);
-        }
-        for net in place::crossing_nets(problem) {
-            let mut places = Linear::default();
-            for column in 0..=columns {
-                let here = model.binary(&format!("cross{net}_{column}"));
-                model.at_most(Linear::var(here).plus(&Linear::var(ends[column]), -1), 0);
-                for kind in [Kind::Nmos, Kind::Pmos] {
-                    let mut carriers = Linear::default();
-                    for device in problem.strip(kind) {
-                        let options = [(column.checked_sub(1), true), (Some(column), false)];
-                        for (slot, right) in options {
-                            let Some(slot) = slot.filter(|&slot| slot < columns) else { continue };
-                            let Some(side) = side_linear(flip[device], side(problem, device, right, net)) else { continue };
-                            let term = model.binary(&format!("c{net}_{column}_{device}_{}", right as u8));
-                            model.at_most(Linear::var(term).plus(&Linear::var(at[device][slot]), -1), 0);
-                            model.at_most(Linear::var(term).plus(&side, -1), 0);
-                            carriers.add(&Linear::var(term), 1);
-                        }
-                    }
-                    model.at_most(Linear::var(here).plus(&carriers, -1), 0);
-                }
-                places.add(&Linear::var(here), 1);
-            }
-            model.at_least(places, 1);
         }
     }
 

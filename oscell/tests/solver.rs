@@ -610,3 +610,140 @@ fn strap_contacts_at_their_limits() {
     assert_eq!(strap_contacts(&rules, 500, two, wide).len(), 2);
     assert_eq!(strap_contacts(&rules, 500, (two.0, two.1 - grid), wide).len(), 1);
 }
+
+// SEARCH ORDER
+
+fn search_json(root: &Path, cell: &str) -> serde_json::Value {
+    let path = root.join(format!("build/cells/{cell}/search.json"));
+    serde_json::from_str(&std::fs::read_to_string(&path).unwrap()).unwrap()
+}
+
+#[test]
+fn an_undecided_width_is_taken_up_again_after_a_wider_one_routes() {
+    // 18,000 units give each width 3,000 at first: 4 sites needs 4,770 for its Metal2
+    // routing, 5 sites routes on Metal1 in 1,465, and what is left routes 4 sites
+    let root = scratch("revisit", "inv2.cdl");
+    let output = oscell(&root, &["resolve", "inv2", "--limit", "18000"]);
+    assert!(output.status.success(), "{}", text(&output));
+    let log = text(&output);
+    let first = log.find("4 sites, visit 1: undecided").expect(&log);
+    let wider = log.find("5 sites, visit 1: routed").expect(&log);
+    let again = log.find("4 sites, visit 2: routed").expect(&log);
+    assert!(first < wider && wider < again, "{log}");
+    let record = solve::read_record(&root, "inv2").unwrap().unwrap();
+    assert_eq!(record.width_sites, 4);
+    let four = &record.search.widths[0];
+    assert_eq!((four.sites, four.outcome.as_str(), four.visits), (4, "routed", 2));
+    assert!(record.search.count <= 18_000, "{}", record.search.count);
+    assert_eq!(record.replay.proof, "placement");
+}
+
+#[test]
+fn a_routing_that_ilp_leaves_undecided_goes_to_smt() {
+    let root = scratch("fallback", "inv.cdl");
+    let output = oscell(&root, &["resolve", "inv", "--route-limit", "1"]);
+    assert!(output.status.success(), "{}", text(&output));
+    assert!(text(&output).contains("ilp undecided (limit reached), count 1; smt routed"), "{}", text(&output));
+    let record = solve::read_record(&root, "inv").unwrap().unwrap();
+    assert_eq!((record.search.backend.as_str(), record.search.routed_by.as_str()), ("ilp", "smt"));
+    assert_eq!(record.width_sites, 3);
+    assert!(record.search.smt_count > 0);
+    // the one count holds both back ends at the stated rate
+    let smt = record.search.smt_count.div_ceil(solve::Z3_PER_UNIT);
+    assert_eq!(record.search.count, record.search.ilp_count + smt);
+    assert!(oscell(&root, &["solve", "inv"]).status.success());
+}
+
+#[test]
+fn fallbacks_stop_at_the_one_count() {
+    // smt needs about 500,000 counts for the inverter, more than 30 units at the stated rate
+    let root = scratch("fallback-count", "inv.cdl");
+    let output = oscell(&root, &["resolve", "inv", "--route-limit", "1", "--limit", "30"]);
+    assert!(output.status.success(), "{}", text(&output));
+    assert!(text(&output).contains("no routed layout"), "{}", text(&output));
+    assert!(!root.join("cells/inv/solve.txt").exists());
+    let search = search_json(&root, "inv");
+    assert_eq!(search["status"], "none");
+    assert!(search["count"].as_u64().unwrap() <= 30, "{search}");
+    assert!(search["smt_count"].as_u64().unwrap() > 0, "{search}");
+    for width in search["widths"].as_array().unwrap() {
+        assert_eq!(width["outcome"], "undecided", "{search}");
+    }
+}
+
+#[test]
+fn one_job_and_three_give_the_same_gds() {
+    // Placements are routed side by side only where the count left holds every one of them
+    // at its whole limit, so the count here is large enough for inv2's two Metal1 placements.
+    let mut images = Vec::new();
+    for jobs in ["1", "3"] {
+        let root = scratch(&format!("jobs-{jobs}"), "inv2.cdl");
+        let output = oscell(&root, &["resolve", "inv2", "--jobs", jobs, "--limit", "10000000"]);
+        assert!(output.status.success(), "{}", text(&output));
+        assert_eq!(text(&output).contains("2 placements routed side by side"), jobs == "3", "{}", text(&output));
+        assert!(oscell(&root, &["solve", "inv2"]).status.success());
+        assert!(oscell(&root, &["write", "inv2"]).status.success());
+        let record = std::fs::read_to_string(root.join("cells/inv2/solve.txt")).unwrap();
+        images.push((record, std::fs::read(root.join("build/gds/inv2.gds")).unwrap()));
+    }
+    assert_eq!(images[0].0, images[1].0);
+    assert!(images[0].1 == images[1].1, "the GDS differ");
+}
+
+/// A copy of a scratch project's cells and tech with a patch applied by patch -p1.
+fn patched_copy(root: &Path, name: &str, patch: &Path) -> PathBuf {
+    let copy = std::env::temp_dir().join(format!("oscell-{}-{name}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&copy);
+    assert!(Command::new("cp").arg("-r").arg(root).arg(&copy).status().unwrap().success());
+    let _ = std::fs::remove_dir_all(copy.join("build"));
+    let output = Command::new("patch").arg("-p1").arg("--batch").arg("-d").arg(&copy).arg("-i").arg(patch).output().unwrap();
+    assert!(output.status.success(), "{}", text(&output));
+    copy
+}
+
+#[test]
+fn resolve_writes_the_fault_record_again() {
+    let root = scratch("fault-record", "inv.cdl");
+    let case = project().join("tests/cases/inv_gate_from_output.patch");
+    assert!(oscell(&root, &["resolve", "inv"]).status.success());
+
+    // the netlist part alone leaves the clean record, which the faulty cell refuses
+    let stale = patched_copy(&root, "fault-stale", &case);
+    let output = oscell(&stale, &["solve", "inv"]);
+    assert!(!output.status.success());
+    assert!(text(&output).contains("solve.txt is stale"), "{}", text(&output));
+
+    // resolve searches the patched copy and writes the patch with its record
+    std::fs::create_dir_all(root.join("tests/faults")).unwrap();
+    let patch = root.join("tests/faults/inv_gate_from_output.patch");
+    std::fs::copy(&case, &patch).unwrap();
+    let output = oscell(&root, &["resolve", "inv"]);
+    assert!(output.status.success(), "{}", text(&output));
+    assert!(text(&output).contains("written again"), "{}", text(&output));
+    let written = std::fs::read_to_string(&patch).unwrap();
+    assert!(written.starts_with("This is a deliberate test bug"), "{written}");
+    assert!(written.contains("+++ b/cells/inv/solve.txt"), "{written}");
+    let faulty = patched_copy(&root, "fault-faulty", &patch);
+    let output = oscell(&faulty, &["solve", "inv"]);
+    assert!(output.status.success(), "{}", text(&output));
+    let clean = oscell(&root, &["solve", "inv"]);
+    assert!(clean.status.success());
+    assert_ne!(
+        std::fs::read_to_string(faulty.join("cells/inv/solve.txt")).unwrap(),
+        std::fs::read_to_string(root.join("cells/inv/solve.txt")).unwrap()
+    );
+
+    // a second search writes the same patch
+    assert!(oscell(&root, &["resolve", "inv"]).status.success());
+    assert_eq!(std::fs::read_to_string(&patch).unwrap(), written);
+
+    // a patch that does not say what it is, or that no longer applies, stops resolve
+    std::fs::write(&patch, written.replacen("This is a deliberate test bug", "This is", 1)).unwrap();
+    let output = oscell(&root, &["resolve", "inv"]);
+    assert!(!output.status.success());
+    assert!(text(&output).contains("deliberate test bug"), "{}", text(&output));
+    std::fs::write(&patch, written.replace("-MP0 Y A VDD VDD", "-MP0 Y B VDD VDD")).unwrap();
+    let output = oscell(&root, &["resolve", "inv"]);
+    assert!(!output.status.success());
+    assert!(text(&output).contains("does not apply"), "{}", text(&output));
+}
