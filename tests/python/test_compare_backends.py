@@ -1,3 +1,4 @@
+import copy
 import importlib.util
 import os
 import shutil
@@ -63,6 +64,9 @@ def load(scenario):
     return results
 
 
+CONTEXT = {"command": "compare", "commit": "ce9a02e", "date": "today", "pairs": [(0, 1)]}
+
+
 def section(study, title):
     lines = study.splitlines()
     start = lines.index(title) + 2
@@ -81,7 +85,7 @@ def test_faster_backend_is_default(scenario, faster, slower, totals, ratio):
     chosen, seconds, shared = compare.default_backend(results)
     assert (chosen, shared) == (faster, 2)
     assert (seconds[faster], seconds[slower]) == totals
-    study = compare.render(results, {"command": "compare", "commit": "ce9a02e", "date": "today", "pairs": [(0, 1)]})
+    study = compare.render(results, CONTEXT)
     sentence = (f"{faster} routed in {totals[0]:.1f} s against {totals[1]:.1f} s for {slower}, "
                 f"{ratio} times faster. We use {faster} as the default")
     assert sentence in " ".join(section(study, "Default back end").split())
@@ -93,7 +97,7 @@ def test_narrower_layout_outweighs_time(scenario, narrow):
     results = load(scenario)
     chosen, seconds, shared = compare.default_backend(results)
     assert (chosen, shared) == (narrow, 1)
-    study = compare.render(results, {"command": "compare", "commit": "ce9a02e", "date": "today", "pairs": [(0, 1)]})
+    study = compare.render(results, CONTEXT)
     assert f"Only {narrow} found the narrower layout on osc_pg_1 (11 against 12 sites)" in " ".join(
         section(study, "Default back end").split())
     assert compare.differences(results) == []
@@ -102,20 +106,18 @@ def test_narrower_layout_outweighs_time(scenario, narrow):
 def test_narrower_on_both_sides_names_no_default():
     results = load("narrower_both")
     assert compare.default_backend(results)[0] is None
-    study = compare.render(results, {"command": "compare", "commit": "ce9a02e", "date": "today", "pairs": [(0, 1)]})
+    study = compare.render(results, CONTEXT)
     assert "so no default back end is named" in section(study, "Default back end")
 
 
 def test_undecided_width_is_a_miss_not_a_difference():
     results = load("undecided")
     assert compare.differences(results) == []
-    assert compare.misses(results) == [
-        "osc_pg_1, smt: 12 sites undecided after 30083622 z3 rlimit, where ilp routed",
-        "osc_pg_1, smt: 12 sites undecided after 30000000 z3 rlimit on the retry, where ilp routed",
-    ]
-    study = compare.render(results, {"command": "compare", "commit": "ce9a02e", "date": "today", "pairs": [(0, 1)]})
-    assert "- osc_pg_1, smt: 12 sites undecided after 30083622 z3 rlimit, where ilp routed." in study
+    assert compare.misses(results) == ["osc_pg_1, smt: 12 sites undecided after 2 visits and 60083622 z3 rlimit, where ilp routed"]
+    study = compare.render(results, CONTEXT)
+    assert "- osc_pg_1, smt: 12 sites undecided after 2 visits and 60083622 z3 rlimit, where ilp routed." in study
     assert "reached the same width on every cell" in section(study, "Differences")
+    assert compare.misses(load("narrower_ilp")) == ["osc_pg_1, smt: 11 sites undecided after 5210 z3 rlimit, where ilp routed"]
 
 
 def test_ruled_out_width_is_a_difference():
@@ -133,12 +135,63 @@ def test_missing_search_json(tmp_path):
     ("bad_json", "not JSON"),
     ("missing_key", "missing key 'count_unit'"),
     ("unknown_outcome", "widths[1]: unknown outcome 'infeasible'"),
+    ("missing_ilp_count", "missing key 'ilp_count'"),
+    ("unknown_routed_by", "routed_by is 'cp-sat', expected ilp or smt"),
+    ("zero_visits", "widths[0]: visits is 0, expected a positive integer"),
+    ("repeated_width", "widths[2]: 11 sites are listed twice"),
 ])
 def test_garbled_search_json(fixture, reason):
     path = CASES / "garbled" / f"{fixture}.json"
     with pytest.raises(compare.CompareError, match=reason.replace("[", r"\[").replace("]", r"\]")) as error:
         compare.read_search(path, "osc_pg_1", "ilp")
     assert str(error.value).startswith(str(path))
+
+
+def test_routed_by_is_null_without_a_layout(tmp_path):
+    record = compare.json.loads((CASES / "ilp_faster" / "inv.ilp.json").read_text())
+    record.update(status="none", width_sites=None, metal2=None, wire_length=None, metal2_length=None)
+    record["widths"][0]["outcome"] = "undecided"
+    path = tmp_path / "search.json"
+    path.write_text(compare.json.dumps(record))
+    with pytest.raises(compare.CompareError, match="routed_by is \"ilp\", expected null"):
+        compare.read_search(path, "inv", "ilp")
+    record["routed_by"] = None
+    path.write_text(compare.json.dumps(record))
+    assert compare.read_search(path, "inv", "ilp")["routed_by"] is None
+
+
+def test_searches_must_agree_on_the_rate():
+    results = load("ilp_faster")
+    results["inv"]["smt"]["z3_per_unit"] = 6800
+    with pytest.raises(compare.CompareError, match="disagree on z3_per_unit: 6700 by .*; 6800 by inv smt"):
+        compare.render(results, CONTEXT)
+
+
+def test_rate_of_the_run():
+    # pooled: smt 4,000,000 in 4 s against ilp 400 units in 4 s, so 1,000,000 / 100 a second
+    results = load("ilp_faster")
+    spent = {("osc_pg_1", "ilp"): (100, 1.5, 3_000_000, 2.5), ("osc_pg_1", "smt"): (300, 2.5, 1_000_000, 1.5),
+             ("inv", "ilp"): (5, 0.2, 9_000_000, 3.0), ("inv", "smt"): (900, 9.0, 50, 1.0)}
+    for (name, backend), (ilp, ilp_seconds, smt, smt_seconds) in spent.items():
+        results[name][backend].update(ilp_count=ilp, ilp_seconds=ilp_seconds, smt_count=smt, smt_seconds=smt_seconds)
+    pooled = compare.run_rate(results)
+    assert pooled["searches"] == 2
+    assert pooled["rate"] == pytest.approx(10_000)
+    text = " ".join(section(compare.render(results, CONTEXT), "Rate between the counts").split())
+    assert text.startswith("The search books 6,700 z3 rlimit counts as one CP-SAT unit. The rate was measured on "
+                           "the run of this study at commit 292b18c")
+    assert ("Over the 2 searches of this run that spent more than a second in each back end, z3 counted 4,000,000 "
+            "in 4.0 s and CP-SAT 400 units in 4.0 s, that is 1,000,000 and 100.0 a second, or 10,000 z3 rlimit "
+            "counts a CP-SAT unit.") in text
+
+
+def test_no_rate_without_a_long_search():
+    results = load("smt_faster")
+    assert compare.run_rate(results)["searches"] == 0
+    text = " ".join(section(compare.render(results, CONTEXT), "Rate between the counts").split())
+    assert text.endswith("No search of this run spent more than a second in each back end, so the run gives no "
+                         "rate of its own.")
+    assert "of this run that spent" not in text and "a CP-SAT unit." not in text
 
 
 # END TO END with a fake oscell
@@ -205,8 +258,10 @@ def test_end_to_end(tmp_path, project):
     study = out.read_text()
     assert study.startswith(".. Generated by scripts/compare_backends.py (make compare); do not edit.\n")
     assert "+ changes" not in study
-    assert "   * - osc_pg_1\n     - 14\n     - 11\n     - 12\n     - 14.72\n     - 0.00\n     - 3\n" in study
-    assert "     - 29566000 (z3 rlimit)\n     - 45.0\n" in study
+    assert "   * - osc_pg_1\n     - 14\n     - 11\n     - 12\n     - ilp\n     - 14.72\n     - 0.00\n     - 3\n" in study
+    assert "     - 29566 (CP-SAT deterministic time, ms): ilp 29400, smt 1112200\n     - 10.0\n" in study
+    assert "     - 29566000 (z3 rlimit): ilp 10, smt 29499000\n     - 45.0\n" in study
+    assert "     - smt routed by\n" in study
     (a, b), (c, d) = pairs
     assert f"taken in the 2 pairs ({a}, {b}) and ({c}, {d})." in " ".join(study.split())
 
@@ -250,8 +305,8 @@ def test_width_difference_exits_1(tmp_path, project):
     study = out.read_text()
     assert "+ changes" in study
     (a, b), = pairs
-    assert f"single pair ({a}, {b}). The two back ends of a cell ran side by side on it, ilp on core {a} and smt " \
-        f"on core {b}, and the cells ran one after another." in " ".join(study.split())
+    assert f"single pair ({a}, {b}). The two searches of a cell ran side by side on it, ilp first on core {a} and " \
+        f"smt first on core {b}, and the cells ran one after another." in " ".join(study.split())
     assert "- osc_pg_1: ilp routed at 12 sites, smt at 13 sites." in section(study, "Differences")
 
 
