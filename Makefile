@@ -35,14 +35,17 @@ COMPARE_CORES ?= 0,1
 COMPARE_REUSE ?=
 BACKENDS_CORES ?= 0,1
 
+# also searches the patched copy of each netlist fault of the cell and writes its patch again
 resolve: $(OSCELL)
 	@test -n "$(CELL)" || { echo "usage: make resolve CELL=NAME [JOBS=N] [BACKEND=ilp|smt]"; exit 2; }
 	$(call timed,resolve $(CELL),$(OSCELL) resolve $(CELL) --backend $(BACKEND) --jobs $(JOBS))
 
-# CI: both back ends from scratch on the test netlists of up to 10 devices; the search of
-# aoi221 is held to about two minutes a back end, and a width left undecided is listed
+# CI: the test netlists of up to 10 devices from scratch, once with each back end first; both
+# searches get 200,000 CP-SAT units (1,340,000,000 z3 counts at the search's rate), so the first
+# visit of aoi221's 8 sites, an eighth of that, reaches its third Metal1 placement, the one that
+# routes; a width left undecided is listed
 backends: $(OSCELL) $(VENV)/bin/pytest
-	$(call timed,backends,$(PYTHON_EXE) scripts/compare_backends.py --oscell $(OSCELL) --project . --out build/backends_small.rst --cores $(BACKENDS_CORES) --limit-ilp 25000 --limit-smt 120000000 inv inv2 aoi221)
+	$(call timed,backends,$(PYTHON_EXE) scripts/compare_backends.py --oscell $(OSCELL) --project . --out build/backends_small.rst --cores $(BACKENDS_CORES) --limit-ilp 200000 --limit-smt 1340000000 inv inv2 aoi221)
 
 # every back end on every cell from scratch, one core a search; COMPARE_REUSE names cells whose
 # searches an earlier run left in build/compare

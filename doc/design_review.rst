@@ -187,19 +187,40 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        (``strap 2 pmos 3 4``, ``pad 3 -1 1``) and each net by name, one element a line. A
        name that the frame lacks, or a net that the netlist lacks, fails the build as a stale
        ``solve.txt``. The frame of this change renumbered every element, and osc_pg_1 was
-       searched again on it.
+       searched again on it. ``make resolve CELL=NAME`` of a cell that a patch under
+       ``tests/faults`` changes in its CDL also searches the patched copy, with the same
+       options, and writes the patch again: its header, the netlist part, and the faulty
+       record against the clean one just written. A patch whose first line does not call it a
+       deliberate test bug, that no longer applies, or that also patches files outside the
+       cell stops the search with its name.
      - ``oscell/tests/solver.rs``: ``a_frame_with_one_more_kind_replays_osc_pg_1`` (the
        committed record replays on today's frame and on one without straps short of the rail,
        whose elements are numbered differently, to the same layout);
-       ``changed_frame_refuses_the_recorded_routing``; the replay of osc_pg_1 in every build.
+       ``changed_frame_refuses_the_recorded_routing``; the replay of osc_pg_1 in every build;
+       ``resolve_writes_the_fault_record_again`` (a fault of ``tests/cases/inv.cdl`` written
+       for the test: the netlist part alone is refused as stale, the rewritten patch replays,
+       a second search writes it byte for byte, and a patch without its header line or with
+       a stale netlist part stops ``resolve``).
    * - R22
      - Third review. A fallback from one back end to the other has no cap: about 36 placements
        of mfa28 a width, each at z3's 60M limit, would take about 80 minutes over four widths
        against a 30-minute search.
      - costs
-     - Not built. One count for the whole search, with a fixed rate between CP-SAT units and
-       z3 counts, which every fallback draws on.
-     - ``unbuilt:flow:search_order`` in ``signoff/pending``.
+     - One count for the whole search, 300,000 CP-SAT units by default, on which both back
+       ends draw at 6,700 z3 rlimit counts a CP-SAT unit. The rate is the ratio of the two
+       back ends' counts a second over the searches of ``make compare`` at 292b18c that ran
+       longer than a second, and ``doc/studies/backends.rst`` states it with the rate of its
+       own run. A routing that the first back end leaves undecided at its whole limit goes to
+       the other one, and every limit is cut to the count left, so the search stops at its
+       count. It may end a few counts past it, because a solver stops a little after its limit
+       (2 CP-SAT units past 25,000, and 9,089 z3 counts past 167,500,000, in probes of
+       aoi221).
+     - ``oscell/tests/solver.rs``: ``fallbacks_stop_at_the_one_count`` (the inverter with a
+       CP-SAT routing limit of 1 and a search of 30 units: z3 takes the routing, which needs
+       about 500,000 counts, with what is left, and the search ends undecided within 30 units);
+       ``a_routing_that_ilp_leaves_undecided_goes_to_smt`` (the same routing with the whole
+       count is routed by z3, and the record's count is the CP-SAT count plus the z3 count at
+       the rate).
    * - S1
      - A placement and routing model solved as one z3 query did not finish for 14
        transistors in a minute, at any width up to 14 sites.

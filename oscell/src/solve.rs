@@ -479,10 +479,8 @@ struct Routed {
     outcome: Outcome,
     /// The back end that gave the outcome.
     backend: Backend,
-    /// The first back end reached its whole limit undecided.
-    first_spent: bool,
     counts: Vec<(Backend, u64, f64)>,
-    /// A limit was cut to the count left, so more count may decide it.
+    /// A limit was cut to the count left in the search.
     cut: bool,
     text: String,
 }
@@ -525,17 +523,14 @@ struct Pass {
     cap: usize,
     enumerator: Option<Box<dyn Enumerator>>,
     end: PassEnd,
-    /// Placements whose routing was cut to the count left, and whether the first back end
-    /// has already spent its whole limit on them.
-    retry: std::collections::VecDeque<(Placement, bool)>,
     tried: usize,
-    /// A placement stayed undecided with every back end at its whole limit.
+    /// A placement was left undecided.
     undecided: bool,
 }
 
 impl Pass {
     fn new(metal2: bool, cap: usize) -> Pass {
-        Pass { metal2, cap, enumerator: None, end: PassEnd::Open, retry: Default::default(), tried: 0, undecided: false }
+        Pass { metal2, cap, enumerator: None, end: PassEnd::Open, tried: 0, undecided: false }
     }
 
     fn layer(&self) -> &'static str {
@@ -543,7 +538,7 @@ impl Pass {
     }
 
     fn resumable(&self) -> bool {
-        !self.retry.is_empty() || self.end == PassEnd::Open
+        self.end == PassEnd::Open
     }
 }
 
@@ -607,17 +602,13 @@ impl<'a> Searcher<'a> {
     }
 
     /// Routes one placement within `room` (first back end's unit): the first back end up to its
-    /// limit, then the other back end if the first was undecided at its whole limit. The
-    /// first back end is skipped where an earlier visit already spent its whole limit.
-    fn route_one(&self, sites: i64, metal2: bool, placement: &Placement, name: &str, room: u64, first_spent: bool) -> Result<Routed, String> {
+    /// limit, then the other back end if the first was undecided at its whole limit.
+    fn route_one(&self, sites: i64, metal2: bool, placement: &Placement, name: &str, room: u64) -> Result<Routed, String> {
         let first = self.first();
         let limits = self.options.limits;
-        let mut routed = Routed { outcome: Outcome::Undecided(String::new()), backend: first, first_spent, counts: Vec::new(), cut: false, text: String::new() };
+        let mut routed = Routed { outcome: Outcome::Undecided(String::new()), backend: first, counts: Vec::new(), cut: false, text: String::new() };
         let mut room = room;
         for (backend, whole) in [(first, limits.route), (first.other(), limits.fallback)] {
-            if backend == first && first_spent {
-                continue;
-            }
             let limit = whole.min(native(first, backend, room));
             if limit == 0 {
                 routed.cut = true;
@@ -646,9 +637,6 @@ impl<'a> Searcher<'a> {
                 routed.cut = true;
                 break;
             }
-            if backend == first {
-                routed.first_spent = true;
-            }
         }
         Ok(routed)
     }
@@ -670,10 +658,12 @@ impl<'a> Searcher<'a> {
     }
 
     /// Works on one pass until a placement routes, the pass can go no further, or the count
-    /// reaches `end` (first back end's unit). Placements are routed `jobs` at a time only where
-    /// the count left holds every query of the batch at its whole limit; counts are then
-    /// taken in span order, as one job would spend them, so the answer does not depend on
-    /// the number of jobs.
+    /// reaches `end` (first back end's unit). The end only stops new placements: a placement
+    /// once taken is routed at the whole limits, cut only by the count left in the search,
+    /// because CP-SAT and z3 keep nothing of a stopped query and would start it again from
+    /// the beginning. Placements are routed `jobs` at a time only where the pass holds every
+    /// query of the batch at its whole limit; counts are then taken in span order, as one
+    /// job would spend them, so the answer does not depend on the number of jobs.
     fn pass(&mut self, sites: i64, pass: &mut Pass, end: u64) -> Result<Option<Found>, String> {
         let first = self.first();
         let limits = self.options.limits;
@@ -681,18 +671,8 @@ impl<'a> Searcher<'a> {
         let worst = limits.place + limits.route + in_first(first, first.other(), limits.fallback);
         loop {
             let room = end.saturating_sub(self.used());
-            if room == 0 {
+            if room == 0 || self.left() == 0 {
                 return Ok(None);
-            }
-
-            // placements cut short by the count, first
-            if let Some((placement, first_spent)) = pass.retry.pop_front() {
-                let name = format!("route {sites} {layer} retry");
-                let routed = self.route_one(sites, pass.metal2, &placement, &name, room, first_spent)?;
-                if let Some(found) = self.settle(sites, pass, placement, routed, true)? {
-                    return Ok(Some(found));
-                }
-                continue;
             }
             if pass.end != PassEnd::Open {
                 return Ok(None);
@@ -711,7 +691,7 @@ impl<'a> Searcher<'a> {
             let jobs = if room >= worst.saturating_mul(jobs as u64 + 1) { jobs } else { 1 };
             let mut batch = Vec::new();
             let mut stop = None;
-            let mut batch_room = room;
+            let mut batch_room = self.left();
             while batch.len() < jobs && pass.tried + batch.len() < pass.cap {
                 let limit = limits.place.min(batch_room);
                 let enumerator = pass.enumerator.as_mut().unwrap();
@@ -739,7 +719,7 @@ impl<'a> Searcher<'a> {
                         .zip(&names)
                         .map(|((placement, _, _), name)| {
                             let searcher = &*self;
-                            scope.spawn(move || searcher.route_one(sites, metal2, placement, name, worst, false))
+                            scope.spawn(move || searcher.route_one(sites, metal2, placement, name, worst))
                         })
                         .collect();
                     handles.into_iter().map(|handle| Some(handle.join().unwrap_or_else(|_| Err("a routing job panicked".into())))).collect()
@@ -749,12 +729,11 @@ impl<'a> Searcher<'a> {
             };
             for (index, (placement, place_count, seconds)) in batch.into_iter().enumerate() {
                 self.spent.add(first, place_count, seconds);
-                let room = end.saturating_sub(self.used());
                 let routed = match results[index].take() {
                     Some(routed) => routed?,
-                    None => self.route_one(sites, pass.metal2, &placement, &names[index], room, false)?,
+                    None => self.route_one(sites, pass.metal2, &placement, &names[index], self.left())?,
                 };
-                if let Some(found) = self.settle(sites, pass, placement, routed, false)? {
+                if let Some(found) = self.settle(sites, pass, placement, routed)? {
                     return Ok(Some(found));
                 }
             }
@@ -767,8 +746,8 @@ impl<'a> Searcher<'a> {
                         self.note(format!("{sites} sites, {layer}: {reason}, {}", self.tally()));
                         pass.end = PassEnd::Stuck(reason);
                     }
-                    // asked again with the count of a later visit
-                    Next::Undecided(_) => {}
+                    // the search's count is spent
+                    Next::Undecided(_) => pass.undecided = true,
                     Next::Placement(_) => unreachable!(),
                 }
             }
@@ -776,17 +755,15 @@ impl<'a> Searcher<'a> {
     }
 
     /// Books one routing and reports it; a routed placement ends the pass.
-    fn settle(&mut self, sites: i64, pass: &mut Pass, placement: Placement, routed: Routed, retry: bool) -> Result<Option<Found>, String> {
+    fn settle(&mut self, sites: i64, pass: &mut Pass, placement: Placement, routed: Routed) -> Result<Option<Found>, String> {
         for &(backend, count, seconds) in &routed.counts {
             self.spent.add(backend, count, seconds);
         }
-        if !retry {
-            pass.tried += 1;
-        }
-        let number = if retry { "again".to_string() } else { pass.tried.to_string() };
+        pass.tried += 1;
         self.note(format!(
-            "{sites} sites, {}, placement {number} {:?} {:?}: {}{}; {}",
+            "{sites} sites, {}, placement {} {:?} {:?}: {}{}; {}",
             pass.layer(),
+            pass.tried,
             placement.slot,
             placement.flip,
             if routed.text.is_empty() { "not routed".to_string() } else { routed.text.clone() },
@@ -811,10 +788,6 @@ impl<'a> Searcher<'a> {
                 Ok(Some(Found { solution, placements: pass.tried, backend: routed.backend }))
             }
             Outcome::Unroutable => Ok(None),
-            Outcome::Undecided(_) if routed.cut => {
-                pass.retry.push_back((placement, routed.first_spent));
-                Ok(None)
-            }
             Outcome::Undecided(_) => {
                 pass.undecided = true;
                 Ok(None)
@@ -822,8 +795,8 @@ impl<'a> Searcher<'a> {
         }
     }
 
-    /// One visit of a width with `share` of the count: Metal1 placements first, leaving at
-    /// least a third of the share to the Metal2 routings.
+    /// One visit of a width with `share` of the count. Metal1 placements come first, and the
+    /// Metal2 pass starts only once no Metal1 placement is left, on what is left of the share.
     fn visit(&mut self, state: &mut WidthState, share: u64) -> Result<Option<Found>, String> {
         let sites = state.sites;
         let start = self.used();
@@ -832,9 +805,11 @@ impl<'a> Searcher<'a> {
         let before = state.passes.iter().map(|pass| pass.tried).sum::<usize>();
         let mut found = None;
         for index in 0..2 {
-            let pass_end = if index == 0 { start + (end - start) - (end - start) / METAL2_SHARE } else { end };
+            if index == 1 && state.passes[0].resumable() {
+                break;
+            }
             let mut pass = std::mem::replace(&mut state.passes[index], Pass::new(false, 0));
-            let result = self.pass(sites, &mut pass, pass_end);
+            let result = self.pass(sites, &mut pass, end);
             state.passes[index] = pass;
             found = result?;
             if found.is_some() {
@@ -851,7 +826,7 @@ impl<'a> Searcher<'a> {
             "routed".into()
         } else if all && metal2.end == PassEnd::Unplaceable {
             "unplaceable".into()
-        } else if all && metal2.end == PassEnd::Exhausted && metal2.retry.is_empty() && !metal2.undecided {
+        } else if all && metal2.end == PassEnd::Exhausted && !metal2.undecided {
             "unroutable".into()
         } else {
             "undecided".into()
@@ -869,10 +844,8 @@ impl<'a> Searcher<'a> {
 }
 
 const CHECK_LIMIT: u64 = 40_000_000;
-/// The first visit of a width may take this part of the search's count.
-const WIDTH_SHARES: u64 = 6;
-/// The Metal2 pass of a visit gets at least this part of the visit's count.
-const METAL2_SHARE: u64 = 3;
+/// The first visit of a width starts placements until this part of the search's count is spent.
+const WIDTH_SHARES: u64 = 8;
 
 /// Widths upwards from the placement lower bound, each visited with a share of the count until
 /// one routes; then the undecided widths under it, widest first, with what is left.

@@ -92,11 +92,29 @@ kinds still reads it. It then asks a
 fresh z3 process whether any placement fits one site less, which is the width proof.
 
 The search is an offline step. `make resolve CELL=NAME` starts at the placement lower bound
-(`oscell bound NAME`) and steps up one site at a time until a placement routes. At each width
-placements are taken in order of net span, first for Metal1 alone and then with Metal2, and
-`JOBS` placements are routed at once, one solver process each. The first placement in span
-order that routes is kept, so the answer does not depend on `JOBS`. The result is committed,
-with the search's counts and the replay's counts kept apart.
+(`oscell bound NAME`) and works on one count for the whole search, 300,000 units of CP-SAT
+deterministic time (about half an hour of one core). On its first visit a width may start
+placements until an eighth of the count is spent. Its placements are taken in order of net
+span, first every one for Metal1 alone and then those with Metal2. A placement once started is
+routed at the whole limits, because CP-SAT and z3 keep nothing of a stopped query. Each
+placement is routed by the back end named first (ilp unless `BACKEND=smt`), and a routing that
+it leaves undecided at its whole limit goes to the other back end. Both draw on the one count,
+at 6,700 z3 rlimit counts a CP-SAT unit (`doc/studies/backends.rst`). A width left undecided is
+passed over. Once a wider width routes, the undecided widths under it are taken up again,
+widest first, each with an equal part of what is left, and the search keeps the narrowest width
+that routed. A line on standard error reports every placement and every visit of a width, with
+the count used and the count of the search. `solve.txt` keeps the outcome and count of each
+width, and the search's counts apart from the replay's.
+
+`JOBS` placements are routed side by side only where the count left holds every one of them at
+its whole limit. Counts are booked in span order, as one job would spend them, so the answer
+does not depend on `JOBS`. At the default count no visit holds that much, so a search uses one
+core whatever `JOBS` is (design review X1).
+
+A planted fault that patches a cell's netlist (a patch under `tests/faults/` that changes
+`cells/NAME/NAME.cdl`) carries the faulty cell's `solve.txt`, so its build replays in seconds.
+`make resolve CELL=NAME` searches the patched copy as well, with the same options, and writes
+the patch again from the clean files and the copy.
 
 There are two back ends. The SMT form is run by z3 and adds connectivity as cuts while z3
 answers. The ILP form is written as MPS and run by the OR-Tools `solve` binary on CP-SAT with
