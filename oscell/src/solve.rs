@@ -95,6 +95,13 @@ impl Backend {
         }
     }
 
+    pub fn other(self) -> Backend {
+        match self {
+            Backend::Smt => Backend::Ilp,
+            Backend::Ilp => Backend::Smt,
+        }
+    }
+
     pub fn unit(self) -> &'static str {
         match self {
             Backend::Smt => "z3 rlimit",
@@ -414,15 +421,6 @@ pub struct Options {
     pub limits: Limits,
 }
 
-impl Backend {
-    pub fn other(self) -> Backend {
-        match self {
-            Backend::Smt => Backend::Ilp,
-            Backend::Ilp => Backend::Smt,
-        }
-    }
-}
-
 /// Counts spent by each back end, and the whole in the first back end's unit.
 #[derive(Clone, Copy, Debug, Default)]
 struct Spent {
@@ -581,7 +579,7 @@ impl<'a> Searcher<'a> {
     }
 
     fn tally(&self) -> String {
-        format!("used {} of {} ({})", self.used(), self.options.limits.search, self.first().unit())
+        format!("used {}, left {} of {} ({})", self.used(), self.left(), self.options.limits.search, self.first().unit())
     }
 
     fn frame(&self, sites: i64, metal2: bool) -> Result<Frame, String> {

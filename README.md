@@ -80,8 +80,8 @@ capacitances, each the charge that an inverter input draws up to its 50% crossin
     make views            # copy the built LEF, Liberty, Verilog and datasheets over the committed ones
     make fo4              # the FO4 bench, its lumped-load run and the comparison
     make test             # the cargo and pytest tests, the proofs, the back-end check, the FO4 check, then signoff run
-    make resolve CELL=osc_pg_1 [JOBS=4] [BACKEND=ilp|smt]   # search a cell's layout again
-    make compare          # both back ends on every cell and test netlist: doc/studies/backends.rst
+    make resolve CELL=osc_pg_1 [JOBS=4] [BACKEND=ilp|smt]   # search a cell's layout again, and the records of its netlist faults
+    make compare          # every cell and test netlist searched with each back end first: doc/studies/backends.rst
 
 A build never searches. `oscell solve NAME` checks the placement and routing recorded in
 `cells/NAME/solve.txt` against the model of today's netlist, rules and frame in one z3 query,
