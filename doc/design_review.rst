@@ -212,10 +212,12 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        longer than a second, and ``doc/studies/backends.rst`` states it with the rate of its
        own run. A routing that the first back end leaves undecided at its whole limit goes to
        the other one, and every limit is cut to the count left, so the search stops at its
-       count. It may end a few counts past it, because a solver stops a little after its limit
-       (2 CP-SAT units past 25,000, and 9,089 z3 counts past 167,500,000, in probes of
-       aoi221).
-     - ``oscell/tests/solver.rs``: ``fallbacks_stop_at_the_one_count`` (the inverter with a
+       count. It may end a little past it, because a solver stops a little after its limit: fan18
+       ended 3,182 CP-SAT units past its 300,000 in ``make compare`` at 4bf224e, and the
+       inverter of the test below one unit past its 30. This stays open as
+       ``search:count_overshoot``.
+     - ``oscell/tests/solver.rs``: ``fallbacks_stop_within_a_solver_step_of_the_one_count``
+       and, ignored as the listed miss, ``fallbacks_stop_at_the_one_count`` (the inverter with a
        CP-SAT routing limit of 1 and a search of 30 units: z3 takes the routing, which needs
        about 500,000 counts, with what is left, and the search ends undecided within 30 units);
        ``a_routing_that_ilp_leaves_undecided_goes_to_smt`` (the same routing with the whole
@@ -580,16 +582,19 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
      - ``back_ends_agree_on_a_fixed_placement_of_osc_pg_1``; ``backends:osc_pg_1`` in
        ``signoff/pending``; ``doc/studies/backends.rst``.
    * - W5
-     - The Metal1 placement pass still asks each net that crosses the gate row to cross at an
+     - The Metal1 placement pass still asked each net that crosses the gate row to cross at an
        end of the devices (S2). With straps short of the rail a crossing inside the cell leaves
-       rows free above it, but the pass does not offer such placements, and osc_pg_1 has no
+       rows free above it, but the pass did not offer such placements, and osc_pg_1 had no
        Metal1 placement at 11 sites. The placement that routes there with Metal2 is unroutable
        on Metal1 alone (CP-SAT, 0.3 units).
      - costs
-     - Not changed here. osc_pg_1 is built at 11 sites with Metal2, proved minimal. The search
-       order of the architecture, with the Metal1 placements first, is the place to drop the
-       rule.
-     - ``cells/osc_pg_1/solve.txt``; ``unbuilt:flow:search_order`` in ``signoff/pending``.
+     - The rule is gone from both placement models, and the Metal1 pass keeps only the channel
+       density. osc_pg_1 now has Metal1 placements at 11 sites, but the 30 that the pass takes
+       in span order are each unroutable on Metal1 alone, so the cell stays at 11 sites with
+       Metal2. At 12 sites its sixth Metal1 placement routes on Metal1 alone. aoi221's kit
+       placement now comes third at 8 sites, so its search takes 30,676 units instead of
+       11,336.
+     - ``cells/osc_pg_1/solve.txt`` (``search.widths``); ``doc/studies/backends.rst``.
 
    * - W6
      - ``oscell resolve --help`` took ``--help`` for the cell name and stopped on
@@ -617,3 +622,64 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        route and solve all read.
      - The ``use crate::`` lines of the five modules: layout reads solve, solve reads route,
        route reads place, and none of them reads back.
+   * - X1
+     - ``JOBS`` placements are routed side by side only where the pass holds every query of the
+       batch at its whole limits, because a limit cut to the count left depends on what the
+       placements before it spent. A first visit holds an eighth of the count, 37,500 units,
+       against 98,956 for one placement (30,000 to place, 60,000 to route, 60M z3 counts as
+       8,956 units), so a search at the default count never batches.
+     - costs
+     - Not changed. The answer must not depend on ``JOBS``, and a search uses one core. The
+       batch is kept for searches with a larger count, and the log names each one.
+     - ``oscell/tests/solver.rs``: ``one_job_and_three_give_the_same_gds`` (inv2 with a count
+       of 10M: two Metal1 placements side by side with three jobs, the same ``solve.txt`` and
+       GDS as with one).
+   * - X2
+     - The first search of this order stopped a routing at the end of the width's share and
+       took it up again on the next visit, but CP-SAT and z3 keep nothing of a stopped query,
+       so the work began again from the start. With 25,000 units (the old ``make backends``
+       count) every routing of aoi221 from 8 to 13 sites was stopped, and no width was
+       decided.
+     - costs
+     - A share only stops new placements. A placement once started is routed at its whole
+       limits, cut only by the count left in the search, so a visit may run past its share by
+       one placement.
+     - ``an_undecided_width_is_taken_up_again_after_a_wider_one_routes`` (inv2 with 8,000
+       units: 4 sites does not start its Metal2 routing, 5 sites routes, and 4 sites then
+       routes with Metal2).
+   * - X3
+     - A wider width does not help a placement taken in span order, because the least span
+       packs the devices as at the narrower width and leaves the new columns empty at the
+       side. aoi221's first Metal1 placement at 9, 10 and 11 sites is unroutable each time
+       (13,732, 14,099 and 10,119 units), so a search that passes over 8 sites early spends
+       its count for nothing. With the share cutting the Metal1 pass at two thirds, aoi221
+       found no layout in 48,000 units.
+     - costs
+     - Each width takes every Metal1 placement (up to 30) before its Metal2 pass starts, and
+       the first visit holds an eighth of the count. ``make backends`` gives each search
+       200,000 units, so aoi221's first visit reaches the third Metal1 placement at 8 sites,
+       which routes. Placements that use the room of a wider width belong to the placement
+       model (``unbuilt:frame:density``).
+     - ``make backends`` (aoi221 at 8 sites with either back end first).
+   * - X4
+     - The fallback takes routings only. A placement query that the first back end leaves
+       undecided at its whole limit ends that pass. In ``make compare`` at 4bf224e CP-SAT left
+       the Metal2 placement queries of dffr30 undecided at 21 and 22 sites (30,000 units each),
+       and z3, tried first, left those of mfa28 undecided from 17 to 19 sites and those of
+       dffr30 from 21 to 25 (40M counts each).
+     - costs
+     - Not changed. Placement at 28 to 40 devices is the placement model's (step 3,
+       ``unbuilt:frame:density``).
+     - ``doc/studies/backends.rst`` (misses); ``scale:mfa28`` and ``scale:dffr30`` in
+       ``signoff/pending``.
+   * - X5
+     - The Metal1 placement pass still allows no more than three nets across any cut between
+       columns, a rule set for the frame in which every strap ran to the rail. In ``make
+       compare`` at 4bf224e it left mfa28 without a Metal1 placement at 17, 18 and 19 sites
+       and dffr30 at 21 and 22, so those widths went straight to Metal2.
+     - costs
+     - Not changed. Whether a frame with straps short of the rail holds more nets across a cut
+       is a question for the routing conditions of the width proof, which count the free
+       Metal1 rows of a cut (``unbuilt:frame:density``).
+     - ``doc/studies/backends.rst`` (the misses of mfa28 and dffr30); ``scale:mfa28`` and
+       ``scale:dffr30`` in ``signoff/pending``.

@@ -22,12 +22,12 @@ on one row or a run of rows and stop short of the rail, so another net's wire ca
 it. A gate pad meets M1.d by itself and may sit on the gate row or, beside narrow devices, on
 the row next to it. Each pin covers a point where the block router can drop a via.
 
-osc_pg_1 still uses Metal2, which no cell of sg13g2_stdcell does. The search recorded in its
-`solve.txt` found no placement at 11 sites for Metal1 alone, because the placement pass for
-Metal1 still asks every net that crosses the gate row to do so at an end of the devices. The
-placement that it routed with Metal2 is unroutable on Metal1 alone: CP-SAT proved this in 0.3
-units (`oscell route` of that placement with Metal2 taken away). The search order that tries
-Metal1 placements without that rule is not built yet (`unbuilt:flow:search_order`).
+osc_pg_1 still uses Metal2, which no cell of sg13g2_stdcell does. Its last search (`make
+resolve` at 4bf224e, 231,431 CP-SAT units and 1,242 s on one core) took the Metal1 placements
+of 11 sites first. CP-SAT proved each of the 30 that the Metal1 pass takes in span order
+unroutable on Metal1 alone, and the second placement with Metal2 routed, the same layout as
+before. At 12 sites the sixth Metal1 placement routes on Metal1 alone, and the search keeps
+the narrower cell.
 
 ## Views
 
@@ -120,10 +120,12 @@ There are two back ends. The SMT form is run by z3 and adds connectivity as cuts
 answers. The ILP form is written as MPS and run by the OR-Tools `solve` binary on CP-SAT with
 one worker, and joins each net by a single-commodity flow. Limits are counts (z3 rlimit, CP-SAT
 deterministic time), never seconds, and an undecided answer is never a pass. `make compare`
-runs both on every cell and test netlist from scratch and writes `doc/studies/backends.rst`.
-Search uses ilp unless told otherwise, because in that study only ilp reached the 11 sites of
-osc_pg_1. Both routed aoi221 at 8 sites, the width of the kit's sg13g2_a221oi_1, and neither
-routed the 28-device and 30-device test netlists within its 30-minute count.
+searches every cell and test netlist from scratch twice, once with each back end first, and
+writes `doc/studies/backends.rst`. Search uses ilp first unless told otherwise, because in that
+study (at 4bf224e) only the search with ilp first reached the 11 sites of osc_pg_1, where the
+one with smt first stopped at 17. Both routed aoi221 at 8 sites, the width of the kit's
+sg13g2_a221oi_1, and neither routed the 28-device and 30-device test netlists within the
+search's count (`scale:mfa28` and `scale:dffr30` in `signoff/pending`).
 `make template` measures the kit again.
 
 ## Tools
