@@ -4,8 +4,8 @@ CI budget
 CI must end within 60 minutes on two cores, and we plan for 50. ``make test`` prints the wall
 time of every step as ``time STEP: N s``, and ``.ci/run`` runs it with two jobs, so that two
 corners are characterised side by side. The figures below are from one run of ``.ci/run`` on
-a clean clone of commit 4fc05d3, with an empty HOME and ``taskset -c 0,1``, while the other six
-cores of the machine were idle. It took 1,014 s in all and ended SIGNOFF OPEN, with only
+a clean clone of commit 49eaf86, with an empty HOME and ``taskset -c 0,1``, while the other six
+cores of the machine were idle. It took 895 s in all and ended SIGNOFF OPEN, with only
 ``routed`` open.
 
 Steps
@@ -25,52 +25,53 @@ overlap and the column does not add up to the total.
      - 2
      - install and cargo build (4 min)
    * - cargo build
-     - 115
+     - 142
      - install and cargo build
    * - solve osc_pg_1 (replay and proof at 10 sites)
      - 2
      - solve and prove all cells (10 min)
    * - extract osc_pg_1
-     - 2
+     - 3
      - extract and characterise (14 min)
    * - char osc_pg_1 typ_1p20V_25C
-     - 42
+     - 69
      - extract and characterise
    * - char osc_pg_1 slow_1p08V_125C
      - 66
      - extract and characterise
    * - char osc_pg_1 fast_1p32V_m40C
-     - 77
+     - 75
      - extract and characterise
    * - FO4 bench, three corners
-     - 50
+     - 81
      - own tests and benches (4 min)
    * - FO4 lumped-load run, three corners
-     - 155
+     - 115
      - own tests and benches
    * - cargo test
-     - 346
+     - 276
      - own tests and benches
    * - pytest
-     - 17
+     - 12
      - own tests and benches
    * - back ends from scratch on inv, inv2 and aoi221 (``make backends``)
-     - 88
+     - 100
      - back-end comparison on small cells
    * - proofs, FO4 compare
      - 0
      - own tests and benches
    * - signoff run, cells, with its one fault build
-     - 227
+     - 139
      - signoff run, cells (7 min)
 
-The own tests, benches and the back-end comparison take about 10 minutes against their 4-minute
-line. Most of it is the solver tests (311 s of the 346 s of cargo test). Three of them run
-longest: osc_pg_1 at 13 sites with both back ends, where z3 now needs about 205M counts
-(design review W4), the kit's placement of aoi221 routed with and without straps short of the
-rail, and inv2 searched with one and three jobs. ``make backends`` searches aoi221 from scratch
-with both back ends, and both now route it at 8 sites inside the limits of 25 units and 120M
-counts. The total stays far inside the budget, so we keep them whole.
+The own tests, benches and the back-end comparison take about 6.5 minutes against their
+4-minute line. Most of it is the solver tests (243 s of the 276 s of cargo test), which run two
+at a time. The longest are osc_pg_1 at 13 sites with both back ends, where z3 needs about 205M
+counts (design review W4), the kit's placement of aoi221 routed with and without straps short
+of the rail, and the search-order tests, which search inv2 with one and three jobs and with a
+count of 8,000 units. ``make backends`` searches aoi221 from scratch once with each back end
+first, on 200,000 CP-SAT units each, and both route it at 8 sites. The total stays far inside
+the budget, so we keep them whole.
 
 Characterisation
 ----------------
@@ -94,17 +95,17 @@ for each input, output and sense.
      - 200
      - 200
      - 160,480
-     - 42.6
+     - 69.2
    * - slow_1p08V_125C
      - 200
      - 200
      - 160,480
-     - 65.2
+     - 66.0
    * - fast_1p32V_m40C
      - 200
      - 200
      - 160,480
-     - 77.1
+     - 75.3
 
 The count of time points is the same at every corner because the step windows and the
 maximum steps depend only on the grid. The time is that of a core shared with the FO4 benches.
@@ -115,13 +116,13 @@ Solver
 osc_pg_1 replays its recorded routing at 11 sites in one z3 query with an rlimit count of
 1,172,293, against a limit of four times that, and z3 answers unsat for placement alone at 10
 sites with a count of 2,069. The search itself, ``make resolve CELL=osc_pg_1``, is not part of
-CI: it took 120,629 units of CP-SAT deterministic time (thousandths) and 619 s on one core
-(``cells/osc_pg_1/solve.txt``, and the ilp row of ``doc/studies/backends.rst``).
+CI: at 4bf224e it took 231,431 units of CP-SAT deterministic time (thousandths) and 1,242 s on
+one core (``cells/osc_pg_1/solve.txt``, and the ilp row of ``doc/studies/backends.rst``).
 
 Outlook
 -------
 
-osc_pg_1 uses 185 s of ngspice for its three corners, about 3 minutes of the 14-minute
+osc_pg_1 uses 211 s of ngspice for its three corners, about 3.5 minutes of the 14-minute
 characterisation line on two cores. The time grows with the number of edges. The cells of
 steps 3 and 4 have more side states for each arc, and the state check of design review T3
 runs every sensitising state over the whole grid, so their counts are known only once they
