@@ -237,8 +237,9 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        once in a run of gate columns, and a crossing inside the cell cuts Metal1 in two.
        osc_pg_1 first came out at 13 sites with Metal1 alone.
      - costs
-     - The Metal1 pass puts every net that must cross at an end of the devices and keeps the
-       channel density at three. The Metal2 pass adds Metal2 lanes with vias and jumpers.
+     - The Metal1 pass put every net that must cross at an end of the devices, until the
+       denser frame made the rule too tight (W5), and keeps the channel density at three
+       (X5). The Metal2 pass adds Metal2 lanes with vias and jumpers.
        osc_pg_1 is built at 11 sites with Metal2 (V2, W5). Of the denser frame of hand
        layouts, gate contacts on the rows beside the gate row (V10) and straps that stop short
        of the rail (W1) are built; gate pitch by gap and poly jogs are not.
@@ -680,6 +681,12 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
      - costs
      - Not changed. Whether a frame with straps short of the rail holds more nets across a cut
        is a question for the routing conditions of the width proof, which count the free
-       Metal1 rows of a cut (``unbuilt:frame:density``).
+       Metal1 rows of a cut (``unbuilt:frame:density``). A probe with five nets allowed (a
+       scratch build of 4d231c0, not committed, one core each, stopped after 20 minutes) gave
+       mfa28 Metal1 placements at 17 to 21 sites and dffr30 at 22 to 24. CP-SAT proved each
+       first placement unroutable on Metal1 alone in 6,045 to 11,493 units, but every
+       placement query ran to its 30,000-unit limit, because the least span was never proved,
+       so a first visit held one Metal1 placement. The speed of the placement queries is the
+       next lever.
      - ``doc/studies/backends.rst`` (the misses of mfa28 and dffr30); ``scale:mfa28`` and
        ``scale:dffr30`` in ``signoff/pending``.
