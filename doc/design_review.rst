@@ -690,3 +690,18 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        next lever.
      - ``doc/studies/backends.rst`` (the misses of mfa28 and dffr30); ``scale:mfa28`` and
        ``scale:dffr30`` in ``signoff/pending``.
+   * - X6
+     - Routing with Metal2 at 28 and 30 devices is not decided within one routing's limits.
+       Every Metal2 placement of mfa28 at 17 to 19 sites and of dffr30 at 23 and 24 that
+       ``make compare`` at 4bf224e routed was left undecided by CP-SAT at 60,000 units and by
+       z3, whose routing stops at its first undecided check of 40M counts, short of its 60M
+       limit. A probe with the placement limit at 5,000 units (the same binary with
+       ``--place-limit 5000``, one core each, stopped after 25 minutes) reached these
+       routings sooner and left them undecided as well. Placement alone is quicker: CP-SAT
+       with ``stop_after_first_solution`` on the Metal2 placement models of that run found a
+       placement of mfa28 at 17 and 18 sites within one unit and of dffr30 at 22 sites in
+       46.5 units, and decided nothing at 21 sites in 60.
+     - costs
+     - Not changed here. The denser frame and the placement model of step 3 come next
+       (``unbuilt:frame:density``), and the scale rows stay open.
+     - ``scale:mfa28`` and ``scale:dffr30`` in ``signoff/pending``.
