@@ -164,20 +164,27 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        ``contact_offset`` would shrink to 0.29 um under the poly-to-contact fault, every gate
        would move and the fault's build would no longer replay.
      - breaks
-     - Not built. The contacted gap gets a rule term of its own, apart from the term that
-       places diffusion contacts beside a gate. Until then the contacted pitch is the lattice's,
-       which the fault does not change. The route model places a strap's contacts on its
-       diffusion column, and only the layout draws them from ``contact_offset``.
-     - The ``faults`` check of ``signoff run`` (the patch applies to today's ``frame.rs``);
-       ``unbuilt:frame:density``.
+     - The contacted pitch is ``contacted_pitch`` in ``frame.rs`` (the gate, Cnt.f on each
+       side and Cnt.a, 0.51 um), a term of its own, and ``contact_offset`` now only places the
+       diffusion contacts that the layout draws. The fault drops Cnt.f from ``contact_offset``
+       alone: the frame, the recorded layout and its replay stay as they are, and only the
+       contacts move onto the gates. The patch was written again against today's ``frame.rs``.
+     - The ``faults`` check of ``signoff run`` in CI.
    * - R20
      - Third review. Summing the least gap of 0.37 um for every device puts osc_pg_1's NMOS
        strip at 9 sites against a true 11, and the query at 10 sites is a pigeonhole problem
        again.
      - breaks
-     - Not built. The strip bound is the contacted sum less one saving for each series node
-       that joins exactly two devices and nothing else.
-     - ``unbuilt:frame:density``; ``oscell bound osc_pg_1`` gives 11 today.
+     - Built. A gap over a series node of two devices and nothing else is uncontacted, at the
+       pitch of the gate and Gat.b (0.31 um; the kit's sg13g2_dlhq_1 uses 0.37 um), where the
+       other strip has such a node or no diffusion at that gap, and it saves 0.20 um. The strip
+       bound of both placement models and of ``oscell bound`` is the contacted sum less one
+       saving for each such node of the strip: 11 sites for osc_pg_1, whose NMOS strip has one
+       (n1), and 6 for ``tests/cases/maj3i.cdl``, which has one in each strip. The bound holds
+       only while a break is one column, so a rule set with wider breaks gets no narrow gaps.
+     - ``oscell/tests/solver.rs``: ``the_strip_bound_keeps_osc_pg_1_at_eleven_sites``,
+       ``a_narrow_gap_saves_a_site``, ``an_uncontacted_gap_needs_a_node_of_two_devices_alone``,
+       ``both_placement_models_take_the_narrow_gap``; the proof of every committed cell.
    * - R21
      - Third review. ``solve.txt`` named routing elements by their index in the frame, so a
        frame that gains element kinds renumbers them, every committed cell needs a new search,
@@ -705,3 +712,18 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
      - Not changed here. The denser frame and the placement model of step 3 come next
        (``unbuilt:frame:density``), and the scale rows stay open.
      - ``scale:mfa28`` and ``scale:dffr30`` in ``signoff/pending``.
+   * - X7
+     - A placement says which devices abut, but not which of its uncontacted gaps are drawn
+       narrow, and searching both forms of every such gap would double the placements for each
+       series node.
+     - costs
+     - Every gap that may be narrow is drawn narrow: ``place::narrow_gaps`` reads them from
+       the placement, and the frame of that placement (``Frame::placed``) takes as many gate
+       columns as then fit the width. The placement models let a gap be narrow only where it
+       may be, and a narrow gap that a model leaves unused only leaves room, so a placement
+       that fits its model fits its frame. A narrow gap leaves no room for a centred gate pad
+       on either of its gates (the pad's poly would come 0.095 um from the other gate), so a
+       layout that needs one there goes to the next width instead. The same rule decides
+       every replay, so ``solve.txt`` records nothing more.
+     - ``a_narrow_gap_saves_a_site`` and ``a_pad_nearer_than_gat_b_to_another_gate_is_not_offered``
+       in ``oscell/tests/solver.rs``; ``frame:narrow_gaps`` in ``signoff/pending``.

@@ -122,11 +122,18 @@ pub struct Frame {
     pub width: i64,
     pub height: i64,
     pub columns: usize,
+    /// Half the contacted gate pitch.
     pub half_pitch: i64,
     pub margin: i64,
     /// Least distance from the cell side to the first diffusion column.
     pub edge: i64,
     pub break_columns: usize,
+    /// Contacted pitch less uncontacted pitch: what a gap over a series node saves.
+    pub saving: i64,
+    /// Diffusion columns whose gap is uncontacted, at the uncontacted pitch.
+    pub narrow: Vec<usize>,
+    /// x of every lattice slot: diffusion columns on even slots, gates on odd ones.
+    pub slots: Vec<i64>,
     pub rows: Vec<i64>,
     pub gate_row: usize,
     pub nmos_bottom: i64,
@@ -155,6 +162,10 @@ pub fn pad_offset(shift: i8, pad_shift: i64, half_pitch: i64) -> i64 {
     }
 }
 
+fn lattice_columns(width: i64, edge: i64, half_pitch: i64, saving: i64, narrow: usize) -> usize {
+    ((width - 2 * edge + saving * narrow as i64).max(0) / (2 * half_pitch)) as usize
+}
+
 fn up(value: i64, grid: i64) -> i64 {
     (value + grid - 1).div_euclid(grid) * grid
 }
@@ -164,6 +175,7 @@ pub struct Lattice {
     pub half_pitch: i64,
     pub margin: i64,
     pub break_columns: usize,
+    pub saving: i64,
 }
 
 /// Distance from a gate's centre to the centre of the diffusion contacts beside it (Cnt.f).
@@ -171,30 +183,45 @@ pub fn contact_offset(rules: &Rules, length: i64) -> i64 {
     up(length / 2 + rules.contact_to_gate + rules.contact_size / 2, rules.grid)
 }
 
+/// Gate pitch across a contacted gap: the gate, Cnt.f on each side and the contact (Cnt.a).
+/// A term of its own, apart from contact_offset, which places the contacts (R19).
+pub fn contacted_pitch(rules: &Rules, length: i64) -> i64 {
+    up(length + 2 * rules.contact_to_gate + rules.contact_size, 2 * rules.grid)
+}
+
+/// Gate pitch across an uncontacted gap over a series node: the gate and Gat.b.
+pub fn uncontacted_pitch(rules: &Rules, length: i64) -> i64 {
+    up(length + rules.poly_space, 2 * rules.grid)
+}
+
 pub fn lattice(rules: &Rules, length: i64) -> Lattice {
     let grid = rules.grid;
     let strap = rules.contact_size + 2 * rules.metal1_endcap;
     let pad_poly = rules.contact_size + 2 * rules.poly_over_contact;
     let contact_reach = rules.contact_size / 2 + rules.activ_over_contact;
-    // contact to gate, two contacted diffusions across an empty column, strap to strap, pad to pad
-    let half_pitch = contact_offset(rules, length)
+    // contacted gap, two contacted diffusions across an empty column, strap to strap, pad to pad
+    let half_pitch = (contacted_pitch(rules, length) / 2)
         .max(up((2 * contact_reach + rules.activ_space + 1) / 2, grid))
         .max(up((strap + rules.metal1_space + 1) / 2, grid))
         .max(up((pad_poly + rules.poly_space + 1) / 2, grid));
     let margin = up(contact_reach + (rules.activ_space + 1) / 2, grid).max(up(strap / 2 + (rules.metal1_space + 1) / 2, grid));
     let break_gap = 2 * contact_reach + rules.activ_space;
     let break_columns = ((break_gap + 2 * half_pitch - 1) / (2 * half_pitch)) as usize;
-    Lattice { half_pitch, margin, break_columns }
+    // With breaks of more than one column, a narrow gap between two empty columns of a break
+    // would shorten it, and the strip bound of R20 would no longer hold: no narrow gaps then.
+    let saving = if break_columns == 1 { (2 * half_pitch - uncontacted_pitch(rules, length)).max(0) } else { 0 };
+    Lattice { half_pitch, margin, break_columns, saving }
 }
 
 impl Lattice {
-    pub fn columns(&self, width: i64) -> usize {
-        ((width - 2 * self.margin).max(0) / (2 * self.half_pitch)) as usize
+    /// Gate columns at this width when `narrow` gaps are uncontacted.
+    pub fn columns(&self, width: i64, narrow: usize) -> usize {
+        lattice_columns(width, self.margin, self.half_pitch, self.saving, narrow)
     }
 
-    /// Least width in nm that holds this many gate columns.
-    pub fn width_for(&self, columns: usize) -> i64 {
-        2 * self.margin + 2 * self.half_pitch * columns as i64
+    /// Least width in nm that holds this many gate columns with `narrow` uncontacted gaps.
+    pub fn width_for(&self, columns: usize, narrow: usize) -> i64 {
+        2 * self.margin + 2 * self.half_pitch * columns as i64 - self.saving * narrow as i64
     }
 }
 
@@ -233,15 +260,41 @@ pub fn strap_contacts(rules: &Rules, x: i64, span: (i64, i64), diffusion: (i64, 
 }
 
 impl Frame {
+    /// The frame at a width with every gap contacted, which the placement models start from.
     pub fn new(rules: &Rules, template: &Template, length: i64, sites: i64, metal2: bool) -> Result<Frame, String> {
+        Frame::with_gaps(rules, template, length, sites, metal2, &[])
+    }
+
+    /// The frame of one placement: its uncontacted gaps narrowed, and as many columns as fit.
+    pub fn placed(rules: &Rules, template: &Template, problem: &crate::problem::Problem, sites: i64, metal2: bool, placement: &crate::place::Placement) -> Result<Frame, String> {
+        let narrow = crate::place::narrow_gaps(problem, placement)?;
+        Frame::with_gaps(rules, template, problem.length, sites, metal2, &narrow)
+    }
+
+    /// The frame with these diffusion columns at the uncontacted pitch.
+    pub fn with_gaps(rules: &Rules, template: &Template, length: i64, sites: i64, metal2: bool, narrow: &[usize]) -> Result<Frame, String> {
         let grid = rules.grid;
         let lattice = lattice(rules, length);
         let width = sites * template.site_width;
         let height = template.height;
-        let columns = lattice.columns(width);
+        if !narrow.is_empty() && lattice.saving == 0 {
+            return Err("the rules leave no uncontacted gap narrower than a contacted one".into());
+        }
+        let columns = lattice.columns(width, narrow.len());
+        if let Some(&outside) = narrow.iter().find(|&&column| column == 0 || column >= columns) {
+            return Err(format!("narrow gap at diffusion column {outside} is not between two of the {columns} gate columns"));
+        }
         let half_pitch = lattice.half_pitch;
+        let narrow_half = half_pitch - lattice.saving / 2;
         // the lattice is centred in the cell
-        let margin = lattice.margin + ((width - lattice.width_for(columns)) / 2).div_euclid(grid) * grid;
+        let margin = lattice.margin + ((width - lattice.width_for(columns, narrow.len())) / 2).div_euclid(grid) * grid;
+        let mut slots = vec![margin];
+        for column in 0..columns {
+            for gap in [column, column + 1] {
+                let step = if narrow.contains(&gap) { narrow_half } else { half_pitch };
+                slots.push(slots.last().unwrap() + step);
+            }
+        }
         let wire = rules.metal1_width;
         let rail_edge = template.rail_width / 2;
 
@@ -290,7 +343,7 @@ impl Frame {
             return Err("no room for a contacted device in one of the strips".into());
         }
 
-        let slot_x = |slot: usize| margin + slot as i64 * half_pitch;
+        let slot_x = |slot: usize| slots[slot];
         // GATE PAD: the contact with its endcap on every side, grown until it meets M1.d alone
         // as far as the wires of the rows beside it and the pads of the next gates allow
         let pad_room = (2 * (template.metal1_pitch - wire / 2 - rules.metal1_space)).min(2 * half_pitch - rules.metal1_space);
@@ -362,7 +415,7 @@ impl Frame {
         }
 
         // ELEMENTS
-        let slots = 2 * columns + 1;
+        let slot_count = 2 * columns + 1;
         let mut items = Vec::new();
         let push = |items: &mut Vec<Item>, element, shapes: Vec<(Layer, Rect)>, cost, big| {
             items.push(Item { element, shapes, cost, big });
@@ -372,12 +425,12 @@ impl Frame {
         push(&mut items, Element::Rail(Kind::Pmos), vec![(Layer::Metal1, Rect::new(0, height - rail / 2, width, height + rail / 2))], 0, true);
         if columns > 0 {
             for (row, &y) in rows.iter().enumerate() {
-                for slot in 0..slots - 1 {
+                for slot in 0..slot_count - 1 {
                     let rect = Rect::new(slot_x(slot) - wire / 2, y - wire / 2, slot_x(slot + 1) + wire / 2, y + wire / 2);
-                    push(&mut items, Element::Row { row, slot }, vec![(Layer::Metal1, rect)], half_pitch, false);
+                    push(&mut items, Element::Row { row, slot }, vec![(Layer::Metal1, rect)], slot_x(slot + 1) - slot_x(slot), false);
                 }
             }
-            for slot in 0..slots {
+            for slot in 0..slot_count {
                 for row in 0..rows.len() - 1 {
                     let rect = Rect::new(slot_x(slot) - wire / 2, rows[row] - wire / 2, slot_x(slot) + wire / 2, rows[row + 1] + wire / 2);
                     push(&mut items, Element::Column { slot, row }, vec![(Layer::Metal1, rect)], rows[row + 1] - rows[row], false);
@@ -434,7 +487,7 @@ impl Frame {
                 && x - m2_half >= (rules.metal2_space + 1) / 2
                 && x + m2_half <= width - (rules.metal2_space + 1) / 2
         };
-        let lanes: Vec<i64> = if metal2 && columns > 0 { (0..slots).step_by(2).map(slot_x).filter(|&x| clear(x)).collect() } else { Vec::new() };
+        let lanes: Vec<i64> = if metal2 && columns > 0 { (0..slot_count).step_by(2).map(slot_x).filter(|&x| clear(x)).collect() } else { Vec::new() };
         for (lane, &x) in lanes.iter().enumerate() {
             for (row, &y) in rows.iter().enumerate() {
                 let shapes = vec![
@@ -485,6 +538,9 @@ impl Frame {
             margin,
             edge: lattice.margin,
             break_columns: lattice.break_columns,
+            saving: lattice.saving,
+            narrow: narrow.to_vec(),
+            slots,
             rows,
             gate_row,
             nmos_bottom,
@@ -504,7 +560,13 @@ impl Frame {
     }
 
     pub fn slot_x(&self, slot: usize) -> i64 {
-        self.margin + slot as i64 * self.half_pitch
+        self.slots[slot]
+    }
+
+    /// Gate columns that a placement model may use at this width: as many as fit when every
+    /// one of `narrow` possible uncontacted gaps is taken.
+    pub fn columns_with(&self, narrow: usize) -> usize {
+        lattice_columns(self.width, self.edge, self.half_pitch, self.saving, narrow)
     }
 
     pub fn gate_x(&self, column: usize) -> i64 {

@@ -111,7 +111,7 @@ fn parse(words: Vec<String>) -> Result<Request, String> {
 fn write(root: &Path, cell: &str, kit: &str) -> Result<(), String> {
     let setup = solve::load(root, cell, kit)?;
     let solution = solve::read_solution_file(root, cell)?;
-    let frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, solution.sites, solution.metal2)?;
+    let frame = Frame::placed(&setup.rules, &setup.template, &setup.problem, solution.sites, solution.metal2, &solution.placement)?;
     let shapes = layout::build(&setup.problem, &setup.rules, &setup.template, &frame, &solution)?;
     views::write_gds(&shapes, &root.join(format!("build/gds/{cell}.gds")))?;
     views::write_lef(&shapes, &setup.problem, &setup.template.site, &root.join(format!("build/lef/{cell}.lef")), &format!("oscell write {cell}"))?;

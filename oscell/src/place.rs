@@ -54,32 +54,95 @@ pub fn write(problem: &Problem, frame: &Frame, site_width: i64, mirror: bool, sp
     let mut values = Vec::new();
     let fets = &problem.fets;
     let pitch = 2 * frame.half_pitch;
-    writeln!(out, "; {} placement at {} sites, {} gate columns", problem.cell, frame.sites, frame.columns).unwrap();
+    writeln!(out, "; {} placement at {} sites, up to {} gate columns", problem.cell, frame.sites, frame.columns_with(problem.merge_count())).unwrap();
     writeln!(out, "(set-option :produce-models true)").unwrap();
     writeln!(out, "(set-logic QF_LIA)").unwrap();
     writeln!(out, "(declare-const width_sites Int)").unwrap();
     writeln!(out, "(assert (= width_sites {}))", frame.sites).unwrap();
     let lattice_margin = frame.edge;
+    let columns = frame.columns_with(problem.merge_count());
+    writeln!(out, "(declare-const last Int)").unwrap();
     for device in 0..fets.len() {
         writeln!(out, "(declare-const s{device} Int)").unwrap();
         writeln!(out, "(declare-const f{device} Bool)").unwrap();
         writeln!(out, "(assert (>= s{device} 0))").unwrap();
-        writeln!(out, "(assert (<= (+ {} (* {pitch} s{device})) (* {site_width} width_sites)))", 2 * lattice_margin + pitch).unwrap();
+        writeln!(out, "(assert (<= s{device} {}))", columns as i64 - 1).unwrap();
+        writeln!(out, "(assert (>= last (+ s{device} 1)))").unwrap();
         values.push(format!("s{device}"));
         values.push(format!("f{device}"));
     }
 
-    // WIDTH BOUND: devices plus the fewest diffusion breaks, per strip
+    // GAPS: a gap over a series node is uncontacted where each strip holds such a node there
+    // or nothing, and it saves the difference of the pitches
+    let mut narrow = Vec::new();
+    if frame.saving > 0 {
+        for gap in 1..columns {
+            let mut pairs = BTreeMap::new();
+            let mut empty = BTreeMap::new();
+            for kind in [Kind::Nmos, Kind::Pmos] {
+                let mut found = Vec::new();
+                for net in 0..problem.nets.len() {
+                    let Some(((a, _), (b, _))) = problem.mergeable(net) else { continue };
+                    if fets[a].kind != kind {
+                        continue;
+                    }
+                    for (left, right) in [(a, b), (b, a)] {
+                        found.push(and(&[
+                            format!("(= s{left} {})", gap - 1),
+                            format!("(= s{right} {gap})"),
+                            side_is(problem, left, true, net),
+                            side_is(problem, right, false, net),
+                        ]));
+                    }
+                }
+                let clear: Vec<String> = problem
+                    .strip(kind)
+                    .iter()
+                    .flat_map(|device| [format!("(not (= s{device} {}))", gap - 1), format!("(not (= s{device} {gap}))")])
+                    .collect();
+                pairs.insert(kind, or(&found));
+                empty.insert(kind, and(&clear));
+            }
+            let (n_pair, p_pair) = (&pairs[&Kind::Nmos], &pairs[&Kind::Pmos]);
+            if n_pair == "false" && p_pair == "false" {
+                continue;
+            }
+            writeln!(out, "(declare-const n{gap} Bool)").unwrap();
+            writeln!(
+                out,
+                "(assert (=> n{gap} {}))",
+                and(&[
+                    or(&[n_pair.clone(), p_pair.clone()]),
+                    or(&[n_pair.clone(), empty[&Kind::Nmos].clone()]),
+                    or(&[p_pair.clone(), empty[&Kind::Pmos].clone()])
+                ])
+            )
+            .unwrap();
+            narrow.push(format!("(ite n{gap} 1 0)"));
+        }
+    }
+    writeln!(
+        out,
+        "(assert (<= (- (+ {} (* {pitch} last)) (* {} {})) (* {site_width} width_sites)))",
+        2 * lattice_margin,
+        frame.saving,
+        sum(&narrow)
+    )
+    .unwrap();
+
+    // WIDTH BOUND: devices plus the fewest diffusion breaks, less a narrow gap for every series
+    // node that joins two devices and nothing else, per strip (R20)
     for kind in [Kind::Nmos, Kind::Pmos] {
         let count = problem.strip(kind).len();
         if count == 0 {
             continue;
         }
         let breaks = problem.trails(kind) - 1;
+        let merges = problem.merges(kind);
         writeln!(
             out,
-            "(assert (>= (* {site_width} width_sites) {}))  ; {kind:?}: {count} devices, {breaks} breaks",
-            2 * lattice_margin + pitch * (count + breaks * frame.break_columns) as i64
+            "(assert (>= (* {site_width} width_sites) {}))  ; {kind:?}: {count} devices, {breaks} breaks, {merges} series nodes",
+            2 * lattice_margin + pitch * (count + breaks * frame.break_columns) as i64 - frame.saving * merges as i64
         )
         .unwrap();
     }
@@ -129,7 +192,10 @@ pub fn write(problem: &Problem, frame: &Frame, site_width: i64, mirror: bool, sp
         }
     }
     if mirror {
-        writeln!(out, "(assert (<= s0 {}))  ; mirror images excluded", (frame.columns as i64 - 1) / 2).unwrap();
+        // placements start at column 0, and mirror images are excluded
+        let first: Vec<String> = (0..fets.len()).map(|device| format!("(= s{device} 0)")).collect();
+        writeln!(out, "(assert {})", or(&first)).unwrap();
+        writeln!(out, "(assert (<= (* 2 s0) (- last 1)))").unwrap();
     }
 
     // SPAN OBJECTIVE: terminal spread of every net, in half columns
@@ -170,7 +236,7 @@ pub fn write(problem: &Problem, frame: &Frame, site_width: i64, mirror: bool, sp
         // CHANNEL DENSITY: Metal1 has one free row over the NMOS and two over the PMOS, so
         // no more nets than that may pass any point between the columns
         if metal1 {
-            for cut in 0..2 * frame.columns {
+            for cut in 0..2 * columns {
                 let passing: Vec<String> = spanned
                     .iter()
                     .map(|net| format!("(ite (and (<= low{net} {cut}) (>= high{net} {})) 1 0)", cut + 1))
@@ -215,6 +281,23 @@ fn side_net(problem: &Problem, placement: &Placement, device: usize, right: bool
     } else {
         fet.source
     }
+}
+
+/// Diffusion columns whose gap is uncontacted: a series node of two devices and nothing else
+/// in one strip, and in the other strip such a node or no diffusion at all.
+pub fn narrow_gaps(problem: &Problem, placement: &Placement) -> Result<Vec<usize>, String> {
+    let columns = placement.slot.iter().max().map_or(0, |&column| column + 1);
+    let found = regions(problem, columns, placement)?;
+    let pair = |region: &&Region| region.devices.len() == 2 && !region.contacted;
+    let mut narrow = Vec::new();
+    for column in 1..columns {
+        let at = |kind: Kind| found.iter().find(|region| region.kind == kind && region.column == column);
+        let (nmos, pmos) = (at(Kind::Nmos), at(Kind::Pmos));
+        if (nmos.as_ref().map_or(false, pair) || pmos.as_ref().map_or(false, pair)) && nmos.as_ref().map_or(true, pair) && pmos.as_ref().map_or(true, pair) {
+            narrow.push(column);
+        }
+    }
+    Ok(narrow)
 }
 
 /// Diffusion regions by strip and diffusion column, checked against the abutment rules.
@@ -272,15 +355,26 @@ pub fn device_activ(problem: &Problem, rules: &Rules, frame: &Frame, placement: 
         at.insert((fet.kind, placement.slot[device]), device);
     }
     let reach = frame.half_pitch + rules.contact_size / 2 + rules.activ_over_contact;
-    let short_reach = 2 * frame.half_pitch - problem.length / 2 - rules.poly_to_activ;
     let mut found = BTreeMap::new();
     for (&(kind, column), &device) in &at {
         let fet = &problem.fets[device];
         let gate_x = frame.gate_x(column);
         let (bottom, top) = frame.diffusion(kind, fet.width);
-        let narrower = |other: Option<&usize>| other.map_or(false, |&other| problem.fets[other].width < fet.width);
-        let left = if column > 0 && narrower(at.get(&(kind, column - 1))) { short_reach } else { reach };
-        let right = if narrower(at.get(&(kind, column + 1))) { short_reach } else { reach };
+        // towards a neighbour across diffusion column `gap`: short of a narrower one's gate by
+        // Gat.d, up to the next gate over a narrow gap, else past the contact
+        let side = |neighbour: Option<usize>, gap: usize| -> i64 {
+            let Some((next, other)) = neighbour.and_then(|next| at.get(&(kind, next)).map(|&other| (next, other))) else { return reach };
+            let distance = (frame.gate_x(next) - gate_x).abs();
+            if problem.fets[other].width < fet.width {
+                distance - problem.length / 2 - rules.poly_to_activ
+            } else if frame.narrow.contains(&gap) {
+                distance
+            } else {
+                reach
+            }
+        };
+        let left = side(column.checked_sub(1), column);
+        let right = side(Some(column + 1), column + 1);
         found.insert(device, Rect::new(gate_x - left, bottom, gate_x + right, top));
     }
     found

@@ -44,7 +44,7 @@ pub fn rows(problem: &Problem, frame: &Frame, site_width: i64, metal1: bool) -> 
     let pitch = 2 * frame.half_pitch;
     let mut model = ilp::Model::default();
     let width = site_width * frame.sites;
-    let columns = frame.columns;
+    let columns = frame.columns_with(problem.merge_count());
     let mut at = Vec::new();
     let mut flip = Vec::new();
     for device in 0..fets.len() {
@@ -65,12 +65,84 @@ pub fn rows(problem: &Problem, frame: &Frame, site_width: i64, metal1: bool) -> 
         value
     };
 
-    // WIDTH BOUND: devices plus the fewest diffusion breaks, per strip
+    // GAPS: a gap over a series node is uncontacted where each strip holds such a node there
+    // or nothing, and it saves the difference of the pitches; the used columns fit the width
+    let last = model.variable("last", 1, columns.max(1) as i64);
+    for device in 0..fets.len() {
+        let mut end = Linear::default();
+        for (column, &variable) in at[device].iter().enumerate() {
+            end.add(&Linear::var(variable), column as i64 + 1);
+        }
+        model.at_least(Linear::var(last).plus(&end, -1), 0);
+    }
+    let mut narrow = Linear::default();
+    if frame.saving > 0 {
+        // literal of "this side of the device carries the net"; None when it never does
+        let holds = |device: usize, right: bool, net: usize| -> Option<Option<Linear>> {
+            match side(problem, device, right, net) {
+                Side::Always => Some(None),
+                Side::Never => None,
+                Side::Flipped => Some(Some(Linear::var(flip[device]))),
+                Side::Plain => Some(Some(Linear::constant(1).plus(&Linear::var(flip[device]), -1))),
+            }
+        };
+        for gap in 1..columns {
+            let mut pairs: Vec<(Kind, usize)> = Vec::new();
+            for net in 0..problem.nets.len() {
+                let Some(((a, _), (b, _))) = problem.mergeable(net) else { continue };
+                for (left, right) in [(a, b), (b, a)] {
+                    let (Some(left_side), Some(right_side)) = (holds(left, true, net), holds(right, false, net)) else { continue };
+                    let pair = model.binary(&format!("u{net}_{left}_{gap}"));
+                    model.at_most(Linear::var(pair).plus(&Linear::var(at[left][gap - 1]), -1), 0);
+                    model.at_most(Linear::var(pair).plus(&Linear::var(at[right][gap]), -1), 0);
+                    for literal in [left_side, right_side].into_iter().flatten() {
+                        model.at_most(Linear::var(pair).plus(&literal, -1), 0);
+                    }
+                    pairs.push((fets[left].kind, pair));
+                }
+            }
+            if pairs.is_empty() {
+                continue;
+            }
+            let gap_narrow = model.binary(&format!("n{gap}"));
+            let mut any = Linear::var(gap_narrow);
+            for &(_, pair) in &pairs {
+                any.add(&Linear::var(pair), -1);
+            }
+            model.at_most(any, 0);
+            for kind in [Kind::Nmos, Kind::Pmos] {
+                let strip = problem.strip(kind);
+                if strip.is_empty() {
+                    continue;
+                }
+                // empty: no device of the strip on either side of the gap
+                let empty = model.binary(&format!("e{kind:?}_{gap}"));
+                let mut taken = Linear::var(empty).plus(&Linear::var(empty), 1);
+                for &device in &strip {
+                    taken.add(&Linear::var(at[device][gap - 1]), 1);
+                    taken.add(&Linear::var(at[device][gap]), 1);
+                }
+                model.at_most(taken, 2);
+                let mut allowed = Linear::var(gap_narrow).plus(&Linear::var(empty), -1);
+                for &(strip_kind, pair) in &pairs {
+                    if strip_kind == kind {
+                        allowed.add(&Linear::var(pair), -1);
+                    }
+                }
+                model.at_most(allowed, 0);
+            }
+            narrow.add(&Linear::var(gap_narrow), 1);
+        }
+    }
+    model.at_most(Linear::default().plus(&Linear::var(last), pitch).plus(&narrow, -frame.saving), width - 2 * frame.edge);
+
+    // WIDTH BOUND: devices plus the fewest diffusion breaks, less a narrow gap for every series
+    // node that joins two devices and nothing else, per strip (R20)
     for kind in [Kind::Nmos, Kind::Pmos] {
         let count = problem.strip(kind).len();
         if count > 0 {
             let breaks = problem.trails(kind) - 1;
-            let need = 2 * frame.edge + pitch * (count + breaks * frame.break_columns) as i64;
+            let need = 2 * frame.edge + pitch * (count + breaks * frame.break_columns) as i64 - frame.saving * problem.merges(kind) as i64;
             model.at_least(Linear::constant(width), need);
         }
     }

@@ -160,6 +160,15 @@ impl Problem {
         Some((terminals[0], terminals[1]))
     }
 
+    /// Series nodes of a strip that join two devices and nothing else.
+    pub fn merges(&self, kind: Kind) -> usize {
+        (0..self.nets.len()).filter(|&net| self.mergeable(net).map_or(false, |((device, _), _)| self.fets[device].kind == kind)).count()
+    }
+
+    pub fn merge_count(&self) -> usize {
+        self.merges(Kind::Nmos) + self.merges(Kind::Pmos)
+    }
+
     /// Fewest diffusion trails in a strip: one per connected part, more for odd nets.
     pub fn trails(&self, kind: Kind) -> usize {
         let devices = self.strip(kind);

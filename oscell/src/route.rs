@@ -87,7 +87,14 @@ pub fn model(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
 
     // STRAPS that hold a contact over the region's narrowest diffusion, kept Cnt.f from every gate;
     // supply diffusion takes a run that goes on to its rail
-    let poly: Vec<Rect> = place::gate_poly(problem, rules, frame, placement).into_values().collect();
+    let gate_poly = place::gate_poly(problem, rules, frame, placement);
+    let poly: Vec<Rect> = gate_poly.values().copied().collect();
+    // a pad's poly keeps Gat.b from the gates of every other column
+    let clears_gates = |item: &crate::frame::Item, column: usize| {
+        item.rects(Layer::Poly).all(|rect| {
+            gate_poly.iter().filter(|(&device, _)| placement.slot[device] != column).all(|(_, gate)| !rect.touches(gate) && rect.distance(gate) >= rules.poly_space as f64)
+        })
+    };
     let offered = |column: usize, kind: Kind, low: usize, high: usize| -> bool {
         let Some(region) = region_at(column, kind) else { return false };
         if supplies.contains(&region.net) && !frame.reaches_rail(Element::Strap { column, kind, low, high }) {
@@ -126,7 +133,7 @@ pub fn model(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
                     _ => None,
                 };
                 let on_line = strip.map_or(true, |kind| problem.fets.iter().enumerate().any(|(device, fet)| fet.kind == kind && placement.slot[device] == column));
-                let clear = level == 0 || clears_diffusion(item, &activ, rules);
+                let clear = (level == 0 || clears_diffusion(item, &activ, rules)) && clears_gates(item, column);
                 match gates.get(&column) {
                     Some(&gate) if !beyond && on_line && clear => vec![gate],
                     _ => vec![],

@@ -58,17 +58,18 @@ pub fn build_dir(root: &Path, cell: &str) -> PathBuf {
     root.join("build/cells").join(cell)
 }
 
-/// Width in sites that the diffusion columns alone need.
+/// Width in sites that the diffusion columns alone need: for each strip, its devices and
+/// fewest breaks at the contacted pitch, less a narrow gap for each series node (R20).
 pub fn lower_bound(setup: &Setup) -> i64 {
     let lattice = frame::lattice(&setup.rules, setup.problem.length);
-    let mut columns = 0;
+    let mut width = 0;
     for kind in [Kind::Nmos, Kind::Pmos] {
         let count = setup.problem.strip(kind).len();
         if count > 0 {
-            columns = columns.max(count + (setup.problem.trails(kind) - 1) * lattice.break_columns);
+            let columns = count + (setup.problem.trails(kind) - 1) * lattice.break_columns;
+            width = width.max(lattice.width_for(columns, setup.problem.merges(kind)));
         }
     }
-    let width = lattice.width_for(columns);
     (width + setup.template.site_width - 1) / setup.template.site_width
 }
 
@@ -588,7 +589,7 @@ impl<'a> Searcher<'a> {
 
     fn route_with(&self, backend: Backend, sites: i64, metal2: bool, placement: &Placement, name: &str, limit: u64) -> Result<(Outcome, u64), String> {
         let setup = self.setup;
-        let frame = self.frame(sites, metal2)?;
+        let frame = Frame::placed(&setup.rules, &setup.template, &setup.problem, sites, metal2, placement)?;
         let file = format!("{}_{}", name.replace([' ', '(', ')', ','], "_"), backend.name());
         match backend {
             Backend::Smt => {
@@ -770,7 +771,7 @@ impl<'a> Searcher<'a> {
         ));
         match routed.outcome {
             Outcome::Routed(routing) => {
-                let frame = self.frame(sites, pass.metal2)?;
+                let frame = Frame::placed(&self.setup.rules, &self.setup.template, &self.setup.problem, sites, pass.metal2, &placement)?;
                 let solution = Solution {
                     cell: self.setup.cell.clone(),
                     sites,
@@ -972,7 +973,7 @@ pub fn replay(setup: &Setup, record: &Record, limit: u64, proof_limit: u64) -> R
     if placement.slot.len() != setup.problem.fets.len() || placement.flip.len() != setup.problem.fets.len() {
         return Err(stale(&format!("it places {} devices and the netlist has {}", placement.slot.len(), setup.problem.fets.len())));
     }
-    let frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, sites, record.metal2)?;
+    let frame = Frame::placed(&setup.rules, &setup.template, &setup.problem, sites, record.metal2, placement).map_err(|reason| stale(&reason))?;
     let routing = recorded_routing(&setup.problem, &frame, record).map_err(|reason| stale(&reason))?;
     let (outcome, count) = route::replay(&setup.problem, &frame, &setup.rules, placement, &routing, &folder.join("replay.smt2"), limit)?;
     let routing = match outcome {
@@ -1076,7 +1077,7 @@ pub fn resolve(setup: &Setup, options: &Options) -> Result<(SearchReport, Option
         return Ok((report, None));
     };
     let solution = &found.solution;
-    let frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, solution.sites, solution.metal2)?;
+    let frame = Frame::placed(&setup.rules, &setup.template, &setup.problem, solution.sites, solution.metal2, &solution.placement)?;
     let mut record = Record {
         width_sites: solution.sites,
         metal2: solution.metal2,
@@ -1121,7 +1122,7 @@ pub fn route_recorded(setup: &Setup, backend: Backend, limit: u64) -> Result<(Ou
     let record = read_record(&setup.root, cell)?.ok_or_else(|| format!("cells/{cell}/solve.txt is missing"))?;
     let folder = build_dir(&setup.root, cell);
     std::fs::create_dir_all(&folder).map_err(|error| error.to_string())?;
-    let frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, record.width_sites, record.metal2)?;
+    let frame = Frame::placed(&setup.rules, &setup.template, &setup.problem, record.width_sites, record.metal2, &record.placement)?;
     let (problem, rules, placement) = (&setup.problem, &setup.rules, &record.placement);
     match backend {
         Backend::Smt => {

@@ -764,3 +764,120 @@ fn resolve_writes_the_fault_record_again() {
     assert!(!output.status.success());
     assert!(text(&output).contains("does not apply"), "{}", text(&output));
 }
+
+// GATE PITCH BY GAP
+
+/// A scratch project holding tests/cases/maj3i.cdl and its recorded 6-site layout.
+fn maj3i(name: &str) -> (PathBuf, solve::Setup) {
+    let root = scratch(name, "maj3i.cdl");
+    std::fs::copy(project().join("tests/cases/maj3i_6.toml"), root.join("cells/maj3i/solve.txt")).unwrap();
+    let setup = solve::load(&root, "maj3i", "ihp-sg13g2").unwrap();
+    (root, setup)
+}
+
+#[test]
+fn a_narrow_gap_saves_a_site() {
+    // Five columns at the contacted pitch need 7 sites; the A-B pair of both strips at the
+    // uncontacted pitch (L + Gat.b) brings the cell to 6, and the strip bound says 6 too
+    let (_, setup) = maj3i("narrow-gap");
+    assert_eq!(solve::lower_bound(&setup), 6);
+    let replayed = solve::build(&setup, None).unwrap();
+    assert_eq!(replayed.solution.sites, 6);
+    assert_eq!(replayed.proof, Proof::Placement);
+    let record = solve::read_record(&setup.root, "maj3i").unwrap().unwrap();
+    let frame = Frame::placed(&setup.rules, &setup.template, &setup.problem, 6, true, &record.placement).unwrap();
+    assert_eq!(frame.narrow, vec![4]);
+    assert_eq!(frame.gate_x(4) - frame.gate_x(3), setup.problem.length + setup.rules.poly_space);
+    assert_eq!(frame.gate_x(3) - frame.gate_x(2), oscell::frame::contacted_pitch(&setup.rules, setup.problem.length));
+    let contacted = Frame::new(&setup.rules, &setup.template, setup.problem.length, 6, true).unwrap();
+    assert_eq!(contacted.columns, 4);
+    assert!(record.placement.slot.iter().any(|&slot| slot == 4));
+}
+
+#[test]
+fn an_uncontacted_gap_needs_a_node_of_two_devices_alone() {
+    // n1 as a pin is a third connection: LVS would miss its contact, so the gap stays contacted,
+    // the recorded placement no longer fits 6 sites, and no placement does
+    let (_, plain) = maj3i("third-plain");
+    assert_eq!(solve::placeable(&plain, 6, 4_000_000).unwrap().0, Answer::Sat);
+    let (root, _) = maj3i("third-pin");
+    let path = root.join("cells/maj3i/maj3i.cdl");
+    let text = std::fs::read_to_string(&path).unwrap().replace("CO_N VDD VSS\n", "CO_N n1 VDD VSS\n").replace("CO_N:O VDD:B", "CO_N:O n1:O VDD:B");
+    std::fs::write(&path, text).unwrap();
+    let setup = solve::load(&root, "maj3i", "ihp-sg13g2").unwrap();
+    let record = solve::read_record(&root, "maj3i").unwrap().unwrap();
+    assert_eq!(oscell::place::narrow_gaps(&setup.problem, &record.placement).unwrap(), Vec::<usize>::new());
+    let error = solve::build(&setup, None).err().expect("a replay through a contacted gap at 6 sites");
+    assert!(error.contains("stale"), "{error}");
+    assert_eq!(solve::placeable(&setup, 6, 4_000_000).unwrap().0, Answer::Unsat);
+    assert_eq!(solve::lower_bound(&setup), 7);
+}
+
+/// Whether the route model offers the centred gate pad of column 3 of maj3i's layout, beside
+/// the narrow gap, with Gat.b set to `poly_space` in the route model alone.
+fn centred_pad_offered(poly_space: i64) -> bool {
+    let (_, setup) = maj3i(&format!("pad-{poly_space}"));
+    let record = solve::read_record(&setup.root, "maj3i").unwrap().unwrap();
+    let frame = Frame::placed(&setup.rules, &setup.template, &setup.problem, 6, true, &record.placement).unwrap();
+    let mut rules = setup.rules.clone();
+    rules.poly_space = poly_space;
+    let model = oscell::route::model(&setup.problem, &frame, &rules, &record.placement).unwrap();
+    let element = frame.find(Element::Pad { column: 3, shift: 0, level: 0 }).unwrap();
+    !model.candidates[element].is_empty()
+}
+
+#[test]
+fn a_pad_nearer_than_gat_b_to_another_gate_is_not_offered() {
+    // the centred pad's poly, 0.30 um wide, ends 0.095 um from the gate across the narrow gap
+    let (_, setup) = maj3i("pad-distance");
+    let pad_poly = setup.rules.contact_size + 2 * setup.rules.poly_over_contact;
+    let distance = setup.problem.length + setup.rules.poly_space - setup.problem.length / 2 - pad_poly / 2;
+    assert_eq!(distance, 95);
+    assert!(!centred_pad_offered(setup.rules.poly_space));
+    assert!(centred_pad_offered(distance));
+    assert!(!centred_pad_offered(distance + setup.rules.grid));
+}
+
+#[test]
+fn both_placement_models_take_the_narrow_gap() {
+    // the recorded placement, fixed in each back end's placement model, fits 6 sites and not 5
+    let (root, setup) = maj3i("narrow-models");
+    let record = solve::read_record(&root, "maj3i").unwrap().unwrap();
+    let placement = &record.placement;
+    for sites in [6, 5] {
+        let frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, sites, false).unwrap();
+        let mut rows = oscell::place_ilp::rows(&setup.problem, &frame, setup.template.site_width, false);
+        // at 5 sites the model has no column 4 at all
+        let mut feasible = placement.slot.iter().all(|&slot| slot < rows.at[0].len());
+        if feasible {
+            for device in 0..placement.slot.len() {
+                rows.model.equal(oscell::ilp::Linear::var(rows.at[device][placement.slot[device]]), 1);
+                rows.model.equal(oscell::ilp::Linear::var(rows.flip[device]), placement.flip[device] as i64);
+            }
+            let answer = oscell::ilp::solve(&rows.model, &root.join(format!("fixed_{sites}.mps")), 10_000).unwrap();
+            feasible = matches!(answer.status, oscell::ilp::Status::Optimal | oscell::ilp::Status::Feasible);
+        }
+        assert_eq!(feasible, sites == 6, "ilp at {sites} sites");
+
+        let written = oscell::place::write(&setup.problem, &frame, setup.template.site_width, false, false, false);
+        let mut session = oscell::session::Session::start(&root.join(format!("fixed_{sites}.smt2"))).unwrap();
+        session.send(&written.text).unwrap();
+        for device in 0..placement.slot.len() {
+            let flip = if placement.flip[device] { format!("f{device}") } else { format!("(not f{device})") };
+            session.send(&format!("(assert (= s{device} {}))\n(assert {flip})", placement.slot[device])).unwrap();
+        }
+        let (answer, _) = session.check(4_000_000).unwrap();
+        assert_eq!(answer, if sites == 6 { Answer::Sat } else { Answer::Unsat }, "smt at {sites} sites");
+    }
+}
+
+#[test]
+fn the_strip_bound_keeps_osc_pg_1_at_eleven_sites() {
+    // NMOS: 7 devices and 2 breaks at 0.51 um, less one narrow gap over n1, 4.90 um; a saving
+    // for every device instead would give 9 sites, and the query at 10 would be a pigeonhole
+    let setup = solve::load(&project(), "osc_pg_1", "ihp-sg13g2").unwrap();
+    assert_eq!(setup.problem.merges(oscell::netlist::Kind::Nmos), 1);
+    assert_eq!(solve::lower_bound(&setup), 11);
+    let output = oscell(&project(), &["bound", "osc_pg_1"]);
+    assert_eq!(text(&output).trim(), "11");
+}

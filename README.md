@@ -20,7 +20,14 @@ are in `signoff/pending`. Each cell has a one-page datasheet in `doc/datasheets/
 The solver draws from the same freedoms as the kit's hand layouts. A diffusion contact may sit
 on one row or a run of rows and stop short of the rail, so another net's wire can pass over
 it. A gate pad meets M1.d by itself and may sit on the gate row or, beside narrow devices, on
-the row next to it. Each pin covers a point where the block router can drop a via.
+the row next to it. Each pin covers a point where the block router can drop a via. Two gates
+sit at the contacted pitch of 0.51 um (the gate, Cnt.f on each side and the contact) unless the
+node between them joins the two devices and nothing else and the other strip has such a node or
+no diffusion there; then they sit at 0.31 um (the gate and Gat.b) and the node has no contact
+(design review R20, X7). `tests/cases/maj3i.cdl`, the carry stage of a mirror adder, fits 6
+sites that way where the contacted pitch needs 7; no library cell draws such a gap yet
+(`frame:narrow_gaps` in `signoff/pending`). Poly that joins an NMOS and a PMOS gate in
+different columns is not built.
 
 osc_pg_1 still uses Metal2, which no cell of sg13g2_stdcell does. Its last search (`make
 resolve` at 4bf224e, 231,431 CP-SAT units and 1,242 s on one core) took the Metal1 placements
