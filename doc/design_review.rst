@@ -155,10 +155,25 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        x = 2.02 to 3.26 um on Metal2 alone, so such a condition calls a real layout impossible
        and an ``unsat`` at one site less could be false.
      - breaks
-     - Not built. The routing conditions of the proof come with the placement side of the
-       frame: Metal2 spans count as crossing tracks, and every replay asserts the conditions
-       on the recorded layout.
-     - ``unbuilt:frame:density`` in ``signoff/pending``.
+     - The proof's query at one site less carries two routing conditions, and every replay
+       checks them on the recorded placement, fixed in the same model at its own width, so a
+       condition that a routed layout breaks fails the build. Cut condition: at each cut
+       between two lattice slots, the signal nets with a terminal wholly on each side are no
+       more than the tracks that cross it, one Metal1 wire and one Metal2 span on each of the 6
+       rows (12), counted whether or not the frame at that width has lanes, because a layout
+       one site narrower may use them. A gate reaches from the diffusion column on its left to
+       the one on its right, where its pad may sit over its own poly; a shared diffusion region
+       is one terminal. Pad condition: a gate column with a narrow gap on each side has no pad
+       on the gate row that clears both neighbouring gates, so it needs a device of its own
+       narrow enough for a pad beside the gate row (0.56 um NMOS, 0.98 um PMOS). Poly jogs
+       are not built, so no jog track is counted. With 12 tracks the cut condition decides
+       nothing on today's cells (osc_pg_1 has at most 3 nets across a cut); it is the frame
+       that later, sharper counts (rows taken by straps of other nets) will use.
+     - ``routing_conditions_hold_on_every_routed_layout``,
+       ``one_more_net_across_a_cut_than_tracks_is_refused``,
+       ``routing_conditions_refuse_a_placement_outside_the_cell`` and
+       ``a_gate_between_two_narrow_gaps_needs_room_for_a_side_pad`` in
+       ``oscell/tests/solver.rs``; the replay of every committed cell.
    * - R19
      - Third review. With a gate pitch that depends on the gap, a contacted gap taken from
        ``contact_offset`` would shrink to 0.29 um under the poly-to-contact fault, every gate
@@ -727,3 +742,18 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        every replay, so ``solve.txt`` records nothing more.
      - ``a_narrow_gap_saves_a_site`` and ``a_pad_nearer_than_gat_b_to_another_gate_is_not_offered``
        in ``oscell/tests/solver.rs``; ``frame:narrow_gaps`` in ``signoff/pending``.
+   * - X8
+     - Placement alone is still not decided near the lower bound at 30 and 40 devices. With
+       ``oscell place`` (the ILP placement model without its span, with the first column used,
+       mirror images excluded and no two neighbouring empty columns) dffr30 is undecided at
+       its 21-site bound after 60 CP-SAT units and has a placement at 22 in 3.9; the 40-device
+       ``tests/cases/sdffr40.cdl`` is undecided at 26 to 29 sites after 60 units each, and z3
+       leaves it undecided at 26 and 30 sites after 40M counts (runs at the commit that added
+       the command, one core). mfa28 has a placement at 16 to 20 sites within 0.4 units.
+     - costs
+     - Not solved here. The levers of the issue that remain: NMOS and PMOS devices of one gate
+       net as one column pair, symmetry breaking among interchangeable devices, Euler trails of
+       each strip aligned as a first placement, and poly jogs, with which an NMOS and a PMOS
+       gate of different nets may share a column.
+     - ``the_40_device_placement_is_decided_within_its_count`` in ``oscell/tests/solver.rs``,
+       ignored in ``cargo test`` and listed as ``scale:sdffr40`` in ``signoff/pending``.

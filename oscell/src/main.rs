@@ -4,6 +4,7 @@ use std::process::ExitCode;
 use oscell::frame::Frame;
 use oscell::solve::{self, Backend, Limits, Proof};
 use oscell::{cellviews, char, fault, layout, views};
+use oscell::z3::Answer;
 
 const USAGE: &str = "\
 usage: oscell resolve CELL [--backend ilp|smt] [--jobs N] [--limit N] [--route-limit N] [--fallback-limit N] [--place-limit N] [--proof-limit N]
@@ -13,6 +14,7 @@ usage: oscell resolve CELL [--backend ilp|smt] [--jobs N] [--limit N] [--route-l
        oscell proof CELL
        oscell bound CELL
        oscell model CELL --sites N [--placement]
+       oscell place CELL --sites N [--backend ilp|smt] [--place-limit N]
        oscell char CELL --corner NAME [--transients N] [--edges N] [--points N]
        oscell lib CORNER CELL...
        oscell views CELL
@@ -20,7 +22,7 @@ usage: oscell resolve CELL [--backend ilp|smt] [--jobs N] [--limit N] [--route-l
 options: --root DIR (project root, default .), --kit NAME (default ihp-sg13g2)
 Options may come before or after the command and CELL.";
 
-const COMMANDS: [&str; 11] = ["resolve", "solve", "route", "write", "proof", "bound", "model", "char", "char-pick", "lib", "views"];
+const COMMANDS: [&str; 12] = ["resolve", "solve", "route", "write", "proof", "bound", "place", "model", "char", "char-pick", "lib", "views"];
 
 struct Arguments {
     command: String,
@@ -216,11 +218,24 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
             println!("{}", solve::lower_bound(&setup));
             Ok(ExitCode::SUCCESS)
         }
+        "place" => {
+            let setup = solve::load(root, cell, kit)?;
+            let sites = arguments.sites.ok_or("place needs --sites")?;
+            let limit = arguments.place_limit.unwrap_or(solve::Limits::for_backend(arguments.backend).place);
+            let (answer, count) = solve::place_alone(&setup, sites, arguments.backend, limit)?;
+            let verdict = match &answer {
+                Answer::Sat => "a placement".to_string(),
+                Answer::Unsat => "no placement".to_string(),
+                Answer::Unknown(reason) => format!("undecided ({reason})"),
+            };
+            println!("{cell}: {sites} sites: {verdict}, count {count} ({})", arguments.backend.unit());
+            Ok(if matches!(answer, Answer::Unknown(_)) { ExitCode::FAILURE } else { ExitCode::SUCCESS })
+        }
         "model" => {
             let setup = solve::load(root, cell, kit)?;
             let sites = arguments.sites.ok_or("model needs --sites")?;
             let frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, sites, false)?;
-            let written = oscell::place::write(&setup.problem, &frame, setup.template.site_width, arguments.placement, !arguments.placement, false);
+            let written = oscell::place::write(&setup.problem, &frame, setup.template.site_width, arguments.placement, !arguments.placement, false, arguments.placement);
             print!("{}(check-sat)\n", written.text);
             Ok(ExitCode::SUCCESS)
         }

@@ -48,8 +48,99 @@ pub struct Written {
     pub values: Vec<String>,
 }
 
-/// Placement constraints, the width bound of each strip and, if asked, the span objective.
-pub fn write(problem: &Problem, frame: &Frame, site_width: i64, mirror: bool, span: bool, metal1: bool) -> Written {
+/// Reach of every terminal of every signal net, in half columns (a diffusion column is even, a
+/// gate odd): a diffusion terminal is its column, a gate anything from the diffusion column on
+/// its left to the one on its right, because its pad may sit on either over its own poly.
+fn terminal_reach(problem: &Problem) -> Vec<(usize, Vec<(String, String)>)> {
+    let mut found = Vec::new();
+    for net in 0..problem.nets.len() {
+        if net == problem.vss || net == problem.vdd {
+            continue;
+        }
+        let mut reach = Vec::new();
+        for (device, fet) in problem.fets.iter().enumerate() {
+            if fet.gate == net {
+                reach.push((format!("(* 2 s{device})"), format!("(+ (* 2 s{device}) 2)")));
+            }
+            for (right, terminal) in [(false, fet.source), (true, fet.drain)] {
+                if terminal != net {
+                    continue;
+                }
+                // the side this terminal is on: its own side unflipped, the other one flipped
+                let on_right = if right { format!("(not f{device})") } else { format!("f{device}") };
+                let position = format!("(ite {on_right} (+ (* 2 s{device}) 2) (* 2 s{device}))");
+                reach.push((position.clone(), position));
+            }
+        }
+        if reach.len() > 1 {
+            found.push((net, reach));
+        }
+    }
+    found
+}
+
+/// Tracks that cross a vertical cut between two lattice slots: one on each Metal1 row and one on
+/// each row's Metal2 span, whether or not this frame has lanes, because a layout one site
+/// narrower may use them (R18).
+pub fn crossing_tracks(frame: &Frame) -> usize {
+    2 * frame.rows.len()
+}
+
+/// CUT CONDITION: at no cut between two lattice slots do more signal nets have terminals on
+/// both sides than tracks cross it.
+pub fn cut_condition(problem: &Problem, columns: usize, capacity: usize) -> String {
+    let mut out = String::new();
+    let reach = terminal_reach(problem);
+    for cut in 0..2 * columns as i64 {
+        let crossing: Vec<String> = reach
+            .iter()
+            .map(|(_, terminals)| {
+                let left: Vec<String> = terminals.iter().map(|(_, high)| format!("(<= {high} {cut})")).collect();
+                let right: Vec<String> = terminals.iter().map(|(low, _)| format!("(>= {low} {})", cut + 1)).collect();
+                format!("(ite (and {} {}) 1 0)", or(&left), or(&right))
+            })
+            .collect();
+        writeln!(out, "(assert (<= {} {capacity}))  ; cut after slot {cut}", sum(&crossing)).unwrap();
+    }
+    out
+}
+
+/// Signal nets that must cross each cut of a placement, by the rule of `cut_condition`.
+pub fn crossings(problem: &Problem, placement: &Placement) -> Vec<usize> {
+    let columns = placement.slot.iter().max().map_or(0, |&column| column + 1);
+    let mut count = vec![0; 2 * columns];
+    for net in 0..problem.nets.len() {
+        if net == problem.vss || net == problem.vdd {
+            continue;
+        }
+        let mut reach = Vec::new();
+        for (device, fet) in problem.fets.iter().enumerate() {
+            let at = 2 * placement.slot[device];
+            if fet.gate == net {
+                reach.push((at, at + 2));
+            }
+            for right in [false, true] {
+                if side_net(problem, placement, device, right) == net && (fet.source == net || fet.drain == net) {
+                    let position = if right { at + 2 } else { at };
+                    reach.push((position, position));
+                }
+            }
+        }
+        if reach.len() < 2 {
+            continue;
+        }
+        let least_high = reach.iter().map(|&(_, high)| high).min().unwrap();
+        let most_low = reach.iter().map(|&(low, _)| low).max().unwrap();
+        for cut in least_high..most_low.min(2 * columns) {
+            count[cut] += 1;
+        }
+    }
+    count
+}
+
+/// Placement constraints, the width bound of each strip and, if asked, the span objective and
+/// the routing conditions of the width proof.
+pub fn write(problem: &Problem, frame: &Frame, site_width: i64, mirror: bool, span: bool, metal1: bool, conditions: bool) -> Written {
     let mut out = String::new();
     let mut values = Vec::new();
     let fets = &problem.fets;
@@ -120,6 +211,16 @@ pub fn write(problem: &Problem, frame: &Frame, site_width: i64, mirror: bool, sp
             .unwrap();
             narrow.push(format!("(ite n{gap} 1 0)"));
         }
+        // PAD ROOM: a gate column with narrow gaps on both sides takes its pad beside the gate
+        // row, over a device of its own that leaves room for one
+        for column in 1..columns.saturating_sub(1) {
+            let (left, right) = (column, column + 1);
+            if !narrow.iter().any(|term| term == &format!("(ite n{left} 1 0)")) || !narrow.iter().any(|term| term == &format!("(ite n{right} 1 0)")) {
+                continue;
+            }
+            let roomy: Vec<String> = (0..fets.len()).filter(|&device| frame.side_pad_room(fets[device].kind, fets[device].width)).map(|device| format!("(= s{device} {column})")).collect();
+            writeln!(out, "(assert (=> (and n{left} n{right}) {}))", or(&roomy)).unwrap();
+        }
     }
     writeln!(
         out,
@@ -179,6 +280,9 @@ pub fn write(problem: &Problem, frame: &Frame, site_width: i64, mirror: bool, sp
                 writeln!(out, "(assert (not (= s{nmos} s{pmos})))").unwrap();
             }
         }
+    }
+    if conditions {
+        out.push_str(&cut_condition(problem, columns, crossing_tracks(frame)));
     }
     // a chosen order guides the search only; the width proof must not assume it
     let order: &[Vec<usize>] = if span { &problem.order } else { &[] };
@@ -284,8 +388,10 @@ fn side_net(problem: &Problem, placement: &Placement, device: usize, right: bool
 }
 
 /// Diffusion columns whose gap is uncontacted: a series node of two devices and nothing else
-/// in one strip, and in the other strip such a node or no diffusion at all.
-pub fn narrow_gaps(problem: &Problem, placement: &Placement) -> Result<Vec<usize>, String> {
+/// in one strip, and in the other strip such a node or no diffusion at all; taken from the
+/// left, but never on both sides of a gate column whose devices leave no room for a pad
+/// beside the gate row, because no pad on the gate row clears both neighbouring gates.
+pub fn narrow_gaps(problem: &Problem, placement: &Placement, room: impl Fn(Kind, i64) -> bool) -> Result<Vec<usize>, String> {
     let columns = placement.slot.iter().max().map_or(0, |&column| column + 1);
     let found = regions(problem, columns, placement)?;
     let pair = |region: &&Region| region.devices.len() == 2 && !region.contacted;
@@ -294,7 +400,11 @@ pub fn narrow_gaps(problem: &Problem, placement: &Placement) -> Result<Vec<usize
         let at = |kind: Kind| found.iter().find(|region| region.kind == kind && region.column == column);
         let (nmos, pmos) = (at(Kind::Nmos), at(Kind::Pmos));
         if (nmos.as_ref().map_or(false, pair) || pmos.as_ref().map_or(false, pair)) && nmos.as_ref().map_or(true, pair) && pmos.as_ref().map_or(true, pair) {
-            narrow.push(column);
+            let boxed = narrow.last() == Some(&(column - 1))
+                && !problem.fets.iter().enumerate().any(|(device, fet)| placement.slot[device] == column - 1 && room(fet.kind, fet.width));
+            if !boxed {
+                narrow.push(column);
+            }
         }
     }
     Ok(narrow)

@@ -35,6 +35,8 @@ pub struct Rows {
     pub at: Vec<Vec<usize>>,
     pub flip: Vec<usize>,
     pub span: Linear,
+    /// One past the last used column.
+    pub last: usize,
 }
 
 /// Placement at this width: every rule of the SMT form, the span objective and, for a Metal1
@@ -76,6 +78,7 @@ pub fn rows(problem: &Problem, frame: &Frame, site_width: i64, metal1: bool) -> 
         model.at_least(Linear::var(last).plus(&end, -1), 0);
     }
     let mut narrow = Linear::default();
+    let mut gap_vars: Vec<(usize, usize)> = Vec::new();
     if frame.saving > 0 {
         // literal of "this side of the device carries the net"; None when it never does
         let holds = |device: usize, right: bool, net: usize| -> Option<Option<Linear>> {
@@ -132,6 +135,22 @@ pub fn rows(problem: &Problem, frame: &Frame, site_width: i64, metal1: bool) -> 
                 model.at_most(allowed, 0);
             }
             narrow.add(&Linear::var(gap_narrow), 1);
+            gap_vars.push((gap, gap_narrow));
+        }
+        // PAD ROOM: a gate column with narrow gaps on both sides takes its pad beside the gate
+        // row, over a device of its own that leaves room for one
+        for pair in gap_vars.windows(2) {
+            let ((left, left_var), (right, right_var)) = (pair[0], pair[1]);
+            if right != left + 1 {
+                continue;
+            }
+            let mut both = Linear::var(left_var).plus(&Linear::var(right_var), 1);
+            for device in 0..fets.len() {
+                if frame.side_pad_room(fets[device].kind, fets[device].width) {
+                    both.add(&Linear::var(at[device][left]), -1);
+                }
+            }
+            model.at_most(both, 1);
         }
     }
     model.at_most(Linear::default().plus(&Linear::var(last), pitch).plus(&narrow, -frame.saving), width - 2 * frame.edge);
@@ -274,7 +293,39 @@ pub fn rows(problem: &Problem, frame: &Frame, site_width: i64, metal1: bool) -> 
         }
     }
     model.objective = span.terms.clone();
-    Rows { model, at, flip, span }
+    Rows { model, at, flip, span, last }
+}
+
+/// Constraints that keep one placement of each family that a placement alone may stand for:
+/// the first column is used, mirror images are excluded, and no two neighbouring columns are
+/// both empty in both strips (one of them could go, and the break would stay).
+pub fn normalise(rows: &mut Rows) {
+    let columns = rows.at.first().map_or(0, Vec::len);
+    let devices = rows.at.len();
+    let column_used = |rows: &Rows, column: usize| -> Linear {
+        let mut used = Linear::default();
+        for device in 0..devices {
+            used.add(&Linear::var(rows.at[device][column]), 1);
+        }
+        used
+    };
+    if columns == 0 || devices == 0 {
+        return;
+    }
+    let first = column_used(rows, 0);
+    rows.model.at_least(first, 1);
+    // 2 s0 <= last - 1
+    let mut mirror = Linear::default();
+    for (column, &variable) in rows.at[0].iter().enumerate() {
+        mirror.add(&Linear::var(variable), 2 * column as i64);
+    }
+    mirror.add(&Linear::var(rows.last), -1);
+    rows.model.at_most(mirror, -1);
+    // two empty columns only past the last used one: 2 (used(c) + used(c+1)) >= used(c+2)
+    for column in 0..columns.saturating_sub(2) {
+        let both = Linear::default().plus(&column_used(rows, column), 2).plus(&column_used(rows, column + 1), 2).plus(&column_used(rows, column + 2), -1);
+        rows.model.at_least(both, 0);
+    }
 }
 
 /// The placement in an answer.

@@ -155,6 +155,9 @@ const SPAN_LIMIT: u64 = 2_000_000;
 const ROUTING_ROUNDS: usize = 6000;
 const TIGHTEN_STEPS: usize = 30;
 const ISLAND_ROUNDS: usize = 20;
+/// The check of the proof's routing conditions on a routed layout, whose placement is fixed.
+const CONDITION_LIMIT: u64 = 20_000_000;
+
 /// Least replay and proof limit, so that a small recorded count still leaves room.
 pub const MIN_LIMIT: u64 = 1_000_000;
 
@@ -285,7 +288,7 @@ struct SmtPlacements {
 
 impl SmtPlacements {
     fn new(setup: &Setup, frame: &Frame, metal1: bool, path: &Path) -> Result<SmtPlacements, String> {
-        let written = place::write(&setup.problem, frame, setup.template.site_width, false, true, metal1);
+        let written = place::write(&setup.problem, frame, setup.template.site_width, false, true, metal1, false);
         let mut session = Session::start(path)?;
         session.send(&written.text)?;
         Ok(SmtPlacements { problem: setup.problem.clone(), session, values: written.values, span: None, caps: Default::default() })
@@ -933,10 +936,33 @@ pub fn placeable(setup: &Setup, sites: i64, limit: u64) -> Result<(Answer, u64),
     let folder = build_dir(&setup.root, &setup.cell);
     std::fs::create_dir_all(&folder).map_err(|error| error.to_string())?;
     let frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, sites, false)?;
-    let written = place::write(&setup.problem, &frame, setup.template.site_width, true, false, false);
+    let written = place::write(&setup.problem, &frame, setup.template.site_width, true, false, false, true);
     let mut session = Session::start(&folder.join(format!("prove_{sites}.smt2")))?;
     session.send(&written.text)?;
     session.check(limit)
+}
+
+/// Placement alone at this width with one back end, in its own unit: a placement, none, or
+/// undecided. The SMT form is the proof's query; the ILP form is the search's without its span.
+pub fn place_alone(setup: &Setup, sites: i64, backend: Backend, limit: u64) -> Result<(Answer, u64), String> {
+    match backend {
+        Backend::Smt => placeable(setup, sites, limit),
+        Backend::Ilp => {
+            let folder = build_dir(&setup.root, &setup.cell);
+            std::fs::create_dir_all(&folder).map_err(|error| error.to_string())?;
+            let frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, sites, false)?;
+            let mut rows = place_ilp::rows(&setup.problem, &frame, setup.template.site_width, false);
+            place_ilp::normalise(&mut rows);
+            rows.model.objective.clear();
+            let answer = crate::ilp::solve(&rows.model, &folder.join(format!("place_alone_{sites}.mps")), limit)?;
+            let verdict = match answer.status {
+                crate::ilp::Status::Optimal | crate::ilp::Status::Feasible => Answer::Sat,
+                crate::ilp::Status::Infeasible => Answer::Unsat,
+                crate::ilp::Status::Unknown(reason) => Answer::Unknown(reason),
+            };
+            Ok((verdict, answer.count))
+        }
+    }
 }
 
 // REPLAY
@@ -981,6 +1007,7 @@ pub fn replay(setup: &Setup, record: &Record, limit: u64, proof_limit: u64) -> R
         Replay::Refused(reason) => return Err(stale(&format!("at {sites} sites {reason}"))),
         Replay::Undecided(reason) => return Err(stale(&format!("the replay at {sites} sites was undecided within {limit} counts ({reason})"))),
     };
+    conditions_hold(setup, sites, placement, &folder.join("conditions.smt2"))?;
     let solution = Solution {
         cell: cell.clone(),
         sites,
@@ -1024,6 +1051,33 @@ pub fn replay(setup: &Setup, record: &Record, limit: u64, proof_limit: u64) -> R
     };
     std::fs::write(folder.join("proof.txt"), proof_text).map_err(|error| error.to_string())?;
     Ok(Replayed { solution, proof, count, proof_count })
+}
+
+/// The routing conditions of the width proof on a routed layout: its placement, fixed in the
+/// proof's model at its own width, must meet them, or they are not necessary and a proof could
+/// be false (R18). An undecided check fails too.
+pub fn conditions_hold(setup: &Setup, sites: i64, placement: &Placement, transcript: &Path) -> Result<(), String> {
+    let frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, sites, false)?;
+    let written = place::write(&setup.problem, &frame, setup.template.site_width, false, false, false, true);
+    let mut session = Session::start(transcript)?;
+    session.send(&written.text)?;
+    let mut fixed = Vec::new();
+    for (device, (&slot, &flip)) in placement.slot.iter().zip(&placement.flip).enumerate() {
+        fixed.push(format!("(= s{device} {slot})"));
+        fixed.push(if flip { format!("f{device}") } else { format!("(not f{device})") });
+    }
+    session.send(&format!("(assert {})", crate::smt::and(&fixed)))?;
+    let (answer, count) = session.check(CONDITION_LIMIT)?;
+    let cell = &setup.cell;
+    match answer {
+        Answer::Sat => Ok(()),
+        Answer::Unsat => Err(format!(
+            "{cell}: the routing conditions of the width proof refuse the routed layout at {sites} sites, so they are not necessary (crossings by cut {:?}, {} tracks)",
+            place::crossings(&setup.problem, placement),
+            place::crossing_tracks(&frame)
+        )),
+        Answer::Unknown(reason) => Err(format!("{cell}: the routing conditions on the routed layout at {sites} sites were undecided within {CONDITION_LIMIT} counts ({reason}, count {count})")),
+    }
 }
 
 fn proof_name(proof: &Proof) -> String {

@@ -806,7 +806,7 @@ fn an_uncontacted_gap_needs_a_node_of_two_devices_alone() {
     std::fs::write(&path, text).unwrap();
     let setup = solve::load(&root, "maj3i", "ihp-sg13g2").unwrap();
     let record = solve::read_record(&root, "maj3i").unwrap().unwrap();
-    assert_eq!(oscell::place::narrow_gaps(&setup.problem, &record.placement).unwrap(), Vec::<usize>::new());
+    assert_eq!(oscell::place::narrow_gaps(&setup.problem, &record.placement, |_, _| true).unwrap(), Vec::<usize>::new());
     let error = solve::build(&setup, None).err().expect("a replay through a contacted gap at 6 sites");
     assert!(error.contains("stale"), "{error}");
     assert_eq!(solve::placeable(&setup, 6, 4_000_000).unwrap().0, Answer::Unsat);
@@ -859,7 +859,7 @@ fn both_placement_models_take_the_narrow_gap() {
         }
         assert_eq!(feasible, sites == 6, "ilp at {sites} sites");
 
-        let written = oscell::place::write(&setup.problem, &frame, setup.template.site_width, false, false, false);
+        let written = oscell::place::write(&setup.problem, &frame, setup.template.site_width, false, false, false, false);
         let mut session = oscell::session::Session::start(&root.join(format!("fixed_{sites}.smt2"))).unwrap();
         session.send(&written.text).unwrap();
         for device in 0..placement.slot.len() {
@@ -880,4 +880,141 @@ fn the_strip_bound_keeps_osc_pg_1_at_eleven_sites() {
     assert_eq!(solve::lower_bound(&setup), 11);
     let output = oscell(&project(), &["bound", "osc_pg_1"]);
     assert_eq!(text(&output).trim(), "11");
+}
+
+#[test]
+fn a_gate_between_two_narrow_gaps_needs_room_for_a_side_pad() {
+    // the stack A-B-C in both strips: B between two narrow gaps has no pad on the gate row, so
+    // devices of the kit's widths keep the second gap contacted, and narrow ones take both
+    let placement = oscell::place::Placement { slot: vec![0, 1, 2, 0, 1, 2], flip: vec![true; 6] };
+    let (_, kit) = {
+        let root = scratch("stack3-kit", "stack3.cdl");
+        let setup = solve::load(&root, "stack3", "ihp-sg13g2").unwrap();
+        (root, setup)
+    };
+    let frame = Frame::new(&kit.rules, &kit.template, kit.problem.length, 4, false).unwrap();
+    // the widths at which the route model stops offering a pad beside the gate row
+    assert_eq!(frame.side_room, (560, 980));
+    let placed = Frame::placed(&kit.rules, &kit.template, &kit.problem, 4, false, &placement).unwrap();
+    assert_eq!(placed.narrow, vec![1]);
+    let root = scratch("stack3-narrow", "stack3.cdl");
+    let path = root.join("cells/stack3/stack3.cdl");
+    let text = std::fs::read_to_string(&path).unwrap().replace("w=740.00n", "w=560.00n").replace("w=1.12u", "w=985.00n");
+    std::fs::write(&path, text).unwrap();
+    let nmos_only = solve::load(&root, "stack3", "ihp-sg13g2").unwrap();
+    let placed = Frame::placed(&nmos_only.rules, &nmos_only.template, &nmos_only.problem, 4, false, &placement).unwrap();
+    assert_eq!(placed.narrow, vec![1, 2]);
+    let text = std::fs::read_to_string(&path).unwrap().replace("w=560.00n", "w=565.00n");
+    std::fs::write(&path, text).unwrap();
+    let neither = solve::load(&root, "stack3", "ihp-sg13g2").unwrap();
+    let placed = Frame::placed(&neither.rules, &neither.template, &neither.problem, 4, false, &placement).unwrap();
+    assert_eq!(placed.narrow, vec![1]);
+}
+
+// ROUTING CONDITIONS OF THE PROOF
+
+#[test]
+fn routing_conditions_hold_on_every_routed_layout() {
+    // a condition that a real layout breaks is not necessary, and the replay must fail on it
+    let (root, setup) = maj3i("conditions");
+    let record = solve::read_record(&root, "maj3i").unwrap().unwrap();
+    solve::conditions_hold(&setup, 6, &record.placement, &root.join("conditions.smt2")).unwrap();
+    let pg = solve::load(&project(), "osc_pg_1", "ihp-sg13g2").unwrap();
+    let committed = solve::read_record(&project(), "osc_pg_1").unwrap().unwrap();
+    let transcript = std::env::temp_dir().join(format!("oscell-{}-pg-conditions.smt2", std::process::id()));
+    solve::conditions_hold(&pg, committed.width_sites, &committed.placement, &transcript).unwrap();
+    // net nand of osc_pg_1 crosses x = 2.02 to 3.26 um on Metal2 alone (R18): a Metal2 span of
+    // each row counts as a track, beside the row's Metal1
+    let frame = Frame::new(&pg.rules, &pg.template, pg.problem.length, committed.width_sites, true).unwrap();
+    let tracks = oscell::place::crossing_tracks(&frame);
+    assert_eq!(tracks, 2 * frame.rows.len());
+    let counts = oscell::place::crossings(&pg.problem, &committed.placement);
+    let worst = *counts.iter().max().unwrap();
+    assert!(worst >= 2 && worst <= tracks, "{counts:?}, {tracks} tracks");
+}
+
+/// The proof's cut condition with `capacity` tracks, at 6 sites, on maj3i's recorded placement.
+fn cut_answer(capacity: usize) -> Answer {
+    let (root, setup) = maj3i(&format!("cut-{capacity}"));
+    let record = solve::read_record(&root, "maj3i").unwrap().unwrap();
+    let frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, 6, false).unwrap();
+    let written = oscell::place::write(&setup.problem, &frame, setup.template.site_width, false, false, false, false);
+    let mut session = oscell::session::Session::start(&root.join("cut.smt2")).unwrap();
+    session.send(&written.text).unwrap();
+    session.send(&oscell::place::cut_condition(&setup.problem, frame.columns_with(setup.problem.merge_count()), capacity)).unwrap();
+    for (device, (&slot, &flip)) in record.placement.slot.iter().zip(&record.placement.flip).enumerate() {
+        let flip = if flip { format!("f{device}") } else { format!("(not f{device})") };
+        session.send(&format!("(assert (= s{device} {slot}))\n(assert {flip})")).unwrap();
+    }
+    session.check(4_000_000).unwrap().0
+}
+
+#[test]
+fn one_more_net_across_a_cut_than_tracks_is_refused() {
+    // the worst cut of the placement, counted here apart from the SMT form, with as many
+    // tracks as nets and with one track less
+    let (_, setup) = maj3i("cut-count");
+    let record = solve::read_record(&setup.root, "maj3i").unwrap().unwrap();
+    let counts = oscell::place::crossings(&setup.problem, &record.placement);
+    let worst = *counts.iter().max().unwrap();
+    assert!(worst >= 2, "{counts:?}");
+    assert_eq!(cut_answer(worst), Answer::Sat);
+    assert_eq!(cut_answer(worst - 1), Answer::Unsat);
+}
+
+#[test]
+fn routing_conditions_refuse_a_placement_outside_the_cell() {
+    let (root, setup) = maj3i("conditions-outside");
+    let mut placement = solve::read_record(&root, "maj3i").unwrap().unwrap().placement;
+    placement.slot[0] = 40;
+    let error = solve::conditions_hold(&setup, 6, &placement, &root.join("outside.smt2")).unwrap_err();
+    assert!(error.contains("refuse"), "{error}");
+}
+
+// PLACEMENT ALONE
+
+#[test]
+fn place_answers_placement_alone_and_fails_when_undecided() {
+    let root = scratch("place-inv", "inv.cdl");
+    let none = oscell(&root, &["place", "inv", "--sites", "1"]);
+    assert!(none.status.success() && text(&none).contains("1 sites: no placement"), "{}", text(&none));
+    let found = oscell(&root, &["place", "inv", "--sites", "3"]);
+    assert!(found.status.success() && text(&found).contains("3 sites: a placement"), "{}", text(&found));
+    let smt = oscell(&root, &["place", "inv", "--sites", "3", "--backend", "smt"]);
+    assert!(smt.status.success() && text(&smt).contains("3 sites: a placement"), "{}", text(&smt));
+    let root = scratch("place-dffr30", "dffr30.cdl");
+    let undecided = oscell(&root, &["place", "dffr30", "--sites", "21", "--place-limit", "10"]);
+    assert!(!undecided.status.success() && text(&undecided).contains("undecided"), "{}", text(&undecided));
+    let missing = oscell(&root, &["place", "dffr30"]);
+    assert!(!missing.status.success() && text(&missing).contains("--sites"), "{}", text(&missing));
+}
+
+/// Widths from the lower bound up at which CP-SAT leaves placement alone undecided within 60
+/// units, up to the first width that has a placement.
+fn undecided_widths(case: &str) -> Vec<i64> {
+    let cell = case.trim_end_matches(".cdl");
+    let root = scratch(&format!("decided-{cell}"), case);
+    let setup = solve::load(&root, cell, "ihp-sg13g2").unwrap();
+    let mut undecided = Vec::new();
+    for sites in solve::lower_bound(&setup).. {
+        match solve::place_alone(&setup, sites, Backend::Ilp, 60_000).unwrap().0 {
+            Answer::Sat => break,
+            Answer::Unsat => {}
+            Answer::Unknown(_) => undecided.push(sites),
+        }
+        assert!(sites < 40, "no placement of {cell} up to 40 sites");
+    }
+    undecided
+}
+
+#[test]
+fn placement_alone_of_mfa28_is_decided_within_its_count() {
+    assert_eq!(undecided_widths("mfa28.cdl"), Vec::<i64>::new());
+}
+
+#[test]
+#[ignore = "listed miss scale:sdffr40: placement alone is undecided at 26 to 29 sites (design review X8)"]
+fn the_40_device_placement_is_decided_within_its_count() {
+    assert_eq!(undecided_widths("sdffr40.cdl"), Vec::<i64>::new());
+    assert_eq!(undecided_widths("dffr30.cdl"), Vec::<i64>::new());
 }

@@ -96,7 +96,13 @@ and fails with a message naming the stale `solve.txt` if the model refuses it. T
 each routed element by its kind and lattice coordinates (`strap 2 pmos 3 4` is the strap on
 diffusion column 2 over rows 3 and 4) and each net by name, so a frame that gains element
 kinds still reads it. It then asks a
-fresh z3 process whether any placement fits one site less, which is the width proof.
+fresh z3 process whether any placement fits one site less, which is the width proof. That
+query also holds the routing conditions that every layout meets: at no cut between two
+columns do more signal nets have terminals on both sides than the 12 tracks that cross it (a
+Metal1 wire and a Metal2 span on each row), and a gate between two narrow gaps has a device
+narrow enough for a pad beside the gate row. Every replay checks these conditions on the
+recorded placement too, and fails if they refuse it (design review R18). `oscell place NAME
+--sites N [--backend ilp|smt]` asks placement alone at one width.
 
 The search is an offline step. `make resolve CELL=NAME` starts at the placement lower bound
 (`oscell bound NAME`) and works on one count for the whole search, 300,000 units of CP-SAT
