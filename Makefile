@@ -30,7 +30,7 @@ $(OSCELL): $(SOURCES)
 # LAYOUT: builds replay cells/NAME/solve.txt; `make resolve CELL=NAME` searches and rewrites it
 JOBS ?= 1
 BACKEND ?= ilp
-COMPARE := osc_pg_1 inv inv2 aoi221 fan18 mfa28 dffr30
+COMPARE := osc_pg_1 inv inv2 aoi221 maj3i fan18 mfa28 dffr30 sdffr40
 COMPARE_CORES ?= 0,1
 COMPARE_REUSE ?=
 BACKENDS_CORES ?= 0,1
