@@ -757,3 +757,20 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        gate of different nets may share a column.
      - ``the_40_device_placement_is_decided_within_its_count`` in ``oscell/tests/solver.rs``,
        ignored in ``cargo test`` and listed as ``scale:sdffr40`` in ``signoff/pending``.
+   * - X9
+     - An NMOS and a PMOS gate of different nets in one column (a split column), each with its
+       pad beside the gate row over its own strip, do not route. A probe (not committed) let the
+       placement models put them together where both devices leave room for such a pad, and
+       drew each device's gate poly only as far as its pad. It made dffr30's placement alone
+       at 21 sites decidable (a placement in 2.7 CP-SAT units) and sdffr40's at 27 (17.6 units).
+       But on a transmission gate with its clock inverter (NMOS gate CK, PMOS gate ckn, 420 and
+       640 nm wide), CP-SAT proved every split placement unroutable in 1 to 20 units at every
+       width from 5 to 12 sites, while the placement with the two gates in neighbouring columns
+       routes at 8. The two pads sit on the rows just above and below the gate row, 0.30 um
+       wide, and each leaves 0.025 um to the vertical Metal1 of the diffusion columns on either
+       side, where both nets of the gate (A and Y) must go from one strip to the other.
+     - breaks
+     - Not built; the probe was dropped. A gate of a split column needs its contact away from
+       its own column, joined to it by poly along the middle of the cell, which is the poly jog
+       of the architecture (``unbuilt:frame:density``).
+     - This row; ``unbuilt:frame:density`` in ``signoff/pending``.
