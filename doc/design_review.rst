@@ -766,9 +766,10 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        But on a transmission gate with its clock inverter (NMOS gate CK, PMOS gate ckn, 420 and
        640 nm wide), CP-SAT proved every split placement unroutable in 1 to 20 units at every
        width from 5 to 12 sites, while the placement with the two gates in neighbouring columns
-       routes at 8. The two pads sit on the rows just above and below the gate row, 0.30 um
-       wide, and each leaves 0.025 um to the vertical Metal1 of the diffusion columns on either
-       side, where both nets of the gate (A and Y) must go from one strip to the other.
+       routes at 8. The two pads sit on the rows just below and above the gate row. A pad 0.30 um
+       wide centred on its gate leaves 0.025 um to the vertical Metal1 on each diffusion column
+       beside it (M1.b asks 0.18 um), and a shifted one less on one side, while both nets of
+       the gate (A and Y) must go from one strip to the other on those columns.
      - breaks
      - Not built; the probe was dropped. A gate of a split column needs its contact away from
        its own column, joined to it by poly along the middle of the cell, which is the poly jog
