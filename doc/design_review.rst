@@ -743,20 +743,28 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
      - ``a_narrow_gap_saves_a_site`` and ``a_pad_nearer_than_gat_b_to_another_gate_is_not_offered``
        in ``oscell/tests/solver.rs``; ``frame:narrow_gaps`` in ``signoff/pending``.
    * - X8
-     - Placement alone is still not decided near the lower bound at 30 and 40 devices. With
+     - Placement alone was not decided near the lower bound at 30 and 40 devices. With
        ``oscell place`` (the ILP placement model without its span, with the first column used,
-       mirror images excluded and no two neighbouring empty columns) dffr30 is undecided at
-       its 21-site bound after 60 CP-SAT units and has a placement at 22 in 3.9; the 40-device
-       ``tests/cases/sdffr40.cdl`` is undecided at 26 to 29 sites after 60 units each, and z3
-       leaves it undecided at 26 and 30 sites after 40M counts (runs at the commit that added
-       the command, one core). mfa28 has a placement at 16 to 20 sites within 0.4 units.
+       mirror images excluded and no two neighbouring empty columns) dffr30 was undecided at
+       its 21-site bound after 60 CP-SAT units, and the 40-device ``tests/cases/sdffr40.cdl``
+       at 26 to 29 sites; z3 left sdffr40 undecided at 26 and 30 sites after 40M counts.
      - costs
-     - Not solved here. The levers of the issue that remain: NMOS and PMOS devices of one gate
-       net as one column pair, symmetry breaking among interchangeable devices, Euler trails of
-       each strip aligned as a first placement, and poly jogs, with which an NMOS and a PMOS
-       gate of different nets may share a column.
-     - ``the_40_device_placement_is_decided_within_its_count`` in ``oscell/tests/solver.rs``,
-       ignored in ``cargo test`` and listed as ``scale:sdffr40`` in ``signoff/pending``.
+     - Each strip's bound ignored the other. The bound of both strips together
+       (``Problem::joint_bound``) counts, over the used columns, each strip's empty columns:
+       at least its breaks, and one more for every narrow gap that the other strip's series
+       node makes over them; a gap narrow in both strips needs series nodes whose gates match.
+       sdffr40 needs 24 columns in each strip and its two PMOS nodes match no NMOS node, so
+       its bound is 27 sites, not 26, and 26 is answered at once. After this change (runs at
+       the commit that added it, one core) dffr30 has a placement at 21 sites in 46.4 units and
+       mfa28 at 16 in 0.5, but sdffr40 stays undecided at 27 to 30 sites after 60 units each
+       and has a placement at 31 in 14.0. The levers not yet built: NMOS and PMOS devices of
+       one gate net as one column pair, symmetry breaking among interchangeable devices (no
+       case here has any), Euler trails of each strip aligned as a first placement, and poly
+       jogs.
+     - ``both_strips_together_bound_the_width``,
+       ``placement_alone_of_mfa28_and_dffr30_is_decided_within_its_count``, and
+       ``the_40_device_placement_is_decided_within_its_count``, ignored in ``cargo test`` and
+       listed as ``scale:sdffr40`` in ``signoff/pending``, in ``oscell/tests/solver.rs``.
    * - X9
      - An NMOS and a PMOS gate of different nets in one column (a split column), each with its
        pad beside the gate row over its own strip, do not route. A probe (not committed) let the

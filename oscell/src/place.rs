@@ -138,6 +138,19 @@ pub fn crossings(problem: &Problem, placement: &Placement) -> Vec<usize> {
     count
 }
 
+/// The greater of the two strips' own width bounds, in nm (R20).
+pub fn strip_bound(problem: &Problem, frame: &Frame) -> i64 {
+    let mut width = 0;
+    for kind in [Kind::Nmos, Kind::Pmos] {
+        let count = problem.strip(kind).len();
+        if count > 0 {
+            let columns = count + (problem.trails(kind) - 1) * frame.break_columns;
+            width = width.max(2 * frame.edge + 2 * frame.half_pitch * columns as i64 - frame.saving * problem.merges(kind) as i64);
+        }
+    }
+    width
+}
+
 /// Placement constraints, the width bound of each strip and, if asked, the span objective and
 /// the routing conditions of the width proof.
 pub fn write(problem: &Problem, frame: &Frame, site_width: i64, mirror: bool, span: bool, metal1: bool, conditions: bool) -> Written {
@@ -246,6 +259,11 @@ pub fn write(problem: &Problem, frame: &Frame, site_width: i64, mirror: bool, sp
             2 * lattice_margin + pitch * (count + breaks * frame.break_columns) as i64 - frame.saving * merges as i64
         )
         .unwrap();
+    }
+    // both strips together, where that says more than either alone
+    let joint = problem.joint_bound(lattice_margin, frame.half_pitch, frame.saving, frame.break_columns);
+    if joint > strip_bound(problem, frame) {
+        writeln!(out, "(assert (>= (* {site_width} width_sites) {joint}))  ; both strips").unwrap();
     }
 
     // ABUTMENT RULES

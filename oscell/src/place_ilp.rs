@@ -165,6 +165,10 @@ pub fn rows(problem: &Problem, frame: &Frame, site_width: i64, metal1: bool) -> 
             model.at_least(Linear::constant(width), need);
         }
     }
+    let joint = problem.joint_bound(frame.edge, frame.half_pitch, frame.saving, frame.break_columns);
+    if joint > crate::place::strip_bound(problem, frame) {
+        model.at_least(Linear::constant(width), joint);
+    }
 
     // ABUTMENT RULES
     for kind in [Kind::Nmos, Kind::Pmos] {

@@ -165,6 +165,56 @@ impl Problem {
         (0..self.nets.len()).filter(|&net| self.mergeable(net).map_or(false, |((device, _), _)| self.fets[device].kind == kind)).count()
     }
 
+    /// Gate nets of the two devices of each series node of a strip, smaller first.
+    pub fn merge_gates(&self, kind: Kind) -> Vec<(usize, usize)> {
+        let mut found = Vec::new();
+        for net in 0..self.nets.len() {
+            if let Some(((a, _), (b, _))) = self.mergeable(net) {
+                if self.fets[a].kind == kind {
+                    let (x, y) = (self.fets[a].gate, self.fets[b].gate);
+                    found.push((x.min(y), x.max(y)));
+                }
+            }
+        }
+        found.sort();
+        found
+    }
+
+    /// Least width in nm of both strips together. Over the used columns, each strip's empty
+    /// columns number at least its breaks (times the break's columns) and one more for each
+    /// narrow gap that the other strip's series node makes over them; a narrow gap over series
+    /// nodes of both strips needs nodes whose gates match column by column. The least over
+    /// every split of the narrow gaps between these three kinds.
+    pub fn joint_bound(&self, edge: i64, half_pitch: i64, saving: i64, break_columns: usize) -> i64 {
+        let pitch = 2 * half_pitch;
+        let strip = |kind: Kind| {
+            let count = self.strip(kind).len();
+            let breaks = if count == 0 { 0 } else { self.trails(kind) - 1 };
+            (count + breaks * break_columns, self.merges(kind))
+        };
+        let ((nmos, nmos_merges), (pmos, pmos_merges)) = (strip(Kind::Nmos), strip(Kind::Pmos));
+        let (nmos_gates, pmos_gates) = (self.merge_gates(Kind::Nmos), self.merge_gates(Kind::Pmos));
+        let mut matched = 0;
+        let mut rest = pmos_gates.clone();
+        for pair in &nmos_gates {
+            if let Some(at) = rest.iter().position(|other| other == pair) {
+                rest.remove(at);
+                matched += 1;
+            }
+        }
+        let mut least = i64::MAX;
+        for both in 0..=matched {
+            for over_nmos in 0..=pmos_merges - both {
+                for over_pmos in 0..=nmos_merges - both {
+                    let columns = (nmos + over_nmos).max(pmos + over_pmos) as i64;
+                    let narrow = (both + over_nmos + over_pmos) as i64;
+                    least = least.min(2 * edge + pitch * columns - saving * narrow);
+                }
+            }
+        }
+        least
+    }
+
     pub fn merge_count(&self) -> usize {
         self.merges(Kind::Nmos) + self.merges(Kind::Pmos)
     }

@@ -59,10 +59,11 @@ pub fn build_dir(root: &Path, cell: &str) -> PathBuf {
 }
 
 /// Width in sites that the diffusion columns alone need: for each strip, its devices and
-/// fewest breaks at the contacted pitch, less a narrow gap for each series node (R20).
+/// fewest breaks at the contacted pitch, less a narrow gap for each series node (R20), and
+/// both strips together (`Problem::joint_bound`).
 pub fn lower_bound(setup: &Setup) -> i64 {
     let lattice = frame::lattice(&setup.rules, setup.problem.length);
-    let mut width = 0;
+    let mut width = setup.problem.joint_bound(lattice.margin, lattice.half_pitch, lattice.saving, lattice.break_columns);
     for kind in [Kind::Nmos, Kind::Pmos] {
         let count = setup.problem.strip(kind).len();
         if count > 0 {

@@ -1008,13 +1008,42 @@ fn undecided_widths(case: &str) -> Vec<i64> {
 }
 
 #[test]
-fn placement_alone_of_mfa28_is_decided_within_its_count() {
+fn placement_alone_of_mfa28_and_dffr30_is_decided_within_its_count() {
     assert_eq!(undecided_widths("mfa28.cdl"), Vec::<i64>::new());
+    assert_eq!(undecided_widths("dffr30.cdl"), Vec::<i64>::new());
 }
 
 #[test]
-#[ignore = "listed miss scale:sdffr40: placement alone is undecided at 26 to 29 sites (design review X8)"]
+#[ignore = "listed miss scale:sdffr40: placement alone is undecided at 27 to 30 sites (design review X8)"]
 fn the_40_device_placement_is_decided_within_its_count() {
     assert_eq!(undecided_widths("sdffr40.cdl"), Vec::<i64>::new());
-    assert_eq!(undecided_widths("dffr30.cdl"), Vec::<i64>::new());
+}
+
+#[test]
+fn both_strips_together_bound_the_width() {
+    // maj3i's two series nodes join gates A and B in both strips, so one narrow gap serves
+    // both and the bound is 6 sites; with the PMOS node between CI and B instead, a narrow gap
+    // over one strip's node needs two empty columns in the other, and 5 columns at the
+    // contacted pitch (7 sites) are the least, where each strip alone says 6
+    let (_, matched) = maj3i("joint-matched");
+    assert_eq!(solve::lower_bound(&matched), 6);
+    let root = scratch("joint-crossed", "maj3i.cdl");
+    let path = root.join("cells/maj3i/maj3i.cdl");
+    let text = std::fs::read_to_string(&path).unwrap();
+    let text = text.replace("MP0 CO_N A p1", "MP0 CO_N CI p1").replace("MP2 CO_N CI p2", "MP2 CO_N A p2");
+    std::fs::write(&path, text).unwrap();
+    let crossed = solve::load(&root, "maj3i", "ihp-sg13g2").unwrap();
+    let lattice = oscell::frame::lattice(&crossed.rules, crossed.problem.length);
+    let pitch = 2 * lattice.half_pitch;
+    assert_eq!(crossed.problem.joint_bound(lattice.margin, lattice.half_pitch, lattice.saving, lattice.break_columns), 2 * lattice.margin + 5 * pitch);
+    assert_eq!(solve::lower_bound(&crossed), 7);
+    let (answer, count) = solve::place_alone(&crossed, 6, Backend::Ilp, 10_000).unwrap();
+    assert_eq!(answer, Answer::Unsat, "count {count}");
+    let (answer, _) = solve::placeable(&crossed, 6, 4_000_000).unwrap();
+    assert_eq!(answer, Answer::Unsat);
+    // sdffr40: each strip needs 24 columns, and its two PMOS series nodes match no NMOS node
+    let root = scratch("joint-sdffr40", "sdffr40.cdl");
+    let setup = solve::load(&root, "sdffr40", "ihp-sg13g2").unwrap();
+    assert_eq!(solve::lower_bound(&setup), 27);
+    assert_eq!(solve::place_alone(&setup, 26, Backend::Ilp, 10_000).unwrap().0, Answer::Unsat);
 }

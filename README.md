@@ -27,7 +27,11 @@ no diffusion there; then they sit at 0.31 um (the gate and Gat.b) and the node h
 (design review R20, X7). `tests/cases/maj3i.cdl`, the carry stage of a mirror adder, fits 6
 sites that way where the contacted pitch needs 7; no library cell draws such a gap yet
 (`frame:narrow_gaps` in `signoff/pending`). Poly that joins an NMOS and a PMOS gate in
-different columns is not built.
+different columns is not built. The lower bound of a cell (`oscell bound NAME`), which the
+search starts from and every placement model states, takes each strip's devices, breaks and
+narrow gaps, and both strips together, where a narrow gap over one strip's series node needs
+two empty columns side by side in the other strip unless that strip has a series node with
+the same gates there (design review R20, X8).
 
 osc_pg_1 still uses Metal2, which no cell of sg13g2_stdcell does. Its last search (`make
 resolve` at 4bf224e, 231,431 CP-SAT units and 1,242 s on one core) took the Metal1 placements
