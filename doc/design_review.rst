@@ -530,12 +530,12 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        0.42 and 0.84 um built by a probe binary that offered no pad on the gate row, came out at
        3 sites with its pad on the row below, shifted right, and passed ``drc`` and ``lvs`` of
        ``signoff run``. With devices of 0.42 and 0.84 um, two inverters now route at 4 sites on
-       Metal1 alone, where those of the kit's widths need Metal2. Since W2 osc_pg_1 draws two
-       pads on the row above the gate row (``pad 3 -1 1`` and ``pad 6 1 1`` in its
-       ``solve.txt``), which ``drc`` and ``lvs`` of ``signoff run`` check, so
-       ``frame:pad_levels`` has left ``signoff/pending``. No library cell draws a pad on the
-       row below, a centred pad or a pad on the diffusion column to the left of its gate
-       (``frame:pad_shapes``).
+       Metal1 alone, where those of the kit's widths need Metal2. Since W2 osc_pg_1 draws pads
+       on the row above the gate row, which ``drc`` and ``lvs`` of ``signoff run`` check, so
+       ``frame:pad_levels`` has left ``signoff/pending``. Its layout from ``make resolve`` at
+       2c6f41a draws one there (``pad 3 -1 1``) and one on the diffusion column to the left of
+       its gate (``pad 0 -2 0``); no library cell draws a pad on the row below, a centred pad
+       or, since that layout, a pad on the diffusion column to the right (``frame:pad_shapes``).
      - ``oscell/tests/solver.rs`` (``pads_beside_the_gate_row_keep_clear_of_diffusion``: 0.56
        and 0.98 um are offered, 0.565 and 0.985 um are not;
        ``narrow_inverters_cross_on_metal1_alone``: inv2 of 0.42 and 0.84 um at 4 sites on

@@ -61,16 +61,16 @@ library (osc_fast_1p32V_m40C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00606703;
-      rise_capacitance : 0.00609207;
-      fall_capacitance : 0.00604198;
+      capacitance : 0.00568035;
+      rise_capacitance : 0.00570222;
+      fall_capacitance : 0.00565847;
       max_transition : 2.5074;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.00498967;
-      rise_capacitance : 0.00500125;
-      fall_capacitance : 0.0049781;
+      capacitance : 0.00631757;
+      rise_capacitance : 0.00632837;
+      fall_capacitance : 0.00630676;
       max_transition : 2.5074;
     }
     pin (G) {
@@ -87,44 +87,44 @@ library (osc_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0601936, 0.109911, 0.183416, 0.384736, 0.594296", \
-            "0.0882318, 0.13814, 0.211675, 0.413111, 0.622694", \
-            "0.139279, 0.196527, 0.270943, 0.472403, 0.681963", \
-            "0.23782, 0.318895, 0.397333, 0.599041, 0.808863", \
-            "0.317312, 0.419948, 0.508987, 0.714977, 0.926008" \
+            "0.059322, 0.10953, 0.182985, 0.384256, 0.59381", \
+            "0.0874474, 0.137937, 0.211399, 0.412758, 0.622337", \
+            "0.138835, 0.197179, 0.271585, 0.473008, 0.682555", \
+            "0.237362, 0.320195, 0.39926, 0.601141, 0.811014", \
+            "0.316353, 0.421042, 0.511049, 0.717664, 0.928847" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0178197, 0.0729898, 0.175337, 0.469509, 0.776837", \
-            "0.0189274, 0.0731728, 0.175265, 0.469539, 0.77684", \
-            "0.0282172, 0.0785605, 0.177088, 0.469759, 0.776891", \
-            "0.0500521, 0.102127, 0.185653, 0.472475, 0.779132", \
-            "0.070912, 0.131982, 0.204135, 0.480739, 0.784415" \
+            "0.0169324, 0.0717407, 0.173939, 0.468051, 0.775402", \
+            "0.0178708, 0.0719618, 0.173902, 0.468086, 0.775411", \
+            "0.0264985, 0.0772763, 0.175608, 0.468273, 0.775436", \
+            "0.0464023, 0.0998881, 0.183892, 0.470743, 0.777463", \
+            "0.0651996, 0.128277, 0.201727, 0.478739, 0.782525" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0484833, 0.0890759, 0.151369, 0.319865, 0.495269", \
-            "0.0775804, 0.119315, 0.181561, 0.350122, 0.525544", \
-            "0.122521, 0.172772, 0.236187, 0.404848, 0.58018", \
-            "0.194708, 0.269182, 0.339233, 0.508669, 0.684102", \
-            "0.238163, 0.334113, 0.415598, 0.590707, 0.768192" \
+            "0.0476547, 0.0886183, 0.150925, 0.319385, 0.49478", \
+            "0.0768685, 0.118998, 0.181268, 0.349776, 0.52519", \
+            "0.121998, 0.17319, 0.236725, 0.405367, 0.580708", \
+            "0.193921, 0.270048, 0.340875, 0.51059, 0.686089", \
+            "0.236636, 0.334643, 0.417368, 0.593284, 0.770937" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0134675, 0.0590351, 0.140449, 0.373092, 0.617169", \
-            "0.0154729, 0.0594156, 0.140419, 0.373129, 0.617178", \
-            "0.0245073, 0.0660865, 0.142823, 0.373661, 0.617225", \
-            "0.0464776, 0.0918497, 0.154645, 0.377178, 0.619888", \
-            "0.0678892, 0.121113, 0.174948, 0.388013, 0.627237" \
+            "0.012664, 0.057992, 0.139337, 0.371899, 0.615995", \
+            "0.0145352, 0.0585229, 0.139347, 0.371912, 0.616024", \
+            "0.0230143, 0.0650034, 0.141613, 0.372368, 0.616043", \
+            "0.0429797, 0.0899284, 0.153166, 0.375595, 0.618376", \
+            "0.0622526, 0.11759, 0.17309, 0.386191, 0.625393" \
           );
         }
       }
@@ -138,44 +138,44 @@ library (osc_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0608759, 0.110769, 0.184295, 0.385639, 0.595232", \
-            "0.0849314, 0.135011, 0.208635, 0.410057, 0.619646", \
-            "0.130088, 0.186133, 0.260407, 0.461875, 0.671445", \
-            "0.219798, 0.296837, 0.375817, 0.578053, 0.787654", \
-            "0.288774, 0.385484, 0.47405, 0.682008, 0.893627" \
+            "0.0619618, 0.112334, 0.185643, 0.38683, 0.596375", \
+            "0.0857216, 0.136346, 0.209789, 0.411028, 0.620585", \
+            "0.130932, 0.187959, 0.262302, 0.463751, 0.673284", \
+            "0.220768, 0.299321, 0.37877, 0.581198, 0.790951", \
+            "0.289543, 0.388047, 0.477422, 0.685843, 0.897608" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.017872, 0.0730404, 0.175312, 0.469456, 0.776837", \
-            "0.0186301, 0.0731149, 0.175349, 0.46946, 0.776835", \
-            "0.0254905, 0.0775558, 0.176574, 0.469699, 0.776882", \
-            "0.0446359, 0.0978334, 0.185302, 0.472098, 0.7783", \
-            "0.0625727, 0.123539, 0.20224, 0.481876, 0.784963" \
+            "0.0169227, 0.0718477, 0.173914, 0.468023, 0.77541", \
+            "0.0176819, 0.0719586, 0.173937, 0.46801, 0.775407", \
+            "0.0240284, 0.0764259, 0.175347, 0.468298, 0.775447", \
+            "0.0415197, 0.0958538, 0.183608, 0.470612, 0.777008", \
+            "0.0577563, 0.120429, 0.200058, 0.479999, 0.78326" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0497692, 0.0911174, 0.15326, 0.321854, 0.497308", \
-            "0.0798271, 0.121904, 0.184081, 0.352774, 0.528247", \
-            "0.129176, 0.179079, 0.242107, 0.410773, 0.586166", \
-            "0.212968, 0.284991, 0.353625, 0.522739, 0.698129", \
-            "0.271291, 0.362485, 0.440615, 0.613749, 0.790505" \
+            "0.0502831, 0.0919189, 0.153973, 0.322463, 0.497893", \
+            "0.0803017, 0.122799, 0.184914, 0.353488, 0.528907", \
+            "0.129785, 0.180773, 0.244007, 0.412727, 0.588102", \
+            "0.2133, 0.287116, 0.356547, 0.526047, 0.701589", \
+            "0.271014, 0.364406, 0.443748, 0.617674, 0.794653" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0139824, 0.0593871, 0.140345, 0.373198, 0.617289", \
-            "0.0153864, 0.0594475, 0.140329, 0.373241, 0.617323", \
-            "0.0243887, 0.0653975, 0.142137, 0.373622, 0.617387", \
-            "0.0450034, 0.0882949, 0.152543, 0.376599, 0.619409", \
-            "0.0643171, 0.114076, 0.169261, 0.384822, 0.625052" \
+            "0.0132117, 0.0585423, 0.139275, 0.372037, 0.61608", \
+            "0.0146259, 0.0584598, 0.139225, 0.372131, 0.616183", \
+            "0.0229811, 0.0645176, 0.141249, 0.372536, 0.616222", \
+            "0.0419035, 0.086617, 0.151257, 0.375259, 0.618277", \
+            "0.0593754, 0.111193, 0.16776, 0.383175, 0.623537" \
           );
         }
       }
@@ -186,22 +186,22 @@ library (osc_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00780792, 0.00828175, 0.00842591, 0.00850173, 0.00852143", \
-            "0.00763195, 0.00799453, 0.00816319, 0.00826796, 0.00829778", \
-            "0.00844948, 0.0085217, 0.00865874, 0.00877928, 0.00882104", \
-            "0.0135455, 0.012762, 0.0127404, 0.012806, 0.0128477", \
-            "0.0210657, 0.0194354, 0.0191618, 0.0190668, 0.0190629" \
+            "0.00808141, 0.00849356, 0.00858728, 0.00862366, 0.00863168", \
+            "0.00796829, 0.00828769, 0.00840511, 0.00846329, 0.0084771", \
+            "0.00880144, 0.00885269, 0.00895546, 0.00903299, 0.00905629", \
+            "0.0138162, 0.0130907, 0.0130515, 0.0130851, 0.0131086", \
+            "0.0212087, 0.0197379, 0.0194673, 0.0193487, 0.0193285" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.012706, 0.013154, 0.013286, 0.0133744, 0.0134029", \
-            "0.012396, 0.0127822, 0.0129542, 0.0130631, 0.0130988", \
-            "0.0131385, 0.013256, 0.0134211, 0.013546, 0.0135882", \
-            "0.0181563, 0.0173853, 0.0174042, 0.0174931, 0.0175364", \
-            "0.0254104, 0.0237601, 0.0235387, 0.0235079, 0.023523" \
+            "0.0122045, 0.0126196, 0.0127101, 0.0127533, 0.0127665", \
+            "0.0119601, 0.0123087, 0.0124413, 0.012505, 0.0125224", \
+            "0.0127049, 0.0128034, 0.0129406, 0.0130298, 0.0130544", \
+            "0.0176422, 0.0169358, 0.0169406, 0.0170025, 0.0170308", \
+            "0.0247789, 0.0232867, 0.0230726, 0.023023, 0.0230248" \
           );
         }
       }
@@ -212,22 +212,22 @@ library (osc_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00743325, 0.00789224, 0.00800565, 0.0080449, 0.00805024", \
-            "0.00731366, 0.00770444, 0.0078477, 0.00791325, 0.00792722", \
-            "0.00790842, 0.00807138, 0.00821345, 0.00831271, 0.00833999", \
-            "0.0124467, 0.0118875, 0.0118974, 0.0119644, 0.011999", \
-            "0.0191795, 0.0178877, 0.017708, 0.0176697, 0.0176798" \
+            "0.00736635, 0.007767, 0.00782877, 0.0078327, 0.00782822", \
+            "0.00718117, 0.00752079, 0.00762208, 0.00765064, 0.0076507", \
+            "0.0077224, 0.00785878, 0.00796848, 0.0080329, 0.00804416", \
+            "0.0121637, 0.011643, 0.0116337, 0.0116698, 0.0116895", \
+            "0.0187932, 0.0176192, 0.0174345, 0.0173708, 0.0173654" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.012525, 0.0130027, 0.0131291, 0.0131907, 0.0132093", \
-            "0.012488, 0.0128957, 0.0130608, 0.0131495, 0.0131753", \
-            "0.0134261, 0.0135476, 0.0137137, 0.0138352, 0.0138734", \
-            "0.0185559, 0.0178258, 0.0178488, 0.0179416, 0.0179857", \
-            "0.0256955, 0.0241481, 0.0239508, 0.0239324, 0.0239527" \
+            "0.0128643, 0.0132792, 0.0133616, 0.0133994, 0.0134117", \
+            "0.0127653, 0.0131247, 0.0132492, 0.0133054, 0.0133213", \
+            "0.0136565, 0.0137574, 0.0138928, 0.0139783, 0.0140013", \
+            "0.0186944, 0.0180183, 0.0180262, 0.0180898, 0.0181185", \
+            "0.0257244, 0.0243182, 0.0241244, 0.024086, 0.0240918" \
           );
         }
       }
@@ -246,44 +246,44 @@ library (osc_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0530823, 0.0973176, 0.16987, 0.371005, 0.580527", \
-            "0.076742, 0.121653, 0.194327, 0.395591, 0.605117", \
-            "0.115607, 0.165628, 0.239038, 0.440503, 0.650015", \
-            "0.190359, 0.258773, 0.33661, 0.539872, 0.749674", \
-            "0.249708, 0.334144, 0.421239, 0.632191, 0.845313" \
+            "0.052662, 0.0966792, 0.169358, 0.370611, 0.580168", \
+            "0.0766688, 0.121284, 0.194033, 0.395391, 0.604956", \
+            "0.115766, 0.165171, 0.238486, 0.439904, 0.649451", \
+            "0.190545, 0.257975, 0.335667, 0.538803, 0.748494", \
+            "0.25017, 0.333322, 0.420234, 0.631029, 0.844055" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0138282, 0.0683941, 0.173347, 0.46818, 0.775553", \
-            "0.0149005, 0.0686009, 0.173325, 0.468262, 0.775597", \
-            "0.0212859, 0.0718293, 0.174599, 0.468575, 0.775602", \
-            "0.0385613, 0.0894469, 0.183281, 0.472012, 0.777796", \
-            "0.0538293, 0.111253, 0.200238, 0.484879, 0.78721" \
+            "0.0145159, 0.0691765, 0.174164, 0.468988, 0.776378", \
+            "0.0154771, 0.0693477, 0.174149, 0.469071, 0.776404", \
+            "0.0221381, 0.0725212, 0.175238, 0.469318, 0.776422", \
+            "0.0402387, 0.0904786, 0.184194, 0.472708, 0.778387", \
+            "0.0562146, 0.112697, 0.201361, 0.485775, 0.787968" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0587623, 0.0996848, 0.161293, 0.330093, 0.505611", \
-            "0.0840017, 0.125471, 0.187214, 0.356077, 0.531611", \
-            "0.125931, 0.171906, 0.234714, 0.404334, 0.579858", \
-            "0.195952, 0.25509, 0.320456, 0.491027, 0.667293", \
-            "0.242285, 0.314107, 0.385687, 0.560943, 0.739457" \
+            "0.0578022, 0.0984863, 0.160211, 0.329119, 0.504673", \
+            "0.0833685, 0.124483, 0.18633, 0.355305, 0.530884", \
+            "0.125918, 0.171024, 0.233622, 0.403141, 0.578702", \
+            "0.196914, 0.254586, 0.319606, 0.489982, 0.666112", \
+            "0.243943, 0.31388, 0.384855, 0.559848, 0.738269" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0144787, 0.057825, 0.139873, 0.373651, 0.617642", \
-            "0.0156134, 0.0581417, 0.139951, 0.373696, 0.617664", \
-            "0.0224579, 0.0620058, 0.142549, 0.374686, 0.617862", \
-            "0.0385294, 0.0758438, 0.148984, 0.378279, 0.62174", \
-            "0.053419, 0.0936818, 0.161824, 0.387847, 0.628894" \
+            "0.0152439, 0.0583737, 0.140633, 0.374445, 0.618444", \
+            "0.0162309, 0.058722, 0.140724, 0.374481, 0.618454", \
+            "0.0232663, 0.0625534, 0.142966, 0.375327, 0.618632", \
+            "0.039987, 0.0764568, 0.149607, 0.378837, 0.622111", \
+            "0.055414, 0.0944133, 0.162458, 0.388456, 0.629511" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (osc_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0876301, 0.129593, 0.202152, 0.403507, 0.613143", \
-            "0.115529, 0.157731, 0.230222, 0.431575, 0.641226", \
-            "0.166961, 0.205435, 0.277178, 0.47842, 0.688018", \
-            "0.254949, 0.286054, 0.35676, 0.557063, 0.766275", \
-            "0.310486, 0.336179, 0.405159, 0.604832, 0.813936" \
+            "0.0885809, 0.130635, 0.203094, 0.404307, 0.613898", \
+            "0.116906, 0.159199, 0.231642, 0.432879, 0.642473", \
+            "0.168375, 0.207623, 0.279562, 0.480794, 0.690355", \
+            "0.255955, 0.28901, 0.360139, 0.560645, 0.769947", \
+            "0.310903, 0.339382, 0.409146, 0.609148, 0.818343" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0149032, 0.0686454, 0.173626, 0.468264, 0.775661", \
-            "0.0150464, 0.0688771, 0.173598, 0.468313, 0.775672", \
-            "0.0159563, 0.06873, 0.173432, 0.468521, 0.775759", \
-            "0.0212536, 0.0703805, 0.174108, 0.468072, 0.775309", \
-            "0.0267185, 0.0723302, 0.174761, 0.468573, 0.775533" \
+            "0.0154482, 0.0695119, 0.174441, 0.469101, 0.776488", \
+            "0.0155848, 0.0697113, 0.174365, 0.469149, 0.776508", \
+            "0.0164662, 0.0697919, 0.174383, 0.469313, 0.776565", \
+            "0.0213914, 0.0712632, 0.174974, 0.468994, 0.7763", \
+            "0.0264608, 0.0729325, 0.1756, 0.469413, 0.776431" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0912902, 0.125364, 0.185848, 0.35424, 0.529634", \
-            "0.118763, 0.153045, 0.213503, 0.381911, 0.557313", \
-            "0.177299, 0.208683, 0.268375, 0.436457, 0.611822", \
-            "0.295131, 0.320122, 0.379128, 0.546681, 0.721642", \
-            "0.39085, 0.410267, 0.468615, 0.636589, 0.811335" \
+            "0.0921953, 0.126345, 0.186762, 0.355055, 0.530424", \
+            "0.120043, 0.154393, 0.214848, 0.383144, 0.558504", \
+            "0.178999, 0.210981, 0.270866, 0.438969, 0.614285", \
+            "0.296612, 0.323403, 0.382818, 0.550557, 0.725598", \
+            "0.391579, 0.41396, 0.473022, 0.641295, 0.816146" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0126232, 0.0550367, 0.138125, 0.372143, 0.616161", \
-            "0.0127411, 0.0549688, 0.138104, 0.372116, 0.616168", \
-            "0.0142585, 0.0553685, 0.137843, 0.372143, 0.616256", \
-            "0.0197992, 0.0579578, 0.139218, 0.372055, 0.615604", \
-            "0.0248851, 0.0610113, 0.141707, 0.373635, 0.616275" \
+            "0.0130023, 0.0556305, 0.138835, 0.372838, 0.616888", \
+            "0.0130846, 0.0555925, 0.138774, 0.372837, 0.616887", \
+            "0.0145194, 0.0559231, 0.138598, 0.372841, 0.616932", \
+            "0.0198537, 0.0581139, 0.139922, 0.372841, 0.616492", \
+            "0.0246381, 0.0611903, 0.142247, 0.374295, 0.61708" \
           );
         }
       }
@@ -348,44 +348,44 @@ library (osc_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0556227, 0.100345, 0.173266, 0.374661, 0.58427", \
-            "0.0806241, 0.125772, 0.198763, 0.400225, 0.609844", \
-            "0.124445, 0.174126, 0.247446, 0.449017, 0.65865", \
-            "0.215518, 0.281113, 0.357599, 0.560119, 0.769859", \
-            "0.29608, 0.37595, 0.459336, 0.667163, 0.878911" \
+            "0.0569602, 0.101381, 0.174251, 0.375613, 0.585226", \
+            "0.0820532, 0.126908, 0.199869, 0.401312, 0.610942", \
+            "0.125975, 0.175103, 0.248485, 0.45007, 0.659696", \
+            "0.216996, 0.281591, 0.357997, 0.560529, 0.770293", \
+            "0.297808, 0.376388, 0.459592, 0.667364, 0.879109" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0144559, 0.0684873, 0.173597, 0.468332, 0.775668", \
-            "0.0151801, 0.0686338, 0.173615, 0.468405, 0.775731", \
-            "0.0210891, 0.0717015, 0.17446, 0.468666, 0.775814", \
-            "0.036675, 0.0861025, 0.181063, 0.471095, 0.777316", \
-            "0.0502215, 0.104421, 0.193983, 0.480072, 0.783737" \
+            "0.0151009, 0.0693995, 0.174399, 0.469114, 0.776488", \
+            "0.015772, 0.0695478, 0.174414, 0.469238, 0.776568", \
+            "0.021866, 0.0724258, 0.175306, 0.469507, 0.776633", \
+            "0.038157, 0.0869584, 0.182011, 0.472031, 0.778273", \
+            "0.0522849, 0.105679, 0.195101, 0.48109, 0.78471" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0594389, 0.100572, 0.16227, 0.33114, 0.506681", \
-            "0.0801549, 0.12181, 0.183565, 0.352492, 0.528053", \
-            "0.1145, 0.160566, 0.223137, 0.392334, 0.567883", \
-            "0.170819, 0.22993, 0.296805, 0.468023, 0.643999", \
-            "0.200571, 0.271708, 0.345438, 0.523193, 0.702429" \
+            "0.0609176, 0.101711, 0.163402, 0.332289, 0.50784", \
+            "0.0815717, 0.122832, 0.184617, 0.353578, 0.529147", \
+            "0.116059, 0.161495, 0.224095, 0.393385, 0.568953", \
+            "0.173007, 0.230876, 0.297546, 0.468789, 0.64482", \
+            "0.20328, 0.272792, 0.346089, 0.523754, 0.703005" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0145007, 0.0578863, 0.139896, 0.373659, 0.617587", \
-            "0.0152982, 0.0579714, 0.139979, 0.373657, 0.617679", \
-            "0.0205538, 0.0616791, 0.141541, 0.374182, 0.617817", \
-            "0.0344601, 0.074984, 0.149668, 0.378173, 0.620512", \
-            "0.0470976, 0.091047, 0.163071, 0.389739, 0.629993" \
+            "0.0152098, 0.0586503, 0.140725, 0.374476, 0.618372", \
+            "0.0159697, 0.0585439, 0.140727, 0.374481, 0.618473", \
+            "0.0213632, 0.0622878, 0.142472, 0.375054, 0.618642", \
+            "0.0357817, 0.0757514, 0.150504, 0.379125, 0.621524", \
+            "0.0488431, 0.0916716, 0.163842, 0.390708, 0.631007" \
           );
         }
       }
@@ -399,44 +399,44 @@ library (osc_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0847607, 0.126294, 0.198587, 0.399713, 0.609247", \
-            "0.114596, 0.156369, 0.22872, 0.429846, 0.639377", \
-            "0.169912, 0.208756, 0.280583, 0.481593, 0.69109", \
-            "0.267532, 0.299973, 0.37084, 0.571227, 0.78052", \
-            "0.336225, 0.363858, 0.433333, 0.633159, 0.84232" \
+            "0.0868606, 0.128486, 0.200901, 0.402024, 0.611559", \
+            "0.116701, 0.158625, 0.230992, 0.432154, 0.641686", \
+            "0.172292, 0.211715, 0.283687, 0.484727, 0.694223", \
+            "0.269826, 0.303811, 0.375083, 0.575621, 0.784909", \
+            "0.338122, 0.368132, 0.438268, 0.638346, 0.847543" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0145199, 0.0685866, 0.173349, 0.468137, 0.77554", \
-            "0.0145777, 0.0684062, 0.173415, 0.468182, 0.775557", \
-            "0.0160354, 0.0689229, 0.173368, 0.468207, 0.775548", \
-            "0.021401, 0.0704185, 0.173982, 0.468149, 0.775375", \
-            "0.0265624, 0.0719157, 0.1745, 0.468458, 0.775563" \
+            "0.0151042, 0.0691661, 0.174228, 0.468938, 0.77633", \
+            "0.015137, 0.0693566, 0.174179, 0.469077, 0.776393", \
+            "0.0164832, 0.0696468, 0.174193, 0.469057, 0.776401", \
+            "0.0214765, 0.0710452, 0.174763, 0.468867, 0.776136", \
+            "0.0263544, 0.0724667, 0.17539, 0.469221, 0.776291" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.092027, 0.126184, 0.186556, 0.354823, 0.530188", \
-            "0.116221, 0.150494, 0.210856, 0.379131, 0.554487", \
-            "0.166771, 0.199365, 0.259464, 0.427619, 0.60295", \
-            "0.272883, 0.30015, 0.359272, 0.526886, 0.702059", \
-            "0.356215, 0.378574, 0.436452, 0.60339, 0.778384" \
+            "0.0948593, 0.129129, 0.189609, 0.357897, 0.533256", \
+            "0.118786, 0.15318, 0.213611, 0.381911, 0.55729", \
+            "0.169475, 0.202493, 0.262691, 0.430904, 0.60624", \
+            "0.275683, 0.304341, 0.363796, 0.53153, 0.706719", \
+            "0.35867, 0.383414, 0.441895, 0.609072, 0.784107" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0125364, 0.0550149, 0.138118, 0.372041, 0.616148", \
-            "0.0126604, 0.0550519, 0.138125, 0.372076, 0.616153", \
-            "0.0138258, 0.0554815, 0.138171, 0.372171, 0.616233", \
-            "0.0185179, 0.0573427, 0.13869, 0.372187, 0.616171", \
-            "0.0230567, 0.0596217, 0.139387, 0.372495, 0.616355" \
+            "0.0130024, 0.0555986, 0.138752, 0.372741, 0.616854", \
+            "0.0130964, 0.0555597, 0.138808, 0.372738, 0.616883", \
+            "0.0141823, 0.055937, 0.138816, 0.372936, 0.616921", \
+            "0.0186448, 0.0575224, 0.139389, 0.372836, 0.616839", \
+            "0.0229628, 0.0596046, 0.140138, 0.373208, 0.616998" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (osc_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00444372, 0.0049736, 0.00503056, 0.00502997, 0.00503174", \
-            "0.00404931, 0.00444, 0.00457843, 0.00462646, 0.00463531", \
-            "0.00497793, 0.00505634, 0.00522356, 0.00534517, 0.00537587", \
-            "0.0135628, 0.012752, 0.0127189, 0.0128117, 0.0128684", \
-            "0.0264217, 0.0247497, 0.0244664, 0.0244133, 0.0244406" \
+            "0.00502462, 0.00560329, 0.00573306, 0.00579117, 0.00581077", \
+            "0.00475371, 0.00520549, 0.00538272, 0.00548155, 0.00551119", \
+            "0.00570058, 0.00583306, 0.00602687, 0.00618172, 0.00623288", \
+            "0.0142765, 0.0135084, 0.0134983, 0.0136172, 0.0136875", \
+            "0.0271541, 0.0255102, 0.0252468, 0.0252183, 0.0252576" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0152066, 0.0156407, 0.0157243, 0.0157726, 0.0157954", \
-            "0.0151462, 0.0154651, 0.0156155, 0.0157001, 0.0157299", \
-            "0.0169481, 0.0169051, 0.0170639, 0.017195, 0.0172374", \
-            "0.0263823, 0.0253852, 0.0253555, 0.0254549, 0.0255115", \
-            "0.0395659, 0.0376265, 0.0373406, 0.0373073, 0.037341" \
+            "0.0147268, 0.0152535, 0.0154154, 0.0155129, 0.0155492", \
+            "0.0147938, 0.0151859, 0.0153954, 0.0155344, 0.015582", \
+            "0.0166537, 0.0166608, 0.0168539, 0.0170338, 0.017099", \
+            "0.026108, 0.0251519, 0.0251418, 0.025269, 0.0253442", \
+            "0.0393031, 0.0373906, 0.0371212, 0.0371092, 0.0371574" \
           );
         }
       }
@@ -473,22 +473,22 @@ library (osc_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.012706, 0.013154, 0.013286, 0.0133744, 0.0134029", \
-            "0.012396, 0.0127822, 0.0129542, 0.0130631, 0.0130988", \
-            "0.0131385, 0.013256, 0.0134211, 0.013546, 0.0135882", \
-            "0.0181563, 0.0173853, 0.0174042, 0.0174931, 0.0175364", \
-            "0.0254104, 0.0237601, 0.0235387, 0.0235079, 0.023523" \
+            "0.0122045, 0.0126196, 0.0127101, 0.0127533, 0.0127665", \
+            "0.0119601, 0.0123087, 0.0124413, 0.012505, 0.0125224", \
+            "0.0127049, 0.0128034, 0.0129406, 0.0130298, 0.0130544", \
+            "0.0176422, 0.0169358, 0.0169406, 0.0170025, 0.0170308", \
+            "0.0247789, 0.0232867, 0.0230726, 0.023023, 0.0230248" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00780792, 0.00828175, 0.00842591, 0.00850173, 0.00852143", \
-            "0.00763195, 0.00799453, 0.00816319, 0.00826796, 0.00829778", \
-            "0.00844948, 0.0085217, 0.00865874, 0.00877928, 0.00882104", \
-            "0.0135455, 0.012762, 0.0127404, 0.012806, 0.0128477", \
-            "0.0210657, 0.0194354, 0.0191618, 0.0190668, 0.0190629" \
+            "0.00808141, 0.00849356, 0.00858728, 0.00862366, 0.00863168", \
+            "0.00796829, 0.00828769, 0.00840511, 0.00846329, 0.0084771", \
+            "0.00880144, 0.00885269, 0.00895546, 0.00903299, 0.00905629", \
+            "0.0138162, 0.0130907, 0.0130515, 0.0130851, 0.0131086", \
+            "0.0212087, 0.0197379, 0.0194673, 0.0193487, 0.0193285" \
           );
         }
       }
@@ -499,22 +499,22 @@ library (osc_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0059163, 0.00637349, 0.00651442, 0.00658413, 0.00660408", \
-            "0.00581124, 0.00616452, 0.00633377, 0.0064331, 0.00646134", \
-            "0.00680727, 0.0068367, 0.00699725, 0.00713998, 0.00718786", \
-            "0.015273, 0.0144605, 0.0143976, 0.0144733, 0.0145304", \
-            "0.0277777, 0.0261855, 0.0258719, 0.0257914, 0.0258108" \
+            "0.00532873, 0.00581946, 0.00594502, 0.00599885, 0.00601417", \
+            "0.0051697, 0.00555721, 0.00572281, 0.00580997, 0.00583291", \
+            "0.00609409, 0.00616684, 0.0063396, 0.00647963, 0.00652288", \
+            "0.0144988, 0.0137259, 0.0136799, 0.0137694, 0.013829", \
+            "0.0270096, 0.0254466, 0.0251486, 0.0250849, 0.0251106" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0146935, 0.0152068, 0.0153759, 0.0154919, 0.0155394", \
-            "0.0146047, 0.0150219, 0.0152136, 0.0153442, 0.0153948", \
-            "0.0158368, 0.0159336, 0.0161304, 0.0162977, 0.0163604", \
-            "0.0245361, 0.0238032, 0.0238344, 0.0239747, 0.0240491", \
-            "0.0369711, 0.0354436, 0.0352619, 0.0352935, 0.0353494" \
+            "0.0160683, 0.016608, 0.0167713, 0.0168812, 0.0169265", \
+            "0.0159374, 0.0163809, 0.0165753, 0.0167023, 0.0167508", \
+            "0.01714, 0.0172692, 0.0174765, 0.017647, 0.0177083", \
+            "0.0258121, 0.0251168, 0.0251611, 0.0253117, 0.0253888", \
+            "0.0382416, 0.0367473, 0.0365794, 0.0366241, 0.0366844" \
           );
         }
       }
@@ -525,22 +525,22 @@ library (osc_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.012525, 0.0130027, 0.0131291, 0.0131907, 0.0132093", \
-            "0.012488, 0.0128957, 0.0130608, 0.0131495, 0.0131753", \
-            "0.0134261, 0.0135476, 0.0137137, 0.0138352, 0.0138734", \
-            "0.0185559, 0.0178258, 0.0178488, 0.0179416, 0.0179857", \
-            "0.0256955, 0.0241481, 0.0239508, 0.0239324, 0.0239527" \
+            "0.0128643, 0.0132792, 0.0133616, 0.0133994, 0.0134117", \
+            "0.0127653, 0.0131247, 0.0132492, 0.0133054, 0.0133213", \
+            "0.0136565, 0.0137574, 0.0138928, 0.0139783, 0.0140013", \
+            "0.0186944, 0.0180183, 0.0180262, 0.0180898, 0.0181185", \
+            "0.0257244, 0.0243182, 0.0241244, 0.024086, 0.0240918" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00743325, 0.00789224, 0.00800565, 0.0080449, 0.00805024", \
-            "0.00731366, 0.00770444, 0.0078477, 0.00791325, 0.00792722", \
-            "0.00790842, 0.00807138, 0.00821345, 0.00831271, 0.00833999", \
-            "0.0124467, 0.0118875, 0.0118974, 0.0119644, 0.011999", \
-            "0.0191795, 0.0178877, 0.017708, 0.0176697, 0.0176798" \
+            "0.00736635, 0.007767, 0.00782877, 0.0078327, 0.00782822", \
+            "0.00718117, 0.00752079, 0.00762208, 0.00765064, 0.0076507", \
+            "0.0077224, 0.00785878, 0.00796848, 0.0080329, 0.00804416", \
+            "0.0121637, 0.011643, 0.0116337, 0.0116698, 0.0116895", \
+            "0.0187932, 0.0176192, 0.0174345, 0.0173708, 0.0173654" \
           );
         }
       }

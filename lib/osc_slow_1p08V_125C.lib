@@ -57,20 +57,20 @@ library (osc_slow_1p08V_125C) {
     }
     leakage_power () {
       when : "A&B";
-      value : 1444.66;
+      value : 1444.67;
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00575445;
-      rise_capacitance : 0.00578233;
-      fall_capacitance : 0.00572658;
+      capacitance : 0.0053685;
+      rise_capacitance : 0.00539326;
+      fall_capacitance : 0.00534373;
       max_transition : 2.5074;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.00457368;
-      rise_capacitance : 0.00458884;
-      fall_capacitance : 0.00455851;
+      capacitance : 0.00590056;
+      rise_capacitance : 0.00591483;
+      fall_capacitance : 0.0058863;
       max_transition : 2.5074;
     }
     pin (G) {
@@ -87,44 +87,44 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.141107, 0.259587, 0.439984, 0.93711, 1.45468", \
-            "0.170369, 0.288963, 0.469495, 0.966705, 1.48428", \
-            "0.260984, 0.381212, 0.561878, 1.05935, 1.57701", \
-            "0.460357, 0.614942, 0.797328, 1.29547, 1.81282", \
-            "0.608545, 0.806054, 0.993019, 1.48998, 2.00841" \
+            "0.139692, 0.259289, 0.439522, 0.93658, 1.45414", \
+            "0.169304, 0.289115, 0.469452, 0.966561, 1.48413", \
+            "0.260334, 0.382036, 0.562484, 1.0598, 1.57744", \
+            "0.461237, 0.619678, 0.802417, 1.30056, 1.81797", \
+            "0.610211, 0.812691, 1.00107, 1.49851, 2.01706" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0414318, 0.173752, 0.422316, 1.13278, 1.87392", \
-            "0.0414451, 0.173762, 0.422281, 1.1328, 1.87393", \
-            "0.0475657, 0.17428, 0.422303, 1.13279, 1.87394", \
-            "0.0865286, 0.196946, 0.429038, 1.13492, 1.8745", \
-            "0.121929, 0.233363, 0.439171, 1.13864, 1.87802" \
+            "0.0395001, 0.170774, 0.418797, 1.12922, 1.87041", \
+            "0.0394944, 0.170699, 0.418816, 1.12922, 1.8704", \
+            "0.0451495, 0.171339, 0.418836, 1.12923, 1.87041", \
+            "0.0814327, 0.193245, 0.425142, 1.13113, 1.87089", \
+            "0.113612, 0.228229, 0.434871, 1.13435, 1.87401" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.111908, 0.212191, 0.366972, 0.789361, 1.22914", \
-            "0.145806, 0.246495, 0.401385, 0.823811, 1.26359", \
-            "0.24001, 0.344395, 0.499188, 0.921776, 1.3616", \
-            "0.429729, 0.569841, 0.728269, 1.15135, 1.59054", \
-            "0.562695, 0.743448, 0.909588, 1.33168, 1.77159" \
+            "0.110331, 0.211501, 0.366325, 0.788627, 1.22838", \
+            "0.144461, 0.246037, 0.400948, 0.823277, 1.26303", \
+            "0.239187, 0.344748, 0.499563, 0.92202, 1.36182", \
+            "0.430103, 0.573725, 0.732806, 1.15593, 1.59524", \
+            "0.56345, 0.749009, 0.916949, 1.3396, 1.77966" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0324264, 0.142547, 0.339717, 0.904179, 1.49491", \
-            "0.0325477, 0.142562, 0.339692, 0.904211, 1.49493", \
-            "0.0402602, 0.143553, 0.339404, 0.90421, 1.49492", \
-            "0.0781699, 0.171348, 0.3488, 0.906801, 1.49598", \
-            "0.113775, 0.209686, 0.363625, 0.91129, 1.49982" \
+            "0.0307645, 0.140171, 0.336781, 0.901094, 1.49184", \
+            "0.0308432, 0.140173, 0.3368, 0.901124, 1.49185", \
+            "0.0381558, 0.141086, 0.336566, 0.901131, 1.49185", \
+            "0.0734406, 0.168195, 0.345426, 0.903374, 1.49275", \
+            "0.105785, 0.20512, 0.359918, 0.907211, 1.49602" \
           );
         }
       }
@@ -138,44 +138,44 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.14146, 0.259892, 0.440395, 0.937635, 1.45525", \
-            "0.172937, 0.291703, 0.472293, 0.969571, 1.48718", \
-            "0.258489, 0.378432, 0.559204, 1.05668, 1.57435", \
-            "0.462251, 0.609415, 0.792086, 1.28955, 1.80699", \
-            "0.621361, 0.804774, 0.992234, 1.48921, 2.00684" \
+            "0.145598, 0.265077, 0.445072, 0.941946, 1.45945", \
+            "0.17634, 0.296192, 0.476329, 0.973201, 1.49069", \
+            "0.261692, 0.383014, 0.563415, 1.06052, 1.57805", \
+            "0.467438, 0.617691, 0.800694, 1.29847, 1.81589", \
+            "0.628101, 0.815663, 1.00409, 1.50174, 2.0198" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0414303, 0.173752, 0.422267, 1.13274, 1.87391", \
-            "0.0414529, 0.173806, 0.422313, 1.13275, 1.87392", \
-            "0.045323, 0.17428, 0.422342, 1.13279, 1.87393", \
-            "0.0755712, 0.192363, 0.427416, 1.13382, 1.8742", \
-            "0.106945, 0.221887, 0.436967, 1.13646, 1.8761" \
+            "0.0394655, 0.170738, 0.418804, 1.12924, 1.87041", \
+            "0.0394808, 0.170805, 0.418839, 1.12925, 1.87042", \
+            "0.0432553, 0.171254, 0.41885, 1.12923, 1.87041", \
+            "0.0712842, 0.188946, 0.423967, 1.13047, 1.87072", \
+            "0.10001, 0.217163, 0.432944, 1.13303, 1.87287" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.114014, 0.215756, 0.370376, 0.793133, 1.23307", \
-            "0.148986, 0.251151, 0.405855, 0.828652, 1.2686", \
-            "0.246099, 0.350672, 0.505478, 0.928455, 1.36846", \
-            "0.450004, 0.58778, 0.745407, 1.16808, 1.60761", \
-            "0.594954, 0.770747, 0.935283, 1.35722, 1.79682" \
+            "0.116212, 0.218642, 0.37302, 0.795542, 1.23542", \
+            "0.150738, 0.25368, 0.408135, 0.830639, 1.2705", \
+            "0.248377, 0.354261, 0.508881, 0.931525, 1.37142", \
+            "0.453984, 0.595432, 0.7539, 1.17708, 1.61665", \
+            "0.599521, 0.780377, 0.946802, 1.36971, 1.80983" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0335503, 0.142868, 0.339477, 0.90456, 1.49529", \
-            "0.0336161, 0.142865, 0.339458, 0.904579, 1.49531", \
-            "0.0398954, 0.143618, 0.339474, 0.904628, 1.49533", \
-            "0.0766382, 0.168658, 0.347272, 0.906409, 1.49613", \
-            "0.110841, 0.203903, 0.361068, 0.910242, 1.4989" \
+            "0.0318402, 0.14056, 0.336623, 0.901547, 1.49226", \
+            "0.0318775, 0.140531, 0.336638, 0.90156, 1.49228", \
+            "0.0378749, 0.141225, 0.336634, 0.901584, 1.49229", \
+            "0.0722522, 0.165893, 0.344458, 0.903612, 1.49321", \
+            "0.103603, 0.199908, 0.357868, 0.907151, 1.49616" \
           );
         }
       }
@@ -186,22 +186,22 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00520667, 0.00553747, 0.00562018, 0.00566137, 0.00567232", \
-            "0.00507162, 0.00537984, 0.00547113, 0.00551978, 0.00553273", \
-            "0.00492867, 0.00518903, 0.00529639, 0.0053673, 0.00538834", \
-            "0.00532722, 0.00544129, 0.00554217, 0.00562942, 0.00566208", \
-            "0.00618357, 0.00614, 0.00621886, 0.0063041, 0.00634041" \
+            "0.00540461, 0.00569461, 0.00574615, 0.00576194, 0.00576524", \
+            "0.00529047, 0.00556636, 0.00562519, 0.00564568, 0.00564969", \
+            "0.00519393, 0.0054244, 0.00550212, 0.00554177, 0.00555113", \
+            "0.00559634, 0.00569919, 0.00578171, 0.00584351, 0.00586321", \
+            "0.0064407, 0.00639975, 0.00646488, 0.00652869, 0.00655288" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00835776, 0.00867392, 0.00875187, 0.0088083, 0.00882745", \
-            "0.00819751, 0.00850409, 0.00859008, 0.00864908, 0.00866971", \
-            "0.00799499, 0.00827022, 0.00838272, 0.00845458, 0.00847979", \
-            "0.00833023, 0.00845001, 0.0085663, 0.00865873, 0.00869069", \
-            "0.00913942, 0.00909416, 0.00918527, 0.00928032, 0.00931649" \
+            "0.00801052, 0.00830422, 0.00835711, 0.00838245, 0.00839076", \
+            "0.00787207, 0.00815731, 0.00821938, 0.00824679, 0.00825528", \
+            "0.00770768, 0.00795604, 0.00804682, 0.00809084, 0.0081026", \
+            "0.00804306, 0.00815066, 0.00825154, 0.00832384, 0.00834491", \
+            "0.0088395, 0.00879652, 0.00887531, 0.00895262, 0.00897914" \
           );
         }
       }
@@ -212,22 +212,22 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00498595, 0.00529831, 0.00535817, 0.00537146, 0.00536977", \
-            "0.00490225, 0.00521143, 0.00528161, 0.00530229, 0.00530273", \
-            "0.0048222, 0.00509461, 0.00518566, 0.00522749, 0.00523418", \
-            "0.00504926, 0.00520221, 0.00530171, 0.00537532, 0.00539632", \
-            "0.00571131, 0.0057338, 0.00581689, 0.00589452, 0.00592289" \
+            "0.00498889, 0.00526163, 0.00528871, 0.00527908, 0.00527075", \
+            "0.00487714, 0.00514953, 0.00519007, 0.00518532, 0.00517743", \
+            "0.00476112, 0.00500326, 0.00507061, 0.00508814, 0.00508494", \
+            "0.0049563, 0.00509526, 0.0051764, 0.00522815, 0.00523904", \
+            "0.00559658, 0.00561625, 0.00568483, 0.00574305, 0.0057614" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00812806, 0.00846052, 0.00853845, 0.00857786, 0.00859097", \
-            "0.0080468, 0.00837088, 0.0084568, 0.00850012, 0.00851391", \
-            "0.00798502, 0.00826724, 0.00837961, 0.00844418, 0.00846368", \
-            "0.00841339, 0.00853848, 0.00865784, 0.00875378, 0.00878587", \
-            "0.00924087, 0.0092026, 0.0092968, 0.009396, 0.00943421" \
+            "0.0083692, 0.00865481, 0.00870559, 0.00873002, 0.00873917", \
+            "0.00826255, 0.0085479, 0.00860411, 0.00862826, 0.00863694", \
+            "0.00817025, 0.008425, 0.00851237, 0.00855255, 0.008564", \
+            "0.00857011, 0.00868196, 0.00878472, 0.00885804, 0.00887885", \
+            "0.00937785, 0.00933973, 0.0094209, 0.00950088, 0.00952828" \
           );
         }
       }
@@ -246,44 +246,44 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.123059, 0.229506, 0.408499, 0.905249, 1.42271", \
-            "0.155217, 0.261836, 0.441034, 0.937843, 1.4553", \
-            "0.237675, 0.346405, 0.525875, 1.02296, 1.54047", \
-            "0.41753, 0.548541, 0.7294, 1.22734, 1.74464", \
-            "0.552914, 0.714353, 0.898791, 1.39653, 1.91456" \
+            "0.121254, 0.227241, 0.406587, 0.903637, 1.4212", \
+            "0.154281, 0.260519, 0.439979, 0.93708, 1.45465", \
+            "0.237254, 0.345228, 0.52483, 1.02213, 1.53976", \
+            "0.417578, 0.546682, 0.727284, 1.22484, 1.74217", \
+            "0.552764, 0.711559, 0.895646, 1.39291, 1.91061" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0322182, 0.163883, 0.418193, 1.12956, 1.87072", \
-            "0.0322101, 0.163858, 0.418191, 1.12957, 1.87072", \
-            "0.036532, 0.16451, 0.418217, 1.12956, 1.87072", \
-            "0.0637849, 0.177957, 0.422732, 1.13131, 1.87134", \
-            "0.0910675, 0.201833, 0.430842, 1.1346, 1.87404" \
+            "0.0337255, 0.165808, 0.420176, 1.13154, 1.87271", \
+            "0.0337264, 0.165773, 0.420182, 1.13155, 1.87272", \
+            "0.0379728, 0.166362, 0.420206, 1.13156, 1.87272", \
+            "0.0660511, 0.179724, 0.424408, 1.13298, 1.87321", \
+            "0.0946353, 0.204142, 0.432799, 1.13609, 1.87551" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.141549, 0.24147, 0.395507, 0.818918, 1.25918", \
-            "0.168151, 0.268367, 0.422501, 0.84593, 1.28619", \
-            "0.250913, 0.353505, 0.507996, 0.931601, 1.3719", \
-            "0.416577, 0.537643, 0.694359, 1.12091, 1.56104", \
-            "0.525519, 0.669197, 0.82827, 1.25327, 1.69521" \
+            "0.138259, 0.237598, 0.392028, 0.815712, 1.25606", \
+            "0.165914, 0.265556, 0.420044, 0.843775, 1.28414", \
+            "0.249194, 0.350608, 0.505329, 0.92924, 1.36965", \
+            "0.416446, 0.534692, 0.690869, 1.11668, 1.55686", \
+            "0.526803, 0.666577, 0.824856, 1.24921, 1.69064" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.034755, 0.139072, 0.339364, 0.905781, 1.49649", \
-            "0.0347832, 0.139034, 0.339362, 0.905815, 1.4965", \
-            "0.0395872, 0.140273, 0.339593, 0.905865, 1.49654", \
-            "0.0676705, 0.155221, 0.346989, 0.910564, 1.49921", \
-            "0.0931872, 0.175628, 0.354361, 0.914425, 1.50451" \
+            "0.0364032, 0.14089, 0.341382, 0.907827, 1.49851", \
+            "0.0364171, 0.1409, 0.341395, 0.907859, 1.49854", \
+            "0.0410313, 0.142009, 0.341602, 0.907908, 1.49857", \
+            "0.0699611, 0.156575, 0.348301, 0.911774, 1.50078", \
+            "0.0965347, 0.177076, 0.356015, 0.915553, 1.50532" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.206393, 0.306972, 0.485914, 0.983409, 1.50124", \
-            "0.239929, 0.340899, 0.519785, 1.01729, 1.53514", \
-            "0.333233, 0.432856, 0.611611, 1.10898, 1.62684", \
-            "0.550052, 0.636317, 0.812733, 1.30897, 1.82672", \
-            "0.7101, 0.785854, 0.960498, 1.4555, 1.9724" \
+            "0.208973, 0.309966, 0.488718, 0.985873, 1.50358", \
+            "0.242798, 0.344193, 0.522973, 1.02011, 1.53782", \
+            "0.337385, 0.437626, 0.616421, 1.11355, 1.63124", \
+            "0.555181, 0.644519, 0.821668, 1.31826, 1.83596", \
+            "0.715733, 0.79631, 0.972091, 1.46764, 1.9848" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0341003, 0.164961, 0.41891, 1.13015, 1.8713", \
-            "0.034091, 0.164935, 0.418906, 1.13016, 1.8713", \
-            "0.0345043, 0.164927, 0.418941, 1.13016, 1.8713", \
-            "0.0400809, 0.165764, 0.418417, 1.13007, 1.87165", \
-            "0.0496072, 0.167877, 0.41944, 1.12929, 1.87078" \
+            "0.0354757, 0.166827, 0.420907, 1.13213, 1.87329", \
+            "0.0354987, 0.166853, 0.420923, 1.13215, 1.87329", \
+            "0.0358419, 0.166896, 0.420908, 1.13215, 1.87329", \
+            "0.040832, 0.167773, 0.420673, 1.1323, 1.8737", \
+            "0.0493939, 0.169759, 0.421584, 1.13168, 1.8732" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.217501, 0.300704, 0.452273, 0.874499, 1.31427", \
-            "0.246416, 0.329989, 0.48152, 0.903764, 1.34355", \
-            "0.337621, 0.42056, 0.571948, 0.994137, 1.43393", \
-            "0.571273, 0.641972, 0.790893, 1.21128, 1.65088", \
-            "0.752942, 0.814158, 0.961432, 1.38104, 1.81967" \
+            "0.220294, 0.303908, 0.455303, 0.87729, 1.31698", \
+            "0.249694, 0.333707, 0.485117, 0.907089, 1.34678", \
+            "0.342051, 0.425543, 0.576915, 0.998871, 1.43856", \
+            "0.577358, 0.651007, 0.800602, 1.22136, 1.66089", \
+            "0.759742, 0.825809, 0.974129, 1.39424, 1.8331" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0295198, 0.132565, 0.334667, 0.901568, 1.49229", \
-            "0.0295952, 0.132501, 0.334698, 0.901603, 1.49231", \
-            "0.0300247, 0.132622, 0.334667, 0.901594, 1.49231", \
-            "0.0371539, 0.133913, 0.333884, 0.900741, 1.49199", \
-            "0.0468616, 0.137352, 0.335476, 0.900373, 1.49084" \
+            "0.0306114, 0.134176, 0.3365, 0.903369, 1.49412", \
+            "0.0306185, 0.13427, 0.336492, 0.903372, 1.49412", \
+            "0.0309702, 0.134256, 0.336513, 0.903385, 1.49413", \
+            "0.0375628, 0.135625, 0.335997, 0.902823, 1.49393", \
+            "0.0465459, 0.138725, 0.337346, 0.90259, 1.49314" \
           );
         }
       }
@@ -348,44 +348,44 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.12771, 0.235074, 0.41496, 0.912538, 1.43033", \
-            "0.161506, 0.269269, 0.449208, 0.946814, 1.46462", \
-            "0.247965, 0.35685, 0.536947, 1.03473, 1.55258", \
-            "0.446905, 0.575457, 0.756233, 1.25407, 1.7718", \
-            "0.601309, 0.756828, 0.940328, 1.43798, 1.95583" \
+            "0.130932, 0.23769, 0.417533, 0.915037, 1.43281", \
+            "0.164719, 0.2719, 0.451808, 0.949349, 1.46712", \
+            "0.25143, 0.359643, 0.539765, 1.0375, 1.55533", \
+            "0.451328, 0.578045, 0.758864, 1.25681, 1.77452", \
+            "0.605706, 0.758504, 0.941871, 1.43959, 1.9575" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0333039, 0.16461, 0.418856, 1.13014, 1.87128", \
-            "0.0332772, 0.164613, 0.41887, 1.13014, 1.8713", \
-            "0.0364964, 0.165104, 0.418917, 1.13019, 1.87131", \
-            "0.061616, 0.17649, 0.422316, 1.13135, 1.87185", \
-            "0.0868554, 0.19692, 0.429174, 1.13385, 1.87369" \
+            "0.0347799, 0.16661, 0.420871, 1.13214, 1.87328", \
+            "0.0347683, 0.166602, 0.420861, 1.13216, 1.87329", \
+            "0.0378799, 0.16704, 0.420943, 1.13218, 1.87332", \
+            "0.0635503, 0.178519, 0.424372, 1.13348, 1.87391", \
+            "0.0898741, 0.199, 0.431515, 1.1362, 1.87596" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.140944, 0.241097, 0.395425, 0.819033, 1.25935", \
-            "0.170564, 0.271073, 0.425445, 0.849062, 1.28938", \
-            "0.244781, 0.346949, 0.501553, 0.925296, 1.36565", \
-            "0.401832, 0.522348, 0.679394, 1.10382, 1.54402", \
-            "0.507988, 0.650573, 0.811937, 1.23654, 1.67717" \
+            "0.144741, 0.244102, 0.398479, 0.82214, 1.26249", \
+            "0.174067, 0.273778, 0.428207, 0.851884, 1.29223", \
+            "0.248268, 0.349551, 0.504245, 0.928067, 1.36845", \
+            "0.406401, 0.524773, 0.681813, 1.10653, 1.54675", \
+            "0.513738, 0.653046, 0.814043, 1.23879, 1.67956" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0347309, 0.139044, 0.339329, 0.905762, 1.49648", \
-            "0.0347727, 0.139028, 0.339315, 0.905794, 1.4965", \
-            "0.0379736, 0.139891, 0.339498, 0.905844, 1.49653", \
-            "0.0602381, 0.153904, 0.345181, 0.907917, 1.49771", \
-            "0.0833042, 0.173498, 0.354161, 0.91136, 1.50057" \
+            "0.0363851, 0.14084, 0.341306, 0.907793, 1.4985", \
+            "0.0364141, 0.140911, 0.341393, 0.907859, 1.49855", \
+            "0.0396555, 0.141754, 0.341587, 0.907909, 1.49857", \
+            "0.0623526, 0.155716, 0.347454, 0.910282, 1.49994", \
+            "0.0862369, 0.175186, 0.356445, 0.91395, 1.50313" \
           );
         }
       }
@@ -399,44 +399,44 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.199129, 0.298603, 0.476993, 0.973726, 1.49122", \
-            "0.233878, 0.333837, 0.512227, 1.00897, 1.52646", \
-            "0.331735, 0.430665, 0.609004, 1.10575, 1.62325", \
-            "0.560508, 0.648074, 0.824721, 1.32067, 1.83805", \
-            "0.729539, 0.807865, 0.982902, 1.47801, 1.995" \
+            "0.205053, 0.305071, 0.483584, 0.980354, 1.49786", \
+            "0.239367, 0.339846, 0.51838, 1.01514, 1.53265", \
+            "0.337915, 0.437573, 0.616111, 1.11289, 1.63039", \
+            "0.568962, 0.659177, 0.836313, 1.33239, 1.84978", \
+            "0.739181, 0.821678, 0.997641, 1.49301, 2.00998" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0334388, 0.164163, 0.418243, 1.12954, 1.87071", \
-            "0.033461, 0.164165, 0.418238, 1.12955, 1.87073", \
-            "0.0338045, 0.164188, 0.418268, 1.12957, 1.87073", \
-            "0.0404406, 0.165332, 0.418269, 1.12943, 1.87072", \
-            "0.0502058, 0.16749, 0.419129, 1.12925, 1.87042" \
+            "0.0348269, 0.166058, 0.420219, 1.13154, 1.8727", \
+            "0.0348149, 0.166043, 0.420247, 1.13156, 1.87273", \
+            "0.0351412, 0.166129, 0.420254, 1.13157, 1.87272", \
+            "0.041074, 0.167252, 0.420136, 1.13136, 1.87271", \
+            "0.0499178, 0.169289, 0.42105, 1.13107, 1.87228" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.217866, 0.300925, 0.452185, 0.874062, 1.31369", \
-            "0.249348, 0.332841, 0.484135, 0.906054, 1.34572", \
-            "0.336484, 0.419546, 0.570784, 0.9927, 1.43237", \
-            "0.565373, 0.640379, 0.790396, 1.21181, 1.65136", \
-            "0.753467, 0.820007, 0.968412, 1.38899, 1.82835" \
+            "0.226127, 0.309749, 0.461161, 0.883076, 1.3227", \
+            "0.256915, 0.340976, 0.492414, 0.914392, 1.35406", \
+            "0.343926, 0.427646, 0.579061, 1.00103, 1.44072", \
+            "0.575018, 0.652262, 0.802682, 1.22416, 1.66374", \
+            "0.764709, 0.835152, 0.984328, 1.40512, 1.84448" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0295352, 0.132542, 0.334556, 0.901412, 1.49213", \
-            "0.0295633, 0.132546, 0.334676, 0.901506, 1.49224", \
-            "0.0297478, 0.13259, 0.334675, 0.901572, 1.49228", \
-            "0.0350782, 0.133879, 0.334934, 0.901582, 1.4923", \
-            "0.0429922, 0.136332, 0.335552, 0.901581, 1.49229" \
+            "0.030608, 0.134202, 0.33639, 0.903225, 1.49392", \
+            "0.0306086, 0.134218, 0.336487, 0.903321, 1.49403", \
+            "0.0307999, 0.134285, 0.336485, 0.903348, 1.49407", \
+            "0.0357254, 0.135507, 0.336567, 0.903308, 1.49408", \
+            "0.0430305, 0.13763, 0.337216, 0.903282, 1.49399" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00314745, 0.00351333, 0.003549, 0.00355145, 0.00355659", \
-            "0.00288317, 0.00321099, 0.00327467, 0.0032851, 0.00328891", \
-            "0.00269125, 0.00296179, 0.00307598, 0.00313119, 0.00314358", \
-            "0.00311534, 0.00322355, 0.00334946, 0.00346319, 0.00350036", \
-            "0.0044021, 0.00435063, 0.00444227, 0.00456288, 0.00461415" \
+            "0.00348987, 0.00388095, 0.0039638, 0.00400734, 0.00402505", \
+            "0.00329926, 0.00365635, 0.00375566, 0.00380841, 0.00382741", \
+            "0.00316903, 0.0034703, 0.00360164, 0.00368669, 0.00371526", \
+            "0.003605, 0.00374108, 0.00388225, 0.00401171, 0.00405949", \
+            "0.00488272, 0.00485681, 0.00496314, 0.00509898, 0.00515809" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0100142, 0.0103489, 0.0104141, 0.0104634, 0.0104875", \
-            "0.00976445, 0.0100813, 0.0101617, 0.0102137, 0.0102375", \
-            "0.00971145, 0.00996365, 0.0100915, 0.0101734, 0.010203", \
-            "0.0106234, 0.0106742, 0.0108051, 0.010928, 0.0109714", \
-            "0.0122356, 0.0120974, 0.0121895, 0.0123159, 0.0123686" \
+            "0.00965057, 0.0100429, 0.0101597, 0.0102406, 0.0102731", \
+            "0.00947531, 0.00984543, 0.00997399, 0.0100618, 0.010096", \
+            "0.00948559, 0.00977485, 0.00993482, 0.0100531, 0.0100968", \
+            "0.0104361, 0.0105097, 0.0106574, 0.0108061, 0.0108649", \
+            "0.0120556, 0.0119386, 0.0120431, 0.0121879, 0.0122532" \
           );
         }
       }
@@ -473,22 +473,22 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00835776, 0.00867392, 0.00875187, 0.0088083, 0.00882745", \
-            "0.00819751, 0.00850409, 0.00859008, 0.00864908, 0.00866971", \
-            "0.00799499, 0.00827022, 0.00838272, 0.00845458, 0.00847979", \
-            "0.00833023, 0.00845001, 0.0085663, 0.00865873, 0.00869069", \
-            "0.00913942, 0.00909416, 0.00918527, 0.00928032, 0.00931649" \
+            "0.00801052, 0.00830422, 0.00835711, 0.00838245, 0.00839076", \
+            "0.00787207, 0.00815731, 0.00821938, 0.00824679, 0.00825528", \
+            "0.00770768, 0.00795604, 0.00804682, 0.00809084, 0.0081026", \
+            "0.00804306, 0.00815066, 0.00825154, 0.00832384, 0.00834491", \
+            "0.0088395, 0.00879652, 0.00887531, 0.00895262, 0.00897914" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00520667, 0.00553747, 0.00562018, 0.00566137, 0.00567232", \
-            "0.00507162, 0.00537984, 0.00547113, 0.00551978, 0.00553273", \
-            "0.00492867, 0.00518903, 0.00529639, 0.0053673, 0.00538834", \
-            "0.00532722, 0.00544129, 0.00554217, 0.00562942, 0.00566208", \
-            "0.00618357, 0.00614, 0.00621886, 0.0063041, 0.00634041" \
+            "0.00540461, 0.00569461, 0.00574615, 0.00576194, 0.00576524", \
+            "0.00529047, 0.00556636, 0.00562519, 0.00564568, 0.00564969", \
+            "0.00519393, 0.0054244, 0.00550212, 0.00554177, 0.00555113", \
+            "0.00559634, 0.00569919, 0.00578171, 0.00584351, 0.00586321", \
+            "0.0064407, 0.00639975, 0.00646488, 0.00652869, 0.00655288" \
           );
         }
       }
@@ -499,22 +499,22 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00411103, 0.0044344, 0.00452663, 0.00457675, 0.00459359", \
-            "0.00400971, 0.00431941, 0.00441871, 0.00447327, 0.00449097", \
-            "0.00395057, 0.00420085, 0.00432183, 0.0044016, 0.00442706", \
-            "0.00440154, 0.00448569, 0.0046019, 0.0047165, 0.00475973", \
-            "0.00564023, 0.005569, 0.00564661, 0.00575802, 0.00580984" \
+            "0.00374049, 0.00407993, 0.00415941, 0.0041977, 0.00421071", \
+            "0.00361531, 0.00394006, 0.00402989, 0.0040724, 0.00408552", \
+            "0.00352615, 0.00379547, 0.00391548, 0.00398674, 0.00400772", \
+            "0.00393309, 0.00403961, 0.00416456, 0.00428107, 0.0043219", \
+            "0.00514218, 0.00509309, 0.00518114, 0.00529977, 0.00535175" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00942621, 0.00981264, 0.00994579, 0.010052, 0.0100986", \
-            "0.0093303, 0.00969799, 0.00982789, 0.00992935, 0.00997393", \
-            "0.00928532, 0.00959398, 0.0097438, 0.00985893, 0.00990645", \
-            "0.00978316, 0.00989897, 0.0100503, 0.0101955, 0.0102547", \
-            "0.0110964, 0.0110374, 0.0111507, 0.0112968, 0.0113629" \
+            "0.0103743, 0.0107746, 0.0109022, 0.0110032, 0.011048", \
+            "0.0102519, 0.0106335, 0.0107597, 0.0108557, 0.0108981", \
+            "0.0101851, 0.0105098, 0.0106619, 0.010774, 0.0108195", \
+            "0.01066, 0.0107939, 0.0109529, 0.0111014, 0.0111601", \
+            "0.0119621, 0.0119215, 0.0120429, 0.0121951, 0.0122624" \
           );
         }
       }
@@ -525,22 +525,22 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00812806, 0.00846052, 0.00853845, 0.00857786, 0.00859097", \
-            "0.0080468, 0.00837088, 0.0084568, 0.00850012, 0.00851391", \
-            "0.00798502, 0.00826724, 0.00837961, 0.00844418, 0.00846368", \
-            "0.00841339, 0.00853848, 0.00865784, 0.00875378, 0.00878587", \
-            "0.00924087, 0.0092026, 0.0092968, 0.009396, 0.00943421" \
+            "0.0083692, 0.00865481, 0.00870559, 0.00873002, 0.00873917", \
+            "0.00826255, 0.0085479, 0.00860411, 0.00862826, 0.00863694", \
+            "0.00817025, 0.008425, 0.00851237, 0.00855255, 0.008564", \
+            "0.00857011, 0.00868196, 0.00878472, 0.00885804, 0.00887885", \
+            "0.00937785, 0.00933973, 0.0094209, 0.00950088, 0.00952828" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00498595, 0.00529831, 0.00535817, 0.00537146, 0.00536977", \
-            "0.00490225, 0.00521143, 0.00528161, 0.00530229, 0.00530273", \
-            "0.0048222, 0.00509461, 0.00518566, 0.00522749, 0.00523418", \
-            "0.00504926, 0.00520221, 0.00530171, 0.00537532, 0.00539632", \
-            "0.00571131, 0.0057338, 0.00581689, 0.00589452, 0.00592289" \
+            "0.00498889, 0.00526163, 0.00528871, 0.00527908, 0.00527075", \
+            "0.00487714, 0.00514953, 0.00519007, 0.00518532, 0.00517743", \
+            "0.00476112, 0.00500326, 0.00507061, 0.00508814, 0.00508494", \
+            "0.0049563, 0.00509526, 0.0051764, 0.00522815, 0.00523904", \
+            "0.00559658, 0.00561625, 0.00568483, 0.00574305, 0.0057614" \
           );
         }
       }

@@ -61,16 +61,16 @@ library (osc_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00590671;
-      rise_capacitance : 0.00593376;
-      fall_capacitance : 0.00587966;
+      capacitance : 0.0055204;
+      rise_capacitance : 0.00554421;
+      fall_capacitance : 0.0054966;
       max_transition : 2.5074;
     }
     pin (B) {
       direction : input;
-      capacitance : 0.0047724;
-      rise_capacitance : 0.00478544;
-      fall_capacitance : 0.00475935;
+      capacitance : 0.00609935;
+      rise_capacitance : 0.00611117;
+      fall_capacitance : 0.00608752;
       max_transition : 2.5074;
     }
     pin (G) {
@@ -87,44 +87,44 @@ library (osc_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0876942, 0.163001, 0.278159, 0.595439, 0.925727", \
-            "0.117466, 0.192828, 0.30818, 0.625554, 0.955862", \
-            "0.189375, 0.270521, 0.386038, 0.703463, 1.03382", \
-            "0.324497, 0.435742, 0.553161, 0.870804, 1.20153", \
-            "0.426061, 0.568749, 0.693583, 1.01062, 1.34098" \
+            "0.0865339, 0.162493, 0.277523, 0.594758, 0.925049", \
+            "0.116461, 0.192564, 0.307768, 0.625048, 0.955353", \
+            "0.188862, 0.271273, 0.386688, 0.704022, 1.03437", \
+            "0.324607, 0.438562, 0.556576, 0.874335, 1.20508", \
+            "0.4262, 0.572095, 0.698193, 1.0158, 1.34633" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0259582, 0.11177, 0.272681, 0.732345, 1.21186", \
-            "0.0260609, 0.111665, 0.272702, 0.732339, 1.21186", \
-            "0.0358069, 0.115151, 0.273252, 0.732353, 1.21187", \
-            "0.0648105, 0.137649, 0.279607, 0.735008, 1.21367", \
-            "0.0903865, 0.170575, 0.292383, 0.737322, 1.21584" \
+            "0.0246685, 0.109905, 0.270514, 0.730107, 1.20966", \
+            "0.0246951, 0.109779, 0.270517, 0.730102, 1.20965", \
+            "0.0339074, 0.113173, 0.27106, 0.730127, 1.20968", \
+            "0.0604608, 0.135055, 0.277074, 0.732496, 1.21128", \
+            "0.0835184, 0.166474, 0.289466, 0.734506, 1.2132" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0728022, 0.134247, 0.227348, 0.479921, 0.742834", \
-            "0.105577, 0.167481, 0.260665, 0.513296, 0.776219", \
-            "0.175702, 0.245545, 0.339185, 0.59172, 0.854624", \
-            "0.297589, 0.398623, 0.497451, 0.750219, 1.0135", \
-            "0.380509, 0.512366, 0.621516, 0.875317, 1.1381" \
+            "0.0716933, 0.133723, 0.226873, 0.479385, 0.742285", \
+            "0.104593, 0.167078, 0.260297, 0.512852, 0.775762", \
+            "0.17513, 0.246097, 0.339815, 0.592301, 0.855201", \
+            "0.297296, 0.400836, 0.500521, 0.753498, 1.01681", \
+            "0.379904, 0.514815, 0.625646, 0.880215, 1.14317" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0202905, 0.0870402, 0.205406, 0.545134, 0.901269", \
-            "0.0205762, 0.0869249, 0.205271, 0.545216, 0.901307", \
-            "0.0309988, 0.0921323, 0.206219, 0.545216, 0.901319", \
-            "0.0596386, 0.119478, 0.216906, 0.548885, 0.903729", \
-            "0.0859241, 0.153516, 0.234536, 0.553215, 0.906615" \
+            "0.0191622, 0.0855064, 0.203624, 0.543311, 0.899419", \
+            "0.019404, 0.0855488, 0.203591, 0.543331, 0.899464", \
+            "0.0292499, 0.0905046, 0.20446, 0.543347, 0.899451", \
+            "0.0554752, 0.117014, 0.214822, 0.546536, 0.901512", \
+            "0.0791001, 0.149607, 0.232077, 0.550547, 0.903996" \
           );
         }
       }
@@ -138,44 +138,44 @@ library (osc_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0885466, 0.163915, 0.279159, 0.596487, 0.926797", \
-            "0.117156, 0.192724, 0.30809, 0.625477, 0.955804", \
-            "0.183914, 0.263933, 0.379507, 0.696976, 1.02734", \
-            "0.318951, 0.424237, 0.542205, 0.85959, 1.18995", \
-            "0.423012, 0.556386, 0.681196, 0.998984, 1.32917" \
+            "0.0905302, 0.166489, 0.281432, 0.598502, 0.928738", \
+            "0.118672, 0.194846, 0.309937, 0.627068, 0.957319", \
+            "0.185537, 0.266757, 0.382223, 0.699498, 1.02976", \
+            "0.321562, 0.429114, 0.547519, 0.865177, 1.1957", \
+            "0.426019, 0.562226, 0.687931, 1.00622, 1.33668" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0259893, 0.111756, 0.272674, 0.7323, 1.21181", \
-            "0.0260401, 0.111687, 0.272706, 0.732287, 1.21184", \
-            "0.0327551, 0.114356, 0.273067, 0.73234, 1.21185", \
-            "0.0575312, 0.133176, 0.278785, 0.733849, 1.21275", \
-            "0.0801033, 0.160948, 0.290376, 0.736634, 1.21454" \
+            "0.0246745, 0.109824, 0.270512, 0.730101, 1.20964", \
+            "0.0247138, 0.10983, 0.270549, 0.730109, 1.20965", \
+            "0.0310415, 0.112452, 0.270928, 0.730134, 1.20966", \
+            "0.0538091, 0.130631, 0.276487, 0.731809, 1.21072", \
+            "0.074292, 0.157272, 0.287675, 0.734137, 1.21239" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0745048, 0.136967, 0.229915, 0.482672, 0.745675", \
-            "0.107931, 0.170841, 0.263876, 0.516705, 0.77972", \
-            "0.182401, 0.251805, 0.345155, 0.59794, 0.860954", \
-            "0.31576, 0.414507, 0.512448, 0.765057, 1.02807", \
-            "0.408956, 0.535611, 0.642423, 0.895699, 1.1584" \
+            "0.0756485, 0.138578, 0.231417, 0.484013, 0.746983", \
+            "0.108812, 0.172259, 0.265181, 0.517816, 0.780781", \
+            "0.183805, 0.254537, 0.347973, 0.600626, 0.863577", \
+            "0.317507, 0.418916, 0.517841, 0.770916, 1.03421", \
+            "0.410488, 0.540474, 0.64896, 0.903145, 1.1662" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0210061, 0.0873572, 0.205236, 0.545382, 0.901508", \
-            "0.0211947, 0.0873181, 0.205209, 0.545405, 0.901526", \
-            "0.0306239, 0.0911929, 0.205913, 0.54547, 0.901551", \
-            "0.0584309, 0.116775, 0.21564, 0.548173, 0.903221", \
-            "0.0828228, 0.147187, 0.230898, 0.552212, 0.905854" \
+            "0.0198974, 0.0859839, 0.203513, 0.543536, 0.899677", \
+            "0.020062, 0.0859567, 0.203506, 0.543552, 0.899668", \
+            "0.0290199, 0.0898749, 0.204224, 0.543626, 0.899701", \
+            "0.0546281, 0.114612, 0.2138, 0.546459, 0.901608", \
+            "0.0767677, 0.143694, 0.228715, 0.54993, 0.903866" \
           );
         }
       }
@@ -186,22 +186,22 @@ library (osc_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00640417, 0.00682851, 0.00693975, 0.00699398, 0.00700775", \
-            "0.00619217, 0.00656656, 0.00669689, 0.0067703, 0.00678958", \
-            "0.00620216, 0.00646994, 0.00660825, 0.0067096, 0.00674131", \
-            "0.00757379, 0.00752521, 0.00762466, 0.00773061, 0.00777479", \
-            "0.00992903, 0.00952954, 0.00956961, 0.00965616, 0.00970074" \
+            "0.00663432, 0.00700523, 0.00707629, 0.00709946, 0.00710436", \
+            "0.00646218, 0.00679705, 0.00688459, 0.00692153, 0.00692926", \
+            "0.00651383, 0.00675119, 0.00685664, 0.0069205, 0.00693738", \
+            "0.0078725, 0.00782441, 0.00790413, 0.00798072, 0.00800914", \
+            "0.0101886, 0.00982171, 0.00984776, 0.00990973, 0.00994" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0103594, 0.0107567, 0.0108572, 0.0109282, 0.0109522", \
-            "0.0100739, 0.0104521, 0.0105758, 0.0106564, 0.0106839", \
-            "0.0100283, 0.0103115, 0.0104616, 0.0105597, 0.0105931", \
-            "0.0113659, 0.0113208, 0.0114447, 0.0115616, 0.0116035", \
-            "0.0136556, 0.0132413, 0.0132989, 0.0133988, 0.0134426" \
+            "0.00993885, 0.0103093, 0.0103791, 0.0104119, 0.010422", \
+            "0.00969557, 0.010047, 0.0101404, 0.010182, 0.0101938", \
+            "0.00967654, 0.00993286, 0.0100591, 0.0101269, 0.0101443", \
+            "0.010996, 0.0109528, 0.0110602, 0.0111542, 0.011184", \
+            "0.0132466, 0.0128711, 0.0129174, 0.0129972, 0.0130297" \
           );
         }
       }
@@ -212,22 +212,22 @@ library (osc_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00611386, 0.00651883, 0.00660375, 0.00662868, 0.00663001", \
-            "0.00598281, 0.0063686, 0.00647246, 0.00651307, 0.00651947", \
-            "0.00597298, 0.0062724, 0.00640067, 0.00647441, 0.00649182", \
-            "0.00701887, 0.00705577, 0.00716282, 0.00726156, 0.00729704", \
-            "0.00899718, 0.00874198, 0.00879933, 0.00888271, 0.00892058" \
+            "0.00608744, 0.0064421, 0.00648599, 0.00648167, 0.00647499", \
+            "0.00591437, 0.00625059, 0.00632073, 0.00633085, 0.00632609", \
+            "0.00585858, 0.00612728, 0.0062275, 0.00627203, 0.00627695", \
+            "0.00685828, 0.00688884, 0.00697586, 0.00704938, 0.00707232", \
+            "0.00879532, 0.00856113, 0.00860381, 0.00866334, 0.00868951" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0101453, 0.0105654, 0.0106658, 0.0107149, 0.0107302", \
-            "0.0100202, 0.0104232, 0.0105438, 0.0106047, 0.0106226", \
-            "0.0101331, 0.0104252, 0.0105772, 0.0106716, 0.0106998", \
-            "0.0115722, 0.0115345, 0.0116615, 0.0117827, 0.0118264", \
-            "0.0138342, 0.0134452, 0.0135061, 0.0136108, 0.0136569" \
+            "0.010434, 0.0107975, 0.0108634, 0.0108942, 0.0109045", \
+            "0.010269, 0.010626, 0.0107112, 0.0107465, 0.0107574", \
+            "0.0103434, 0.010608, 0.0107324, 0.0107962, 0.0108129", \
+            "0.011741, 0.0117026, 0.0118118, 0.0119076, 0.0119374", \
+            "0.0139621, 0.0136058, 0.0136549, 0.0137376, 0.0137715" \
           );
         }
       }
@@ -246,44 +246,44 @@ library (osc_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0771337, 0.145019, 0.259228, 0.576223, 0.906448", \
-            "0.106303, 0.174374, 0.288861, 0.605957, 0.93618", \
-            "0.167473, 0.23993, 0.354845, 0.672046, 1.00229", \
-            "0.281498, 0.375128, 0.491457, 0.809109, 1.13972", \
-            "0.371637, 0.48869, 0.611356, 0.930509, 1.26103" \
+            "0.0763276, 0.143946, 0.258366, 0.575554, 0.905834", \
+            "0.105971, 0.173812, 0.288429, 0.605688, 0.935977", \
+            "0.167546, 0.239299, 0.354148, 0.671449, 1.00176", \
+            "0.281621, 0.373829, 0.489992, 0.807395, 1.13784", \
+            "0.371748, 0.486993, 0.609418, 0.928302, 1.25866" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0203101, 0.105639, 0.270089, 0.730347, 1.20988", \
-            "0.0202779, 0.105543, 0.270128, 0.73035, 1.20989", \
-            "0.0268927, 0.107986, 0.270712, 0.730344, 1.20987", \
-            "0.0491587, 0.122305, 0.275324, 0.732519, 1.21126", \
-            "0.0684914, 0.145649, 0.28665, 0.736296, 1.21373" \
+            "0.0212683, 0.106879, 0.271362, 0.731573, 1.21111", \
+            "0.0212861, 0.10676, 0.27139, 0.731591, 1.21112", \
+            "0.0279049, 0.109014, 0.271856, 0.731603, 1.21114", \
+            "0.0511792, 0.123625, 0.276496, 0.733472, 1.21228", \
+            "0.0714772, 0.147483, 0.288193, 0.737437, 1.21473" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0905371, 0.151954, 0.244338, 0.497454, 0.760619", \
-            "0.11736, 0.179097, 0.27159, 0.524764, 0.787935", \
-            "0.181099, 0.24722, 0.341009, 0.594258, 0.857444", \
-            "0.289028, 0.37135, 0.466497, 0.720964, 0.985537", \
-            "0.359543, 0.4592, 0.559001, 0.81418, 1.0783" \
+            "0.0887127, 0.149707, 0.242315, 0.495589, 0.758814", \
+            "0.116198, 0.17751, 0.270194, 0.523545, 0.786776", \
+            "0.180409, 0.245354, 0.338969, 0.592381, 0.855632", \
+            "0.289732, 0.369953, 0.464661, 0.718737, 0.982963", \
+            "0.361284, 0.458153, 0.557223, 0.812028, 1.07592" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0217598, 0.0848607, 0.204902, 0.546134, 0.90219", \
-            "0.0218639, 0.0848312, 0.204925, 0.546161, 0.902236", \
-            "0.0289879, 0.0888405, 0.20668, 0.546309, 0.902336", \
-            "0.0502681, 0.102397, 0.212479, 0.55115, 0.906481", \
-            "0.0684591, 0.121538, 0.222558, 0.554402, 0.909282" \
+            "0.0228223, 0.0859194, 0.206153, 0.54738, 0.903443", \
+            "0.0228776, 0.0859123, 0.206126, 0.547408, 0.903475", \
+            "0.0299876, 0.0895613, 0.207633, 0.547543, 0.90356", \
+            "0.052135, 0.103217, 0.213378, 0.551678, 0.907006", \
+            "0.071054, 0.122541, 0.223575, 0.555351, 0.90994" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (osc_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.131389, 0.195393, 0.309525, 0.626925, 0.957348", \
-            "0.163044, 0.227449, 0.34155, 0.658963, 0.989401", \
-            "0.237534, 0.298598, 0.412467, 0.729684, 1.06008", \
-            "0.382068, 0.433153, 0.545191, 0.861259, 1.19133", \
-            "0.483008, 0.526787, 0.637286, 0.952729, 1.28252" \
+            "0.132887, 0.197134, 0.311188, 0.628367, 0.958698", \
+            "0.164864, 0.229563, 0.34361, 0.660797, 0.991131", \
+            "0.240016, 0.302035, 0.415966, 0.733076, 1.06339", \
+            "0.384632, 0.43826, 0.550827, 0.867189, 1.19737", \
+            "0.485453, 0.532846, 0.644294, 0.960128, 1.29005" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0216217, 0.106237, 0.270465, 0.730552, 1.21009", \
-            "0.0217194, 0.106327, 0.270507, 0.730604, 1.21011", \
-            "0.0223795, 0.106222, 0.270593, 0.73063, 1.21012", \
-            "0.0286787, 0.107526, 0.270617, 0.730191, 1.2099", \
-            "0.036272, 0.109542, 0.271522, 0.730347, 1.20959" \
+            "0.0225525, 0.107349, 0.271719, 0.731814, 1.21134", \
+            "0.022565, 0.107473, 0.271732, 0.731858, 1.21137", \
+            "0.0232192, 0.107653, 0.271897, 0.731887, 1.21139", \
+            "0.0288423, 0.108885, 0.272005, 0.731643, 1.21135", \
+            "0.0358773, 0.110454, 0.272766, 0.731728, 1.21106" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.1349, 0.18576, 0.276472, 0.528927, 0.79183", \
-            "0.164019, 0.215302, 0.30601, 0.558454, 0.821375", \
-            "0.241443, 0.29003, 0.380379, 0.632673, 0.895572", \
-            "0.40386, 0.443867, 0.532466, 0.783431, 1.04559", \
-            "0.528245, 0.561369, 0.649054, 0.899963, 1.16225" \
+            "0.136395, 0.187369, 0.277979, 0.530294, 0.793158", \
+            "0.165907, 0.217345, 0.307955, 0.560233, 0.8231", \
+            "0.24425, 0.293551, 0.383951, 0.636135, 0.898976", \
+            "0.407196, 0.449484, 0.538577, 0.789802, 1.05212", \
+            "0.531428, 0.568231, 0.65669, 0.907918, 1.17033" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0183779, 0.0803385, 0.201869, 0.543606, 0.899739", \
-            "0.0184334, 0.0805058, 0.201937, 0.543603, 0.899739", \
-            "0.0194088, 0.0804759, 0.201956, 0.543612, 0.899745", \
-            "0.0263121, 0.082676, 0.202043, 0.542536, 0.89887", \
-            "0.0332921, 0.0860235, 0.204014, 0.543786, 0.899167" \
+            "0.0190608, 0.0814591, 0.203001, 0.54463, 0.90079", \
+            "0.0190661, 0.0814559, 0.203025, 0.544628, 0.900806", \
+            "0.0200436, 0.0814859, 0.203053, 0.544643, 0.900812", \
+            "0.0264147, 0.0835353, 0.203249, 0.543944, 0.900218", \
+            "0.0330059, 0.086694, 0.205073, 0.544981, 0.900505" \
           );
         }
       }
@@ -348,44 +348,44 @@ library (osc_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0802846, 0.148687, 0.263469, 0.580905, 0.911295", \
-            "0.110603, 0.179496, 0.294288, 0.611796, 0.942199", \
-            "0.176849, 0.249013, 0.36401, 0.681599, 1.01203", \
-            "0.306936, 0.397803, 0.513783, 0.83136, 1.16186", \
-            "0.414046, 0.525281, 0.645675, 0.964014, 1.29448" \
+            "0.0822635, 0.150323, 0.265032, 0.582427, 0.912812", \
+            "0.112624, 0.181145, 0.29594, 0.613408, 0.943782", \
+            "0.179218, 0.250787, 0.36583, 0.683403, 1.01383", \
+            "0.30948, 0.398911, 0.514866, 0.832499, 1.16303", \
+            "0.416511, 0.525891, 0.646106, 0.964429, 1.29491" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0209919, 0.105981, 0.270446, 0.730587, 1.21011", \
-            "0.0210055, 0.106113, 0.270444, 0.73062, 1.21012", \
-            "0.0266808, 0.107713, 0.270831, 0.730666, 1.21015", \
-            "0.0472367, 0.120306, 0.274585, 0.732153, 1.21113", \
-            "0.064546, 0.13929, 0.283069, 0.735064, 1.21303" \
+            "0.0219324, 0.107301, 0.271727, 0.731875, 1.2114", \
+            "0.0219181, 0.107241, 0.271658, 0.731877, 1.21136", \
+            "0.0276352, 0.10906, 0.272143, 0.731937, 1.21143", \
+            "0.048953, 0.121524, 0.275975, 0.733582, 1.21251", \
+            "0.0671358, 0.14092, 0.284634, 0.736535, 1.21451" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.091152, 0.152728, 0.245273, 0.498509, 0.7617", \
-            "0.116782, 0.178731, 0.271325, 0.524592, 0.787799", \
-            "0.171818, 0.237593, 0.33089, 0.584229, 0.847458", \
-            "0.269901, 0.351764, 0.448045, 0.701977, 0.965503", \
-            "0.333959, 0.432435, 0.534481, 0.790718, 1.05454" \
+            "0.0934851, 0.154502, 0.247056, 0.500332, 0.763548", \
+            "0.118954, 0.180345, 0.272962, 0.52628, 0.7895", \
+            "0.174108, 0.23913, 0.332517, 0.58591, 0.849158", \
+            "0.273067, 0.353226, 0.449338, 0.703396, 0.967022", \
+            "0.337878, 0.434021, 0.535581, 0.791807, 1.05569" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0217937, 0.0848037, 0.204881, 0.546145, 0.9022", \
-            "0.021841, 0.0847973, 0.204903, 0.546152, 0.902224", \
-            "0.0268815, 0.0875851, 0.205935, 0.546275, 0.90232", \
-            "0.0447859, 0.101377, 0.212191, 0.548913, 0.90426", \
-            "0.0607532, 0.118946, 0.223084, 0.553923, 0.907532" \
+            "0.0228229, 0.0859557, 0.20617, 0.547378, 0.903418", \
+            "0.0228676, 0.0859942, 0.206181, 0.547389, 0.903474", \
+            "0.027978, 0.0888212, 0.207238, 0.547559, 0.903567", \
+            "0.0464701, 0.102345, 0.213522, 0.550468, 0.90576", \
+            "0.0630485, 0.119969, 0.22434, 0.555476, 0.909125" \
           );
         }
       }
@@ -399,44 +399,44 @@ library (osc_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.127285, 0.190682, 0.30455, 0.621531, 0.951772", \
-            "0.160381, 0.224237, 0.338144, 0.655135, 0.985376", \
-            "0.239369, 0.300626, 0.414256, 0.731175, 1.0614", \
-            "0.393053, 0.445501, 0.557755, 0.873947, 1.20397", \
-            "0.501872, 0.547902, 0.658801, 0.974401, 1.30425" \
+            "0.130768, 0.194525, 0.308455, 0.62547, 0.955717", \
+            "0.163609, 0.227852, 0.341784, 0.658803, 0.989054", \
+            "0.243311, 0.305335, 0.419102, 0.736069, 1.0663", \
+            "0.397736, 0.452341, 0.565064, 0.881353, 1.21137", \
+            "0.506752, 0.555916, 0.667604, 0.983454, 1.31333" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0212124, 0.105859, 0.270187, 0.730313, 1.20985", \
-            "0.0212561, 0.105782, 0.270164, 0.730346, 1.20987", \
-            "0.022233, 0.105952, 0.270207, 0.730325, 1.20986", \
-            "0.0290773, 0.107441, 0.270502, 0.730124, 1.20971", \
-            "0.0364945, 0.109139, 0.271292, 0.730325, 1.20964" \
+            "0.0221132, 0.107031, 0.271409, 0.731611, 1.21113", \
+            "0.0221406, 0.107091, 0.271444, 0.731608, 1.21112", \
+            "0.0230558, 0.107189, 0.271453, 0.731622, 1.21114", \
+            "0.0292066, 0.108419, 0.271711, 0.731327, 1.21093", \
+            "0.0360882, 0.110207, 0.272534, 0.731463, 1.2108" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.135804, 0.186635, 0.277179, 0.529449, 0.792289", \
-            "0.164301, 0.215537, 0.30609, 0.558353, 0.82121", \
-            "0.235571, 0.285372, 0.375753, 0.627948, 0.890788", \
-            "0.392415, 0.435435, 0.524706, 0.776356, 1.03906", \
-            "0.516898, 0.553867, 0.641922, 0.892871, 1.15539" \
+            "0.140405, 0.191484, 0.282118, 0.534391, 0.797235", \
+            "0.168437, 0.219908, 0.31053, 0.562833, 0.825695", \
+            "0.239963, 0.290233, 0.380747, 0.632988, 0.895838", \
+            "0.39791, 0.442671, 0.532295, 0.784033, 1.04672", \
+            "0.522741, 0.562678, 0.651364, 0.902531, 1.16507" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0183814, 0.0803916, 0.201883, 0.543542, 0.899645", \
-            "0.0183714, 0.0805038, 0.201935, 0.543519, 0.899703", \
-            "0.0191881, 0.0805553, 0.201928, 0.543596, 0.899718", \
-            "0.0245214, 0.0823426, 0.20235, 0.543555, 0.899709", \
-            "0.0307333, 0.0847224, 0.203159, 0.54371, 0.899719" \
+            "0.0190282, 0.0814522, 0.203005, 0.544577, 0.900736", \
+            "0.0190423, 0.0813446, 0.202962, 0.544655, 0.900783", \
+            "0.0198475, 0.0816829, 0.203081, 0.544635, 0.9008", \
+            "0.0248135, 0.0831923, 0.203378, 0.54458, 0.900734", \
+            "0.0306475, 0.085541, 0.204188, 0.544726, 0.900751" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (osc_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00375462, 0.00421698, 0.00426118, 0.00425807, 0.00425962", \
-            "0.00337563, 0.00376004, 0.0038616, 0.00388642, 0.00389039", \
-            "0.00330946, 0.00358153, 0.00373769, 0.00382877, 0.00384914", \
-            "0.00524615, 0.00517675, 0.00529571, 0.00543927, 0.00549469", \
-            "0.00917257, 0.00877169, 0.00881211, 0.00892964, 0.00899314" \
+            "0.00420392, 0.00470061, 0.00480248, 0.00484925, 0.00486633", \
+            "0.003925, 0.00435477, 0.00449103, 0.00456271, 0.00458514", \
+            "0.00391507, 0.004227, 0.00440244, 0.00452297, 0.00456168", \
+            "0.00583941, 0.00580465, 0.00594292, 0.00610605, 0.00617239", \
+            "0.00976284, 0.00939432, 0.00945192, 0.00958881, 0.00966185" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0124, 0.0127976, 0.0128698, 0.0129177, 0.0129414", \
-            "0.0121099, 0.0124645, 0.0125763, 0.0126401, 0.0126663", \
-            "0.0124164, 0.0126346, 0.0127962, 0.0129038, 0.0129395", \
-            "0.0152059, 0.01504, 0.0151611, 0.0153061, 0.0153612", \
-            "0.0194778, 0.0189329, 0.0189684, 0.0190927, 0.0191554" \
+            "0.0119799, 0.0124512, 0.0125873, 0.0126749, 0.0127086", \
+            "0.0117883, 0.0122107, 0.0123771, 0.0124851, 0.0125248", \
+            "0.0121635, 0.0124224, 0.0126174, 0.012768, 0.0128218", \
+            "0.0149803, 0.0148457, 0.0149846, 0.0151565, 0.015229", \
+            "0.0192584, 0.0187405, 0.0187902, 0.0189341, 0.0190096" \
           );
         }
       }
@@ -473,22 +473,22 @@ library (osc_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0103594, 0.0107567, 0.0108572, 0.0109282, 0.0109522", \
-            "0.0100739, 0.0104521, 0.0105758, 0.0106564, 0.0106839", \
-            "0.0100283, 0.0103115, 0.0104616, 0.0105597, 0.0105931", \
-            "0.0113659, 0.0113208, 0.0114447, 0.0115616, 0.0116035", \
-            "0.0136556, 0.0132413, 0.0132989, 0.0133988, 0.0134426" \
+            "0.00993885, 0.0103093, 0.0103791, 0.0104119, 0.010422", \
+            "0.00969557, 0.010047, 0.0101404, 0.010182, 0.0101938", \
+            "0.00967654, 0.00993286, 0.0100591, 0.0101269, 0.0101443", \
+            "0.010996, 0.0109528, 0.0110602, 0.0111542, 0.011184", \
+            "0.0132466, 0.0128711, 0.0129174, 0.0129972, 0.0130297" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00640417, 0.00682851, 0.00693975, 0.00699398, 0.00700775", \
-            "0.00619217, 0.00656656, 0.00669689, 0.0067703, 0.00678958", \
-            "0.00620216, 0.00646994, 0.00660825, 0.0067096, 0.00674131", \
-            "0.00757379, 0.00752521, 0.00762466, 0.00773061, 0.00777479", \
-            "0.00992903, 0.00952954, 0.00956961, 0.00965616, 0.00970074" \
+            "0.00663432, 0.00700523, 0.00707629, 0.00709946, 0.00710436", \
+            "0.00646218, 0.00679705, 0.00688459, 0.00692153, 0.00692926", \
+            "0.00651383, 0.00675119, 0.00685664, 0.0069205, 0.00693738", \
+            "0.0078725, 0.00782441, 0.00790413, 0.00798072, 0.00800914", \
+            "0.0101886, 0.00982171, 0.00984776, 0.00990973, 0.00994" \
           );
         }
       }
@@ -499,22 +499,22 @@ library (osc_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00493911, 0.0053427, 0.00545788, 0.00551578, 0.00553307", \
-            "0.00479747, 0.00516418, 0.00529716, 0.00537014, 0.00539131", \
-            "0.00485256, 0.00509363, 0.00525135, 0.00536507, 0.00540071", \
-            "0.00675928, 0.00666063, 0.0067619, 0.00689998, 0.00695951", \
-            "0.0105316, 0.0101226, 0.0101397, 0.0102406, 0.0103006" \
+            "0.00447235, 0.0048996, 0.0049999, 0.0050436, 0.0050562", \
+            "0.00429574, 0.00468282, 0.00480824, 0.00486814, 0.00488406", \
+            "0.00430709, 0.00457681, 0.00473916, 0.00484624, 0.00487701", \
+            "0.00614548, 0.00607659, 0.00619166, 0.00633722, 0.00639597", \
+            "0.00989689, 0.0095173, 0.00954744, 0.00966023, 0.00972355" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.011839, 0.0123006, 0.012448, 0.0125563, 0.0126035", \
-            "0.0117076, 0.0121322, 0.0122879, 0.0123981, 0.0124441", \
-            "0.0117913, 0.0120928, 0.0122772, 0.0124147, 0.0124677", \
-            "0.0139228, 0.0138708, 0.01402, 0.0141884, 0.0142588", \
-            "0.0177543, 0.0173795, 0.0174536, 0.0176032, 0.0176779" \
+            "0.0129937, 0.0134736, 0.0136151, 0.013718, 0.0137625", \
+            "0.0128291, 0.0132703, 0.0134245, 0.0135297, 0.0135736", \
+            "0.0128874, 0.0132106, 0.0134009, 0.0135374, 0.0135885", \
+            "0.0149927, 0.0149658, 0.0151249, 0.0152998, 0.015371", \
+            "0.0188129, 0.0184658, 0.0185503, 0.0187084, 0.0187856" \
           );
         }
       }
@@ -525,22 +525,22 @@ library (osc_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0101453, 0.0105654, 0.0106658, 0.0107149, 0.0107302", \
-            "0.0100202, 0.0104232, 0.0105438, 0.0106047, 0.0106226", \
-            "0.0101331, 0.0104252, 0.0105772, 0.0106716, 0.0106998", \
-            "0.0115722, 0.0115345, 0.0116615, 0.0117827, 0.0118264", \
-            "0.0138342, 0.0134452, 0.0135061, 0.0136108, 0.0136569" \
+            "0.010434, 0.0107975, 0.0108634, 0.0108942, 0.0109045", \
+            "0.010269, 0.010626, 0.0107112, 0.0107465, 0.0107574", \
+            "0.0103434, 0.010608, 0.0107324, 0.0107962, 0.0108129", \
+            "0.011741, 0.0117026, 0.0118118, 0.0119076, 0.0119374", \
+            "0.0139621, 0.0136058, 0.0136549, 0.0137376, 0.0137715" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00611386, 0.00651883, 0.00660375, 0.00662868, 0.00663001", \
-            "0.00598281, 0.0063686, 0.00647246, 0.00651307, 0.00651947", \
-            "0.00597298, 0.0062724, 0.00640067, 0.00647441, 0.00649182", \
-            "0.00701887, 0.00705577, 0.00716282, 0.00726156, 0.00729704", \
-            "0.00899718, 0.00874198, 0.00879933, 0.00888271, 0.00892058" \
+            "0.00608744, 0.0064421, 0.00648599, 0.00648167, 0.00647499", \
+            "0.00591437, 0.00625059, 0.00632073, 0.00633085, 0.00632609", \
+            "0.00585858, 0.00612728, 0.0062275, 0.00627203, 0.00627695", \
+            "0.00685828, 0.00688884, 0.00697586, 0.00704938, 0.00707232", \
+            "0.00879532, 0.00856113, 0.00860381, 0.00866334, 0.00868951" \
           );
         }
       }

@@ -34,11 +34,13 @@ two empty columns side by side in the other strip unless that strip has a series
 the same gates there (design review R20, X8).
 
 osc_pg_1 still uses Metal2, which no cell of sg13g2_stdcell does. Its last search (`make
-resolve` at 4bf224e, 231,431 CP-SAT units and 1,242 s on one core) took the Metal1 placements
-of 11 sites first. CP-SAT proved each of the 30 that the Metal1 pass takes in span order
-unroutable on Metal1 alone, and the second placement with Metal2 routed, the same layout as
-before. At 12 sites the sixth Metal1 placement routes on Metal1 alone, and the search keeps
-the narrower cell.
+resolve` at 2c6f41a, on the frame with gaps at the uncontacted pitch, 162,613 CP-SAT units and
+751 s on one core) took the Metal1 placements of 11 sites first. CP-SAT proved each of the 30
+that the Metal1 pass takes in span order unroutable on Metal1 alone, and the first placement
+with Metal2 routed, within its 60,000-unit limit but not to a proved optimum: 28.5 um of
+Metal1 and 16.2 um of Metal2, where the layout before had 34.7 um and 15.5 um. At 12 sites the
+seventh Metal1 placement routes on Metal1 alone, and the search keeps the narrower cell. Its
+layout has no gap at the uncontacted pitch.
 
 ## Views
 

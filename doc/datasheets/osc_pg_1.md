@@ -6,8 +6,8 @@ Generate and propagate of one adder bit. The cell computes G = A & B and P = A ^
 
 | Pin | Direction | Capacitance at typ_1p20V_25C (fF) | Capacitance at slow_1p08V_125C (fF) |
 |---|---|---|---|
-| A | input | 5.91 | 5.75 |
-| B | input | 4.77 | 4.57 |
+| A | input | 5.52 | 5.37 |
+| B | input | 6.10 | 5.90 |
 
 | Pin | Direction | Function | Largest load at typ_1p20V_25C (fF) | Largest load at slow_1p08V_125C (fF) |
 |---|---|---|---|---|
@@ -35,23 +35,23 @@ Delays are read from the Liberty tables at an input slew of 96.6 ps, with a load
 
 | Arc | Side inputs | Sense | Rise at 23.4 fF (ps) | Fall at 23.4 fF (ps) | Rise at 300 fF (ps) | Fall at 300 fF (ps) |
 |---|---|---|---|---|---|---|
-| A to G | B = 1 | positive unate | 192.8 | 167.5 | 955.9 | 776.2 |
-| B to G | A = 1 | positive unate | 192.7 | 170.8 | 955.8 | 779.7 |
-| A to P | B = 0 | positive unate | 174.4 | 179.1 | 936.2 | 787.9 |
-| A to P | B = 1 | negative unate | 227.4 | 215.3 | 989.4 | 821.4 |
-| B to P | A = 0 | positive unate | 179.5 | 178.7 | 942.2 | 787.8 |
-| B to P | A = 1 | negative unate | 224.2 | 215.5 | 985.4 | 821.2 |
+| A to G | B = 1 | positive unate | 192.6 | 167.1 | 955.4 | 775.8 |
+| B to G | A = 1 | positive unate | 194.8 | 172.3 | 957.3 | 780.8 |
+| A to P | B = 0 | positive unate | 173.8 | 177.5 | 936.0 | 786.8 |
+| A to P | B = 1 | negative unate | 229.6 | 217.3 | 991.1 | 823.1 |
+| B to P | A = 0 | positive unate | 181.1 | 180.3 | 943.8 | 789.5 |
+| B to P | A = 1 | negative unate | 227.9 | 219.9 | 989.1 | 825.7 |
 
 ### slow_1p08V_125C (1.08 V, 125 C)
 
 | Arc | Side inputs | Sense | Rise at 23.4 fF (ps) | Fall at 23.4 fF (ps) | Rise at 300 fF (ps) | Fall at 300 fF (ps) |
 |---|---|---|---|---|---|---|
-| A to G | B = 1 | positive unate | 289.0 | 246.5 | 1484.3 | 1263.6 |
-| B to G | A = 1 | positive unate | 291.7 | 251.2 | 1487.2 | 1268.6 |
-| A to P | B = 0 | positive unate | 261.8 | 268.4 | 1455.3 | 1286.2 |
-| A to P | B = 1 | negative unate | 340.9 | 330.0 | 1535.1 | 1343.6 |
-| B to P | A = 0 | positive unate | 269.3 | 271.1 | 1464.6 | 1289.4 |
-| B to P | A = 1 | negative unate | 333.8 | 332.8 | 1526.5 | 1345.7 |
+| A to G | B = 1 | positive unate | 289.1 | 246.0 | 1484.1 | 1263.0 |
+| B to G | A = 1 | positive unate | 296.2 | 253.7 | 1490.7 | 1270.5 |
+| A to P | B = 0 | positive unate | 260.5 | 265.6 | 1454.7 | 1284.1 |
+| A to P | B = 1 | negative unate | 344.2 | 333.7 | 1537.8 | 1346.8 |
+| B to P | A = 0 | positive unate | 271.9 | 273.8 | 1467.1 | 1292.2 |
+| B to P | A = 1 | negative unate | 339.8 | 341.0 | 1532.7 | 1354.1 |
 
 ## Energy
 
@@ -59,12 +59,12 @@ Internal energy of each output transition, at an input slew of 96.6 ps and a loa
 
 | Arc | Side inputs | Rise at typ_1p20V_25C (fJ) | Fall at typ_1p20V_25C (fJ) | Rise at slow_1p08V_125C (fJ) | Fall at slow_1p08V_125C (fJ) |
 |---|---|---|---|---|---|
-| A to G | B = 1 | 6.57 | 10.45 | 5.38 | 8.50 |
-| B to G | A = 1 | 6.37 | 10.42 | 5.21 | 8.37 |
-| A to P | B = 0 | 3.76 | 12.46 | 3.21 | 10.08 |
-| A to P | B = 1 | 10.45 | 6.57 | 8.50 | 5.38 |
-| B to P | A = 0 | 5.16 | 12.13 | 4.32 | 9.70 |
-| B to P | A = 1 | 10.42 | 6.37 | 8.37 | 5.21 |
+| A to G | B = 1 | 6.80 | 10.05 | 5.57 | 8.16 |
+| B to G | A = 1 | 6.25 | 10.63 | 5.15 | 8.55 |
+| A to P | B = 0 | 4.35 | 12.21 | 3.66 | 9.85 |
+| A to P | B = 1 | 10.05 | 6.80 | 8.16 | 5.57 |
+| B to P | A = 0 | 4.68 | 13.27 | 3.94 | 10.63 |
+| B to P | A = 1 | 10.63 | 6.25 | 8.55 | 5.15 |
 
 ## Leakage
 
@@ -82,12 +82,12 @@ Each arc is simulated in the FO4 bench beside the kit cell in the same arc. A ra
 
 | Arc | Kit cell | Corner | Rise (ps) | Kit rise (ps) | Rise ratio | Fall (ps) | Kit fall (ps) | Fall ratio |
 |---|---|---|---|---|---|---|---|---|
-| A to G, B = 1 | sg13g2_and2_1 | typ_1p20V_25C | 130.3 | 89.6 | 1.45 | 106.7 | 73.8 | 1.45 |
-| A to G, B = 1 | sg13g2_and2_1 | slow_1p08V_125C | 209.3 | 143.2 | 1.46 | 169.6 | 117.4 | 1.44 |
-| A to G, B = 1 | sg13g2_and2_1 | fast_1p32V_m40C | 87.1 | 59.9 | 1.45 | 70.1 | 48.8 | 1.44 |
-| A to P, B = 0 | sg13g2_xor2_1 | typ_1p20V_25C | 114.9 | 125.8 | 0.91 | 122.3 | 112.3 | 1.09 |
-| A to P, B = 0 | sg13g2_xor2_1 | slow_1p08V_125C | 185.2 | 197.5 | 0.94 | 194.2 | 179.3 | 1.08 |
-| A to P, B = 0 | sg13g2_xor2_1 | fast_1p32V_m40C | 75.8 | 82.2 | 0.92 | 79.5 | 72.8 | 1.09 |
+| A to G, B = 1 | sg13g2_and2_1 | typ_1p20V_25C | 128.7 | 89.6 | 1.44 | 105.4 | 73.8 | 1.43 |
+| A to G, B = 1 | sg13g2_and2_1 | slow_1p08V_125C | 207.3 | 143.2 | 1.45 | 167.8 | 117.4 | 1.43 |
+| A to G, B = 1 | sg13g2_and2_1 | fast_1p32V_m40C | 86.0 | 59.9 | 1.43 | 69.1 | 48.8 | 1.42 |
+| A to P, B = 0 | sg13g2_xor2_1 | typ_1p20V_25C | 112.8 | 125.8 | 0.90 | 119.1 | 112.3 | 1.06 |
+| A to P, B = 0 | sg13g2_xor2_1 | slow_1p08V_125C | 181.5 | 197.5 | 0.92 | 189.0 | 179.3 | 1.05 |
+| A to P, B = 0 | sg13g2_xor2_1 | fast_1p32V_m40C | 74.6 | 82.2 | 0.91 | 77.5 | 72.8 | 1.06 |
 
 The plain FO4 inverter of the same bench gives the scale.
 
