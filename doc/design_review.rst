@@ -757,10 +757,14 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        its bound is 27 sites, not 26, and 26 is answered at once. After this change (runs at
        the commit that added it, one core) dffr30 has a placement at 21 sites in 46.4 units and
        mfa28 at 16 in 0.5, but sdffr40 stays undecided at 27 to 30 sites after 60 units each
-       and has a placement at 31 in 14.0. The levers not yet built: NMOS and PMOS devices of
-       one gate net as one column pair, symmetry breaking among interchangeable devices (no
-       case here has any), Euler trails of each strip aligned as a first placement, and poly
-       jogs.
+       and has a placement at 31 in 14.0. A probe (not committed) of the Euler trails of each
+       strip as a first placement, with odd nets paired at random, trails in random order and
+       sense, and the two strips aligned by a shortest alignment that lets an NMOS and a PMOS
+       device share a column only on one gate net, found 30 columns (33 sites) for sdffr40,
+       22 (25) for dffr30 and 16 (17) for mfa28 after 4,000 tries, each wider than CP-SAT's
+       placement, and was dropped. The levers not yet built: NMOS and PMOS devices of one gate
+       net as one column pair, symmetry breaking among interchangeable devices (no case here
+       has any), and poly jogs.
      - ``both_strips_together_bound_the_width``,
        ``placement_alone_of_mfa28_and_dffr30_is_decided_within_its_count``, and
        ``the_40_device_placement_is_decided_within_its_count``, ignored in ``cargo test`` and
