@@ -572,6 +572,11 @@ impl Frame {
         self.slots[slot]
     }
 
+    /// The width-free part of this frame.
+    pub fn lattice(&self) -> Lattice {
+        Lattice { half_pitch: self.half_pitch, margin: self.edge, break_columns: self.break_columns, saving: self.saving }
+    }
+
     /// Gate columns that a placement model may use at this width: as many as fit when every
     /// one of `narrow` possible uncontacted gaps is taken.
     pub fn columns_with(&self, narrow: usize) -> usize {

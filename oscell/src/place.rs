@@ -120,7 +120,7 @@ pub fn crossings(problem: &Problem, placement: &Placement) -> Vec<usize> {
                 reach.push((at, at + 2));
             }
             for right in [false, true] {
-                if side_net(problem, placement, device, right) == net && (fet.source == net || fet.drain == net) {
+                if side_net(problem, placement, device, right) == net {
                     let position = if right { at + 2 } else { at };
                     reach.push((position, position));
                 }
@@ -136,19 +136,6 @@ pub fn crossings(problem: &Problem, placement: &Placement) -> Vec<usize> {
         }
     }
     count
-}
-
-/// The greater of the two strips' own width bounds, in nm (R20).
-pub fn strip_bound(problem: &Problem, frame: &Frame) -> i64 {
-    let mut width = 0;
-    for kind in [Kind::Nmos, Kind::Pmos] {
-        let count = problem.strip(kind).len();
-        if count > 0 {
-            let columns = count + (problem.trails(kind) - 1) * frame.break_columns;
-            width = width.max(2 * frame.edge + 2 * frame.half_pitch * columns as i64 - frame.saving * problem.merges(kind) as i64);
-        }
-    }
-    width
 }
 
 /// Placement constraints, the width bound of each strip and, if asked, the span objective and
@@ -179,6 +166,7 @@ pub fn write(problem: &Problem, frame: &Frame, site_width: i64, mirror: bool, sp
     // GAPS: a gap over a series node is uncontacted where each strip holds such a node there
     // or nothing, and it saves the difference of the pitches
     let mut narrow = Vec::new();
+    let mut gaps = BTreeSet::new();
     if frame.saving > 0 {
         for gap in 1..columns {
             let mut pairs = BTreeMap::new();
@@ -223,12 +211,13 @@ pub fn write(problem: &Problem, frame: &Frame, site_width: i64, mirror: bool, sp
             )
             .unwrap();
             narrow.push(format!("(ite n{gap} 1 0)"));
+            gaps.insert(gap);
         }
         // PAD ROOM: a gate column with narrow gaps on both sides takes its pad beside the gate
         // row, over a device of its own that leaves room for one
         for column in 1..columns.saturating_sub(1) {
             let (left, right) = (column, column + 1);
-            if !narrow.iter().any(|term| term == &format!("(ite n{left} 1 0)")) || !narrow.iter().any(|term| term == &format!("(ite n{right} 1 0)")) {
+            if !gaps.contains(&left) || !gaps.contains(&right) {
                 continue;
             }
             let roomy: Vec<String> = (0..fets.len()).filter(|&device| frame.side_pad_room(fets[device].kind, fets[device].width)).map(|device| format!("(= s{device} {column})")).collect();
@@ -245,26 +234,14 @@ pub fn write(problem: &Problem, frame: &Frame, site_width: i64, mirror: bool, sp
     .unwrap();
 
     // WIDTH BOUND: devices plus the fewest diffusion breaks, less a narrow gap for every series
-    // node that joins two devices and nothing else, per strip (R20)
+    // node that joins two devices and nothing else, per strip (R20), and both strips together
+    let lattice = frame.lattice();
     for kind in [Kind::Nmos, Kind::Pmos] {
-        let count = problem.strip(kind).len();
-        if count == 0 {
-            continue;
+        if !problem.strip(kind).is_empty() {
+            writeln!(out, "(assert (>= (* {site_width} width_sites) {}))  ; {kind:?}", problem.strip_width(kind, &lattice)).unwrap();
         }
-        let breaks = problem.trails(kind) - 1;
-        let merges = problem.merges(kind);
-        writeln!(
-            out,
-            "(assert (>= (* {site_width} width_sites) {}))  ; {kind:?}: {count} devices, {breaks} breaks, {merges} series nodes",
-            2 * lattice_margin + pitch * (count + breaks * frame.break_columns) as i64 - frame.saving * merges as i64
-        )
-        .unwrap();
     }
-    // both strips together, where that says more than either alone
-    let joint = problem.joint_bound(lattice_margin, frame.half_pitch, frame.saving, frame.break_columns);
-    if joint > strip_bound(problem, frame) {
-        writeln!(out, "(assert (>= (* {site_width} width_sites) {joint}))  ; both strips").unwrap();
-    }
+    writeln!(out, "(assert (>= (* {site_width} width_sites) {}))  ; both strips", problem.joint_bound(&lattice)).unwrap();
 
     // ABUTMENT RULES
     for kind in [Kind::Nmos, Kind::Pmos] {

@@ -156,19 +156,8 @@ pub fn rows(problem: &Problem, frame: &Frame, site_width: i64, metal1: bool) -> 
     model.at_most(Linear::default().plus(&Linear::var(last), pitch).plus(&narrow, -frame.saving), width - 2 * frame.edge);
 
     // WIDTH BOUND: devices plus the fewest diffusion breaks, less a narrow gap for every series
-    // node that joins two devices and nothing else, per strip (R20)
-    for kind in [Kind::Nmos, Kind::Pmos] {
-        let count = problem.strip(kind).len();
-        if count > 0 {
-            let breaks = problem.trails(kind) - 1;
-            let need = 2 * frame.edge + pitch * (count + breaks * frame.break_columns) as i64 - frame.saving * problem.merges(kind) as i64;
-            model.at_least(Linear::constant(width), need);
-        }
-    }
-    let joint = problem.joint_bound(frame.edge, frame.half_pitch, frame.saving, frame.break_columns);
-    if joint > crate::place::strip_bound(problem, frame) {
-        model.at_least(Linear::constant(width), joint);
-    }
+    // node that joins two devices and nothing else, per strip (R20), and both strips together
+    model.at_least(Linear::constant(width), problem.least_width(&frame.lattice()));
 
     // ABUTMENT RULES
     for kind in [Kind::Nmos, Kind::Pmos] {

@@ -2,6 +2,7 @@
 
 use std::collections::BTreeMap;
 
+use crate::frame::Lattice;
 use crate::netlist::{Direction, Kind, Subckt};
 
 #[derive(Clone, Debug)]
@@ -165,6 +166,27 @@ impl Problem {
         (0..self.nets.len()).filter(|&net| self.mergeable(net).map_or(false, |((device, _), _)| self.fets[device].kind == kind)).count()
     }
 
+    /// Columns of a strip's devices and its fewest breaks.
+    pub fn strip_columns(&self, kind: Kind, break_columns: usize) -> usize {
+        let count = self.strip(kind).len();
+        if count == 0 {
+            0
+        } else {
+            count + (self.trails(kind) - 1) * break_columns
+        }
+    }
+
+    /// Least width in nm of one strip: its devices and fewest breaks at the contacted pitch, less
+    /// a narrow gap for each series node that joins two devices and nothing else (R20).
+    pub fn strip_width(&self, kind: Kind, lattice: &Lattice) -> i64 {
+        lattice.width_for(self.strip_columns(kind, lattice.break_columns), self.merges(kind))
+    }
+
+    /// Least width in nm of the cell: the greater strip, and both strips together.
+    pub fn least_width(&self, lattice: &Lattice) -> i64 {
+        self.strip_width(Kind::Nmos, lattice).max(self.strip_width(Kind::Pmos, lattice)).max(self.joint_bound(lattice))
+    }
+
     /// Gate nets of the two devices of each series node of a strip, smaller first.
     pub fn merge_gates(&self, kind: Kind) -> Vec<(usize, usize)> {
         let mut found = Vec::new();
@@ -185,13 +207,9 @@ impl Problem {
     /// narrow gap that the other strip's series node makes over them; a narrow gap over series
     /// nodes of both strips needs nodes whose gates match column by column. The least over
     /// every split of the narrow gaps between these three kinds.
-    pub fn joint_bound(&self, edge: i64, half_pitch: i64, saving: i64, break_columns: usize) -> i64 {
-        let pitch = 2 * half_pitch;
-        let strip = |kind: Kind| {
-            let count = self.strip(kind).len();
-            let breaks = if count == 0 { 0 } else { self.trails(kind) - 1 };
-            (count + breaks * break_columns, self.merges(kind))
-        };
+    pub fn joint_bound(&self, lattice: &Lattice) -> i64 {
+        let (edge, pitch, saving) = (lattice.margin, 2 * lattice.half_pitch, lattice.saving);
+        let strip = |kind: Kind| (self.strip_columns(kind, lattice.break_columns), self.merges(kind));
         let ((nmos, nmos_merges), (pmos, pmos_merges)) = (strip(Kind::Nmos), strip(Kind::Pmos));
         let (nmos_gates, pmos_gates) = (self.merge_gates(Kind::Nmos), self.merge_gates(Kind::Pmos));
         let mut matched = 0;

@@ -6,7 +6,7 @@ use std::time::Instant;
 use serde::{Deserialize, Serialize};
 
 use crate::frame::{self, Frame};
-use crate::netlist::{self, Kind};
+use crate::netlist;
 use crate::place::{self, Placement};
 use crate::place_ilp;
 use crate::problem::Problem;
@@ -62,15 +62,7 @@ pub fn build_dir(root: &Path, cell: &str) -> PathBuf {
 /// fewest breaks at the contacted pitch, less a narrow gap for each series node (R20), and
 /// both strips together (`Problem::joint_bound`).
 pub fn lower_bound(setup: &Setup) -> i64 {
-    let lattice = frame::lattice(&setup.rules, setup.problem.length);
-    let mut width = setup.problem.joint_bound(lattice.margin, lattice.half_pitch, lattice.saving, lattice.break_columns);
-    for kind in [Kind::Nmos, Kind::Pmos] {
-        let count = setup.problem.strip(kind).len();
-        if count > 0 {
-            let columns = count + (setup.problem.trails(kind) - 1) * lattice.break_columns;
-            width = width.max(lattice.width_for(columns, setup.problem.merges(kind)));
-        }
-    }
+    let width = setup.problem.least_width(&frame::lattice(&setup.rules, setup.problem.length));
     (width + setup.template.site_width - 1) / setup.template.site_width
 }
 

@@ -1035,7 +1035,7 @@ fn both_strips_together_bound_the_width() {
     let crossed = solve::load(&root, "maj3i", "ihp-sg13g2").unwrap();
     let lattice = oscell::frame::lattice(&crossed.rules, crossed.problem.length);
     let pitch = 2 * lattice.half_pitch;
-    assert_eq!(crossed.problem.joint_bound(lattice.margin, lattice.half_pitch, lattice.saving, lattice.break_columns), 2 * lattice.margin + 5 * pitch);
+    assert_eq!(crossed.problem.joint_bound(&lattice), 2 * lattice.margin + 5 * pitch);
     assert_eq!(solve::lower_bound(&crossed), 7);
     let (answer, count) = solve::place_alone(&crossed, 6, Backend::Ilp, 10_000).unwrap();
     assert_eq!(answer, Answer::Unsat, "count {count}");
