@@ -4,9 +4,9 @@ CI budget
 CI must end within 60 minutes on two cores, and we plan for 50. ``make test`` prints the wall
 time of every step as ``time STEP: N s``, and ``.ci/run`` runs it with two jobs, so that two
 corners are characterised side by side. The figures below are from one run of ``.ci/run`` on
-a clean clone of commit 49eaf86, with an empty HOME and ``taskset -c 0,1``, while the other six
-cores of the machine were idle. It took 895 s in all and ended SIGNOFF OPEN, with only
-``routed`` open.
+a clean clone of commit cac8d41, with an empty HOME and ``taskset -c 0,1``, while four other
+cores of the machine ran ``make compare`` and one ran a search. It took 1,024 s in all and
+ended SIGNOFF OPEN, with only ``routed`` open.
 
 Steps
 -----
@@ -22,51 +22,50 @@ overlap and the column does not add up to the total.
      - Time (s)
      - Plan line
    * - cargo fetch
-     - 2
+     - 3
      - install and cargo build (4 min)
    * - cargo build
-     - 142
+     - 151
      - install and cargo build
    * - solve osc_pg_1 (replay and proof at 10 sites)
-     - 2
+     - 3
      - solve and prove all cells (10 min)
    * - extract osc_pg_1
-     - 3
+     - 4
      - extract and characterise (14 min)
    * - char osc_pg_1 typ_1p20V_25C
-     - 69
+     - 78
      - extract and characterise
    * - char osc_pg_1 slow_1p08V_125C
-     - 66
+     - 59
      - extract and characterise
    * - char osc_pg_1 fast_1p32V_m40C
-     - 75
+     - 44
      - extract and characterise
    * - FO4 bench, three corners
-     - 81
+     - 58
      - own tests and benches (4 min)
    * - FO4 lumped-load run, three corners
-     - 115
+     - 97
      - own tests and benches
    * - cargo test
-     - 276
+     - 295
      - own tests and benches
    * - pytest
-     - 12
+     - 15
      - own tests and benches
    * - back ends from scratch on inv, inv2 and aoi221 (``make backends``)
-     - 100
+     - 164
      - back-end comparison on small cells
    * - proofs, FO4 compare
      - 0
      - own tests and benches
    * - signoff run, cells, with its one fault build
-     - 139
+     - 198
      - signoff run, cells (7 min)
 
-The own tests, benches and the back-end comparison take about 6.5 minutes against their
-4-minute line. Most of it is the solver tests (243 s of the 276 s of cargo test), which run two
-at a time. The longest are osc_pg_1 at 13 sites with both back ends, where z3 needs about 205M
+The own tests, benches and the back-end comparison take about 7.5 minutes against their
+4-minute line. Most of it is the solver tests of cargo test, which run two at a time. The longest are osc_pg_1 at 13 sites with both back ends, where z3 needs about 205M
 counts (design review W4), the kit's placement of aoi221 routed with and without straps short
 of the rail, and the search-order tests, which search inv2 with one and three jobs and with a
 count of 8,000 units. ``make backends`` searches aoi221 from scratch once with each back end
@@ -95,17 +94,17 @@ for each input, output and sense.
      - 200
      - 200
      - 160,480
-     - 69.2
+     - 78.1
    * - slow_1p08V_125C
      - 200
      - 200
      - 160,480
-     - 66.0
+     - 58.4
    * - fast_1p32V_m40C
      - 200
      - 200
      - 160,480
-     - 75.3
+     - 44.4
 
 The count of time points is the same at every corner because the step windows and the
 maximum steps depend only on the grid. The time is that of a core shared with the FO4 benches.
@@ -114,15 +113,15 @@ Solver
 ------
 
 osc_pg_1 replays its recorded routing at 11 sites in one z3 query with an rlimit count of
-1,172,293, against a limit of four times that, and z3 answers unsat for placement alone at 10
-sites with a count of 2,069. The search itself, ``make resolve CELL=osc_pg_1``, is not part of
-CI: at 4bf224e it took 231,431 units of CP-SAT deterministic time (thousandths) and 1,242 s on
-one core (``cells/osc_pg_1/solve.txt``, and the ilp row of ``doc/studies/backends.rst``).
+1,174,684, against a limit of four times the recorded count, and z3 answers unsat for
+placement alone with the routing conditions at 10 sites with a count of 12,268. The search
+itself, ``make resolve CELL=osc_pg_1``, is not part of CI: at 2c6f41a it took 162,613 units of
+CP-SAT deterministic time (thousandths) and 751 s on one core (``cells/osc_pg_1/solve.txt``).
 
 Outlook
 -------
 
-osc_pg_1 uses 211 s of ngspice for its three corners, about 3.5 minutes of the 14-minute
+osc_pg_1 uses 181 s of ngspice for its three corners, about 3 minutes of the 14-minute
 characterisation line on two cores. The time grows with the number of edges. The cells of
 steps 3 and 4 have more side states for each arc, and the state check of design review T3
 runs every sensitising state over the whole grid, so their counts are known only once they

@@ -757,7 +757,8 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        its bound is 27 sites, not 26, and 26 is answered at once. After this change (runs at
        the commit that added it, one core) dffr30 has a placement at 21 sites in 46.4 units and
        mfa28 at 16 in 0.5, but sdffr40 stays undecided at 27 to 30 sites after 60 units each
-       and has a placement at 31 in 14.0. A probe (not committed) of the Euler trails of each
+       and has a placement at 31 in 14.0; one CP-SAT run on the model at 27 sites, stopped by
+       its 40-minute time-out, decided nothing either. A probe (not committed) of the Euler trails of each
        strip as a first placement, with odd nets paired at random, trails in random order and
        sense, and the two strips aligned by a shortest alignment that lets an NMOS and a PMOS
        device share a column only on one gate net, found 30 columns (33 sites) for sdffr40,
