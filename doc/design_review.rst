@@ -163,16 +163,20 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        rows (12), counted whether or not the frame at that width has lanes, because a layout
        one site narrower may use them. A gate reaches from the diffusion column on its left to
        the one on its right, where its pad may sit over its own poly; a shared diffusion region
-       is one terminal. Pad condition: a gate column with a narrow gap on each side has no pad
-       on the gate row that clears both neighbouring gates, so it needs a device of its own
-       narrow enough for a pad beside the gate row (0.56 um NMOS, 0.98 um PMOS). Poly jogs
+       is one terminal. Pad condition: no gate column has a narrow gap on each side, because
+       none of its pad positions, on the gate row or on the rows beside it, clears the poly of
+       both neighbouring gates by Gat.b (the pad's poly comes 0.095 um from each), and without
+       poly jogs its gate could not be reached. The frame of a placement narrows gaps from
+       the left under the same rule. A first form of this condition, which let a gate between
+       two narrow gaps take a pad beside the gate row over a narrow device, let the search at
+       2c6f41a offer such placements of mfa28 that the route model refused at once. Poly jogs
        are not built, so no jog track is counted. With 12 tracks the cut condition decides
        nothing on today's cells (osc_pg_1 has at most 3 nets across a cut); it is the frame
        that later, sharper counts (rows taken by straps of other nets) will use.
      - ``routing_conditions_hold_on_every_routed_layout``,
        ``one_more_net_across_a_cut_than_tracks_is_refused``,
        ``routing_conditions_refuse_a_placement_outside_the_cell`` and
-       ``a_gate_between_two_narrow_gaps_needs_room_for_a_side_pad`` in
+       ``a_gate_between_two_narrow_gaps_has_no_pad`` in
        ``oscell/tests/solver.rs``; the replay of every committed cell.
    * - R19
      - Third review. With a gate pitch that depends on the gap, a contacted gap taken from
@@ -732,16 +736,19 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        narrow, and searching both forms of every such gap would double the placements for each
        series node.
      - costs
-     - Every gap that may be narrow is drawn narrow: ``place::narrow_gaps`` reads them from
-       the placement, and the frame of that placement (``Frame::placed``) takes as many gate
+     - Every gap that may be narrow is drawn narrow, taken from the left, except that no gate
+       column gets a narrow gap on each side (R18): ``place::narrow_gaps`` reads them from the
+       placement, and the frame of that placement (``Frame::placed``) takes as many gate
        columns as then fit the width. The placement models let a gap be narrow only where it
-       may be, and a narrow gap that a model leaves unused only leaves room, so a placement
-       that fits its model fits its frame. A narrow gap leaves no room for a centred gate pad
+       may be and never two neighbouring gaps, and taking such gaps from the left narrows at
+       least as many as any choice that a model can make, so a placement that fits its model
+       fits its frame. A narrow gap leaves no room for a centred gate pad
        on either of its gates (the pad's poly would come 0.095 um from the other gate), so a
        layout that needs one there goes to the next width instead. The same rule decides
        every replay, so ``solve.txt`` records nothing more.
-     - ``a_narrow_gap_saves_a_site`` and ``a_pad_nearer_than_gat_b_to_another_gate_is_not_offered``
-       in ``oscell/tests/solver.rs``; ``frame:narrow_gaps`` in ``signoff/pending``.
+     - ``a_narrow_gap_saves_a_site``, ``a_pad_nearer_than_gat_b_to_another_gate_is_not_offered``
+       and ``a_gate_between_two_narrow_gaps_has_no_pad`` in ``oscell/tests/solver.rs``;
+       ``frame:narrow_gaps`` in ``signoff/pending``.
    * - X8
      - Placement alone was not decided near the lower bound at 30 and 40 devices. With
        ``oscell place`` (the ILP placement model without its span, with the first column used,

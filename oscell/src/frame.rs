@@ -134,9 +134,6 @@ pub struct Frame {
     pub narrow: Vec<usize>,
     /// x of every lattice slot: diffusion columns on even slots, gates on odd ones.
     pub slots: Vec<i64>,
-    /// Widest NMOS and PMOS device that leaves room for a gate pad on the row beside the gate
-    /// row, over its own strip; negative where there is no such row.
-    pub side_room: (i64, i64),
     pub rows: Vec<i64>,
     pub gate_row: usize,
     pub nmos_bottom: i64,
@@ -270,8 +267,7 @@ impl Frame {
 
     /// The frame of one placement: its uncontacted gaps narrowed, and as many columns as fit.
     pub fn placed(rules: &Rules, template: &Template, problem: &crate::problem::Problem, sites: i64, metal2: bool, placement: &crate::place::Placement) -> Result<Frame, String> {
-        let plain = Frame::with_gaps(rules, template, problem.length, sites, metal2, &[])?;
-        let narrow = crate::place::narrow_gaps(problem, placement, |kind, width| plain.side_pad_room(kind, width))?;
+        let narrow = crate::place::narrow_gaps(problem, placement)?;
         Frame::with_gaps(rules, template, problem.length, sites, metal2, &narrow)
     }
 
@@ -339,10 +335,6 @@ impl Frame {
         let gate_row = best.unwrap().1;
         let gate_y = rows[gate_row];
         let clear = (contact / 2 + rules.gate_contact_to_activ).max(pad_poly / 2 + rules.poly_to_activ);
-        let side_room = (
-            if gate_row >= 1 { rows[gate_row - 1] - clear - nmos_bottom } else { -1 },
-            if gate_row + 1 < rows.len() { pmos_top - (rows[gate_row + 1] + clear) } else { -1 },
-        );
         let nmos_top_max = nmos_limit.min(gate_y - clear);
         let pmos_bottom_min = pmos_limit.max(gate_y + clear);
         if nmos_top_max - nmos_bottom < 2 * rules.activ_over_contact + contact
@@ -549,7 +541,6 @@ impl Frame {
             saving: lattice.saving,
             narrow: narrow.to_vec(),
             slots,
-            side_room,
             rows,
             gate_row,
             nmos_bottom,
@@ -618,14 +609,6 @@ impl Frame {
             Kind::Pmos => self.pmos_strap,
         };
         run_extent(&self.rows, self.wire, strap, kind, low, high)
-    }
-
-    /// Whether a device of this kind and width leaves room for a pad beside the gate row.
-    pub fn side_pad_room(&self, kind: Kind, width: i64) -> bool {
-        match kind {
-            Kind::Nmos => width <= self.side_room.0,
-            Kind::Pmos => width <= self.side_room.1,
-        }
     }
 
     pub fn find(&self, element: Element) -> Option<usize> {

@@ -213,15 +213,9 @@ pub fn write(problem: &Problem, frame: &Frame, site_width: i64, mirror: bool, sp
             narrow.push(format!("(ite n{gap} 1 0)"));
             gaps.insert(gap);
         }
-        // PAD ROOM: a gate column with narrow gaps on both sides takes its pad beside the gate
-        // row, over a device of its own that leaves room for one
-        for column in 1..columns.saturating_sub(1) {
-            let (left, right) = (column, column + 1);
-            if !gaps.contains(&left) || !gaps.contains(&right) {
-                continue;
-            }
-            let roomy: Vec<String> = (0..fets.len()).filter(|&device| frame.side_pad_room(fets[device].kind, fets[device].width)).map(|device| format!("(= s{device} {column})")).collect();
-            writeln!(out, "(assert (=> (and n{left} n{right}) {}))", or(&roomy)).unwrap();
+        // PAD ROOM: no gate column between two narrow gaps, where no pad clears both neighbours
+        for gap in gaps.iter().filter(|&&gap| gaps.contains(&(gap + 1))) {
+            writeln!(out, "(assert (not (and n{gap} n{})))", gap + 1).unwrap();
         }
     }
     writeln!(
@@ -384,9 +378,9 @@ fn side_net(problem: &Problem, placement: &Placement, device: usize, right: bool
 
 /// Diffusion columns whose gap is uncontacted: a series node of two devices and nothing else
 /// in one strip, and in the other strip such a node or no diffusion at all; taken from the
-/// left, but never on both sides of a gate column whose devices leave no room for a pad
-/// beside the gate row, because no pad on the gate row clears both neighbouring gates.
-pub fn narrow_gaps(problem: &Problem, placement: &Placement, room: impl Fn(Kind, i64) -> bool) -> Result<Vec<usize>, String> {
+/// left, but never on both sides of a gate column, because no pad position of that gate,
+/// on the gate row or beside it, clears the poly of both neighbouring gates by Gat.b.
+pub fn narrow_gaps(problem: &Problem, placement: &Placement) -> Result<Vec<usize>, String> {
     let columns = placement.slot.iter().max().map_or(0, |&column| column + 1);
     let found = regions(problem, columns, placement)?;
     let pair = |region: &&Region| region.devices.len() == 2 && !region.contacted;
@@ -395,9 +389,7 @@ pub fn narrow_gaps(problem: &Problem, placement: &Placement, room: impl Fn(Kind,
         let at = |kind: Kind| found.iter().find(|region| region.kind == kind && region.column == column);
         let (nmos, pmos) = (at(Kind::Nmos), at(Kind::Pmos));
         if (nmos.as_ref().map_or(false, pair) || pmos.as_ref().map_or(false, pair)) && nmos.as_ref().map_or(true, pair) && pmos.as_ref().map_or(true, pair) {
-            let boxed = narrow.last() == Some(&(column - 1))
-                && !problem.fets.iter().enumerate().any(|(device, fet)| placement.slot[device] == column - 1 && room(fet.kind, fet.width));
-            if !boxed {
+            if narrow.last() != Some(&(column - 1)) {
                 narrow.push(column);
             }
         }

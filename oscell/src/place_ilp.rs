@@ -137,20 +137,12 @@ pub fn rows(problem: &Problem, frame: &Frame, site_width: i64, metal1: bool) -> 
             narrow.add(&Linear::var(gap_narrow), 1);
             gap_vars.push((gap, gap_narrow));
         }
-        // PAD ROOM: a gate column with narrow gaps on both sides takes its pad beside the gate
-        // row, over a device of its own that leaves room for one
+        // PAD ROOM: no gate column between two narrow gaps, where no pad clears both neighbours
         for pair in gap_vars.windows(2) {
             let ((left, left_var), (right, right_var)) = (pair[0], pair[1]);
-            if right != left + 1 {
-                continue;
+            if right == left + 1 {
+                model.at_most(Linear::var(left_var).plus(&Linear::var(right_var), 1), 1);
             }
-            let mut both = Linear::var(left_var).plus(&Linear::var(right_var), 1);
-            for device in 0..fets.len() {
-                if frame.side_pad_room(fets[device].kind, fets[device].width) {
-                    both.add(&Linear::var(at[device][left]), -1);
-                }
-            }
-            model.at_most(both, 1);
         }
     }
     model.at_most(Linear::default().plus(&Linear::var(last), pitch).plus(&narrow, -frame.saving), width - 2 * frame.edge);

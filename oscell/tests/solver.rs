@@ -806,7 +806,7 @@ fn an_uncontacted_gap_needs_a_node_of_two_devices_alone() {
     std::fs::write(&path, text).unwrap();
     let setup = solve::load(&root, "maj3i", "ihp-sg13g2").unwrap();
     let record = solve::read_record(&root, "maj3i").unwrap().unwrap();
-    assert_eq!(oscell::place::narrow_gaps(&setup.problem, &record.placement, |_, _| true).unwrap(), Vec::<usize>::new());
+    assert_eq!(oscell::place::narrow_gaps(&setup.problem, &record.placement).unwrap(), Vec::<usize>::new());
     let error = solve::build(&setup, None).err().expect("a replay through a contacted gap at 6 sites");
     assert!(error.contains("stale"), "{error}");
     assert_eq!(solve::placeable(&setup, 6, 4_000_000).unwrap().0, Answer::Unsat);
@@ -883,32 +883,33 @@ fn the_strip_bound_keeps_osc_pg_1_at_eleven_sites() {
 }
 
 #[test]
-fn a_gate_between_two_narrow_gaps_needs_room_for_a_side_pad() {
-    // the stack A-B-C in both strips: B between two narrow gaps has no pad on the gate row, so
-    // devices of the kit's widths keep the second gap contacted, and narrow ones take both
+fn a_gate_between_two_narrow_gaps_has_no_pad() {
+    // the stack A-B-C in both strips: B between two narrow gaps would find no pad position, on
+    // the gate row or beside it, that clears the poly of A and C by Gat.b, so only the first
+    // gap is narrowed, whatever the device widths
     let placement = oscell::place::Placement { slot: vec![0, 1, 2, 0, 1, 2], flip: vec![true; 6] };
-    let (_, kit) = {
-        let root = scratch("stack3-kit", "stack3.cdl");
+    for (name, nmos, pmos) in [("stack3-kit", "740.00n", "1.12u"), ("stack3-narrow", "420.00n", "640.00n")] {
+        let root = scratch(name, "stack3.cdl");
+        let path = root.join("cells/stack3/stack3.cdl");
+        let text = std::fs::read_to_string(&path).unwrap().replace("w=740.00n", &format!("w={nmos}")).replace("w=1.12u", &format!("w={pmos}"));
+        std::fs::write(&path, text).unwrap();
         let setup = solve::load(&root, "stack3", "ihp-sg13g2").unwrap();
-        (root, setup)
-    };
-    let frame = Frame::new(&kit.rules, &kit.template, kit.problem.length, 4, false).unwrap();
-    // the widths at which the route model stops offering a pad beside the gate row
-    assert_eq!(frame.side_room, (560, 980));
-    let placed = Frame::placed(&kit.rules, &kit.template, &kit.problem, 4, false, &placement).unwrap();
-    assert_eq!(placed.narrow, vec![1]);
-    let root = scratch("stack3-narrow", "stack3.cdl");
-    let path = root.join("cells/stack3/stack3.cdl");
-    let text = std::fs::read_to_string(&path).unwrap().replace("w=740.00n", "w=560.00n").replace("w=1.12u", "w=985.00n");
-    std::fs::write(&path, text).unwrap();
-    let nmos_only = solve::load(&root, "stack3", "ihp-sg13g2").unwrap();
-    let placed = Frame::placed(&nmos_only.rules, &nmos_only.template, &nmos_only.problem, 4, false, &placement).unwrap();
-    assert_eq!(placed.narrow, vec![1, 2]);
-    let text = std::fs::read_to_string(&path).unwrap().replace("w=560.00n", "w=565.00n");
-    std::fs::write(&path, text).unwrap();
-    let neither = solve::load(&root, "stack3", "ihp-sg13g2").unwrap();
-    let placed = Frame::placed(&neither.rules, &neither.template, &neither.problem, 4, false, &placement).unwrap();
-    assert_eq!(placed.narrow, vec![1]);
+        let placed = Frame::placed(&setup.rules, &setup.template, &setup.problem, 4, false, &placement).unwrap();
+        assert_eq!(placed.narrow, vec![1], "{name}");
+        let both = Frame::with_gaps(&setup.rules, &setup.template, setup.problem.length, 4, false, &[1, 2]).unwrap();
+        let model = oscell::route::model(&setup.problem, &both, &setup.rules, &placement).unwrap();
+        let pads: Vec<String> = both
+            .items
+            .iter()
+            .enumerate()
+            .filter(|(element, item)| matches!(item.element, Element::Pad { column: 1, .. }) && !model.candidates[*element].is_empty())
+            .map(|(_, item)| item.element.to_string())
+            .collect();
+        assert!(pads.is_empty(), "{name}: {pads:?}");
+        let beside = oscell::route::model(&setup.problem, &placed, &setup.rules, &placement).unwrap();
+        let offered = placed.items.iter().enumerate().any(|(element, item)| matches!(item.element, Element::Pad { column: 1, .. }) && !beside.candidates[element].is_empty());
+        assert!(offered, "{name}: no pad for B beside one narrow gap");
+    }
 }
 
 // ROUTING CONDITIONS OF THE PROOF

@@ -105,8 +105,8 @@ kinds still reads it. It then asks a
 fresh z3 process whether any placement fits one site less, which is the width proof. That
 query also holds the routing conditions that every layout meets: at no cut between two
 columns do more signal nets have terminals on both sides than the 12 tracks that cross it (a
-Metal1 wire and a Metal2 span on each row), and a gate between two narrow gaps has a device
-narrow enough for a pad beside the gate row. Every replay checks these conditions on the
+Metal1 wire and a Metal2 span on each row), and no gate sits between two narrow gaps,
+where none of its pad positions would clear both neighbouring gates. Every replay checks these conditions on the
 recorded placement too, and fails if they refuse it (design review R18). `oscell place NAME
 --sites N [--backend ilp|smt]` asks placement alone at one width.
 
