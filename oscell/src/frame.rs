@@ -36,6 +36,15 @@ pub enum Element {
     Span { lane: usize, row: usize },
     /// Room for the block router's via on a pin; never drawn.
     Access { track: usize, row: usize, upright: bool },
+    /// Poly along the jog track of a strip between lattice slots s and s+1.
+    Jog { kind: Kind, slot: usize },
+    /// Poly from the NMOS jog track to the PMOS one on a lattice slot.
+    Step { slot: usize },
+    /// Where the gate line of a column meets the jog track of a strip.
+    Rise { column: usize, kind: Kind },
+    /// Gate contact on a lattice slot that lands on the jog tracks: on the row beside the gate
+    /// row with poly up to its own strip's track (-1, 1), or on the gate row across both (0).
+    JogPad { slot: usize, level: i8 },
 }
 
 impl std::fmt::Display for Element {
@@ -55,6 +64,10 @@ impl std::fmt::Display for Element {
             Element::Jumper { lane, row } => write!(f, "jumper {lane} {row}"),
             Element::Span { lane, row } => write!(f, "span {lane} {row}"),
             Element::Access { track, row, upright } => write!(f, "access {track} {row} {}", if upright { "upright" } else { "flat" }),
+            Element::Jog { kind, slot } => write!(f, "jog {} {slot}", strip(kind)),
+            Element::Step { slot } => write!(f, "step {slot}"),
+            Element::Rise { column, kind } => write!(f, "rise {column} {}", strip(kind)),
+            Element::JogPad { slot, level } => write!(f, "jogpad {slot} {level}"),
         }
     }
 }
@@ -91,6 +104,10 @@ impl std::str::FromStr for Element {
                 };
                 (Element::Access { track: index(1)?, row: index(2)?, upright }, 4)
             }
+            Some("jog") => (Element::Jog { kind: strip(1)?, slot: index(2)? }, 3),
+            Some("step") => (Element::Step { slot: index(1)? }, 2),
+            Some("rise") => (Element::Rise { column: index(1)?, kind: strip(2)? }, 3),
+            Some("jogpad") => (Element::JogPad { slot: index(1)?, level: offset(2)? }, 3),
             _ => return Err(bad()),
         };
         if words.len() != length {
@@ -137,6 +154,10 @@ pub struct Frame {
     /// Widest NMOS and PMOS device that leaves room for a gate pad on the row beside the gate
     /// row, over its own strip; negative where there is no such row.
     pub side_room: (i64, i64),
+    /// Centre of the NMOS and PMOS jog tracks in the middle band.
+    pub jog_y: (i64, i64),
+    /// Widest NMOS and PMOS device whose gate may end on its own jog track, end cap included.
+    pub split_room: (i64, i64),
     pub rows: Vec<i64>,
     pub gate_row: usize,
     pub nmos_bottom: i64,
@@ -537,6 +558,71 @@ impl Frame {
             }
         }
 
+        // JOGS: a poly track over each strip, Gat.b apart about the gate row, for the gates of
+        // split columns. They come after every older element for the same reason.
+        let half_length = length / 2;
+        let jog_offset = up((length + rules.poly_space + 1) / 2, grid);
+        let jog_y = (gate_y - jog_offset, gate_y + jog_offset);
+        let split_room = (jog_y.0 + half_length - rules.poly_endcap - nmos_bottom, pmos_top - (jog_y.1 - half_length + rules.poly_endcap));
+        let poly_edge = (rules.poly_space + 1) / 2;
+        let metal_edge = (rules.metal1_space + 1) / 2;
+        let inside = |shapes: &[(Layer, Rect)]| {
+            shapes.iter().all(|(layer, rect)| {
+                let edge = if *layer == Layer::Metal1 { metal_edge } else { poly_edge };
+                rect.x0 >= edge && rect.x1 <= width - edge
+            })
+        };
+        if columns > 0 {
+            for (kind, y) in [(Kind::Nmos, jog_y.0), (Kind::Pmos, jog_y.1)] {
+                for slot in 0..slot_count - 1 {
+                    let rect = Rect::new(slot_x(slot) - half_length, y - half_length, slot_x(slot + 1) + half_length, y + half_length);
+                    let shapes = vec![(Layer::Poly, rect)];
+                    if inside(&shapes) {
+                        push(&mut items, Element::Jog { kind, slot }, shapes, slot_x(slot + 1) - slot_x(slot), false);
+                    }
+                }
+            }
+            for slot in 0..slot_count {
+                let x = slot_x(slot);
+                let shapes = vec![(Layer::Poly, Rect::new(x - half_length, jog_y.0 - half_length, x + half_length, jog_y.1 + half_length))];
+                if inside(&shapes) {
+                    push(&mut items, Element::Step { slot }, shapes, jog_y.1 - jog_y.0, false);
+                }
+            }
+            for column in 0..columns {
+                let x = slot_x(2 * column + 1);
+                for (kind, y) in [(Kind::Nmos, jog_y.0), (Kind::Pmos, jog_y.1)] {
+                    let shapes = vec![(Layer::Poly, Rect::new(x - half_length, y - half_length, x + half_length, y + half_length))];
+                    push(&mut items, Element::Rise { column, kind }, shapes, length, false);
+                }
+            }
+            for slot in 0..slot_count {
+                let x = slot_x(slot);
+                for level in [-1i8, 0, 1] {
+                    let row = gate_row as i64 + level as i64;
+                    if row < 0 || row as usize >= rows.len() {
+                        continue;
+                    }
+                    let y = rows[row as usize];
+                    let reach = match level {
+                        -1 => Rect::new(x - half_length, y, x + half_length, jog_y.0 + half_length),
+                        1 => Rect::new(x - half_length, jog_y.1 - half_length, x + half_length, y),
+                        _ => Rect::new(x - half_length, jog_y.0 - half_length, x + half_length, jog_y.1 + half_length),
+                    };
+                    let metal = Rect::centred(x, y, pad_x, pad_y);
+                    let shapes = vec![
+                        (Layer::Metal1, metal),
+                        (Layer::Poly, Rect::centred(x, y, pad_poly, pad_poly).union(&reach)),
+                        (Layer::Cont, Rect::centred(x, y, contact, contact)),
+                    ];
+                    if inside(&shapes) {
+                        // a contact to poly costs as much wire as its pad is wide
+                        push(&mut items, Element::JogPad { slot, level }, shapes, pad_x, metal.area() >= rules.metal1_area);
+                    }
+                }
+            }
+        }
+
         Ok(Frame {
             sites,
             width,
@@ -550,6 +636,8 @@ impl Frame {
             narrow: narrow.to_vec(),
             slots,
             side_room,
+            jog_y,
+            split_room,
             rows,
             gate_row,
             nmos_bottom,
@@ -625,6 +713,15 @@ impl Frame {
         match kind {
             Kind::Nmos => width <= self.side_room.0,
             Kind::Pmos => width <= self.side_room.1,
+        }
+    }
+
+    /// Whether a device of this kind and width may share its column with a device of another
+    /// gate net, its gate ending on its own jog track.
+    pub fn split_fits(&self, kind: Kind, width: i64) -> bool {
+        match kind {
+            Kind::Nmos => width <= self.split_room.0,
+            Kind::Pmos => width <= self.split_room.1,
         }
     }
 

@@ -158,6 +158,43 @@ pub fn build(problem: &Problem, rules: &Rules, template: &Template, frame: &Fram
         }
     }
 
+    // SPLIT COLUMNS: each gate on a pad beside the gate row or on its rise to a jog track
+    for (&column, pair) in &place::splits(problem, placement) {
+        for &gate in pair {
+            let reached = frame.items.iter().enumerate().any(|(element, item)| {
+                matches!(item.element, Element::Pad { column: at, .. } | Element::Rise { column: at, .. } if at == column) && solution.nets[element] == gate + 1
+            });
+            if !reached {
+                return Err(format!("gate {} of split column {column} has neither pad nor jog", problem.nets[gate]));
+            }
+        }
+        for (element, item) in frame.items.iter().enumerate() {
+            if matches!(item.element, Element::Pad { column: at, .. } if at == column) && solution.nets[element] > 0 {
+                for (layer, rect) in &item.shapes {
+                    match layer {
+                        Layer::Poly => cell.add(Mask::GatPoly, *rect),
+                        Layer::Cont => cell.add(Mask::Cont, *rect),
+                        _ => {}
+                    }
+                }
+            }
+        }
+    }
+
+    // JOGS
+    for (element, item) in frame.items.iter().enumerate() {
+        if solution.nets[element] == 0 || !matches!(item.element, Element::Jog { .. } | Element::Step { .. } | Element::Rise { .. } | Element::JogPad { .. }) {
+            continue;
+        }
+        for (layer, rect) in &item.shapes {
+            match layer {
+                Layer::Poly => cell.add(Mask::GatPoly, *rect),
+                Layer::Cont => cell.add(Mask::Cont, *rect),
+                _ => {}
+            }
+        }
+    }
+
     // DIFFUSION CONTACTS, within the strap that was chosen
     for region in regions.iter().filter(|region| region.contacted) {
         let (kind, column) = (region.kind, region.column);

@@ -81,9 +81,9 @@ fn terminal_reach(problem: &Problem) -> Vec<(usize, Vec<(String, String)>)> {
 
 /// Tracks that cross a vertical cut between two lattice slots: one on each Metal1 row and one on
 /// each row's Metal2 span, whether or not this frame has lanes, because a layout one site
-/// narrower may use them (R18).
+/// narrower may use them (R18), and the two poly jog tracks, which a split column may use.
 pub fn crossing_tracks(frame: &Frame) -> usize {
-    2 * frame.rows.len()
+    2 * frame.rows.len() + 2
 }
 
 /// CUT CONDITION: at no cut between two lattice slots do more signal nets have terminals on
@@ -269,9 +269,11 @@ pub fn write(problem: &Problem, frame: &Frame, site_width: i64, mirror: bool, sp
             }
         }
     }
+    // SPLIT COLUMNS: devices of two gate nets share a column where both gates can end on
+    // their own jog tracks
     for &nmos in &problem.strip(Kind::Nmos) {
         for &pmos in &problem.strip(Kind::Pmos) {
-            if fets[nmos].gate != fets[pmos].gate {
+            if fets[nmos].gate != fets[pmos].gate && !splittable(problem, frame, nmos, pmos) {
                 writeln!(out, "(assert (not (= s{nmos} s{pmos})))").unwrap();
             }
         }
@@ -439,17 +441,36 @@ pub fn regions(problem: &Problem, columns: usize, placement: &Placement) -> Resu
     Ok(found)
 }
 
-/// Gate net of every used gate column.
+/// Whether an NMOS and a PMOS device of different gate nets may share a column.
+pub fn splittable(problem: &Problem, frame: &Frame, nmos: usize, pmos: usize) -> bool {
+    frame.split_fits(Kind::Nmos, problem.fets[nmos].width) && frame.split_fits(Kind::Pmos, problem.fets[pmos].width)
+}
+
+/// Gate net of every used gate column whose devices share one.
 pub fn gates(problem: &Problem, placement: &Placement) -> Result<BTreeMap<usize, usize>, String> {
+    let split = splits(problem, placement);
     let mut found = BTreeMap::new();
     for (device, fet) in problem.fets.iter().enumerate() {
-        if let Some(previous) = found.insert(placement.slot[device], fet.gate) {
-            if previous != fet.gate {
-                return Err(format!("column {} has two gate nets", placement.slot[device]));
-            }
+        if !split.contains_key(&placement.slot[device]) {
+            found.insert(placement.slot[device], fet.gate);
         }
     }
     Ok(found)
+}
+
+/// Gate nets of the NMOS and the PMOS device of every split column.
+pub fn splits(problem: &Problem, placement: &Placement) -> BTreeMap<usize, [usize; 2]> {
+    let mut at: BTreeMap<usize, [Option<usize>; 2]> = BTreeMap::new();
+    for (device, fet) in problem.fets.iter().enumerate() {
+        let index = if fet.kind == Kind::Nmos { 0 } else { 1 };
+        at.entry(placement.slot[device]).or_default()[index] = Some(fet.gate);
+    }
+    at.into_iter()
+        .filter_map(|(column, gates)| match gates {
+            [Some(nmos), Some(pmos)] if nmos != pmos => Some((column, [nmos, pmos])),
+            _ => None,
+        })
+        .collect()
 }
 
 /// Activ of every placed device, by device: the channel with the diffusion on both sides, which
@@ -485,17 +506,20 @@ pub fn device_activ(problem: &Problem, rules: &Rules, frame: &Frame, placement: 
     found
 }
 
-/// Gate poly of every placed device, from its end cap past the diffusion to the gate row.
+/// Gate poly of every placed device, from its end cap past the diffusion to the gate row, or in
+/// a split column to the far side of its own strip's jog track.
 pub fn gate_poly(problem: &Problem, rules: &Rules, frame: &Frame, placement: &Placement) -> BTreeMap<usize, Rect> {
     let gate_y = frame.rows[frame.gate_row];
     let half_length = problem.length / 2;
+    let split = splits(problem, placement);
     let mut found = BTreeMap::new();
     for (device, fet) in problem.fets.iter().enumerate() {
         let x = frame.gate_x(placement.slot[device]);
         let (bottom, top) = frame.diffusion(fet.kind, fet.width);
+        let split = split.contains_key(&placement.slot[device]);
         let (bottom, top) = match fet.kind {
-            Kind::Nmos => (bottom - rules.poly_endcap, gate_y),
-            Kind::Pmos => (gate_y, top + rules.poly_endcap),
+            Kind::Nmos => (bottom - rules.poly_endcap, if split { frame.jog_y.0 + half_length } else { gate_y }),
+            Kind::Pmos => (if split { frame.jog_y.1 - half_length } else { gate_y }, top + rules.poly_endcap),
         };
         found.insert(device, Rect::new(x - half_length, bottom, x + half_length, top));
     }

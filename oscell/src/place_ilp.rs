@@ -208,9 +208,10 @@ pub fn rows(problem: &Problem, frame: &Frame, site_width: i64, metal1: bool) -> 
             }
         }
     }
+    // SPLIT COLUMNS where both gates can end on their own jog tracks
     for &nmos in &problem.strip(Kind::Nmos) {
         for &pmos in &problem.strip(Kind::Pmos) {
-            if fets[nmos].gate != fets[pmos].gate {
+            if fets[nmos].gate != fets[pmos].gate && !crate::place::splittable(problem, frame, nmos, pmos) {
                 for column in 0..columns {
                     model.at_most(Linear::var(at[nmos][column]).plus(&Linear::var(at[pmos][column]), 1), 1);
                 }

@@ -187,39 +187,16 @@ impl Problem {
         self.strip_width(Kind::Nmos, lattice).max(self.strip_width(Kind::Pmos, lattice)).max(self.joint_bound(lattice))
     }
 
-    /// Gate nets of the two devices of each series node of a strip, smaller first.
-    pub fn merge_gates(&self, kind: Kind) -> Vec<(usize, usize)> {
-        let mut found = Vec::new();
-        for net in 0..self.nets.len() {
-            if let Some(((a, _), (b, _))) = self.mergeable(net) {
-                if self.fets[a].kind == kind {
-                    let (x, y) = (self.fets[a].gate, self.fets[b].gate);
-                    found.push((x.min(y), x.max(y)));
-                }
-            }
-        }
-        found.sort();
-        found
-    }
-
     /// Least width in nm of both strips together. Over the used columns, each strip's empty
     /// columns number at least its breaks (times the break's columns) and one more for each
-    /// narrow gap that the other strip's series node makes over them; a narrow gap over series
-    /// nodes of both strips needs nodes whose gates match column by column. The least over
-    /// every split of the narrow gaps between these three kinds.
+    /// narrow gap that the other strip's series node makes over them; a narrow gap may serve a
+    /// series node of each strip, whatever their gates, because split columns join devices of
+    /// two gate nets. The least over every split of the narrow gaps between these three kinds.
     pub fn joint_bound(&self, lattice: &Lattice) -> i64 {
         let (edge, pitch, saving) = (lattice.margin, 2 * lattice.half_pitch, lattice.saving);
         let strip = |kind: Kind| (self.strip_columns(kind, lattice.break_columns), self.merges(kind));
         let ((nmos, nmos_merges), (pmos, pmos_merges)) = (strip(Kind::Nmos), strip(Kind::Pmos));
-        let (nmos_gates, pmos_gates) = (self.merge_gates(Kind::Nmos), self.merge_gates(Kind::Pmos));
-        let mut matched = 0;
-        let mut rest = pmos_gates.clone();
-        for pair in &nmos_gates {
-            if let Some(at) = rest.iter().position(|other| other == pair) {
-                rest.remove(at);
-                matched += 1;
-            }
-        }
+        let matched = nmos_merges.min(pmos_merges);
         let mut least = i64::MAX;
         for both in 0..=matched {
             for over_nmos in 0..=pmos_merges - both {

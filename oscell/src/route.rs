@@ -82,6 +82,10 @@ pub fn model(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
     let count = items.len();
     let regions = place::regions(problem, frame.columns, placement)?;
     let gates = place::gates(problem, placement)?;
+    let splits = place::splits(problem, placement);
+    let jog_nets: BTreeSet<usize> = splits.values().flatten().copied().collect();
+    let used_columns: BTreeSet<usize> = placement.slot.iter().copied().collect();
+    let holds = |column: usize, kind: Kind| problem.fets.iter().enumerate().any(|(device, fet)| fet.kind == kind && placement.slot[device] == column);
     let supplies = [problem.vss, problem.vdd];
     let region_at = |column: usize, kind: Kind| regions.iter().find(|region| region.column == column && region.kind == kind && region.contacted);
 
@@ -89,10 +93,14 @@ pub fn model(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
     // supply diffusion takes a run that goes on to its rail
     let gate_poly = place::gate_poly(problem, rules, frame, placement);
     let poly: Vec<Rect> = gate_poly.values().copied().collect();
-    // a pad's poly keeps Gat.b from the gates of every other column
-    let clears_gates = |item: &crate::frame::Item, column: usize| {
+    // a pad's poly keeps Gat.b from the gates of every other column, and in a split column
+    // from the gate of the other net
+    let clears_gates = |item: &crate::frame::Item, column: usize, net: usize| {
         item.rects(Layer::Poly).all(|rect| {
-            gate_poly.iter().filter(|(&device, _)| placement.slot[device] != column).all(|(_, gate)| !rect.touches(gate) && rect.distance(gate) >= rules.poly_space as f64)
+            gate_poly
+                .iter()
+                .filter(|(&device, _)| placement.slot[device] != column || problem.fets[device].gate != net)
+                .all(|(_, gate)| !rect.touches(gate) && rect.distance(gate) >= rules.poly_space as f64)
         })
     };
     let offered = |column: usize, kind: Kind, low: usize, high: usize| -> bool {
@@ -107,6 +115,17 @@ pub fn model(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
 
     // CANDIDATE NETS
     let activ: Vec<Rect> = place::device_activ(problem, rules, frame, placement).into_values().collect();
+    // A jog keeps Gat.b from the gate poly of every other net, and Gat.d from diffusion. Gat.d
+    // and Cnt.c keep it Cnt.f from the diffusion contacts too.
+    let jog_clear = |item: &crate::frame::Item, net: usize| {
+        clears_diffusion(item, &activ, rules)
+            && item.rects(Layer::Poly).all(|rect| {
+                gate_poly
+                    .iter()
+                    .filter(|(&device, _)| problem.fets[device].gate != net)
+                    .all(|(_, gate)| !rect.touches(gate) && rect.distance(gate) >= rules.poly_space as f64)
+            })
+    };
     let ports = problem.signal_ports();
     let mut candidates: Vec<Vec<usize>> = items
         .iter()
@@ -122,8 +141,8 @@ pub fn model(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
             Element::Pad { column, shift, level } => {
                 // a pad on the diffusion column needs the gate column beyond it empty
                 let beyond = match shift {
-                    -2 => column.checked_sub(1).map_or(false, |next| gates.contains_key(&next)),
-                    2 => gates.contains_key(&(column + 1)),
+                    -2 => column.checked_sub(1).map_or(false, |next| used_columns.contains(&next)),
+                    2 => used_columns.contains(&(column + 1)),
                     _ => false,
                 };
                 // a pad off the gate row sits on the gate line of its own strip, clear of all diffusion
@@ -132,13 +151,25 @@ pub fn model(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
                     1 => Some(Kind::Pmos),
                     _ => None,
                 };
-                let on_line = strip.map_or(true, |kind| problem.fets.iter().enumerate().any(|(device, fet)| fet.kind == kind && placement.slot[device] == column));
-                let clear = (level == 0 || clears_diffusion(item, &activ, rules)) && clears_gates(item, column);
-                match gates.get(&column) {
-                    Some(&gate) if !beyond && on_line && clear => vec![gate],
+                let on_line = strip.map_or(true, |kind| holds(column, kind));
+                // a split column takes pads beside the gate row alone, each on its own gate
+                let gate = match (splits.get(&column), level) {
+                    (Some(pair), -1) => Some(pair[0]),
+                    (Some(pair), 1) => Some(pair[1]),
+                    (Some(_), _) => None,
+                    (None, _) => gates.get(&column).copied(),
+                };
+                match gate {
+                    Some(gate) if !beyond && on_line && (level == 0 || clears_diffusion(item, &activ, rules)) && clears_gates(item, column, gate) => vec![gate],
                     _ => vec![],
                 }
             }
+            Element::Jog { .. } | Element::Step { .. } | Element::JogPad { .. } => jog_nets.iter().copied().filter(|&net| jog_clear(item, net)).collect(),
+            Element::Rise { column, kind } => match (splits.get(&column), gates.get(&column)) {
+                (Some(pair), _) => vec![pair[if kind == Kind::Nmos { 0 } else { 1 }]],
+                (None, Some(&gate)) if jog_nets.contains(&gate) && holds(column, kind) => vec![gate],
+                _ => vec![],
+            },
             Element::Access { .. } => ports.clone(),
             _ => Vec::new(),
         })
@@ -161,6 +192,16 @@ pub fn model(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
             .collect();
         groups.entry(gate).or_default().push(options);
     }
+    // each gate of a split column: a pad beside the gate row, or its rise to the jog track
+    for (&column, pair) in &splits {
+        for &gate in pair {
+            let options: Vec<usize> = (0..count)
+                .filter(|&element| matches!(items[element].element, Element::Pad { column: at, .. } | Element::Rise { column: at, .. } if at == column))
+                .filter(|&element| candidates[element].contains(&gate))
+                .collect();
+            groups.entry(gate).or_default().push(options);
+        }
+    }
     for &net in &ports {
         let options: Vec<usize> = (0..count).filter(|&element| matches!(items[element].element, Element::Access { .. })).collect();
         groups.entry(net).or_default().push(options);
@@ -173,7 +214,11 @@ pub fn model(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
         if matches!(item.element, Element::Row { .. } | Element::Column { .. } | Element::Via { .. } | Element::Jumper { .. } | Element::Span { .. }) {
             candidates[element] = routed.clone();
         }
+        if matches!(item.element, Element::Jog { .. } | Element::Step { .. } | Element::JogPad { .. } | Element::Rise { .. }) {
+            candidates[element].retain(|net| routed.contains(net));
+        }
     }
+    let grouped: BTreeSet<usize> = groups.values().flatten().flatten().copied().collect();
     let rails: Vec<bool> = items.iter().map(|item| matches!(item.element, Element::Rail(_))).collect();
     let access: Vec<bool> = items.iter().map(|item| matches!(item.element, Element::Access { .. })).collect();
     let u = |element: usize, net: usize| -> Literal {
@@ -231,10 +276,13 @@ pub fn model(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
             }
             let mut touching = false;
             let mut touching_metal1 = false;
+            // contacts that overlap without matching would merge into a bar
+            let mut bar = false;
             let mut gaps = Vec::new();
             for layer in [Layer::Poly, Layer::Cont, Layer::Metal1, Layer::Via1, Layer::Metal2] {
                 for a in items[first].rects(layer) {
                     for b in items[second].rects(layer) {
+                        bar |= layer == Layer::Cont && a.touches(b) && a != b;
                         if a.touches(b) {
                             touching = true;
                             touching_metal1 |= layer == Layer::Metal1;
@@ -247,7 +295,7 @@ pub fn model(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
             let both = [used(first), used(second)];
             let shared: Vec<usize> = candidates[first].iter().copied().filter(|net| candidates[second].contains(net)).collect();
             // shapes that touch, or come closer than their spacing, carry one net
-            if (touching || !gaps.is_empty()) && shared.is_empty() {
+            if bar || ((touching || !gaps.is_empty()) && shared.is_empty()) {
                 constraints.push(Constraint::Clause(vec![both[0].not(), both[1].not()]));
             } else if touching || !gaps.is_empty() {
                 for &net in &candidates[first] {
@@ -285,6 +333,39 @@ pub fn model(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
         }
     }
 
+    // RISES join the pads of their column through its gate line
+    for rise in 0..count {
+        let Element::Rise { column, .. } = items[rise].element else { continue };
+        for pad in 0..count {
+            let same_column = matches!(items[pad].element, Element::Pad { column: at, .. } if at == column);
+            if same_column && candidates[rise].iter().any(|net| candidates[pad].contains(net)) && !adjacent[rise].contains(&pad) {
+                adjacent[rise].push(pad);
+                adjacent[pad].push(rise);
+            }
+        }
+    }
+
+    // NOTCHES: a jog nearer than Gat.b to a gate of its own net that it does not touch needs
+    // a jog of the net that fills the gap
+    for element in 0..count {
+        if !matches!(items[element].element, Element::Jog { .. } | Element::Step { .. } | Element::JogPad { .. }) {
+            continue;
+        }
+        for &net in &candidates[element] {
+            for rect in items[element].rects(Layer::Poly) {
+                for (_, gate) in gate_poly.iter().filter(|(&device, _)| problem.fets[device].gate == net) {
+                    if rect.touches(gate) || rect.distance(gate) >= rules.poly_space as f64 {
+                        continue;
+                    }
+                    let gap = rect.gap(gate);
+                    let mut clause = vec![u(element, net).not()];
+                    clause.extend((0..count).filter(|&other| other != element && items[other].rects(Layer::Poly).any(|fill| fill.contains_rect(&gap))).map(|other| u(other, net)));
+                    constraints.push(Constraint::Clause(clause));
+                }
+            }
+        }
+    }
+
     // PIN ACCESS: an access point joins its net through the Metal1 that covers the point, so
     // the flow and the cuts reach the pin like any other terminal
     for element in 0..count {
@@ -304,9 +385,16 @@ pub fn model(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
 
     // NO LOOSE WIRE: a used wire touches two shapes of its net, or one terminal (a stub that
     // grows a pad or reaches a pin); a via lands on Metal1 of its net
-    let terminal: Vec<bool> = items.iter().map(|item| matches!(item.element, Element::Strap { .. } | Element::Pad { .. } | Element::Access { .. })).collect();
+    let terminal: Vec<bool> = items
+        .iter()
+        .enumerate()
+        .map(|(element, item)| matches!(item.element, Element::Strap { .. } | Element::Pad { .. } | Element::Access { .. }) || grouped.contains(&element))
+        .collect();
     for (element, item) in items.iter().enumerate() {
-        if !matches!(item.element, Element::Row { .. } | Element::Column { .. } | Element::Via { .. } | Element::Jumper { .. } | Element::Span { .. }) {
+        let wire = matches!(item.element, Element::Row { .. } | Element::Column { .. } | Element::Via { .. } | Element::Jumper { .. } | Element::Span { .. })
+            || matches!(item.element, Element::Jog { .. } | Element::Step { .. } | Element::JogPad { .. })
+            || (matches!(item.element, Element::Rise { .. }) && !grouped.contains(&element));
+        if !wire {
             continue;
         }
         for &net in &candidates[element] {
@@ -337,7 +425,7 @@ pub fn model(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
 
     // SMALL TERMINALS: a strap or pad under M1.d alone is joined by Metal1 of its own net
     for options in model_groups_routed(&groups, &routed) {
-        for &element in options.iter().filter(|&&element| !items[element].big && !access[element]) {
+        for &element in options.iter().filter(|&&element| !items[element].big && !access[element] && items[element].rects(Layer::Metal1).next().is_some()) {
             for &net in &candidates[element] {
                 let mut neighbours = vec![u(element, net).not()];
                 neighbours.extend(adjacent_metal1[element].iter().map(|&other| u(other, net)));

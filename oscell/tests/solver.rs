@@ -584,7 +584,7 @@ fn element_names_read_back() {
         assert_eq!(name.parse::<Element>().unwrap(), item.element, "{name}");
         assert!(names.insert(name.clone()), "{name} names two elements");
     }
-    for garbled in ["strap 2 pmos 3", "strap 2 nokit 3 4", "pad x 0 0", "row 1 2 3", "access 0 1 sideways", "nokit 1 2", ""] {
+    for garbled in ["strap 2 pmos 3", "strap 2 nokit 3 4", "pad x 0 0", "row 1 2 3", "access 0 1 sideways", "jog 3 nmos", "rise 2", "jogpad 1 0 0", "nokit 1 2", ""] {
         let error = garbled.parse::<Element>().unwrap_err();
         assert!(error.contains("names no frame element"), "{error}");
     }
@@ -1046,4 +1046,72 @@ fn both_strips_together_bound_the_width() {
     let setup = solve::load(&root, "sdffr40", "ihp-sg13g2").unwrap();
     assert_eq!(solve::lower_bound(&setup), 27);
     assert_eq!(solve::place_alone(&setup, 26, Backend::Ilp, 10_000).unwrap().0, Answer::Unsat);
+}
+
+// SPLIT COLUMNS AND POLY JOGS
+
+/// tgate at 7 sites: the clock inverter in column 2, the transmission gate split in column 4.
+fn split_tgate(name: &str) -> (solve::Setup, oscell::place::Placement, Frame) {
+    let root = scratch(name, "tgate.cdl");
+    let setup = solve::load(&root, "tgate", "ihp-sg13g2").unwrap();
+    let placement = oscell::place::Placement { slot: vec![2, 2, 4, 4], flip: vec![false; 4] };
+    let frame = Frame::placed(&setup.rules, &setup.template, &setup.problem, 7, true, &placement).unwrap();
+    (setup, placement, frame)
+}
+
+#[test]
+fn a_jog_nearer_than_gat_b_to_another_gate_is_not_offered() {
+    // the NMOS track ends Gat.b below the PMOS gate of the split column (ckn), so a CK jog
+    // beside it is offered, and the same jog one grid step higher is not
+    let (setup, placement, frame) = split_tgate("jog-distance");
+    let ck = setup.problem.nets.iter().position(|net| net == "CK").unwrap();
+    let element = frame.find(Element::Jog { kind: oscell::netlist::Kind::Nmos, slot: 8 }).unwrap();
+    let jog = *frame.items[element].rects(Layer::Poly).next().unwrap();
+    let gates = oscell::place::gate_poly(&setup.problem, &setup.rules, &frame, &placement);
+    assert_eq!(gates[&3].y0 - jog.y1, setup.rules.poly_space);
+    let model = oscell::route::model(&setup.problem, &frame, &setup.rules, &placement).unwrap();
+    assert_eq!(model.candidates[element], vec![ck]);
+
+    let mut moved = frame.clone();
+    let step = setup.rules.grid;
+    moved.items[element].shapes = vec![(Layer::Poly, oscell::geom::Rect::new(jog.x0, jog.y0 + step, jog.x1, jog.y1 + step))];
+    let model = oscell::route::model(&setup.problem, &moved, &setup.rules, &placement).unwrap();
+    assert!(model.candidates[element].is_empty(), "{:?}", model.candidates[element]);
+}
+
+#[test]
+fn a_transmission_gate_routes_in_a_split_column() {
+    // the NMOS of the transmission gate takes CK and the PMOS ckn in column 2, with the clock
+    // inverter in column 0; the layout is drawn with the poly of every used jog
+    let root = scratch("tgate-split", "tgate.cdl");
+    let setup = solve::load(&root, "tgate", "ihp-sg13g2").unwrap();
+    let placement = oscell::place::Placement { slot: vec![0, 0, 2, 2], flip: vec![false, false, true, true] };
+    let splits = oscell::place::splits(&setup.problem, &placement);
+    let names: Vec<&str> = splits[&2].iter().map(|&net| setup.problem.nets[net].as_str()).collect();
+    assert_eq!((splits.len(), names), (1, vec!["CK", "ckn"]));
+    let frame = Frame::placed(&setup.rules, &setup.template, &setup.problem, 5, true, &placement).unwrap();
+    let (outcome, count) = oscell::route::route_ilp(&setup.problem, &frame, &setup.rules, &placement, &root.join("split.mps"), 15_000, 20).unwrap();
+    let oscell::route::Outcome::Routed(routing) = outcome else { panic!("{outcome:?} after {count}") };
+    let jogs = routing.nets.iter().enumerate().filter(|(element, &net)| net > 0 && matches!(frame.items[*element].element, Element::Jog { .. })).count();
+    assert!(jogs > 0, "no jog in the routing");
+
+    let solution = solve::Solution {
+        cell: "tgate".into(),
+        sites: 5,
+        columns: frame.columns,
+        metal2: true,
+        placement,
+        nets: routing.nets.clone(),
+        cost: routing.cost,
+        metal2_length: routing.metal2_length,
+        wire_length: routing.wire_length,
+        optimal: routing.optimal,
+    };
+    let cell = layout::build(&setup.problem, &setup.rules, &setup.template, &frame, &solution).unwrap();
+    let poly = &cell.shapes[&layout::Mask::GatPoly];
+    for (element, item) in frame.items.iter().enumerate() {
+        if routing.nets[element] > 0 && matches!(item.element, Element::Jog { .. }) {
+            assert!(item.rects(Layer::Poly).all(|rect| poly.contains(rect)), "{} is not drawn", item.element);
+        }
+    }
 }
