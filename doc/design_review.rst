@@ -160,8 +160,8 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        condition that a routed layout breaks fails the build. Cut condition: at each cut
        between two lattice slots, the signal nets with a terminal wholly on each side are no
        more than the tracks that cross it, one Metal1 wire and one Metal2 span on each of the 6
-       rows (12), counted whether or not the frame at that width has lanes, because a layout
-       one site narrower may use them. A gate reaches from the diffusion column on its left to
+       rows and the two poly jog tracks (14), counted whether or not the frame at that width
+       has lanes or split columns, because a layout one site narrower may use them. A gate reaches from the diffusion column on its left to
        the one on its right, where its pad may sit over its own poly; a shared diffusion region
        is one terminal. Pad condition: no gate column has a narrow gap on each side, because
        none of its pad positions, on the gate row or on the rows beside it, clears the poly of
@@ -169,9 +169,8 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        poly jogs its gate could not be reached. The frame of a placement narrows gaps from
        the left under the same rule. A first form of this condition, which let a gate between
        two narrow gaps take a pad beside the gate row over a narrow device, let the search at
-       2c6f41a offer such placements of mfa28 that the route model refused at once. Poly jogs
-       are not built, so no jog track is counted. With 12 tracks the cut condition decides
-       nothing on today's cells (osc_pg_1 has at most 3 nets across a cut); it is the frame
+       2c6f41a offer such placements of mfa28 that the route model refused at once. With 14
+       tracks the cut condition decides nothing on today's cells (osc_pg_1 has at most 3 nets across a cut); it is the frame
        that later, sharper counts (rows taken by straps of other nets) will use.
      - ``routing_conditions_hold_on_every_routed_layout``,
        ``one_more_net_across_a_cut_than_tracks_is_refused``,
@@ -761,22 +760,26 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        at least its breaks, and one more for every narrow gap that the other strip's series
        node makes over them; a gap narrow in both strips needs series nodes whose gates match.
        sdffr40 needs 24 columns in each strip and its two PMOS nodes match no NMOS node, so
-       its bound is 27 sites, not 26, and 26 is answered at once. After this change (runs at
+       its bound was 27 sites, not 26, until the split columns of X10 let any two series nodes
+       share a gap and made it 26 again. After this change (runs at
        the commit that added it, one core) dffr30 has a placement at 21 sites in 46.4 units and
        mfa28 at 16 in 0.5, but sdffr40 stays undecided at 27 to 30 sites after 60 units each
        and has a placement at 31 in 14.0; one CP-SAT run on the model at 27 sites, stopped by
-       its 40-minute time-out, decided nothing either. A probe (not committed) of the Euler trails of each
-       strip as a first placement, with odd nets paired at random, trails in random order and
+       its 40-minute time-out, decided nothing either. A probe (not committed) of the Euler
+       trails of each strip as a first placement, with odd nets paired at random, trails in random order and
        sense, and the two strips aligned by a shortest alignment that lets an NMOS and a PMOS
        device share a column only on one gate net, found 30 columns (33 sites) for sdffr40,
        22 (25) for dffr30 and 16 (17) for mfa28 after 4,000 tries, each wider than CP-SAT's
        placement, and was dropped. The levers not yet built: NMOS and PMOS devices of one gate
-       net as one column pair, symmetry breaking among interchangeable devices (no case here
-       has any), and poly jogs.
-     - ``both_strips_together_bound_the_width``,
-       ``placement_alone_of_mfa28_and_dffr30_is_decided_within_its_count``, and
-       ``the_40_device_placement_is_decided_within_its_count``, ignored in ``cargo test`` and
-       listed as ``scale:sdffr40`` in ``signoff/pending``, in ``oscell/tests/solver.rs``.
+       net as one column pair, and symmetry breaking among interchangeable devices (no case
+       here has any). Split columns (X10) widened the placement space at 235753b: dffr30 has a
+       placement at 21 sites in 0.8 units and sdffr40 at 28 in 12.4, but sdffr40 is undecided
+       at 26 and 27 after 60 units each, and mfa28, whose 16-site placement took 0.5 units
+       before, is now undecided at 16 and has one at 17 in 2.1.
+     - ``both_strips_together_bound_the_width`` and
+       ``placement_alone_of_dffr30_is_decided_within_its_count`` in ``oscell/tests/solver.rs``;
+       ``placement_alone_of_mfa28_and_sdffr40_is_decided_within_its_count`` there, ignored in
+       ``cargo test`` and listed as ``scale:placement`` in ``signoff/pending``.
    * - X9
      - An NMOS and a PMOS gate of different nets in one column (a split column), each with its
        pad beside the gate row over its own strip, do not route. A probe (not committed) let the
@@ -791,7 +794,36 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        beside it (M1.b asks 0.18 um), and a shifted one less on one side, while both nets of
        the gate (A and Y) must go from one strip to the other on those columns.
      - breaks
-     - Not built; the probe was dropped. A gate of a split column needs its contact away from
-       its own column, joined to it by poly along the middle of the cell, which is the poly jog
-       of the architecture (``unbuilt:frame:density``).
-     - This row; ``unbuilt:frame:density`` in ``signoff/pending``.
+     - The probe was dropped. A gate of a split column needs its contact away from its own
+       column, joined to it by poly along the middle of the cell, which the poly jogs of X10
+       give.
+     - X10.
+   * - X10
+     - The kit joins an NMOS and a PMOS gate at different x by poly through the middle of the
+       cell, so that a transmission gate, whose two gates are different nets, takes one column,
+       and its gates are contacted elsewhere (X9).
+     - breaks
+     - Two poly tracks run through the middle band at the gate row less and plus 0.155 um, half
+       the gate length and Gat.b, so that they are exactly Gat.b apart. The frame offers a jog
+       along a track between neighbouring lattice slots, a step between the tracks at a slot,
+       a rise where a split column's gate line meets its own track, and a gate contact on a
+       track (``jog nmos 3``, ``step 4``, ``rise 2 pmos``, ``jogpad 5 -1`` in ``solve.txt``).
+       Both placement models let an NMOS and a PMOS device of different gate nets share a
+       column where each gate, with its Gat.c end cap, ends on its own track (NMOS up to 0.93
+       um, PMOS up to 1.35 um). A split column's gate poly stops at the far side of its track.
+       Jogs carry only the gate nets of split columns and keep Gat.b from other nets' gate poly
+       and Gat.d from Activ. Two contacts that overlap without being one shape are never both
+       used, because the first probe of a jogged layout failed CntB.a1 there. The joint bound
+       of R20 and X8 now lets any series node of one strip share a narrow gap with any of the
+       other, because a split column joins devices of two gate nets: sdffr40's bound is 26
+       sites again, and the crossed form of maj3i in the joint-bound test is no longer proved
+       at 6. ``tests/cases/tgate.cdl`` routes at 5 sites with its transmission gate in one
+       split column (``oscell resolve tgate --limit 30000`` at 2901aa3, 30,001 units, 140.6 s,
+       with Metal2), CK reaching the inverter's column on the NMOS track, and that layout
+       passed ``drc``, ``lvs`` and ``lef`` of ``signoff run`` in a probe configuration. A jog
+       contact's Metal1 is 0.30 um wide, so it blocks the vertical Metal1 of the diffusion
+       columns beside it, as the pads of X9 did.
+     - ``a_jog_nearer_than_gat_b_to_another_gate_is_not_offered``,
+       ``a_transmission_gate_routes_in_a_split_column``, ``both_strips_together_bound_the_width``
+       and ``element_names_read_back`` in ``oscell/tests/solver.rs``; ``frame:jogs`` in
+       ``signoff/pending``.

@@ -26,8 +26,11 @@ node between them joins the two devices and nothing else and the other strip has
 no diffusion there; then they sit at 0.31 um (the gate and Gat.b) and the node has no contact
 (design review R20, X7). `tests/cases/maj3i.cdl`, the carry stage of a mirror adder, fits 6
 sites that way where the contacted pitch needs 7; no library cell draws such a gap yet
-(`frame:narrow_gaps` in `signoff/pending`). Poly that joins an NMOS and a PMOS gate in
-different columns is not built. The lower bound of a cell (`oscell bound NAME`), which the
+(`frame:narrow_gaps` in `signoff/pending`). An NMOS and a PMOS device of different gate nets
+may share a column (a split column) where each gate can end on one of two poly tracks through
+the middle of the cell, and poly jogs along these tracks join it to a contact or to another
+gate of its net. `tests/cases/tgate.cdl` routes at 5 sites with its transmission gate in one
+split column; no library cell draws a jog yet (`frame:jogs`, design review X10). The lower bound of a cell (`oscell bound NAME`), which the
 search starts from and every placement model states, takes each strip's devices, breaks and
 narrow gaps, and both strips together, where a narrow gap over one strip's series node needs
 two empty columns side by side in the other strip unless that strip has a series node with
