@@ -827,3 +827,21 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        ``a_transmission_gate_routes_in_a_split_column``, ``both_strips_together_bound_the_width``
        and ``element_names_read_back`` in ``oscell/tests/solver.rs``; ``frame:jogs`` in
        ``signoff/pending``.
+   * - X11
+     - Narrow gaps two apart leave the two gate columns between them one pad position each on
+       the gate row, each shifted away from its narrow neighbour and so towards the other, where
+       the two overlap. On a 19-site placement of mfa28 that ``make compare`` at 235753b
+       offered, narrow gaps at diffusion columns 4 and 6 leave gate B (column 4) only
+       ``pad 4 1 0`` and gate A (column 5) only ``pad 5 -1 0``, and CP-SAT refused the routing
+       in presolve. Most Metal2 placements of mfa28 in that run, at 18 to 21 sites, were refused
+       the same way, at a count of 0. A pad beside the gate row would separate them, but the
+       frame offers none there for these devices.
+     - breaks
+     - Not mended. A probe that kept the frame from narrowing such a pair unless one of the two
+       columns has a device narrow enough for a pad beside the gate row, and that put the same
+       rule in both placement models, still narrowed both gaps of this placement: column 5's
+       PMOS is narrow enough, but the neighbouring diffusion keeps that pad from being offered.
+       The rule must follow the pads that the route model offers, and its soundness for split
+       columns, which reach contacts through jog tracks, needs its own argument.
+     - ``two_gates_between_narrow_gaps_keep_a_pad_each`` in ``oscell/tests/solver.rs``,
+       ignored in ``cargo test`` and listed as ``frame:narrow_pads`` in ``signoff/pending``.

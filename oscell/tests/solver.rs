@@ -1115,3 +1115,23 @@ fn a_transmission_gate_routes_in_a_split_column() {
         }
     }
 }
+
+#[test]
+#[ignore = "listed miss frame:narrow_pads: two gates between narrow gaps push their only pads into each other (design review X11)"]
+fn two_gates_between_narrow_gaps_keep_a_pad_each() {
+    // a 19-site placement of mfa28 that make compare at 235753b offered: narrow gaps at 4 and
+    // 6 leave gates B (column 4) and A (column 5) one pad each, shifted towards each other on
+    // the gate row, where they overlap, so the frame must not narrow both
+    let root = scratch("narrow-pairs", "mfa28.cdl");
+    let setup = solve::load(&root, "mfa28", "ihp-sg13g2").unwrap();
+    let placement = oscell::place::Placement {
+        slot: vec![3, 4, 15, 12, 13, 3, 4, 15, 12, 13, 8, 10, 9, 11, 7, 6, 5, 8, 10, 9, 11, 7, 6, 5, 1, 1, 0, 0],
+        flip: vec![true, true, false, false, true, true, true, false, false, true, true, false, true, true, false, false, false, true, false, true, true, false, false, false, false, false, true, true],
+    };
+    let both = Frame::with_gaps(&setup.rules, &setup.template, setup.problem.length, 19, true, &[4, 6]).unwrap();
+    let model = oscell::route::model(&setup.problem, &both, &setup.rules, &placement).unwrap();
+    let single: Vec<String> = model.groups.values().flatten().filter(|group| group.len() == 1).map(|group| both.items[group[0]].element.to_string()).collect();
+    assert_eq!(single, vec!["pad 5 -1 0", "pad 4 1 0"]);
+    let placed = Frame::placed(&setup.rules, &setup.template, &setup.problem, 19, true, &placement).unwrap();
+    assert_eq!(placed.narrow, vec![4]);
+}
