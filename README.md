@@ -143,11 +143,20 @@ answers. The ILP form is written as MPS and run by the OR-Tools `solve` binary o
 one worker, and joins each net by a single-commodity flow. Limits are counts (z3 rlimit, CP-SAT
 deterministic time), never seconds, and an undecided answer is never a pass. `make compare`
 searches every cell and test netlist from scratch twice, once with each back end first, and
-writes `doc/studies/backends.rst`. Search uses ilp first unless told otherwise, because in that
-study (at 4bf224e) only the search with ilp first reached the 11 sites of osc_pg_1, where the
-one with smt first stopped at 17. Both routed aoi221 at 8 sites, the width of the kit's
-sg13g2_a221oi_1, and neither routed the 28-device and 30-device test netlists within the
-search's count (`scale:mfa28` and `scale:dffr30` in `signoff/pending`).
+writes `doc/studies/backends.rst`. Search uses ilp first unless told otherwise, because in the
+study at 4bf224e only the search with ilp first reached the 11 sites of osc_pg_1. In the study
+at 235753b, on the frame with narrow gaps and poly jogs, both reach 11 sites there (ilp first in
+838 s, smt first in 1,138 s), and both route aoi221 at 8 sites, the width of the kit's
+sg13g2_a221oi_1, and maj3i at 6. Neither routes the larger test netlists within the search's
+count:
+
+| Netlist | Devices | Lower bound (sites) | Searched from scratch, ilp first / smt first | Nearest kit width (sites) |
+|---|---|---|---|---|
+| mfa28 | 28 | 16 | none up to 22 / none up to 28 | 25, the kit-cell full adder of `benches/kit_full_adder.toml` |
+| dffr30 | 30 | 21 | none up to 26 / none up to 32 | 27, sg13g2_dfrbpq_1 |
+| sdffr40 | 40 | 26 | none up to 33 / none up to 38 | |
+
+These are `scale:mfa28`, `scale:dffr30` and `scale:placement` in `signoff/pending`.
 `make template` measures the kit again.
 
 ## Tools
