@@ -95,13 +95,13 @@ pub fn model(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
     let poly: Vec<Rect> = gate_poly.values().copied().collect();
     // a pad's poly keeps Gat.b from the gates of every other column, and in a split column
     // from the gate of the other net
-    let clears_gates = |item: &crate::frame::Item, column: usize, net: usize| {
+    let keeps_gat_b = |item: &crate::frame::Item, other: &dyn Fn(usize) -> bool| {
         item.rects(Layer::Poly).all(|rect| {
-            gate_poly
-                .iter()
-                .filter(|(&device, _)| placement.slot[device] != column || problem.fets[device].gate != net)
-                .all(|(_, gate)| !rect.touches(gate) && rect.distance(gate) >= rules.poly_space as f64)
+            gate_poly.iter().filter(|(&device, _)| other(device)).all(|(_, gate)| !rect.touches(gate) && rect.distance(gate) >= rules.poly_space as f64)
         })
+    };
+    let clears_gates = |item: &crate::frame::Item, column: usize, net: usize| {
+        keeps_gat_b(item, &|device| placement.slot[device] != column || problem.fets[device].gate != net)
     };
     let offered = |column: usize, kind: Kind, low: usize, high: usize| -> bool {
         let Some(region) = region_at(column, kind) else { return false };
@@ -117,15 +117,7 @@ pub fn model(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
     let activ: Vec<Rect> = place::device_activ(problem, rules, frame, placement).into_values().collect();
     // A jog keeps Gat.b from the gate poly of every other net, and Gat.d from diffusion. Gat.d
     // and Cnt.c keep it Cnt.f from the diffusion contacts too.
-    let jog_clear = |item: &crate::frame::Item, net: usize| {
-        clears_diffusion(item, &activ, rules)
-            && item.rects(Layer::Poly).all(|rect| {
-                gate_poly
-                    .iter()
-                    .filter(|(&device, _)| problem.fets[device].gate != net)
-                    .all(|(_, gate)| !rect.touches(gate) && rect.distance(gate) >= rules.poly_space as f64)
-            })
-    };
+    let jog_clear = |item: &crate::frame::Item, net: usize| clears_diffusion(item, &activ, rules) && keeps_gat_b(item, &|device| problem.fets[device].gate != net);
     let ports = problem.signal_ports();
     let mut candidates: Vec<Vec<usize>> = items
         .iter()
