@@ -155,6 +155,17 @@ pub struct Frame {
     pub jog_y: (i64, i64),
     /// Widest NMOS and PMOS device whose gate may end on its own jog track, end cap included.
     pub split_room: (i64, i64),
+    /// Widest NMOS and PMOS device under a pad on the row beside the gate row, whose contact
+    /// keeps Cnt.e and whose poly keeps Gat.d from the device's own diffusion.
+    pub beside_room: (i64, i64),
+    /// Whether a jog from a gate to the next diffusion slot, at the contacted pitch, comes
+    /// nearer than Gat.b to a gate in the next column: one of the same strip, which crosses
+    /// the jog track, and one of the other strip that ends on the gate row.
+    pub jog_blocked: (bool, bool),
+    /// Whether a jog pad on the gate row, or a step, on the diffusion slot between a split
+    /// column and the cell side keeps Gat.b from the other gate of that column, so that a jog
+    /// can leave the column at the cell side.
+    pub edge_exit: bool,
     pub rows: Vec<i64>,
     pub gate_row: usize,
     pub nmos_bottom: i64,
@@ -556,6 +567,12 @@ impl Frame {
         let jog_offset = up((length + rules.poly_space + 1) / 2, grid);
         let jog_y = (gate_y - jog_offset, gate_y + jog_offset);
         let split_room = (jog_y.0 + half_length - rules.poly_endcap - nmos_bottom, pmos_top - (jog_y.1 - half_length + rules.poly_endcap));
+        let beside_clear = (contact / 2 + rules.gate_contact_to_activ).max(pad_poly / 2 + rules.poly_to_activ);
+        let beside_room = (rows[gate_row - 1] - beside_clear - nmos_bottom, pmos_top - (rows[gate_row + 1] + beside_clear));
+        let jog_gap = (half_pitch - length) as f64;
+        let across = (jog_offset - half_length).max(0) as f64;
+        let jog_blocked = (jog_gap < rules.poly_space as f64, jog_gap.hypot(across) < rules.poly_space as f64);
+        let edge_exit = half_pitch - pad_poly / 2 - half_length >= rules.poly_space || half_pitch - length >= rules.poly_space;
         let poly_edge = (rules.poly_space + 1) / 2;
         let metal_edge = (rules.metal1_space + 1) / 2;
         let inside = |shapes: &[(Layer, Rect)]| {
@@ -629,6 +646,9 @@ impl Frame {
             slots,
             jog_y,
             split_room,
+            beside_room,
+            jog_blocked,
+            edge_exit,
             rows,
             gate_row,
             nmos_bottom,
@@ -705,6 +725,15 @@ impl Frame {
         match kind {
             Kind::Nmos => width <= self.split_room.0,
             Kind::Pmos => width <= self.split_room.1,
+        }
+    }
+
+    /// Whether a device of this kind and width leaves room for a pad of its gate on the row
+    /// beside the gate row.
+    pub fn beside_fits(&self, kind: Kind, width: i64) -> bool {
+        match kind {
+            Kind::Nmos => width <= self.beside_room.0,
+            Kind::Pmos => width <= self.beside_room.1,
         }
     }
 

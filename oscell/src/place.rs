@@ -272,6 +272,7 @@ pub fn write(problem: &Problem, frame: &Frame, site_width: i64, mirror: bool, sp
             }
         }
     }
+    out.push_str(&exit_text(problem, frame));
     if conditions {
         out.push_str(&cut_condition(problem, columns, crossing_tracks(frame)));
     }
@@ -325,6 +326,10 @@ pub fn write(problem: &Problem, frame: &Frame, site_width: i64, mirror: bool, sp
             }
             spans.push(format!("(- high{net} low{net})"));
             spanned.push(net);
+        }
+        for exit in exits(problem, frame) {
+            let split: Vec<String> = exit.partners.iter().map(|partner| format!("(= s{} s{partner})", exit.device)).collect();
+            spans.push(format!("(ite {} {JOG_SPAN} 0)", or(&split)));
         }
         writeln!(out, "(define-fun span () Int {})", sum(&spans)).unwrap();
 
@@ -431,6 +436,113 @@ pub fn regions(problem: &Problem, columns: usize, placement: &Placement) -> Resu
         }
     }
     Ok(found)
+}
+
+/// Ways out of a split column for a gate too wide for a pad beside the gate row: a jog along
+/// its strip's track to the left or right, past a next column that holds no gate of another net
+/// near the jog. Its Step and its jog pad on the gate row would cross the other gate of the column.
+pub struct Exit {
+    pub device: usize,
+    /// Devices of the other strip that may share its column as a split column.
+    pub partners: Vec<usize>,
+    /// Devices whose gate in the next column blocks the jog: of the same strip, and of the
+    /// other strip unless that column holds a gate of this net in the same strip too.
+    pub same: Vec<usize>,
+    pub other: Vec<usize>,
+    pub allies: Vec<usize>,
+}
+
+/// Span, in half columns, that the search adds for each gate of a split column that must jog
+/// out of it: the jog needs an empty column beside it, so such a placement is drawn after
+/// those that take the same room with whole columns.
+pub const JOG_SPAN: i64 = 4;
+
+/// Every device that a split column can hold whose gate cannot take a pad beside the gate row.
+/// The frame's jog rules are those of the contacted pitch, the widest a gap has, so a placement
+/// that these refuse has no routing in any frame (a necessary condition of the width proof).
+pub fn exits(problem: &Problem, frame: &Frame) -> Vec<Exit> {
+    let fets = &problem.fets;
+    let mut found = Vec::new();
+    for (device, fet) in fets.iter().enumerate() {
+        if frame.beside_fits(fet.kind, fet.width) {
+            continue;
+        }
+        let partners: Vec<usize> = (0..fets.len())
+            .filter(|&other| fets[other].kind != fet.kind && fets[other].gate != fet.gate)
+            .filter(|&other| match fet.kind {
+                Kind::Nmos => splittable(problem, frame, device, other),
+                Kind::Pmos => splittable(problem, frame, other, device),
+            })
+            .collect();
+        if partners.is_empty() {
+            continue;
+        }
+        let (same_blocks, other_blocks) = frame.jog_blocked;
+        let foreign = |kind: Kind, blocks: bool| -> Vec<usize> {
+            (0..fets.len()).filter(|&other| blocks && fets[other].kind == kind && fets[other].gate != fet.gate).collect()
+        };
+        let other_kind = if fet.kind == Kind::Nmos { Kind::Pmos } else { Kind::Nmos };
+        found.push(Exit {
+            device,
+            partners,
+            same: foreign(fet.kind, same_blocks),
+            other: foreign(other_kind, other_blocks),
+            allies: (0..fets.len()).filter(|&other| other != device && fets[other].kind == fet.kind && fets[other].gate == fet.gate).collect(),
+        });
+    }
+    found
+}
+
+/// SPLIT EXITS in the SMT form: a gate of a split column with no pad beside the gate row has a
+/// free side.
+fn exit_text(problem: &Problem, frame: &Frame) -> String {
+    let mut out = String::new();
+    for exit in exits(problem, frame) {
+        let device = exit.device;
+        let mut sides = Vec::new();
+        // a side needs a column of the cell beside the device, unless the jog can end at the cell side
+        let room = [format!("(>= s{device} 1)"), format!("(>= last (+ s{device} 2))")];
+        for ((name, next), room) in [("left", format!("(- s{device} 1)")), ("right", format!("(+ s{device} 1)"))].into_iter().zip(room) {
+            let free = format!("exit_{name}{device}");
+            writeln!(out, "(declare-const {free} Bool)").unwrap();
+            let mut clear: Vec<String> = exit.same.iter().map(|other| format!("(not (= s{other} {next}))")).collect();
+            if !frame.edge_exit {
+                clear.push(room);
+            }
+            for other in &exit.other {
+                let mut either = vec![format!("(not (= s{other} {next}))")];
+                either.extend(exit.allies.iter().map(|ally| format!("(= s{ally} {next})")));
+                clear.push(or(&either));
+            }
+            writeln!(out, "(assert (=> {free} {}))", and(&clear)).unwrap();
+            sides.push(free);
+        }
+        let split: Vec<String> = exit.partners.iter().map(|partner| format!("(= s{device} s{partner})")).collect();
+        writeln!(out, "(assert (=> {} {}))  ; exit of {}", or(&split), or(&sides), problem.fets[device].name).unwrap();
+    }
+    out
+}
+
+/// Devices of split columns in a placement whose gate has no way out of its column, in the
+/// frame of that placement.
+pub fn stuck_gates(problem: &Problem, frame: &Frame, placement: &Placement) -> Vec<usize> {
+    let slot = &placement.slot;
+    let mut stuck = Vec::new();
+    for exit in exits(problem, frame) {
+        let column = slot[exit.device];
+        if !exit.partners.iter().any(|&partner| slot[partner] == column) {
+            continue;
+        }
+        let free = |next: Option<usize>| -> bool {
+            let Some(next) = next.filter(|&next| next < frame.columns) else { return frame.edge_exit };
+            let ally = exit.allies.iter().any(|&ally| slot[ally] == next);
+            exit.same.iter().all(|&other| slot[other] != next) && (ally || exit.other.iter().all(|&other| slot[other] != next))
+        };
+        if !free(column.checked_sub(1)) && !free(Some(column + 1)) {
+            stuck.push(exit.device);
+        }
+    }
+    stuck
 }
 
 /// Whether an NMOS and a PMOS device of different gate nets may share a column.

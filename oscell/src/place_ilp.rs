@@ -211,6 +211,57 @@ pub fn rows(problem: &Problem, frame: &Frame, site_width: i64, metal1: bool) -> 
         }
     }
 
+    // SPLIT EXITS: a gate of a split column with no pad beside the gate row has a free side
+    for exit in crate::place::exits(problem, frame) {
+        let device = exit.device;
+        let mut sides = Vec::new();
+        for (name, offset) in [("left", -1i64), ("right", 1)] {
+            let free = model.binary(&format!("exit_{name}{device}"));
+            for column in 0..columns {
+                let next = column as i64 + offset;
+                // a side needs a column of the cell beside the device, unless the jog can end at the cell side
+                if !frame.edge_exit {
+                    if next < 0 {
+                        model.at_most(Linear::var(at[device][column]).plus(&Linear::var(free), 1), 1);
+                    } else if offset > 0 {
+                        // last >= (column + 2) when the device is here and the side is free
+                        let need = next + 1;
+                        model.at_least(Linear::var(last).plus(&Linear::var(at[device][column]), -need).plus(&Linear::var(free), -need), -need);
+                    }
+                }
+                if next < 0 || next >= columns as i64 {
+                    continue;
+                }
+                let next = next as usize;
+                let start = Linear::var(at[device][column]).plus(&Linear::var(free), 1);
+                let mut same = start.clone();
+                for &other in &exit.same {
+                    same.add(&Linear::var(at[other][next]), 1);
+                }
+                model.at_most(same, 2);
+                let mut across = start;
+                for &other in &exit.other {
+                    across.add(&Linear::var(at[other][next]), 1);
+                }
+                for &ally in &exit.allies {
+                    across.add(&Linear::var(at[ally][next]), -1);
+                }
+                model.at_most(across, 2);
+            }
+            sides.push(free);
+        }
+        for &partner in &exit.partners {
+            for column in 0..columns {
+                // both in this column: one side is free
+                let mut value = Linear::var(at[device][column]).plus(&Linear::var(at[partner][column]), 1);
+                for &free in &sides {
+                    value.add(&Linear::var(free), -1);
+                }
+                model.at_most(value, 1);
+            }
+        }
+    }
+
     // ORDER GROUPS guide the search
     for (index, group) in problem.order.iter().enumerate() {
         for later in &problem.order[index + 1..] {
@@ -277,6 +328,18 @@ pub fn rows(problem: &Problem, frame: &Frame, site_width: i64, metal1: bool) -> 
             }
             model.at_most(passing, 3);
         }
+    }
+    // JOGGED GATES cost the span of the empty column they need
+    for exit in crate::place::exits(problem, frame) {
+        let jogged = model.binary(&format!("jogged{}", exit.device));
+        for column in 0..columns {
+            let mut value = Linear::var(at[exit.device][column]).plus(&Linear::var(jogged), -1);
+            for &partner in &exit.partners {
+                value.add(&Linear::var(at[partner][column]), 1);
+            }
+            model.at_most(value, 1);
+        }
+        span.add(&Linear::var(jogged), crate::place::JOG_SPAN);
     }
     model.objective = span.terms.clone();
     Rows { model, at, flip, span, last }

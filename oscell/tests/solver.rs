@@ -1041,11 +1041,158 @@ fn both_strips_together_bound_the_width() {
     let path = root.join("cells/maj3i/maj3i.cdl");
     let text = std::fs::read_to_string(&path).unwrap();
     let text = text.replace("MP0 CO_N A p1", "MP0 CO_N CI p1").replace("MP2 CO_N CI p2", "MP2 CO_N A p2");
-    std::fs::write(&path, text).unwrap();
+    std::fs::write(&path, &text).unwrap();
     let crossed = solve::load(&root, "maj3i", "ihp-sg13g2").unwrap();
     assert_eq!(solve::lower_bound(&crossed), 6);
-    assert_eq!(solve::place_alone(&crossed, 6, Backend::Ilp, 10_000).unwrap().0, Answer::Sat);
     assert_eq!(solve::place_alone(&crossed, 5, Backend::Ilp, 10_000).unwrap().0, Answer::Unsat);
+    // the split column that lets one gap serve both holds an NMOS gate, which needs a pad
+    // beside the gate row or a free side for its jog: 0.56 um leaves room for the pad, while
+    // 0.565 um and the case's own 0.64 um do not, and no side is free at 6 sites
+    for (nmos, answer) in [("560.00n", Answer::Sat), ("565.00n", Answer::Unsat), ("640.00n", Answer::Unsat)] {
+        std::fs::write(&path, text.replace("w=640.00n", &format!("w={nmos}"))).unwrap();
+        let sized = solve::load(&root, "maj3i", "ihp-sg13g2").unwrap();
+        assert_eq!(solve::lower_bound(&sized), 6, "{nmos}");
+        for backend in [Backend::Ilp, Backend::Smt] {
+            let limit = if backend == Backend::Ilp { 10_000 } else { 40_000_000 };
+            assert_eq!(solve::place_alone(&sized, 6, backend, limit).unwrap().0, answer, "{nmos}, {}", backend.name());
+        }
+    }
+}
+
+// WAYS OUT OF A SPLIT COLUMN
+
+fn muxcore(name: &str) -> (PathBuf, solve::Setup) {
+    let root = scratch(name, "muxcore.cdl");
+    std::fs::copy(project().join("tests/cases/muxcore_9.toml"), root.join("cells/muxcore/solve.txt")).unwrap();
+    let setup = solve::load(&root, "muxcore", "ihp-sg13g2").unwrap();
+    (root, setup)
+}
+
+fn names(setup: &solve::Setup, devices: &[usize]) -> Vec<String> {
+    devices.iter().map(|&device| setup.problem.fets[device].name.clone()).collect()
+}
+
+/// A placement fixed in the SMT placement model at its width, and in the ILP one.
+fn fixed_answers(setup: &solve::Setup, sites: i64, placement: &oscell::place::Placement, name: &str) -> (Answer, oscell::ilp::Status) {
+    let frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, sites, false).unwrap();
+    let written = oscell::place::write(&setup.problem, &frame, setup.template.site_width, false, false, false, true);
+    let folder = std::env::temp_dir().join(format!("oscell-{}-{name}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    let mut session = oscell::session::Session::start(&folder.join("fixed.smt2")).unwrap();
+    session.send(&written.text).unwrap();
+    for (device, (&slot, &flip)) in placement.slot.iter().zip(&placement.flip).enumerate() {
+        let flip = if flip { format!("f{device}") } else { format!("(not f{device})") };
+        session.send(&format!("(assert (= s{device} {slot}))\n(assert {flip})")).unwrap();
+    }
+    let smt = session.check(40_000_000).unwrap().0;
+    let mut rows = oscell::place_ilp::rows(&setup.problem, &frame, setup.template.site_width, false);
+    for (device, (&slot, &flip)) in placement.slot.iter().zip(&placement.flip).enumerate() {
+        rows.model.at_least(oscell::ilp::Linear::var(rows.at[device][slot]), 1);
+        rows.model.at_least(oscell::ilp::Linear::var(rows.flip[device]), flip as i64);
+        rows.model.at_most(oscell::ilp::Linear::var(rows.flip[device]), flip as i64);
+    }
+    rows.model.objective.clear();
+    let ilp = oscell::ilp::solve(&rows.model, &folder.join("fixed.mps"), 10_000).unwrap().status;
+    (smt, ilp)
+}
+
+#[test]
+fn a_split_gate_with_no_way_out_is_refused() {
+    // the first Metal1 placement of muxcore at 7 sites in its search at 61be409: S and SB cross
+    // in split columns 2 and 3, their gates too wide for a pad beside the gate row (NMOS 0.74
+    // um over 0.56, PMOS 1.00 um over 0.98), and each jog track is blocked on both sides by a
+    // gate of another net; CP-SAT refused the routing in presolve, at a count of 0
+    let (root, setup) = muxcore("stuck-gates");
+    let placement = oscell::place::Placement { slot: vec![0, 0, 3, 4, 2, 1, 2, 1, 3, 4], flip: vec![true, true, true, true, false, false, false, false, true, true] };
+    let frame = Frame::placed(&setup.rules, &setup.template, &setup.problem, 7, false, &placement).unwrap();
+    assert_eq!((frame.beside_room, frame.jog_blocked, frame.edge_exit), ((560, 980), (true, true), false));
+    assert_eq!(names(&setup, &oscell::place::stuck_gates(&setup.problem, &frame, &placement)), ["MN1", "MN3", "MP1", "MP3"]);
+    let model = oscell::route::model(&setup.problem, &frame, &setup.rules, &placement).unwrap();
+    let rises: Vec<String> = model.groups.values().flatten().filter(|group| group.len() == 1).map(|group| frame.items[group[0]].element.to_string()).filter(|name| name.starts_with("rise")).collect();
+    assert_eq!(rises, ["rise 2 pmos", "rise 3 nmos", "rise 2 nmos", "rise 3 pmos"]);
+    let (outcome, _) = oscell::route::route_ilp(&setup.problem, &frame, &setup.rules, &placement, &root.join("stuck.mps"), 10_000, 4).unwrap();
+    assert!(matches!(outcome, oscell::route::Outcome::Unroutable), "{outcome:?}");
+    assert_eq!(fixed_answers(&setup, 7, &placement, "stuck-fixed"), (Answer::Unsat, oscell::ilp::Status::Infeasible));
+}
+
+#[test]
+fn a_split_gate_leaves_by_a_free_side_in_either_direction() {
+    // 8 sites: SB/S split in column 3 with only its right side free, S/SB split in column 5
+    // with only its left side free, both into the empty column 4
+    let (_, setup) = muxcore("free-sides");
+    let placement = oscell::place::Placement { slot: vec![0, 0, 5, 6, 3, 2, 3, 2, 5, 6], flip: vec![false, false, true, true, false, false, false, false, true, true] };
+    let frame = Frame::placed(&setup.rules, &setup.template, &setup.problem, 8, false, &placement).unwrap();
+    assert!(oscell::place::stuck_gates(&setup.problem, &frame, &placement).is_empty());
+    assert_eq!(fixed_answers(&setup, 8, &placement, "free-fixed"), (Answer::Sat, oscell::ilp::Status::Optimal));
+    // the cell side is no way out: aoi221 at 7 sites with C/B2 split in column 0, beside the
+    // A2 column
+    let root = scratch("edge-side", "aoi221.cdl");
+    let aoi = solve::load(&root, "aoi221", "ihp-sg13g2").unwrap();
+    let placement = oscell::place::Placement { slot: vec![2, 1, 3, 4, 0, 2, 1, 3, 0, 4], flip: vec![false, false, true, true, true, false, true, false, true, false] };
+    let frame = Frame::placed(&aoi.rules, &aoi.template, &aoi.problem, 7, false, &placement).unwrap();
+    let stuck = names(&aoi, &oscell::place::stuck_gates(&aoi.problem, &frame, &placement));
+    assert!(stuck.contains(&"MN4".to_string()) && stuck.contains(&"MP3".to_string()), "{stuck:?}");
+}
+
+#[test]
+fn a_jog_out_of_a_split_column_follows_gat_b() {
+    // a jog from a gate to the next diffusion slot ends half a pitch less the gate length
+    // (0.125 um) from the next gate, and a jog pad or step beside a split column comes as
+    // near its other gate; with Gat.b at that distance they clear, one grid step more and not
+    let (_, setup) = maj3i("jog-gat-b");
+    let length = setup.problem.length;
+    let frame_with = |poly_space: i64| {
+        let mut rules = setup.rules.clone();
+        rules.poly_space = poly_space;
+        Frame::new(&rules, &setup.template, length, 6, false).unwrap()
+    };
+    let kit = Frame::new(&setup.rules, &setup.template, length, 6, false).unwrap();
+    assert_eq!((kit.jog_blocked, kit.edge_exit), ((true, true), false));
+    let gap = kit.half_pitch - length;
+    assert_eq!(gap, 125);
+    let at = frame_with(gap);
+    assert_eq!((at.jog_blocked.0, at.edge_exit), (false, true));
+    let past = frame_with(gap + setup.rules.grid);
+    assert_eq!((past.jog_blocked.0, past.edge_exit), (true, false));
+    // the gate of the other strip ends on the gate row, 0.09 um past the jog track's poly
+    let across = (kit.rows[kit.gate_row] - kit.jog_y.0 - length / 2) as f64;
+    assert_eq!(across, 90.0);
+    assert!((gap as f64).hypot(across) < setup.rules.poly_space as f64);
+}
+
+#[test]
+fn aoi221_is_proved_at_seven_sites() {
+    // every placement at 7 sites puts a gate too wide for a pad beside the gate row in a split
+    // column with no way out, so placement with the proof's conditions is refused there
+    let root = scratch("aoi221-proof", "aoi221.cdl");
+    let setup = solve::load(&root, "aoi221", "ihp-sg13g2").unwrap();
+    assert_eq!(solve::lower_bound(&setup), 7);
+    assert_eq!(solve::placeable(&setup, 7, 4_000_000).unwrap().0, Answer::Unsat);
+    assert_eq!(solve::place_alone(&setup, 7, Backend::Ilp, 10_000).unwrap().0, Answer::Unsat);
+    assert_eq!(solve::placeable(&setup, 8, 4_000_000).unwrap().0, Answer::Sat);
+}
+
+#[test]
+fn the_proof_never_refuses_a_width_that_routes() {
+    // the proof's query at a width where a layout routes must come out sat, never unsat, or
+    // a cell one site wider would be proved minimal when it is not
+    let (root, mux) = muxcore("proof-mux");
+    let (maj_root, maj) = maj3i("proof-maj3i");
+    let pg = solve::load(&project(), "osc_pg_1", "ihp-sg13g2").unwrap();
+    for (setup, root) in [(&mux, &root), (&maj, &maj_root), (&pg, &project())] {
+        let record = solve::read_record(root, &setup.cell).unwrap().unwrap();
+        let sites = record.width_sites;
+        let transcript = std::env::temp_dir().join(format!("oscell-{}-{}-holds.smt2", std::process::id(), setup.cell));
+        solve::conditions_hold(setup, sites, &record.placement, &transcript).unwrap();
+        let answer = solve::placeable(setup, sites, 40_000_000).unwrap().0;
+        assert_eq!(answer, Answer::Sat, "{} at {sites} sites", setup.cell);
+        let frame = Frame::placed(&setup.rules, &setup.template, &setup.problem, sites, record.metal2, &record.placement).unwrap();
+        assert!(oscell::place::stuck_gates(&setup.problem, &frame, &record.placement).is_empty(), "{}", setup.cell);
+    }
+    // the replay of muxcore's layout at 9 sites proves nothing at 8, where smt routed with Metal2
+    let replayed = solve::build(&mux, None).unwrap();
+    assert_eq!(replayed.solution.sites, 9);
+    assert!(matches!(replayed.proof, Proof::Undecided(_)), "{:?}", replayed.proof);
 }
 
 // SPLIT COLUMNS AND POLY JOGS
