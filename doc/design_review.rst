@@ -248,6 +248,16 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        ``a_routing_that_ilp_leaves_undecided_goes_to_smt`` (the same routing with the whole
        count is routed by z3, and the record's count is the CP-SAT count plus the z3 count at
        the rate).
+   * - R27
+     - Fourth review. At the committed 11-site Metal2 placement of osc_pg_1, CP-SAT is undecided
+       at 60 units and z3 at 60M counts, so a back-end comparison there cannot pass, yet the
+       plan named that placement for CI.
+     - costs
+     - The plan names the fixed 13-site Metal1 placement of ``tests/cases/osc_pg_1_13.toml``,
+       where both back ends decide, as the project already ran (R17). The committed placement
+       stays out of CI, listed as ``backends:osc_pg_1``.
+     - ``back_ends_agree_on_a_fixed_placement_of_osc_pg_1`` in ``oscell/tests/solver.rs`` and
+       ``make backends`` in ``make test``.
    * - S1
      - A placement and routing model solved as one z3 query did not finish for 14
        transistors in a minute, at any width up to 14 sites.

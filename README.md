@@ -30,7 +30,12 @@ sites that way where the contacted pitch needs 7; no library cell draws such a g
 may share a column (a split column) where each gate can end on one of two poly tracks through
 the middle of the cell, and poly jogs along these tracks join it to a contact or to another
 gate of its net. `tests/cases/tgate.cdl` routes at 5 sites with its transmission gate in one
-split column; no library cell draws a jog yet (`frame:jogs`, design review X10). The lower bound of a cell (`oscell bound NAME`), which the
+split column; no library cell draws a jog yet (`frame:jogs`, design review X10). A gate of a
+split column reaches metal through a pad on the row beside the gate row, which fits over an
+NMOS device of up to 0.56 um and a PMOS device of up to 0.98 um, or through a jog along its
+track into a neighbouring column that holds no gate of another net. Both placement models and
+the width proof refuse a split column whose gate has neither, and the search draws placements
+with such jogged gates after those without (design review Y1). The lower bound of a cell (`oscell bound NAME`), which the
 search starts from and every placement model states, takes each strip's devices, breaks and
 narrow gaps, and both strips together, where a narrow gap over one strip's series node needs
 two empty columns side by side in the other strip unless that strip has a series node with
