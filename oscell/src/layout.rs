@@ -1,5 +1,3 @@
-// Shapes of a solved cell.
-
 use std::collections::BTreeMap;
 
 use crate::frame::{Element, Frame, Layer};
@@ -121,7 +119,7 @@ pub fn build(problem: &Problem, rules: &Rules, template: &Template, frame: &Fram
     // DEVICES BY COLUMN
     let placement = &solution.placement;
     let regions = place::regions(problem, frame.columns, placement)?;
-    let contact_offset = crate::frame::contact_offset(rules, problem.length);
+    let contact_offset = crate::lattice::contact_offset(rules, problem.length);
     let activ = place::device_activ(problem, rules, frame, placement);
     let poly = place::gate_poly(problem, rules, frame, placement);
 

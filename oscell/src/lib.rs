@@ -6,6 +6,7 @@ pub mod fault;
 pub mod frame;
 pub mod geom;
 pub mod ilp;
+pub mod lattice;
 pub mod layout;
 pub mod liberty;
 pub mod logic;

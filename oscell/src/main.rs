@@ -3,7 +3,7 @@ use std::process::ExitCode;
 
 use oscell::frame::Frame;
 use oscell::solve::{self, Backend, Limits, Proof};
-use oscell::{cellviews, char, fault, layout, views};
+use oscell::{cellviews, char, fault, layout, place, views};
 use oscell::z3::Answer;
 
 const USAGE: &str = "\
@@ -113,7 +113,7 @@ fn parse(words: Vec<String>) -> Result<Request, String> {
 fn write(root: &Path, cell: &str, kit: &str) -> Result<(), String> {
     let setup = solve::load(root, cell, kit)?;
     let solution = solve::read_solution_file(root, cell)?;
-    let frame = Frame::placed(&setup.rules, &setup.template, &setup.problem, solution.sites, solution.metal2, &solution.placement)?;
+    let frame = place::frame_of(&setup.rules, &setup.template, &setup.problem, solution.sites, solution.metal2, &solution.placement)?;
     let shapes = layout::build(&setup.problem, &setup.rules, &setup.template, &frame, &solution)?;
     views::write_gds(&shapes, &root.join(format!("build/gds/{cell}.gds")))?;
     views::write_lef(&shapes, &setup.problem, &setup.template.site, &root.join(format!("build/lef/{cell}.lef")), &format!("oscell write {cell}"))?;
@@ -235,7 +235,7 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
             let setup = solve::load(root, cell, kit)?;
             let sites = arguments.sites.ok_or("model needs --sites")?;
             let frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, sites, false)?;
-            let written = oscell::place::write(&setup.problem, &frame, setup.template.site_width, arguments.placement, !arguments.placement, false, arguments.placement);
+            let written = place::write(&setup.problem, &frame, setup.template.site_width, arguments.placement, !arguments.placement, false, arguments.placement);
             print!("{}(check-sat)\n", written.text);
             Ok(ExitCode::SUCCESS)
         }

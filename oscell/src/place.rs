@@ -1,5 +1,3 @@
-// Placement model: devices on gate columns of two strips, and the diffusion regions it makes.
-
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 
@@ -11,6 +9,7 @@ use crate::netlist::Kind;
 use crate::problem::Problem;
 use crate::rules::Rules;
 use crate::smt::{and, or, sum};
+use crate::template::Template;
 
 #[derive(Clone, Debug, Default, PartialEq, Eq, Serialize, Deserialize)]
 pub struct Placement {
@@ -397,6 +396,12 @@ pub fn narrow_gaps(problem: &Problem, placement: &Placement) -> Result<Vec<usize
         }
     }
     Ok(narrow)
+}
+
+/// The frame of one placement: its uncontacted gaps narrowed, and as many columns as fit.
+pub fn frame_of(rules: &Rules, template: &Template, problem: &Problem, sites: i64, metal2: bool, placement: &Placement) -> Result<Frame, String> {
+    let narrow = narrow_gaps(problem, placement)?;
+    Frame::with_gaps(rules, template, problem.length, sites, metal2, &narrow)
 }
 
 /// Diffusion regions by strip and diffusion column, checked against the abutment rules.

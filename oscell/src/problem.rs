@@ -1,8 +1,6 @@
-// A cell's transistors, folded to fit its strips, with nets as indices.
-
 use std::collections::BTreeMap;
 
-use crate::frame::Lattice;
+use crate::lattice::Lattice;
 use crate::netlist::{Direction, Kind, Subckt};
 
 #[derive(Clone, Debug)]

@@ -1,11 +1,10 @@
-// Offline width search, replay of the recorded layout, and the minimality proof.
-
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
 use serde::{Deserialize, Serialize};
 
 use crate::frame::{self, Frame};
+use crate::lattice;
 use crate::netlist;
 use crate::place::{self, Placement};
 use crate::place_ilp;
@@ -62,7 +61,7 @@ pub fn build_dir(root: &Path, cell: &str) -> PathBuf {
 /// fewest breaks at the contacted pitch, less a narrow gap for each series node (R20), and
 /// both strips together (`Problem::joint_bound`).
 pub fn lower_bound(setup: &Setup) -> i64 {
-    let width = setup.problem.least_width(&frame::lattice(&setup.rules, setup.problem.length));
+    let width = setup.problem.least_width(&lattice::lattice(&setup.rules, setup.problem.length));
     (width + setup.template.site_width - 1) / setup.template.site_width
 }
 
@@ -585,7 +584,7 @@ impl<'a> Searcher<'a> {
 
     fn route_with(&self, backend: Backend, sites: i64, metal2: bool, placement: &Placement, name: &str, limit: u64) -> Result<(Outcome, u64), String> {
         let setup = self.setup;
-        let frame = Frame::placed(&setup.rules, &setup.template, &setup.problem, sites, metal2, placement)?;
+        let frame = place::frame_of(&setup.rules, &setup.template, &setup.problem, sites, metal2, placement)?;
         let file = format!("{}_{}", name.replace([' ', '(', ')', ','], "_"), backend.name());
         match backend {
             Backend::Smt => {
@@ -767,7 +766,7 @@ impl<'a> Searcher<'a> {
         ));
         match routed.outcome {
             Outcome::Routed(routing) => {
-                let frame = Frame::placed(&self.setup.rules, &self.setup.template, &self.setup.problem, sites, pass.metal2, &placement)?;
+                let frame = place::frame_of(&self.setup.rules, &self.setup.template, &self.setup.problem, sites, pass.metal2, &placement)?;
                 let solution = Solution {
                     cell: self.setup.cell.clone(),
                     sites,
@@ -992,7 +991,7 @@ pub fn replay(setup: &Setup, record: &Record, limit: u64, proof_limit: u64) -> R
     if placement.slot.len() != setup.problem.fets.len() || placement.flip.len() != setup.problem.fets.len() {
         return Err(stale(&format!("it places {} devices and the netlist has {}", placement.slot.len(), setup.problem.fets.len())));
     }
-    let frame = Frame::placed(&setup.rules, &setup.template, &setup.problem, sites, record.metal2, placement).map_err(|reason| stale(&reason))?;
+    let frame = place::frame_of(&setup.rules, &setup.template, &setup.problem, sites, record.metal2, placement).map_err(|reason| stale(&reason))?;
     let routing = recorded_routing(&setup.problem, &frame, record).map_err(|reason| stale(&reason))?;
     let (outcome, count) = route::replay(&setup.problem, &frame, &setup.rules, placement, &routing, &folder.join("replay.smt2"), limit)?;
     let routing = match outcome {
@@ -1124,7 +1123,7 @@ pub fn resolve(setup: &Setup, options: &Options) -> Result<(SearchReport, Option
         return Ok((report, None));
     };
     let solution = &found.solution;
-    let frame = Frame::placed(&setup.rules, &setup.template, &setup.problem, solution.sites, solution.metal2, &solution.placement)?;
+    let frame = place::frame_of(&setup.rules, &setup.template, &setup.problem, solution.sites, solution.metal2, &solution.placement)?;
     let mut record = Record {
         width_sites: solution.sites,
         metal2: solution.metal2,
@@ -1169,7 +1168,7 @@ pub fn route_recorded(setup: &Setup, backend: Backend, limit: u64) -> Result<(Ou
     let record = read_record(&setup.root, cell)?.ok_or_else(|| format!("cells/{cell}/solve.txt is missing"))?;
     let folder = build_dir(&setup.root, cell);
     std::fs::create_dir_all(&folder).map_err(|error| error.to_string())?;
-    let frame = Frame::placed(&setup.rules, &setup.template, &setup.problem, record.width_sites, record.metal2, &record.placement)?;
+    let frame = place::frame_of(&setup.rules, &setup.template, &setup.problem, record.width_sites, record.metal2, &record.placement)?;
     let (problem, rules, placement) = (&setup.problem, &setup.rules, &record.placement);
     match backend {
         Backend::Smt => {

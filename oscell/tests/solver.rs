@@ -1,5 +1,3 @@
-// Solver, proof and writer tests on the netlists in tests/cases, with the kit's rules and z3.
-
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -785,10 +783,10 @@ fn a_narrow_gap_saves_a_site() {
     assert_eq!(replayed.solution.sites, 6);
     assert_eq!(replayed.proof, Proof::Placement);
     let record = solve::read_record(&setup.root, "maj3i").unwrap().unwrap();
-    let frame = Frame::placed(&setup.rules, &setup.template, &setup.problem, 6, true, &record.placement).unwrap();
+    let frame = oscell::place::frame_of(&setup.rules, &setup.template, &setup.problem, 6, true, &record.placement).unwrap();
     assert_eq!(frame.narrow, vec![4]);
     assert_eq!(frame.gate_x(4) - frame.gate_x(3), setup.problem.length + setup.rules.poly_space);
-    assert_eq!(frame.gate_x(3) - frame.gate_x(2), oscell::frame::contacted_pitch(&setup.rules, setup.problem.length));
+    assert_eq!(frame.gate_x(3) - frame.gate_x(2), oscell::lattice::contacted_pitch(&setup.rules, setup.problem.length));
     let contacted = Frame::new(&setup.rules, &setup.template, setup.problem.length, 6, true).unwrap();
     assert_eq!(contacted.columns, 4);
     assert!(record.placement.slot.iter().any(|&slot| slot == 4));
@@ -818,7 +816,7 @@ fn an_uncontacted_gap_needs_a_node_of_two_devices_alone() {
 fn centred_pad_offered(poly_space: i64) -> bool {
     let (_, setup) = maj3i(&format!("pad-{poly_space}"));
     let record = solve::read_record(&setup.root, "maj3i").unwrap().unwrap();
-    let frame = Frame::placed(&setup.rules, &setup.template, &setup.problem, 6, true, &record.placement).unwrap();
+    let frame = oscell::place::frame_of(&setup.rules, &setup.template, &setup.problem, 6, true, &record.placement).unwrap();
     let mut rules = setup.rules.clone();
     rules.poly_space = poly_space;
     let model = oscell::route::model(&setup.problem, &frame, &rules, &record.placement).unwrap();
@@ -894,7 +892,7 @@ fn a_gate_between_two_narrow_gaps_has_no_pad() {
         let text = std::fs::read_to_string(&path).unwrap().replace("w=740.00n", &format!("w={nmos}")).replace("w=1.12u", &format!("w={pmos}"));
         std::fs::write(&path, text).unwrap();
         let setup = solve::load(&root, "stack3", "ihp-sg13g2").unwrap();
-        let placed = Frame::placed(&setup.rules, &setup.template, &setup.problem, 4, false, &placement).unwrap();
+        let placed = oscell::place::frame_of(&setup.rules, &setup.template, &setup.problem, 4, false, &placement).unwrap();
         assert_eq!(placed.narrow, vec![1], "{name}");
         let both = Frame::with_gaps(&setup.rules, &setup.template, setup.problem.length, 4, false, &[1, 2]).unwrap();
         let model = oscell::route::model(&setup.problem, &both, &setup.rules, &placement).unwrap();
@@ -1027,7 +1025,7 @@ fn both_strips_together_bound_the_width() {
     // side by side, so at most one is narrow within five columns: 2.86 um
     let root = scratch("joint-stacks5", "stacks5.cdl");
     let setup = solve::load(&root, "stacks5", "ihp-sg13g2").unwrap();
-    let lattice = oscell::frame::lattice(&setup.rules, setup.problem.length);
+    let lattice = oscell::lattice::lattice(&setup.rules, setup.problem.length);
     let (edge, pitch, saving) = (2 * lattice.margin, 2 * lattice.half_pitch, lattice.saving);
     assert_eq!(setup.problem.strip_width(oscell::netlist::Kind::Nmos, &lattice), edge + 5 * pitch - 2 * saving);
     assert_eq!(setup.problem.strip_width(oscell::netlist::Kind::Pmos, &lattice), edge + 4 * pitch);
@@ -1055,7 +1053,7 @@ fn split_tgate(name: &str) -> (solve::Setup, oscell::place::Placement, Frame) {
     let root = scratch(name, "tgate.cdl");
     let setup = solve::load(&root, "tgate", "ihp-sg13g2").unwrap();
     let placement = oscell::place::Placement { slot: vec![2, 2, 4, 4], flip: vec![false; 4] };
-    let frame = Frame::placed(&setup.rules, &setup.template, &setup.problem, 7, true, &placement).unwrap();
+    let frame = oscell::place::frame_of(&setup.rules, &setup.template, &setup.problem, 7, true, &placement).unwrap();
     (setup, placement, frame)
 }
 
@@ -1089,7 +1087,7 @@ fn a_transmission_gate_routes_in_a_split_column() {
     let splits = oscell::place::splits(&setup.problem, &placement);
     let names: Vec<&str> = splits[&2].iter().map(|&net| setup.problem.nets[net].as_str()).collect();
     assert_eq!((splits.len(), names), (1, vec!["CK", "ckn"]));
-    let frame = Frame::placed(&setup.rules, &setup.template, &setup.problem, 5, true, &placement).unwrap();
+    let frame = oscell::place::frame_of(&setup.rules, &setup.template, &setup.problem, 5, true, &placement).unwrap();
     let (outcome, count) = oscell::route::route_ilp(&setup.problem, &frame, &setup.rules, &placement, &root.join("split.mps"), 15_000, 20).unwrap();
     let oscell::route::Outcome::Routed(routing) = outcome else { panic!("{outcome:?} after {count}") };
     let jogs = routing.nets.iter().enumerate().filter(|(element, &net)| net > 0 && matches!(frame.items[*element].element, Element::Jog { .. })).count();
@@ -1132,6 +1130,6 @@ fn two_gates_between_narrow_gaps_keep_a_pad_each() {
     let model = oscell::route::model(&setup.problem, &both, &setup.rules, &placement).unwrap();
     let single: Vec<String> = model.groups.values().flatten().filter(|group| group.len() == 1).map(|group| both.items[group[0]].element.to_string()).collect();
     assert_eq!(single, vec!["pad 5 -1 0", "pad 4 1 0"]);
-    let placed = Frame::placed(&setup.rules, &setup.template, &setup.problem, 19, true, &placement).unwrap();
+    let placed = oscell::place::frame_of(&setup.rules, &setup.template, &setup.problem, 19, true, &placement).unwrap();
     assert_eq!(placed.narrow, vec![4]);
 }
