@@ -1,15 +1,12 @@
-// Routing of a fixed placement: one-hot nets on the frame's elements, geometry between every
-// pair, and connectivity added as cuts while the solver answers.
-
 use std::collections::{BTreeMap, BTreeSet, VecDeque};
 use std::fmt::Write;
 use std::path::Path;
 
-use crate::frame::{strap_contacts, Element, Frame, Layer};
+use crate::frame::{strap_contacts, Element, Frame, Item, Layer};
 use crate::geom::{union_area, Rect};
 use crate::ilp::{self, Linear};
 use crate::netlist::Kind;
-use crate::place::{self, Placement};
+use crate::place::{self, Placement, Region};
 use crate::problem::Problem;
 use crate::rules::Rules;
 use crate::session::Session;
@@ -72,403 +69,564 @@ fn space(rules: &Rules, layer: Layer) -> i64 {
 }
 
 /// A gate contact keeps Cnt.e from every diffusion, and its poly keeps Gat.d.
-fn clears_diffusion(item: &crate::frame::Item, activ: &[Rect], rules: &Rules) -> bool {
+fn clears_diffusion(item: &Item, activ: &[Rect], rules: &Rules) -> bool {
     let keeps = |layer: Layer, space: i64| item.rects(layer).all(|rect| activ.iter().all(|other| !rect.touches(other) && rect.distance(other) >= space as f64));
     keeps(Layer::Cont, rules.gate_contact_to_activ) && keeps(Layer::Poly, rules.poly_to_activ)
 }
 
 pub fn model(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placement) -> Result<Model, String> {
-    let items = &frame.items;
-    let count = items.len();
-    let regions = place::regions(problem, frame.columns, placement)?;
-    let gates = place::gates(problem, placement)?;
-    let splits = place::splits(problem, placement);
-    let jog_nets: BTreeSet<usize> = splits.values().flatten().copied().collect();
-    let used_columns: BTreeSet<usize> = placement.slot.iter().copied().collect();
-    let holds = |column: usize, kind: Kind| problem.fets.iter().enumerate().any(|(device, fet)| fet.kind == kind && placement.slot[device] == column);
-    let supplies = [problem.vss, problem.vdd];
-    let region_at = |column: usize, kind: Kind| regions.iter().find(|region| region.column == column && region.kind == kind && region.contacted);
+    let placed = Placed::new(problem, frame, rules, placement)?;
+    let ports = problem.signal_ports();
+    let mut candidates = placed.candidate_nets(&ports);
+    let groups = placed.terminal_groups(&candidates, &ports);
+    let routed: Vec<usize> = (0..problem.nets.len())
+        .filter(|net| !placed.supplies.contains(net))
+        .filter(|&net| groups.get(&net).map_or(0, Vec::len) > 1)
+        .collect();
+    open_wires(&frame.items, &mut candidates, &routed);
+    let grouped: BTreeSet<usize> = groups.values().flatten().flatten().copied().collect();
+    let choices = Choices::new(&frame.items, candidates);
 
-    // STRAPS that hold a contact over the region's narrowest diffusion, kept Cnt.f from every gate;
-    // supply diffusion takes a run that goes on to its rail
-    let gate_poly = place::gate_poly(problem, rules, frame, placement);
-    let poly: Vec<Rect> = gate_poly.values().copied().collect();
-    // a pad's poly keeps Gat.b from the gates of every other column, and in a split column
-    // from the gate of the other net
-    let keeps_gat_b = |item: &crate::frame::Item, other: &dyn Fn(usize) -> bool| {
-        item.rects(Layer::Poly).all(|rect| {
-            gate_poly.iter().filter(|(&device, _)| other(device)).all(|(_, gate)| !rect.touches(gate) && rect.distance(gate) >= rules.poly_space as f64)
+    // The constraints are written in this order, which the model text and so the solver
+    // counts of the recorded routings depend on.
+    let mut constraints = Vec::new();
+    choices.one_net(&mut constraints);
+    choices.terminals(&groups, &mut constraints);
+    let (mut adjacent, adjacent_metal1) = choices.geometry(rules, &mut constraints);
+    choices.join_rises(&mut adjacent);
+    choices.notches(&placed, &mut constraints);
+    choices.pin_access(frame, &mut adjacent);
+    choices.loose_wires(&grouped, &adjacent, &adjacent_metal1, &mut constraints);
+    choices.terminal_joins(&groups, &routed, &adjacent, &adjacent_metal1, &mut constraints);
+    choices.metal2_ends(frame, &mut constraints);
+
+    // OBJECTIVE: Metal2 length first, then Metal1 length and missing contacts
+    let costs = choices.costs();
+    let total_wire: i64 = frame.items.iter().map(|item| item.cost).sum::<i64>() + 1;
+
+    let groups = groups.into_iter().filter(|(net, _)| routed.contains(net)).collect();
+    let header = format!("; {} routing at {} sites, placement {:?} {:?}", problem.cell, frame.sites, placement.slot, placement.flip);
+    let Choices { candidates, rails, access, .. } = choices;
+    let mut model = Model { text: String::new(), constraints, candidates, adjacent, adjacent_metal1, groups, access, rails, costs, total_wire };
+    model.text = smt_model(&model, &header);
+    Ok(model)
+}
+
+/// A placement with the shapes and the column facts that the routing model reads.
+struct Placed<'a> {
+    problem: &'a Problem,
+    frame: &'a Frame,
+    rules: &'a Rules,
+    placement: &'a Placement,
+    regions: Vec<Region>,
+    gates: BTreeMap<usize, usize>,
+    splits: BTreeMap<usize, [usize; 2]>,
+    jog_nets: BTreeSet<usize>,
+    used_columns: BTreeSet<usize>,
+    supplies: [usize; 2],
+    gate_poly: BTreeMap<usize, Rect>,
+    poly: Vec<Rect>,
+    activ: Vec<Rect>,
+}
+
+impl<'a> Placed<'a> {
+    fn new(problem: &'a Problem, frame: &'a Frame, rules: &'a Rules, placement: &'a Placement) -> Result<Placed<'a>, String> {
+        let regions = place::regions(problem, frame.columns, placement)?;
+        let gates = place::gates(problem, placement)?;
+        let splits = place::splits(problem, placement);
+        let jog_nets = splits.values().flatten().copied().collect();
+        let used_columns = placement.slot.iter().copied().collect();
+        let gate_poly = place::gate_poly(problem, rules, frame, placement);
+        let poly = gate_poly.values().copied().collect();
+        let activ = place::device_activ(problem, rules, frame, placement).into_values().collect();
+        Ok(Placed {
+            problem,
+            frame,
+            rules,
+            placement,
+            regions,
+            gates,
+            splits,
+            jog_nets,
+            used_columns,
+            supplies: [problem.vss, problem.vdd],
+            gate_poly,
+            poly,
+            activ,
         })
-    };
-    let clears_gates = |item: &crate::frame::Item, column: usize, net: usize| {
-        keeps_gat_b(item, &|device| placement.slot[device] != column || problem.fets[device].gate != net)
-    };
-    let offered = |column: usize, kind: Kind, low: usize, high: usize| -> bool {
-        let Some(region) = region_at(column, kind) else { return false };
-        if supplies.contains(&region.net) && !frame.reaches_rail(Element::Strap { column, kind, low, high }) {
+    }
+
+    fn holds(&self, column: usize, kind: Kind) -> bool {
+        self.problem.fets.iter().enumerate().any(|(device, fet)| fet.kind == kind && self.placement.slot[device] == column)
+    }
+
+    fn region_at(&self, column: usize, kind: Kind) -> Option<&Region> {
+        self.regions.iter().find(|region| region.column == column && region.kind == kind && region.contacted)
+    }
+
+    /// Whether the item's poly keeps Gat.b from the gates of the devices picked out.
+    fn keeps_gat_b(&self, item: &Item, other: &dyn Fn(usize) -> bool) -> bool {
+        item.rects(Layer::Poly).all(|rect| {
+            self.gate_poly
+                .iter()
+                .filter(|(&device, _)| other(device))
+                .all(|(_, gate)| !rect.touches(gate) && rect.distance(gate) >= self.rules.poly_space as f64)
+        })
+    }
+
+    /// A pad's poly keeps Gat.b from the gates of every other column, and in a split column
+    /// from the gate of the other net.
+    fn clears_gates(&self, item: &Item, column: usize, net: usize) -> bool {
+        self.keeps_gat_b(item, &|device| self.placement.slot[device] != column || self.problem.fets[device].gate != net)
+    }
+
+    /// A jog keeps Gat.b from the gate poly of every other net, and Gat.d from diffusion. Gat.d
+    /// and Cnt.c keep it Cnt.f from the diffusion contacts too.
+    fn jog_clear(&self, item: &Item, net: usize) -> bool {
+        clears_diffusion(item, &self.activ, self.rules) && self.keeps_gat_b(item, &|device| self.problem.fets[device].gate != net)
+    }
+
+    /// A strap holds a contact over the region's narrowest diffusion, kept Cnt.f from every
+    /// gate. Supply diffusion takes a run that goes on to its rail.
+    fn offered(&self, column: usize, kind: Kind, low: usize, high: usize) -> bool {
+        let (problem, frame, rules) = (self.problem, self.frame, self.rules);
+        let Some(region) = self.region_at(column, kind) else { return false };
+        if self.supplies.contains(&region.net) && !frame.reaches_rail(Element::Strap { column, kind, low, high }) {
             return false;
         }
         let narrow = region.devices.iter().map(|&device| problem.fets[device].width).min().unwrap();
         let contacts = strap_contacts(rules, frame.diffusion_x(column), frame.strap_span(kind, low, high), frame.diffusion(kind, narrow));
-        !contacts.is_empty() && contacts.iter().all(|contact| poly.iter().all(|gate| !contact.touches(gate) && contact.distance(gate) >= rules.contact_to_gate as f64))
-    };
+        !contacts.is_empty() && contacts.iter().all(|contact| self.poly.iter().all(|gate| !contact.touches(gate) && contact.distance(gate) >= rules.contact_to_gate as f64))
+    }
 
-    // CANDIDATE NETS
-    let activ: Vec<Rect> = place::device_activ(problem, rules, frame, placement).into_values().collect();
-    // A jog keeps Gat.b from the gate poly of every other net, and Gat.d from diffusion. Gat.d
-    // and Cnt.c keep it Cnt.f from the diffusion contacts too.
-    let jog_clear = |item: &crate::frame::Item, net: usize| clears_diffusion(item, &activ, rules) && keeps_gat_b(item, &|device| problem.fets[device].gate != net);
-    let ports = problem.signal_ports();
-    let mut candidates: Vec<Vec<usize>> = items
-        .iter()
-        .map(|item| match item.element {
-            Element::Rail(Kind::Nmos) => vec![problem.vss],
-            Element::Rail(Kind::Pmos) => vec![problem.vdd],
-            Element::Tie { column, kind } => match region_at(column, kind) {
-                Some(region) if supplies.contains(&region.net) => vec![region.net],
-                _ => vec![],
-            },
-            Element::Strap { column, kind, low, high } if offered(column, kind, low, high) => vec![region_at(column, kind).unwrap().net],
-            Element::Strap { .. } => vec![],
-            Element::Pad { column, shift, level } => {
-                // a pad on the diffusion column needs the gate column beyond it empty
-                let beyond = match shift {
-                    -2 => column.checked_sub(1).map_or(false, |next| used_columns.contains(&next)),
-                    2 => used_columns.contains(&(column + 1)),
-                    _ => false,
-                };
-                // a pad off the gate row sits on the gate line of its own strip, clear of all diffusion
-                let strip = match level {
-                    -1 => Some(Kind::Nmos),
-                    1 => Some(Kind::Pmos),
-                    _ => None,
-                };
-                let on_line = strip.map_or(true, |kind| holds(column, kind));
-                // a split column takes pads beside the gate row alone, each on its own gate
-                let gate = match (splits.get(&column), level) {
-                    (Some(pair), -1) => Some(pair[0]),
-                    (Some(pair), 1) => Some(pair[1]),
-                    (Some(_), _) => None,
-                    (None, _) => gates.get(&column).copied(),
-                };
-                match gate {
-                    Some(gate) if !beyond && on_line && (level == 0 || clears_diffusion(item, &activ, rules)) && clears_gates(item, column, gate) => vec![gate],
+    /// The gate net that a pad may carry, if any.
+    fn pad_nets(&self, item: &Item, column: usize, shift: i8, level: i8) -> Vec<usize> {
+        // a pad on the diffusion column needs the gate column beyond it empty
+        let beyond = match shift {
+            -2 => column.checked_sub(1).map_or(false, |next| self.used_columns.contains(&next)),
+            2 => self.used_columns.contains(&(column + 1)),
+            _ => false,
+        };
+        // a pad off the gate row sits on the gate line of its own strip, clear of all diffusion
+        let strip = match level {
+            -1 => Some(Kind::Nmos),
+            1 => Some(Kind::Pmos),
+            _ => None,
+        };
+        let on_line = strip.map_or(true, |kind| self.holds(column, kind));
+        // a split column takes pads beside the gate row alone, each on its own gate
+        let gate = match (self.splits.get(&column), level) {
+            (Some(pair), -1) => Some(pair[0]),
+            (Some(pair), 1) => Some(pair[1]),
+            (Some(_), _) => None,
+            (None, _) => self.gates.get(&column).copied(),
+        };
+        match gate {
+            Some(gate) if !beyond && on_line && (level == 0 || clears_diffusion(item, &self.activ, self.rules)) && self.clears_gates(item, column, gate) => vec![gate],
+            _ => vec![],
+        }
+    }
+
+    /// Nets that each element may carry, before the wires are opened to the routed nets.
+    fn candidate_nets(&self, ports: &[usize]) -> Vec<Vec<usize>> {
+        let problem = self.problem;
+        self.frame
+            .items
+            .iter()
+            .map(|item| match item.element {
+                Element::Rail(Kind::Nmos) => vec![problem.vss],
+                Element::Rail(Kind::Pmos) => vec![problem.vdd],
+                Element::Tie { column, kind } => match self.region_at(column, kind) {
+                    Some(region) if self.supplies.contains(&region.net) => vec![region.net],
                     _ => vec![],
-                }
-            }
-            Element::Jog { .. } | Element::Step { .. } | Element::JogPad { .. } => jog_nets.iter().copied().filter(|&net| jog_clear(item, net)).collect(),
-            Element::Rise { column, kind } => match (splits.get(&column), gates.get(&column)) {
-                (Some(pair), _) => vec![pair[if kind == Kind::Nmos { 0 } else { 1 }]],
-                (None, Some(&gate)) if jog_nets.contains(&gate) && holds(column, kind) => vec![gate],
-                _ => vec![],
-            },
-            Element::Access { .. } => ports.clone(),
-            _ => Vec::new(),
-        })
-        .collect();
+                },
+                Element::Strap { column, kind, low, high } if self.offered(column, kind, low, high) => vec![self.region_at(column, kind).unwrap().net],
+                Element::Strap { .. } => vec![],
+                Element::Pad { column, shift, level } => self.pad_nets(item, column, shift, level),
+                Element::Jog { .. } | Element::Step { .. } | Element::JogPad { .. } => self.jog_nets.iter().copied().filter(|&net| self.jog_clear(item, net)).collect(),
+                Element::Rise { column, kind } => match (self.splits.get(&column), self.gates.get(&column)) {
+                    (Some(pair), _) => vec![pair[if kind == Kind::Nmos { 0 } else { 1 }]],
+                    (None, Some(&gate)) if self.jog_nets.contains(&gate) && self.holds(column, kind) => vec![gate],
+                    _ => vec![],
+                },
+                Element::Access { .. } => ports.to_vec(),
+                _ => Vec::new(),
+            })
+            .collect()
+    }
 
-    // TERMINAL GROUPS: the offered straps of each contacted region, the pads of each gate column,
-    // and the block's access points of each signal pin
-    let mut groups: BTreeMap<usize, Vec<Vec<usize>>> = BTreeMap::new();
-    for region in regions.iter().filter(|region| region.contacted) {
-        let options: Vec<usize> = (0..count)
-            .filter(|&element| matches!(items[element].element, Element::Strap { column, kind, .. } if column == region.column && kind == region.kind))
-            .filter(|&element| !candidates[element].is_empty())
-            .collect();
-        groups.entry(region.net).or_default().push(options);
-    }
-    for (&column, &gate) in &gates {
-        let options: Vec<usize> = (0..count)
-            .filter(|&element| matches!(items[element].element, Element::Pad { column: at, .. } if at == column))
-            .filter(|&element| !candidates[element].is_empty())
-            .collect();
-        groups.entry(gate).or_default().push(options);
-    }
-    // each gate of a split column: a pad beside the gate row, or its rise to the jog track
-    for (&column, pair) in &splits {
-        for &gate in pair {
+    /// The offered straps of each contacted region, the pads of each gate column, the pad or
+    /// rise of each gate of a split column, and the block's access points of each signal pin.
+    fn terminal_groups(&self, candidates: &[Vec<usize>], ports: &[usize]) -> BTreeMap<usize, Vec<Vec<usize>>> {
+        let items = &self.frame.items;
+        let count = items.len();
+        let mut groups: BTreeMap<usize, Vec<Vec<usize>>> = BTreeMap::new();
+        for region in self.regions.iter().filter(|region| region.contacted) {
             let options: Vec<usize> = (0..count)
-                .filter(|&element| matches!(items[element].element, Element::Pad { column: at, .. } | Element::Rise { column: at, .. } if at == column))
-                .filter(|&element| candidates[element].contains(&gate))
+                .filter(|&element| matches!(items[element].element, Element::Strap { column, kind, .. } if column == region.column && kind == region.kind))
+                .filter(|&element| !candidates[element].is_empty())
+                .collect();
+            groups.entry(region.net).or_default().push(options);
+        }
+        for (&column, &gate) in &self.gates {
+            let options: Vec<usize> = (0..count)
+                .filter(|&element| matches!(items[element].element, Element::Pad { column: at, .. } if at == column))
+                .filter(|&element| !candidates[element].is_empty())
                 .collect();
             groups.entry(gate).or_default().push(options);
         }
+        for (&column, pair) in &self.splits {
+            for &gate in pair {
+                let options: Vec<usize> = (0..count)
+                    .filter(|&element| matches!(items[element].element, Element::Pad { column: at, .. } | Element::Rise { column: at, .. } if at == column))
+                    .filter(|&element| candidates[element].contains(&gate))
+                    .collect();
+                groups.entry(gate).or_default().push(options);
+            }
+        }
+        for &net in ports {
+            let options: Vec<usize> = (0..count).filter(|&element| matches!(items[element].element, Element::Access { .. })).collect();
+            groups.entry(net).or_default().push(options);
+        }
+        groups
     }
-    for &net in &ports {
-        let options: Vec<usize> = (0..count).filter(|&element| matches!(items[element].element, Element::Access { .. })).collect();
-        groups.entry(net).or_default().push(options);
-    }
-    let routed: Vec<usize> = (0..problem.nets.len())
-        .filter(|net| !supplies.contains(net))
-        .filter(|&net| groups.get(&net).map_or(0, Vec::len) > 1)
-        .collect();
+}
+
+/// Wires may carry every routed net, and jogs keep only the routed ones.
+fn open_wires(items: &[Item], candidates: &mut [Vec<usize>], routed: &[usize]) {
     for (element, item) in items.iter().enumerate() {
         if matches!(item.element, Element::Row { .. } | Element::Column { .. } | Element::Via { .. } | Element::Jumper { .. } | Element::Span { .. }) {
-            candidates[element] = routed.clone();
+            candidates[element] = routed.to_vec();
         }
         if matches!(item.element, Element::Jog { .. } | Element::Step { .. } | Element::JogPad { .. } | Element::Rise { .. }) {
             candidates[element].retain(|net| routed.contains(net));
         }
     }
-    let grouped: BTreeSet<usize> = groups.values().flatten().flatten().copied().collect();
-    let rails: Vec<bool> = items.iter().map(|item| matches!(item.element, Element::Rail(_))).collect();
-    let access: Vec<bool> = items.iter().map(|item| matches!(item.element, Element::Access { .. })).collect();
-    let u = |element: usize, net: usize| -> Literal {
-        if !candidates[element].contains(&net) {
+}
+
+/// Net choices of every element, and the literals that the constraints are written in.
+struct Choices<'a> {
+    items: &'a [Item],
+    candidates: Vec<Vec<usize>>,
+    rails: Vec<bool>,
+    /// Via room reserved for pins.
+    access: Vec<bool>,
+}
+
+/// Shapes of two elements that touch or come closer than their spacing.
+#[derive(Default)]
+struct Contact {
+    touching: bool,
+    touching_metal1: bool,
+    /// Contacts that overlap without matching would merge into a bar.
+    bar: bool,
+    gaps: Vec<(Layer, Rect)>,
+}
+
+impl<'a> Choices<'a> {
+    fn new(items: &'a [Item], candidates: Vec<Vec<usize>>) -> Choices<'a> {
+        let rails = items.iter().map(|item| matches!(item.element, Element::Rail(_))).collect();
+        let access = items.iter().map(|item| matches!(item.element, Element::Access { .. })).collect();
+        Choices { items, candidates, rails, access }
+    }
+
+    fn count(&self) -> usize {
+        self.items.len()
+    }
+
+    /// The element carries the net.
+    fn carries(&self, element: usize, net: usize) -> Literal {
+        if !self.candidates[element].contains(&net) {
             Literal::False
-        } else if rails[element] {
+        } else if self.rails[element] {
             Literal::True
         } else {
             Literal::Is(Atom::Carries(element, net), true)
         }
-    };
-    let used = |element: usize| -> Literal {
-        if rails[element] {
+    }
+
+    fn used(&self, element: usize) -> Literal {
+        if self.rails[element] {
             Literal::True
         } else {
             Literal::Is(Atom::Used(element), true)
         }
-    };
-    let mut constraints = Vec::new();
+    }
+
+    fn live(&self, element: usize) -> bool {
+        !self.candidates[element].is_empty()
+    }
 
     // ONE NET an element
-    for element in 0..count {
-        if !rails[element] && candidates[element].len() > 1 {
-            constraints.push(Constraint::AtMostOne(candidates[element].iter().map(|&net| u(element, net)).collect()));
-        }
-    }
-
-    // TERMINALS, one option of each group; supply diffusion is tied to its rail
-    for (&net, list) in &groups {
-        for options in list {
-            let names: Vec<Literal> = options.iter().map(|&element| u(element, net)).collect();
-            constraints.push(Constraint::Clause(names.clone()));
-            if names.len() > 1 {
-                constraints.push(Constraint::AtMostOne(names));
+    fn one_net(&self, constraints: &mut Vec<Constraint>) {
+        for element in 0..self.count() {
+            if !self.rails[element] && self.candidates[element].len() > 1 {
+                constraints.push(Constraint::AtMostOne(self.candidates[element].iter().map(|&net| self.carries(element, net)).collect()));
             }
         }
     }
-    for (element, item) in items.iter().enumerate() {
-        if matches!(item.element, Element::Tie { .. }) && !candidates[element].is_empty() {
-            constraints.push(Constraint::Clause(vec![used(element)]));
+
+    /// One option of each terminal group; supply diffusion is tied to its rail.
+    fn terminals(&self, groups: &BTreeMap<usize, Vec<Vec<usize>>>, constraints: &mut Vec<Constraint>) {
+        for (&net, list) in groups {
+            for options in list {
+                let names: Vec<Literal> = options.iter().map(|&element| self.carries(element, net)).collect();
+                constraints.push(Constraint::Clause(names.clone()));
+                if names.len() > 1 {
+                    constraints.push(Constraint::AtMostOne(names));
+                }
+            }
+        }
+        for (element, item) in self.items.iter().enumerate() {
+            if matches!(item.element, Element::Tie { .. }) && !self.candidates[element].is_empty() {
+                constraints.push(Constraint::Clause(vec![self.used(element)]));
+            }
         }
     }
 
-    // GEOMETRY between every pair of elements
-    let mut adjacent: Vec<Vec<usize>> = vec![Vec::new(); count];
-    let mut adjacent_metal1: Vec<Vec<usize>> = vec![Vec::new(); count];
-    let live = |element: usize| !candidates[element].is_empty();
-    for first in 0..count {
-        if !live(first) {
-            continue;
+    fn contact(&self, rules: &Rules, first: usize, second: usize) -> Contact {
+        let mut found = Contact::default();
+        for layer in [Layer::Poly, Layer::Cont, Layer::Metal1, Layer::Via1, Layer::Metal2] {
+            for a in self.items[first].rects(layer) {
+                for b in self.items[second].rects(layer) {
+                    found.bar |= layer == Layer::Cont && a.touches(b) && a != b;
+                    if a.touches(b) {
+                        found.touching = true;
+                        found.touching_metal1 |= layer == Layer::Metal1;
+                    } else if a.distance(b) < space(rules, layer) as f64 {
+                        found.gaps.push((layer, a.gap(b)));
+                    }
+                }
+            }
         }
-        for second in first + 1..count {
-            if !live(second) || (rails[first] && rails[second]) {
+        found
+    }
+
+    /// Geometry between every pair of elements, and the pairs that touch: by any conducting
+    /// layer, and by Metal1 alone.
+    fn geometry(&self, rules: &Rules, constraints: &mut Vec<Constraint>) -> (Vec<Vec<usize>>, Vec<Vec<usize>>) {
+        let (items, candidates, count) = (self.items, &self.candidates, self.count());
+        let mut adjacent: Vec<Vec<usize>> = vec![Vec::new(); count];
+        let mut adjacent_metal1: Vec<Vec<usize>> = vec![Vec::new(); count];
+        for first in 0..count {
+            if !self.live(first) {
                 continue;
             }
-            let mut touching = false;
-            let mut touching_metal1 = false;
-            // contacts that overlap without matching would merge into a bar
-            let mut bar = false;
-            let mut gaps = Vec::new();
-            for layer in [Layer::Poly, Layer::Cont, Layer::Metal1, Layer::Via1, Layer::Metal2] {
-                for a in items[first].rects(layer) {
-                    for b in items[second].rects(layer) {
-                        bar |= layer == Layer::Cont && a.touches(b) && a != b;
-                        if a.touches(b) {
-                            touching = true;
-                            touching_metal1 |= layer == Layer::Metal1;
-                        } else if a.distance(b) < space(rules, layer) as f64 {
-                            gaps.push((layer, a.gap(b)));
+            for second in first + 1..count {
+                if !self.live(second) || (self.rails[first] && self.rails[second]) {
+                    continue;
+                }
+                let Contact { touching, touching_metal1, bar, gaps } = self.contact(rules, first, second);
+                let both = [self.used(first), self.used(second)];
+                let shared: Vec<usize> = candidates[first].iter().copied().filter(|net| candidates[second].contains(net)).collect();
+                // shapes that touch, or come closer than their spacing, carry one net
+                if bar || ((touching || !gaps.is_empty()) && shared.is_empty()) {
+                    constraints.push(Constraint::Clause(vec![both[0].not(), both[1].not()]));
+                } else if touching || !gaps.is_empty() {
+                    for &net in &candidates[first] {
+                        constraints.push(Constraint::Clause(vec![self.carries(first, net).not(), self.used(second).not(), self.carries(second, net)]));
+                    }
+                    for &net in &candidates[second] {
+                        if !candidates[first].contains(&net) {
+                            constraints.push(Constraint::Clause(vec![self.carries(second, net).not(), self.used(first).not()]));
                         }
                     }
                 }
-            }
-            let both = [used(first), used(second)];
-            let shared: Vec<usize> = candidates[first].iter().copied().filter(|net| candidates[second].contains(net)).collect();
-            // shapes that touch, or come closer than their spacing, carry one net
-            if bar || ((touching || !gaps.is_empty()) && shared.is_empty()) {
-                constraints.push(Constraint::Clause(vec![both[0].not(), both[1].not()]));
-            } else if touching || !gaps.is_empty() {
-                for &net in &candidates[first] {
-                    constraints.push(Constraint::Clause(vec![u(first, net).not(), used(second).not(), u(second, net)]));
+                if touching && !shared.is_empty() && !self.access[first] && !self.access[second] {
+                    adjacent[first].push(second);
+                    adjacent[second].push(first);
+                    if touching_metal1 {
+                        adjacent_metal1[first].push(second);
+                        adjacent_metal1[second].push(first);
+                    }
                 }
-                for &net in &candidates[second] {
-                    if !candidates[first].contains(&net) {
-                        constraints.push(Constraint::Clause(vec![u(second, net).not(), used(first).not()]));
+                // a gap under the spacing rule must be filled by a third shape of the same net
+                for (layer, gap) in gaps {
+                    if shared.is_empty() {
+                        break;
+                    }
+                    let bridges: Vec<usize> = (0..count)
+                        .filter(|&other| other != first && other != second && !self.access[other] && self.live(other))
+                        .filter(|&other| items[other].rects(layer).any(|rect| rect.contains_rect(&gap)))
+                        .collect();
+                    for &net in &shared {
+                        let mut clause = vec![self.carries(first, net).not(), self.carries(second, net).not()];
+                        clause.extend(bridges.iter().map(|&bridge| self.carries(bridge, net)));
+                        constraints.push(Constraint::Clause(clause));
                     }
                 }
             }
-            if touching && !shared.is_empty() && !access[first] && !access[second] {
-                adjacent[first].push(second);
-                adjacent[second].push(first);
-                if touching_metal1 {
-                    adjacent_metal1[first].push(second);
-                    adjacent_metal1[second].push(first);
-                }
-            }
-            // a gap under the spacing rule must be filled by a third shape of the same net
-            for (layer, gap) in gaps {
-                if shared.is_empty() {
-                    break;
-                }
-                let bridges: Vec<usize> = (0..count)
-                    .filter(|&other| other != first && other != second && !access[other] && live(other))
-                    .filter(|&other| items[other].rects(layer).any(|rect| rect.contains_rect(&gap)))
-                    .collect();
-                for &net in &shared {
-                    let mut clause = vec![u(first, net).not(), u(second, net).not()];
-                    clause.extend(bridges.iter().map(|&bridge| u(bridge, net)));
-                    constraints.push(Constraint::Clause(clause));
+        }
+        (adjacent, adjacent_metal1)
+    }
+
+    /// Rises join the pads of their column through its gate line.
+    fn join_rises(&self, adjacent: &mut [Vec<usize>]) {
+        let (items, candidates) = (self.items, &self.candidates);
+        for rise in 0..self.count() {
+            let Element::Rise { column, .. } = items[rise].element else { continue };
+            for pad in 0..self.count() {
+                let same_column = matches!(items[pad].element, Element::Pad { column: at, .. } if at == column);
+                if same_column && candidates[rise].iter().any(|net| candidates[pad].contains(net)) && !adjacent[rise].contains(&pad) {
+                    adjacent[rise].push(pad);
+                    adjacent[pad].push(rise);
                 }
             }
         }
     }
 
-    // RISES join the pads of their column through its gate line
-    for rise in 0..count {
-        let Element::Rise { column, .. } = items[rise].element else { continue };
-        for pad in 0..count {
-            let same_column = matches!(items[pad].element, Element::Pad { column: at, .. } if at == column);
-            if same_column && candidates[rise].iter().any(|net| candidates[pad].contains(net)) && !adjacent[rise].contains(&pad) {
-                adjacent[rise].push(pad);
-                adjacent[pad].push(rise);
+    /// A jog nearer than Gat.b to a gate of its own net that it does not touch needs a jog of
+    /// the net that fills the gap.
+    fn notches(&self, placed: &Placed, constraints: &mut Vec<Constraint>) {
+        let items = self.items;
+        for element in 0..self.count() {
+            if !matches!(items[element].element, Element::Jog { .. } | Element::Step { .. } | Element::JogPad { .. }) {
+                continue;
+            }
+            for &net in &self.candidates[element] {
+                for rect in items[element].rects(Layer::Poly) {
+                    for (_, gate) in placed.gate_poly.iter().filter(|(&device, _)| placed.problem.fets[device].gate == net) {
+                        if rect.touches(gate) || rect.distance(gate) >= placed.rules.poly_space as f64 {
+                            continue;
+                        }
+                        let gap = rect.gap(gate);
+                        let mut clause = vec![self.carries(element, net).not()];
+                        clause.extend(
+                            (0..self.count())
+                                .filter(|&other| other != element && items[other].rects(Layer::Poly).any(|fill| fill.contains_rect(&gap)))
+                                .map(|other| self.carries(other, net)),
+                        );
+                        constraints.push(Constraint::Clause(clause));
+                    }
+                }
             }
         }
     }
 
-    // NOTCHES: a jog nearer than Gat.b to a gate of its own net that it does not touch needs
-    // a jog of the net that fills the gap
-    for element in 0..count {
-        if !matches!(items[element].element, Element::Jog { .. } | Element::Step { .. } | Element::JogPad { .. }) {
-            continue;
-        }
-        for &net in &candidates[element] {
-            for rect in items[element].rects(Layer::Poly) {
-                for (_, gate) in gate_poly.iter().filter(|(&device, _)| problem.fets[device].gate == net) {
-                    if rect.touches(gate) || rect.distance(gate) >= rules.poly_space as f64 {
+    /// An access point joins its net through the Metal1 that covers the point, so the flow
+    /// and the cuts reach the pin like any other terminal.
+    fn pin_access(&self, frame: &Frame, adjacent: &mut [Vec<usize>]) {
+        let (items, candidates) = (self.items, &self.candidates);
+        for element in 0..self.count() {
+            if let Element::Access { track, row, .. } = items[element].element {
+                let (x, y) = (frame.tracks[track], frame.rows[row]);
+                for holder in 0..self.count() {
+                    if self.access[holder] || self.rails[holder] || !self.live(holder) || candidates[holder].iter().all(|net| !candidates[element].contains(net)) {
                         continue;
                     }
-                    let gap = rect.gap(gate);
-                    let mut clause = vec![u(element, net).not()];
-                    clause.extend((0..count).filter(|&other| other != element && items[other].rects(Layer::Poly).any(|fill| fill.contains_rect(&gap))).map(|other| u(other, net)));
-                    constraints.push(Constraint::Clause(clause));
+                    if items[holder].rects(Layer::Metal1).any(|rect| rect.contains_point(x, y)) {
+                        adjacent[element].push(holder);
+                        adjacent[holder].push(element);
+                    }
                 }
             }
         }
     }
 
-    // PIN ACCESS: an access point joins its net through the Metal1 that covers the point, so
-    // the flow and the cuts reach the pin like any other terminal
-    for element in 0..count {
-        if let Element::Access { track, row, .. } = items[element].element {
-            let (x, y) = (frame.tracks[track], frame.rows[row]);
-            for holder in 0..count {
-                if access[holder] || rails[holder] || !live(holder) || candidates[holder].iter().all(|net| !candidates[element].contains(net)) {
-                    continue;
+    /// No loose wire: a used wire touches two shapes of its net, or one terminal (a stub that
+    /// grows a pad or reaches a pin). A via lands on Metal1 of its net.
+    fn loose_wires(&self, grouped: &BTreeSet<usize>, adjacent: &[Vec<usize>], adjacent_metal1: &[Vec<usize>], constraints: &mut Vec<Constraint>) {
+        let terminal: Vec<bool> = self
+            .items
+            .iter()
+            .enumerate()
+            .map(|(element, item)| matches!(item.element, Element::Strap { .. } | Element::Pad { .. } | Element::Access { .. }) || grouped.contains(&element))
+            .collect();
+        for (element, item) in self.items.iter().enumerate() {
+            let wire = matches!(item.element, Element::Row { .. } | Element::Column { .. } | Element::Via { .. } | Element::Jumper { .. } | Element::Span { .. })
+                || matches!(item.element, Element::Jog { .. } | Element::Step { .. } | Element::JogPad { .. })
+                || (matches!(item.element, Element::Rise { .. }) && !grouped.contains(&element));
+            if !wire {
+                continue;
+            }
+            for &net in &self.candidates[element] {
+                let near: Vec<(Literal, i64)> = adjacent[element]
+                    .iter()
+                    .filter(|&&other| self.candidates[other].contains(&net))
+                    .map(|&other| (self.carries(other, net), if terminal[other] { 2 } else { 1 }))
+                    .collect();
+                constraints.push(Constraint::Loose { wire: self.carries(element, net), near });
+                if matches!(item.element, Element::Via { .. }) {
+                    let mut landing = vec![self.carries(element, net).not()];
+                    landing.extend(adjacent_metal1[element].iter().map(|&other| self.carries(other, net)));
+                    constraints.push(Constraint::Clause(landing));
                 }
-                if items[holder].rects(Layer::Metal1).any(|rect| rect.contains_point(x, y)) {
-                    adjacent[element].push(holder);
-                    adjacent[holder].push(element);
+            }
+        }
+    }
+
+    /// Terminals of a net with more than one touch another shape of the net, and a strap or
+    /// pad under M1.d alone is joined by Metal1 of its own net.
+    fn terminal_joins(
+        &self,
+        groups: &BTreeMap<usize, Vec<Vec<usize>>>,
+        routed: &[usize],
+        adjacent: &[Vec<usize>],
+        adjacent_metal1: &[Vec<usize>],
+        constraints: &mut Vec<Constraint>,
+    ) {
+        for options in model_groups_routed(groups, routed) {
+            for &element in options {
+                for &net in &self.candidates[element] {
+                    let mut neighbours = vec![self.carries(element, net).not()];
+                    neighbours.extend(adjacent[element].iter().map(|&other| self.carries(other, net)));
+                    constraints.push(Constraint::Clause(neighbours));
+                }
+            }
+        }
+        for options in model_groups_routed(groups, routed) {
+            let small = |element: &&usize| !self.items[**element].big && !self.access[**element] && self.items[**element].rects(Layer::Metal1).next().is_some();
+            for &element in options.iter().filter(small) {
+                for &net in &self.candidates[element] {
+                    let mut neighbours = vec![self.carries(element, net).not()];
+                    neighbours.extend(adjacent_metal1[element].iter().map(|&other| self.carries(other, net)));
+                    constraints.push(Constraint::Clause(neighbours));
                 }
             }
         }
     }
 
-    // NO LOOSE WIRE: a used wire touches two shapes of its net, or one terminal (a stub that
-    // grows a pad or reaches a pin); a via lands on Metal1 of its net
-    let terminal: Vec<bool> = items
-        .iter()
-        .enumerate()
-        .map(|(element, item)| matches!(item.element, Element::Strap { .. } | Element::Pad { .. } | Element::Access { .. }) || grouped.contains(&element))
-        .collect();
-    for (element, item) in items.iter().enumerate() {
-        let wire = matches!(item.element, Element::Row { .. } | Element::Column { .. } | Element::Via { .. } | Element::Jumper { .. } | Element::Span { .. })
-            || matches!(item.element, Element::Jog { .. } | Element::Step { .. } | Element::JogPad { .. })
-            || (matches!(item.element, Element::Rise { .. }) && !grouped.contains(&element));
-        if !wire {
-            continue;
-        }
-        for &net in &candidates[element] {
-            let near: Vec<(Literal, i64)> = adjacent[element]
-                .iter()
-                .filter(|&&other| candidates[other].contains(&net))
-                .map(|&other| (u(other, net), if terminal[other] { 2 } else { 1 }))
-                .collect();
-            constraints.push(Constraint::Loose { wire: u(element, net), near });
-            if matches!(item.element, Element::Via { .. }) {
-                let mut landing = vec![u(element, net).not()];
-                landing.extend(adjacent_metal1[element].iter().map(|&other| u(other, net)));
-                constraints.push(Constraint::Clause(landing));
-            }
-        }
-    }
-
-    // TERMINALS of a net with more than one touch another shape of the net
-    for options in model_groups_routed(&groups, &routed) {
-        for &element in options {
-            for &net in &candidates[element] {
-                let mut neighbours = vec![u(element, net).not()];
-                neighbours.extend(adjacent[element].iter().map(|&other| u(other, net)));
-                constraints.push(Constraint::Clause(neighbours));
-            }
-        }
-    }
-
-    // SMALL TERMINALS: a strap or pad under M1.d alone is joined by Metal1 of its own net
-    for options in model_groups_routed(&groups, &routed) {
-        for &element in options.iter().filter(|&&element| !items[element].big && !access[element] && items[element].rects(Layer::Metal1).next().is_some()) {
-            for &net in &candidates[element] {
-                let mut neighbours = vec![u(element, net).not()];
-                neighbours.extend(adjacent_metal1[element].iter().map(|&other| u(other, net)));
-                constraints.push(Constraint::Clause(neighbours));
-            }
-        }
-    }
-
-    // METAL2 runs end on vias or go on, vias carry a run
-    let node = |lane: usize, row: usize| -> Vec<usize> {
-        let mut found: Vec<usize> = Vec::new();
-        found.extend(frame.find(Element::Via { lane, row }));
-        found.extend(row.checked_sub(1).and_then(|below| frame.find(Element::Jumper { lane, row: below })));
-        found.extend(frame.find(Element::Jumper { lane, row }));
-        found.extend(lane.checked_sub(1).and_then(|left| frame.find(Element::Span { lane: left, row })));
-        found.extend(frame.find(Element::Span { lane, row }));
-        found
-    };
-    for (element, item) in items.iter().enumerate() {
-        let ends: Vec<(usize, usize)> = match item.element {
-            Element::Jumper { lane, row } => vec![(lane, row), (lane, row + 1)],
-            Element::Span { lane, row } => vec![(lane, row), (lane + 1, row)],
-            Element::Via { lane, row } => vec![(lane, row)],
-            _ => continue,
+    /// Metal2 runs end on vias or go on, and vias carry a run.
+    fn metal2_ends(&self, frame: &Frame, constraints: &mut Vec<Constraint>) {
+        let node = |lane: usize, row: usize| -> Vec<usize> {
+            let mut found: Vec<usize> = Vec::new();
+            found.extend(frame.find(Element::Via { lane, row }));
+            found.extend(row.checked_sub(1).and_then(|below| frame.find(Element::Jumper { lane, row: below })));
+            found.extend(frame.find(Element::Jumper { lane, row }));
+            found.extend(lane.checked_sub(1).and_then(|left| frame.find(Element::Span { lane: left, row })));
+            found.extend(frame.find(Element::Span { lane, row }));
+            found
         };
-        for (lane, row) in ends {
-            let is_via = matches!(item.element, Element::Via { .. });
-            let list: Vec<usize> = node(lane, row)
-                .into_iter()
-                .filter(|&other| other != element && !(is_via && matches!(items[other].element, Element::Via { .. })))
-                .collect();
-            for &net in &candidates[element] {
-                let mut options = vec![u(element, net).not()];
-                options.extend(list.iter().map(|&end| u(end, net)));
-                constraints.push(Constraint::Clause(options));
+        for (element, item) in self.items.iter().enumerate() {
+            let ends: Vec<(usize, usize)> = match item.element {
+                Element::Jumper { lane, row } => vec![(lane, row), (lane, row + 1)],
+                Element::Span { lane, row } => vec![(lane, row), (lane + 1, row)],
+                Element::Via { lane, row } => vec![(lane, row)],
+                _ => continue,
+            };
+            for (lane, row) in ends {
+                let is_via = matches!(item.element, Element::Via { .. });
+                let list: Vec<usize> = node(lane, row)
+                    .into_iter()
+                    .filter(|&other| other != element && !(is_via && matches!(self.items[other].element, Element::Via { .. })))
+                    .collect();
+                for &net in &self.candidates[element] {
+                    let mut options = vec![self.carries(element, net).not()];
+                    options.extend(list.iter().map(|&end| self.carries(end, net)));
+                    constraints.push(Constraint::Clause(options));
+                }
             }
         }
     }
 
-    // OBJECTIVE: Metal2 length first, then Metal1 length and missing contacts
-    let costs: Vec<(usize, i64, bool)> = (0..count)
-        .filter(|&element| !rails[element] && live(element) && items[element].cost > 0)
-        .map(|element| (element, items[element].cost, matches!(items[element].element, Element::Jumper { .. } | Element::Span { .. })))
-        .collect();
-    let total_wire: i64 = items.iter().map(|item| item.cost).sum::<i64>() + 1;
-
-    let groups = groups.into_iter().filter(|(net, _)| routed.contains(net)).collect();
-    let header = format!("; {} routing at {} sites, placement {:?} {:?}", problem.cell, frame.sites, placement.slot, placement.flip);
-    let mut model = Model { text: String::new(), constraints, candidates, adjacent, adjacent_metal1, groups, access, rails, costs, total_wire };
-    model.text = smt_model(&model, &header);
-    Ok(model)
+    /// Weighted elements of the objective: (element, length, is Metal2).
+    fn costs(&self) -> Vec<(usize, i64, bool)> {
+        let items = self.items;
+        (0..self.count())
+            .filter(|&element| !self.rails[element] && self.live(element) && items[element].cost > 0)
+            .map(|element| (element, items[element].cost, matches!(items[element].element, Element::Jumper { .. } | Element::Span { .. })))
+            .collect()
+    }
 }
 
 /// The SMT-LIB2 text of a routing model.
