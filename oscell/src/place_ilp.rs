@@ -1,12 +1,9 @@
-// Placement rows for CP-SAT: a binary for each device and gate column, the same rules as the
-// SMT form, and the total net span as the objective.
-
 use std::collections::BTreeSet;
 
 use crate::frame::Frame;
 use crate::ilp::{self, Linear};
 use crate::netlist::Kind;
-use crate::place::Placement;
+use crate::place::{self, Placement};
 use crate::problem::Problem;
 
 /// Side of a device that carries a net, in its flip variable: always, never, when flipped, when not.
@@ -42,244 +39,315 @@ pub struct Rows {
 /// Placement at this width: every rule of the SMT form, the span objective and, for a Metal1
 /// search, the channel rule.
 pub fn rows(problem: &Problem, frame: &Frame, site_width: i64, metal1: bool) -> Rows {
-    let fets = &problem.fets;
-    let pitch = 2 * frame.half_pitch;
-    let mut model = ilp::Model::default();
     let width = site_width * frame.sites;
-    let columns = frame.columns_with(problem.merge_count());
-    let mut at = Vec::new();
-    let mut flip = Vec::new();
-    for device in 0..fets.len() {
-        let row: Vec<usize> = (0..columns).map(|column| model.binary(&format!("x{device}_{column}"))).collect();
-        let mut one = Linear::default();
-        for &variable in &row {
-            one.add(&Linear::var(variable), 1);
-        }
-        model.equal(one, 1);
-        at.push(row);
-        flip.push(model.binary(&format!("f{device}")));
-    }
-    let column_of = |device: usize| -> Linear {
-        let mut value = Linear::default();
-        for (column, &variable) in at[device].iter().enumerate() {
-            value.add(&Linear::var(variable), column as i64);
-        }
-        value
-    };
-
-    // GAPS: a gap over a series node is uncontacted where each strip holds such a node there
-    // or nothing, and it saves the difference of the pitches; the used columns fit the width
-    let last = model.variable("last", 1, columns.max(1) as i64);
-    for device in 0..fets.len() {
-        let mut end = Linear::default();
-        for (column, &variable) in at[device].iter().enumerate() {
-            end.add(&Linear::var(variable), column as i64 + 1);
-        }
-        model.at_least(Linear::var(last).plus(&end, -1), 0);
-    }
-    let mut narrow = Linear::default();
-    let mut gap_vars: Vec<(usize, usize)> = Vec::new();
-    if frame.saving > 0 {
-        // literal of "this side of the device carries the net"; None when it never does
-        let holds = |device: usize, right: bool, net: usize| -> Option<Option<Linear>> {
-            match side(problem, device, right, net) {
-                Side::Always => Some(None),
-                Side::Never => None,
-                Side::Flipped => Some(Some(Linear::var(flip[device]))),
-                Side::Plain => Some(Some(Linear::constant(1).plus(&Linear::var(flip[device]), -1))),
-            }
-        };
-        for gap in 1..columns {
-            let mut pairs: Vec<(Kind, usize)> = Vec::new();
-            for net in 0..problem.nets.len() {
-                let Some(((a, _), (b, _))) = problem.mergeable(net) else { continue };
-                for (left, right) in [(a, b), (b, a)] {
-                    let (Some(left_side), Some(right_side)) = (holds(left, true, net), holds(right, false, net)) else { continue };
-                    let pair = model.binary(&format!("u{net}_{left}_{gap}"));
-                    model.at_most(Linear::var(pair).plus(&Linear::var(at[left][gap - 1]), -1), 0);
-                    model.at_most(Linear::var(pair).plus(&Linear::var(at[right][gap]), -1), 0);
-                    for literal in [left_side, right_side].into_iter().flatten() {
-                        model.at_most(Linear::var(pair).plus(&literal, -1), 0);
-                    }
-                    pairs.push((fets[left].kind, pair));
-                }
-            }
-            if pairs.is_empty() {
-                continue;
-            }
-            let gap_narrow = model.binary(&format!("n{gap}"));
-            let mut any = Linear::var(gap_narrow);
-            for &(_, pair) in &pairs {
-                any.add(&Linear::var(pair), -1);
-            }
-            model.at_most(any, 0);
-            for kind in [Kind::Nmos, Kind::Pmos] {
-                let strip = problem.strip(kind);
-                if strip.is_empty() {
-                    continue;
-                }
-                // empty: no device of the strip on either side of the gap
-                let empty = model.binary(&format!("e{kind:?}_{gap}"));
-                let mut taken = Linear::var(empty).plus(&Linear::var(empty), 1);
-                for &device in &strip {
-                    taken.add(&Linear::var(at[device][gap - 1]), 1);
-                    taken.add(&Linear::var(at[device][gap]), 1);
-                }
-                model.at_most(taken, 2);
-                let mut allowed = Linear::var(gap_narrow).plus(&Linear::var(empty), -1);
-                for &(strip_kind, pair) in &pairs {
-                    if strip_kind == kind {
-                        allowed.add(&Linear::var(pair), -1);
-                    }
-                }
-                model.at_most(allowed, 0);
-            }
-            narrow.add(&Linear::var(gap_narrow), 1);
-            gap_vars.push((gap, gap_narrow));
-        }
-        // PAD ROOM: no gate column between two narrow gaps, where no pad clears both neighbours
-        for pair in gap_vars.windows(2) {
-            let ((left, left_var), (right, right_var)) = (pair[0], pair[1]);
-            if right == left + 1 {
-                model.at_most(Linear::var(left_var).plus(&Linear::var(right_var), 1), 1);
-            }
-        }
-    }
-    model.at_most(Linear::default().plus(&Linear::var(last), pitch).plus(&narrow, -frame.saving), width - 2 * frame.edge);
+    let mut builder = Builder::new(problem, frame);
+    let last = builder.gaps(width);
 
     // WIDTH BOUND: devices plus the fewest diffusion breaks, less a narrow gap for every series
     // node that joins two devices and nothing else, per strip (R20), and both strips together
-    model.at_least(Linear::constant(width), problem.least_width(&frame.lattice()));
+    builder.model.at_least(Linear::constant(width), problem.least_width(&frame.lattice()));
 
-    // ABUTMENT RULES
-    for kind in [Kind::Nmos, Kind::Pmos] {
-        let strip = problem.strip(kind);
-        for column in 0..columns {
-            let mut taken = Linear::default();
-            for &device in &strip {
-                taken.add(&Linear::var(at[device][column]), 1);
+    builder.abutment();
+    builder.split_columns();
+    builder.order_groups();
+    let (span, spanned) = builder.span();
+    if metal1 {
+        builder.channel_density(&spanned);
+    }
+    let Builder { mut model, at, flip, .. } = builder;
+    model.objective = span.terms.clone();
+    Rows { model, at, flip, span, last }
+}
+
+/// Placement rows being written, with the column and flip variables of every device.
+struct Builder<'a> {
+    problem: &'a Problem,
+    frame: &'a Frame,
+    columns: usize,
+    model: ilp::Model,
+    at: Vec<Vec<usize>>,
+    flip: Vec<usize>,
+}
+
+impl<'a> Builder<'a> {
+    /// One column of each device, and its flip.
+    fn new(problem: &'a Problem, frame: &'a Frame) -> Builder<'a> {
+        let mut model = ilp::Model::default();
+        let columns = frame.columns_with(problem.merge_count());
+        let mut at = Vec::new();
+        let mut flip = Vec::new();
+        for device in 0..problem.fets.len() {
+            let row: Vec<usize> = (0..columns).map(|column| model.binary(&format!("x{device}_{column}"))).collect();
+            let mut one = Linear::default();
+            for &variable in &row {
+                one.add(&Linear::var(variable), 1);
             }
-            model.at_most(taken, 1);
+            model.equal(one, 1);
+            at.push(row);
+            flip.push(model.binary(&format!("f{device}")));
         }
-        for &first in &strip {
-            for &second in &strip {
-                if first == second {
+        Builder { problem, frame, columns, model, at, flip }
+    }
+
+    fn column_of(&self, device: usize) -> Linear {
+        let mut value = Linear::default();
+        for (column, &variable) in self.at[device].iter().enumerate() {
+            value.add(&Linear::var(variable), column as i64);
+        }
+        value
+    }
+
+    /// Literal of "this side of the device carries the net"; None when it never does.
+    fn holds(&self, device: usize, right: bool, net: usize) -> Option<Option<Linear>> {
+        match side(self.problem, device, right, net) {
+            Side::Always => Some(None),
+            Side::Never => None,
+            Side::Flipped => Some(Some(Linear::var(self.flip[device]))),
+            Side::Plain => Some(Some(Linear::constant(1).plus(&Linear::var(self.flip[device]), -1))),
+        }
+    }
+
+    /// GAPS: a gap over a series node is uncontacted where each strip holds such a node there
+    /// or nothing, and it saves the difference of the pitches; the used columns fit the width.
+    /// Returns the variable one past the last used column.
+    fn gaps(&mut self, width: i64) -> usize {
+        let last = self.model.variable("last", 1, self.columns.max(1) as i64);
+        for device in 0..self.problem.fets.len() {
+            let mut end = Linear::default();
+            for (column, &variable) in self.at[device].iter().enumerate() {
+                end.add(&Linear::var(variable), column as i64 + 1);
+            }
+            self.model.at_least(Linear::var(last).plus(&end, -1), 0);
+        }
+        let mut narrow = Linear::default();
+        if self.frame.saving > 0 {
+            let mut gap_vars: Vec<(usize, usize)> = Vec::new();
+            for gap in 1..self.columns {
+                if let Some(gap_narrow) = self.narrow_gap(gap) {
+                    narrow.add(&Linear::var(gap_narrow), 1);
+                    gap_vars.push((gap, gap_narrow));
+                }
+            }
+            // PAD ROOM: no gate column between two narrow gaps, where no pad clears both neighbours
+            for pair in gap_vars.windows(2) {
+                let ((left, left_var), (right, right_var)) = (pair[0], pair[1]);
+                if right == left + 1 {
+                    self.model.at_most(Linear::var(left_var).plus(&Linear::var(right_var), 1), 1);
+                }
+            }
+        }
+        let pitch = 2 * self.frame.half_pitch;
+        self.model.at_most(Linear::default().plus(&Linear::var(last), pitch).plus(&narrow, -self.frame.saving), width - 2 * self.frame.edge);
+        last
+    }
+
+    /// The variable of an uncontacted gap at this diffusion column, where a series node may be.
+    fn narrow_gap(&mut self, gap: usize) -> Option<usize> {
+        let (problem, fets) = (self.problem, &self.problem.fets);
+        let mut pairs: Vec<(Kind, usize)> = Vec::new();
+        for net in 0..problem.nets.len() {
+            let Some(((a, _), (b, _))) = problem.mergeable(net) else { continue };
+            for (left, right) in [(a, b), (b, a)] {
+                let (Some(left_side), Some(right_side)) = (self.holds(left, true, net), self.holds(right, false, net)) else { continue };
+                let pair = self.model.binary(&format!("u{net}_{left}_{gap}"));
+                self.model.at_most(Linear::var(pair).plus(&Linear::var(self.at[left][gap - 1]), -1), 0);
+                self.model.at_most(Linear::var(pair).plus(&Linear::var(self.at[right][gap]), -1), 0);
+                for literal in [left_side, right_side].into_iter().flatten() {
+                    self.model.at_most(Linear::var(pair).plus(&literal, -1), 0);
+                }
+                pairs.push((fets[left].kind, pair));
+            }
+        }
+        if pairs.is_empty() {
+            return None;
+        }
+        let gap_narrow = self.model.binary(&format!("n{gap}"));
+        let mut any = Linear::var(gap_narrow);
+        for &(_, pair) in &pairs {
+            any.add(&Linear::var(pair), -1);
+        }
+        self.model.at_most(any, 0);
+        for kind in [Kind::Nmos, Kind::Pmos] {
+            let strip = problem.strip(kind);
+            if strip.is_empty() {
+                continue;
+            }
+            // empty: no device of the strip on either side of the gap
+            let empty = self.model.binary(&format!("e{kind:?}_{gap}"));
+            let mut taken = Linear::var(empty).plus(&Linear::var(empty), 1);
+            for &device in &strip {
+                taken.add(&Linear::var(self.at[device][gap - 1]), 1);
+                taken.add(&Linear::var(self.at[device][gap]), 1);
+            }
+            self.model.at_most(taken, 2);
+            let mut allowed = Linear::var(gap_narrow).plus(&Linear::var(empty), -1);
+            for &(strip_kind, pair) in &pairs {
+                if strip_kind == kind {
+                    allowed.add(&Linear::var(pair), -1);
+                }
+            }
+            self.model.at_most(allowed, 0);
+        }
+        Some(gap_narrow)
+    }
+
+    /// ABUTMENT RULES: one device a column of each strip, neighbours face a shared net, and no
+    /// break narrower than the break columns.
+    fn abutment(&mut self) {
+        let (problem, columns) = (self.problem, self.columns);
+        for kind in [Kind::Nmos, Kind::Pmos] {
+            let strip = problem.strip(kind);
+            for column in 0..columns {
+                let mut taken = Linear::default();
+                for &device in &strip {
+                    taken.add(&Linear::var(self.at[device][column]), 1);
+                }
+                self.model.at_most(taken, 1);
+            }
+            for &first in &strip {
+                for &second in &strip {
+                    if first != second {
+                        self.abut_pair(first, second);
+                    }
+                }
+            }
+        }
+    }
+
+    /// Rules for the second device in the column right of the first, or a column or more further.
+    fn abut_pair(&mut self, first: usize, second: usize) {
+        let (problem, columns) = (self.problem, self.columns);
+        let (a, b) = (&problem.fets[first], &problem.fets[second]);
+        let shared: BTreeSet<usize> = [a.source, a.drain].into_iter().filter(|&net| net == b.source || net == b.drain).collect();
+        // orientations of the pair that face a shared net
+        let faces = |flip_first: bool, flip_second: bool| {
+            shared.iter().any(|&net| {
+                let holds = |value: Side, flipped: bool| match value {
+                    Side::Always => true,
+                    Side::Never => false,
+                    Side::Flipped => flipped,
+                    Side::Plain => !flipped,
+                };
+                holds(side(problem, first, true, net), flip_first) && holds(side(problem, second, false, net), flip_second)
+            })
+        };
+        let oriented = |variable: usize, flipped: bool| if flipped { Linear::var(variable) } else { Linear::constant(1).plus(&Linear::var(variable), -1) };
+        for column in 0..columns.saturating_sub(1) {
+            let pair = Linear::var(self.at[first][column]).plus(&Linear::var(self.at[second][column + 1]), 1);
+            for (flip_first, flip_second) in [(false, false), (false, true), (true, false), (true, true)] {
+                if faces(flip_first, flip_second) {
                     continue;
                 }
-                let (a, b) = (&fets[first], &fets[second]);
-                let shared: BTreeSet<usize> = [a.source, a.drain].into_iter().filter(|&net| net == b.source || net == b.drain).collect();
-                // orientations of the pair that face a shared net
-                let faces = |flip_first: bool, flip_second: bool| {
-                    shared.iter().any(|&net| {
-                        let holds = |value: Side, flipped: bool| match value {
-                            Side::Always => true,
-                            Side::Never => false,
-                            Side::Flipped => flipped,
-                            Side::Plain => !flipped,
-                        };
-                        holds(side(problem, first, true, net), flip_first) && holds(side(problem, second, false, net), flip_second)
-                    })
-                };
-                for column in 0..columns.saturating_sub(1) {
-                    let pair = Linear::var(at[first][column]).plus(&Linear::var(at[second][column + 1]), 1);
-                    for (flip_first, flip_second) in [(false, false), (false, true), (true, false), (true, true)] {
-                        if faces(flip_first, flip_second) {
-                            continue;
-                        }
-                        let mut value = pair.clone();
-                        value.add(&if flip_first { Linear::var(flip[first]) } else { Linear::constant(1).plus(&Linear::var(flip[first]), -1) }, 1);
-                        value.add(&if flip_second { Linear::var(flip[second]) } else { Linear::constant(1).plus(&Linear::var(flip[second]), -1) }, 1);
-                        model.at_most(value, 3);
-                    }
-                    for gap in 2..=frame.break_columns {
-                        if column + gap < columns {
-                            model.at_most(Linear::var(at[first][column]).plus(&Linear::var(at[second][column + gap]), 1), 1);
-                        }
-                    }
-                }
+                let mut value = pair.clone();
+                value.add(&oriented(self.flip[first], flip_first), 1);
+                value.add(&oriented(self.flip[second], flip_second), 1);
+                self.model.at_most(value, 3);
             }
-        }
-    }
-    // SPLIT COLUMNS where both gates can end on their own jog tracks
-    for &nmos in &problem.strip(Kind::Nmos) {
-        for &pmos in &problem.strip(Kind::Pmos) {
-            if fets[nmos].gate != fets[pmos].gate && !crate::place::splittable(problem, frame, nmos, pmos) {
-                for column in 0..columns {
-                    model.at_most(Linear::var(at[nmos][column]).plus(&Linear::var(at[pmos][column]), 1), 1);
+            for gap in 2..=self.frame.break_columns {
+                if column + gap < columns {
+                    self.model.at_most(Linear::var(self.at[first][column]).plus(&Linear::var(self.at[second][column + gap]), 1), 1);
                 }
             }
         }
     }
 
-    // ORDER GROUPS guide the search
-    for (index, group) in problem.order.iter().enumerate() {
-        for later in &problem.order[index + 1..] {
-            for &first in group {
-                for &second in later {
-                    model.at_most(column_of(first).plus(&column_of(second), -1), -1);
+    /// SPLIT COLUMNS where both gates can end on their own jog tracks
+    fn split_columns(&mut self) {
+        let (problem, fets) = (self.problem, &self.problem.fets);
+        for &nmos in &problem.strip(Kind::Nmos) {
+            for &pmos in &problem.strip(Kind::Pmos) {
+                if fets[nmos].gate != fets[pmos].gate && !place::splittable(problem, self.frame, nmos, pmos) {
+                    for column in 0..self.columns {
+                        self.model.at_most(Linear::var(self.at[nmos][column]).plus(&Linear::var(self.at[pmos][column]), 1), 1);
+                    }
                 }
             }
         }
     }
 
-    // SPAN: terminal spread of every net, in half columns
-    let top = 2 * columns as i64 + 2;
-    let mut span = Linear::default();
-    let mut spanned = Vec::new();
-    for net in 0..problem.nets.len() {
-        if net == problem.vss || net == problem.vdd {
-            continue;
+    /// ORDER GROUPS guide the search
+    fn order_groups(&mut self) {
+        let order = &self.problem.order;
+        for (index, group) in order.iter().enumerate() {
+            for later in &order[index + 1..] {
+                for &first in group {
+                    for &second in later {
+                        let value = self.column_of(first).plus(&self.column_of(second), -1);
+                        self.model.at_most(value, -1);
+                    }
+                }
+            }
         }
+    }
+
+    /// SPAN: terminal spread of every net, in half columns. Returns the total and the low and
+    /// high variables of every net with two terminals or more.
+    fn span(&mut self) -> (Linear, Vec<(usize, usize, usize)>) {
+        let problem = self.problem;
+        let top = 2 * self.columns as i64 + 2;
+        let mut span = Linear::default();
+        let mut spanned = Vec::new();
+        for net in 0..problem.nets.len() {
+            if net == problem.vss || net == problem.vdd {
+                continue;
+            }
+            let positions = self.positions(net);
+            if positions.len() < 2 {
+                continue;
+            }
+            let low = self.model.variable(&format!("low{net}"), 0, top);
+            let high = self.model.variable(&format!("high{net}"), 0, top);
+            for position in &positions {
+                self.model.at_most(Linear::var(low).plus(position, -1), 0);
+                self.model.at_least(Linear::var(high).plus(position, -1), 0);
+            }
+            span.add(&Linear::var(high), 1);
+            span.add(&Linear::var(low), -1);
+            spanned.push((net, low, high));
+        }
+        (span, spanned)
+    }
+
+    /// Position of every terminal of a net, in half columns.
+    fn positions(&self, net: usize) -> Vec<Linear> {
         let mut positions = Vec::new();
-        for (device, fet) in fets.iter().enumerate() {
-            let twice = Linear::default().plus(&column_of(device), 2);
+        for (device, fet) in self.problem.fets.iter().enumerate() {
+            let twice = Linear::default().plus(&self.column_of(device), 2);
             if fet.gate == net {
                 positions.push(twice.clone().plus(&Linear::constant(1), 1));
             }
             if fet.source == net || fet.drain == net {
-                let position = match side(problem, device, false, net) {
+                let position = match side(self.problem, device, false, net) {
                     Side::Always => twice.clone(),
                     Side::Never => twice.clone().plus(&Linear::constant(2), 1),
                     // left when flipped: 2s + 2 - 2f
-                    Side::Flipped => twice.clone().plus(&Linear::constant(2), 1).plus(&Linear::var(flip[device]), -2),
-                    Side::Plain => twice.clone().plus(&Linear::var(flip[device]), 2),
+                    Side::Flipped => twice.clone().plus(&Linear::constant(2), 1).plus(&Linear::var(self.flip[device]), -2),
+                    Side::Plain => twice.clone().plus(&Linear::var(self.flip[device]), 2),
                 };
                 positions.push(position);
             }
         }
-        if positions.len() < 2 {
-            continue;
-        }
-        let low = model.variable(&format!("low{net}"), 0, top);
-        let high = model.variable(&format!("high{net}"), 0, top);
-        for position in &positions {
-            model.at_most(Linear::var(low).plus(position, -1), 0);
-            model.at_least(Linear::var(high).plus(position, -1), 0);
-        }
-        span.add(&Linear::var(high), 1);
-        span.add(&Linear::var(low), -1);
-        spanned.push((net, low, high));
+        positions
     }
 
-    // CHANNEL DENSITY: three free Metal1 rows, so no more nets than that pass a cut
-    if metal1 {
-        for cut in 0..2 * columns as i64 {
+    /// CHANNEL DENSITY: three free Metal1 rows, so no more nets than that pass a cut
+    fn channel_density(&mut self, spanned: &[(usize, usize, usize)]) {
+        let top = 2 * self.columns as i64 + 2;
+        for cut in 0..2 * self.columns as i64 {
             let mut passing = Linear::default();
-            for &(net, low, high) in &spanned {
-                let starts = model.binary(&format!("lo{net}_{cut}"));
-                let ends = model.binary(&format!("hi{net}_{cut}"));
-                let passes = model.binary(&format!("pass{net}_{cut}"));
+            for &(net, low, high) in spanned {
+                let starts = self.model.binary(&format!("lo{net}_{cut}"));
+                let ends = self.model.binary(&format!("hi{net}_{cut}"));
+                let passes = self.model.binary(&format!("pass{net}_{cut}"));
                 // low > cut unless starts, high <= cut unless ends
-                model.at_least(Linear::var(low).plus(&Linear::var(starts), cut + 1), cut + 1);
-                model.at_most(Linear::var(high).plus(&Linear::var(ends), -top), cut);
-                model.at_least(Linear::var(passes).plus(&Linear::var(starts), -1).plus(&Linear::var(ends), -1), -1);
+                self.model.at_least(Linear::var(low).plus(&Linear::var(starts), cut + 1), cut + 1);
+                self.model.at_most(Linear::var(high).plus(&Linear::var(ends), -top), cut);
+                self.model.at_least(Linear::var(passes).plus(&Linear::var(starts), -1).plus(&Linear::var(ends), -1), -1);
                 passing.add(&Linear::var(passes), 1);
             }
-            model.at_most(passing, 3);
+            self.model.at_most(passing, 3);
         }
     }
-    model.objective = span.terms.clone();
-    Rows { model, at, flip, span, last }
 }
 
 /// Constraints that keep one placement of each family that a placement alone may stand for:
