@@ -142,17 +142,14 @@ pub fn crossings(problem: &Problem, placement: &Placement) -> Vec<usize> {
 pub fn write(problem: &Problem, frame: &Frame, site_width: i64, mirror: bool, span: bool, metal1: bool, conditions: bool) -> Written {
     let mut out = String::new();
     let mut values = Vec::new();
-    let fets = &problem.fets;
-    let pitch = 2 * frame.half_pitch;
-    writeln!(out, "; {} placement at {} sites, up to {} gate columns", problem.cell, frame.sites, frame.columns_with(problem.merge_count())).unwrap();
+    let columns = frame.columns_with(problem.merge_count());
+    writeln!(out, "; {} placement at {} sites, up to {} gate columns", problem.cell, frame.sites, columns).unwrap();
     writeln!(out, "(set-option :produce-models true)").unwrap();
     writeln!(out, "(set-logic QF_LIA)").unwrap();
     writeln!(out, "(declare-const width_sites Int)").unwrap();
     writeln!(out, "(assert (= width_sites {}))", frame.sites).unwrap();
-    let lattice_margin = frame.edge;
-    let columns = frame.columns_with(problem.merge_count());
     writeln!(out, "(declare-const last Int)").unwrap();
-    for device in 0..fets.len() {
+    for device in 0..problem.fets.len() {
         writeln!(out, "(declare-const s{device} Int)").unwrap();
         writeln!(out, "(declare-const f{device} Bool)").unwrap();
         writeln!(out, "(assert (>= s{device} 0))").unwrap();
@@ -162,69 +159,7 @@ pub fn write(problem: &Problem, frame: &Frame, site_width: i64, mirror: bool, sp
         values.push(format!("f{device}"));
     }
 
-    // GAPS: a gap over a series node is uncontacted where each strip holds such a node there
-    // or nothing, and it saves the difference of the pitches
-    let mut narrow = Vec::new();
-    let mut gaps = BTreeSet::new();
-    if frame.saving > 0 {
-        for gap in 1..columns {
-            let mut pairs = BTreeMap::new();
-            let mut empty = BTreeMap::new();
-            for kind in [Kind::Nmos, Kind::Pmos] {
-                let mut found = Vec::new();
-                for net in 0..problem.nets.len() {
-                    let Some(((a, _), (b, _))) = problem.mergeable(net) else { continue };
-                    if fets[a].kind != kind {
-                        continue;
-                    }
-                    for (left, right) in [(a, b), (b, a)] {
-                        found.push(and(&[
-                            format!("(= s{left} {})", gap - 1),
-                            format!("(= s{right} {gap})"),
-                            side_is(problem, left, true, net),
-                            side_is(problem, right, false, net),
-                        ]));
-                    }
-                }
-                let clear: Vec<String> = problem
-                    .strip(kind)
-                    .iter()
-                    .flat_map(|device| [format!("(not (= s{device} {}))", gap - 1), format!("(not (= s{device} {gap}))")])
-                    .collect();
-                pairs.insert(kind, or(&found));
-                empty.insert(kind, and(&clear));
-            }
-            let (n_pair, p_pair) = (&pairs[&Kind::Nmos], &pairs[&Kind::Pmos]);
-            if n_pair == "false" && p_pair == "false" {
-                continue;
-            }
-            writeln!(out, "(declare-const n{gap} Bool)").unwrap();
-            writeln!(
-                out,
-                "(assert (=> n{gap} {}))",
-                and(&[
-                    or(&[n_pair.clone(), p_pair.clone()]),
-                    or(&[n_pair.clone(), empty[&Kind::Nmos].clone()]),
-                    or(&[p_pair.clone(), empty[&Kind::Pmos].clone()])
-                ])
-            )
-            .unwrap();
-            narrow.push(format!("(ite n{gap} 1 0)"));
-            gaps.insert(gap);
-        }
-        // PAD ROOM: no gate column between two narrow gaps, where no pad clears both neighbours
-        for gap in gaps.iter().filter(|&&gap| gaps.contains(&(gap + 1))) {
-            writeln!(out, "(assert (not (and n{gap} n{})))", gap + 1).unwrap();
-        }
-    }
-    writeln!(
-        out,
-        "(assert (<= (- (+ {} (* {pitch} last)) (* {} {})) (* {site_width} width_sites)))",
-        2 * lattice_margin,
-        frame.saving,
-        sum(&narrow)
-    )
-    .unwrap();
+    write_gaps(&mut out, problem, frame, site_width, columns);
 
     // WIDTH BOUND: devices plus the fewest diffusion breaks, less a narrow gap for every series
     // node that joins two devices and nothing else, per strip (R20), and both strips together
@@ -236,7 +171,99 @@ pub fn write(problem: &Problem, frame: &Frame, site_width: i64, mirror: bool, sp
     }
     writeln!(out, "(assert (>= (* {site_width} width_sites) {}))  ; both strips", problem.joint_bound(&lattice)).unwrap();
 
-    // ABUTMENT RULES
+    write_abutment(&mut out, problem, frame);
+    write_split_columns(&mut out, problem, frame);
+    if conditions {
+        out.push_str(&cut_condition(problem, columns, crossing_tracks(frame)));
+    }
+    // a chosen order guides the search only; the width proof must not assume it
+    if span {
+        write_order(&mut out, &problem.order);
+    }
+    if mirror {
+        // placements start at column 0, and mirror images are excluded
+        let first: Vec<String> = (0..problem.fets.len()).map(|device| format!("(= s{device} 0)")).collect();
+        writeln!(out, "(assert {})", or(&first)).unwrap();
+        writeln!(out, "(assert (<= (* 2 s0) (- last 1)))").unwrap();
+    }
+    if span {
+        let spanned = write_span(&mut out, problem);
+        if metal1 {
+            write_channel_density(&mut out, &spanned, columns);
+        }
+        values.push("span".into());
+    }
+    Written { text: out, values }
+}
+
+/// GAPS: a gap over a series node is uncontacted where each strip holds such a node there
+/// or nothing, and it saves the difference of the pitches. The used columns fit the width.
+fn write_gaps(out: &mut String, problem: &Problem, frame: &Frame, site_width: i64, columns: usize) {
+    let mut narrow = Vec::new();
+    if frame.saving > 0 {
+        let mut gaps = BTreeSet::new();
+        for gap in 1..columns {
+            if write_narrow_gap(out, problem, gap) {
+                narrow.push(format!("(ite n{gap} 1 0)"));
+                gaps.insert(gap);
+            }
+        }
+        // PAD ROOM: no gate column between two narrow gaps, where no pad clears both neighbours
+        for gap in gaps.iter().filter(|&&gap| gaps.contains(&(gap + 1))) {
+            writeln!(out, "(assert (not (and n{gap} n{})))", gap + 1).unwrap();
+        }
+    }
+    let pitch = 2 * frame.half_pitch;
+    writeln!(out, "(assert (<= (- (+ {} (* {pitch} last)) (* {} {})) (* {site_width} width_sites)))", 2 * frame.edge, frame.saving, sum(&narrow)).unwrap();
+}
+
+/// The flag n{gap} of an uncontacted gap at this diffusion column, where a series node may
+/// be; false where none can.
+fn write_narrow_gap(out: &mut String, problem: &Problem, gap: usize) -> bool {
+    let fets = &problem.fets;
+    let mut pairs = BTreeMap::new();
+    let mut empty = BTreeMap::new();
+    for kind in [Kind::Nmos, Kind::Pmos] {
+        let mut found = Vec::new();
+        for net in 0..problem.nets.len() {
+            let Some(((a, _), (b, _))) = problem.mergeable(net) else { continue };
+            if fets[a].kind != kind {
+                continue;
+            }
+            for (left, right) in [(a, b), (b, a)] {
+                found.push(and(&[
+                    format!("(= s{left} {})", gap - 1),
+                    format!("(= s{right} {gap})"),
+                    side_is(problem, left, true, net),
+                    side_is(problem, right, false, net),
+                ]));
+            }
+        }
+        let clear: Vec<String> = problem
+            .strip(kind)
+            .iter()
+            .flat_map(|device| [format!("(not (= s{device} {}))", gap - 1), format!("(not (= s{device} {gap}))")])
+            .collect();
+        pairs.insert(kind, or(&found));
+        empty.insert(kind, and(&clear));
+    }
+    let (n_pair, p_pair) = (&pairs[&Kind::Nmos], &pairs[&Kind::Pmos]);
+    if n_pair == "false" && p_pair == "false" {
+        return false;
+    }
+    writeln!(out, "(declare-const n{gap} Bool)").unwrap();
+    let allowed = and(&[
+        or(&[n_pair.clone(), p_pair.clone()]),
+        or(&[n_pair.clone(), empty[&Kind::Nmos].clone()]),
+        or(&[p_pair.clone(), empty[&Kind::Pmos].clone()]),
+    ]);
+    writeln!(out, "(assert (=> n{gap} {allowed}))").unwrap();
+    true
+}
+
+/// ABUTMENT RULES
+fn write_abutment(out: &mut String, problem: &Problem, frame: &Frame) {
+    let fets = &problem.fets;
     for kind in [Kind::Nmos, Kind::Pmos] {
         let strip = problem.strip(kind);
         if strip.len() > 1 {
@@ -249,8 +276,7 @@ pub fn write(problem: &Problem, frame: &Frame, site_width: i64, mirror: bool, sp
                     continue;
                 }
                 let (a, b) = (&fets[first], &fets[second]);
-                let shared: BTreeSet<usize> =
-                    [a.source, a.drain].into_iter().filter(|&net| net == b.source || net == b.drain).collect();
+                let shared: BTreeSet<usize> = [a.source, a.drain].into_iter().filter(|&net| net == b.source || net == b.drain).collect();
                 let facing: Vec<String> = shared
                     .iter()
                     .map(|&net| and(&[side_is(problem, first, true, net), side_is(problem, second, false, net)]))
@@ -262,8 +288,12 @@ pub fn write(problem: &Problem, frame: &Frame, site_width: i64, mirror: bool, sp
             }
         }
     }
-    // SPLIT COLUMNS: devices of two gate nets share a column where both gates can end on
-    // their own jog tracks
+}
+
+/// SPLIT COLUMNS: devices of two gate nets share a column where both gates can end on
+/// their own jog tracks
+fn write_split_columns(out: &mut String, problem: &Problem, frame: &Frame) {
+    let fets = &problem.fets;
     for &nmos in &problem.strip(Kind::Nmos) {
         for &pmos in &problem.strip(Kind::Pmos) {
             if fets[nmos].gate != fets[pmos].gate && !splittable(problem, frame, nmos, pmos) {
@@ -271,11 +301,10 @@ pub fn write(problem: &Problem, frame: &Frame, site_width: i64, mirror: bool, sp
             }
         }
     }
-    if conditions {
-        out.push_str(&cut_condition(problem, columns, crossing_tracks(frame)));
-    }
-    // a chosen order guides the search only; the width proof must not assume it
-    let order: &[Vec<usize>] = if span { &problem.order } else { &[] };
+}
+
+/// Every device of an order group left of every device of a later group.
+fn write_order(out: &mut String, order: &[Vec<usize>]) {
     for (index, group) in order.iter().enumerate() {
         for later in &order[index + 1..] {
             for &first in group {
@@ -285,62 +314,53 @@ pub fn write(problem: &Problem, frame: &Frame, site_width: i64, mirror: bool, sp
             }
         }
     }
-    if mirror {
-        // placements start at column 0, and mirror images are excluded
-        let first: Vec<String> = (0..fets.len()).map(|device| format!("(= s{device} 0)")).collect();
-        writeln!(out, "(assert {})", or(&first)).unwrap();
-        writeln!(out, "(assert (<= (* 2 s0) (- last 1)))").unwrap();
-    }
+}
 
-    // SPAN OBJECTIVE: terminal spread of every net, in half columns
-    if span {
-        let mut spans = Vec::new();
-        let mut spanned = Vec::new();
-        for net in 0..problem.nets.len() {
-            if net == problem.vss || net == problem.vdd {
-                continue;
-            }
-            let mut positions = Vec::new();
-            for (device, fet) in fets.iter().enumerate() {
-                if fet.gate == net {
-                    positions.push(format!("(+ (* 2 s{device}) 1)"));
-                }
-                if fet.source == net || fet.drain == net {
-                    let left = side_is(problem, device, false, net);
-                    let right = side_is(problem, device, true, net);
-                    let position = match (left.as_str(), right.as_str()) {
-                        ("true", _) if fet.source == fet.drain => format!("(* 2 s{device})"),
-                        _ => format!("(ite {left} (* 2 s{device}) (+ (* 2 s{device}) 2))"),
-                    };
-                    positions.push(position);
-                }
-            }
-            if positions.len() < 2 {
-                continue;
-            }
-            writeln!(out, "(declare-const low{net} Int)\n(declare-const high{net} Int)").unwrap();
-            for position in &positions {
-                writeln!(out, "(assert (<= low{net} {position}))\n(assert (>= high{net} {position}))").unwrap();
-            }
-            spans.push(format!("(- high{net} low{net})"));
-            spanned.push(net);
+/// SPAN OBJECTIVE: terminal spread of every net, in half columns. Returns the nets with two
+/// terminals or more.
+fn write_span(out: &mut String, problem: &Problem) -> Vec<usize> {
+    let mut spans = Vec::new();
+    let mut spanned = Vec::new();
+    for net in 0..problem.nets.len() {
+        if net == problem.vss || net == problem.vdd {
+            continue;
         }
-        writeln!(out, "(define-fun span () Int {})", sum(&spans)).unwrap();
-
-        // CHANNEL DENSITY: Metal1 has one free row over the NMOS and two over the PMOS, so
-        // no more nets than that may pass any point between the columns
-        if metal1 {
-            for cut in 0..2 * columns {
-                let passing: Vec<String> = spanned
-                    .iter()
-                    .map(|net| format!("(ite (and (<= low{net} {cut}) (>= high{net} {})) 1 0)", cut + 1))
-                    .collect();
-                writeln!(out, "(assert (<= {} {CHANNELS}))", sum(&passing)).unwrap();
+        let mut positions = Vec::new();
+        for (device, fet) in problem.fets.iter().enumerate() {
+            if fet.gate == net {
+                positions.push(format!("(+ (* 2 s{device}) 1)"));
+            }
+            if fet.source == net || fet.drain == net {
+                let left = side_is(problem, device, false, net);
+                let right = side_is(problem, device, true, net);
+                let position = match (left.as_str(), right.as_str()) {
+                    ("true", _) if fet.source == fet.drain => format!("(* 2 s{device})"),
+                    _ => format!("(ite {left} (* 2 s{device}) (+ (* 2 s{device}) 2))"),
+                };
+                positions.push(position);
             }
         }
-        values.push("span".into());
+        if positions.len() < 2 {
+            continue;
+        }
+        writeln!(out, "(declare-const low{net} Int)\n(declare-const high{net} Int)").unwrap();
+        for position in &positions {
+            writeln!(out, "(assert (<= low{net} {position}))\n(assert (>= high{net} {position}))").unwrap();
+        }
+        spans.push(format!("(- high{net} low{net})"));
+        spanned.push(net);
     }
-    Written { text: out, values }
+    writeln!(out, "(define-fun span () Int {})", sum(&spans)).unwrap();
+    spanned
+}
+
+/// CHANNEL DENSITY: Metal1 has one free row over the NMOS and two over the PMOS, so no more
+/// nets than that may pass any point between the columns.
+fn write_channel_density(out: &mut String, spanned: &[usize], columns: usize) {
+    for cut in 0..2 * columns {
+        let passing: Vec<String> = spanned.iter().map(|net| format!("(ite (and (<= low{net} {cut}) (>= high{net} {})) 1 0)", cut + 1)).collect();
+        writeln!(out, "(assert (<= {} {CHANNELS}))", sum(&passing)).unwrap();
+    }
 }
 
 pub fn read(problem: &Problem, values: &BTreeMap<String, String>) -> Result<Placement, String> {
