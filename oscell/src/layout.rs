@@ -1,9 +1,9 @@
 use std::collections::BTreeMap;
 
-use crate::frame::{Element, Frame, Layer};
+use crate::frame::{Element, Frame, Item, Layer};
 use crate::geom::Rect;
 use crate::netlist::Kind;
-use crate::place;
+use crate::place::{self, Placement, Region};
 use crate::problem::Problem;
 use crate::rules::Rules;
 use crate::solve::Solution;
@@ -77,190 +77,208 @@ pub fn build(problem: &Problem, rules: &Rules, template: &Template, frame: &Fram
     if solution.nets.len() != frame.items.len() || solution.placement.slot.len() != problem.fets.len() {
         return Err("the solution does not belong to this netlist and frame".into());
     }
-    let width = frame.width;
-    let height = frame.height;
     let mut cell = Cell {
         name: problem.cell.clone(),
-        width,
-        height,
+        width: frame.width,
+        height: frame.height,
         shapes: BTreeMap::new(),
         metal: Vec::new(),
         labels: Vec::new(),
         gate_area: BTreeMap::new(),
         diffusion_area: BTreeMap::new(),
     };
-    let half_length = problem.length / 2;
-
-    // WELLS, IMPLANT AND TAPS
-    cell.add(Mask::Boundary, Rect::new(0, 0, width, height));
-    cell.add(
-        Mask::NWell,
-        Rect::new(-template.nwell_overhang, template.nwell_bottom, width + template.nwell_overhang, template.nwell_top),
-    );
-    cell.add(
-        Mask::PSD,
-        Rect::new(-template.psd_overhang, template.psd_pmos_bottom, width + template.psd_overhang, template.psd_pmos_top),
-    );
-    cell.add(
-        Mask::PSD,
-        Rect::new(-template.psd_overhang, template.psd_tap_bottom, width + template.psd_overhang, template.psd_tap_top),
-    );
-    for (bottom, top) in [template.tap_vss, template.tap_vdd] {
-        cell.add(Mask::Activ, Rect::new(template.tap_inset, bottom, width - template.tap_inset, top));
-    }
-    let mut x = template.tap_first;
-    while x + template.tap_contact / 2 + rules.activ_over_contact <= width - template.tap_inset {
-        for y in [0, height] {
-            cell.add(Mask::Cont, Rect::centred(x, y, template.tap_contact, template.tap_contact));
-        }
-        x += template.tap_pitch;
-    }
-
-    // DEVICES BY COLUMN
-    let placement = &solution.placement;
-    let regions = place::regions(problem, frame.columns, placement)?;
-    let contact_offset = crate::lattice::contact_offset(rules, problem.length);
-    let activ = place::device_activ(problem, rules, frame, placement);
-    let poly = place::gate_poly(problem, rules, frame, placement);
-
-    // diffusion beside the channels, by strip and diffusion column
-    let mut pieces: Vec<(Kind, usize, Rect)> = Vec::new();
-    for (&device, &rect) in &activ {
-        let fet = &problem.fets[device];
-        let (kind, column) = (fet.kind, placement.slot[device]);
-        let gate_x = frame.gate_x(column);
-        let (bottom, top) = frame.diffusion(kind, fet.width);
-        cell.add(Mask::Activ, rect);
-        *cell.gate_area.entry(fet.gate).or_default() += Rect::new(gate_x - half_length, bottom, gate_x + half_length, top).area();
-        pieces.push((kind, column, Rect::new(rect.x0, bottom, gate_x - half_length, top)));
-        pieces.push((kind, column + 1, Rect::new(gate_x + half_length, bottom, rect.x1, top)));
-        cell.add(Mask::GatPoly, poly[&device]);
-    }
-
-    for region in &regions {
-        let rects: Vec<Rect> = pieces.iter().filter(|(kind, column, _)| *kind == region.kind && *column == region.column).map(|(_, _, rect)| *rect).collect();
-        *cell.diffusion_area.entry(region.net).or_default() += crate::geom::union_area(&rects);
-    }
-
-    // GATE CONTACTS
-    for (&column, &gate) in &place::gates(problem, placement)? {
-        let pad = frame.items.iter().enumerate().find(|(element, item)| {
-            matches!(item.element, Element::Pad { column: at, .. } if at == column) && solution.nets[*element] == gate + 1
-        });
-        let (_, pad) = pad.ok_or_else(|| format!("gate pad of column {column} is not on {}", problem.nets[gate]))?;
-        for rect in pad.rects(Layer::Poly) {
-            cell.add(Mask::GatPoly, *rect);
-        }
-        for rect in pad.rects(Layer::Cont) {
-            cell.add(Mask::Cont, *rect);
-        }
-    }
-
-    // SPLIT COLUMNS: each gate on a pad beside the gate row or on its rise to a jog track
-    for (&column, pair) in &place::splits(problem, placement) {
-        for &gate in pair {
-            let reached = frame.items.iter().enumerate().any(|(element, item)| {
-                matches!(item.element, Element::Pad { column: at, .. } | Element::Rise { column: at, .. } if at == column) && solution.nets[element] == gate + 1
-            });
-            if !reached {
-                return Err(format!("gate {} of split column {column} has neither pad nor jog", problem.nets[gate]));
-            }
-        }
-        for (element, item) in frame.items.iter().enumerate() {
-            if matches!(item.element, Element::Pad { column: at, .. } if at == column) && solution.nets[element] > 0 {
-                for (layer, rect) in &item.shapes {
-                    match layer {
-                        Layer::Poly => cell.add(Mask::GatPoly, *rect),
-                        Layer::Cont => cell.add(Mask::Cont, *rect),
-                        _ => {}
-                    }
-                }
-            }
-        }
-    }
-
-    // JOGS
-    for (element, item) in frame.items.iter().enumerate() {
-        if solution.nets[element] == 0 || !matches!(item.element, Element::Jog { .. } | Element::Step { .. } | Element::Rise { .. } | Element::JogPad { .. }) {
-            continue;
-        }
-        for (layer, rect) in &item.shapes {
-            match layer {
-                Layer::Poly => cell.add(Mask::GatPoly, *rect),
-                Layer::Cont => cell.add(Mask::Cont, *rect),
-                _ => {}
-            }
-        }
-    }
-
-    // DIFFUSION CONTACTS, within the strap that was chosen
-    for region in regions.iter().filter(|region| region.contacted) {
-        let (kind, column) = (region.kind, region.column);
-        let run = frame.items.iter().enumerate().find_map(|(element, item)| match item.element {
-            Element::Strap { column: at, kind: strip, low, high } if at == column && strip == kind && solution.nets[element] == region.net + 1 => Some((low, high)),
-            _ => None,
-        });
-        let (low, high) = run.ok_or_else(|| format!("diffusion column {column} of the {kind:?} strip has no strap on {}", problem.nets[region.net]))?;
-        let narrow = region.devices.iter().map(|&device| problem.fets[device].width).min().unwrap();
-        // the contacts keep Cnt.f from the gate of the first device of the region
-        let first = region.devices[0];
-        let gate_x = frame.gate_x(placement.slot[first]);
-        let x = if placement.slot[first] < column { gate_x + contact_offset } else { gate_x - contact_offset };
-        let contacts = crate::frame::strap_contacts(rules, x, frame.strap_span(kind, low, high), frame.diffusion(kind, narrow));
-        if contacts.is_empty() {
-            return Err(format!("no room for a contact in diffusion column {column} of the {kind:?} strip"));
-        }
-        for rect in contacts {
-            cell.add(Mask::Cont, rect);
-        }
-    }
-
-    // METAL
-    for (element, item) in frame.items.iter().enumerate() {
-        let net = solution.nets[element];
-        if net == 0 || matches!(item.element, Element::Access { .. }) {
-            continue;
-        }
-        for (layer, rect) in &item.shapes {
-            let mask = match layer {
-                Layer::Poly | Layer::Cont => continue,
-                Layer::Metal1 => Mask::Metal1,
-                Layer::Via1 => Mask::Via1,
-                Layer::Metal2 => Mask::Metal2,
-            };
-            cell.add(mask, *rect);
-            if *layer == Layer::Metal1 || *layer == Layer::Metal2 {
-                cell.metal.push((net - 1, *layer, *rect));
-            }
-        }
-    }
-
-    // PINS AND LABELS
-    for port in &problem.ports {
-        let net = problem.nets.iter().position(|name| name == port).unwrap();
-        let rects = cell.metal1_of(net);
-        if rects.is_empty() {
-            return Err(format!("port {port} has no Metal1"));
-        }
-        for rect in &rects {
-            cell.add(Mask::Metal1Pin, *rect);
-        }
-        let (x, y) = if net == problem.vss {
-            (width / 2, 0)
-        } else if net == problem.vdd {
-            (width / 2, height)
-        } else {
-            let access = frame.items.iter().enumerate().find_map(|(element, item)| match item.element {
-                Element::Access { track, row, .. } if solution.nets[element] == net + 1 => Some((frame.tracks[track], frame.rows[row])),
-                _ => None,
-            });
-            access.ok_or_else(|| format!("port {port} has no access point"))?
-        };
-        cell.labels.push(Label { text: port.clone(), x, y });
-    }
+    cell.wells_and_taps(rules, template);
+    let regions = place::regions(problem, frame.columns, &solution.placement)?;
+    cell.devices(problem, rules, frame, &solution.placement, &regions);
+    cell.gate_contacts(problem, frame, solution)?;
+    cell.split_columns(problem, frame, solution)?;
+    cell.jogs(frame, solution);
+    cell.diffusion_contacts(problem, rules, frame, solution, &regions)?;
+    cell.metal(frame, solution);
+    cell.pins(problem, frame, solution)?;
     for shapes in cell.shapes.values_mut() {
         shapes.sort();
         shapes.dedup();
     }
     Ok(cell)
+}
+
+impl Cell {
+    fn add_poly_and_cuts(&mut self, item: &Item) {
+        for (layer, rect) in &item.shapes {
+            match layer {
+                Layer::Poly => self.add(Mask::GatPoly, *rect),
+                Layer::Cont => self.add(Mask::Cont, *rect),
+                _ => {}
+            }
+        }
+    }
+
+    /// WELLS, IMPLANT AND TAPS
+    fn wells_and_taps(&mut self, rules: &Rules, template: &Template) {
+        let (width, height) = (self.width, self.height);
+        self.add(Mask::Boundary, Rect::new(0, 0, width, height));
+        self.add(Mask::NWell, Rect::new(-template.nwell_overhang, template.nwell_bottom, width + template.nwell_overhang, template.nwell_top));
+        self.add(Mask::PSD, Rect::new(-template.psd_overhang, template.psd_pmos_bottom, width + template.psd_overhang, template.psd_pmos_top));
+        self.add(Mask::PSD, Rect::new(-template.psd_overhang, template.psd_tap_bottom, width + template.psd_overhang, template.psd_tap_top));
+        for (bottom, top) in [template.tap_vss, template.tap_vdd] {
+            self.add(Mask::Activ, Rect::new(template.tap_inset, bottom, width - template.tap_inset, top));
+        }
+        let mut x = template.tap_first;
+        while x + template.tap_contact / 2 + rules.activ_over_contact <= width - template.tap_inset {
+            for y in [0, height] {
+                self.add(Mask::Cont, Rect::centred(x, y, template.tap_contact, template.tap_contact));
+            }
+            x += template.tap_pitch;
+        }
+    }
+
+    /// DEVICES BY COLUMN, with the gate area and the diffusion area of every net
+    fn devices(&mut self, problem: &Problem, rules: &Rules, frame: &Frame, placement: &Placement, regions: &[Region]) {
+        let half_length = problem.length / 2;
+        let activ = place::device_activ(problem, rules, frame, placement);
+        let poly = place::gate_poly(problem, rules, frame, placement);
+
+        // diffusion beside the channels, by strip and diffusion column
+        let mut pieces: Vec<(Kind, usize, Rect)> = Vec::new();
+        for (&device, &rect) in &activ {
+            let fet = &problem.fets[device];
+            let (kind, column) = (fet.kind, placement.slot[device]);
+            let gate_x = frame.gate_x(column);
+            let (bottom, top) = frame.diffusion(kind, fet.width);
+            self.add(Mask::Activ, rect);
+            *self.gate_area.entry(fet.gate).or_default() += Rect::new(gate_x - half_length, bottom, gate_x + half_length, top).area();
+            pieces.push((kind, column, Rect::new(rect.x0, bottom, gate_x - half_length, top)));
+            pieces.push((kind, column + 1, Rect::new(gate_x + half_length, bottom, rect.x1, top)));
+            self.add(Mask::GatPoly, poly[&device]);
+        }
+
+        for region in regions {
+            let rects: Vec<Rect> = pieces.iter().filter(|(kind, column, _)| *kind == region.kind && *column == region.column).map(|(_, _, rect)| *rect).collect();
+            *self.diffusion_area.entry(region.net).or_default() += crate::geom::union_area(&rects);
+        }
+    }
+
+    /// GATE CONTACTS
+    fn gate_contacts(&mut self, problem: &Problem, frame: &Frame, solution: &Solution) -> Result<(), String> {
+        for (&column, &gate) in &place::gates(problem, &solution.placement)? {
+            let pad = frame.items.iter().enumerate().find(|(element, item)| {
+                matches!(item.element, Element::Pad { column: at, .. } if at == column) && solution.nets[*element] == gate + 1
+            });
+            let (_, pad) = pad.ok_or_else(|| format!("gate pad of column {column} is not on {}", problem.nets[gate]))?;
+            for rect in pad.rects(Layer::Poly) {
+                self.add(Mask::GatPoly, *rect);
+            }
+            for rect in pad.rects(Layer::Cont) {
+                self.add(Mask::Cont, *rect);
+            }
+        }
+        Ok(())
+    }
+
+    /// SPLIT COLUMNS: each gate on a pad beside the gate row or on its rise to a jog track
+    fn split_columns(&mut self, problem: &Problem, frame: &Frame, solution: &Solution) -> Result<(), String> {
+        for (&column, pair) in &place::splits(problem, &solution.placement) {
+            for &gate in pair {
+                let reached = frame.items.iter().enumerate().any(|(element, item)| {
+                    matches!(item.element, Element::Pad { column: at, .. } | Element::Rise { column: at, .. } if at == column) && solution.nets[element] == gate + 1
+                });
+                if !reached {
+                    return Err(format!("gate {} of split column {column} has neither pad nor jog", problem.nets[gate]));
+                }
+            }
+            for (element, item) in frame.items.iter().enumerate() {
+                if matches!(item.element, Element::Pad { column: at, .. } if at == column) && solution.nets[element] > 0 {
+                    self.add_poly_and_cuts(item);
+                }
+            }
+        }
+        Ok(())
+    }
+
+    /// JOGS
+    fn jogs(&mut self, frame: &Frame, solution: &Solution) {
+        for (element, item) in frame.items.iter().enumerate() {
+            if solution.nets[element] == 0 || !matches!(item.element, Element::Jog { .. } | Element::Step { .. } | Element::Rise { .. } | Element::JogPad { .. }) {
+                continue;
+            }
+            self.add_poly_and_cuts(item);
+        }
+    }
+
+    /// DIFFUSION CONTACTS, within the strap that was chosen
+    fn diffusion_contacts(&mut self, problem: &Problem, rules: &Rules, frame: &Frame, solution: &Solution, regions: &[Region]) -> Result<(), String> {
+        let placement = &solution.placement;
+        let contact_offset = crate::lattice::contact_offset(rules, problem.length);
+        for region in regions.iter().filter(|region| region.contacted) {
+            let (kind, column) = (region.kind, region.column);
+            let run = frame.items.iter().enumerate().find_map(|(element, item)| match item.element {
+                Element::Strap { column: at, kind: strip, low, high } if at == column && strip == kind && solution.nets[element] == region.net + 1 => Some((low, high)),
+                _ => None,
+            });
+            let (low, high) = run.ok_or_else(|| format!("diffusion column {column} of the {kind:?} strip has no strap on {}", problem.nets[region.net]))?;
+            let narrow = region.devices.iter().map(|&device| problem.fets[device].width).min().unwrap();
+            // the contacts keep Cnt.f from the gate of the first device of the region
+            let first = region.devices[0];
+            let gate_x = frame.gate_x(placement.slot[first]);
+            let x = if placement.slot[first] < column { gate_x + contact_offset } else { gate_x - contact_offset };
+            let contacts = crate::frame::strap_contacts(rules, x, frame.strap_span(kind, low, high), frame.diffusion(kind, narrow));
+            if contacts.is_empty() {
+                return Err(format!("no room for a contact in diffusion column {column} of the {kind:?} strip"));
+            }
+            for rect in contacts {
+                self.add(Mask::Cont, rect);
+            }
+        }
+        Ok(())
+    }
+
+    /// METAL
+    fn metal(&mut self, frame: &Frame, solution: &Solution) {
+        for (element, item) in frame.items.iter().enumerate() {
+            let net = solution.nets[element];
+            if net == 0 || matches!(item.element, Element::Access { .. }) {
+                continue;
+            }
+            for (layer, rect) in &item.shapes {
+                let mask = match layer {
+                    Layer::Poly | Layer::Cont => continue,
+                    Layer::Metal1 => Mask::Metal1,
+                    Layer::Via1 => Mask::Via1,
+                    Layer::Metal2 => Mask::Metal2,
+                };
+                self.add(mask, *rect);
+                if *layer == Layer::Metal1 || *layer == Layer::Metal2 {
+                    self.metal.push((net - 1, *layer, *rect));
+                }
+            }
+        }
+    }
+
+    /// PINS AND LABELS
+    fn pins(&mut self, problem: &Problem, frame: &Frame, solution: &Solution) -> Result<(), String> {
+        for port in &problem.ports {
+            let net = problem.nets.iter().position(|name| name == port).unwrap();
+            let rects = self.metal1_of(net);
+            if rects.is_empty() {
+                return Err(format!("port {port} has no Metal1"));
+            }
+            for rect in &rects {
+                self.add(Mask::Metal1Pin, *rect);
+            }
+            let (x, y) = if net == problem.vss {
+                (self.width / 2, 0)
+            } else if net == problem.vdd {
+                (self.width / 2, self.height)
+            } else {
+                let access = frame.items.iter().enumerate().find_map(|(element, item)| match item.element {
+                    Element::Access { track, row, .. } if solution.nets[element] == net + 1 => Some((frame.tracks[track], frame.rows[row])),
+                    _ => None,
+                });
+                access.ok_or_else(|| format!("port {port} has no access point"))?
+            };
+            self.labels.push(Label { text: port.clone(), x, y });
+        }
+        Ok(())
+    }
 }
