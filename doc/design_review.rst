@@ -182,11 +182,11 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        ``contact_offset`` would shrink to 0.29 um under the poly-to-contact fault, every gate
        would move and the fault's build would no longer replay.
      - breaks
-     - The contacted pitch is ``contacted_pitch`` in ``frame.rs`` (the gate, Cnt.f on each
+     - The contacted pitch is ``contacted_pitch`` in ``lattice.rs`` (the gate, Cnt.f on each
        side and Cnt.a, 0.51 um), a term of its own, and ``contact_offset`` now only places the
        diffusion contacts that the layout draws. The fault drops Cnt.f from ``contact_offset``
        alone: the frame, the recorded layout and its replay stay as they are, and only the
-       contacts move onto the gates. The patch was written again against today's ``frame.rs``.
+       contacts move onto the gates. The patch was written again against today's ``lattice.rs``.
      - The ``faults`` check of ``signoff run`` in CI.
    * - R20
      - Third review. Summing the least gap of 0.37 um for every device puts osc_pg_1's NMOS
@@ -737,7 +737,7 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
      - costs
      - Every gap that may be narrow is drawn narrow, taken from the left, except that no gate
        column gets a narrow gap on each side (R18): ``place::narrow_gaps`` reads them from the
-       placement, and the frame of that placement (``Frame::placed``) takes as many gate
+       placement, and the frame of that placement (``place::frame_of``) takes as many gate
        columns as then fit the width. The placement models let a gap be narrow only where it
        may be and never two neighbouring gaps, and taking such gaps from the left narrows at
        least as many as any choice that a model can make, so a placement that fits its model
