@@ -30,7 +30,7 @@ $(OSCELL): $(SOURCES)
 # LAYOUT: builds replay cells/NAME/solve.txt; `make resolve CELL=NAME` searches and rewrites it
 JOBS ?= 1
 BACKEND ?= ilp
-COMPARE := osc_pg_1 inv inv2 aoi221 maj3i fan18 mfa28 dffr30 sdffr40
+COMPARE := osc_pg_1 inv inv2 aoi221 maj3i muxcore fan18 mfa28 dffr30 sdffr40
 COMPARE_CORES ?= 0,1
 COMPARE_REUSE ?=
 BACKENDS_CORES ?= 0,1
@@ -43,9 +43,11 @@ resolve: $(OSCELL)
 # CI: the test netlists of up to 10 devices from scratch, once with each back end first; both
 # searches get 200,000 CP-SAT units (1,340,000,000 z3 counts at the search's rate), so the first
 # visit of aoi221's 8 sites, an eighth of that, reaches its third Metal1 placement, the one that
-# routes; a width left undecided is listed
+# routes; muxcore gets 62,700 units (420,000,000 z3 counts), where both searches route its 9
+# sites and leave 8 undecided, because a search that takes 8 with Metal2 needs about 15 minutes
+# of one core; a width left undecided is listed
 backends: $(OSCELL) $(VENV)/bin/pytest
-	$(call timed,backends,$(PYTHON_EXE) scripts/compare_backends.py --oscell $(OSCELL) --project . --out build/backends_small.rst --cores $(BACKENDS_CORES) --limit-ilp 200000 --limit-smt 1340000000 inv inv2 aoi221)
+	$(call timed,backends,$(PYTHON_EXE) scripts/compare_backends.py --oscell $(OSCELL) --project . --out build/backends_small.rst --cores $(BACKENDS_CORES) --limit-ilp 200000 --limit-smt 1340000000 --cell-limit muxcore=62700,420000000 muxcore inv inv2 aoi221)
 
 # every back end on every cell from scratch, one core a search; COMPARE_REUSE names cells whose
 # searches an earlier run left in build/compare

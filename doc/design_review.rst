@@ -182,11 +182,11 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        ``contact_offset`` would shrink to 0.29 um under the poly-to-contact fault, every gate
        would move and the fault's build would no longer replay.
      - breaks
-     - The contacted pitch is ``contacted_pitch`` in ``frame.rs`` (the gate, Cnt.f on each
+     - The contacted pitch is ``contacted_pitch`` in ``lattice.rs`` (the gate, Cnt.f on each
        side and Cnt.a, 0.51 um), a term of its own, and ``contact_offset`` now only places the
        diffusion contacts that the layout draws. The fault drops Cnt.f from ``contact_offset``
        alone: the frame, the recorded layout and its replay stay as they are, and only the
-       contacts move onto the gates. The patch was written again against today's ``frame.rs``.
+       contacts move onto the gates. The patch was written again against today's ``lattice.rs``.
      - The ``faults`` check of ``signoff run`` in CI.
    * - R20
      - Third review. Summing the least gap of 0.37 um for every device puts osc_pg_1's NMOS
@@ -747,7 +747,7 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
      - costs
      - Every gap that may be narrow is drawn narrow, taken from the left, except that no gate
        column gets a narrow gap on each side (R18): ``place::narrow_gaps`` reads them from the
-       placement, and the frame of that placement (``Frame::placed``) takes as many gate
+       placement, and the frame of that placement (``place::frame_of``) takes as many gate
        columns as then fit the width. The placement models let a gap be narrow only where it
        may be and never two neighbouring gaps, and taking such gaps from the left narrows at
        least as many as any choice that a model can make, so a placement that fits its model
@@ -855,3 +855,84 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        columns, which reach contacts through jog tracks, needs its own argument.
      - ``two_gates_between_narrow_gaps_keep_a_pad_each`` in ``oscell/tests/solver.rs``,
        ignored in ``cargo test`` and listed as ``frame:narrow_pads`` in ``signoff/pending``.
+   * - Y1
+     - Review at 61be409. ``tests/cases/muxcore.cdl``, the inverting core of a two-input mux
+       with its select inverter, whose pull-up pairs the select with the other data input than
+       the pull-down, got no layout from ``oscell resolve`` on one core. CP-SAT refused every
+       placement from 6 to 11 sites in presolve at a count of 0, and z3 answered no routing at
+       about 200,000 counts each, so the visits of 30 Metal1 and 6 Metal2 placements a width were
+       spent on refusals. Without its inverter (SB an input pin) the core routed at 7 sites, and
+       with the usual AOI22 pull-up at 9. Every refused placement crossed S and SB in split
+       columns. The gate of a split column ends on its strip's jog track and reaches metal only
+       through a pad on the row beside the gate row or a jog along the track, but the frame
+       fits that pad over an NMOS device of up to 0.56 um and a PMOS device of up to 0.98 um
+       (muxcore has 0.74 and 1.00 um), and a jog to the next diffusion slot ends 0.125 um from
+       a gate of the same strip in the next column, or 0.154 um from one of the other strip that
+       ends on the gate row, both under Gat.b (0.18 um). A jog pad or step on the slot between a
+       split column and the cell side comes 0.040 or 0.125 um from the other gate of the column.
+       So no gate of those columns could leave them.
+     - breaks
+     - The frame states the widths that take a pad beside the gate row (``beside_room``),
+       whether a gate in the next column blocks a jog at the contacted pitch, the widest gap
+       (``jog_blocked``), and whether a jog can end at the cell side (``edge_exit``, not in this
+       kit). Both placement models require that every gate of a split column with no room for
+       a pad beside the gate row has a free side: a column of the cell beside it that holds no
+       gate of another net near the jog. The condition rests on the frame's own shapes and is
+       necessary, so it also stands in the width proof, and every replay checks it on the
+       recorded placement with the other conditions of R18. In the search each such jogged gate
+       adds 4 half columns to the span, so that placements built of whole columns are drawn
+       first. ``oscell resolve muxcore --limit 100000`` at c5804fb (one core, 100,574 units, 388
+       s) found 7 sites unroutable (its 4 placements refused twice), left 8 undecided after 13
+       Metal1 placements and routed 9 with Metal1 alone on the first 9-site placement
+       (``tests/cases/muxcore_9.toml``). With smt first (``--backend smt --limit 1340000000``,
+       981,515,454 counts, 752 s) the search routed 9, then 8 with Metal2 on the first Metal2
+       placement, whose routing z3 left undecided and CP-SAT completed
+       (``tests/cases/muxcore_8.toml``), and the proof at 7 is full. The condition is necessary,
+       not sufficient. The 4 placements at 7 sites, each taken for Metal1 and again with Metal2,
+       cross S and SB in two split columns on both sides of one empty column, pass it, and are
+       refused in presolve. Learning cuts from such
+       refusals is left to the next step of the order of work.
+     - ``a_split_gate_with_no_way_out_is_refused`` (the 7-site placement from the search at
+       61be409: the stuck gates by name, their rises as single-element terminal groups, CP-SAT's
+       refusal, and both placement models refusing the placement),
+       ``a_split_gate_leaves_by_a_free_side_in_either_direction``,
+       ``a_jog_out_of_a_split_column_follows_gat_b``, ``both_strips_together_bound_the_width``
+       (the pad beside the gate row at 0.56 um and not at 0.565 um),
+       ``muxcore_routes_at_eight_sites_and_seven_is_ruled_out`` in ``oscell/tests/solver.rs``;
+       ``make backends`` with muxcore from scratch, where both back ends route 9 sites at 62,700
+       units (420,000,000 z3 counts).
+   * - Y2
+     - Review at 61be409. ``oscell resolve aoi221`` routed 8 sites but ended with "minimality
+       UNDECIDED: placement alone fits 7 sites, and the search left it undecided after 6
+       placements (count 87)", where issue 15 had closed with 7 sites proved impossible. The
+       narrow gaps let placement alone fit 7 sites, and the proof's conditions did not refuse
+       those placements, though the route model refused all six that the search saw.
+     - breaks
+     - Mended by the condition of Y1. Every placement of aoi221 at 7 sites puts a gate of 0.74
+       um or more NMOS, or 1.12 um PMOS, in a split column with no free side, so placement with
+       the proof's conditions has none there: z3 answers ``unsat`` at 282,957 counts and CP-SAT's placement model is
+       infeasible at 10 units. ``oscell resolve aoi221`` at c5804fb (one core, 35,880 units, 90.6
+       s) routes 8 sites with Metal1 alone and proves 7 impossible at 282,957 counts. The frame
+       keeps every freedom it had. osc_pg_1's proof at 10 sites stays a placement proof, now at
+       14,794 counts.
+     - ``aoi221_is_proved_at_seven_sites``; ``the_proof_never_refuses_a_width_that_routes``
+       (the proof's query is ``sat`` at the width of muxcore's, maj3i's and osc_pg_1's layouts,
+       and the replay of muxcore's 9-site layout leaves its proof at 8 undecided, where a layout
+       with Metal2 routes) in ``oscell/tests/solver.rs``.
+   * - Y3
+     - Review at 61be409. The modules of ``oscell`` imported each other in one circle
+       (``frame.rs`` took ``Placement`` and ``narrow_gaps`` from ``place.rs``, which took
+       ``Frame`` from ``frame.rs``, and ``problem.rs`` took ``Lattice`` from ``frame.rs``), and
+       ``Frame::with_gaps`` (353 lines), ``route::model`` (393), ``place_ilp::rows`` (240) and
+       ``place::write`` (203) grew with every element kind.
+     - costs
+     - ``lattice.rs`` holds the lattice and the gate pitches and imports only the rules;
+       ``place::frame_of`` builds the frame of a placement, so ``frame.rs`` no longer imports
+       ``place.rs``. ``Frame::with_gaps`` builds the shared geometry and calls one function for
+       each element kind, in the order that numbers the elements. ``route::model``,
+       ``place_ilp::rows``, ``place::write`` and ``layout::build`` are split by step. No
+       function of these files passes 150 lines, and no two modules import each other.
+     - Every model text, MPS file, transcript, ``solution.json``, GDS and LEF that the split
+       build wrote for osc_pg_1 (10 to 12 sites), aoi221, maj3i, tgate, mfa28 and inv2 equals
+       the one from 61be409 byte for byte, and ``oscell solve osc_pg_1`` prints the same counts;
+       ``cargo test`` gives the same results.

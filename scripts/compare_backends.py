@@ -190,7 +190,7 @@ def start_pair(oscell, project, name, source, cores, limits):
     try:
         for backend, core in zip(BACKENDS, cores):
             scratch = make_scratch(project, backend, name, *source)
-            command = resolve_command(oscell, core, name, backend, scratch, limits[backend])
+            command = resolve_command(oscell, core, name, backend, scratch, limits.get(name, limits[None])[backend])
             with open(scratch / "resolve.out", "w") as log:
                 process = subprocess.Popen(command, stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
             runs.append((backend, scratch, command, process))
@@ -610,6 +610,14 @@ def positive(text):
     return int(text)
 
 
+def cell_limit(text):
+    name, _, counts = text.partition("=")
+    counts = counts.split(",")
+    if not name or len(counts) != 2:
+        raise argparse.ArgumentTypeError(f"expected NAME=ILP,SMT, got {text!r}")
+    return name, dict(zip(BACKENDS, (positive(count) for count in counts)))
+
+
 def report(name, searches):
     summary = ", ".join(
         f"{backend} {width_text(search)} in {search['seconds']:.1f} s" for backend, search in searches.items())
@@ -627,17 +635,22 @@ def main(arguments=None):
                         help="pairs of cores, each the ilp and smt core of one cell at a time (default 0,1)")
     parser.add_argument("--limit-ilp", type=positive, help="--limit given to the searches with ilp first (CP-SAT units)")
     parser.add_argument("--limit-smt", type=positive, help="--limit given to the searches with smt first (z3 rlimit)")
+    parser.add_argument("--cell-limit", type=cell_limit, action="append", default=[], metavar="NAME=ILP,SMT",
+                        help="--limit of both searches of one name, in place of --limit-ilp and --limit-smt")
     parser.add_argument("--reuse", default="", help="comma-separated names whose searches an earlier run left in build/compare")
     parser.add_argument("names", nargs="+", metavar="NAME", help="library cell or test case")
     options = parser.parse_args(arguments)
 
     project = options.project.resolve()
     oscell = options.oscell.resolve()
-    limits = {"ilp": options.limit_ilp, "smt": options.limit_smt}
+    limits = {None: {"ilp": options.limit_ilp, "smt": options.limit_smt}, **dict(options.cell_limit)}
     try:
         if not (oscell.is_file() and os.access(oscell, os.X_OK)):
             raise CompareError(f"{options.oscell}: not an executable file")
         sources = {name: cell_source(project, name) for name in options.names}
+        stray = [name for name, _ in options.cell_limit if name not in sources]
+        if stray:
+            raise CompareError(f"--cell-limit names {', '.join(stray)}, which are not among the names to compare")
         context = {
             "command": shlex.join(["scripts/compare_backends.py", *arguments]),
             "commit": revision(project),

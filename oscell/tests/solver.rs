@@ -1,5 +1,3 @@
-// Solver, proof and writer tests on the netlists in tests/cases, with the kit's rules and z3.
-
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -785,10 +783,10 @@ fn a_narrow_gap_saves_a_site() {
     assert_eq!(replayed.solution.sites, 6);
     assert_eq!(replayed.proof, Proof::Placement);
     let record = solve::read_record(&setup.root, "maj3i").unwrap().unwrap();
-    let frame = Frame::placed(&setup.rules, &setup.template, &setup.problem, 6, true, &record.placement).unwrap();
+    let frame = oscell::place::frame_of(&setup.rules, &setup.template, &setup.problem, 6, true, &record.placement).unwrap();
     assert_eq!(frame.narrow, vec![4]);
     assert_eq!(frame.gate_x(4) - frame.gate_x(3), setup.problem.length + setup.rules.poly_space);
-    assert_eq!(frame.gate_x(3) - frame.gate_x(2), oscell::frame::contacted_pitch(&setup.rules, setup.problem.length));
+    assert_eq!(frame.gate_x(3) - frame.gate_x(2), oscell::lattice::contacted_pitch(&setup.rules, setup.problem.length));
     let contacted = Frame::new(&setup.rules, &setup.template, setup.problem.length, 6, true).unwrap();
     assert_eq!(contacted.columns, 4);
     assert!(record.placement.slot.iter().any(|&slot| slot == 4));
@@ -818,7 +816,7 @@ fn an_uncontacted_gap_needs_a_node_of_two_devices_alone() {
 fn centred_pad_offered(poly_space: i64) -> bool {
     let (_, setup) = maj3i(&format!("pad-{poly_space}"));
     let record = solve::read_record(&setup.root, "maj3i").unwrap().unwrap();
-    let frame = Frame::placed(&setup.rules, &setup.template, &setup.problem, 6, true, &record.placement).unwrap();
+    let frame = oscell::place::frame_of(&setup.rules, &setup.template, &setup.problem, 6, true, &record.placement).unwrap();
     let mut rules = setup.rules.clone();
     rules.poly_space = poly_space;
     let model = oscell::route::model(&setup.problem, &frame, &rules, &record.placement).unwrap();
@@ -894,7 +892,7 @@ fn a_gate_between_two_narrow_gaps_has_no_pad() {
         let text = std::fs::read_to_string(&path).unwrap().replace("w=740.00n", &format!("w={nmos}")).replace("w=1.12u", &format!("w={pmos}"));
         std::fs::write(&path, text).unwrap();
         let setup = solve::load(&root, "stack3", "ihp-sg13g2").unwrap();
-        let placed = Frame::placed(&setup.rules, &setup.template, &setup.problem, 4, false, &placement).unwrap();
+        let placed = oscell::place::frame_of(&setup.rules, &setup.template, &setup.problem, 4, false, &placement).unwrap();
         assert_eq!(placed.narrow, vec![1], "{name}");
         let both = Frame::with_gaps(&setup.rules, &setup.template, setup.problem.length, 4, false, &[1, 2]).unwrap();
         let model = oscell::route::model(&setup.problem, &both, &setup.rules, &placement).unwrap();
@@ -1027,7 +1025,7 @@ fn both_strips_together_bound_the_width() {
     // side by side, so at most one is narrow within five columns: 2.86 um
     let root = scratch("joint-stacks5", "stacks5.cdl");
     let setup = solve::load(&root, "stacks5", "ihp-sg13g2").unwrap();
-    let lattice = oscell::frame::lattice(&setup.rules, setup.problem.length);
+    let lattice = oscell::lattice::lattice(&setup.rules, setup.problem.length);
     let (edge, pitch, saving) = (2 * lattice.margin, 2 * lattice.half_pitch, lattice.saving);
     assert_eq!(setup.problem.strip_width(oscell::netlist::Kind::Nmos, &lattice), edge + 5 * pitch - 2 * saving);
     assert_eq!(setup.problem.strip_width(oscell::netlist::Kind::Pmos, &lattice), edge + 4 * pitch);
@@ -1061,9 +1059,14 @@ fn both_strips_together_bound_the_width() {
 
 // WAYS OUT OF A SPLIT COLUMN
 
+/// muxcore with its 9-site Metal1 layout from a search with ilp first.
 fn muxcore(name: &str) -> (PathBuf, solve::Setup) {
+    muxcore_with(name, "muxcore_9.toml")
+}
+
+fn muxcore_with(name: &str, record: &str) -> (PathBuf, solve::Setup) {
     let root = scratch(name, "muxcore.cdl");
-    std::fs::copy(project().join("tests/cases/muxcore_9.toml"), root.join("cells/muxcore/solve.txt")).unwrap();
+    std::fs::copy(project().join("tests/cases").join(record), root.join("cells/muxcore/solve.txt")).unwrap();
     let setup = solve::load(&root, "muxcore", "ihp-sg13g2").unwrap();
     (root, setup)
 }
@@ -1104,7 +1107,7 @@ fn a_split_gate_with_no_way_out_is_refused() {
     // gate of another net; CP-SAT refused the routing in presolve, at a count of 0
     let (root, setup) = muxcore("stuck-gates");
     let placement = oscell::place::Placement { slot: vec![0, 0, 3, 4, 2, 1, 2, 1, 3, 4], flip: vec![true, true, true, true, false, false, false, false, true, true] };
-    let frame = Frame::placed(&setup.rules, &setup.template, &setup.problem, 7, false, &placement).unwrap();
+    let frame = oscell::place::frame_of(&setup.rules, &setup.template, &setup.problem, 7, false, &placement).unwrap();
     assert_eq!((frame.beside_room, frame.jog_blocked, frame.edge_exit), ((560, 980), (true, true), false));
     assert_eq!(names(&setup, &oscell::place::stuck_gates(&setup.problem, &frame, &placement)), ["MN1", "MN3", "MP1", "MP3"]);
     let model = oscell::route::model(&setup.problem, &frame, &setup.rules, &placement).unwrap();
@@ -1121,7 +1124,7 @@ fn a_split_gate_leaves_by_a_free_side_in_either_direction() {
     // with only its left side free, both into the empty column 4
     let (_, setup) = muxcore("free-sides");
     let placement = oscell::place::Placement { slot: vec![0, 0, 5, 6, 3, 2, 3, 2, 5, 6], flip: vec![false, false, true, true, false, false, false, false, true, true] };
-    let frame = Frame::placed(&setup.rules, &setup.template, &setup.problem, 8, false, &placement).unwrap();
+    let frame = oscell::place::frame_of(&setup.rules, &setup.template, &setup.problem, 8, false, &placement).unwrap();
     assert!(oscell::place::stuck_gates(&setup.problem, &frame, &placement).is_empty());
     assert_eq!(fixed_answers(&setup, 8, &placement, "free-fixed"), (Answer::Sat, oscell::ilp::Status::Optimal));
     // the cell side is no way out: aoi221 at 7 sites with C/B2 split in column 0, beside the
@@ -1129,7 +1132,7 @@ fn a_split_gate_leaves_by_a_free_side_in_either_direction() {
     let root = scratch("edge-side", "aoi221.cdl");
     let aoi = solve::load(&root, "aoi221", "ihp-sg13g2").unwrap();
     let placement = oscell::place::Placement { slot: vec![2, 1, 3, 4, 0, 2, 1, 3, 0, 4], flip: vec![false, false, true, true, true, false, true, false, true, false] };
-    let frame = Frame::placed(&aoi.rules, &aoi.template, &aoi.problem, 7, false, &placement).unwrap();
+    let frame = oscell::place::frame_of(&aoi.rules, &aoi.template, &aoi.problem, 7, false, &placement).unwrap();
     let stuck = names(&aoi, &oscell::place::stuck_gates(&aoi.problem, &frame, &placement));
     assert!(stuck.contains(&"MN4".to_string()) && stuck.contains(&"MP3".to_string()), "{stuck:?}");
 }
@@ -1173,6 +1176,21 @@ fn aoi221_is_proved_at_seven_sites() {
 }
 
 #[test]
+fn muxcore_routes_at_eight_sites_and_seven_is_ruled_out() {
+    // the 8-site layout with Metal2 replays, holds the proof's conditions, and no placement at
+    // 7 sites routes: every one that the conditions leave was refused by the search
+    let (root, setup) = muxcore_with("mux-eight", "muxcore_8.toml");
+    let replayed = solve::build(&setup, None).unwrap();
+    assert_eq!((replayed.solution.sites, replayed.solution.metal2), (8, true));
+    assert_eq!(replayed.proof, Proof::Full);
+    let record = solve::read_record(&root, "muxcore").unwrap().unwrap();
+    let seven = record.search.widths.iter().find(|width| width.sites == 7).unwrap();
+    assert_eq!((seven.outcome.as_str(), seven.placements), ("unroutable", 8));
+    let frame = oscell::place::frame_of(&setup.rules, &setup.template, &setup.problem, 8, true, &record.placement).unwrap();
+    assert!(oscell::place::stuck_gates(&setup.problem, &frame, &record.placement).is_empty());
+}
+
+#[test]
 fn the_proof_never_refuses_a_width_that_routes() {
     // the proof's query at a width where a layout routes must come out sat, never unsat, or
     // a cell one site wider would be proved minimal when it is not
@@ -1186,7 +1204,7 @@ fn the_proof_never_refuses_a_width_that_routes() {
         solve::conditions_hold(setup, sites, &record.placement, &transcript).unwrap();
         let answer = solve::placeable(setup, sites, 40_000_000).unwrap().0;
         assert_eq!(answer, Answer::Sat, "{} at {sites} sites", setup.cell);
-        let frame = Frame::placed(&setup.rules, &setup.template, &setup.problem, sites, record.metal2, &record.placement).unwrap();
+        let frame = oscell::place::frame_of(&setup.rules, &setup.template, &setup.problem, sites, record.metal2, &record.placement).unwrap();
         assert!(oscell::place::stuck_gates(&setup.problem, &frame, &record.placement).is_empty(), "{}", setup.cell);
     }
     // the replay of muxcore's layout at 9 sites proves nothing at 8, where smt routed with Metal2
@@ -1202,7 +1220,7 @@ fn split_tgate(name: &str) -> (solve::Setup, oscell::place::Placement, Frame) {
     let root = scratch(name, "tgate.cdl");
     let setup = solve::load(&root, "tgate", "ihp-sg13g2").unwrap();
     let placement = oscell::place::Placement { slot: vec![2, 2, 4, 4], flip: vec![false; 4] };
-    let frame = Frame::placed(&setup.rules, &setup.template, &setup.problem, 7, true, &placement).unwrap();
+    let frame = oscell::place::frame_of(&setup.rules, &setup.template, &setup.problem, 7, true, &placement).unwrap();
     (setup, placement, frame)
 }
 
@@ -1236,7 +1254,7 @@ fn a_transmission_gate_routes_in_a_split_column() {
     let splits = oscell::place::splits(&setup.problem, &placement);
     let names: Vec<&str> = splits[&2].iter().map(|&net| setup.problem.nets[net].as_str()).collect();
     assert_eq!((splits.len(), names), (1, vec!["CK", "ckn"]));
-    let frame = Frame::placed(&setup.rules, &setup.template, &setup.problem, 5, true, &placement).unwrap();
+    let frame = oscell::place::frame_of(&setup.rules, &setup.template, &setup.problem, 5, true, &placement).unwrap();
     let (outcome, count) = oscell::route::route_ilp(&setup.problem, &frame, &setup.rules, &placement, &root.join("split.mps"), 15_000, 20).unwrap();
     let oscell::route::Outcome::Routed(routing) = outcome else { panic!("{outcome:?} after {count}") };
     let jogs = routing.nets.iter().enumerate().filter(|(element, &net)| net > 0 && matches!(frame.items[*element].element, Element::Jog { .. })).count();
@@ -1279,6 +1297,6 @@ fn two_gates_between_narrow_gaps_keep_a_pad_each() {
     let model = oscell::route::model(&setup.problem, &both, &setup.rules, &placement).unwrap();
     let single: Vec<String> = model.groups.values().flatten().filter(|group| group.len() == 1).map(|group| both.items[group[0]].element.to_string()).collect();
     assert_eq!(single, vec!["pad 5 -1 0", "pad 4 1 0"]);
-    let placed = Frame::placed(&setup.rules, &setup.template, &setup.problem, 19, true, &placement).unwrap();
+    let placed = oscell::place::frame_of(&setup.rules, &setup.template, &setup.problem, 19, true, &placement).unwrap();
     assert_eq!(placed.narrow, vec![4]);
 }

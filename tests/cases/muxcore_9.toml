@@ -1,5 +1,5 @@
 # Generated at 9 sites by `oscell resolve muxcore --limit 100000` in a scratch project holding tests/cases/muxcore.cdl
-# as its only cell (one core, 100,574 CP-SAT units, 388 s). Do not edit; search again to refresh.
+# as its only cell (one core, at c5804fb, 100,574 CP-SAT units, 388 s). Do not edit; search again to refresh.
 width_sites = 9
 metal2 = false
 routing = [

@@ -323,6 +323,46 @@ def test_failed_run_names_the_run(tmp_path, project):
     assert not out.exists()
 
 
+def test_cell_limit_takes_the_place_of_the_common_limits(tmp_path, project):
+    fixtures = tmp_path / "fixtures"
+    shutil.copytree(CASES / "ilp_faster", fixtures)
+    for path in (CASES / "pairs").glob("*.json"):
+        shutil.copy(path, fixtures)
+    result, _, _ = run(tmp_path, project, fixtures, "inv", "inv2",
+                       options=["--limit-ilp", "500", "--cell-limit", "inv2=700,9000"])
+    assert result.returncode == 0, result.stderr
+    limits = {}
+    for name in ("inv", "inv2"):
+        for backend in compare.BACKENDS:
+            log = (project / "build" / "compare" / backend / name / "resolve.out").read_text().splitlines()
+            limits[name, backend] = log[1].partition("--limit ")[2] or None
+    assert limits == {("inv", "ilp"): "500", ("inv", "smt"): None, ("inv2", "ilp"): "700", ("inv2", "smt"): "9000"}
+
+
+@pytest.mark.parametrize("limit, reason", [
+    ("inv", "expected NAME=ILP,SMT, got 'inv'"),
+    ("inv=500", "expected NAME=ILP,SMT, got 'inv=500'"),
+    ("=500,600", "expected NAME=ILP,SMT, got '=500,600'"),
+    ("inv=500,x", "expected a positive count, got 'x'"),
+    ("inv=0,600", "expected a positive count, got '0'"),
+])
+def test_garbled_cell_limit_fails(tmp_path, capsys, limit, reason):
+    with pytest.raises(SystemExit) as exit:
+        compare.main(["--oscell", "oscell", "--project", str(tmp_path), "--out", str(tmp_path / "backends.rst"),
+                      "--cell-limit", limit, "inv"])
+    assert exit.value.code == 2
+    assert f"argument --cell-limit: {reason}" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
+
+
+def test_cell_limit_of_a_name_not_compared_fails(tmp_path, project):
+    result, out, _ = run(tmp_path, project, CASES / "ilp_faster", "inv", options=["--cell-limit", "inv2=700,9000"])
+    assert result.returncode == 2
+    assert "--cell-limit names inv2, which are not among the names to compare" in result.stderr
+    assert not (project / "build" / "compare").exists()
+    assert not out.exists()
+
+
 def test_unknown_name_fails(tmp_path, project):
     result, out, _ = run(tmp_path, project, CASES / "ilp_faster", "inv", "nand9")
     assert result.returncode == 2
