@@ -34,6 +34,7 @@ COMPARE := osc_pg_1 inv inv2 aoi221 maj3i muxcore fan18 mfa28 dffr30 sdffr40
 COMPARE_CORES ?= 0,1
 COMPARE_REUSE ?=
 BACKENDS_CORES ?= 0,1
+BACKENDS_CELL_LIMITS := --cell-limit muxcore=62700,420000000
 
 # also searches the patched copy of each netlist fault of the cell and writes its patch again
 resolve: $(OSCELL)
@@ -47,7 +48,7 @@ resolve: $(OSCELL)
 # sites and leave 8 undecided, because a search that takes 8 with Metal2 needs about 15 minutes
 # of one core; a width left undecided is listed
 backends: $(OSCELL) $(VENV)/bin/pytest
-	$(call timed,backends,$(PYTHON_EXE) scripts/compare_backends.py --oscell $(OSCELL) --project . --out build/backends_small.rst --cores $(BACKENDS_CORES) --limit-ilp 200000 --limit-smt 1340000000 --cell-limit muxcore=62700,420000000 muxcore inv inv2 aoi221)
+	$(call timed,backends,$(PYTHON_EXE) scripts/compare_backends.py --oscell $(OSCELL) --project . --out build/backends_small.rst --cores $(BACKENDS_CORES) --limit-ilp 200000 --limit-smt 1340000000 $(BACKENDS_CELL_LIMITS) muxcore inv inv2 aoi221)
 
 # every back end on every cell from scratch, one core a search; COMPARE_REUSE names cells whose
 # searches an earlier run left in build/compare

@@ -936,3 +936,23 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        build wrote for osc_pg_1 (10 to 12 sites), aoi221, maj3i, tgate, mfa28 and inv2 equals
        the one from 61be409 byte for byte, and ``oscell solve osc_pg_1`` prints the same counts;
        ``cargo test`` gives the same results.
+   * - Y4
+     - Placement alone of mfa28 stayed undecided at its 16-site bound after 60 CP-SAT units,
+       and after 600 units in a longer probe, while 17 sites had a placement in 1 unit. The
+       strip bound of R20 saved a narrow gap for every series node, but mfa28's NMOS strip
+       holds the sum stage's stack CI-B-A, whose two series nodes lie on both sides of the B
+       gate, and no gate sits between two narrow gaps (X7). So at most two of its three NMOS
+       series nodes can be narrow, and 16 sites, which needs three, has no placement, a fact that
+       the solver had to find by search.
+     - costs
+     - Series nodes that share a device form chains, and a chain of k nodes narrows at most
+       (k + 1) / 2 of them (``Problem::narrowable``). The strip bound and the bound of both
+       strips together count those. mfa28's bound is now 17 sites, where placement alone is
+       decided within its count; the bounds of osc_pg_1 (11), aoi221 (7), maj3i (6), muxcore (6)
+       and sdffr40 (26) do not change. sdffr40 has a placement at 27 sites, which CP-SAT found
+       in 71 units in a probe, past the 60 of the test, and 26 stays undecided, so
+       ``scale:placement`` stays open for it.
+     - ``a_stack_narrows_every_other_series_node`` (chains of one, two and three nodes, and
+       mfa28's bound), ``placement_alone_of_mfa28_is_decided_within_its_count`` and, ignored as
+       the listed miss, ``placement_alone_of_sdffr40_is_decided_within_its_count`` in
+       ``oscell/tests/solver.rs``.

@@ -164,6 +164,40 @@ impl Problem {
         (0..self.nets.len()).filter(|&net| self.mergeable(net).map_or(false, |((device, _), _)| self.fets[device].kind == kind)).count()
     }
 
+    /// Series nodes of a strip that can be narrow together. Nodes that share a device lie on
+    /// both sides of its gate, and no gate sits between two narrow gaps, so a stack whose k
+    /// series nodes run in a chain narrows at most every other one: (k + 1) / 2 of them.
+    pub fn narrowable(&self, kind: Kind) -> usize {
+        let nodes: Vec<(usize, usize)> = (0..self.nets.len())
+            .filter_map(|net| self.mergeable(net))
+            .filter(|((device, _), _)| self.fets[*device].kind == kind)
+            .map(|((first, _), (second, _))| (first, second))
+            .collect();
+        let mut seen = vec![false; nodes.len()];
+        let mut total = 0;
+        for start in 0..nodes.len() {
+            if seen[start] {
+                continue;
+            }
+            seen[start] = true;
+            let mut chain = vec![start];
+            let mut index = 0;
+            while index < chain.len() {
+                let (first, second) = nodes[chain[index]];
+                for other in 0..nodes.len() {
+                    let (a, b) = nodes[other];
+                    if !seen[other] && [a, b].iter().any(|device| *device == first || *device == second) {
+                        seen[other] = true;
+                        chain.push(other);
+                    }
+                }
+                index += 1;
+            }
+            total += (chain.len() + 1) / 2;
+        }
+        total
+    }
+
     /// Columns of a strip's devices and its fewest breaks.
     pub fn strip_columns(&self, kind: Kind, break_columns: usize) -> usize {
         let count = self.strip(kind).len();
@@ -175,9 +209,10 @@ impl Problem {
     }
 
     /// Least width in nm of one strip: its devices and fewest breaks at the contacted pitch, less
-    /// a narrow gap for each series node that joins two devices and nothing else (R20).
+    /// a narrow gap for each series node that joins two devices and nothing else (R20), as many
+    /// as can be narrow together.
     pub fn strip_width(&self, kind: Kind, lattice: &Lattice) -> i64 {
-        lattice.width_for(self.strip_columns(kind, lattice.break_columns), self.merges(kind))
+        lattice.width_for(self.strip_columns(kind, lattice.break_columns), self.narrowable(kind))
     }
 
     /// Least width in nm of the cell: the greater strip, and both strips together.
@@ -192,7 +227,7 @@ impl Problem {
     /// two gate nets. The least over every split of the narrow gaps between these three kinds.
     pub fn joint_bound(&self, lattice: &Lattice) -> i64 {
         let (edge, pitch, saving) = (lattice.margin, 2 * lattice.half_pitch, lattice.saving);
-        let strip = |kind: Kind| (self.strip_columns(kind, lattice.break_columns), self.merges(kind));
+        let strip = |kind: Kind| (self.strip_columns(kind, lattice.break_columns), self.narrowable(kind));
         let ((nmos, nmos_merges), (pmos, pmos_merges)) = (strip(Kind::Nmos), strip(Kind::Pmos));
         let matched = nmos_merges.min(pmos_merges);
         let mut least = i64::MAX;

@@ -1012,10 +1012,43 @@ fn placement_alone_of_dffr30_is_decided_within_its_count() {
 }
 
 #[test]
-#[ignore = "listed miss scale:placement: placement alone is undecided at 16 sites of mfa28 and 26 and 27 of sdffr40 (design review X8)"]
-fn placement_alone_of_mfa28_and_sdffr40_is_decided_within_its_count() {
+fn placement_alone_of_mfa28_is_decided_within_its_count() {
     assert_eq!(undecided_widths("mfa28.cdl"), Vec::<i64>::new());
+}
+
+#[test]
+#[ignore = "listed miss scale:placement: placement alone is undecided at 26 and 27 sites of sdffr40 (design review X8)"]
+fn placement_alone_of_sdffr40_is_decided_within_its_count() {
     assert_eq!(undecided_widths("sdffr40.cdl"), Vec::<i64>::new());
+}
+
+#[test]
+fn a_stack_narrows_every_other_series_node() {
+    // stack3 holds the chain n1-n2 in each strip: the gate of B would sit between two narrow
+    // gaps, so one of the two saves; four devices in a stack (three nodes) save two, and two
+    // (one node) save one
+    use oscell::netlist::Kind;
+    let root = scratch("chains", "stack3.cdl");
+    let path = root.join("cells/stack3/stack3.cdl");
+    let three = std::fs::read_to_string(&path).unwrap();
+    let four = three
+        .replace("MN2 n2 C VSS", "MN2 n2 C n3")
+        .replace(".ENDS", "MN3 n3 A VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1\n.ENDS");
+    let two = three.replace("MN1 n1 B n2", "MN1 n1 B VSS").replace("MN2 n2 C VSS", "MN2 Y C VSS");
+    for (text, merges, narrowable) in [(&three, 2, 1), (&four, 3, 2), (&two, 1, 1)] {
+        std::fs::write(&path, text).unwrap();
+        let setup = solve::load(&root, "stack3", "ihp-sg13g2").unwrap();
+        assert_eq!((setup.problem.merges(Kind::Nmos), setup.problem.narrowable(Kind::Nmos)), (merges, narrowable), "{text}");
+        let lattice = oscell::lattice::lattice(&setup.rules, setup.problem.length);
+        let columns = setup.problem.strip_columns(Kind::Nmos, lattice.break_columns);
+        assert_eq!(setup.problem.strip_width(Kind::Nmos, &lattice), lattice.width_for(columns, narrowable));
+    }
+    // mfa28: NMOS c1 alone and the chain s2-s3, so two of its three nodes save, and 16 sites
+    // can no longer hold it
+    let root = scratch("chains-mfa28", "mfa28.cdl");
+    let mfa = solve::load(&root, "mfa28", "ihp-sg13g2").unwrap();
+    assert_eq!((mfa.problem.merges(Kind::Nmos), mfa.problem.narrowable(Kind::Nmos)), (3, 2));
+    assert_eq!(solve::lower_bound(&mfa), 17);
 }
 
 #[test]
