@@ -938,7 +938,7 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        ``cargo test`` gives the same results.
    * - Y4
      - Placement alone of mfa28 stayed undecided at its 16-site bound after 60 CP-SAT units,
-       and after 600 units in a longer probe, while 17 sites had a placement in 1 unit. The
+       while 17 sites had a placement in 1 unit. The
        strip bound of R20 saved a narrow gap for every series node, but mfa28's NMOS strip
        holds the sum stage's stack CI-B-A, whose two series nodes lie on both sides of the B
        gate, and no gate sits between two narrow gaps (X7). So at most two of its three NMOS
