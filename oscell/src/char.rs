@@ -20,7 +20,12 @@ pub const SEARCH_POINTS: [(usize, usize); 5] = [(2, 2), (0, 0), (0, 4), (4, 0), 
 
 const SLEW_SPAN: f64 = 0.6; // a straight ramp spends 60% of its time between 20% and 80%
 const START_NS: f64 = 0.1;
-const SETTLE_OHMS: f64 = 40e3; // eight time constants of a drive-1 output at the slow corner
+const SETTLE_OHMS: f64 = 40e3; // search windows: eight time constants of a drive-1 output at the slow corner
+const WINDOW_BASE_NS: f64 = 0.5;
+// The grid's windows and largest steps follow the slowest settling that the search measures at
+// the largest load. osc_pg_1 settles within 1% of VDD in 40% to 46% of its search window there.
+const SETTLE_MARGIN: f64 = 1.5;
+const STEP_SHARE: f64 = 0.01; // of that settling time
 // A maximum step of exactly 10 ps lands within 1e-21 s of the picosecond-grid ramp corners,
 // and ngspice then stops with "timestep too small"; a step that does not divide the grid avoids it.
 const MAX_STEP_NS: f64 = 0.00987654;
@@ -183,12 +188,14 @@ impl Transient {
 // One transient a measured edge, started from the DC operating point of the state before it.
 // A walk through every arc in one transient left the OAI stack node of osc_pg_1 where the walk's
 // history put it, 0.2 V under its DC level, and A to P came out 2.8% fast.
-pub fn edge_transients(slew: usize, load: usize, toggles: &[Toggle], limits: &Limits) -> Result<Vec<Transient>, String> {
+pub fn edge_transients(slew: usize, load: usize, toggles: &[Toggle], limits: &Limits, windows: &Windows) -> Result<Vec<Transient>, String> {
     if 2 * toggles.len() > limits.edges {
         return Err(format!("point ({slew},{load}) needs {} edges, over the limit of {}", 2 * toggles.len(), limits.edges));
     }
     let ramp_ns = SLEWS_NS[slew] / SLEW_SPAN;
-    let window_ns = ramp_ns + 0.5 + SETTLE_OHMS * LOADS_PF[load] * 1e-3;
+    // whole picoseconds, so that the stop time the deck prints is the one measured against
+    let window_ns = ((ramp_ns + WINDOW_BASE_NS + windows.settle_ohms * LOADS_PF[load] * 1e-3) * 1e3).round() / 1e3;
+    let max_step_ns = if load == 0 { FINE_STEP_NS } else { MAX_STEP_NS.max((windows.step_ohms * LOADS_PF[load] * 1e-3 * 1e5).round() / 1e5) };
     let mut transients = Vec::new();
     for toggle in toggles {
         let mut high = toggle.base.clone();
@@ -202,12 +209,42 @@ pub fn edge_transients(slew: usize, load: usize, toggles: &[Toggle], limits: &Li
                 to,
                 ramp_ns,
                 stop_ns: START_NS + window_ns,
-                max_step_ns: if load == 0 { FINE_STEP_NS } else { MAX_STEP_NS },
+                max_step_ns,
                 raw: format!("edge_{slew}_{load}_{}.raw", transients.len()),
             });
         }
     }
     Ok(transients)
+}
+
+// WINDOWS
+
+/// How long each transient runs past its ramp, and its largest time step, both in proportion to the load.
+#[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
+pub struct Windows {
+    pub settle_ohms: f64, // window past the ramp and WINDOW_BASE_NS
+    pub step_ohms: f64,   // largest step, where it passes MAX_STEP_NS
+}
+
+/// The search's windows, which measure the settling that sizes the grid's.
+pub const SEARCH_WINDOWS: Windows = Windows { settle_ohms: SETTLE_OHMS, step_ohms: 0.0 };
+
+/// The grid's windows, from the search's edges at the largest load. The window is never longer
+/// than the search's, so a cell that settles late fails in the search first.
+pub fn grid_windows(points: &[Point]) -> Result<Windows, String> {
+    let load = LOADS_PF.len() - 1;
+    let mut slowest: Option<f64> = None;
+    for point in points.iter().filter(|point| point.load == load) {
+        for edge in &point.edges {
+            if !edge.settled_ns.is_finite() || edge.settled_ns < 0.0 {
+                return Err(format!("point ({},{load}): settling time {} ns", point.slew, edge.settled_ns));
+            }
+            let ohms = (edge.settled_ns - SLEWS_NS[point.slew] / SLEW_SPAN).max(0.0) / LOADS_PF[load] * 1e3;
+            slowest = Some(slowest.map_or(ohms, |found: f64| found.max(ohms)));
+        }
+    }
+    let ohms = slowest.ok_or_else(|| format!("no search edge at the largest load ({} pF) to size the grid's windows", LOADS_PF[load]))?;
+    Ok(Windows { settle_ohms: (SETTLE_MARGIN * ohms).min(SETTLE_OHMS).round(), step_ohms: (STEP_SHARE * ohms).round() })
 }
 
 // PLAN
@@ -220,6 +257,7 @@ pub struct Plan {
     pub supply: String,
     pub ground: String,
     pub limits: Limits,
+    pub windows: Windows,
     pub groups: Vec<Group>,
     pub transients: Vec<Transient>,
 }
@@ -247,7 +285,7 @@ pub fn search_plan(spec: &CellSpec, corner: &Corner, limits: Limits) -> Result<P
     let toggles = all_toggles(&groups);
     let mut transients = Vec::new();
     for &(slew, load) in &SEARCH_POINTS {
-        transients.extend(edge_transients(slew, load, &toggles, &limits)?);
+        transients.extend(edge_transients(slew, load, &toggles, &limits, &SEARCH_WINDOWS)?);
     }
     if transients.len() > limits.transients {
         return Err(format!("{}: the search needs {} transients, over the limit of {}", spec.name, transients.len(), limits.transients));
@@ -259,6 +297,7 @@ pub fn search_plan(spec: &CellSpec, corner: &Corner, limits: Limits) -> Result<P
         supply: spec.supply(PinKind::Power),
         ground: spec.supply(PinKind::Ground),
         limits,
+        windows: SEARCH_WINDOWS,
         groups,
         transients,
     })
@@ -397,6 +436,7 @@ pub struct Edge {
     pub outputs: Vec<OutputEdge>,
     pub energy_pj: f64,
     pub capacitance_pf: f64,
+    pub settled_ns: f64, // from the start of the ramp until every output stays within SETTLED of its rail
 }
 
 pub struct Point {
@@ -464,11 +504,16 @@ pub fn measure(plan: &Plan, transient: &Transient, waves: &Waves, leakage: &[f64
     }
 
     // settled at the end of the window
+    let mut settled = start;
     for (index, name) in plan.logic.outputs.iter().enumerate() {
         let expected = if after[index] { vdd } else { 0.0 };
-        let found = raw::value_at(time, waves.column(&format!("v({})", name.to_ascii_lowercase()))?, end);
+        let wave = waves.column(&format!("v({})", name.to_ascii_lowercase()))?;
+        let found = raw::value_at(time, wave, end);
         if (found - expected).abs() > SETTLED * vdd {
             return Err(format!("{}: {name} is at {found:.3} V, not {expected} V, at {:.3} ns, the end of the window; the window is too short", place(), end * 1e9));
+        }
+        if let Some(last) = wave.iter().rposition(|value| (value - expected).abs() > SETTLED * vdd) {
+            settled = settled.max(time[(last + 1).min(time.len() - 1)]);
         }
     }
 
@@ -484,6 +529,7 @@ pub fn measure(plan: &Plan, transient: &Transient, waves: &Waves, leakage: &[f64
         outputs,
         energy_pj: (drawn - leak * (end - start) - charged) * 1e12,
         capacitance_pf: charge.abs() / vdd * 1e12,
+        settled_ns: (settled - start) * 1e9,
     })
 }
 
@@ -584,18 +630,18 @@ pub fn check_toggles(plan: &Plan, chosen: &[Chosen]) -> Vec<Toggle> {
 }
 
 /// The rest of the grid: every toggle, the kept ones first, at every point off the search.
-pub fn grid_plan(plan: &Plan, chosen: &[Chosen]) -> Result<Plan, String> {
+pub fn grid_plan(plan: &Plan, chosen: &[Chosen], windows: Windows) -> Result<Plan, String> {
     let mut toggles = kept_toggles(plan, chosen);
     toggles.extend(check_toggles(plan, chosen));
     let mut transients = Vec::new();
     for slew in 0..SLEWS_NS.len() {
         for load in 0..LOADS_PF.len() {
             if !SEARCH_POINTS.contains(&(slew, load)) {
-                transients.extend(edge_transients(slew, load, &toggles, &plan.limits)?);
+                transients.extend(edge_transients(slew, load, &toggles, &plan.limits, &windows)?);
             }
         }
     }
-    Ok(Plan { transients, ..plan.clone() })
+    Ok(Plan { transients, windows, ..plan.clone() })
 }
 
 // STATE CHECK
@@ -1007,9 +1053,11 @@ pub fn pick(root: &Path, corner: &str, cell: &str) -> Result<(), String> {
     let result = (|| {
         let plan = read_plan(&folder.join("search.json"))?;
         let leak = leakage(&plan, &folder)?;
-        let search: Vec<(usize, usize, Vec<Edge>)> = measure_points(&plan, &plan.transients, &folder, &leak)?.into_iter().map(|point| (point.slew, point.load, point.edges)).collect();
+        let points = measure_points(&plan, &plan.transients, &folder, &leak)?;
+        let windows = grid_windows(&points)?;
+        let search: Vec<(usize, usize, Vec<Edge>)> = points.into_iter().map(|point| (point.slew, point.load, point.edges)).collect();
         let chosen = choose(&plan.groups, &search)?;
-        let grid = grid_plan(&plan, &chosen)?;
+        let grid = grid_plan(&plan, &chosen, windows)?;
         let searched = plan.transients.len();
         if searched + grid.transients.len() > plan.limits.transients {
             return Err(format!("{} transients, over the limit of {}", searched + grid.transients.len(), plan.limits.transients));
@@ -1057,6 +1105,7 @@ pub struct Summary {
     pub seconds: f64,
     pub check: StateCheck,
     pub check_transients: usize,
+    pub windows: Windows,
 }
 
 pub fn characterise(root: &Path, cell: &str, corner_name: &str, kit: &str, limits: Limits) -> Result<Summary, String> {
@@ -1142,12 +1191,12 @@ pub fn characterise(root: &Path, cell: &str, corner_name: &str, kit: &str, limit
     let out = root.join("build/char").join(corner_name);
     write(&out.join(format!("{cell}.lib")), &cell_liberty(&result))?;
     write(&out.join(format!("{cell}.states")), &states_text(&result))?;
-    let summary = Summary { transients: result.transients, edges: result.edges, points: result.points, seconds, check, check_transients };
+    let summary = Summary { transients: result.transients, edges: result.edges, points: result.points, seconds, check, check_transients, windows: grid.windows };
     write(
         &out.join(format!("{cell}.counts")),
         &format!(
-            "transients {}\nedges {}\npoints {}\nseconds {:.1}\ncheck_points {}\ncheck_states {}\ncheck_transients {}\ncheck_added {}\n",
-            summary.transients, summary.edges, summary.points, summary.seconds, summary.check.points, summary.check.states, summary.check_transients, summary.check.added
+            "transients {}\nedges {}\npoints {}\nseconds {:.1}\nsettle_ohms {:.0}\nstep_ohms {:.0}\ncheck_points {}\ncheck_states {}\ncheck_transients {}\ncheck_added {}\n",
+            summary.transients, summary.edges, summary.points, summary.seconds, summary.windows.settle_ohms, summary.windows.step_ohms, summary.check.points, summary.check.states, summary.check_transients, summary.check.added
         ),
     )?;
     Ok(summary)
@@ -1189,7 +1238,7 @@ mod tests {
     fn every_toggle_rises_and_falls_from_its_own_state() {
         let toggles = all_toggles(&pg().groups().unwrap());
         assert_eq!(toggles.len(), 4);
-        let transients = edge_transients(2, 2, &toggles, &Limits::default()).unwrap();
+        let transients = edge_transients(2, 2, &toggles, &Limits::default(), &SEARCH_WINDOWS).unwrap();
         assert_eq!(transients.len(), 8);
         for toggle in &toggles {
             let mut high = toggle.base.clone();
@@ -1206,7 +1255,7 @@ mod tests {
     }
 
     fn edge(input: usize, base: Vec<bool>, output: usize, rising: bool, delay: f64) -> Edge {
-        Edge { input, rising, base, outputs: vec![OutputEdge { output, rising, delay_ns: delay, slew_ns: 0.1 }], energy_pj: 0.0, capacitance_pf: 0.0 }
+        Edge { input, rising, base, outputs: vec![OutputEdge { output, rising, delay_ns: delay, slew_ns: 0.1 }], energy_pj: 0.0, capacitance_pf: 0.0, settled_ns: 0.0 }
     }
 
     // two states of one arc, the first slower in one case and the second in the other
@@ -1398,7 +1447,7 @@ mod tests {
         let fewest: Vec<Chosen> = plan.groups.iter().enumerate().map(|(group, item)| Chosen { group, state: item.states[0].clone(), reasons: Vec::new() }).collect();
         let every: Vec<Chosen> = plan.groups.iter().enumerate().flat_map(|(group, item)| item.states.iter().map(move |state| Chosen { group, state: state.clone(), reasons: Vec::new() })).collect();
         for (chosen, checked) in [(&fewest, 240), (&every, 0)] {
-            let grid = grid_plan(&plan, chosen).unwrap();
+            let grid = grid_plan(&plan, chosen, SEARCH_WINDOWS).unwrap();
             assert_eq!(grid.transients.len(), 480);
             let unkept = check_toggles(&plan, chosen);
             assert_eq!(grid.transients.iter().filter(|transient| unkept.contains(&transient.toggle())).count(), checked);
@@ -1409,9 +1458,9 @@ mod tests {
     fn edge_and_transient_limits() {
         let toggles = all_toggles(&pg().groups().unwrap());
         let exact = Limits { edges: 8, ..Limits::default() };
-        assert!(edge_transients(0, 0, &toggles, &exact).is_ok());
+        assert!(edge_transients(0, 0, &toggles, &exact, &SEARCH_WINDOWS).is_ok());
         let short = Limits { edges: 7, ..Limits::default() };
-        assert!(edge_transients(0, 0, &toggles, &short).unwrap_err().contains("8 edges, over the limit of 7"));
+        assert!(edge_transients(0, 0, &toggles, &short, &SEARCH_WINDOWS).unwrap_err().contains("8 edges, over the limit of 7"));
 
         let spec = pg_spec();
         let corner = Corner { name: "typ".into(), process: "tt".into(), vdd: 1.2, temp: 25.0 };
@@ -1463,6 +1512,62 @@ mod tests {
         assert!((edge.energy_pj - expected).abs() < 1e-6 * expected.abs(), "{} {expected}", edge.energy_pj);
         // 0.1 uA into A over the step
         assert!((edge.capacitance_pf - 1e-7 * window * 1e-9 / 1.2 * 1e12).abs() < 1e-6);
+        // P, the later output, is within 12 mV of ground from 0.498 ns after the start, read at 1 ps steps
+        assert!((edge.settled_ns - 0.498).abs() <= 0.0011, "{}", edge.settled_ns);
+    }
+
+    fn settled(slew: usize, load: usize, settled_ns: f64) -> Point {
+        let mut edge = edge(0, vec![false, true], 0, true, 0.1);
+        edge.settled_ns = settled_ns;
+        Point { slew, load, edges: vec![edge], points: 0 }
+    }
+
+    #[test]
+    fn grid_windows_follow_the_slowest_settling_at_the_largest_load() {
+        // 5.031 ns at slew 0 is 5 ns past a 31 ps ramp, 16,667 ohm at 300 fF; 4.679 ns at slew 4 is 1,667 ohm
+        for (first, second) in [(5.031, 4.679), (4.679, 5.031)] {
+            let slews = if first > second { (0, 4) } else { (4, 0) };
+            let points = vec![settled(2, 2, 9.0), settled(slews.0, 4, first), settled(slews.1, 4, second), settled(0, 0, 7.0)];
+            let windows = grid_windows(&points).unwrap();
+            assert_eq!(windows, Windows { settle_ohms: 25000.0, step_ohms: 167.0 }, "{first} {second}");
+        }
+
+        // the search's own window is the most a grid window takes
+        let windows = grid_windows(&[settled(0, 4, 12.031)]).unwrap();
+        assert_eq!(windows.settle_ohms, SETTLE_OHMS);
+
+        // settled within the ramp
+        assert_eq!(grid_windows(&[settled(4, 4, 3.0)]).unwrap(), Windows { settle_ohms: 0.0, step_ohms: 0.0 });
+    }
+
+    #[test]
+    fn grid_windows_fail_without_a_settling_time() {
+        let error = grid_windows(&[settled(2, 2, 1.0), settled(0, 0, 1.0)]).unwrap_err();
+        assert!(error.contains("no search edge at the largest load"), "{error}");
+        for garbled in [f64::NAN, f64::INFINITY, -0.1] {
+            let error = grid_windows(&[settled(0, 4, 5.0), settled(4, 4, garbled)]).unwrap_err();
+            assert!(error.contains("point (4,4): settling time"), "{error}");
+        }
+    }
+
+    #[test]
+    fn windows_and_steps_by_load() {
+        let toggles = all_toggles(&pg().groups().unwrap());
+        let windows = Windows { settle_ohms: 25000.0, step_ohms: 167.0 };
+        let stops: Vec<(f64, f64)> = (0..5).map(|load| edge_transients(0, load, &toggles, &Limits::default(), &windows).unwrap()).map(|list| (list[0].stop_ns, list[0].max_step_ns)).collect();
+        // 0.1 ns start, 31 ps ramp, 0.5 ns, then 25 kOhm times the load, to the picosecond
+        let expected_stops = [0.656, 1.216, 2.251, 5.131, 8.131];
+        for (load, ((stop, step), expected)) in stops.iter().zip(expected_stops).enumerate() {
+            assert!((stop - expected).abs() < 1e-9, "load {load}: stop {stop}");
+            let expected_step = match load {
+                0 => FINE_STEP_NS,
+                1 => MAX_STEP_NS,
+                _ => 167.0 * LOADS_PF[load] * 1e-3, // 10.8 ps at 64.8 fF
+            };
+            assert!((step - expected_step).abs() < 1e-5, "load {load}: step {step}");
+        }
+        let search = edge_transients(0, 4, &toggles, &Limits::default(), &SEARCH_WINDOWS).unwrap();
+        assert!((search[0].stop_ns - 12.631).abs() < 1e-9 && search[0].max_step_ns == MAX_STEP_NS);
     }
 
     #[test]

@@ -243,8 +243,8 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
             let corner = arguments.corner.as_deref().ok_or("char needs --corner")?;
             let summary = char::characterise(root, cell, corner, kit, arguments.char_limits)?;
             println!(
-                "{cell}: characterised at {corner}: {} transients, {} edges, {} points, {:.1} s of ngspice; state check of {} states at {} grid points in {} more transients, {} states added",
-                summary.transients, summary.edges, summary.points, summary.seconds, summary.check.states, summary.check.points, summary.check_transients, summary.check.added
+                "{cell}: characterised at {corner}: {} transients, {} edges, {} points, {:.1} s of ngspice, grid windows of {:.0} ohm and steps of {:.0} ohm by load; state check of {} states at {} grid points in {} more transients, {} states added",
+                summary.transients, summary.edges, summary.points, summary.seconds, summary.windows.settle_ohms, summary.windows.step_ohms, summary.check.states, summary.check.points, summary.check_transients, summary.check.added
             );
             Ok(ExitCode::SUCCESS)
         }
