@@ -69,16 +69,18 @@ build/char/%.lib: build/extracted/$$(*F).spice build/lef/$$(*F).lef cells/$$(*F)
 build/lib/osc_%.lib: $$(foreach cell,$(CELLS),build/char/$$*/$$(cell).lib)
 	$(OSCELL) lib $* $(CELLS)
 
-# FO4 BENCH and its lumped-load check
-build/bench/fo4.csv: benches/fo4.sp benches/fo4_lumped.sp benches/fo4_compare.py $(CELLS:%=build/gds/%.gds) $(CONFIG)
-	$(call timed,fo4 bench,signoff sim $(CONFIG) fo4 > build/bench_fo4.out)
-	$(call timed,fo4 lumped,signoff sim $(CONFIG) fo4_lumped > build/bench_fo4_lumped.out)
-	mkdir -p build/bench
-	cp build/signoff/osc_cells.sim.fo4/spec/values.csv build/bench/fo4.csv
-	cp build/signoff/osc_cells.sim.fo4_lumped/spec/values.csv build/bench/fo4_lumped.csv
+# FO4 BENCH: our cells in fo4, the kit cells in fo4_kit, so that two jobs share the rows; the
+# lumped-load check runs at the one corner that its rows name
+build/bench/%.values.csv: benches/%.sp $(CELLS:%=build/gds/%.gds) $(CONFIG)
+	@mkdir -p build/bench
+	$(call timed,$* bench,signoff sim $(CONFIG) $* > build/bench_$*.out)
+	cp build/signoff/osc_cells.sim.$*/spec/values.csv $@
 
-fo4: build/bench/fo4.csv $(VENV)/bin/pytest
-	$(call timed,fo4 compare,$(VENV)/bin/python benches/fo4_compare.py build/bench/fo4.csv build/bench/fo4_lumped.csv)
+build/bench/fo4.csv: build/bench/fo4.values.csv build/bench/fo4_kit.values.csv
+	{ cat build/bench/fo4.values.csv; tail -n +2 build/bench/fo4_kit.values.csv; } > $@
+
+fo4: build/bench/fo4.csv build/bench/fo4_lumped.values.csv $(VENV)/bin/pytest
+	$(call timed,fo4 compare,$(VENV)/bin/python benches/fo4_compare.py build/bench/fo4.csv build/bench/fo4_lumped.values.csv)
 
 # VERILOG AND DATASHEETS
 build/verilog/%.v build/doc/datasheets/%.md: $(LIBS) build/bench/fo4.csv cells/$$*/cell.toml build/lef/%.lef
@@ -116,7 +118,8 @@ proofs: layouts
 signoff: all
 	$(call timed,signoff cells,signoff run $(CONFIG))
 
-test: all
+# the lumped-load run goes with the build steps, two jobs at a time
+test: all build/bench/fo4_lumped.values.csv
 	@echo "== signoff/pending"; cat signoff/pending
 	@for cell in $(CELLS); do for corner in $(CORNERS); do echo "counts $$cell $$corner: $$(tr '\n' ' ' < build/char/$$corner/$$cell.counts)"; done; done
 	$(MAKE) --no-print-directory cargo-test

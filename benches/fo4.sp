@@ -1,4 +1,4 @@
-FO4 delays of osc_pg_1 against sg13g2_xor2_1, sg13g2_and2_1 and sg13g2_inv_1
+FO4 delays of osc_pg_1; the kit cells that it is compared with run in fo4_kit.sp
 
 * SUPPLY AND STIMULUS
 vdd vdd 0 {vdd}
@@ -33,23 +33,6 @@ xpg_g ga gb gg gp vdd vss osc_pg_1
 xload_gg gg vdd vss fanout4
 xload_gp gp vdd vss fanout4
 
-* SG13G2_XOR2_1 WITH B LOW
-xdrive_xa source xa vdd vss driver
-xdrive_xb vss xb vdd vss driver
-xxor xx xa xb vdd vss sg13g2_xor2_1
-xload_xx xx vdd vss fanout4
-
-* SG13G2_AND2_1 WITH B HIGH
-xdrive_aa source aa vdd vss driver
-xdrive_ab vdd ab vdd vss driver
-xand ax aa ab vdd vss sg13g2_and2_1
-xload_ax ax vdd vss fanout4
-
-* SG13G2_INV_1
-xdrive_ia source ia vdd vss driver
-xinv iy ia vdd vss sg13g2_inv_1
-xload_iy iy vdd vss fanout4
-
 * Braces are not evaluated inside .control, so the threshold goes in as a vector.
 .csparam half = {vdd/2}
 
@@ -62,27 +45,13 @@ meas tran p_rise trig v(pa) val=$&half rise=1 targ v(pp) val=$&half rise=1 > /de
 meas tran p_fall trig v(pa) val=$&half fall=1 targ v(pp) val=$&half fall=1 > /dev/null
 meas tran g_rise trig v(ga) val=$&half rise=1 targ v(gg) val=$&half rise=1 > /dev/null
 meas tran g_fall trig v(ga) val=$&half fall=1 targ v(gg) val=$&half fall=1 > /dev/null
-meas tran xor_rise trig v(xa) val=$&half rise=1 targ v(xx) val=$&half rise=1 > /dev/null
-meas tran xor_fall trig v(xa) val=$&half fall=1 targ v(xx) val=$&half fall=1 > /dev/null
-meas tran and_rise trig v(aa) val=$&half rise=1 targ v(ax) val=$&half rise=1 > /dev/null
-meas tran and_fall trig v(aa) val=$&half fall=1 targ v(ax) val=$&half fall=1 > /dev/null
-meas tran inv_rise trig v(ia) val=$&half fall=1 targ v(iy) val=$&half rise=1 > /dev/null
-meas tran inv_fall trig v(ia) val=$&half rise=1 targ v(iy) val=$&half fall=1 > /dev/null
 
 * FIGURES IN PS
 let osc_pg_1_p_rise_ps = p_rise * 1e12
 let osc_pg_1_p_fall_ps = p_fall * 1e12
 let osc_pg_1_g_rise_ps = g_rise * 1e12
 let osc_pg_1_g_fall_ps = g_fall * 1e12
-let osc_pg_1_p_kit_rise_ps = xor_rise * 1e12
-let osc_pg_1_p_kit_fall_ps = xor_fall * 1e12
-let osc_pg_1_g_kit_rise_ps = and_rise * 1e12
-let osc_pg_1_g_kit_fall_ps = and_fall * 1e12
-let fo4_inv_rise_ps = inv_rise * 1e12
-let fo4_inv_fall_ps = inv_fall * 1e12
 print osc_pg_1_p_rise_ps osc_pg_1_p_fall_ps osc_pg_1_g_rise_ps osc_pg_1_g_fall_ps
-print osc_pg_1_p_kit_rise_ps osc_pg_1_p_kit_fall_ps osc_pg_1_g_kit_rise_ps osc_pg_1_g_kit_fall_ps
-print fo4_inv_rise_ps fo4_inv_fall_ps
 .endc
 
 .end

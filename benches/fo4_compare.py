@@ -9,6 +9,7 @@ from pathlib import Path
 TOLERANCE = 0.03
 SPREAD = 0.10
 HEADER = ["row", "where", "value", "unit", "netlist"]
+BENCHES = ("fo4", "fo4_kit")  # the FO4 rows, over two decks
 
 
 class InputError(Exception):
@@ -48,11 +49,29 @@ def compared_rows(specs):
     rows = []
     for spec in specs:
         name = str(spec.get("name", ""))
-        if spec["figure"].startswith("fo4.") and name.endswith(("_rise", "_fall")):
+        if spec["figure"].split(".")[0] in BENCHES and name.endswith(("_rise", "_fall")):
             rows.append(name)
     if not rows:
         raise InputError("the configuration has no fo4 rows with a rise or fall edge")
     return rows
+
+
+# a lumped row may name the corners of its run; without a list it runs at every corner
+def lumped_corners(specs, rows, corners):
+    named = {str(spec.get("name", "")): spec.get("corners") for spec in specs}
+    found = {}
+    for row in rows:
+        listed = named.get("lumped_" + row)
+        if listed is None:
+            found[row] = corners
+            continue
+        if not isinstance(listed, list) or not listed or not all(isinstance(corner, str) for corner in listed):
+            raise InputError(f"lumped_{row}: corners is not a list of corner names ({listed!r})")
+        for corner in listed:
+            if corner not in corners:
+                raise InputError(f"lumped_{row}: corner {corner} is not a corner of the configuration")
+        found[row] = listed
+    return found
 
 
 # VALUES
@@ -102,6 +121,7 @@ def compare(config, fo4_path, lumped_path):
     if not corners:
         raise InputError(f"{config} names no corner")
     rows = compared_rows(specs)
+    compared = lumped_corners(specs, rows, corners)
     fo4 = read_values(fo4_path)
     lumped = read_values(lumped_path)
 
@@ -109,6 +129,8 @@ def compare(config, fo4_path, lumped_path):
     for corner in corners:
         delays = {}
         for row in rows:
+            if corner not in compared[row]:
+                continue
             value, unit, netlist = lookup(fo4, fo4_path, row, corner)
             lumped_value, lumped_unit, lumped_netlist = lookup(lumped, lumped_path, "lumped_" + row, corner)
             if value <= 0:
@@ -125,6 +147,8 @@ def compare(config, fo4_path, lumped_path):
             delays[row] = value
 
         # Only an arc with distinct edges shows that rise and fall were not exchanged.
+        if not delays:
+            continue
         spreads = []
         for row in rows:
             if row.endswith("_rise") and row[:-4] + "fall" in delays:

@@ -649,7 +649,7 @@ pub fn datasheet(spec: &CellSpec, libs: &[(String, Liberty)], kit: &Liberty, fo4
     text += "## Figures\n\n";
     text += &format!(
         "The pin, delay, energy and leakage figures come from `oscell char {name} --corner {typical}` and `oscell char {name} --corner {slow}`, run on build/extracted/{name}.spice as `signoff extract` writes it, and stand in lib/osc_{typical}.lib and lib/osc_{slow}.lib. \
-         The FO4 figures come from `signoff sim signoff/osc_cells.toml fo4`, the cell size from build/lef/{name}.lef as `oscell write {name}` leaves it, and the kit areas from {kit}. This page was written by `oscell views {name}`.\n",
+         The FO4 figures come from `signoff sim signoff/osc_cells.toml fo4` for the cell and `signoff sim signoff/osc_cells.toml fo4_kit` for the kit cells, the cell size from build/lef/{name}.lef as `oscell write {name}` leaves it, and the kit areas from {kit}. This page was written by `oscell views {name}`.\n",
         name = spec.name,
         typical = typical.name,
         slow = slow.name,

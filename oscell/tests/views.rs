@@ -235,7 +235,7 @@ fn datasheet_has_every_section() {
     }
     assert!(page.contains("input slew of 96.6 ps, with a load of 23.4 fF and with the largest load of the tables, 300 fF"));
     assert!(page.contains("`oscell char osc_pg_1 --corner slow_1p08V_125C`") && page.contains("build/extracted/osc_pg_1.spice"));
-    assert!(page.contains("`signoff sim signoff/osc_cells.toml fo4`") && page.contains("lib/osc_slow_1p08V_125C.lib"));
+    assert!(page.contains("`signoff sim signoff/osc_cells.toml fo4` for the cell and `signoff sim signoff/osc_cells.toml fo4_kit` for the kit cells") && page.contains("lib/osc_slow_1p08V_125C.lib"));
     assert!(!page.contains("fast_1p32V_m40C"));
 
     // the fast corner adds FO4 rows only

@@ -12,14 +12,18 @@ SPREAD_ARC = {"osc_pg_1_g_rise": 125.0, "osc_pg_1_g_fall": 102.5}  # 18 % apart
 CLOSE_ARC = {"fo4_inv_rise": 42.8, "fo4_inv_fall": 40.3}  # 6 % apart
 
 
-def write_config(directory, rows, corners=CORNERS, twice=False):
+def write_config(directory, rows, corners=CORNERS, twice=False, lumped_at=None, kit_rows=()):
     lines = []
     for corner in corners + (corners if twice else []):
         lines += ["[[corner]]", f'name = "{corner}"', ""]
     for row in rows:
-        lines += ["[[spec]]", f'name = "{row}"', f'figure = "fo4.{row}_ps"', 'unit = "ps"', "stretch = true", ""]
+        bench = "fo4_kit" if row in kit_rows else "fo4"
+        lines += ["[[spec]]", f'name = "{row}"', f'figure = "{bench}.{row}_ps"', 'unit = "ps"', "stretch = true", ""]
         lines += ["[[spec]]", f'name = "lumped_{row}"', f'figure = "fo4_lumped.lumped_{row}_ps"', 'unit = "ps"',
-                  "stretch = true", ""]
+                  "stretch = true"]
+        if lumped_at is not None:
+            lines += [f"corners = {lumped_at!r}".replace("'", '"'), 'reason = "one corner"']
+        lines += [""]
     path = directory / "config.toml"
     path.write_text("\n".join(lines))
     return path
@@ -192,3 +196,62 @@ def test_config_without_corner(tmp_path):
     fo4 = write_values(tmp_path / "fo4.csv", delays)
     lumped = write_values(tmp_path / "fo4_lumped.csv", delays, prefix="lumped_")
     assert_failed(compare(config, fo4, lumped), "names no corner")
+
+
+# LUMPED RUN AT ONE CORNER
+
+def one_corner(directory, delays, lumped, lumped_at=CORNERS[:1], kit_rows=()):
+    config = write_config(directory, delays, lumped_at=lumped_at, kit_rows=kit_rows)
+    fo4 = write_values(directory / "fo4.csv", delays)
+    lumped_path = write_values(directory / "fo4_lumped.csv", lumped, lumped_at, prefix="lumped_")
+    return compare(config, fo4, lumped_path)
+
+
+def test_lumped_run_at_the_corner_that_its_rows_name(tmp_path):
+    delays = SPREAD_ARC | CLOSE_ARC
+    result = one_corner(tmp_path, delays, scaled(delays, 0.99))
+    assert_passed(result)
+    assert len(result.stdout.splitlines()) == len(delays) + 1
+    assert all(line.startswith(CORNERS[0]) for line in result.stdout.splitlines()[:-1])
+
+
+@pytest.mark.parametrize("factor, passes", [(1.0301, False), (0.9699, False), (1.0299, True), (0.9701, True)])
+def test_three_percent_at_one_corner(tmp_path, factor, passes):
+    delays = SPREAD_ARC | CLOSE_ARC
+    result = one_corner(tmp_path, delays, scaled(delays, factor, "fo4_inv_rise"))
+    if passes:
+        assert_passed(result)
+    else:
+        assert_failed(result, f"{CORNERS[0]} fo4_inv_rise is")
+
+
+def test_kit_bench_rows_are_compared(tmp_path):
+    delays = SPREAD_ARC | CLOSE_ARC
+    result = one_corner(tmp_path, delays, scaled(delays, 1.0301, "fo4_inv_fall"), kit_rows=tuple(CLOSE_ARC))
+    assert_failed(result, f"{CORNERS[0]} fo4_inv_fall is")
+
+
+def test_spread_is_needed_at_the_lumped_corner(tmp_path):
+    delays = {"osc_pg_1_p_rise": 100.0, "osc_pg_1_p_fall": 95.0} | CLOSE_ARC
+    assert_failed(one_corner(tmp_path, delays, delays), f"{CORNERS[0]}: no arc has rise and fall")
+
+
+def test_lumped_value_missing_at_its_corner(tmp_path):
+    delays = SPREAD_ARC | CLOSE_ARC
+    result = one_corner(tmp_path, delays, delays, lumped_at=CORNERS[1:])
+    assert_passed(result)
+    config = write_config(tmp_path, delays, lumped_at=CORNERS[1:])
+    fo4 = write_values(tmp_path / "fo4.csv", delays)
+    lumped = write_values(tmp_path / "fo4_lumped.csv", delays, CORNERS[:1], prefix="lumped_")
+    assert_failed(compare(config, fo4, lumped), f"no lumped_osc_pg_1_g_rise at {CORNERS[1]}")
+
+
+@pytest.mark.parametrize("lumped_at, reason", [
+    (["fast_1p32V_m40C"], "corner fast_1p32V_m40C is not a corner of the configuration"),
+    ([], "corners is not a list of corner names")])
+def test_lumped_corners_that_are_not_corners_fail(tmp_path, lumped_at, reason):
+    delays = SPREAD_ARC | CLOSE_ARC
+    config = write_config(tmp_path, delays, lumped_at=lumped_at)
+    fo4 = write_values(tmp_path / "fo4.csv", delays)
+    lumped = write_values(tmp_path / "fo4_lumped.csv", delays, prefix="lumped_")
+    assert_failed(compare(config, fo4, lumped), reason)
