@@ -87,44 +87,44 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.139692, 0.259289, 0.439522, 0.93658, 1.45414", \
-            "0.169304, 0.289115, 0.469452, 0.966561, 1.48413", \
-            "0.260334, 0.382036, 0.562484, 1.0598, 1.57744", \
-            "0.461237, 0.619678, 0.802417, 1.30056, 1.81797", \
-            "0.610211, 0.812691, 1.00107, 1.49851, 2.01706" \
+            "0.139692, 0.259289, 0.439442, 0.936401, 1.45414", \
+            "0.169304, 0.289115, 0.469451, 0.966165, 1.48298", \
+            "0.260334, 0.382036, 0.562484, 1.05976, 1.57693", \
+            "0.461237, 0.619678, 0.802421, 1.30069, 1.81831", \
+            "0.610211, 0.812691, 1.00108, 1.49857, 2.01706" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0395001, 0.170774, 0.418797, 1.12922, 1.87041", \
-            "0.0394944, 0.170699, 0.418816, 1.12922, 1.8704", \
-            "0.0451495, 0.171339, 0.418836, 1.12923, 1.87041", \
-            "0.0814327, 0.193245, 0.425142, 1.13113, 1.87089", \
-            "0.113612, 0.228229, 0.434871, 1.13435, 1.87401" \
+            "0.0395001, 0.170774, 0.418778, 1.1291, 1.87041", \
+            "0.0394944, 0.170699, 0.41884, 1.12926, 1.87035", \
+            "0.0451495, 0.171339, 0.418836, 1.12917, 1.87051", \
+            "0.0814327, 0.193245, 0.425136, 1.13123, 1.87094", \
+            "0.113612, 0.228229, 0.434884, 1.13434, 1.87401" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.110331, 0.211501, 0.366325, 0.788627, 1.22838", \
-            "0.144461, 0.246037, 0.400948, 0.823277, 1.26303", \
-            "0.239187, 0.344748, 0.499563, 0.92202, 1.36182", \
-            "0.430103, 0.573725, 0.732806, 1.15593, 1.59524", \
-            "0.56345, 0.749009, 0.916949, 1.3396, 1.77966" \
+            "0.110331, 0.211501, 0.3662, 0.788269, 1.22838", \
+            "0.144461, 0.246037, 0.400941, 0.822767, 1.26146", \
+            "0.239187, 0.344748, 0.499563, 0.922134, 1.36195", \
+            "0.430103, 0.573725, 0.732809, 1.15604, 1.59569", \
+            "0.56345, 0.749009, 0.916955, 1.33969, 1.77966" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0307645, 0.140171, 0.336781, 0.901094, 1.49184", \
-            "0.0308432, 0.140173, 0.3368, 0.901124, 1.49185", \
-            "0.0381558, 0.141086, 0.336566, 0.901131, 1.49185", \
-            "0.0734406, 0.168195, 0.345426, 0.903374, 1.49275", \
-            "0.105785, 0.20512, 0.359918, 0.907211, 1.49602" \
+            "0.0307645, 0.140171, 0.33678, 0.90098, 1.49184", \
+            "0.0308432, 0.140173, 0.336783, 0.901087, 1.49186", \
+            "0.0381558, 0.141086, 0.336566, 0.901209, 1.49184", \
+            "0.0734406, 0.168195, 0.345427, 0.90347, 1.49291", \
+            "0.105785, 0.20512, 0.359953, 0.907214, 1.49602" \
           );
         }
       }
@@ -138,44 +138,44 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.145598, 0.265077, 0.445072, 0.941946, 1.45945", \
-            "0.17634, 0.296192, 0.476329, 0.973201, 1.49069", \
-            "0.261692, 0.383014, 0.563415, 1.06052, 1.57805", \
-            "0.467438, 0.617691, 0.800694, 1.29847, 1.81589", \
-            "0.628101, 0.815663, 1.00409, 1.50174, 2.0198" \
+            "0.145598, 0.265077, 0.445072, 0.941787, 1.45945", \
+            "0.17634, 0.296192, 0.476328, 0.973012, 1.49041", \
+            "0.261692, 0.383014, 0.563415, 1.06054, 1.57775", \
+            "0.467438, 0.617691, 0.800708, 1.29861, 1.81629", \
+            "0.628101, 0.815663, 1.00409, 1.50179, 2.0198" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0394655, 0.170738, 0.418804, 1.12924, 1.87041", \
-            "0.0394808, 0.170805, 0.418839, 1.12925, 1.87042", \
-            "0.0432553, 0.171254, 0.41885, 1.12923, 1.87041", \
-            "0.0712842, 0.188946, 0.423967, 1.13047, 1.87072", \
-            "0.10001, 0.217163, 0.432944, 1.13303, 1.87287" \
+            "0.0394655, 0.170738, 0.418848, 1.12918, 1.87041", \
+            "0.0394808, 0.170805, 0.418841, 1.1292, 1.87022", \
+            "0.0432553, 0.171254, 0.41885, 1.12923, 1.87052", \
+            "0.0712842, 0.188946, 0.423993, 1.13057, 1.87089", \
+            "0.10001, 0.217163, 0.432989, 1.13304, 1.87287" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.116212, 0.218642, 0.37302, 0.795542, 1.23542", \
-            "0.150738, 0.25368, 0.408135, 0.830639, 1.2705", \
-            "0.248377, 0.354261, 0.508881, 0.931525, 1.37142", \
-            "0.453984, 0.595432, 0.7539, 1.17708, 1.61665", \
-            "0.599521, 0.780377, 0.946802, 1.36971, 1.80983" \
+            "0.116212, 0.218642, 0.372883, 0.795113, 1.23542", \
+            "0.150738, 0.25368, 0.408112, 0.830035, 1.26886", \
+            "0.248377, 0.354261, 0.508881, 0.931653, 1.37133", \
+            "0.453984, 0.595432, 0.7539, 1.17723, 1.61709", \
+            "0.599521, 0.780377, 0.94681, 1.36979, 1.80983" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0318402, 0.14056, 0.336623, 0.901547, 1.49226", \
-            "0.0318775, 0.140531, 0.336638, 0.90156, 1.49228", \
-            "0.0378749, 0.141225, 0.336634, 0.901584, 1.49229", \
-            "0.0722522, 0.165893, 0.344458, 0.903612, 1.49321", \
-            "0.103603, 0.199908, 0.357868, 0.907151, 1.49616" \
+            "0.0318402, 0.14056, 0.33668, 0.901511, 1.49226", \
+            "0.0318775, 0.140531, 0.336679, 0.901427, 1.49228", \
+            "0.0378749, 0.141225, 0.336634, 0.901592, 1.49225", \
+            "0.0722522, 0.165893, 0.344494, 0.903618, 1.49326", \
+            "0.103603, 0.199908, 0.35792, 0.907145, 1.49616" \
           );
         }
       }
@@ -186,22 +186,22 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00540461, 0.00569461, 0.00574615, 0.00576194, 0.00576524", \
-            "0.00529047, 0.00556636, 0.00562519, 0.00564568, 0.00564969", \
-            "0.00519393, 0.0054244, 0.00550212, 0.00554177, 0.00555113", \
-            "0.00559634, 0.00569919, 0.00578171, 0.00584351, 0.00586321", \
-            "0.0064407, 0.00639975, 0.00646488, 0.00652869, 0.00655288" \
+            "0.00540461, 0.00569453, 0.00573509, 0.00576817, 0.00576524", \
+            "0.00529046, 0.0055663, 0.00562192, 0.0056348, 0.00561256", \
+            "0.00519393, 0.00542435, 0.00550212, 0.00553494, 0.0055399", \
+            "0.00559634, 0.00569915, 0.00578158, 0.00584393, 0.00586039", \
+            "0.0064407, 0.00639971, 0.00646481, 0.00653117, 0.00655288" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00801052, 0.00830422, 0.00835711, 0.00838245, 0.00839076", \
-            "0.00787207, 0.00815731, 0.00821938, 0.00824679, 0.00825528", \
-            "0.00770768, 0.00795604, 0.00804682, 0.00809084, 0.0081026", \
-            "0.00804306, 0.00815066, 0.00825154, 0.00832384, 0.00834491", \
-            "0.0088395, 0.00879652, 0.00887531, 0.00895262, 0.00897914" \
+            "0.00801052, 0.00830108, 0.00836323, 0.00836812, 0.00839076", \
+            "0.00787166, 0.0081543, 0.00821572, 0.00822746, 0.00820089", \
+            "0.00770737, 0.00795333, 0.00804682, 0.00807965, 0.00807854", \
+            "0.00804285, 0.00814837, 0.00824865, 0.00832093, 0.00833701", \
+            "0.0088395, 0.00879447, 0.00887252, 0.00895177, 0.00897914" \
           );
         }
       }
@@ -212,22 +212,22 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00498889, 0.00526163, 0.00528871, 0.00527908, 0.00527075", \
-            "0.00487714, 0.00514953, 0.00519007, 0.00518532, 0.00517743", \
-            "0.00476112, 0.00500326, 0.00507061, 0.00508814, 0.00508494", \
-            "0.0049563, 0.00509526, 0.0051764, 0.00522815, 0.00523904", \
-            "0.00559658, 0.00561625, 0.00568483, 0.00574305, 0.0057614" \
+            "0.00498889, 0.00526498, 0.00527812, 0.00529342, 0.00527075", \
+            "0.00487722, 0.00515107, 0.00518925, 0.0051768, 0.00514133", \
+            "0.00476116, 0.00500411, 0.00507061, 0.0050848, 0.00507394", \
+            "0.00495632, 0.00509572, 0.00517743, 0.00523165, 0.00523987", \
+            "0.00559658, 0.00561657, 0.00568572, 0.00574781, 0.0057614" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0083692, 0.00865481, 0.00870559, 0.00873002, 0.00873917", \
-            "0.00826255, 0.0085479, 0.00860411, 0.00862826, 0.00863694", \
-            "0.00817025, 0.008425, 0.00851237, 0.00855255, 0.008564", \
-            "0.00857011, 0.00868196, 0.00878472, 0.00885804, 0.00887885", \
-            "0.00937785, 0.00933973, 0.0094209, 0.00950088, 0.00952828" \
+            "0.0083692, 0.00864941, 0.00871053, 0.00870788, 0.00873917", \
+            "0.00826195, 0.00854266, 0.00859786, 0.00860696, 0.00859515", \
+            "0.00816974, 0.00842014, 0.00851237, 0.00853798, 0.00854713", \
+            "0.00856975, 0.00867781, 0.00877914, 0.00885176, 0.00886952", \
+            "0.00937785, 0.00933612, 0.00941569, 0.00949708, 0.00952828" \
           );
         }
       }
@@ -246,44 +246,44 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.121254, 0.227241, 0.406587, 0.903637, 1.4212", \
-            "0.154281, 0.260519, 0.439979, 0.93708, 1.45465", \
-            "0.237254, 0.345228, 0.52483, 1.02213, 1.53976", \
-            "0.417578, 0.546682, 0.727284, 1.22484, 1.74217", \
-            "0.552764, 0.711559, 0.895646, 1.39291, 1.91061" \
+            "0.121254, 0.227241, 0.406449, 0.903558, 1.4212", \
+            "0.154281, 0.260519, 0.439985, 0.937495, 1.45511", \
+            "0.237254, 0.345228, 0.52483, 1.0224, 1.54002", \
+            "0.417578, 0.546682, 0.727291, 1.225, 1.74266", \
+            "0.552764, 0.711559, 0.895654, 1.39296, 1.91061" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0337255, 0.165808, 0.420176, 1.13154, 1.87271", \
-            "0.0337264, 0.165773, 0.420182, 1.13155, 1.87272", \
-            "0.0379728, 0.166362, 0.420206, 1.13156, 1.87272", \
-            "0.0660511, 0.179724, 0.424408, 1.13298, 1.87321", \
-            "0.0946353, 0.204142, 0.432799, 1.13609, 1.87551" \
+            "0.0337255, 0.165808, 0.420167, 1.13128, 1.87271", \
+            "0.0337264, 0.165773, 0.420183, 1.13156, 1.87228", \
+            "0.0379728, 0.166362, 0.420206, 1.13161, 1.87292", \
+            "0.0660511, 0.179724, 0.424396, 1.13308, 1.87345", \
+            "0.0946353, 0.204142, 0.432778, 1.13584, 1.87551" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.138259, 0.237598, 0.392028, 0.815712, 1.25606", \
-            "0.165914, 0.265556, 0.420044, 0.843775, 1.28414", \
-            "0.249194, 0.350608, 0.505329, 0.92924, 1.36965", \
-            "0.416446, 0.534692, 0.690869, 1.11668, 1.55686", \
-            "0.526803, 0.666577, 0.824856, 1.24921, 1.69064" \
+            "0.138259, 0.237598, 0.391971, 0.815539, 1.25606", \
+            "0.165914, 0.265556, 0.420032, 0.843383, 1.28306", \
+            "0.249194, 0.350608, 0.505329, 0.92943, 1.36998", \
+            "0.416446, 0.534692, 0.690887, 1.11688, 1.55745", \
+            "0.526803, 0.666577, 0.824857, 1.24936, 1.69064" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0364032, 0.14089, 0.341382, 0.907827, 1.49851", \
-            "0.0364171, 0.1409, 0.341395, 0.907859, 1.49854", \
-            "0.0410313, 0.142009, 0.341602, 0.907908, 1.49857", \
-            "0.0699611, 0.156575, 0.348301, 0.911774, 1.50078", \
-            "0.0965347, 0.177076, 0.356015, 0.915553, 1.50532" \
+            "0.0364032, 0.14089, 0.341399, 0.907774, 1.49851", \
+            "0.0364171, 0.1409, 0.341386, 0.908014, 1.49852", \
+            "0.0410313, 0.142009, 0.341602, 0.90799, 1.49879", \
+            "0.0699611, 0.156575, 0.348338, 0.911855, 1.5009", \
+            "0.0965347, 0.177076, 0.356047, 0.915538, 1.50532" \
           );
         }
       }
@@ -297,44 +297,44 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.208973, 0.309966, 0.488718, 0.985873, 1.50358", \
-            "0.242798, 0.344193, 0.522973, 1.02011, 1.53782", \
-            "0.337385, 0.437626, 0.616421, 1.11355, 1.63124", \
-            "0.555181, 0.644519, 0.821668, 1.31826, 1.83596", \
-            "0.715733, 0.79631, 0.972091, 1.46764, 1.9848" \
+            "0.208973, 0.309966, 0.488595, 0.986263, 1.50358", \
+            "0.242798, 0.344193, 0.522976, 1.02011, 1.53684", \
+            "0.337385, 0.437626, 0.616421, 1.11424, 1.63246", \
+            "0.555181, 0.644519, 0.821681, 1.31873, 1.83695", \
+            "0.715733, 0.79631, 0.972092, 1.46794, 1.9848" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0354757, 0.166827, 0.420907, 1.13213, 1.87329", \
-            "0.0354987, 0.166853, 0.420923, 1.13215, 1.87329", \
-            "0.0358419, 0.166896, 0.420908, 1.13215, 1.87329", \
-            "0.040832, 0.167773, 0.420673, 1.1323, 1.8737", \
-            "0.0493939, 0.169759, 0.421584, 1.13168, 1.8732" \
+            "0.0354757, 0.166827, 0.420916, 1.13218, 1.87329", \
+            "0.0354987, 0.166853, 0.420919, 1.13219, 1.87317", \
+            "0.0358419, 0.166896, 0.420908, 1.13214, 1.87318", \
+            "0.040832, 0.167773, 0.42068, 1.13235, 1.87389", \
+            "0.0493939, 0.169759, 0.421561, 1.13162, 1.8732" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.220294, 0.303908, 0.455303, 0.87729, 1.31698", \
-            "0.249694, 0.333707, 0.485117, 0.907089, 1.34678", \
-            "0.342051, 0.425543, 0.576915, 0.998871, 1.43856", \
-            "0.577358, 0.651007, 0.800602, 1.22136, 1.66089", \
-            "0.759742, 0.825809, 0.974129, 1.39424, 1.8331" \
+            "0.220294, 0.303908, 0.45526, 0.877847, 1.31698", \
+            "0.249694, 0.333707, 0.485117, 0.907315, 1.34781", \
+            "0.342051, 0.425543, 0.576915, 0.999593, 1.4396", \
+            "0.577358, 0.651007, 0.800619, 1.22178, 1.66229", \
+            "0.759742, 0.825809, 0.974128, 1.39449, 1.8331" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0306114, 0.134176, 0.3365, 0.903369, 1.49412", \
-            "0.0306185, 0.13427, 0.336492, 0.903372, 1.49412", \
-            "0.0309702, 0.134256, 0.336513, 0.903385, 1.49413", \
-            "0.0375628, 0.135625, 0.335997, 0.902823, 1.49393", \
-            "0.0465459, 0.138725, 0.337346, 0.90259, 1.49314" \
+            "0.0306114, 0.134176, 0.33651, 0.903274, 1.49412", \
+            "0.0306185, 0.13427, 0.336488, 0.903435, 1.49421", \
+            "0.0309702, 0.134256, 0.336513, 0.903336, 1.49436", \
+            "0.0375628, 0.135625, 0.336008, 0.90301, 1.49387", \
+            "0.0465459, 0.138725, 0.337357, 0.902606, 1.49314" \
           );
         }
       }
@@ -348,44 +348,44 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.130932, 0.23769, 0.417533, 0.915037, 1.43281", \
-            "0.164719, 0.2719, 0.451808, 0.949349, 1.46712", \
-            "0.25143, 0.359643, 0.539765, 1.0375, 1.55533", \
-            "0.451328, 0.578045, 0.758864, 1.25681, 1.77452", \
-            "0.605706, 0.758504, 0.941871, 1.43959, 1.9575" \
+            "0.130932, 0.23769, 0.417427, 0.915064, 1.43281", \
+            "0.164719, 0.2719, 0.451807, 0.949735, 1.46731", \
+            "0.25143, 0.359643, 0.539765, 1.03767, 1.55552", \
+            "0.451328, 0.578045, 0.758858, 1.25696, 1.77496", \
+            "0.605706, 0.758504, 0.941867, 1.43967, 1.9575" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0347799, 0.16661, 0.420871, 1.13214, 1.87328", \
-            "0.0347683, 0.166602, 0.420861, 1.13216, 1.87329", \
-            "0.0378799, 0.16704, 0.420943, 1.13218, 1.87332", \
-            "0.0635503, 0.178519, 0.424372, 1.13348, 1.87391", \
-            "0.0898741, 0.199, 0.431515, 1.1362, 1.87596" \
+            "0.0347799, 0.16661, 0.420848, 1.13209, 1.87328", \
+            "0.0347683, 0.166602, 0.420863, 1.13219, 1.87281", \
+            "0.0378799, 0.16704, 0.420943, 1.13232, 1.87353", \
+            "0.0635503, 0.178519, 0.424417, 1.13356, 1.87416", \
+            "0.0898741, 0.199, 0.431544, 1.13585, 1.87596" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.144741, 0.244102, 0.398479, 0.82214, 1.26249", \
-            "0.174067, 0.273778, 0.428207, 0.851884, 1.29223", \
-            "0.248268, 0.349551, 0.504245, 0.928067, 1.36845", \
-            "0.406401, 0.524773, 0.681813, 1.10653, 1.54675", \
-            "0.513738, 0.653046, 0.814043, 1.23879, 1.67956" \
+            "0.144741, 0.244102, 0.398433, 0.822067, 1.26249", \
+            "0.174067, 0.273778, 0.428207, 0.851858, 1.29184", \
+            "0.248268, 0.349551, 0.504245, 0.92822, 1.36872", \
+            "0.406401, 0.524773, 0.681829, 1.1067, 1.54724", \
+            "0.513738, 0.653046, 0.814044, 1.23892, 1.67956" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0363851, 0.14084, 0.341306, 0.907793, 1.4985", \
-            "0.0364141, 0.140911, 0.341393, 0.907859, 1.49855", \
-            "0.0396555, 0.141754, 0.341587, 0.907909, 1.49857", \
-            "0.0623526, 0.155716, 0.347454, 0.910282, 1.49994", \
-            "0.0862369, 0.175186, 0.356445, 0.91395, 1.50313" \
+            "0.0363851, 0.14084, 0.341343, 0.907886, 1.4985", \
+            "0.0364141, 0.140911, 0.341365, 0.907956, 1.49855", \
+            "0.0396555, 0.141754, 0.341587, 0.908008, 1.4988", \
+            "0.0623526, 0.155716, 0.347495, 0.910389, 1.5002", \
+            "0.0862369, 0.175186, 0.356462, 0.91401, 1.50313" \
           );
         }
       }
@@ -399,44 +399,44 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.205053, 0.305071, 0.483584, 0.980354, 1.49786", \
-            "0.239367, 0.339846, 0.51838, 1.01514, 1.53265", \
-            "0.337915, 0.437573, 0.616111, 1.11289, 1.63039", \
-            "0.568962, 0.659177, 0.836313, 1.33239, 1.84978", \
-            "0.739181, 0.821678, 0.997641, 1.49301, 2.00998" \
+            "0.205053, 0.305071, 0.483456, 0.980539, 1.49786", \
+            "0.239367, 0.339846, 0.518377, 1.0152, 1.53201", \
+            "0.337915, 0.437573, 0.616111, 1.11369, 1.63174", \
+            "0.568962, 0.659177, 0.836319, 1.33287, 1.85126", \
+            "0.739181, 0.821678, 0.997662, 1.4933, 2.00998" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0348269, 0.166058, 0.420219, 1.13154, 1.8727", \
-            "0.0348149, 0.166043, 0.420247, 1.13156, 1.87273", \
-            "0.0351412, 0.166129, 0.420254, 1.13157, 1.87272", \
-            "0.041074, 0.167252, 0.420136, 1.13136, 1.87271", \
-            "0.0499178, 0.169289, 0.42105, 1.13107, 1.87228" \
+            "0.0348269, 0.166058, 0.420231, 1.1316, 1.8727", \
+            "0.0348149, 0.166043, 0.420269, 1.13156, 1.87263", \
+            "0.0351412, 0.166129, 0.420254, 1.13156, 1.87264", \
+            "0.041074, 0.167252, 0.420152, 1.13148, 1.87284", \
+            "0.0499178, 0.169289, 0.421091, 1.13101, 1.87228" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.226127, 0.309749, 0.461161, 0.883076, 1.3227", \
-            "0.256915, 0.340976, 0.492414, 0.914392, 1.35406", \
-            "0.343926, 0.427646, 0.579061, 1.00103, 1.44072", \
-            "0.575018, 0.652262, 0.802682, 1.22416, 1.66374", \
-            "0.764709, 0.835152, 0.984328, 1.40512, 1.84448" \
+            "0.226127, 0.309749, 0.46116, 0.883578, 1.3227", \
+            "0.256915, 0.340976, 0.49243, 0.914844, 1.35614", \
+            "0.343926, 0.427646, 0.579061, 1.00183, 1.44202", \
+            "0.575018, 0.652262, 0.802695, 1.22469, 1.6654", \
+            "0.764709, 0.835152, 0.984325, 1.40544, 1.84448" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.030608, 0.134202, 0.33639, 0.903225, 1.49392", \
-            "0.0306086, 0.134218, 0.336487, 0.903321, 1.49403", \
-            "0.0307999, 0.134285, 0.336485, 0.903348, 1.49407", \
-            "0.0357254, 0.135507, 0.336567, 0.903308, 1.49408", \
-            "0.0430305, 0.13763, 0.337216, 0.903282, 1.49399" \
+            "0.030608, 0.134202, 0.336415, 0.903205, 1.49392", \
+            "0.0306086, 0.134218, 0.336492, 0.903261, 1.49399", \
+            "0.0307999, 0.134285, 0.336485, 0.903378, 1.49436", \
+            "0.0357254, 0.135507, 0.336592, 0.903509, 1.49426", \
+            "0.0430305, 0.13763, 0.337236, 0.903242, 1.49399" \
           );
         }
       }
@@ -447,22 +447,22 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00348987, 0.00388095, 0.0039638, 0.00400734, 0.00402505", \
-            "0.00329926, 0.00365635, 0.00375566, 0.00380841, 0.00382741", \
-            "0.00316903, 0.0034703, 0.00360164, 0.00368669, 0.00371526", \
-            "0.003605, 0.00374108, 0.00388225, 0.00401171, 0.00405949", \
-            "0.00488272, 0.00485681, 0.00496314, 0.00509898, 0.00515809" \
+            "0.00348987, 0.0038709, 0.00392246, 0.00400135, 0.00402505", \
+            "0.00329821, 0.00364644, 0.00373574, 0.00376795, 0.0037522", \
+            "0.00316806, 0.00346073, 0.00360164, 0.00365417, 0.00365176", \
+            "0.0036042, 0.00373234, 0.00386971, 0.00399415, 0.00402684", \
+            "0.00488272, 0.00484891, 0.00495134, 0.00508527, 0.00515809" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00965057, 0.0100429, 0.0101597, 0.0102406, 0.0102731", \
-            "0.00947531, 0.00984543, 0.00997399, 0.0100618, 0.010096", \
-            "0.00948559, 0.00977485, 0.00993482, 0.0100531, 0.0100968", \
-            "0.0104361, 0.0105097, 0.0106574, 0.0108061, 0.0108649", \
-            "0.0120556, 0.0119386, 0.0120431, 0.0121879, 0.0122532" \
+            "0.00965057, 0.0100244, 0.010161, 0.0102048, 0.0102731", \
+            "0.00947329, 0.00982758, 0.00995536, 0.0100414, 0.0100688", \
+            "0.00948393, 0.00975839, 0.00993482, 0.0100344, 0.0100878", \
+            "0.0104351, 0.0104967, 0.0106385, 0.0107854, 0.0108473", \
+            "0.0120556, 0.011928, 0.0120262, 0.0121684, 0.0122532" \
           );
         }
       }
@@ -473,22 +473,22 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00801052, 0.00830422, 0.00835711, 0.00838245, 0.00839076", \
-            "0.00787207, 0.00815731, 0.00821938, 0.00824679, 0.00825528", \
-            "0.00770768, 0.00795604, 0.00804682, 0.00809084, 0.0081026", \
-            "0.00804306, 0.00815066, 0.00825154, 0.00832384, 0.00834491", \
-            "0.0088395, 0.00879652, 0.00887531, 0.00895262, 0.00897914" \
+            "0.00801052, 0.00830108, 0.00836323, 0.00836812, 0.00839076", \
+            "0.00787166, 0.0081543, 0.00821572, 0.00822746, 0.00820089", \
+            "0.00770737, 0.00795333, 0.00804682, 0.00807965, 0.00807854", \
+            "0.00804285, 0.00814837, 0.00824865, 0.00832093, 0.00833701", \
+            "0.0088395, 0.00879447, 0.00887252, 0.00895177, 0.00897914" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00540461, 0.00569461, 0.00574615, 0.00576194, 0.00576524", \
-            "0.00529047, 0.00556636, 0.00562519, 0.00564568, 0.00564969", \
-            "0.00519393, 0.0054244, 0.00550212, 0.00554177, 0.00555113", \
-            "0.00559634, 0.00569919, 0.00578171, 0.00584351, 0.00586321", \
-            "0.0064407, 0.00639975, 0.00646488, 0.00652869, 0.00655288" \
+            "0.00540461, 0.00569453, 0.00573509, 0.00576817, 0.00576524", \
+            "0.00529046, 0.0055663, 0.00562192, 0.0056348, 0.00561256", \
+            "0.00519393, 0.00542435, 0.00550212, 0.00553494, 0.0055399", \
+            "0.00559634, 0.00569915, 0.00578158, 0.00584393, 0.00586039", \
+            "0.0064407, 0.00639971, 0.00646481, 0.00653117, 0.00655288" \
           );
         }
       }
@@ -499,22 +499,22 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00374049, 0.00407993, 0.00415941, 0.0041977, 0.00421071", \
-            "0.00361531, 0.00394006, 0.00402989, 0.0040724, 0.00408552", \
-            "0.00352615, 0.00379547, 0.00391548, 0.00398674, 0.00400772", \
-            "0.00393309, 0.00403961, 0.00416456, 0.00428107, 0.0043219", \
-            "0.00514218, 0.00509309, 0.00518114, 0.00529977, 0.00535175" \
+            "0.00374049, 0.00407413, 0.00412112, 0.00420639, 0.00421071", \
+            "0.00361464, 0.00393444, 0.00401484, 0.0040392, 0.0040149", \
+            "0.00352561, 0.00379031, 0.00391548, 0.00395972, 0.00394956", \
+            "0.00393271, 0.00403526, 0.00415794, 0.00426944, 0.00429505", \
+            "0.00514218, 0.00508933, 0.00517523, 0.00529247, 0.00535175" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0103743, 0.0107746, 0.0109022, 0.0110032, 0.011048", \
-            "0.0102519, 0.0106335, 0.0107597, 0.0108557, 0.0108981", \
-            "0.0101851, 0.0105098, 0.0106619, 0.010774, 0.0108195", \
-            "0.01066, 0.0107939, 0.0109529, 0.0111014, 0.0111601", \
-            "0.0119621, 0.0119215, 0.0120429, 0.0121951, 0.0122624" \
+            "0.0103743, 0.0107507, 0.0108987, 0.0109674, 0.011048", \
+            "0.0102498, 0.010613, 0.0107362, 0.0108212, 0.0108488", \
+            "0.0101833, 0.010492, 0.0106619, 0.0107464, 0.0107967", \
+            "0.0106589, 0.0107803, 0.0109321, 0.0110767, 0.0111367", \
+            "0.0119621, 0.0119106, 0.0120248, 0.012172, 0.0122624" \
           );
         }
       }
@@ -525,22 +525,22 @@ library (osc_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.0083692, 0.00865481, 0.00870559, 0.00873002, 0.00873917", \
-            "0.00826255, 0.0085479, 0.00860411, 0.00862826, 0.00863694", \
-            "0.00817025, 0.008425, 0.00851237, 0.00855255, 0.008564", \
-            "0.00857011, 0.00868196, 0.00878472, 0.00885804, 0.00887885", \
-            "0.00937785, 0.00933973, 0.0094209, 0.00950088, 0.00952828" \
+            "0.0083692, 0.00864941, 0.00871053, 0.00870788, 0.00873917", \
+            "0.00826195, 0.00854266, 0.00859786, 0.00860696, 0.00859515", \
+            "0.00816974, 0.00842014, 0.00851237, 0.00853798, 0.00854713", \
+            "0.00856975, 0.00867781, 0.00877914, 0.00885176, 0.00886952", \
+            "0.00937785, 0.00933612, 0.00941569, 0.00949708, 0.00952828" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-            "0.00498889, 0.00526163, 0.00528871, 0.00527908, 0.00527075", \
-            "0.00487714, 0.00514953, 0.00519007, 0.00518532, 0.00517743", \
-            "0.00476112, 0.00500326, 0.00507061, 0.00508814, 0.00508494", \
-            "0.0049563, 0.00509526, 0.0051764, 0.00522815, 0.00523904", \
-            "0.00559658, 0.00561625, 0.00568483, 0.00574305, 0.0057614" \
+            "0.00498889, 0.00526498, 0.00527812, 0.00529342, 0.00527075", \
+            "0.00487722, 0.00515107, 0.00518925, 0.0051768, 0.00514133", \
+            "0.00476116, 0.00500411, 0.00507061, 0.0050848, 0.00507394", \
+            "0.00495632, 0.00509572, 0.00517743, 0.00523165, 0.00523987", \
+            "0.00559658, 0.00561657, 0.00568572, 0.00574781, 0.0057614" \
           );
         }
       }
