@@ -79,16 +79,25 @@ of five input slews (18.6 ps to 2.51 ns) and five loads (1 fF to 300 fF).
 - Input capacitance is charge over swing at the middle point. Leakage is the DC supply power of
   every input state. Internal energy is the supply energy of each edge, less leakage and the
   CV2 of the load it charges, shared equally between outputs that switch together.
+- A transient runs for its input ramp, 0.5 ns and a time in proportion to the load. The search
+  allows 40 kOhm times the load. The grid then allows 1.5 times the slowest settling that the
+  search measured at 300 fF, and takes a hundredth of that settling time as its largest step
+  where this is longer than 9.88 ps. A transient whose outputs are not within 1% of VDD at the
+  end of its window stops the run. The `settle_ohms` and `step_ohms` lines of the `.counts` file
+  give the grid's figures.
 - Limits are counts (transients, edges a grid point, points a transient), never seconds.
 
 ## FO4 bench
 
 `benches/fo4.sp` drives each cell through two sg13g2_inv_1 and loads each output with four,
-as in Design of a CLA-type adder (bachelor thesis), section 5. osc_pg_1 runs beside
-sg13g2_xor2_1 (for P) and sg13g2_and2_1 (for G) in the same deck. `benches/fo4_lumped.sp`
-is the second simulation: the same cells with each load replaced by four inverter input
-capacitances, each the charge that an inverter input draws up to its 50% crossing.
-`benches/fo4_compare.py` holds the two edge by edge within 3%.
+as in Design of a CLA-type adder (bachelor thesis), section 5. The kit cells that our cells are
+compared with, sg13g2_xor2_1 (for P of osc_pg_1) and sg13g2_and2_1 (for G), and the plain
+inverter run the same way in `benches/fo4_kit.sp`. The rows are split over the two decks so
+that the two CI jobs share them. `benches/fo4_lumped.sp` is the second simulation: the same
+cells with each load replaced by four inverter input capacitances, each the charge that an
+inverter input draws up to its 50% crossing. It runs at the typical corner only, where A to G
+rise and fall of osc_pg_1 differ by 18%, and `benches/fo4_compare.py` holds the two edge by edge
+within 3% there.
 
 ## Commands
 
