@@ -248,6 +248,34 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        ``a_routing_that_ilp_leaves_undecided_goes_to_smt`` (the same routing with the whole
        count is routed by z3, and the record's count is the CP-SAT count plus the z3 count at
        the rate).
+   * - R25
+     - Review at 61be409. One cell took 1,218 s of CI on two cores in the review's run. The corners
+       already ran side by side, every FO4 row shared one deck and the slow solver tests used
+       fixed placements, yet each further cell adds about 580 s of step time at osc_pg_1's rates
+       (characterisation 251, FO4 194, arcs 137), so nine more cells come to about 64
+       minutes before the block, and osc_pg_1 is the cheapest cell to characterise.
+     - breaks
+     - The grid's transient windows and largest steps are sized by load from the settling
+       that the search measures at 300 fF, which takes osc_pg_1 from 160,480 time points a
+       corner to about 98,000 and its characterisation from 171 s to 107 s of ngspice on one
+       core. The FO4 rows run in two decks (``fo4``, ``fo4_kit``) that the two jobs share, and
+       the lumped run only at the typical corner, among the build steps. ``.ci/run`` took 783
+       s at 4c2e705 against 991 s at 61be409 on the same machine. Several grid points in one
+       ngspice run was probed and not taken: ``oscell char`` loads the models once a corner,
+       and a deck of eight instances took longer than the eight transients one after another.
+       ``scripts/ci_projection.py`` projects the library from each cell's edge count and the
+       measured seconds a transient, with bisection for the flip-flops: 884 minutes, 121
+       without osc_cla4_1, whose 1,088 toggles the state check of T3 measures over the whole
+       grid. This stays open as ``ci:budget``.
+     - ``doc/ci_budget.rst`` (the runs named there); ``oscell/tests/windows.rs``
+       (``sized_windows_keep_every_figure_of_osc_pg_1``, 32 edges at four points of the slow
+       corner against the search's windows, within 0.5% or 0.2 ps and 0.5% or 0.1% of
+       C VDD\ :sup:`2`; ``a_factor_of_two_a_swapped_edge_or_a_step_past_tolerance_disagrees``);
+       ``grid_windows_follow_the_slowest_settling_at_the_largest_load``,
+       ``grid_windows_fail_without_a_settling_time``, ``windows_and_steps_by_load`` and
+       ``measures_straight_ramps_by_hand`` in ``oscell/src/char.rs``; the lumped-corner tests
+       of ``tests/python/test_fo4_compare.py``; ``tests/python/test_ci_projection.py``;
+       ``ci:budget`` in ``signoff/pending``.
    * - S1
      - A placement and routing model solved as one z3 query did not finish for 14
        transistors in a minute, at any width up to 14 sites.

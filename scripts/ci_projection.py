@@ -21,6 +21,9 @@ class InputError(Exception):
 
 # CELLS TO COME
 
+CLA4_LEGAL = " & ".join(f"(1 ^ G{bit} & P{bit})" for bit in range(4))  # G and P of a bit never both high
+
+
 def cla4_functions():
     functions, carry = {}, "CI"
     for bit in range(4):
@@ -58,7 +61,7 @@ def evaluate(expression, values):
     return eval(expression, {"__builtins__": {}}, dict(values)) & 1
 
 
-def toggles(inputs, functions):
+def toggles(inputs, functions, legal=None):
     """(input, side state) pairs in which the input switches some output, as oscell char counts them."""
     count = 0
     for index, name in enumerate(inputs):
@@ -67,6 +70,8 @@ def toggles(inputs, functions):
                 continue
             low = dict(zip(inputs, bits))
             high = low | {name: 1}
+            if legal and not (evaluate(legal, low) and evaluate(legal, high)):
+                continue
             if any(evaluate(f, low) != evaluate(f, high) for f in functions.values()):
                 count += 1
     return count
@@ -179,11 +184,16 @@ def project(log):
     return fixed, rows, faults, block, total, seconds
 
 
-def table(fixed, rows, faults, block, total, seconds, log):
+def cla4_toggles():
+    name, _, _, inputs, functions = COMBINATIONAL[0]
+    return toggles(inputs, functions), toggles(inputs, functions, CLA4_LEGAL)
+
+
+def table(fixed, rows, faults, block, total, seconds, run):
     def row(cells):
         return [f"   {'*' if index == 0 else ' '} - {cell}" for index, cell in enumerate(cells)]
 
-    out = [f"Written by ``python3 scripts/ci_projection.py {log}``.", ""]
+    out = [f"Written by ``scripts/ci_projection.py`` from the log of ``.ci/run`` {run}.", ""]
     out += [".. list-table::", "   :header-rows: 1", "   :widths: 16 8 30 10 10 10 10", ""]
     out += row(["Cell", "Devices", "Device count from", "Transients a corner", "Characterisation (s)",
                 "Layout steps and FO4 benches (s)", "signoff run (s)"])
@@ -197,17 +207,22 @@ def table(fixed, rows, faults, block, total, seconds, log):
     out += row([f"fault builds, today's and {FAULTS_TO_COME} to come", f"{faults:,}"])
     out += row(["block flow and its signoff run, the plan's lines", f"{block:,}"])
     out += row(["total", f"{total:,.0f} ({total / 60:,.0f} min)"])
+    cla4 = sum(next(item for item in rows if item[0] == "osc_cla4_1")[4:])
+    out += row(["total without osc_cla4_1", f"{total - cla4:,.0f} ({(total - cla4) / 60:,.0f} min)"])
     rates = ", ".join(f"{corner} {1000 * value:.0f} ms" for corner, value in seconds.items())
-    out += ["", f"Seconds a transient of {MEASURED} in that run: {rates}."]
+    every, legal = cla4_toggles()
+    out += ["", f"Seconds a transient of {MEASURED} in that run: {rates}. osc_cla4_1 has {every:,} toggles, "
+            f"and {legal:,} where G and P of a bit are never high together."]
     return "\n".join(out)
 
 
 def main():
     parser = argparse.ArgumentParser(description="CI time of the whole library from a log of .ci/run")
     parser.add_argument("log", help="output of .ci/run with one cell")
+    parser.add_argument("--run", default="", help="words that name the run, for the first line")
     arguments = parser.parse_args()
     try:
-        print(table(*project(arguments.log), arguments.log))
+        print(table(*project(arguments.log), arguments.run or f"in {arguments.log}"))
     except InputError as error:
         print(f"ci projection: {error}", file=sys.stderr)
         return 1

@@ -41,6 +41,11 @@ def test_toggles_as_oscell_counts_them():
     assert ci_projection.toggles(["A", "B"], {"Y": "A & B"}) == 2
 
 
+def test_cla4_toggles_with_and_without_legal_states():
+    assert ci_projection.cla4_toggles() == (1088, 351)
+    assert ci_projection.toggles(["G0", "P0"], {"C": "G0 | P0"}, "(1 ^ G0 & P0)") == 2
+
+
 def test_cells_to_come():
     transients = {name: count for name, _, _, count in ci_projection.cells_to_come()}
     assert transients["osc_mfa_1"] == 600 and transients["osc_xor3_1"] == 600
