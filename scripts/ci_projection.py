@@ -185,7 +185,7 @@ def project(log):
 
 
 def cla4_toggles():
-    name, _, _, inputs, functions = COMBINATIONAL[0]
+    _, _, _, inputs, functions = COMBINATIONAL[0]
     return toggles(inputs, functions), toggles(inputs, functions, CLA4_LEGAL)
 
 
