@@ -9,8 +9,11 @@ before the changes of design review R25, and one at 4c2e705, after them. They to
 783 s. Both ended SIGNOFF OPEN with only ``routed`` open; ``lock`` is N/A in a clone outside
 the work tree, which has no ``../shared/lock``.
 
-Runs on this machine vary. ``make backends``, which neither run changed, took 168 s and 125 s,
-so a single step can differ by a quarter between two runs.
+Runs on this machine vary with the load of the other cores. ``make backends``, which neither
+run changed, took 168 s and 125 s. A second run at 56520bd, whose code is that of 4c2e705, took
+1,005 s, with 176 s for ``make backends``, 316 s for cargo test and 132 s for the three
+characterisation steps, and also ended SIGNOFF OPEN with only ``routed`` open. Totals of single
+runs differ by a quarter, so we measured each lever below in runs of its own.
 
 Steps
 -----
