@@ -816,8 +816,8 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        before, is now undecided at 16 and has one at 17 in 2.1.
      - ``both_strips_together_bound_the_width`` and
        ``placement_alone_of_dffr30_is_decided_within_its_count`` in ``oscell/tests/solver.rs``;
-       ``placement_alone_of_mfa28_and_sdffr40_is_decided_within_its_count`` there, ignored in
-       ``cargo test`` and listed as ``scale:placement`` in ``signoff/pending``.
+       ``placement_alone_of_mfa28_is_decided_within_its_count`` and
+       ``placement_alone_of_sdffr40_is_decided_within_its_count`` there, which pass since Y4.
    * - X9
      - An NMOS and a PMOS gate of different nets in one column (a split column), each with its
        pad beside the gate row over its own strip, do not route. A probe (not committed) let the
@@ -965,7 +965,8 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        the one from 61be409 byte for byte, and ``oscell solve osc_pg_1`` prints the same counts;
        ``cargo test`` gives the same results.
    * - Y4
-     - Placement alone of mfa28 stayed undecided at its 16-site bound after 60 CP-SAT units,
+     - Placement alone of mfa28 and sdffr40 was left undecided at their bounds (X8). mfa28
+       stayed undecided at its 16-site bound after 60 CP-SAT units,
        while 17 sites had a placement in 1 unit. The
        strip bound of R20 saved a narrow gap for every series node, but mfa28's NMOS strip
        holds the sum stage's stack CI-B-A, whose two series nodes lie on both sides of the B
@@ -976,11 +977,16 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
      - Series nodes that share a device form chains, and a chain of k nodes narrows at most
        (k + 1) / 2 of them (``Problem::narrowable``). The strip bound and the bound of both
        strips together count those. mfa28's bound is now 17 sites, where placement alone is
-       decided within its count; the bounds of osc_pg_1 (11), aoi221 (7), maj3i (6), muxcore (6)
-       and sdffr40 (26) do not change. sdffr40 has a placement at 27 sites, which CP-SAT found
-       in 71 units in a probe, past the 60 of the test, and 26 stays undecided, so
-       ``scale:placement`` stays open for it.
+       decided within its count. The bounds of osc_pg_1 (11), aoi221 (7), maj3i (6), muxcore (6)
+       and sdffr40 (26) do not change. sdffr40 has a placement at its bound of 26 sites, which
+       CP-SAT with its defaults found only after 292 units in a probe. Placement alone is a
+       question of feasibility with no objective, where CP-SAT's LP relaxation gives nothing
+       to prune with, so ``oscell place`` and the tests run it with ``linearization_level:0``
+       (``ilp::FEASIBILITY``). That finds sdffr40's 26-site placement in 48 units and answers
+       the other widths of the test netlists within 0.3 units of the defaults (a sweep of
+       aoi221, maj3i, muxcore, dffr30 and mfa28 at their bounds). The search keeps CP-SAT's
+       defaults, because its placement queries minimise the span.
      - ``a_stack_narrows_every_other_series_node`` (chains of one, two and three nodes, and
-       mfa28's bound), ``placement_alone_of_mfa28_is_decided_within_its_count`` and, ignored as
-       the listed miss, ``placement_alone_of_sdffr40_is_decided_within_its_count`` in
-       ``oscell/tests/solver.rs``.
+       mfa28's bound), ``placement_alone_of_mfa28_is_decided_within_its_count``,
+       ``placement_alone_of_sdffr40_is_decided_within_its_count`` and
+       ``placement_alone_runs_cp_sat_without_its_lp_relaxation`` in ``oscell/tests/solver.rs``.

@@ -946,7 +946,7 @@ pub fn place_alone(setup: &Setup, sites: i64, backend: Backend, limit: u64) -> R
             let mut rows = place_ilp::rows(&setup.problem, &frame, setup.template.site_width, false);
             place_ilp::normalise(&mut rows);
             rows.model.objective.clear();
-            let answer = crate::ilp::solve(&rows.model, &folder.join(format!("place_alone_{sites}.mps")), limit)?;
+            let answer = crate::ilp::solve_with(&rows.model, &folder.join(format!("place_alone_{sites}.mps")), limit, crate::ilp::FEASIBILITY)?;
             let verdict = match answer.status {
                 crate::ilp::Status::Optimal | crate::ilp::Status::Feasible => Answer::Sat,
                 crate::ilp::Status::Infeasible => Answer::Unsat,

@@ -351,6 +351,32 @@ fn fake_solve(root: &Path, answer: &str) -> PathBuf {
 }
 
 #[test]
+fn placement_alone_runs_cp_sat_without_its_lp_relaxation() {
+    // the search's placement and routing queries keep CP-SAT's defaults
+    let root = scratch("feasibility", "inv.cdl");
+    let log = root.join("params.log");
+    let solver = root.join("params-solve");
+    let script = format!(
+        "#!/bin/sh\nwhile [ $# -gt 0 ]; do [ \"$1\" = --params ] && echo \"$2\" >> {}; shift; done\n\
+         printf 'CpSolverResponse summary:\\nstatus: INFEASIBLE\\ndeterministic_time: 0.001\\n'\n",
+        log.display()
+    );
+    std::fs::write(&solver, script).unwrap();
+    let mut permissions = std::fs::metadata(&solver).unwrap().permissions();
+    std::os::unix::fs::PermissionsExt::set_mode(&mut permissions, 0o755);
+    std::fs::set_permissions(&solver, permissions).unwrap();
+    let run = |arguments: &[&str]| Command::new(env!("CARGO_BIN_EXE_oscell")).args(arguments).arg("--root").arg(&root).env("OSCELL_SOLVE", &solver).output().unwrap();
+    let place = run(&["place", "inv", "--sites", "3"]);
+    assert!(text(&place).contains("3 sites: no placement"), "{}", text(&place));
+    let placed = std::fs::read_to_string(&log).unwrap();
+    assert!(placed.lines().all(|line| line.ends_with(",linearization_level:0")) && placed.lines().count() == 1, "{placed}");
+    std::fs::remove_file(&log).unwrap();
+    run(&["resolve", "inv", "--limit", "1"]);
+    let searched = std::fs::read_to_string(&log).unwrap();
+    assert!(searched.lines().count() >= 1 && !searched.contains("linearization"), "{searched}");
+}
+
+#[test]
 fn garbled_ilp_answer_fails_without_a_layout() {
     for (case, answer, message) in [("cut", "=obj= 0\\n", "cut short"), ("unknown", "=obj= 0\\nnokit_var 1\\n", "unknown variable nokit_var")] {
         let root = scratch(&format!("garbled-answer-{case}"), "inv.cdl");
@@ -1017,7 +1043,6 @@ fn placement_alone_of_mfa28_is_decided_within_its_count() {
 }
 
 #[test]
-#[ignore = "listed miss scale:placement: placement alone is undecided at 26 and 27 sites of sdffr40 (design review X8)"]
 fn placement_alone_of_sdffr40_is_decided_within_its_count() {
     assert_eq!(undecided_widths("sdffr40.cdl"), Vec::<i64>::new());
 }

@@ -166,11 +166,13 @@ count:
 
 | Netlist | Devices | Lower bound (sites) | Searched from scratch, ilp first / smt first | Nearest kit width (sites) |
 |---|---|---|---|---|
-| mfa28 | 28 | 16 | none up to 22 / none up to 28 | 25, the kit-cell full adder of `benches/kit_full_adder.toml` |
+| mfa28 | 28 | 17 | none up to 22 / none up to 28 | 25, the kit-cell full adder of `benches/kit_full_adder.toml` |
 | dffr30 | 30 | 21 | none up to 26 / none up to 32 | 27, sg13g2_dfrbpq_1 |
 | sdffr40 | 40 | 26 | none up to 33 / none up to 38 | |
 
-These are `scale:mfa28`, `scale:dffr30` and `scale:placement` in `signoff/pending`.
+These are `scale:mfa28` and `scale:dffr30` in `signoff/pending`. The lower bound of mfa28 is
+17 sites since a chain of series nodes narrows only every other node (design review Y4), and
+placement alone is decided at the bound of each of the three.
 `make template` measures the kit again.
 
 ## Tools
