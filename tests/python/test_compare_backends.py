@@ -339,22 +339,6 @@ def test_cell_limit_takes_the_place_of_the_common_limits(tmp_path, project):
     assert limits == {("inv", "ilp"): "500", ("inv", "smt"): None, ("inv2", "ilp"): "700", ("inv2", "smt"): "9000"}
 
 
-@pytest.mark.parametrize("limit, reason", [
-    ("inv", "expected NAME=ILP,SMT, got 'inv'"),
-    ("inv=500", "expected NAME=ILP,SMT, got 'inv=500'"),
-    ("=500,600", "expected NAME=ILP,SMT, got '=500,600'"),
-    ("inv=500,x", "expected a positive count, got 'x'"),
-    ("inv=0,600", "expected a positive count, got '0'"),
-])
-def test_garbled_cell_limit_fails(tmp_path, capsys, limit, reason):
-    with pytest.raises(SystemExit) as exit:
-        compare.main(["--oscell", "oscell", "--project", str(tmp_path), "--out", str(tmp_path / "backends.rst"),
-                      "--cell-limit", limit, "inv"])
-    assert exit.value.code == 2
-    assert f"argument --cell-limit: {reason}" in capsys.readouterr().err
-    assert not (tmp_path / "build").exists()
-
-
 def test_cell_limit_of_a_name_not_compared_fails(tmp_path, project):
     result, out, _ = run(tmp_path, project, CASES / "ilp_faster", "inv", options=["--cell-limit", "inv2=700,9000"])
     assert result.returncode == 2
@@ -376,17 +360,22 @@ def test_cores_are_read_as_pairs():
     assert compare.core_pairs("4, 5,2,3") == [(4, 5), (2, 3)]
 
 
-@pytest.mark.parametrize("cores, reason", [
-    ("0,1,2", "expected an even number of cores, taken in pairs, got 3 in '0,1,2'"),
-    ("0,1,2,1", "core 1 is given more than once in '0,1,2,1'"),
-    ("0,x", "expected core numbers such as 0,1,2,3, got '0,x'"),
+@pytest.mark.parametrize("option, value, reason", [
+    ("--cores", "0,1,2", "expected an even number of cores, taken in pairs, got 3 in '0,1,2'"),
+    ("--cores", "0,1,2,1", "core 1 is given more than once in '0,1,2,1'"),
+    ("--cores", "0,x", "expected core numbers such as 0,1,2,3, got '0,x'"),
+    ("--cell-limit", "inv", "expected NAME=ILP,SMT, got 'inv'"),
+    ("--cell-limit", "inv=500", "expected NAME=ILP,SMT, got 'inv=500'"),
+    ("--cell-limit", "=500,600", "expected NAME=ILP,SMT, got '=500,600'"),
+    ("--cell-limit", "inv=500,x", "expected a positive count, got 'x'"),
+    ("--cell-limit", "inv=0,600", "expected a positive count, got '0'"),
 ])
-def test_bad_core_list_fails(tmp_path, capsys, cores, reason):
+def test_bad_option_fails(tmp_path, capsys, option, value, reason):
     with pytest.raises(SystemExit) as exit:
         compare.main(["--oscell", "oscell", "--project", str(tmp_path), "--out", str(tmp_path / "backends.rst"),
-                      "--cores", cores, "inv"])
+                      option, value, "inv"])
     assert exit.value.code == 2
-    assert f"argument --cores: {reason}" in capsys.readouterr().err
+    assert f"argument {option}: {reason}" in capsys.readouterr().err
     assert not (tmp_path / "build").exists()
 
 
