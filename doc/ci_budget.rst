@@ -15,6 +15,12 @@ run changed, took 168 s and 125 s. A second run at 56520bd, whose code is that o
 characterisation steps, and also ended SIGNOFF OPEN with only ``routed`` open. Totals of single
 runs differ by a quarter, so we measured each lever below in runs of its own.
 
+A third run, on a clean clone of c51b2fe under ``taskset -c 0,1`` while the other six cores
+searched cells for ``make compare``, took 1,324 s and ended the same way. Its ``make backends``
+also searches muxcore from scratch with each back end first, at 62,700 CP-SAT units and
+420,000,000 z3 counts, where both route 9 sites (design review Y1), and took 508 s. Its cargo
+test took 349 s, with the placement of sdffr40 at 26 sites among the tests (design review Y4).
+
 Steps
 -----
 
@@ -23,75 +29,92 @@ overlap and the column does not add up to the total.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 12 12 36
+   :widths: 36 11 11 11 31
 
    * - Step
      - 61be409 (s)
      - 4c2e705 (s)
+     - c51b2fe (s)
      - Plan line
    * - apt packages, cargo fetch
      - 2
      - 2
+     - 3
      - install and cargo build (4 min)
    * - cargo build
      - 136
      - 135
+     - 143
      - install and cargo build
    * - solve osc_pg_1 (replay and proof at 10 sites)
+     - 2
      - 2
      - 2
      - solve and prove all cells (10 min)
    * - extract osc_pg_1
      - 2
      - 2
+     - 2
      - extract and characterise (14 min)
    * - char osc_pg_1 typ_1p20V_25C
      - 63
+     - 34
      - 34
      - extract and characterise
    * - char osc_pg_1 slow_1p08V_125C
      - 65
      - 31
+     - 42
      - extract and characterise
    * - char osc_pg_1 fast_1p32V_m40C
      - 67
      - 32
+     - 39
      - extract and characterise
    * - FO4 bench, osc_pg_1 (``fo4``), three corners
      - 74
      - 31
+     - 42
      - own tests and benches (4 min)
    * - FO4 bench, kit cells (``fo4_kit``), three corners
      - in ``fo4``
      - 26
+     - 37
      - own tests and benches
    * - FO4 lumped-load run
      - 110 (three corners)
      - 34 (typical)
+     - 40 (typical)
      - own tests and benches
    * - cargo test
      - 263
      - 210
+     - 349
      - own tests and benches
    * - pytest
      - 18
      - 18
+     - 24
      - own tests and benches
    * - back ends from scratch on inv, inv2 and aoi221 (``make backends``)
      - 168
      - 125
+     - 508 (with muxcore)
      - back-end comparison on small cells
    * - proofs, FO4 compare
+     - 0
      - 0
      - 0
      - own tests and benches
    * - signoff run, cells, with its one fault build
      - 192 (arcs 86, faults 72)
      - 184 (arcs 55, faults 75)
+     - 161 (arcs 72, faults 68)
      - signoff run, cells (7 min)
    * - total
      - 991
      - 783
+     - 1,324
      -
 
 ``signoff run`` simulates the FO4 benches again for its ``spec`` check, so the lumped run at one
@@ -246,7 +269,17 @@ The projection adds the nine cells still to come to the run at 4c2e705. It assum
 Device counts come from the cell's netlist where there is one, else from the kit cell named,
 else from an estimate, as the table says.
 
-Written by ``scripts/ci_projection.py`` from the log of ``.ci/run`` at 4c2e705.
+Written by ``scripts/ci_projection.py`` from the log of ``.ci/run`` at 4c2e705. The steps
+that do not grow took longer at c51b2fe: ``make backends`` searches muxcore too (508 s against
+125 s), and cargo test holds the placement of sdffr40 (349 s against 210 s, with the machine
+busier). On that log the projection comes out higher again, because every step ran slower
+beside the searches on the other cores, so the table keeps the quieter run and the total below
+is short of today's by about 8 minutes.
+
+We kept ``back_ends_agree_on_a_fixed_placement_of_osc_pg_1`` on the 13-site placement of
+osc_pg_1, which the design review's R27 names for the back-end comparison, though z3 takes
+104,599,199 counts there (157 s on one core alone at c51b2fe, beside the other tests on the
+second core). A placement that z3 decides in a few million counts would be another cell's.
 
 .. list-table::
    :header-rows: 1
