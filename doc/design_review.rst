@@ -266,7 +266,9 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        ``scripts/ci_projection.py`` projects the library from each cell's edge count and the
        measured seconds a transient, with bisection for the flip-flops: 884 minutes, 121
        without osc_cla4_1, whose 1,088 toggles the state check of T3 measures over the whole
-       grid. This stays open as ``ci:budget``.
+       grid. This stays open as ``ci:budget``. The back-end test stays on the 13-site placement
+       of osc_pg_1 that R27 names, where z3 takes 104,599,199 counts, rather than move to a
+       placement of another cell that z3 decides in a few million.
      - ``doc/ci_budget.rst`` (the runs named there); ``oscell/tests/windows.rs``
        (``sized_windows_keep_every_figure_of_osc_pg_1``, 32 edges at four points of the slow
        corner against the search's windows, within 0.5% or 0.2 ps and 0.5% or 0.1% of
