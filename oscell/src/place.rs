@@ -177,9 +177,9 @@ pub fn write(problem: &Problem, frame: &Frame, site_width: i64, mirror: bool, sp
     if conditions {
         out.push_str(&cut_condition(problem, columns, crossing_tracks(frame)));
     }
-    // a chosen order guides the search only; the width proof must not assume it
+    // stages guide the search only; the width proof must not assume them
     if span {
-        write_order(&mut out, &problem.order);
+        write_stages(&mut out, &problem.stages);
     }
     if mirror {
         // placements start at column 0, and mirror images are excluded
@@ -304,13 +304,14 @@ fn write_split_columns(out: &mut String, problem: &Problem, frame: &Frame) {
     }
 }
 
-/// Every device of an order group left of every device of a later group.
-fn write_order(out: &mut String, order: &[Vec<usize>]) {
-    for (index, group) in order.iter().enumerate() {
-        for later in &order[index + 1..] {
-            for &first in group {
-                for &second in later {
-                    writeln!(out, "(assert (< s{first} s{second}))").unwrap();
+/// STAGES: of every two stages, one lies wholly left of the other.
+fn write_stages(out: &mut String, stages: &[Vec<usize>]) {
+    for (index, stage) in stages.iter().enumerate() {
+        for (later, other) in stages.iter().enumerate().skip(index + 1) {
+            writeln!(out, "(declare-const before{index}_{later} Bool)").unwrap();
+            for &first in stage {
+                for &second in other {
+                    writeln!(out, "(assert (ite before{index}_{later} (< s{first} s{second}) (< s{second} s{first})))").unwrap();
                 }
             }
         }

@@ -50,7 +50,7 @@ pub fn rows(problem: &Problem, frame: &Frame, site_width: i64, metal1: bool) -> 
     builder.abutment();
     builder.split_columns();
     builder.split_exits(last);
-    builder.order_groups();
+    builder.stages();
     let (mut span, spanned) = builder.span();
     if metal1 {
         builder.channel_density(&spanned);
@@ -337,14 +337,20 @@ impl<'a> Builder<'a> {
         }
     }
 
-    fn order_groups(&mut self) {
-        let order = &self.problem.order;
-        for (index, group) in order.iter().enumerate() {
-            for later in &order[index + 1..] {
-                for &first in group {
-                    for &second in later {
-                        let value = self.column_of(first).plus(&self.column_of(second), -1);
-                        self.model.at_most(value, -1);
+    /// STAGES: of every two stages, one lies wholly left of the other, by a binary for each pair.
+    fn stages(&mut self) {
+        let stages = &self.problem.stages;
+        let reach = self.columns as i64;
+        for (index, stage) in stages.iter().enumerate() {
+            for (later, other) in stages.iter().enumerate().skip(index + 1) {
+                let before = self.model.binary(&format!("before{index}_{later}"));
+                for &first in stage {
+                    for &second in other {
+                        // first < second where before, second < first otherwise
+                        let ahead = self.column_of(first).plus(&self.column_of(second), -1).plus(&Linear::var(before), reach);
+                        self.model.at_most(ahead, reach - 1);
+                        let behind = self.column_of(second).plus(&self.column_of(first), -1).plus(&Linear::var(before), -reach);
+                        self.model.at_most(behind, -1);
                     }
                 }
             }

@@ -23,8 +23,9 @@ pub struct Problem {
     pub length: i64,
     pub vss: usize,
     pub vdd: usize,
-    /// Device groups placed left to right, from cell.toml; empty when the solver is free.
-    pub order: Vec<Vec<usize>>,
+    /// Stages from cell.toml: every device in one, the devices of a stage in neighbouring
+    /// columns; empty when the solver is free.
+    pub stages: Vec<Vec<usize>>,
 }
 
 impl Problem {
@@ -88,27 +89,37 @@ impl Problem {
             nets,
             fets,
             length: length.unwrap(),
-            order: Vec::new(),
+            stages: Vec::new(),
         })
     }
 
-    /// Groups of device names, as the CDL names them, to be placed left to right.
-    pub fn set_order(&mut self, groups: &[Vec<String>]) -> Result<(), String> {
-        let mut order = Vec::new();
+    /// Stages by the device names of the CDL, each device in exactly one; fingers and copies
+    /// of a device follow its name.
+    pub fn set_stages(&mut self, groups: &[Vec<String>]) -> Result<(), String> {
+        let mut stages = Vec::new();
+        let mut named: Vec<&str> = Vec::new();
         for group in groups {
             let mut members = Vec::new();
             for name in group {
+                if named.contains(&name.as_str()) {
+                    return Err(format!("solve.stages names {name} twice"));
+                }
+                named.push(name);
                 let found: Vec<usize> = (0..self.fets.len())
                     .filter(|&device| self.fets[device].name.split('.').next() == Some(name.as_str()))
                     .collect();
                 if found.is_empty() {
-                    return Err(format!("order names {name}, which is not a device of {}", self.cell));
+                    return Err(format!("solve.stages names {name}, which is not a device of {}", self.cell));
                 }
                 members.extend(found);
             }
-            order.push(members);
+            stages.push(members);
         }
-        self.order = order;
+        let staged: Vec<usize> = stages.iter().flatten().copied().collect();
+        if let Some(left) = (0..self.fets.len()).find(|device| !staged.contains(device)) {
+            return Err(format!("solve.stages leaves out {}", self.fets[left].name.split('.').next().unwrap()));
+        }
+        self.stages = stages;
         Ok(())
     }
 

@@ -45,9 +45,9 @@ pub fn load(root: &Path, cell: &str, kit: &str) -> Result<Setup, String> {
     let settings = root.join(format!("cells/{cell}/cell.toml"));
     if let Ok(text) = std::fs::read_to_string(&settings) {
         let table: toml::Table = toml::from_str(&text).map_err(|error| format!("{}: {error}", settings.display()))?;
-        if let Some(order) = table.get("solve").and_then(|solve| solve.get("order")) {
-            let groups: Vec<Vec<String>> = order.clone().try_into().map_err(|error| format!("{}: solve.order: {error}", settings.display()))?;
-            problem.set_order(&groups)?;
+        if let Some(stages) = table.get("solve").and_then(|solve| solve.get("stages")) {
+            let groups: Vec<Vec<String>> = stages.clone().try_into().map_err(|error| format!("{}: solve.stages: {error}", settings.display()))?;
+            problem.set_stages(&groups).map_err(|error| format!("{}: {error}", settings.display()))?;
         }
     }
     Ok(Setup { root: root.to_path_buf(), cell: cell.to_string(), problem, rules, template })
@@ -814,8 +814,8 @@ impl<'a> Searcher<'a> {
         state.outcome.count += self.used() - start;
         let metal2 = &state.passes[1];
         // Only the Metal2 pass sees every placement: the Metal1 pass keeps the channel density.
-        // With solve.order groups it too saw only the placements in that order.
-        let all = self.setup.problem.order.is_empty();
+        // With solve.stages it too saw only the placements that keep each stage together.
+        let all = self.setup.problem.stages.is_empty();
         state.outcome.outcome = if found.is_some() {
             "routed".into()
         } else if all && metal2.end == PassEnd::Unplaceable {
@@ -943,7 +943,10 @@ pub fn place_alone(setup: &Setup, sites: i64, backend: Backend, limit: u64) -> R
             let folder = build_dir(&setup.root, &setup.cell);
             std::fs::create_dir_all(&folder).map_err(|error| error.to_string())?;
             let frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, sites, false)?;
-            let mut rows = place_ilp::rows(&setup.problem, &frame, setup.template.site_width, false);
+            // stages guide the search only, as in the SMT form
+            let mut free = setup.problem.clone();
+            free.stages.clear();
+            let mut rows = place_ilp::rows(&free, &frame, setup.template.site_width, false);
             place_ilp::normalise(&mut rows);
             rows.model.objective.clear();
             let answer = crate::ilp::solve_with(&rows.model, &folder.join(format!("place_alone_{sites}.mps")), limit, crate::ilp::FEASIBILITY)?;

@@ -491,19 +491,37 @@ fn back_ends_agree_on_a_fixed_placement_of_osc_pg_1() {
 }
 
 #[test]
-fn an_ordered_search_proves_nothing_about_a_width() {
-    // MN0 before MP0 keeps them out of one column, so 3 sites hold no ordered placement, yet
-    // an unordered one fits there
-    let root = scratch("ordered", "inv.cdl");
-    std::fs::write(root.join("cells/inv/cell.toml"), "[solve]\norder = [[\"MN0\"], [\"MP0\"]]\n").unwrap();
-    let output = oscell(&root, &["resolve", "inv", "--backend", "smt"]);
-    assert!(output.status.success(), "{}", text(&output));
-    let record = solve::read_record(&root, "inv").unwrap().unwrap();
-    let three = record.search.widths.iter().find(|width| width.sites == 3).unwrap();
-    assert_eq!(three.outcome, "undecided");
-    assert_eq!(record.width_sites, 4);
-    assert_eq!(record.replay.proof, "undecided");
-    assert!(!oscell(&root, &["proof", "inv"]).status.success());
+fn a_staged_search_proves_nothing_about_a_width() {
+    // MN0 and MP0 in two stages keep out of one column, so 3 sites hold no staged placement,
+    // yet a free one fits there; with each back end first
+    for backend in ["smt", "ilp"] {
+        let root = scratch(&format!("staged-{backend}"), "inv.cdl");
+        std::fs::write(root.join("cells/inv/cell.toml"), "[solve]\nstages = [[\"MP0\"], [\"MN0\"]]\n").unwrap();
+        let output = oscell(&root, &["resolve", "inv", "--backend", backend]);
+        assert!(output.status.success(), "{}", text(&output));
+        let record = solve::read_record(&root, "inv").unwrap().unwrap();
+        let three = record.search.widths.iter().find(|width| width.sites == 3).unwrap();
+        assert_eq!(three.outcome, "undecided", "{backend}");
+        assert_eq!(record.width_sites, 4, "{backend}");
+        assert_eq!(record.replay.proof, "undecided", "{backend}");
+        assert_ne!(record.placement.slot[0], record.placement.slot[1], "{backend}");
+        assert!(!oscell(&root, &["proof", "inv"]).status.success());
+    }
+}
+
+#[test]
+fn a_stage_list_names_every_device_once() {
+    let root = scratch("stage-names", "inv.cdl");
+    for (stages, message) in [
+        ("[[\"MN0\"], [\"MP0\", \"MN7\"]]", "solve.stages names MN7, which is not a device of inv"),
+        ("[[\"MN0\", \"MP0\"], [\"MN0\"]]", "solve.stages names MN0 twice"),
+        ("[[\"MN0\"]]", "solve.stages leaves out MP0"),
+        ("[\"MN0\", \"MP0\"]", "solve.stages"),
+    ] {
+        std::fs::write(root.join("cells/inv/cell.toml"), format!("[solve]\nstages = {stages}\n")).unwrap();
+        let error = solve::load(&root, "inv", "ihp-sg13g2").err().unwrap_or_default();
+        assert!(error.contains(message), "{stages}: {error}");
+    }
 }
 
 /// An inverter of the given widths in nm, as the only cell of a scratch project.

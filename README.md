@@ -142,6 +142,13 @@ that routed. A line on standard error reports every placement and every visit of
 the count used and the count of the search. `solve.txt` keeps the outcome and count of each
 width, and the search's counts apart from the replay's.
 
+A cell may name its stages in `cell.toml` (`solve.stages`, a list of device-name lists that
+holds every device once), as a designer floorplans the carry and sum stages of a mirror adder
+or the latches of a flip-flop. The search then keeps the devices of a stage in neighbouring
+columns, in an order of the stages that the placement model chooses, and claims nothing about
+a width that only staged placements were tried at. The width proof ignores stages. The scale
+netlists have stage lists beside them (`tests/cases/NAME_stages.toml`).
+
 `JOBS` placements are routed side by side only where the count left holds every one of them at
 its whole limit. Counts are booked in span order, as one job would spend them, so the answer
 does not depend on `JOBS`. At the default count no visit holds that much, so a search uses one
