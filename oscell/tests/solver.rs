@@ -506,6 +506,10 @@ fn a_staged_search_proves_nothing_about_a_width() {
         assert_eq!(record.replay.proof, "undecided", "{backend}");
         assert_ne!(record.placement.slot[0], record.placement.slot[1], "{backend}");
         assert!(!oscell(&root, &["proof", "inv"]).status.success());
+        // placement alone ignores the stages, as the proof does
+        let setup = solve::load(&root, "inv", "ihp-sg13g2").unwrap();
+        let limit = if backend == "ilp" { 1_000 } else { 1_000_000 };
+        assert_eq!(solve::place_alone(&setup, 3, Backend::parse(backend).unwrap(), limit).unwrap().0, Answer::Sat, "{backend}");
     }
 }
 
