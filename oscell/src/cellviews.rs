@@ -1,5 +1,3 @@
-// Verilog model and datasheet of a cell, from cell.toml, the Liberty files, the LEF and the FO4 bench.
-
 use std::collections::BTreeMap;
 use std::path::Path;
 
@@ -419,26 +417,42 @@ pub fn datasheet(spec: &CellSpec, libs: &[(String, Liberty)], kit: &Liberty, fo4
     }
     let typical = corner(libs, "typ", "typical")?;
     let slow = corner(libs, "slow", "slow")?;
-    let both = [&typical, &slow];
     let cells = [checked_cell(spec, typical.lib)?, checked_cell(spec, slow.lib)?];
     let mut text = format!("# {}\n\n", spec.name);
+    text += &purpose(spec)?;
+    text += &pins(spec, &typical, &slow, &cells)?;
+    text += &area(spec, libs, kit, &typical, &cells[0], lef_size)?;
 
-    // PURPOSE
+    // one grid point for delay and energy
+    let corner_arcs = [arcs(spec, typical.lib)?, arcs(spec, slow.lib)?];
+    let grid = Grid::of(&corner_arcs[0][0].rise, &typical.lib.file)?;
+    text += &delay(spec, &typical, &slow, &corner_arcs, grid)?;
+    text += &energy(spec, &typical, &slow, &cells, grid)?;
+
+    text += &leakage(spec, &typical, &slow, &cells)?;
+    text += &fo4_comparison(spec, libs, fo4)?;
+    text += &sources(spec, &typical, &slow, kit);
+    Ok(text)
+}
+
+fn purpose(spec: &CellSpec) -> Result<String, String> {
     let functions: Vec<String> = spec.functions.iter().map(|(output, function)| format!("{output} = {}", function.verilog())).collect();
     let listed = match functions.as_slice() {
         [one] => one.clone(),
         [first @ .., last] => format!("{} and {last}", first.join(", ")),
         [] => return Err(format!("cell.toml of {} has no outputs", spec.name)),
     };
-    text += &format!("{} The cell computes {listed}.\n\n", sentence(&spec.about));
+    Ok(format!("{} The cell computes {listed}.\n\n", sentence(&spec.about)))
+}
 
-    // PINS
-    text += "## Pins\n\n";
+fn pins(spec: &CellSpec, typical: &Corner, slow: &Corner, cells: &[LibCell; 2]) -> Result<String, String> {
+    let both = [typical, slow];
+    let mut text = "## Pins\n\n".to_string();
     let femtofarads = |value: f64, corner: &Corner| format!("{:.2}", value * corner.units.capacitance / 1e-15);
     let mut rows = Vec::new();
     for input in spec.inputs() {
         let mut row = vec![input.clone(), "input".to_string()];
-        for (corner, cell) in both.iter().zip(&cells) {
+        for (corner, cell) in both.iter().zip(cells) {
             row.push(femtofarads(cell.pin(&input)?.capacitance()?, corner));
         }
         rows.push(row);
@@ -447,7 +461,7 @@ pub fn datasheet(spec: &CellSpec, libs: &[(String, Liberty)], kit: &Liberty, fo4
     let mut rows = Vec::new();
     for (output, function) in &spec.functions {
         let mut row = vec![output.clone(), "output".to_string(), function.verilog()];
-        for (corner, cell) in both.iter().zip(&cells) {
+        for (corner, cell) in both.iter().zip(cells) {
             row.push(format!("{:.1}", cell.pin(output)?.max_capacitance()? * corner.units.capacitance / 1e-15));
         }
         rows.push(row);
@@ -455,8 +469,10 @@ pub fn datasheet(spec: &CellSpec, libs: &[(String, Liberty)], kit: &Liberty, fo4
     text += "\n";
     text += &table_lines(&["Pin", "Direction", "Function", &format!("Largest load at {} (fF)", typical.name), &format!("Largest load at {} (fF)", slow.name)], &rows);
     text += "\n";
+    Ok(text)
+}
 
-    // AREA
+fn area(spec: &CellSpec, libs: &[(String, Liberty)], kit: &Liberty, typical: &Corner, cell: &LibCell, lef_size: (f64, f64)) -> Result<String, String> {
     let (width, height) = lef_size;
     let drawn = width * height;
     for (name, lib) in libs {
@@ -465,13 +481,13 @@ pub fn datasheet(spec: &CellSpec, libs: &[(String, Liberty)], kit: &Liberty, fo4
             return Err(format!("{}: area {area} um2 of {} at {name} differs from the LEF size {width} x {height} = {drawn:.4} um2", lib.file, spec.name));
         }
     }
-    text += "## Area\n\n";
+    let mut text = "## Area\n\n".to_string();
     text += &format!(
         "The cell is {} um wide and {} um high, {drawn:.4} um2, and lib/{}.lib gives {:.4} um2.",
         trimmed(width),
         trimmed(height),
         typical.lib.name(),
-        cells[0].area()?
+        cell.area()?
     );
     if spec.area_against.is_empty() {
         text += "\n\n";
@@ -491,10 +507,11 @@ pub fn datasheet(spec: &CellSpec, libs: &[(String, Liberty)], kit: &Liberty, fo4
         text += &table_lines(&["Cell", "Area (um2)"], &rows);
         text += &format!("\n{} takes {:.2} times the area of the kit cells.\n\n", spec.name, drawn / total);
     }
+    Ok(text)
+}
 
-    // DELAY
-    let corner_arcs = [arcs(spec, typical.lib)?, arcs(spec, slow.lib)?];
-    let grid = Grid::of(&corner_arcs[0][0].rise, &typical.lib.file)?;
+fn delay(spec: &CellSpec, typical: &Corner, slow: &Corner, corner_arcs: &[Vec<Arc>; 2], grid: Grid) -> Result<String, String> {
+    let both = [typical, slow];
     let picoseconds = |value: f64, corner: &Corner| format!("{:.1}", value * corner.units.time / 1e-12);
     let slew = trimmed(grid.slew * typical.units.time / 1e-12);
     let load = trimmed(grid.load * typical.units.capacitance / 1e-15);
@@ -504,11 +521,11 @@ pub fn datasheet(spec: &CellSpec, libs: &[(String, Liberty)], kit: &Liberty, fo4
             return Err(format!("{}: {} at {} has no timing group at {}", slow.lib.file, arc.name(), arc.side(spec), typical.name));
         }
     }
-    text += "## Delay\n\n";
+    let mut text = "## Delay\n\n".to_string();
     text += &format!(
         "Delays are read from the Liberty tables at an input slew of {slew} ps, with a load of {load} fF and with the largest load of the tables, {largest_load} fF. The Verilog model takes the figures at {load} fF of the typical corner.\n\n"
     );
-    for (corner, found) in both.iter().zip(&corner_arcs) {
+    for (corner, found) in both.iter().zip(corner_arcs) {
         text += &format!("### {} ({} V, {} C)\n\n", corner.name, trimmed(corner.lib.voltage()?), trimmed(corner.lib.temperature()?));
         let mut rows = Vec::new();
         for arc in &corner_arcs[0] {
@@ -528,15 +545,20 @@ pub fn datasheet(spec: &CellSpec, libs: &[(String, Liberty)], kit: &Liberty, fo4
         text += &table_lines(&["Arc", "Side inputs", "Sense", &headers[0], &headers[1], &headers[2], &headers[3]], &rows);
         text += "\n";
     }
+    Ok(text)
+}
 
-    // ENERGY
-    text += "## Energy\n\n";
+fn energy(spec: &CellSpec, typical: &Corner, slow: &Corner, cells: &[LibCell; 2], grid: Grid) -> Result<String, String> {
+    let both = [typical, slow];
+    let slew = trimmed(grid.slew * typical.units.time / 1e-12);
+    let load = trimmed(grid.load * typical.units.capacitance / 1e-15);
+    let mut text = "## Energy\n\n".to_string();
     text += &format!(
         "Internal energy of each output transition, at an input slew of {slew} ps and a load of {load} fF. It is the supply energy of the edge less leakage and the energy that charges the load, and an edge that switches two outputs shares it equally between them.\n\n"
     );
     let mut rows: Vec<Vec<String>> = Vec::new();
     let mut keys: Vec<(String, String, Option<State>)> = Vec::new();
-    for (corner, cell) in both.iter().zip(&cells) {
+    for (corner, cell) in both.iter().zip(cells) {
         let femtojoules = |value: f64| format!("{:.2}", value * corner.units.energy() / 1e-15);
         let mut seen = 0;
         for output in spec.outputs() {
@@ -577,9 +599,11 @@ pub fn datasheet(spec: &CellSpec, libs: &[(String, Liberty)], kit: &Liberty, fo4
     ];
     text += &table_lines(&["Arc", "Side inputs", &headers[0], &headers[1], &headers[2], &headers[3]], &rows);
     text += "\n";
+    Ok(text)
+}
 
-    // LEAKAGE
-    text += "## Leakage\n\n";
+fn leakage(spec: &CellSpec, typical: &Corner, slow: &Corner, cells: &[LibCell; 2]) -> Result<String, String> {
+    let mut text = "## Leakage\n\n".to_string();
     let picowatts = |value: f64, corner: &Corner| format!("{:.1}", value * corner.units.leakage_power / 1e-12);
     let leakage = [cells[0].leakage_power()?, cells[1].leakage_power()?];
     let mut rows = Vec::new();
@@ -595,23 +619,25 @@ pub fn datasheet(spec: &CellSpec, libs: &[(String, Liberty)], kit: &Liberty, fo4
             })
             .collect()
     };
-    let (typical_states, slow_states) = (states(&typical, &leakage[0])?, states(&slow, &leakage[1])?);
+    let (typical_states, slow_states) = (states(typical, &leakage[0])?, states(slow, &leakage[1])?);
     for (state, value) in &typical_states {
         let other = slow_states
             .iter()
             .find(|(other, _)| other == state)
             .ok_or_else(|| format!("{}: no leakage_power group at {} of {}", slow.lib.file, state_words(state), spec.name))?;
-        rows.push(vec![state_words(state), picowatts(*value, &typical), picowatts(other.1, &slow)]);
+        rows.push(vec![state_words(state), picowatts(*value, typical), picowatts(other.1, slow)]);
     }
     if rows.is_empty() || leakage[1].len() != leakage[0].len() {
         return Err(format!("{} and {}: leakage states of {} differ or are missing", typical.lib.file, slow.lib.file, spec.name));
     }
-    rows.push(vec!["Mean".into(), picowatts(cells[0].cell_leakage_power()?, &typical), picowatts(cells[1].cell_leakage_power()?, &slow)]);
+    rows.push(vec!["Mean".into(), picowatts(cells[0].cell_leakage_power()?, typical), picowatts(cells[1].cell_leakage_power()?, slow)]);
     text += &table_lines(&["Inputs", &format!("{} (pW)", typical.name), &format!("{} (pW)", slow.name)], &rows);
     text += "\n";
+    Ok(text)
+}
 
-    // FO4
-    text += "## FO4 comparison\n\n";
+fn fo4_comparison(spec: &CellSpec, libs: &[(String, Liberty)], fo4: &Fo4Values) -> Result<String, String> {
+    let mut text = "## FO4 comparison\n\n".to_string();
     if spec.fo4.is_empty() {
         return Err(format!("cell.toml of {} has no [fo4] entries", spec.name));
     }
@@ -644,9 +670,11 @@ pub fn datasheet(spec: &CellSpec, libs: &[(String, Liberty)], kit: &Liberty, fo4
     }
     text += &table_lines(&["Corner", "Inverter rise (ps)", "Inverter fall (ps)"], &rows);
     text += "\n";
+    Ok(text)
+}
 
-    // SOURCES
-    text += "## Figures\n\n";
+fn sources(spec: &CellSpec, typical: &Corner, slow: &Corner, kit: &Liberty) -> String {
+    let mut text = "## Figures\n\n".to_string();
     text += &format!(
         "The pin, delay, energy and leakage figures come from `oscell char {name} --corner {typical}` and `oscell char {name} --corner {slow}`, run on build/extracted/{name}.spice as `signoff extract` writes it, and stand in lib/osc_{typical}.lib and lib/osc_{slow}.lib. \
          The FO4 figures come from `signoff sim signoff/osc_cells.toml fo4` for the cell and `signoff sim signoff/osc_cells.toml fo4_kit` for the kit cells, the cell size from build/lef/{name}.lef as `oscell write {name}` leaves it, and the kit areas from {kit}. This page was written by `oscell views {name}`.\n",
@@ -655,7 +683,7 @@ pub fn datasheet(spec: &CellSpec, libs: &[(String, Liberty)], kit: &Liberty, fo4
         slow = slow.name,
         kit = kit.name(),
     );
-    Ok(text)
+    text
 }
 
 // FILES
