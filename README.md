@@ -166,20 +166,21 @@ deterministic time), never seconds, and an undecided answer is never a pass. `ma
 searches every cell and test netlist from scratch twice, once with each back end first, and
 writes `doc/studies/backends.rst`. Search uses ilp first unless told otherwise, because in the
 study at 4bf224e only the search with ilp first reached the 11 sites of osc_pg_1. In the study
-at 235753b, on the frame with narrow gaps and poly jogs, both reach 11 sites there (ilp first in
-838 s, smt first in 1,138 s), and both route aoi221 at 8 sites, the width of the kit's
-sg13g2_a221oi_1, and maj3i at 6. Neither routes the larger test netlists within the search's
-count:
+at c51b2fe, with the ways out of a split column (design review Y1) and the chain bound (Y4),
+both back ends reach 11 sites for osc_pg_1 (ilp first in 1,254 s, smt first in 1,570 s), 8 for
+aoi221, the width of the kit's sg13g2_a221oi_1, 6 for maj3i and 8 for muxcore. Neither routes
+the larger test netlists within the search's count of 300,000 CP-SAT units:
 
 | Netlist | Devices | Lower bound (sites) | Searched from scratch, ilp first / smt first | Nearest kit width (sites) |
 |---|---|---|---|---|
-| mfa28 | 28 | 17 | none up to 22 / none up to 28 | 25, the kit-cell full adder of `benches/kit_full_adder.toml` |
-| dffr30 | 30 | 21 | none up to 26 / none up to 32 | 27, sg13g2_dfrbpq_1 |
-| sdffr40 | 40 | 26 | none up to 33 / none up to 38 | |
+| mfa28 | 28 | 17 | none up to 20 / none up to 27 | 25, the kit-cell full adder of `benches/kit_full_adder.toml` |
+| dffr30 | 30 | 21 | none up to 26 / none up to 28 | 27, sg13g2_dfrbpq_1 |
+| sdffr40 | 40 | 26 | none up to 32 / none up to 37 | |
 
-These are `scale:mfa28` and `scale:dffr30` in `signoff/pending`. The lower bound of mfa28 is
-17 sites since a chain of series nodes narrows only every other node (design review Y4), and
-placement alone is decided at the bound of each of the three.
+Fewer placements are refused at once than in the study at 235753b (3 of the 9 that mfa28's
+search with ilp first drew, 4 of dffr30's 10), and most of the count goes to Metal2 routings that CP-SAT leaves undecided at its
+60,000 units and z3 after it. These are `scale:mfa28` and `scale:dffr30` in `signoff/pending`.
+Placement alone is decided at the bound of each of the three.
 `make template` measures the kit again.
 
 ## Tools
