@@ -818,8 +818,9 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        before, is now undecided at 16 and has one at 17 in 2.1.
      - ``both_strips_together_bound_the_width`` and
        ``placement_alone_of_dffr30_is_decided_within_its_count`` in ``oscell/tests/solver.rs``;
-       ``placement_alone_of_mfa28_is_decided_within_its_count`` and
-       ``placement_alone_of_sdffr40_is_decided_within_its_count`` there, which pass since Y4.
+       ``placement_alone_of_mfa28_is_decided_within_its_count`` there, which passes since Y4,
+       and ``placement_alone_of_sdffr40_is_decided_within_its_count``, ignored in ``cargo test``
+       and listed as ``scale:placement`` in ``signoff/pending``.
    * - X9
      - An NMOS and a PMOS gate of different nets in one column (a split column), each with its
        pad beside the gate row over its own strip, do not route. A probe (not committed) let the
@@ -981,14 +982,14 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        strips together count those. mfa28's bound is now 17 sites, where placement alone is
        decided within its count. The bounds of osc_pg_1 (11), aoi221 (7), maj3i (6), muxcore (6)
        and sdffr40 (26) do not change. sdffr40 has a placement at its bound of 26 sites, which
-       CP-SAT with its defaults found only after 292 units in a probe. Placement alone is a
-       question of feasibility with no objective, where CP-SAT's LP relaxation gives nothing
-       to prune with, so ``oscell place`` and the tests run it with ``linearization_level:0``
-       (``ilp::FEASIBILITY``). That finds sdffr40's 26-site placement in 48 units and answers
-       the other widths of the test netlists within 0.3 units of the defaults (a sweep of
-       aoi221, maj3i, muxcore, dffr30 and mfa28 at their bounds). The search keeps CP-SAT's
-       defaults, because its placement queries minimise the span.
+       CP-SAT found only after 292 units in a probe at c51b2fe. Without its LP relaxation
+       (``linearization_level:0``) CP-SAT found it after 48 units with random seed 1, but not
+       within 300 units with seeds 2 and 3, so that setting was not taken, and sdffr40 stays
+       ``scale:placement``. Where placements start at column 0, as in the proof and in
+       placement alone, a split column's left side may use an empty column at the right end
+       of the cell, because the same layout shifted by one column has it on the left.
      - ``a_stack_narrows_every_other_series_node`` (chains of one, two and three nodes, and
-       mfa28's bound), ``placement_alone_of_mfa28_is_decided_within_its_count``,
-       ``placement_alone_of_sdffr40_is_decided_within_its_count`` and
-       ``placement_alone_runs_cp_sat_without_its_lp_relaxation`` in ``oscell/tests/solver.rs``.
+       mfa28's bound), ``placement_alone_of_mfa28_is_decided_within_its_count`` and
+       ``a_placement_shifted_to_column_zero_keeps_its_left_exit`` in ``oscell/tests/solver.rs``;
+       ``placement_alone_of_sdffr40_is_decided_within_its_count`` there, ignored in ``cargo
+       test`` and listed as ``scale:placement``.

@@ -284,27 +284,13 @@ pub fn check(model: &Model, values: &[i64]) -> Result<(), String> {
 
 /// Runs CP-SAT on one worker within a deterministic-time limit given in thousandths.
 pub fn solve(model: &Model, path: &Path, limit: u64) -> Result<Answer, String> {
-    solve_with(model, path, limit, "")
-}
-
-/// CP-SAT parameters for a model with no objective, where the question is only whether a
-/// solution exists. Without its LP relaxation CP-SAT found sdffr40's placement at 26 sites in
-/// 48 units, where it was undecided at 60 with it, and answered every other placement of the
-/// test netlists in the same count or close to it.
-pub const FEASIBILITY: &str = "linearization_level:0";
-
-/// `solve` with further CP-SAT parameters, comma-separated.
-pub fn solve_with(model: &Model, path: &Path, limit: u64, extra: &str) -> Result<Answer, String> {
     let stem = path.with_extension("");
     let title = stem.file_name().and_then(|name| name.to_str()).unwrap_or("model").to_string();
     std::fs::write(path, model.mps(&title)).map_err(|error| format!("{}: {error}", path.display()))?;
     let solution = stem.with_extension("sol");
     let _ = std::fs::remove_file(&solution);
     let solver = binary();
-    let mut params = format!("num_workers:1,random_seed:1,max_deterministic_time:{}", limit as f64 / 1000.0);
-    if !extra.is_empty() {
-        params = format!("{params},{extra}");
-    }
+    let params = format!("num_workers:1,random_seed:1,max_deterministic_time:{}", limit as f64 / 1000.0);
     let output = Command::new(&solver)
         .arg("--input")
         .arg(path)

@@ -173,7 +173,7 @@ pub fn write(problem: &Problem, frame: &Frame, site_width: i64, mirror: bool, sp
 
     write_abutment(&mut out, problem, frame);
     write_split_columns(&mut out, problem, frame);
-    out.push_str(&exit_text(problem, frame));
+    out.push_str(&exit_text(problem, frame, mirror));
     if conditions {
         out.push_str(&cut_condition(problem, columns, crossing_tracks(frame)));
     }
@@ -521,13 +521,20 @@ pub fn exits(problem: &Problem, frame: &Frame) -> Vec<Exit> {
 
 /// SPLIT EXITS in the SMT form: a gate of a split column with no pad beside the gate row has a
 /// free side.
-fn exit_text(problem: &Problem, frame: &Frame) -> String {
+fn exit_text(problem: &Problem, frame: &Frame, shifted: bool) -> String {
     let mut out = String::new();
+    // Where placements start at column 0, an empty column left of them is counted at the right
+    // end instead: the placement shifted by one column is the same layout.
+    let spare: Vec<String> = (0..problem.fets.len()).map(|device| format!("(>= last (+ s{device} 2))")).collect();
     for exit in exits(problem, frame) {
         let device = exit.device;
         let mut sides = Vec::new();
         // a side needs a column of the cell beside the device, unless the jog can end at the cell side
-        let room = [format!("(>= s{device} 1)"), format!("(>= last (+ s{device} 2))")];
+        let mut left = format!("(>= s{device} 1)");
+        if shifted {
+            left = or(&[left, and(&spare)]);
+        }
+        let room = [left, format!("(>= last (+ s{device} 2))")];
         for ((name, next), room) in [("left", format!("(- s{device} 1)")), ("right", format!("(+ s{device} 1)"))].into_iter().zip(room) {
             let free = format!("exit_{name}{device}");
             writeln!(out, "(declare-const {free} Bool)").unwrap();

@@ -39,8 +39,23 @@ pub struct Rows {
 /// Placement at this width: every rule of the SMT form, the span objective and, for a Metal1
 /// search, the channel rule.
 pub fn rows(problem: &Problem, frame: &Frame, site_width: i64, metal1: bool) -> Rows {
+    build(problem, frame, site_width, metal1, false)
+}
+
+/// Placement alone: the rows without the channel rule, normalised, and with no objective.
+pub fn alone(problem: &Problem, frame: &Frame, site_width: i64) -> Rows {
+    let mut rows = build(problem, frame, site_width, false, true);
+    normalise(&mut rows);
+    rows.model.objective.clear();
+    rows
+}
+
+/// `shifted`: placements start at column 0 (`normalise`), so an empty column left of them is
+/// counted at the right end instead, where the split exits need one.
+fn build(problem: &Problem, frame: &Frame, site_width: i64, metal1: bool, shifted: bool) -> Rows {
     let width = site_width * frame.sites;
     let mut builder = Builder::new(problem, frame);
+    builder.shifted = shifted;
     let last = builder.gaps(width);
 
     // WIDTH BOUND: devices plus the fewest diffusion breaks, less a narrow gap for every series
@@ -69,6 +84,7 @@ struct Builder<'a> {
     model: ilp::Model,
     at: Vec<Vec<usize>>,
     flip: Vec<usize>,
+    shifted: bool,
 }
 
 impl<'a> Builder<'a> {
@@ -88,7 +104,7 @@ impl<'a> Builder<'a> {
             at.push(row);
             flip.push(model.binary(&format!("f{device}")));
         }
-        Builder { problem, frame, columns, model, at, flip }
+        Builder { problem, frame, columns, model, at, flip, shifted: false }
     }
 
     fn column_of(&self, device: usize) -> Linear {
@@ -271,7 +287,18 @@ impl<'a> Builder<'a> {
     /// SPLIT EXITS: a gate of a split column with no pad beside the gate row has a free side.
     fn split_exits(&mut self, last: usize) {
         let (columns, frame) = (self.columns, self.frame);
-        for exit in place::exits(self.problem, frame) {
+        let exits = place::exits(self.problem, frame);
+        // an empty column at the right end: last >= column + 2 of every device
+        let spare = (self.shifted && !exits.is_empty()).then(|| {
+            let spare = self.model.binary("spare");
+            let reach = columns as i64 + 2;
+            for device in 0..self.problem.fets.len() {
+                let value = self.column_of(device).plus(&Linear::var(last), -1).plus(&Linear::var(spare), reach);
+                self.model.at_most(value, reach - 2);
+            }
+            spare
+        });
+        for exit in exits {
             let device = exit.device;
             let mut sides = Vec::new();
             for (name, offset) in [("left", -1i64), ("right", 1)] {
@@ -281,7 +308,11 @@ impl<'a> Builder<'a> {
                     // a side needs a column of the cell beside the device, unless the jog can end at the cell side
                     if !frame.edge_exit {
                         if next < 0 {
-                            self.model.at_most(Linear::var(self.at[device][column]).plus(&Linear::var(free), 1), 1);
+                            let mut edge = Linear::var(self.at[device][column]).plus(&Linear::var(free), 1);
+                            if let Some(spare) = spare {
+                                edge.add(&Linear::var(spare), -1);
+                            }
+                            self.model.at_most(edge, 1);
                         } else if offset > 0 {
                             // last >= column + 2 where the device is here and the side is free
                             let need = next + 1;
@@ -430,7 +461,7 @@ impl<'a> Builder<'a> {
 /// Constraints that keep one placement of each family that a placement alone may stand for:
 /// the first column is used, mirror images are excluded, and no two neighbouring columns are
 /// both empty in both strips (one of them could go, and the break would stay).
-pub fn normalise(rows: &mut Rows) {
+fn normalise(rows: &mut Rows) {
     let columns = rows.at.first().map_or(0, Vec::len);
     let devices = rows.at.len();
     let column_used = |rows: &Rows, column: usize| -> Linear {

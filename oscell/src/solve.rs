@@ -946,10 +946,8 @@ pub fn place_alone(setup: &Setup, sites: i64, backend: Backend, limit: u64) -> R
             // stages guide the search only, as in the SMT form
             let mut free = setup.problem.clone();
             free.stages.clear();
-            let mut rows = place_ilp::rows(&free, &frame, setup.template.site_width, false);
-            place_ilp::normalise(&mut rows);
-            rows.model.objective.clear();
-            let answer = crate::ilp::solve_with(&rows.model, &folder.join(format!("place_alone_{sites}.mps")), limit, crate::ilp::FEASIBILITY)?;
+            let rows = place_ilp::alone(&free, &frame, setup.template.site_width);
+            let answer = crate::ilp::solve(&rows.model, &folder.join(format!("place_alone_{sites}.mps")), limit)?;
             let verdict = match answer.status {
                 crate::ilp::Status::Optimal | crate::ilp::Status::Feasible => Answer::Sat,
                 crate::ilp::Status::Infeasible => Answer::Unsat,

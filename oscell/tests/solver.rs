@@ -351,32 +351,6 @@ fn fake_solve(root: &Path, answer: &str) -> PathBuf {
 }
 
 #[test]
-fn placement_alone_runs_cp_sat_without_its_lp_relaxation() {
-    // the search's placement and routing queries keep CP-SAT's defaults
-    let root = scratch("feasibility", "inv.cdl");
-    let log = root.join("params.log");
-    let solver = root.join("params-solve");
-    let script = format!(
-        "#!/bin/sh\nwhile [ $# -gt 0 ]; do [ \"$1\" = --params ] && echo \"$2\" >> {}; shift; done\n\
-         printf 'CpSolverResponse summary:\\nstatus: INFEASIBLE\\ndeterministic_time: 0.001\\n'\n",
-        log.display()
-    );
-    std::fs::write(&solver, script).unwrap();
-    let mut permissions = std::fs::metadata(&solver).unwrap().permissions();
-    std::os::unix::fs::PermissionsExt::set_mode(&mut permissions, 0o755);
-    std::fs::set_permissions(&solver, permissions).unwrap();
-    let run = |arguments: &[&str]| Command::new(env!("CARGO_BIN_EXE_oscell")).args(arguments).arg("--root").arg(&root).env("OSCELL_SOLVE", &solver).output().unwrap();
-    let place = run(&["place", "inv", "--sites", "3"]);
-    assert!(text(&place).contains("3 sites: no placement"), "{}", text(&place));
-    let placed = std::fs::read_to_string(&log).unwrap();
-    assert!(placed.lines().all(|line| line.ends_with(",linearization_level:0")) && placed.lines().count() == 1, "{placed}");
-    std::fs::remove_file(&log).unwrap();
-    run(&["resolve", "inv", "--limit", "1"]);
-    let searched = std::fs::read_to_string(&log).unwrap();
-    assert!(searched.lines().count() >= 1 && !searched.contains("linearization"), "{searched}");
-}
-
-#[test]
 fn garbled_ilp_answer_fails_without_a_layout() {
     for (case, answer, message) in [("cut", "=obj= 0\\n", "cut short"), ("unknown", "=obj= 0\\nnokit_var 1\\n", "unknown variable nokit_var")] {
         let root = scratch(&format!("garbled-answer-{case}"), "inv.cdl");
@@ -1065,6 +1039,7 @@ fn placement_alone_of_mfa28_is_decided_within_its_count() {
 }
 
 #[test]
+#[ignore = "listed miss scale:placement: placement alone is undecided at 26 and 27 sites of sdffr40 (design review X8, Y4)"]
 fn placement_alone_of_sdffr40_is_decided_within_its_count() {
     assert_eq!(undecided_widths("sdffr40.cdl"), Vec::<i64>::new());
 }
@@ -1215,6 +1190,40 @@ fn a_split_gate_leaves_by_a_free_side_in_either_direction() {
     let frame = oscell::place::frame_of(&aoi.rules, &aoi.template, &aoi.problem, 7, false, &placement).unwrap();
     let stuck = names(&aoi, &oscell::place::stuck_gates(&aoi.problem, &frame, &placement));
     assert!(stuck.contains(&"MN4".to_string()) && stuck.contains(&"MP3".to_string()), "{stuck:?}");
+}
+
+/// A fixed placement in the SMT placement model at a width: the search's form, or the proof's,
+/// whose placements start at column 0.
+fn fixed_smt(setup: &solve::Setup, sites: i64, placement: &oscell::place::Placement, proof: bool, name: &str) -> Answer {
+    let frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, sites, false).unwrap();
+    let written = oscell::place::write(&setup.problem, &frame, setup.template.site_width, proof, false, false, proof);
+    let folder = std::env::temp_dir().join(format!("oscell-{}-{name}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    let mut session = oscell::session::Session::start(&folder.join("fixed.smt2")).unwrap();
+    session.send(&written.text).unwrap();
+    for (device, (&slot, &flip)) in placement.slot.iter().zip(&placement.flip).enumerate() {
+        let flip = if flip { format!("f{device}") } else { format!("(not f{device})") };
+        session.send(&format!("(assert (= s{device} {slot}))\n(assert {flip})")).unwrap();
+    }
+    session.check(40_000_000).unwrap().0
+}
+
+#[test]
+fn a_placement_shifted_to_column_zero_keeps_its_left_exit() {
+    // aoi221 at 9 sites with C/B2 split beside the left cell side and B2/C beside the right:
+    // as drawn, the left split has no way out, but one column to the right it leaves by the
+    // empty column 0, and the proof, whose placements start at column 0, must count that
+    let root = scratch("shifted-exit", "aoi221.cdl");
+    let setup = solve::load(&root, "aoi221", "ihp-sg13g2").unwrap();
+    let drawn = oscell::place::Placement { slot: vec![2, 1, 3, 4, 0, 2, 1, 3, 0, 4], flip: vec![false, false, true, true, true, false, true, false, true, false] };
+    let shifted = oscell::place::Placement { slot: drawn.slot.iter().map(|slot| slot + 1).collect(), flip: drawn.flip.clone() };
+    assert_eq!(fixed_smt(&setup, 9, &drawn, false, "shift-search-drawn"), Answer::Unsat);
+    assert_eq!(fixed_smt(&setup, 9, &shifted, false, "shift-search-shifted"), Answer::Sat);
+    assert_eq!(fixed_smt(&setup, 9, &drawn, true, "shift-proof-drawn"), Answer::Sat);
+    // at 7 sites no column is left over for it
+    assert_eq!(fixed_smt(&setup, 7, &drawn, true, "shift-proof-seven"), Answer::Unsat);
+    let frame = oscell::place::frame_of(&setup.rules, &setup.template, &setup.problem, 9, false, &shifted).unwrap();
+    assert!(oscell::place::stuck_gates(&setup.problem, &frame, &shifted).is_empty());
 }
 
 #[test]

@@ -180,7 +180,8 @@ the larger test netlists within the search's count of 300,000 CP-SAT units:
 Fewer placements are refused at once than in the study at 235753b (3 of the 9 that mfa28's
 search with ilp first drew, 4 of dffr30's 10), and most of the count goes to Metal2 routings that CP-SAT leaves undecided at its
 60,000 units and z3 after it. These are `scale:mfa28` and `scale:dffr30` in `signoff/pending`.
-Placement alone is decided at the bound of each of the three.
+Placement alone is decided at the bounds of mfa28 and dffr30, and undecided at 26 and 27 sites
+of sdffr40 (`scale:placement`).
 `make template` measures the kit again.
 
 ## Tools
