@@ -943,9 +943,10 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        um or more NMOS, or 1.12 um PMOS, in a split column with no free side, so placement with
        the proof's conditions has none there: z3 answers ``unsat`` at 282,957 counts and CP-SAT's placement model is
        infeasible at 10 units. ``oscell resolve aoi221`` at c5804fb (one core, 35,880 units, 90.6
-       s) routes 8 sites with Metal1 alone and proves 7 impossible at 282,957 counts. The frame
-       keeps every freedom it had. osc_pg_1's proof at 10 sites stays a placement proof, now at
-       14,794 counts.
+       s) routes 8 sites with Metal1 alone and proves 7 impossible at 282,957 counts, and the
+       proof's query at 510c2c3, whose left exits may use a spare column (Y4), answers
+       ``unsat`` at 223,146. The frame keeps every freedom it had. osc_pg_1's proof at 10 sites
+       stays a placement proof, at 14,964 counts at 510c2c3.
      - ``aoi221_is_proved_at_seven_sites``; ``the_proof_never_refuses_a_width_that_routes``
        (the proof's query is ``sat`` at the width of muxcore's, maj3i's and osc_pg_1's layouts,
        and the replay of muxcore's 9-site layout leaves its proof at 8 undecided, where a layout
