@@ -1130,10 +1130,29 @@ fn names(setup: &solve::Setup, devices: &[usize]) -> Vec<String> {
     devices.iter().map(|&device| setup.problem.fets[device].name.clone()).collect()
 }
 
-/// A placement fixed in the SMT placement model at its width, and in the ILP one.
+/// A placement fixed in the SMT placement model with the proof's conditions at its width, and
+/// in the ILP one.
 fn fixed_answers(setup: &solve::Setup, sites: i64, placement: &oscell::place::Placement, name: &str) -> (Answer, oscell::ilp::Status) {
+    let smt = fixed_smt(setup, sites, placement, false, true, name);
     let frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, sites, false).unwrap();
-    let written = oscell::place::write(&setup.problem, &frame, setup.template.site_width, false, false, false, true);
+    let mut rows = oscell::place_ilp::rows(&setup.problem, &frame, setup.template.site_width, false);
+    for (device, (&slot, &flip)) in placement.slot.iter().zip(&placement.flip).enumerate() {
+        rows.model.at_least(oscell::ilp::Linear::var(rows.at[device][slot]), 1);
+        rows.model.at_least(oscell::ilp::Linear::var(rows.flip[device]), flip as i64);
+        rows.model.at_most(oscell::ilp::Linear::var(rows.flip[device]), flip as i64);
+    }
+    rows.model.objective.clear();
+    let folder = std::env::temp_dir().join(format!("oscell-{}-{name}", std::process::id()));
+    let ilp = oscell::ilp::solve(&rows.model, &folder.join("fixed.mps"), 10_000).unwrap().status;
+    (smt, ilp)
+}
+
+/// A fixed placement in the SMT placement model at a width: placements from column 0 with
+/// mirror images excluded (`shifted`, as in the proof) or anywhere, with or without the
+/// proof's routing conditions.
+fn fixed_smt(setup: &solve::Setup, sites: i64, placement: &oscell::place::Placement, shifted: bool, conditions: bool, name: &str) -> Answer {
+    let frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, sites, false).unwrap();
+    let written = oscell::place::write(&setup.problem, &frame, setup.template.site_width, shifted, false, false, conditions);
     let folder = std::env::temp_dir().join(format!("oscell-{}-{name}", std::process::id()));
     std::fs::create_dir_all(&folder).unwrap();
     let mut session = oscell::session::Session::start(&folder.join("fixed.smt2")).unwrap();
@@ -1142,16 +1161,7 @@ fn fixed_answers(setup: &solve::Setup, sites: i64, placement: &oscell::place::Pl
         let flip = if flip { format!("f{device}") } else { format!("(not f{device})") };
         session.send(&format!("(assert (= s{device} {slot}))\n(assert {flip})")).unwrap();
     }
-    let smt = session.check(40_000_000).unwrap().0;
-    let mut rows = oscell::place_ilp::rows(&setup.problem, &frame, setup.template.site_width, false);
-    for (device, (&slot, &flip)) in placement.slot.iter().zip(&placement.flip).enumerate() {
-        rows.model.at_least(oscell::ilp::Linear::var(rows.at[device][slot]), 1);
-        rows.model.at_least(oscell::ilp::Linear::var(rows.flip[device]), flip as i64);
-        rows.model.at_most(oscell::ilp::Linear::var(rows.flip[device]), flip as i64);
-    }
-    rows.model.objective.clear();
-    let ilp = oscell::ilp::solve(&rows.model, &folder.join("fixed.mps"), 10_000).unwrap().status;
-    (smt, ilp)
+    session.check(40_000_000).unwrap().0
 }
 
 #[test]
@@ -1192,22 +1202,6 @@ fn a_split_gate_leaves_by_a_free_side_in_either_direction() {
     assert!(stuck.contains(&"MN4".to_string()) && stuck.contains(&"MP3".to_string()), "{stuck:?}");
 }
 
-/// A fixed placement in the SMT placement model at a width: the search's form, or the proof's,
-/// whose placements start at column 0.
-fn fixed_smt(setup: &solve::Setup, sites: i64, placement: &oscell::place::Placement, proof: bool, name: &str) -> Answer {
-    let frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, sites, false).unwrap();
-    let written = oscell::place::write(&setup.problem, &frame, setup.template.site_width, proof, false, false, proof);
-    let folder = std::env::temp_dir().join(format!("oscell-{}-{name}", std::process::id()));
-    std::fs::create_dir_all(&folder).unwrap();
-    let mut session = oscell::session::Session::start(&folder.join("fixed.smt2")).unwrap();
-    session.send(&written.text).unwrap();
-    for (device, (&slot, &flip)) in placement.slot.iter().zip(&placement.flip).enumerate() {
-        let flip = if flip { format!("f{device}") } else { format!("(not f{device})") };
-        session.send(&format!("(assert (= s{device} {slot}))\n(assert {flip})")).unwrap();
-    }
-    session.check(40_000_000).unwrap().0
-}
-
 #[test]
 fn a_placement_shifted_to_column_zero_keeps_its_left_exit() {
     // aoi221 at 9 sites with C/B2 split beside the left cell side and B2/C beside the right:
@@ -1217,11 +1211,11 @@ fn a_placement_shifted_to_column_zero_keeps_its_left_exit() {
     let setup = solve::load(&root, "aoi221", "ihp-sg13g2").unwrap();
     let drawn = oscell::place::Placement { slot: vec![2, 1, 3, 4, 0, 2, 1, 3, 0, 4], flip: vec![false, false, true, true, true, false, true, false, true, false] };
     let shifted = oscell::place::Placement { slot: drawn.slot.iter().map(|slot| slot + 1).collect(), flip: drawn.flip.clone() };
-    assert_eq!(fixed_smt(&setup, 9, &drawn, false, "shift-search-drawn"), Answer::Unsat);
-    assert_eq!(fixed_smt(&setup, 9, &shifted, false, "shift-search-shifted"), Answer::Sat);
-    assert_eq!(fixed_smt(&setup, 9, &drawn, true, "shift-proof-drawn"), Answer::Sat);
+    assert_eq!(fixed_smt(&setup, 9, &drawn, false, false, "shift-search-drawn"), Answer::Unsat);
+    assert_eq!(fixed_smt(&setup, 9, &shifted, false, false, "shift-search-shifted"), Answer::Sat);
+    assert_eq!(fixed_smt(&setup, 9, &drawn, true, true, "shift-proof-drawn"), Answer::Sat);
     // at 7 sites no column is left over for it
-    assert_eq!(fixed_smt(&setup, 7, &drawn, true, "shift-proof-seven"), Answer::Unsat);
+    assert_eq!(fixed_smt(&setup, 7, &drawn, true, true, "shift-proof-seven"), Answer::Unsat);
     let frame = oscell::place::frame_of(&setup.rules, &setup.template, &setup.problem, 9, false, &shifted).unwrap();
     assert!(oscell::place::stuck_gates(&setup.problem, &frame, &shifted).is_empty());
 }
