@@ -724,8 +724,8 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
      - Each width takes every Metal1 placement (up to 30) before its Metal2 pass starts, and
        the first visit holds an eighth of the count. ``make backends`` gives each search
        200,000 units, so aoi221's first visit reaches the third Metal1 placement at 8 sites,
-       which routes. Placements that use the room of a wider width belong to the placement
-       model (``unbuilt:frame:density``).
+       which routes. Placements that use the room of a wider width belong to the search's draws
+       (``unbuilt:search:refusals``).
      - ``make backends`` (aoi221 at 8 sites with either back end first).
    * - X4
      - The fallback takes routings only. A placement query that the first back end leaves
@@ -734,8 +734,8 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        and z3, tried first, left those of mfa28 undecided from 17 to 19 sites and those of
        dffr30 from 21 to 25 (40M counts each).
      - costs
-     - Not changed. Placement at 28 to 40 devices is the placement model's (step 3,
-       ``unbuilt:frame:density``).
+     - Not changed. Placement alone at 28 to 40 devices is decided since Y5; the search's
+       placement queries are ``unbuilt:search:refusals``.
      - ``doc/studies/backends.rst`` (misses); ``scale:mfa28`` and ``scale:dffr30`` in
        ``signoff/pending``.
    * - X5
@@ -746,7 +746,7 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
      - costs
      - Not changed. Whether a frame with straps short of the rail holds more nets across a cut
        is a question for the routing conditions of the width proof, which count the free
-       Metal1 rows of a cut (``unbuilt:frame:density``). A probe with five nets allowed (a
+       Metal1 rows of a cut (R18). A probe with five nets allowed (a
        scratch build of 4d231c0, not committed, one core each, stopped after 20 minutes) gave
        mfa28 Metal1 placements at 17 to 21 sites and dffr30 at 22 to 24. CP-SAT proved each
        first placement unroutable on Metal1 alone in 6,045 to 11,493 units, but every
@@ -767,8 +767,8 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        placement of mfa28 at 17 and 18 sites within one unit and of dffr30 at 22 sites in
        46.5 units, and decided nothing at 21 sites in 60.
      - costs
-     - Not changed here. The denser frame and the placement model of step 3 come next
-       (``unbuilt:frame:density``), and the scale rows stay open.
+     - Not changed here. The denser frame and the placement model of step 3 came after it
+       (X7 to Y5), and the scale rows stay open.
      - ``scale:mfa28`` and ``scale:dffr30`` in ``signoff/pending``.
    * - X7
      - A placement says which devices abut, but not which of its uncontacted gaps are drawn
@@ -819,8 +819,7 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
      - ``both_strips_together_bound_the_width`` and
        ``placement_alone_of_dffr30_is_decided_within_its_count`` in ``oscell/tests/solver.rs``;
        ``placement_alone_of_mfa28_is_decided_within_its_count`` there, which passes since Y4,
-       and ``placement_alone_of_sdffr40_is_decided_within_its_count``, ignored in ``cargo test``
-       and listed as ``scale:placement`` in ``signoff/pending``.
+       and ``placement_alone_of_sdffr40_is_decided_within_its_count``, which passes since Y5.
    * - X9
      - An NMOS and a PMOS gate of different nets in one column (a split column), each with its
        pad beside the gate row over its own strip, do not route. A probe (not committed) let the
@@ -985,12 +984,56 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        and sdffr40 (26) do not change. sdffr40 has a placement at its bound of 26 sites, which
        CP-SAT found only after 292 units in a probe at c51b2fe. Without its LP relaxation
        (``linearization_level:0``) CP-SAT found it after 48 units with random seed 1, but not
-       within 300 units with seeds 2 and 3, so that setting was not taken, and sdffr40 stays
-       ``scale:placement``. Where placements start at column 0, as in the proof and in
+       within 300 units with seeds 2 and 3, so that setting was not taken, and sdffr40 stayed
+       ``scale:placement`` until Y5. Where placements start at column 0, as in the proof and in
        placement alone, a split column's left side may use an empty column at the right end
        of the cell, because the same layout shifted by one column has it on the left.
      - ``a_stack_narrows_every_other_series_node`` (chains of one, two and three nodes, and
        mfa28's bound), ``placement_alone_of_mfa28_is_decided_within_its_count`` and
        ``a_placement_shifted_to_column_zero_keeps_its_left_exit`` in ``oscell/tests/solver.rs``;
-       ``placement_alone_of_sdffr40_is_decided_within_its_count`` there, ignored in ``cargo
-       test`` and listed as ``scale:placement``.
+       ``placement_alone_of_sdffr40_is_decided_within_its_count`` there, which passes since Y5.
+   * - Y5
+     - Placement alone of sdffr40 stayed undecided at its 26-site bound within 60 CP-SAT units
+       (Y4). Probes on the MPS of 1b72808 at 26 sites, one core, 120 units each, none
+       committed: the default search, the interleaved portfolio of 8 and of 16 subsolvers in
+       one thread, ``symmetry_level:4`` and ``PORTFOLIO_WITH_QUICK_RESTART_SEARCH`` were all
+       undecided. The abutment and split-column rules written one row a column and net instead
+       of one a device pair and column (8,411 rows against 70,587) were undecided with seeds 2
+       and 3 and took 427 and 401 s for the 120 units, against 220 s. With the width as the
+       objective instead of a row, the best placement after 80 s was 12,150 nm wide, against the
+       11,970 that 26 sites leave.
+     - breaks
+     - A first placement by diffusion trails (``oscell/src/trail.rs``), one of the levers that
+       published generators use: columns are laid left to right, each strip either continuing
+       its trail through the net its last device faces or breaking, a column's two devices
+       sharing a gate net or a split column, the ways out of split columns (Y1), narrow gaps
+       (R20) checked as the columns are laid, and the placement mirrored where the model keeps
+       the mirror image. It is
+       depth first in a fixed order, cut off where the devices left of a strip need more
+       columns than the width leaves (one each, and a break between the fewest trails that
+       cover them), and stopped at a count of nodes. Placement alone gives it a quarter of its
+       count at 100 nodes a thousandth of a unit, and CP-SAT then confirms the placement with
+       every column and flip fixed; where the model refuses it, placement alone fails, because
+       the two disagree. With no placement in its nodes, CP-SAT searches as before with the
+       count left. sdffr40 has a placement by trails at 26 sites in 130 nodes, and mfa28,
+       dffr30 and osc_pg_1 at every width above their bounds in at most 47; at the bounds of
+       mfa28 (17) and dffr30 (21) the trails find none within their share, and CP-SAT finds a
+       placement as before. The runs and the rate are in ``doc/studies/placement_alone.rst``.
+       The search's placement draws and the width proof do not use the trails.
+     - ``placement_alone_of_sdffr40_is_decided_within_its_count``,
+       ``first_placements_by_trails_are_accepted_by_the_placement_model`` (maj3i at 6, tgate
+       at 5, muxcore at 7, aoi221 at 8, sdffr40 at 26 and 27),
+       ``the_trail_search_stops_at_its_node_count`` (one node short finds none) and
+       ``placement_alone_with_less_than_a_trail_is_undecided`` in ``oscell/tests/solver.rs``;
+       ``most_apart`` in ``oscell/src/trail.rs``.
+   * - Y6
+     - Found while writing Y5: where a diffusion break takes more than one column, both
+       placement models refused two devices of a strip that many columns apart even with a
+       device between them, so three abutting devices were refused. SG13G2's break takes one
+       column, so no placement of this kit was affected.
+     - breaks
+     - The rule now refuses only a break of too few empty columns: in the ILP form, a device
+       between lifts it, and in the SMT form it holds only where no device of the strip sits
+       between.
+     - ``a_break_wider_than_a_column_still_lets_a_stack_abut`` in ``oscell/tests/solver.rs``
+       (stack3 in a frame whose break takes two columns, in both forms).

@@ -21,5 +21,6 @@ pub mod session;
 pub mod smt;
 pub mod solve;
 pub mod template;
+pub mod trail;
 pub mod views;
 pub mod z3;

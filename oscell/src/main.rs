@@ -222,8 +222,10 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
             let setup = solve::load(root, cell, kit)?;
             let sites = arguments.sites.ok_or("place needs --sites")?;
             let limit = arguments.place_limit.unwrap_or(solve::Limits::for_backend(arguments.backend).place);
-            let (answer, count) = solve::place_alone(&setup, sites, arguments.backend, limit)?;
-            let verdict = match &answer {
+            let alone = solve::place_alone(&setup, sites, arguments.backend, limit)?;
+            let (answer, count) = (&alone.answer, alone.count);
+            let verdict = match answer {
+                Answer::Sat if alone.by_trail => format!("a placement by trails in {} nodes", alone.nodes),
                 Answer::Sat => "a placement".to_string(),
                 Answer::Unsat => "no placement".to_string(),
                 Answer::Unknown(reason) => format!("undecided ({reason})"),

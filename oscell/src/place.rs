@@ -283,8 +283,14 @@ fn write_abutment(out: &mut String, problem: &Problem, frame: &Frame) {
                     .map(|&net| and(&[side_is(problem, first, true, net), side_is(problem, second, false, net)]))
                     .collect();
                 writeln!(out, "(assert (=> (= s{second} (+ s{first} 1)) {}))", or(&facing)).unwrap();
+                // a break of fewer empty columns than the break takes
                 for gap in 2..=frame.break_columns as i64 {
-                    writeln!(out, "(assert (not (= s{second} (+ s{first} {gap}))))").unwrap();
+                    let between: Vec<String> = strip
+                        .iter()
+                        .filter(|&&other| other != first && other != second)
+                        .flat_map(|other| (1..gap).map(move |step| format!("(= s{other} (+ s{first} {step}))")))
+                        .collect();
+                    writeln!(out, "(assert (=> (= s{second} (+ s{first} {gap})) {}))", or(&between)).unwrap();
                 }
             }
         }

@@ -261,9 +261,16 @@ impl<'a> Builder<'a> {
                 value.add(&oriented(self.flip[second], flip_second), 1);
                 self.model.at_most(value, 3);
             }
+            // a break of fewer empty columns than the break takes
             for gap in 2..=self.frame.break_columns {
                 if column + gap < columns {
-                    self.model.at_most(Linear::var(self.at[first][column]).plus(&Linear::var(self.at[second][column + gap]), 1), 1);
+                    let mut value = Linear::var(self.at[first][column]).plus(&Linear::var(self.at[second][column + gap]), 1);
+                    for between in column + 1..column + gap {
+                        for &other in &self.problem.strip(problem.fets[first].kind) {
+                            value.add(&Linear::var(self.at[other][between]), -1);
+                        }
+                    }
+                    self.model.at_most(value, 1);
                 }
             }
         }
@@ -514,6 +521,14 @@ pub fn exclude(rows: &mut Rows, placement: &Placement) {
     }
     let count = 2 * placement.slot.len() as i64;
     rows.model.at_most(value, count - 1);
+}
+
+/// Holds the model to one placement.
+pub fn pin(rows: &mut Rows, placement: &Placement) {
+    for device in 0..placement.slot.len() {
+        rows.model.equal(Linear::var(rows.at[device][placement.slot[device]]), 1);
+        rows.model.equal(Linear::var(rows.flip[device]), placement.flip[device] as i64);
+    }
 }
 
 /// Keeps the span at or under a value.

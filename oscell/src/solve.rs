@@ -13,6 +13,7 @@ use crate::route::{self, Outcome, Replay};
 use crate::rules::{self, Rules};
 use crate::session::Session;
 use crate::template::{self, Template};
+use crate::trail;
 use crate::z3::Answer;
 
 pub struct Setup {
@@ -934,11 +935,24 @@ pub fn placeable(setup: &Setup, sites: i64, limit: u64) -> Result<(Answer, u64),
     session.check(limit)
 }
 
+pub struct Alone {
+    pub answer: Answer,
+    /// On the search's count, the trail's nodes included.
+    pub count: u64,
+    /// Nodes of the trail search, and whether its placement is the answer.
+    pub nodes: u64,
+    pub by_trail: bool,
+}
+
 /// Placement alone at this width with one back end, in its own unit: a placement, none, or
-/// undecided. The SMT form is the proof's query; the ILP form is the search's without its span.
-pub fn place_alone(setup: &Setup, sites: i64, backend: Backend, limit: u64) -> Result<(Answer, u64), String> {
+/// undecided. The SMT form is the proof's query; the ILP form is the search's without its span,
+/// tried first on the placement by trails and then free, on the one count.
+pub fn place_alone(setup: &Setup, sites: i64, backend: Backend, limit: u64) -> Result<Alone, String> {
     match backend {
-        Backend::Smt => placeable(setup, sites, limit),
+        Backend::Smt => {
+            let (answer, count) = placeable(setup, sites, limit)?;
+            Ok(Alone { answer, count, nodes: 0, by_trail: false })
+        }
         Backend::Ilp => {
             let folder = build_dir(&setup.root, &setup.cell);
             std::fs::create_dir_all(&folder).map_err(|error| error.to_string())?;
@@ -947,13 +961,31 @@ pub fn place_alone(setup: &Setup, sites: i64, backend: Backend, limit: u64) -> R
             let mut free = setup.problem.clone();
             free.stages.clear();
             let rows = place_ilp::alone(&free, &frame, setup.template.site_width);
-            let answer = crate::ilp::solve(&rows.model, &folder.join(format!("place_alone_{sites}.mps")), limit)?;
+            // a share of the count for a first placement by trails, which the model confirms
+            let found = trail::first_placement(&free, &frame, limit / trail::SHARE * trail::NODES_PER_COUNT);
+            let spent = found.nodes.div_ceil(trail::NODES_PER_COUNT);
+            if let Some(placement) = &found.placement {
+                let mut pinned = place_ilp::alone(&free, &frame, setup.template.site_width);
+                place_ilp::pin(&mut pinned, placement);
+                let path = folder.join(format!("place_trail_{sites}.mps"));
+                let answer = crate::ilp::solve(&pinned.model, &path, limit.saturating_sub(spent))?;
+                match answer.status {
+                    crate::ilp::Status::Optimal | crate::ilp::Status::Feasible => {
+                        return Ok(Alone { answer: Answer::Sat, count: spent + answer.count, nodes: found.nodes, by_trail: true })
+                    }
+                    crate::ilp::Status::Infeasible => {
+                        return Err(format!("the placement model refuses the first placement by trails at {sites} sites ({})", path.display()))
+                    }
+                    crate::ilp::Status::Unknown(_) => {}
+                }
+            }
+            let answer = crate::ilp::solve(&rows.model, &folder.join(format!("place_alone_{sites}.mps")), limit.saturating_sub(spent))?;
             let verdict = match answer.status {
                 crate::ilp::Status::Optimal | crate::ilp::Status::Feasible => Answer::Sat,
                 crate::ilp::Status::Infeasible => Answer::Unsat,
                 crate::ilp::Status::Unknown(reason) => Answer::Unknown(reason),
             };
-            Ok((verdict, answer.count))
+            Ok(Alone { answer: verdict, count: spent + answer.count, nodes: found.nodes, by_trail: false })
         }
     }
 }

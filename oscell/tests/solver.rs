@@ -5,6 +5,7 @@ use oscell::frame::{Element, Frame, Layer};
 use oscell::geom::union_area;
 use oscell::layout;
 use oscell::solve::{self, Backend, Limits, Options, Proof};
+use oscell::{ilp, place_ilp, trail};
 use oscell::z3::Answer;
 
 fn project() -> PathBuf {
@@ -483,7 +484,7 @@ fn a_staged_search_proves_nothing_about_a_width() {
         // placement alone ignores the stages, as the proof does
         let setup = solve::load(&root, "inv", "ihp-sg13g2").unwrap();
         let limit = if backend == "ilp" { 1_000 } else { 1_000_000 };
-        assert_eq!(solve::place_alone(&setup, 3, Backend::parse(backend).unwrap(), limit).unwrap().0, Answer::Sat, "{backend}");
+        assert_eq!(solve::place_alone(&setup, 3, Backend::parse(backend).unwrap(), limit).unwrap().answer, Answer::Sat, "{backend}");
     }
 }
 
@@ -1018,7 +1019,7 @@ fn undecided_widths(case: &str) -> Vec<i64> {
     let setup = solve::load(&root, cell, "ihp-sg13g2").unwrap();
     let mut undecided = Vec::new();
     for sites in solve::lower_bound(&setup).. {
-        match solve::place_alone(&setup, sites, Backend::Ilp, 60_000).unwrap().0 {
+        match solve::place_alone(&setup, sites, Backend::Ilp, 60_000).unwrap().answer {
             Answer::Sat => break,
             Answer::Unsat => {}
             Answer::Unknown(_) => undecided.push(sites),
@@ -1039,9 +1040,90 @@ fn placement_alone_of_mfa28_is_decided_within_its_count() {
 }
 
 #[test]
-#[ignore = "listed miss scale:placement: placement alone is undecided at 26 and 27 sites of sdffr40 (design review X8, Y4)"]
 fn placement_alone_of_sdffr40_is_decided_within_its_count() {
     assert_eq!(undecided_widths("sdffr40.cdl"), Vec::<i64>::new());
+}
+
+/// The first placement by trails at a width, held in the placement model alone.
+fn trail_placement(root: &Path, cell: &str, sites: i64, nodes: u64) -> (trail::Found, Option<ilp::Status>) {
+    let setup = solve::load(root, cell, "ihp-sg13g2").unwrap();
+    let frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, sites, false).unwrap();
+    let found = trail::first_placement(&setup.problem, &frame, nodes);
+    let status = found.placement.as_ref().map(|placement| {
+        let mut rows = place_ilp::alone(&setup.problem, &frame, setup.template.site_width);
+        place_ilp::pin(&mut rows, placement);
+        ilp::solve(&rows.model, &root.join(format!("pinned_{sites}.mps")), 10_000).unwrap().status
+    });
+    (found, status)
+}
+
+#[test]
+fn first_placements_by_trails_are_accepted_by_the_placement_model() {
+    // maj3i at 6 narrows a gap, tgate at 5 breaks both strips in one column, muxcore at 7 and
+    // sdffr40 split columns whose gates jog out
+    for (case, sites) in [("maj3i.cdl", 6), ("tgate.cdl", 5), ("muxcore.cdl", 7), ("aoi221.cdl", 8), ("sdffr40.cdl", 26), ("sdffr40.cdl", 27)] {
+        let cell = case.trim_end_matches(".cdl");
+        let root = scratch(&format!("trail-{cell}-{sites}"), case);
+        let (found, status) = trail_placement(&root, cell, sites, 1_000_000);
+        assert!(found.placement.is_some(), "no placement of {cell} at {sites} sites in {} nodes", found.nodes);
+        assert!(matches!(status, Some(ilp::Status::Optimal | ilp::Status::Feasible)), "{cell} at {sites} sites: {status:?}");
+    }
+}
+
+#[test]
+fn the_trail_search_stops_at_its_node_count() {
+    let root = scratch("trail-count", "sdffr40.cdl");
+    let (found, _) = trail_placement(&root, "sdffr40", 26, 1_000_000);
+    assert!(found.placement.is_some());
+    let nodes = found.nodes;
+    let (exact, _) = trail_placement(&root, "sdffr40", 26, nodes);
+    assert!(exact.placement.is_some() && exact.nodes == nodes, "{} nodes", exact.nodes);
+    let (short, _) = trail_placement(&root, "sdffr40", 26, nodes - 1);
+    assert!(short.placement.is_none() && short.nodes <= nodes - 1, "{} nodes", short.nodes);
+}
+
+#[test]
+fn placement_alone_with_less_than_a_trail_is_undecided() {
+    // a count of 3 leaves the trail search no node, and CP-SAT 3 thousandths of a unit
+    let root = scratch("trail-short", "sdffr40.cdl");
+    let setup = solve::load(&root, "sdffr40", "ihp-sg13g2").unwrap();
+    let short = solve::place_alone(&setup, 26, Backend::Ilp, 3).unwrap();
+    assert!(matches!(short.answer, Answer::Unknown(_)), "{:?} at count {}", short.answer, short.count);
+    // the nodes of a trail are booked on the count, at their rate
+    let alone = solve::place_alone(&setup, 26, Backend::Ilp, 60_000).unwrap();
+    assert!(alone.answer == Answer::Sat && alone.by_trail);
+    assert!(alone.count >= alone.nodes.div_ceil(trail::NODES_PER_COUNT) && alone.nodes > 0, "count {}, {} nodes", alone.count, alone.nodes);
+}
+
+#[test]
+fn a_break_wider_than_a_column_still_lets_a_stack_abut() {
+    // stack3 in a frame whose break takes two columns: three devices in a row abut, and two with
+    // one empty column between them are refused
+    use oscell::place::Placement;
+    let root = scratch("wide-break", "stack3.cdl");
+    let setup = solve::load(&root, "stack3", "ihp-sg13g2").unwrap();
+    let mut frame = Frame::new(&setup.rules, &setup.template, setup.problem.length, 8, false).unwrap();
+    frame.break_columns = 2;
+    frame.saving = 0;
+    let status = |slot: Vec<usize>, name: &str| {
+        let mut rows = place_ilp::alone(&setup.problem, &frame, setup.template.site_width);
+        place_ilp::pin(&mut rows, &Placement { slot, flip: vec![true; 6] });
+        ilp::solve(&rows.model, &root.join(format!("{name}.mps")), 10_000).unwrap().status
+    };
+    assert_eq!(status(vec![0, 1, 2, 0, 1, 2], "abutting"), ilp::Status::Optimal);
+    assert_eq!(status(vec![0, 2, 3, 0, 2, 3], "narrow_break"), ilp::Status::Infeasible);
+    // the SMT form, as the width proof asks it
+    let answer = |slot: [i64; 6], name: &str| {
+        let written = oscell::place::write(&setup.problem, &frame, setup.template.site_width, true, false, false, true);
+        let mut session = oscell::session::Session::start(&root.join(format!("{name}.smt2"))).unwrap();
+        session.send(&written.text).unwrap();
+        for (device, column) in slot.iter().enumerate() {
+            session.send(&format!("(assert (= s{device} {column}))\n(assert f{device})")).unwrap();
+        }
+        session.check(10_000_000).unwrap().0
+    };
+    assert_eq!(answer([0, 1, 2, 0, 1, 2], "abutting"), Answer::Sat);
+    assert_eq!(answer([0, 2, 3, 0, 2, 3], "narrow_break"), Answer::Unsat);
 }
 
 #[test]
@@ -1097,7 +1179,7 @@ fn both_strips_together_bound_the_width() {
     std::fs::write(&path, &text).unwrap();
     let crossed = solve::load(&root, "maj3i", "ihp-sg13g2").unwrap();
     assert_eq!(solve::lower_bound(&crossed), 6);
-    assert_eq!(solve::place_alone(&crossed, 5, Backend::Ilp, 10_000).unwrap().0, Answer::Unsat);
+    assert_eq!(solve::place_alone(&crossed, 5, Backend::Ilp, 10_000).unwrap().answer, Answer::Unsat);
     // the split column that lets one gap serve both holds an NMOS gate, which needs a pad
     // beside the gate row or a free side for its jog: 0.56 um leaves room for the pad, while
     // 0.565 um and the case's own 0.64 um do not, and no side is free at 6 sites
@@ -1107,7 +1189,7 @@ fn both_strips_together_bound_the_width() {
         assert_eq!(solve::lower_bound(&sized), 6, "{nmos}");
         for backend in [Backend::Ilp, Backend::Smt] {
             let limit = if backend == Backend::Ilp { 10_000 } else { 40_000_000 };
-            assert_eq!(solve::place_alone(&sized, 6, backend, limit).unwrap().0, answer, "{nmos}, {}", backend.name());
+            assert_eq!(solve::place_alone(&sized, 6, backend, limit).unwrap().answer, answer, "{nmos}, {}", backend.name());
         }
     }
 }
@@ -1254,7 +1336,7 @@ fn aoi221_is_proved_at_seven_sites() {
     let setup = solve::load(&root, "aoi221", "ihp-sg13g2").unwrap();
     assert_eq!(solve::lower_bound(&setup), 7);
     assert_eq!(solve::placeable(&setup, 7, 4_000_000).unwrap().0, Answer::Unsat);
-    assert_eq!(solve::place_alone(&setup, 7, Backend::Ilp, 10_000).unwrap().0, Answer::Unsat);
+    assert_eq!(solve::place_alone(&setup, 7, Backend::Ilp, 10_000).unwrap().answer, Answer::Unsat);
     assert_eq!(solve::placeable(&setup, 8, 4_000_000).unwrap().0, Answer::Sat);
 }
 

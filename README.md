@@ -180,8 +180,10 @@ the larger test netlists within the search's count of 300,000 CP-SAT units:
 Fewer placements are refused at once than in the study at 235753b (3 of the 9 that mfa28's
 search with ilp first drew, 4 of dffr30's 10), and most of the count goes to Metal2 routings that CP-SAT leaves undecided at its
 60,000 units and z3 after it. These are `scale:mfa28` and `scale:dffr30` in `signoff/pending`.
-Placement alone is decided at the bounds of mfa28 and dffr30, and undecided at 26 and 27 sites
-of sdffr40 (`scale:placement`).
+Placement alone (`oscell place`) first tries a placement by diffusion trails, laid column by
+column, which CP-SAT then confirms, and searches with CP-SAT where the trails find none within
+their share of the count (design review Y5). It decides the bounds of all three within 60 units:
+mfa28 at 17 and dffr30 at 21 by CP-SAT, sdffr40 at 26 by trails (`doc/studies/placement_alone.rst`).
 `make template` measures the kit again.
 
 ## Tools
