@@ -1015,10 +1015,13 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        count at 100 nodes a thousandth of a unit, and CP-SAT then confirms the placement with
        every column and flip fixed; where the model refuses it, placement alone fails, because
        the two disagree. With no placement in its nodes, CP-SAT searches as before with the
-       count left. sdffr40 has a placement by trails at 26 sites in 130 nodes, and mfa28,
-       dffr30 and osc_pg_1 at every width above their bounds in at most 47; at the bounds of
-       mfa28 (17) and dffr30 (21) the trails find none within their share, and CP-SAT finds a
-       placement as before. The runs and the rate are in ``doc/studies/placement_alone.rst``.
+       count left. In the runs of ``doc/studies/placement_alone.rst`` at ffb398b, sdffr40 has
+       a placement by trails at 26 sites in 28 nodes and at 27 in 52. osc_pg_1, fan18, maj3i,
+       tgate, inv and inv2 have one by trails at their bounds, and muxcore and aoi221 none at
+       theirs, which CP-SAT proves. At the bounds of dffr30 (21) and mfa28 (17) the trails lay
+       their whole share, and CP-SAT then finds a placement in 0.65 and 2.46 units. Every
+       placement above a bound there came by trails, in at most 52 nodes but for maj3i at 7
+       sites (2,692).
        The search's placement draws and the width proof do not use the trails.
      - ``placement_alone_of_sdffr40_is_decided_within_its_count``,
        ``first_placements_by_trails_are_accepted_by_the_placement_model`` (maj3i at 6, tgate
