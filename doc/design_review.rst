@@ -877,14 +877,18 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        the same way, at a count of 0. A pad beside the gate row would separate them, but the
        frame offers none there for these devices.
      - breaks
-     - Not mended. A probe that kept the frame from narrowing such a pair unless one of the two
-       columns has a device narrow enough for a pad beside the gate row, and that put the same
-       rule in both placement models, still narrowed both gaps of this placement: column 5's
-       PMOS is narrow enough, but the neighbouring diffusion keeps that pad from being offered.
-       The rule must follow the pads that the route model offers, and its soundness for split
-       columns, which reach contacts through jog tracks, needs its own argument.
-     - ``two_gates_between_narrow_gaps_keep_a_pad_each`` in ``oscell/tests/solver.rs``,
-       ignored in ``cargo test`` and listed as ``frame:narrow_pads`` in ``signoff/pending``.
+     - Mended by the refusal of Y7. ``solve::frame_of`` builds the frame that every search,
+       replay and view uses: the gaps narrowed left to right as before, and if that routing
+       model is refused while it is built, the same frame with one narrow gap fewer, dropped
+       from the right, that still holds the placement and is not refused. A routable placement
+       is never refused, so every committed layout keeps its frame. On this placement the mend
+       keeps gap 4 and widens gap 6, and the model is then not refused. The frames tried are
+       not booked on the search's count; each is one model build (0.5 s for mfa28 at 19
+       sites). An earlier probe that kept such a pair out of the frame by a placement rule,
+       in both placement models, still narrowed both gaps here (column 5's PMOS is narrow
+       enough for a pad beside the gate row, but the neighbouring diffusion keeps that pad
+       from being offered), so the rule was not put in the placement models.
+     - ``two_gates_between_narrow_gaps_keep_a_pad_each`` in ``oscell/tests/solver.rs``.
    * - Y1
      - Review at 61be409. ``tests/cases/muxcore.cdl``, the inverting core of a two-input mux
        with its select inverter, whose pull-up pairs the select with the other data input than
@@ -1040,3 +1044,28 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        between.
      - ``a_break_wider_than_a_column_still_lets_a_stack_abut`` in ``oscell/tests/solver.rs``
        (stack3 in a frame whose break takes two columns, in both forms).
+   * - Y7
+     - Issue "Placements that the route model accepts": a placement whose routing model no
+       routing meets was found only by CP-SAT's presolve or by z3, after the whole model text
+       and MPS file were written: 306,000 rows for mfa28's 19-site placement of X11, refused
+       at a count of 0. The search booked nothing for it, so refusals did not draw on the count.
+     - costs
+     - ``oscell/src/refusal.rs`` reads the model as it is built, before any file is written:
+       unit propagation over its clauses and at-most-one rules (a terminal group with one
+       element left forces it, a forced element excludes the others of its rules), and then a
+       walk over the elements still open to each net from its first terminal group. A broken
+       rule or a group that the walk does not reach refuses the placement (``Outcome::Refused``,
+       named by the elements of the broken rule). Both are implied by every routing, so a
+       refusal is never wrong; the loose-wire rules are not read. On X11's placement the model
+       took 0.54 s to build and the refusal 0.04 s more (190,109 constraints, one core, in the
+       test below at this commit), and it names ``pad 4 1 0`` and ``pad 5 -1 0``. The search
+       books each refusal at 200 thousandths of a CP-SAT unit (``REFUSAL_COUNT``), 0.3 to 0.4 s
+       of CP-SAT on placement models and 1.3 s on routing models at the rates of
+       ``doc/studies/placement_alone.rst`` and ``doc/studies/backends.rst``; where less is left,
+       the placement stays undecided. ``search.json`` counts the refusals. Refusals are not yet
+       learned as cuts, and placements are still drawn up to 30 and 6 a width
+       (``unbuilt:search:refusals``).
+     - ``a_gate_whose_only_pad_meets_another_is_refused_while_the_model_is_built`` (no MPS file
+       written), ``committed_and_test_layouts_are_not_refused`` (osc_pg_1 at 11 and 13 sites,
+       aoi221, maj3i, muxcore at 8 and 9) and ``a_split_gate_with_no_way_out_is_refused`` in
+       ``oscell/tests/solver.rs``.

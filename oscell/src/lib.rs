@@ -15,6 +15,7 @@ pub mod place;
 pub mod place_ilp;
 pub mod problem;
 pub mod raw;
+pub mod refusal;
 pub mod route;
 pub mod rules;
 pub mod session;

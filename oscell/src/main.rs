@@ -113,7 +113,7 @@ fn parse(words: Vec<String>) -> Result<Request, String> {
 fn write(root: &Path, cell: &str, kit: &str) -> Result<(), String> {
     let setup = solve::load(root, cell, kit)?;
     let solution = solve::read_solution_file(root, cell)?;
-    let frame = place::frame_of(&setup.rules, &setup.template, &setup.problem, solution.sites, solution.metal2, &solution.placement)?;
+    let frame = solve::frame_of(&setup, solution.sites, solution.metal2, &solution.placement)?;
     let shapes = layout::build(&setup.problem, &setup.rules, &setup.template, &frame, &solution)?;
     views::write_gds(&shapes, &root.join(format!("build/gds/{cell}.gds")))?;
     views::write_lef(&shapes, &setup.problem, &setup.template.site, &root.join(format!("build/lef/{cell}.lef")), &format!("oscell write {cell}"))?;
@@ -187,6 +187,7 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
                     if routing.optimal { ", optimal" } else { "" }
                 ),
                 oscell::route::Outcome::Unroutable => println!("{cell}: {}: unroutable, count {count} ({unit})", arguments.backend.name()),
+                oscell::route::Outcome::Refused(reason) => println!("{cell}: refused while its model was built: {reason}"),
                 oscell::route::Outcome::Undecided(reason) => println!("{cell}: {}: undecided ({reason}), count {count} ({unit})", arguments.backend.name()),
             }
             Ok(ExitCode::SUCCESS)

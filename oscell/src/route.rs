@@ -7,6 +7,7 @@ use crate::geom::{union_area, Rect};
 use crate::ilp::{self, Linear};
 use crate::netlist::Kind;
 use crate::place::{self, Placement, Region};
+use crate::refusal;
 use crate::problem::Problem;
 use crate::rules::Rules;
 use crate::session::Session;
@@ -29,6 +30,8 @@ pub enum Outcome {
     Routed(Routing),
     /// The solver proved that no routing exists.
     Unroutable,
+    /// No routing, found while the model was built, before any solver ran (`refusal::find`).
+    Refused(String),
     Undecided(String),
 }
 
@@ -834,6 +837,9 @@ pub fn replay(
 /// Routes one placement with z3: connects, adding cuts while it answers, then shortens within the limits.
 pub fn route(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placement, transcript: &Path, limits: Limits) -> Result<(Outcome, u64), String> {
     let model = model(problem, frame, rules, placement)?;
+    if let Some(reason) = refusal::find(&model, problem, frame) {
+        return Ok((Outcome::Refused(reason), 0));
+    }
     let mut session = Session::start(transcript)?;
     session.send(&model.text)?;
     let names: Vec<String> = (0..frame.items.len())
@@ -1009,6 +1015,9 @@ fn lengths(model: &Model, nets: &[usize]) -> (i64, i64) {
 /// terminal, is cut where an answer has one, and the model is run again.
 pub fn route_ilp(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placement, path: &Path, limit: u64, rounds: usize) -> Result<(Outcome, u64), String> {
     let model = model(problem, frame, rules, placement)?;
+    if let Some(reason) = refusal::find(&model, problem, frame) {
+        return Ok((Outcome::Refused(reason), 0));
+    }
     let mut extra: Vec<Constraint> = Vec::new();
     let mut spent = 0u64;
     for round in 0..rounds {

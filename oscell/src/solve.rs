@@ -423,6 +423,9 @@ pub struct Options {
 struct Spent {
     ilp: u64,
     smt: u64,
+    /// Placements refused while their routing model was built, and their count (CP-SAT unit).
+    refusals: usize,
+    refused: u64,
     /// Wall time of each back end's queries, to check the rate.
     ilp_seconds: f64,
     smt_seconds: f64,
@@ -442,10 +445,15 @@ impl Spent {
         }
     }
 
+    fn refuse(&mut self) {
+        self.refusals += 1;
+        self.refused += REFUSAL_COUNT;
+    }
+
     fn total(&self, first: Backend) -> u64 {
         match first {
-            Backend::Ilp => self.ilp + self.smt.div_ceil(Z3_PER_UNIT),
-            Backend::Smt => self.smt + self.ilp.saturating_mul(Z3_PER_UNIT),
+            Backend::Ilp => self.ilp + self.refused + self.smt.div_ceil(Z3_PER_UNIT),
+            Backend::Smt => self.smt + (self.ilp + self.refused).saturating_mul(Z3_PER_UNIT),
         }
     }
 }
@@ -480,6 +488,10 @@ struct Routed {
     text: String,
 }
 
+/// A placement refused while its routing model is built is booked at this count, in
+/// thousandths of a CP-SAT unit (doc/studies/backends.rst).
+pub const REFUSAL_COUNT: u64 = 200;
+
 pub struct Found {
     pub solution: Solution,
     pub placements: usize,
@@ -494,6 +506,9 @@ pub struct SearchReport {
     pub count: u64,
     pub ilp_count: u64,
     pub smt_count: u64,
+    /// Placements refused while their model was built, and their count in CP-SAT's unit.
+    pub refusals: usize,
+    pub refused_count: u64,
     pub ilp_seconds: f64,
     pub smt_seconds: f64,
     pub log: Vec<String>,
@@ -585,7 +600,7 @@ impl<'a> Searcher<'a> {
 
     fn route_with(&self, backend: Backend, sites: i64, metal2: bool, placement: &Placement, name: &str, limit: u64) -> Result<(Outcome, u64), String> {
         let setup = self.setup;
-        let frame = place::frame_of(&setup.rules, &setup.template, &setup.problem, sites, metal2, placement)?;
+        let frame = frame_of(setup, sites, metal2, placement)?;
         let file = format!("{}_{}", name.replace([' ', '(', ')', ','], "_"), backend.name());
         match backend {
             Backend::Smt => {
@@ -611,12 +626,25 @@ impl<'a> Searcher<'a> {
             }
             let started = Instant::now();
             let (outcome, count) = self.route_with(backend, sites, metal2, placement, name, limit)?;
+            if let Outcome::Refused(reason) = &outcome {
+                // a refusal is booked whole, so a search with less left stops undecided
+                if native(first, Backend::Ilp, room) < REFUSAL_COUNT {
+                    routed.text = "undecided (the count left is less than a refusal)".into();
+                    routed.cut = true;
+                    break;
+                }
+                routed.text = format!("refused while its model was built: {reason}");
+                routed.backend = backend;
+                routed.outcome = outcome;
+                break;
+            }
             room = room.saturating_sub(in_first(first, backend, count));
             routed.counts.push((backend, count, started.elapsed().as_secs_f64()));
             routed.backend = backend;
             let text = match &outcome {
                 Outcome::Routed(routing) => format!("routed, cost {}{}", routing.cost, if routing.optimal { " (optimal)" } else { "" }),
                 Outcome::Unroutable => "no routing".into(),
+                Outcome::Refused(_) => unreachable!(),
                 Outcome::Undecided(reason) => format!("undecided ({reason})"),
             };
             if !routed.text.is_empty() {
@@ -754,6 +782,9 @@ impl<'a> Searcher<'a> {
         for &(backend, count, seconds) in &routed.counts {
             self.spent.add(backend, count, seconds);
         }
+        if matches!(routed.outcome, Outcome::Refused(_)) {
+            self.spent.refuse();
+        }
         pass.tried += 1;
         self.note(format!(
             "{sites} sites, {}, placement {} {:?} {:?}: {}{}; {}",
@@ -767,7 +798,7 @@ impl<'a> Searcher<'a> {
         ));
         match routed.outcome {
             Outcome::Routed(routing) => {
-                let frame = place::frame_of(&self.setup.rules, &self.setup.template, &self.setup.problem, sites, pass.metal2, &placement)?;
+                let frame = frame_of(self.setup, sites, pass.metal2, &placement)?;
                 let solution = Solution {
                     cell: self.setup.cell.clone(),
                     sites,
@@ -782,7 +813,7 @@ impl<'a> Searcher<'a> {
                 };
                 Ok(Some(Found { solution, placements: pass.tried, backend: routed.backend }))
             }
-            Outcome::Unroutable => Ok(None),
+            Outcome::Unroutable | Outcome::Refused(_) => Ok(None),
             Outcome::Undecided(_) => {
                 pass.undecided = true;
                 Ok(None)
@@ -907,8 +938,8 @@ pub fn search(setup: &Setup, options: &Options) -> Result<SearchReport, String> 
 
     let widths: Vec<WidthOutcome> = states.into_iter().map(|state| state.outcome).collect();
     match &found {
-        Some(found) => searcher.note(format!("routed at {} sites by {}; {}", found.solution.sites, found.backend.name(), searcher.tally())),
-        None => searcher.note(format!("no layout; {}", searcher.tally())),
+        Some(found) => searcher.note(format!("routed at {} sites by {}; {} refused while built; {}", found.solution.sites, found.backend.name(), searcher.spent.refusals, searcher.tally())),
+        None => searcher.note(format!("no layout; {} refused while built; {}", searcher.spent.refusals, searcher.tally())),
     }
     Ok(SearchReport {
         found,
@@ -917,11 +948,40 @@ pub fn search(setup: &Setup, options: &Options) -> Result<SearchReport, String> 
         count: searcher.used(),
         ilp_count: searcher.spent.ilp,
         smt_count: searcher.spent.smt,
+        refusals: searcher.spent.refusals,
+        refused_count: searcher.spent.refused,
         ilp_seconds: searcher.spent.ilp_seconds,
         smt_seconds: searcher.spent.smt_seconds,
         log: searcher.log,
         seconds: started.elapsed().as_secs_f64(),
     })
+}
+
+/// The frame of one placement, as every search, replay and view builds it: its uncontacted
+/// gaps narrowed left to right (`place::frame_of`), unless that routing model is refused while
+/// it is built and one narrow gap fewer, dropped from the right, gives a frame that still holds
+/// the placement and a model that is not refused (design review X11). A placement that routes
+/// in the first frame keeps it, since a refusal is never wrong.
+pub fn frame_of(setup: &Setup, sites: i64, metal2: bool, placement: &Placement) -> Result<Frame, String> {
+    let (rules, template, problem) = (&setup.rules, &setup.template, &setup.problem);
+    let frame = place::frame_of(rules, template, problem, sites, metal2, placement)?;
+    if frame.narrow.is_empty() || !refused(setup, &frame, placement)? {
+        return Ok(frame);
+    }
+    let used = placement.slot.iter().max().map_or(0, |&column| column + 1);
+    for skip in (0..frame.narrow.len()).rev() {
+        let fewer: Vec<usize> = frame.narrow.iter().enumerate().filter(|&(index, _)| index != skip).map(|(_, &gap)| gap).collect();
+        let Ok(other) = Frame::with_gaps(rules, template, problem.length, sites, metal2, &fewer) else { continue };
+        if other.columns >= used && !refused(setup, &other, placement)? {
+            return Ok(other);
+        }
+    }
+    Ok(frame)
+}
+
+fn refused(setup: &Setup, frame: &Frame, placement: &Placement) -> Result<bool, String> {
+    let model = route::model(&setup.problem, frame, &setup.rules, placement)?;
+    Ok(crate::refusal::find(&model, &setup.problem, frame).is_some())
 }
 
 /// Placement alone at this width in a fresh z3 process, mirror images excluded.
@@ -1024,7 +1084,7 @@ pub fn replay(setup: &Setup, record: &Record, limit: u64, proof_limit: u64) -> R
     if placement.slot.len() != setup.problem.fets.len() || placement.flip.len() != setup.problem.fets.len() {
         return Err(stale(&format!("it places {} devices and the netlist has {}", placement.slot.len(), setup.problem.fets.len())));
     }
-    let frame = place::frame_of(&setup.rules, &setup.template, &setup.problem, sites, record.metal2, placement).map_err(|reason| stale(&reason))?;
+    let frame = frame_of(setup, sites, record.metal2, placement).map_err(|reason| stale(&reason))?;
     let routing = recorded_routing(&setup.problem, &frame, record).map_err(|reason| stale(&reason))?;
     let (outcome, count) = route::replay(&setup.problem, &frame, &setup.rules, placement, &routing, &folder.join("replay.smt2"), limit)?;
     let routing = match outcome {
@@ -1143,6 +1203,9 @@ pub fn resolve(setup: &Setup, options: &Options) -> Result<(SearchReport, Option
         "count_unit": options.backend.unit(),
         "ilp_count": report.ilp_count,
         "smt_count": report.smt_count,
+        "refusals": report.refusals,
+        "refused_count": report.refused_count,
+        "refusal_count": REFUSAL_COUNT,
         "ilp_seconds": report.ilp_seconds,
         "smt_seconds": report.smt_seconds,
         "z3_per_unit": Z3_PER_UNIT,
@@ -1156,7 +1219,7 @@ pub fn resolve(setup: &Setup, options: &Options) -> Result<(SearchReport, Option
         return Ok((report, None));
     };
     let solution = &found.solution;
-    let frame = place::frame_of(&setup.rules, &setup.template, &setup.problem, solution.sites, solution.metal2, &solution.placement)?;
+    let frame = frame_of(setup, solution.sites, solution.metal2, &solution.placement)?;
     let mut record = Record {
         width_sites: solution.sites,
         metal2: solution.metal2,
@@ -1201,7 +1264,7 @@ pub fn route_recorded(setup: &Setup, backend: Backend, limit: u64) -> Result<(Ou
     let record = read_record(&setup.root, cell)?.ok_or_else(|| format!("cells/{cell}/solve.txt is missing"))?;
     let folder = build_dir(&setup.root, cell);
     std::fs::create_dir_all(&folder).map_err(|error| error.to_string())?;
-    let frame = place::frame_of(&setup.rules, &setup.template, &setup.problem, record.width_sites, record.metal2, &record.placement)?;
+    let frame = frame_of(setup, record.width_sites, record.metal2, &record.placement)?;
     let (problem, rules, placement) = (&setup.problem, &setup.rules, &record.placement);
     match backend {
         Backend::Smt => {

@@ -1251,7 +1251,8 @@ fn a_split_gate_with_no_way_out_is_refused() {
     // the first Metal1 placement of muxcore at 7 sites in its search at 61be409: S and SB cross
     // in split columns 2 and 3, their gates too wide for a pad beside the gate row (NMOS 0.74
     // um over 0.56, PMOS 1.00 um over 0.98), and each jog track is blocked on both sides by a
-    // gate of another net; CP-SAT refused the routing in presolve, at a count of 0
+    // gate of another net; CP-SAT refused the routing in presolve, at a count of 0, and the
+    // model is now refused while it is built
     let (root, setup) = muxcore("stuck-gates");
     let placement = oscell::place::Placement { slot: vec![0, 0, 3, 4, 2, 1, 2, 1, 3, 4], flip: vec![true, true, true, true, false, false, false, false, true, true] };
     let frame = oscell::place::frame_of(&setup.rules, &setup.template, &setup.problem, 7, false, &placement).unwrap();
@@ -1261,7 +1262,7 @@ fn a_split_gate_with_no_way_out_is_refused() {
     let rises: Vec<String> = model.groups.values().flatten().filter(|group| group.len() == 1).map(|group| frame.items[group[0]].element.to_string()).filter(|name| name.starts_with("rise")).collect();
     assert_eq!(rises, ["rise 2 pmos", "rise 3 nmos", "rise 2 nmos", "rise 3 pmos"]);
     let (outcome, _) = oscell::route::route_ilp(&setup.problem, &frame, &setup.rules, &placement, &root.join("stuck.mps"), 10_000, 4).unwrap();
-    assert!(matches!(outcome, oscell::route::Outcome::Unroutable), "{outcome:?}");
+    assert!(matches!(&outcome, oscell::route::Outcome::Refused(reason) if reason.contains("rise 2 pmos")), "{outcome:?}");
     assert_eq!(fixed_answers(&setup, 7, &placement, "stuck-fixed"), (Answer::Unsat, oscell::ilp::Status::Infeasible));
 }
 
@@ -1446,8 +1447,80 @@ fn a_transmission_gate_routes_in_a_split_column() {
     }
 }
 
+/// The 19-site placement of mfa28 that make compare at 235753b offered (design review X11).
+fn mfa28_narrow_pads() -> oscell::place::Placement {
+    oscell::place::Placement {
+        slot: vec![3, 4, 15, 12, 13, 3, 4, 15, 12, 13, 8, 10, 9, 11, 7, 6, 5, 8, 10, 9, 11, 7, 6, 5, 1, 1, 0, 0],
+        flip: vec![true, true, false, false, true, true, true, false, false, true, true, false, true, true, false, false, false, true, false, true, true, false, false, false, false, false, true, true],
+    }
+}
+
 #[test]
-#[ignore = "listed miss frame:narrow_pads: two gates between narrow gaps push their only pads into each other (design review X11)"]
+fn a_gate_whose_only_pad_meets_another_is_refused_while_the_model_is_built() {
+    // narrow gaps at 4 and 6 leave gates B and A one pad each, and the two overlap; CP-SAT
+    // refused this model in presolve, after writing 306,000 rows
+    let root = scratch("refused-pads", "mfa28.cdl");
+    let setup = solve::load(&root, "mfa28", "ihp-sg13g2").unwrap();
+    let placement = mfa28_narrow_pads();
+    let frame = Frame::with_gaps(&setup.rules, &setup.template, setup.problem.length, 19, true, &[4, 6]).unwrap();
+    let started = std::time::Instant::now();
+    let model = oscell::route::model(&setup.problem, &frame, &setup.rules, &placement).unwrap();
+    let reason = oscell::refusal::find(&model, &setup.problem, &frame).expect("the model is refused");
+    let seconds = started.elapsed().as_secs_f64();
+    assert!(reason.contains("pad 4 1 0") && reason.contains("pad 5 -1 0"), "{reason}");
+    assert!(seconds < 1.0, "{seconds} s");
+    // the search books it and writes no file
+    let path = root.join("refused.mps");
+    let (outcome, count) = oscell::route::route_ilp(&setup.problem, &frame, &setup.rules, &placement, &path, 60_000, 20).unwrap();
+    assert!(matches!(outcome, oscell::route::Outcome::Refused(_)) && count == 0, "{outcome:?}");
+    assert!(!path.exists());
+}
+
+#[test]
+fn refusals_are_booked_on_the_count() {
+    // muxcore's placements at 7 sites are refused while their model is built
+    let root = scratch("refusal-count", "muxcore.cdl");
+    let output = oscell(&root, &["resolve", "muxcore", "--limit", "3000"]);
+    assert!(output.status.success() && text(&output).contains("refused while its model was built"), "{}", text(&output));
+    let search = search_json(&root, "muxcore");
+    let value = |key: &str| search[key].as_u64().unwrap_or_else(|| panic!("search.json has no {key}"));
+    assert!(value("refusals") >= 1);
+    assert_eq!(value("refusal_count"), solve::REFUSAL_COUNT);
+    assert_eq!(value("refused_count"), value("refusals") * solve::REFUSAL_COUNT);
+    assert_eq!(value("count"), value("ilp_count") + value("smt_count").div_ceil(solve::Z3_PER_UNIT) + value("refused_count"));
+    // with less left than one refusal after the first placement, it stays undecided
+    let short = scratch("refusal-short", "muxcore.cdl");
+    let output = oscell(&short, &["resolve", "muxcore", "--limit", "150"]);
+    assert!(text(&output).contains("the count left is less than a refusal") && text(&output).contains("no routed layout"), "{}", text(&output));
+    let search = search_json(&short, "muxcore");
+    assert_eq!((search["status"].as_str(), search["refusals"].as_u64()), (Some("none"), Some(0)));
+}
+
+#[test]
+fn committed_and_test_layouts_are_not_refused() {
+    // every recorded placement routes, so a refusal of one is unsound
+    let cases = [
+        ("cells/osc_pg_1/osc_pg_1.cdl", "cells/osc_pg_1/solve.txt", "osc_pg_1"),
+        ("cells/osc_pg_1/osc_pg_1.cdl", "tests/cases/osc_pg_1_13.toml", "osc_pg_1"),
+        ("tests/cases/aoi221.cdl", "tests/cases/aoi221_kit.toml", "aoi221"),
+        ("tests/cases/maj3i.cdl", "tests/cases/maj3i_6.toml", "maj3i"),
+        ("tests/cases/muxcore.cdl", "tests/cases/muxcore_8.toml", "muxcore"),
+        ("tests/cases/muxcore.cdl", "tests/cases/muxcore_9.toml", "muxcore"),
+    ];
+    for (netlist, record, cell) in cases {
+        let root = scratch(&format!("not-refused-{}", record.replace('/', "_")), "inv.cdl");
+        std::fs::create_dir_all(root.join("cells").join(cell)).unwrap();
+        std::fs::copy(project().join(netlist), root.join(format!("cells/{cell}/{cell}.cdl"))).unwrap();
+        std::fs::copy(project().join(record), root.join(format!("cells/{cell}/solve.txt"))).unwrap();
+        let setup = solve::load(&root, cell, "ihp-sg13g2").unwrap();
+        let record = solve::read_record(&root, cell).unwrap().unwrap();
+        let frame = oscell::place::frame_of(&setup.rules, &setup.template, &setup.problem, record.width_sites, record.metal2, &record.placement).unwrap();
+        let model = oscell::route::model(&setup.problem, &frame, &setup.rules, &record.placement).unwrap();
+        assert_eq!(oscell::refusal::find(&model, &setup.problem, &frame), None, "{cell}, {}", record.width_sites);
+    }
+}
+
+#[test]
 fn two_gates_between_narrow_gaps_keep_a_pad_each() {
     // a 19-site placement of mfa28 that make compare at 235753b offered: narrow gaps at 4 and
     // 6 leave gates B (column 4) and A (column 5) one pad each, shifted towards each other on
@@ -1462,6 +1535,8 @@ fn two_gates_between_narrow_gaps_keep_a_pad_each() {
     let model = oscell::route::model(&setup.problem, &both, &setup.rules, &placement).unwrap();
     let single: Vec<String> = model.groups.values().flatten().filter(|group| group.len() == 1).map(|group| both.items[group[0]].element.to_string()).collect();
     assert_eq!(single, vec!["pad 5 -1 0", "pad 4 1 0"]);
-    let placed = oscell::place::frame_of(&setup.rules, &setup.template, &setup.problem, 19, true, &placement).unwrap();
+    let placed = solve::frame_of(&setup, 19, true, &placement).unwrap();
     assert_eq!(placed.narrow, vec![4]);
+    let model = oscell::route::model(&setup.problem, &placed, &setup.rules, &placement).unwrap();
+    assert_eq!(oscell::refusal::find(&model, &setup.problem, &placed), None);
 }
