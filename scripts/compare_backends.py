@@ -119,6 +119,18 @@ def read_search(path, name, backend):
         take(record, f"{backend}_seconds", ["number"], where)
     if take(record, "z3_per_unit", ["integer"], where) <= 0:
         raise CompareError(f"{where}: z3_per_unit is {record['z3_per_unit']}, expected a positive integer")
+
+    # refusals
+    refusal = {"refusals": "integer", "refused_count": "integer", "refusal_count": "integer",
+               "refusal_seconds": "number", "cuts": "integer"}
+    for key, kind in refusal.items():
+        if take(record, key, [kind], where) < 0:
+            raise CompareError(f"{where}: {key} is {record[key]}, expected no less than 0")
+    booked = record["refusals"] * record["refusal_count"]
+    if record["refused_count"] != booked:
+        raise CompareError(f"{where}: refused_count is {record['refused_count']}, expected refusals x refusal_count = "
+                           f"{record['refusals']} x {record['refusal_count']} = {booked}")
+
     routed_by = take(record, "routed_by", ["string"] if status == "routed" else ["null"], where)
     if status == "routed" and routed_by not in BACKENDS:
         raise CompareError(f"{where}: routed_by is {routed_by!r}, expected {' or '.join(BACKENDS)}")
@@ -306,16 +318,20 @@ def default_backend(results):
     return faster, totals, len(shared)
 
 
-def booked_rate(results):
-    """The z3 rlimit counts booked as one CP-SAT unit, which every search must share."""
-    rates = {}
+def common_value(results, key):
+    values = {}
     for name, searches in results.items():
         for backend, search in searches.items():
-            rates.setdefault(search["z3_per_unit"], []).append(f"{name} {backend}")
-    if len(rates) > 1:
-        listed = "; ".join(f"{rate} by {', '.join(names)}" for rate, names in sorted(rates.items()))
-        raise CompareError(f"the searches disagree on z3_per_unit: {listed}")
-    rate = next(iter(rates))
+            values.setdefault(search[key], []).append(f"{name} {backend}")
+    if len(values) > 1:
+        listed = "; ".join(f"{value} by {', '.join(names)}" for value, names in sorted(values.items()))
+        raise CompareError(f"the searches disagree on {key}: {listed}")
+    return next(iter(values))
+
+
+def booked_rate(results):
+    """The z3 rlimit counts booked as one CP-SAT unit, which every search must share."""
+    rate = common_value(results, "z3_per_unit")
     if rate != MEASURED_RATE:
         raise CompareError(f"the searches book {rate} z3 rlimit counts a CP-SAT unit, but the note on the rate "
                            f"in {Path(__file__).name} is for {MEASURED_RATE}")
@@ -334,6 +350,25 @@ def run_rate(results):
     if pooled["ilp_count"]:
         pooled["rate"] = (pooled["smt_count"] / pooled["smt_seconds"]) / (pooled["ilp_count"] / pooled["ilp_seconds"])
     return pooled
+
+
+def refusal_rate(results):
+    """Refusals and their time over the searches that refused a placement, against what one is booked at."""
+    found = {"searches": 0, "refusals": 0, "seconds": 0.0, "refusal_count": common_value(results, "refusal_count")}
+    for searches in results.values():
+        for search in searches.values():
+            if search["refusals"]:
+                found["searches"] += 1
+                found["refusals"] += search["refusals"]
+                found["seconds"] += search["refusal_seconds"]
+    if found["refusals"]:
+        found["mean_seconds"] = found["seconds"] / found["refusals"]
+
+    pooled = run_rate(results)
+    if pooled["ilp_count"]:
+        found["ilp_rate"] = pooled["ilp_count"] / pooled["ilp_seconds"]
+        found["count_seconds"] = found["refusal_count"] / found["ilp_rate"]
+    return found
 
 
 def routed_at(search, sites):
@@ -400,6 +435,12 @@ def width_text(search):
     return f"none up to {last_width(search)}"
 
 
+def seconds_text(seconds):
+    if seconds >= 100:
+        return f"{seconds:,.0f}"
+    return f"{seconds:#.3g}"
+
+
 def micrometres(nm):
     return f"{nm / 1000:.2f}"
 
@@ -412,19 +453,20 @@ def total_text(search):
 def backend_cells(search):
     if search["status"] != "routed":
         return [width_text(search).removesuffix(" sites"), "n/a", "n/a", "n/a", "n/a",
-                total_text(search), f"{search['seconds']:.1f}"]
+                str(search["refusals"]), str(search["cuts"]), total_text(search), f"{search['seconds']:.1f}"]
     found = [width for width in search["widths"]
              if width["outcome"] == "routed" and width["sites"] == search["width_sites"]]
     return [str(search["width_sites"]), search["routed_by"], micrometres(search["wire_length"]),
-            micrometres(search["metal2_length"]), str(found[-1]["placements"]), total_text(search),
-            f"{search['seconds']:.1f}"]
+            micrometres(search["metal2_length"]), str(found[-1]["placements"]), str(search["refusals"]),
+            str(search["cuts"]), total_text(search), f"{search['seconds']:.1f}"]
 
 
 def table(results):
     header = ["Cell", "Devices", "Lower bound"]
     for backend in BACKENDS:
         header += [f"{backend} width (sites)", f"{backend} routed by", f"{backend} Metal1 (um)",
-                   f"{backend} Metal2 (um)", f"{backend} placements", f"{backend} count", f"{backend} time (s)"]
+                   f"{backend} Metal2 (um)", f"{backend} placements", f"{backend} refused", f"{backend} cuts",
+                   f"{backend} count", f"{backend} time (s)"]
     rows = []
     for name, searches in results.items():
         first = searches[BACKENDS[0]]
@@ -502,9 +544,12 @@ def render(results, context):
             "those of that run.")
     lines += paragraph(
         "The width is the narrowest one at which a layout was found. The back end that routed it, the wire "
-        "lengths and the placements routed belong to that width. The count is the work of both back "
-        "ends over the whole search in the unit of the back end tried first, followed by each back end's "
-        "own count in its own unit. The time is the wall time of the whole search.")
+        "lengths and the placements routed belong to that width. The refused placements and the cuts belong "
+        "to the whole search. A placement can be refused while its routing model is built, before any solver "
+        "runs, and cuts are learned from those refusals and added to the placement model. The count is the "
+        "work of both back ends over the whole search in the unit of the back end tried first, refusals "
+        "included, followed by each back end's own count in its own unit. The time is the wall time of the "
+        "whole search.")
     lines += table(results)
     lines.append("")
 
@@ -525,6 +570,25 @@ def render(results, context):
             f"{spent}, that is {pooled['smt_count'] / pooled['smt_seconds']:,.0f} and "
             f"{pooled['ilp_count'] / pooled['ilp_seconds']:,.1f} a second, or {pooled['rate']:,.0f} z3 rlimit "
             "counts a CP-SAT unit.")
+
+    lines += heading("Refusals", "-")
+    refused = refusal_rate(results)
+    units = f"{refused['refusal_count']:,} CP-SAT units"
+    if not refused["searches"]:
+        lines += paragraph("No search of this run refused a placement while its routing model was built.")
+    else:
+        searches = "one search" if refused["searches"] == 1 else f"{refused['searches']} searches"
+        placements = "1 placement was" if refused["refusals"] == 1 else f"{refused['refusals']:,} placements were"
+        sentence = (f"The search books a refused placement at {units}. Over the {searches} of this run that "
+                    f"refused a placement, {placements} refused in {seconds_text(refused['seconds'])} s, that is "
+                    f"{seconds_text(refused['mean_seconds'])} s a refusal. ")
+        if "ilp_rate" in refused:
+            sentence += (f"At the CP-SAT rate of this run, {refused['ilp_rate']:,.1f} units a second, {units} "
+                         f"stand for {seconds_text(refused['count_seconds'])} s.")
+        else:
+            sentence += (f"The CP-SAT rate could not be measured in this run, so the time that {units} stand "
+                         "for is not known.")
+        lines += paragraph(sentence)
 
     lines += heading("Default back end", "-")
     faster, totals, shared = default_backend(results)

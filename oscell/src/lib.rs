@@ -8,6 +8,7 @@ pub mod geom;
 pub mod ilp;
 pub mod lattice;
 pub mod layout;
+pub mod learn;
 pub mod liberty;
 pub mod logic;
 pub mod netlist;

@@ -1,37 +1,83 @@
-use std::collections::VecDeque;
+use std::collections::{BTreeSet, VecDeque};
 
 use crate::clause::{Atom, Constraint, Literal};
 use crate::frame::Frame;
 use crate::problem::Problem;
 use crate::route::Model;
 
-/// A routing model that no routing can meet, found while it was built: the choices that its
-/// clauses and at-most-one rules force break one of them, or a net's terminal groups cannot
-/// join through the elements left to it. Both are necessary for every routing, so a refusal is
-/// a proof that the placement does not route in this frame. Loose-wire rules are not read.
-pub fn find(model: &Model, problem: &Problem, frame: &Frame) -> Option<String> {
+/// A routing model that no routing can meet, found while it was built.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Refusal {
+    pub reason: String,
+    /// Elements whose candidates and rules the refusal rests on: those of the broken rule and,
+    /// through the rules that forced them, of every choice it read. Rails are left out, since
+    /// they do not depend on the placement.
+    pub elements: Vec<usize>,
+}
+
+/// Probing passes over the terminal groups; each pass that fixes nothing ends them.
+pub const PROBE_PASSES: usize = 3;
+/// Rules that probing may apply, in all: where they are spent, the model is not refused.
+pub const PROBE_STEPS: u64 = 2_000_000;
+
+/// A routing model that no routing can meet: the choices that its rules force break one of
+/// them, every element of a terminal group leads to such a break when tried (probing, as
+/// CP-SAT's presolve does), or a net's terminal groups cannot join through the elements left to
+/// it. Each is necessary for every routing, so a refusal proves that the placement does not
+/// route in this frame.
+pub fn find(model: &Model, problem: &Problem, frame: &Frame) -> Option<Refusal> {
     let mut state = State::new(model);
-    if let Err(index) = state.propagate() {
-        return Some(state.explain(index, problem, frame));
+    let all: VecDeque<usize> = (0..model.constraints.len()).collect();
+    if let Err(index) = state.propagate(all) {
+        return Some(state.refusal(index, problem, frame));
+    }
+    if let Err(index) = state.probe() {
+        return Some(state.refusal(index, problem, frame));
     }
     for (&net, groups) in &model.groups {
-        if let Some(reason) = state.joins(net, groups) {
-            return Some(format!("net {}: {reason}", problem.nets[net]));
+        if let Some((reason, elements)) = state.joins(net, groups) {
+            let elements = state.closure(elements);
+            return Some(Refusal { reason: format!("net {}: {reason}", problem.nets[net]), elements });
         }
     }
     None
 }
 
+#[derive(Clone, Copy, Debug)]
+enum Reason {
+    Rule(usize),
+    /// Set false because trying it broke a rule; the index into `State::probes`.
+    Probe(usize),
+}
+
 struct State<'a> {
     model: &'a Model,
-    /// Value of element e carrying its k-th candidate net, where known.
+    /// Value of element e carrying its k-th candidate net, where known, and the reason.
     values: Vec<Vec<Option<bool>>>,
+    reasons: Vec<Vec<Option<Reason>>>,
+    /// Elements that each probe's break rests on.
+    probes: Vec<Vec<usize>>,
+    watchers: Vec<Vec<usize>>,
+    trail: Vec<(usize, usize)>,
+    /// The rule being applied, the reason of what it sets.
+    cause: Option<Reason>,
+    waiting: Vec<bool>,
+    /// Rules applied so far, the count that bounds probing.
+    steps: u64,
 }
 
 impl<'a> State<'a> {
     fn new(model: &'a Model) -> State<'a> {
         let values = model.candidates.iter().map(|nets| vec![None; nets.len()]).collect();
-        State { model, values }
+        let reasons = model.candidates.iter().map(|nets| vec![None; nets.len()]).collect();
+        let mut watchers: Vec<Vec<usize>> = vec![Vec::new(); model.candidates.len()];
+        for (index, constraint) in model.constraints.iter().enumerate() {
+            for element in elements(constraint) {
+                watchers[element].push(index);
+            }
+        }
+        let waiting = vec![false; model.constraints.len()];
+        State { model, values, reasons, probes: Vec::new(), watchers, trail: Vec::new(), cause: None, waiting, steps: 0 }
     }
 
     fn slot(&self, element: usize, net: usize) -> Option<usize> {
@@ -69,6 +115,19 @@ impl<'a> State<'a> {
         }
     }
 
+    fn set(&mut self, element: usize, index: usize, value: bool) {
+        self.values[element][index] = Some(value);
+        self.reasons[element][index] = self.cause;
+        self.trail.push((element, index));
+    }
+
+    fn undo(&mut self, mark: usize) {
+        for (element, index) in self.trail.drain(mark..) {
+            self.values[element][index] = None;
+            self.reasons[element][index] = None;
+        }
+    }
+
     /// Makes a literal hold; Err where it cannot, Ok(true) where something changed.
     fn make(&mut self, literal: Literal, holds: bool) -> Result<bool, ()> {
         let (atom, target) = match literal {
@@ -83,12 +142,14 @@ impl<'a> State<'a> {
         match atom {
             Atom::Carries(element, net) => {
                 let index = self.slot(element, net).ok_or(())?;
-                self.values[element][index] = Some(target);
+                self.set(element, index, target);
                 Ok(true)
             }
             Atom::Used(element) if !target => {
-                for value in &mut self.values[element] {
-                    *value = Some(false);
+                for index in 0..self.values[element].len() {
+                    if self.values[element][index].is_none() {
+                        self.set(element, index, false);
+                    }
                 }
                 Ok(true)
             }
@@ -96,7 +157,7 @@ impl<'a> State<'a> {
                 // used: the one net still open is carried
                 let open: Vec<usize> = (0..self.values[element].len()).filter(|&index| self.values[element][index].is_none()).collect();
                 if let [index] = open[..] {
-                    self.values[element][index] = Some(true);
+                    self.set(element, index, true);
                     return Ok(true);
                 }
                 Ok(false)
@@ -104,25 +165,30 @@ impl<'a> State<'a> {
         }
     }
 
-    /// Unit propagation over the clauses and at-most-one rules until nothing changes; Err with
-    /// the index of a broken constraint.
-    fn propagate(&mut self) -> Result<(), usize> {
-        let mut queue: VecDeque<usize> = (0..self.model.constraints.len()).collect();
-        let mut waiting = vec![true; self.model.constraints.len()];
-        // constraints of each element, to wake where its values change
-        let mut watchers: Vec<Vec<usize>> = vec![Vec::new(); self.model.candidates.len()];
-        for (index, constraint) in self.model.constraints.iter().enumerate() {
-            for element in elements(constraint) {
-                watchers[element].push(index);
-            }
+    /// Unit propagation from these rules until nothing changes; Err with the index of a
+    /// broken rule.
+    fn propagate(&mut self, mut queue: VecDeque<usize>) -> Result<(), usize> {
+        for &index in &queue {
+            self.waiting[index] = true;
         }
         while let Some(index) = queue.pop_front() {
-            waiting[index] = false;
-            let changed = self.apply(index)?;
+            self.waiting[index] = false;
+            self.steps += 1;
+            self.cause = Some(Reason::Rule(index));
+            let changed = match self.apply(index) {
+                Ok(changed) => changed,
+                Err(broken) => {
+                    for index in queue {
+                        self.waiting[index] = false;
+                    }
+                    return Err(broken);
+                }
+            };
             for element in changed {
-                for &other in &watchers[element] {
-                    if !waiting[other] {
-                        waiting[other] = true;
+                for position in 0..self.watchers[element].len() {
+                    let other = self.watchers[element][position];
+                    if !self.waiting[other] {
+                        self.waiting[other] = true;
                         queue.push_back(other);
                     }
                 }
@@ -131,7 +197,7 @@ impl<'a> State<'a> {
         Ok(())
     }
 
-    /// One constraint: the elements whose values it set, or Err with its index.
+    /// One rule: the elements whose values it set, or Err with its index.
     fn apply(&mut self, index: usize) -> Result<Vec<usize>, usize> {
         let model = self.model;
         let mut changed = Vec::new();
@@ -164,19 +230,90 @@ impl<'a> State<'a> {
                     }
                 }
             }
-            Constraint::Loose { .. } => {}
+            Constraint::Loose { wire, near } => {
+                // a wire that holds needs a weight of two among its near literals still open
+                if self.value(*wire) == Some(false) {
+                    return Ok(changed);
+                }
+                let reach: i64 = near.iter().filter(|&&(literal, _)| self.value(literal) != Some(false)).map(|&(_, weight)| weight).sum();
+                if reach < 2 {
+                    if self.make(*wire, false).map_err(|_| index)? {
+                        changed.extend(element_of(*wire));
+                    }
+                } else if self.value(*wire) == Some(true) {
+                    for &(literal, weight) in near {
+                        if self.value(literal).is_none() && reach - weight < 2 && self.make(literal, true).map_err(|_| index)? {
+                            changed.extend(element_of(literal));
+                        }
+                    }
+                }
+            }
         }
         Ok(changed)
     }
 
-    /// Whether a net's terminal groups can join through the elements still open to it.
-    fn joins(&self, net: usize, groups: &[Vec<usize>]) -> Option<String> {
+    /// Failed-literal probing over the terminal groups: an element of a group that breaks a
+    /// rule when it carries the net is set not to; Err with a rule broken once nothing is left.
+    fn probe(&mut self) -> Result<(), usize> {
+        let model = self.model;
+        let end = self.steps + PROBE_STEPS;
+        for _ in 0..PROBE_PASSES {
+            let mut fixed = false;
+            // groups with the fewest open elements first, where a break is likeliest
+            let open = |state: &State, net: usize, group: &[usize]| group.iter().filter(|&&element| state.atom(Atom::Carries(element, net)).is_none()).count();
+            let mut order: Vec<(usize, usize, &Vec<usize>)> = Vec::new();
+            for (&net, groups) in &model.groups {
+                for group in groups {
+                    if !group.iter().any(|&element| self.atom(Atom::Carries(element, net)) == Some(true)) {
+                        order.push((open(self, net, group), net, group));
+                    }
+                }
+            }
+            order.sort_by_key(|&(count, _, _)| count);
+            for (_, net, group) in order {
+                {
+                    for &element in group {
+                        if self.steps >= end {
+                            return Ok(());
+                        }
+                        if self.atom(Atom::Carries(element, net)).is_some() {
+                            continue;
+                        }
+                        let mark = self.trail.len();
+                        self.cause = None;
+                        let _ = self.make(Literal::Is(Atom::Carries(element, net), true), true);
+                        let broken = self.propagate(self.watchers[element].iter().copied().collect());
+                        let Err(broken) = broken else {
+                            self.undo(mark);
+                            continue;
+                        };
+                        let mut rests = self.closure(self.rule_elements(broken));
+                        rests.retain(|&other| other != element);
+                        self.undo(mark);
+                        self.probes.push(rests);
+                        self.cause = Some(Reason::Probe(self.probes.len() - 1));
+                        let _ = self.make(Literal::Is(Atom::Carries(element, net), true), false);
+                        fixed = true;
+                        self.propagate(self.watchers[element].iter().copied().collect())?;
+                    }
+                }
+            }
+            if !fixed {
+                break;
+            }
+        }
+        Ok(())
+    }
+
+    /// Whether a net's terminal groups can join through the elements still open to it; if not,
+    /// the elements that close the first group's reach and one group outside it.
+    fn joins(&self, net: usize, groups: &[Vec<usize>]) -> Option<(String, Vec<usize>)> {
         let open = |element: usize| self.atom(Atom::Carries(element, net)) != Some(false);
         let mut reached = vec![false; self.model.candidates.len()];
         let mut queue: VecDeque<usize> = VecDeque::new();
         for group in groups {
             if !group.iter().any(|&element| open(element)) {
-                return Some("a terminal group has no element left".into());
+                return Some(("a terminal group has no element left".into(), group.clone()));
             }
         }
         for &element in groups.first()? {
@@ -185,24 +322,53 @@ impl<'a> State<'a> {
                 queue.push_back(element);
             }
         }
+        let mut border = BTreeSet::new();
         while let Some(element) = queue.pop_front() {
             for &other in &self.model.adjacent[element] {
-                if open(other) && !reached[other] {
+                if !open(other) {
+                    border.insert(other);
+                } else if !reached[other] {
                     reached[other] = true;
                     queue.push_back(other);
                 }
             }
         }
-        let apart = groups.iter().filter(|group| !group.iter().any(|&element| reached[element])).count();
-        (apart > 0).then(|| format!("{apart} of its {} terminal groups cannot join the first", groups.len()))
+        let apart: Vec<&Vec<usize>> = groups.iter().filter(|group| !group.iter().any(|&element| reached[element])).collect();
+        let first = apart.first()?;
+        let mut elements: Vec<usize> = border.into_iter().collect();
+        elements.extend((0..reached.len()).filter(|&element| reached[element]));
+        elements.extend(first.iter().copied());
+        Some((format!("{} of its {} terminal groups cannot join the first", apart.len(), groups.len()), elements))
     }
 
-    fn explain(&self, index: usize, problem: &Problem, frame: &Frame) -> String {
-        let literals = match &self.model.constraints[index] {
-            Constraint::Clause(literals) | Constraint::AtMostOne(literals) => literals.clone(),
-            Constraint::Loose { .. } => Vec::new(),
+    fn rule_elements(&self, index: usize) -> Vec<usize> {
+        elements(&self.model.constraints[index])
+    }
+
+    /// These elements and every element that the reasons of their set values rest on.
+    fn closure(&self, start: Vec<usize>) -> Vec<usize> {
+        let mut seen: BTreeSet<usize> = BTreeSet::new();
+        let mut queue: Vec<usize> = start;
+        while let Some(element) = queue.pop() {
+            if self.model.rails[element] || !seen.insert(element) {
+                continue;
+            }
+            for reason in self.reasons[element].iter().flatten() {
+                match *reason {
+                    Reason::Rule(index) => queue.extend(self.rule_elements(index)),
+                    Reason::Probe(probe) => queue.extend(self.probes[probe].iter().copied()),
+                }
+            }
+        }
+        seen.into_iter().collect()
+    }
+
+    fn refusal(&self, index: usize, problem: &Problem, frame: &Frame) -> Refusal {
+        let (literals, kind) = match &self.model.constraints[index] {
+            Constraint::Clause(literals) => (literals.clone(), "a clause"),
+            Constraint::AtMostOne(literals) => (literals.clone(), "an at-most-one rule"),
+            Constraint::Loose { wire, near } => (std::iter::once(*wire).chain(near.iter().map(|&(literal, _)| literal)).collect(), "a loose-wire rule"),
         };
-        let kind = if matches!(self.model.constraints[index], Constraint::Clause(_)) { "a clause" } else { "an at-most-one rule" };
         let named: Vec<String> = literals
             .iter()
             .filter_map(|&literal| match literal {
@@ -211,7 +377,7 @@ impl<'a> State<'a> {
                 _ => None,
             })
             .collect();
-        format!("the forced choices break {kind} over {}", named.join(", "))
+        Refusal { reason: format!("the forced choices break {kind} over {}", named.join(", ")), elements: self.closure(self.rule_elements(index)) }
     }
 }
 
@@ -225,6 +391,6 @@ fn element_of(literal: Literal) -> Option<usize> {
 fn elements(constraint: &Constraint) -> Vec<usize> {
     match constraint {
         Constraint::Clause(literals) | Constraint::AtMostOne(literals) => literals.iter().filter_map(|&literal| element_of(literal)).collect(),
-        Constraint::Loose { .. } => Vec::new(),
+        Constraint::Loose { wire, near } => std::iter::once(*wire).chain(near.iter().map(|&(literal, _)| literal)).filter_map(element_of).collect(),
     }
 }

@@ -77,6 +77,22 @@ fn clears_diffusion(item: &Item, activ: &[Rect], rules: &Rules) -> bool {
     keeps(Layer::Cont, rules.gate_contact_to_activ) && keeps(Layer::Poly, rules.poly_to_activ)
 }
 
+/// Whether any of these elements would take another net if a split column were added beyond
+/// them: a jog track element clear of a gate net that no split column holds yet, or a rise
+/// whose gate no split column holds. Other elements do not follow the split columns.
+pub fn grows_with_splits(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placement, elements: &[usize]) -> Result<bool, String> {
+    let placed = Placed::new(problem, frame, rules, placement)?;
+    let gates: BTreeSet<usize> = problem.fets.iter().map(|fet| fet.gate).collect();
+    Ok(elements.iter().any(|&element| {
+        let item = &frame.items[element];
+        match item.element {
+            Element::Jog { .. } | Element::Step { .. } | Element::JogPad { .. } => gates.iter().any(|&net| !placed.jog_nets.contains(&net) && placed.jog_clear(item, net)),
+            Element::Rise { column, .. } if !placed.splits.contains_key(&column) => placed.gates.get(&column).is_some_and(|gate| !placed.jog_nets.contains(gate)),
+            _ => false,
+        }
+    }))
+}
+
 pub fn model(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placement) -> Result<Model, String> {
     let placed = Placed::new(problem, frame, rules, placement)?;
     let ports = problem.signal_ports();
@@ -837,8 +853,8 @@ pub fn replay(
 /// Routes one placement with z3: connects, adding cuts while it answers, then shortens within the limits.
 pub fn route(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placement, transcript: &Path, limits: Limits) -> Result<(Outcome, u64), String> {
     let model = model(problem, frame, rules, placement)?;
-    if let Some(reason) = refusal::find(&model, problem, frame) {
-        return Ok((Outcome::Refused(reason), 0));
+    if let Some(refusal) = refusal::find(&model, problem, frame) {
+        return Ok((Outcome::Refused(refusal.reason), 0));
     }
     let mut session = Session::start(transcript)?;
     session.send(&model.text)?;
@@ -1015,8 +1031,8 @@ fn lengths(model: &Model, nets: &[usize]) -> (i64, i64) {
 /// terminal, is cut where an answer has one, and the model is run again.
 pub fn route_ilp(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placement, path: &Path, limit: u64, rounds: usize) -> Result<(Outcome, u64), String> {
     let model = model(problem, frame, rules, placement)?;
-    if let Some(reason) = refusal::find(&model, problem, frame) {
-        return Ok((Outcome::Refused(reason), 0));
+    if let Some(refusal) = refusal::find(&model, problem, frame) {
+        return Ok((Outcome::Refused(refusal.reason), 0));
     }
     let mut extra: Vec<Constraint> = Vec::new();
     let mut spent = 0u64;

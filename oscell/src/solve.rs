@@ -1,3 +1,4 @@
+use std::collections::VecDeque;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
@@ -5,6 +6,7 @@ use serde::{Deserialize, Serialize};
 
 use crate::frame::{self, Frame};
 use crate::lattice;
+use crate::learn::{self, Cut};
 use crate::netlist;
 use crate::place::{self, Placement};
 use crate::place_ilp;
@@ -141,8 +143,13 @@ impl Limits {
     }
 }
 
-pub const PLACEMENTS: usize = 30;
-pub const PLACEMENTS_METAL2: usize = 6;
+/// Placements drawn in one round; the cuts that a round learns apply from the next one on.
+pub const ROUND: usize = 4;
+/// A pass draws placements on at most this part of its count (one in DRAW_PARTS), and the
+/// Metal1 pass takes one in METAL1_PARTS of a visit: at 24 devices and more a Metal1 placement
+/// of the tighter widths is rarely found in a visit.
+const DRAW_PARTS: u64 = 2;
+const METAL1_PARTS: u64 = 4;
 const SEARCH_SPAN: i64 = 12;
 const SPAN_LIMIT: u64 = 2_000_000;
 const ROUTING_ROUNDS: usize = 6000;
@@ -269,6 +276,10 @@ trait Enumerator {
     /// The next placement within `limit` counts, and the count it took. An undecided query
     /// leaves the enumeration where it was, so it can be asked again with a larger limit.
     fn next(&mut self, limit: u64) -> Result<(Next, u64), String>;
+    /// Excludes every placement that holds a learned cut's facts.
+    fn cut(&mut self, cut: &Cut) -> Result<(), String>;
+    /// Excludes one placement.
+    fn exclude(&mut self, placement: &Placement) -> Result<(), String>;
 }
 
 struct SmtPlacements {
@@ -300,6 +311,17 @@ impl SmtPlacements {
 }
 
 impl Enumerator for SmtPlacements {
+    fn cut(&mut self, cut: &Cut) -> Result<(), String> {
+        if !cut.from_left() {
+            return Ok(());
+        }
+        self.session.send(&cut.smt(&self.problem))
+    }
+
+    fn exclude(&mut self, placement: &Placement) -> Result<(), String> {
+        self.session.send(&place::block(placement))
+    }
+
     fn next(&mut self, limit: u64) -> Result<(Next, u64), String> {
         let mut spent = 0;
         let mut span = match self.span {
@@ -355,24 +377,135 @@ impl Enumerator for SmtPlacements {
 }
 
 struct IlpPlacements {
+    problem: Problem,
+    frame: Frame,
     rows: place_ilp::Rows,
     path: PathBuf,
     span: Option<i64>,
     calls: usize,
+    /// Placements are drawn from the trail search first, until it has none left.
+    trails: bool,
+    drawn: Vec<Placement>,
+    /// Trail placements that the placement model refused.
+    refused: Vec<Placement>,
+    cuts: Vec<Cut>,
 }
 
+/// Counts a draw from the trail search may take, and trail placements that the placement
+/// model may refuse in one draw; past either, the trail search has done its part.
+const TRAIL_COUNT: u64 = 1_000;
+const TRAIL_TRIES: usize = 8;
+
 impl IlpPlacements {
+    fn new(problem: &Problem, frame: Frame, rows: place_ilp::Rows, path: PathBuf) -> IlpPlacements {
+        IlpPlacements {
+            problem: problem.clone(),
+            frame,
+            rows,
+            path,
+            span: None,
+            calls: 0,
+            trails: true,
+            drawn: Vec::new(),
+            refused: Vec::new(),
+            cuts: Vec::new(),
+        }
+    }
+
     fn run(&mut self, limit: u64) -> Result<crate::ilp::Answer, String> {
         self.calls += 1;
         let path = self.path.with_file_name(format!("{}_{}.mps", self.path.file_stem().unwrap().to_string_lossy(), self.calls));
         crate::ilp::solve(&self.rows.model, &path, limit)
     }
+
+    /// The next trail placement that the placement model confirms with every column fixed, or
+    /// none where the trail search has none left within its count.
+    fn trail(&mut self, limit: u64) -> Result<(Option<Placement>, u64), String> {
+        use crate::ilp::Status;
+        let nodes = limit.min(TRAIL_COUNT) * trail::NODES_PER_COUNT;
+        let mut spent = 0;
+        let mut tries = 0;
+        let mut confirmed: Option<Placement> = None;
+        let mut failure: Option<String> = None;
+        let found = {
+            let (problem, drawn, refused, cuts) = (&self.problem, &self.drawn, &mut self.refused, &self.cuts);
+            let (rows, path, calls) = (&mut self.rows, &self.path, &mut self.calls);
+            let mut accept = |placement: &Placement| {
+                if drawn.contains(placement) || refused.contains(placement) || cuts.iter().any(|cut| cut.holds(problem, placement)) {
+                    return false;
+                }
+                if tries == TRAIL_TRIES || failure.is_some() {
+                    return true;
+                }
+                tries += 1;
+                let (count, objective) = (rows.model.rows.len(), std::mem::take(&mut rows.model.objective));
+                place_ilp::pin(rows, placement);
+                *calls += 1;
+                let file = path.with_file_name(format!("{}_{}.mps", path.file_stem().unwrap().to_string_lossy(), calls));
+                let answer = crate::ilp::solve(&rows.model, &file, limit.saturating_sub(spent).max(1));
+                rows.model.rows.truncate(count);
+                rows.model.objective = objective;
+                match answer {
+                    Ok(answer) => {
+                        spent += answer.count;
+                        match answer.status {
+                            Status::Optimal | Status::Feasible => {
+                                confirmed = Some(placement.clone());
+                                true
+                            }
+                            _ => {
+                                refused.push(placement.clone());
+                                false
+                            }
+                        }
+                    }
+                    Err(error) => {
+                        failure = Some(error);
+                        true
+                    }
+                }
+            };
+            trail::placement_where(problem, &self.frame, nodes, cuts, &mut accept)
+        };
+        if let Some(error) = failure {
+            return Err(error);
+        }
+        spent += found.nodes.div_ceil(trail::NODES_PER_COUNT);
+        if confirmed.is_none() {
+            self.trails = false;
+        }
+        Ok((confirmed, spent))
+    }
 }
 
 impl Enumerator for IlpPlacements {
+    fn cut(&mut self, cut: &Cut) -> Result<(), String> {
+        if cut.from_left() {
+            cut.add_rows(&self.problem, &mut self.rows);
+        }
+        self.cuts.push(cut.clone());
+        Ok(())
+    }
+
+    fn exclude(&mut self, placement: &Placement) -> Result<(), String> {
+        place_ilp::exclude(&mut self.rows, placement);
+        self.drawn.push(placement.clone());
+        Ok(())
+    }
+
     fn next(&mut self, limit: u64) -> Result<(Next, u64), String> {
         use crate::ilp::Status;
         let mut spent = 0;
+        if self.trails {
+            let (found, count) = self.trail(limit)?;
+            spent += count;
+            if let Some(placement) = found {
+                place_ilp::exclude(&mut self.rows, &placement);
+                self.drawn.push(placement.clone());
+                return Ok((Next::Placement(placement), spent));
+            }
+        }
+        let limit = limit.saturating_sub(spent);
         // any placement within the present span first, then the least span of those left
         if let Some(span) = self.span {
             self.rows.model.objective.clear();
@@ -386,6 +519,7 @@ impl Enumerator for IlpPlacements {
                 Status::Optimal | Status::Feasible => {
                     let placement = place_ilp::read(&self.rows, &answer.values)?;
                     place_ilp::exclude(&mut self.rows, &placement);
+                    self.drawn.push(placement.clone());
                     return Ok((Next::Placement(placement), spent));
                 }
                 Status::Unknown(reason) => return Ok((Next::Undecided(format!("placement: {reason}")), spent)),
@@ -400,9 +534,10 @@ impl Enumerator for IlpPlacements {
                 let placement = place_ilp::read(&self.rows, &answer.values)?;
                 self.span = Some(place_ilp::span_of(&self.rows, &answer.values));
                 place_ilp::exclude(&mut self.rows, &placement);
+                self.drawn.push(placement.clone());
                 Ok((Next::Placement(placement), spent))
             }
-            Status::Infeasible if self.span.is_none() => Ok((Next::Unplaceable, spent)),
+            Status::Infeasible if self.drawn.is_empty() => Ok((Next::Unplaceable, spent)),
             Status::Infeasible => Ok((Next::Exhausted, spent)),
             Status::Unknown(reason) => Ok((Next::Undecided(format!("placement: {reason}")), spent)),
         }
@@ -423,9 +558,11 @@ pub struct Options {
 struct Spent {
     ilp: u64,
     smt: u64,
-    /// Placements refused while their routing model was built, and their count (CP-SAT unit).
+    /// Placements refused while their routing model was built, their count (CP-SAT unit) and
+    /// the wall time of their frames.
     refusals: usize,
     refused: u64,
+    refusal_seconds: f64,
     /// Wall time of each back end's queries, to check the rate.
     ilp_seconds: f64,
     smt_seconds: f64,
@@ -509,6 +646,10 @@ pub struct SearchReport {
     /// Placements refused while their model was built, and their count in CP-SAT's unit.
     pub refusals: usize,
     pub refused_count: u64,
+    /// Cuts learned from refusals.
+    pub cuts: usize,
+    /// Wall time of building and refusing the refused placements' frames.
+    pub refusal_seconds: f64,
     pub ilp_seconds: f64,
     pub smt_seconds: f64,
     pub log: Vec<String>,
@@ -522,25 +663,43 @@ enum PassEnd {
     /// Every placement was enumerated.
     Exhausted,
     Unplaceable,
-    /// The cap on placements was reached.
-    Capped,
     /// A placement query was undecided at its whole limit.
     Stuck(String),
 }
 
 struct Pass {
     metal2: bool,
-    cap: usize,
     enumerator: Option<Box<dyn Enumerator>>,
     end: PassEnd,
+    /// Placements settled: refused, routed or left without a routing.
     tried: usize,
     /// A placement was left undecided.
     undecided: bool,
+    /// Placements drawn and not refused, in the order drawn, waiting to be routed.
+    pool: VecDeque<(Placement, Frame)>,
+    /// Cuts learned in the round being drawn, and those applied.
+    pending: Vec<Cut>,
+    cuts: Vec<Cut>,
+    /// Every placement drawn, excluded again when the enumeration starts over without cuts.
+    seen: Vec<Placement>,
+    /// The enumeration ran dry under its cuts and started over without them.
+    dry: bool,
 }
 
 impl Pass {
-    fn new(metal2: bool, cap: usize) -> Pass {
-        Pass { metal2, cap, enumerator: None, end: PassEnd::Open, tried: 0, undecided: false }
+    fn new(metal2: bool) -> Pass {
+        Pass {
+            metal2,
+            enumerator: None,
+            end: PassEnd::Open,
+            tried: 0,
+            undecided: false,
+            pool: VecDeque::new(),
+            pending: Vec::new(),
+            cuts: Vec::new(),
+            seen: Vec::new(),
+            dry: false,
+        }
     }
 
     fn layer(&self) -> &'static str {
@@ -548,7 +707,7 @@ impl Pass {
     }
 
     fn resumable(&self) -> bool {
-        self.end == PassEnd::Open
+        self.end == PassEnd::Open || !self.pool.is_empty()
     }
 }
 
@@ -570,6 +729,9 @@ struct Searcher<'a> {
     options: &'a Options,
     log: Vec<String>,
     spent: Spent,
+    /// Counts of placement queries and refusals, the drawing part of each visit.
+    drawing: u64,
+    cuts: usize,
 }
 
 impl<'a> Searcher<'a> {
@@ -598,22 +760,21 @@ impl<'a> Searcher<'a> {
         Frame::new(&self.setup.rules, &self.setup.template, self.setup.problem.length, sites, metal2)
     }
 
-    fn route_with(&self, backend: Backend, sites: i64, metal2: bool, placement: &Placement, name: &str, limit: u64) -> Result<(Outcome, u64), String> {
+    fn route_with(&self, backend: Backend, frame: &Frame, placement: &Placement, name: &str, limit: u64) -> Result<(Outcome, u64), String> {
         let setup = self.setup;
-        let frame = frame_of(setup, sites, metal2, placement)?;
         let file = format!("{}_{}", name.replace([' ', '(', ')', ','], "_"), backend.name());
         match backend {
             Backend::Smt => {
                 let limits = route::Limits { check: limit.min(CHECK_LIMIT), budget: limit, rounds: ROUTING_ROUNDS, tighten: TIGHTEN_STEPS };
-                route::route(&setup.problem, &frame, &setup.rules, placement, &self.folder.join(format!("{file}.smt2")), limits)
+                route::route(&setup.problem, frame, &setup.rules, placement, &self.folder.join(format!("{file}.smt2")), limits)
             }
-            Backend::Ilp => route::route_ilp(&setup.problem, &frame, &setup.rules, placement, &self.folder.join(format!("{file}.mps")), limit, ISLAND_ROUNDS),
+            Backend::Ilp => route::route_ilp(&setup.problem, frame, &setup.rules, placement, &self.folder.join(format!("{file}.mps")), limit, ISLAND_ROUNDS),
         }
     }
 
     /// Routes one placement within `room` (first back end's unit): the first back end up to its
     /// limit, then the other back end if the first was undecided at its whole limit.
-    fn route_one(&self, sites: i64, metal2: bool, placement: &Placement, name: &str, room: u64) -> Result<Routed, String> {
+    fn route_one(&self, frame: &Frame, placement: &Placement, name: &str, room: u64) -> Result<Routed, String> {
         let first = self.first();
         let limits = self.options.limits;
         let mut routed = Routed { outcome: Outcome::Undecided(String::new()), backend: first, counts: Vec::new(), cut: false, text: String::new() };
@@ -625,7 +786,7 @@ impl<'a> Searcher<'a> {
                 break;
             }
             let started = Instant::now();
-            let (outcome, count) = self.route_with(backend, sites, metal2, placement, name, limit)?;
+            let (outcome, count) = self.route_with(backend, frame, placement, name, limit)?;
             if let Outcome::Refused(reason) = &outcome {
                 // a refusal is booked whole, so a search with less left stops undecided
                 if native(first, Backend::Ilp, room) < REFUSAL_COUNT {
@@ -671,67 +832,151 @@ impl<'a> Searcher<'a> {
         let path = self.folder.join(format!("place_{sites}_{layer}.smt2"));
         Ok(match self.first() {
             Backend::Smt => Box::new(SmtPlacements::new(setup, &frame, !metal2, &path)?),
-            Backend::Ilp => Box::new(IlpPlacements {
-                rows: place_ilp::rows(&setup.problem, &frame, setup.template.site_width, !metal2),
-                path: path.with_extension("mps"),
-                span: None,
-                calls: 0,
-            }),
+            Backend::Ilp => {
+                let rows = place_ilp::rows(&setup.problem, &frame, setup.template.site_width, !metal2);
+                Box::new(IlpPlacements::new(&setup.problem, frame, rows, path.with_extension("mps")))
+            }
         })
     }
 
     /// Works on one pass until a placement routes, the pass can go no further, or the count
-    /// reaches `end` (first back end's unit). The end only stops new placements: a placement
-    /// once taken is routed at the whole limits, cut only by the count left in the search,
-    /// because CP-SAT and z3 keep nothing of a stopped query and would start it again from
-    /// the beginning. Placements are routed `jobs` at a time only where the pass holds every
-    /// query of the batch at its whole limit; counts are then taken in span order, as one
-    /// job would spend them, so the answer does not depend on the number of jobs.
-    fn pass(&mut self, sites: i64, pass: &mut Pass, end: u64) -> Result<Option<Found>, String> {
+    /// reaches `end` (first back end's unit). Placements are drawn in rounds of `ROUND` while
+    /// the pass's drawing part lasts (`draw_end`, on `self.drawing`), each checked for a
+    /// refusal as its frame is built; the cuts learned from a round apply from the next one
+    /// on, so the placements drawn do not depend on the number of jobs. The pool of drawn
+    /// placements is routed in the order drawn, and what is left carries into the next visit.
+    fn pass(&mut self, sites: i64, pass: &mut Pass, end: u64, draw_end: u64) -> Result<Option<Found>, String> {
+        loop {
+            if self.used() >= end || self.left() == 0 {
+                return Ok(None);
+            }
+            if !pass.pool.is_empty() {
+                if let Some(found) = self.route_pool(sites, pass, end)? {
+                    return Ok(Some(found));
+                }
+                continue;
+            }
+            if pass.end != PassEnd::Open || self.drawing >= draw_end {
+                return Ok(None);
+            }
+            if !self.draw_round(sites, pass, draw_end)? {
+                return Ok(None);
+            }
+        }
+    }
+
+    /// Draws one round; false where nothing could be drawn.
+    fn draw_round(&mut self, sites: i64, pass: &mut Pass, draw_end: u64) -> Result<bool, String> {
         let first = self.first();
         let limits = self.options.limits;
         let layer = pass.layer();
-        let worst = limits.place + limits.route + in_first(first, first.other(), limits.fallback);
-        loop {
+        if pass.enumerator.is_none() {
+            let mut enumerator = self.enumerator(sites, pass.metal2)?;
+            for placement in &pass.seen {
+                enumerator.exclude(placement)?;
+            }
+            pass.enumerator = Some(enumerator);
+        }
+        let mut progress = false;
+        for _ in 0..ROUND {
+            if self.drawing >= draw_end || self.left() == 0 {
+                break;
+            }
+            // a query takes no more than what is left of the drawing part
+            let limit = limits.place.min(self.left()).min(draw_end - self.drawing);
+            let started = Instant::now();
+            let (next, count) = pass.enumerator.as_mut().unwrap().next(limit)?;
+            self.spent.add(first, count, started.elapsed().as_secs_f64());
+            self.drawing += count;
+            let placement = match next {
+                Next::Placement(placement) => placement,
+                Next::Exhausted => {
+                    pass.end = PassEnd::Exhausted;
+                    break;
+                }
+                Next::Unplaceable => {
+                    pass.end = PassEnd::Unplaceable;
+                    break;
+                }
+                Next::Undecided(reason) if limit == limits.place => {
+                    self.note(format!("{sites} sites, {layer}: {reason}, {}", self.tally()));
+                    pass.end = PassEnd::Stuck(reason);
+                    break;
+                }
+                // the drawing part or the search's count is spent: a later visit asks again
+                Next::Undecided(_) => break,
+            };
+            progress = true;
+            // a cut that the placement models do not hold; drawn again if the pass runs dry
+            if pass.cuts.iter().any(|cut| cut.holds(&self.setup.problem, &placement)) {
+                continue;
+            }
+            pass.seen.push(placement.clone());
+            let started = Instant::now();
+            let framed = framed(self.setup, sites, pass.metal2, &placement)?;
+            let Some(refusals) = framed.refused else {
+                pass.pool.push_back((placement, framed.frame));
+                continue;
+            };
+            self.spent.refusal_seconds += started.elapsed().as_secs_f64();
+            // a refusal is booked whole, so a search with less left stops undecided
+            let refusal = in_first(first, Backend::Ilp, REFUSAL_COUNT);
+            if self.left() < refusal {
+                self.note(format!("{sites} sites, {layer}: undecided (the count left is less than a refusal), {}", self.tally()));
+                pass.undecided = true;
+                return Ok(false);
+            }
+            self.spent.refuse();
+            self.drawing += refusal;
+            pass.tried += 1;
+            let learned = if pass.dry || !framed.whole { None } else { learn::cut(&self.setup.problem, &placement, &framed.windows) };
+            self.note(format!(
+                "{sites} sites, {layer}, placement {} {:?} {:?}: refused while its model was built: {}{}; {}",
+                pass.tried,
+                placement.slot,
+                placement.flip,
+                refusals[0].reason,
+                learned.as_ref().map_or(String::new(), |cut| format!("; cut on columns {} to {}", cut.from, cut.from + cut.facts.len() / 2 - 1)),
+                self.tally()
+            ));
+            pass.pending.extend(learned);
+        }
+        // the round's cuts, from the next round on
+        for cut in std::mem::take(&mut pass.pending) {
+            pass.enumerator.as_mut().unwrap().cut(&cut)?;
+            pass.cuts.push(cut);
+            self.cuts += 1;
+        }
+        if matches!(pass.end, PassEnd::Exhausted | PassEnd::Unplaceable) && !pass.cuts.is_empty() && !pass.dry {
+            self.note(format!("{sites} sites, {layer}: no placement left under {} cuts, drawn again without them", pass.cuts.len()));
+            pass.dry = true;
+            pass.end = PassEnd::Open;
+            pass.enumerator = None;
+            pass.cuts.clear();
+            progress = true;
+        }
+        Ok(progress)
+    }
+
+    /// Routes the pool in order while the visit has room. A placement once taken is routed at
+    /// the whole limits, cut only by the count left in the search, because CP-SAT and z3 keep
+    /// nothing of a stopped query. Placements are routed `jobs` at a time only where the
+    /// visit holds every query of the batch at its whole limit; counts are then taken in the
+    /// order drawn, as one job would spend them.
+    fn route_pool(&mut self, sites: i64, pass: &mut Pass, end: u64) -> Result<Option<Found>, String> {
+        let first = self.first();
+        let limits = self.options.limits;
+        let layer = pass.layer();
+        let worst = limits.route + in_first(first, first.other(), limits.fallback);
+        while !pass.pool.is_empty() {
             let room = end.saturating_sub(self.used());
             if room == 0 || self.left() == 0 {
                 return Ok(None);
             }
-            if pass.end != PassEnd::Open {
-                return Ok(None);
-            }
-            if pass.tried >= pass.cap {
-                pass.end = PassEnd::Capped;
-                return Ok(None);
-            }
-            if pass.enumerator.is_none() {
-                pass.enumerator = Some(self.enumerator(sites, pass.metal2)?);
-            }
-
-            // next batch of placements, each with the count of its query
-            // one batch's worth more, because a solver may stop a little past its limit
             let jobs = self.options.jobs.max(1);
             let jobs = if room >= worst.saturating_mul(jobs as u64 + 1) { jobs } else { 1 };
-            let mut batch = Vec::new();
-            let mut stop = None;
-            let mut batch_room = self.left();
-            while batch.len() < jobs && pass.tried + batch.len() < pass.cap {
-                let limit = limits.place.min(batch_room);
-                let enumerator = pass.enumerator.as_mut().unwrap();
-                let started = Instant::now();
-                let (next, count) = enumerator.next(limit)?;
-                let seconds = started.elapsed().as_secs_f64();
-                batch_room = batch_room.saturating_sub(count);
-                match next {
-                    Next::Placement(placement) => batch.push((placement, count, seconds)),
-                    other => {
-                        stop = Some((other, count, seconds, limit < limits.place));
-                        break;
-                    }
-                }
-            }
+            let batch: Vec<(Placement, Frame)> = (0..jobs.min(pass.pool.len())).filter_map(|_| pass.pool.pop_front()).collect();
             let names: Vec<String> = (0..batch.len()).map(|index| format!("route {sites} {layer} {}", pass.tried + index + 1)).collect();
-            let metal2 = pass.metal2;
             if batch.len() > 1 {
                 self.note(format!("{sites} sites, {layer}: {} placements routed side by side", batch.len()));
             }
@@ -740,9 +985,9 @@ impl<'a> Searcher<'a> {
                     let handles: Vec<_> = batch
                         .iter()
                         .zip(&names)
-                        .map(|((placement, _, _), name)| {
+                        .map(|((placement, frame), name)| {
                             let searcher = &*self;
-                            scope.spawn(move || searcher.route_one(sites, metal2, placement, name, worst))
+                            scope.spawn(move || searcher.route_one(frame, placement, name, worst))
                         })
                         .collect();
                     handles.into_iter().map(|handle| Some(handle.join().unwrap_or_else(|_| Err("a routing job panicked".into())))).collect()
@@ -750,35 +995,21 @@ impl<'a> Searcher<'a> {
             } else {
                 batch.iter().map(|_| None).collect()
             };
-            for (index, (placement, place_count, seconds)) in batch.into_iter().enumerate() {
-                self.spent.add(first, place_count, seconds);
+            for (index, (placement, frame)) in batch.into_iter().enumerate() {
                 let routed = match results[index].take() {
                     Some(routed) => routed?,
-                    None => self.route_one(sites, pass.metal2, &placement, &names[index], self.left())?,
+                    None => self.route_one(&frame, &placement, &names[index], self.left())?,
                 };
-                if let Some(found) = self.settle(sites, pass, placement, routed)? {
+                if let Some(found) = self.settle(sites, pass, placement, &frame, routed)? {
                     return Ok(Some(found));
                 }
             }
-            if let Some((next, count, seconds, cut)) = stop {
-                self.spent.add(first, count, seconds);
-                match next {
-                    Next::Exhausted => pass.end = PassEnd::Exhausted,
-                    Next::Unplaceable => pass.end = PassEnd::Unplaceable,
-                    Next::Undecided(reason) if !cut => {
-                        self.note(format!("{sites} sites, {layer}: {reason}, {}", self.tally()));
-                        pass.end = PassEnd::Stuck(reason);
-                    }
-                    // the search's count is spent
-                    Next::Undecided(_) => pass.undecided = true,
-                    Next::Placement(_) => unreachable!(),
-                }
-            }
         }
+        Ok(None)
     }
 
     /// Books one routing and reports it; a routed placement ends the pass.
-    fn settle(&mut self, sites: i64, pass: &mut Pass, placement: Placement, routed: Routed) -> Result<Option<Found>, String> {
+    fn settle(&mut self, sites: i64, pass: &mut Pass, placement: Placement, frame: &Frame, routed: Routed) -> Result<Option<Found>, String> {
         for &(backend, count, seconds) in &routed.counts {
             self.spent.add(backend, count, seconds);
         }
@@ -798,7 +1029,6 @@ impl<'a> Searcher<'a> {
         ));
         match routed.outcome {
             Outcome::Routed(routing) => {
-                let frame = frame_of(self.setup, sites, pass.metal2, &placement)?;
                 let solution = Solution {
                     cell: self.setup.cell.clone(),
                     sites,
@@ -821,8 +1051,8 @@ impl<'a> Searcher<'a> {
         }
     }
 
-    /// One visit of a width with `share` of the count. Metal1 placements come first, and the
-    /// Metal2 pass starts only once no Metal1 placement is left, on what is left of the share.
+    /// One visit of a width with `share` of the count: the Metal1 pass up to a quarter of it,
+    /// then the Metal2 pass on what is left. Each pass draws placements on at most half of its part.
     fn visit(&mut self, state: &mut WidthState, share: u64) -> Result<Option<Found>, String> {
         let sites = state.sites;
         let start = self.used();
@@ -831,11 +1061,11 @@ impl<'a> Searcher<'a> {
         let before = state.passes.iter().map(|pass| pass.tried).sum::<usize>();
         let mut found = None;
         for index in 0..2 {
-            if index == 1 && state.passes[0].resumable() {
-                break;
-            }
-            let mut pass = std::mem::replace(&mut state.passes[index], Pass::new(false, 0));
-            let result = self.pass(sites, &mut pass, end);
+            let pass_end = if index == 0 { start.saturating_add(share / METAL1_PARTS).min(end) } else { end };
+            let part = pass_end.saturating_sub(self.used());
+            let draw_end = self.drawing.saturating_add(part.div_ceil(DRAW_PARTS));
+            let mut pass = std::mem::replace(&mut state.passes[index], Pass::new(false));
+            let result = self.pass(sites, &mut pass, pass_end, draw_end);
             state.passes[index] = pass;
             found = result?;
             if found.is_some() {
@@ -848,20 +1078,22 @@ impl<'a> Searcher<'a> {
         // Only the Metal2 pass sees every placement: the Metal1 pass keeps the channel density.
         // With solve.stages it too saw only the placements that keep each stage together.
         let all = self.setup.problem.stages.is_empty();
+        let settled = metal2.pool.is_empty() && !metal2.undecided;
         state.outcome.outcome = if found.is_some() {
             "routed".into()
         } else if all && metal2.end == PassEnd::Unplaceable {
             "unplaceable".into()
-        } else if all && metal2.end == PassEnd::Exhausted && !metal2.undecided {
+        } else if all && metal2.end == PassEnd::Exhausted && settled {
             "unroutable".into()
         } else {
             "undecided".into()
         };
         self.note(format!(
-            "{sites} sites, visit {}: {}, {} placements, count {}; {}",
+            "{sites} sites, visit {}: {}, {} placements, {} cuts, count {}; {}",
             state.outcome.visits,
             state.outcome.outcome,
             state.outcome.placements,
+            state.passes.iter().map(|pass| pass.cuts.len()).sum::<usize>(),
             state.outcome.count,
             self.tally()
         ));
@@ -881,7 +1113,7 @@ pub fn search(setup: &Setup, options: &Options) -> Result<SearchReport, String> 
     let _ = std::fs::remove_dir_all(&folder);
     std::fs::create_dir_all(&folder).map_err(|error| format!("{}: {error}", folder.display()))?;
     let lower = lower_bound(setup);
-    let mut searcher = Searcher { setup, folder, options, log: Vec::new(), spent: Spent::default() };
+    let mut searcher = Searcher { setup, folder, options, log: Vec::new(), spent: Spent::default(), drawing: 0, cuts: 0 };
     searcher.note(format!(
         "{} back end first, {} after, {} jobs, lower bound {lower} sites, count {} ({}), {Z3_PER_UNIT} z3 rlimit counts a CP-SAT unit",
         options.backend.name(),
@@ -900,7 +1132,7 @@ pub fn search(setup: &Setup, options: &Options) -> Result<SearchReport, String> 
         }
         let mut state = WidthState {
             sites,
-            passes: [Pass::new(false, PLACEMENTS), Pass::new(true, PLACEMENTS_METAL2)],
+            passes: [Pass::new(false), Pass::new(true)],
             outcome: WidthOutcome { sites, ..Default::default() },
         };
         let share = (options.limits.search / WIDTH_SHARES).max(1).min(searcher.left());
@@ -938,8 +1170,8 @@ pub fn search(setup: &Setup, options: &Options) -> Result<SearchReport, String> 
 
     let widths: Vec<WidthOutcome> = states.into_iter().map(|state| state.outcome).collect();
     match &found {
-        Some(found) => searcher.note(format!("routed at {} sites by {}; {} refused while built; {}", found.solution.sites, found.backend.name(), searcher.spent.refusals, searcher.tally())),
-        None => searcher.note(format!("no layout; {} refused while built; {}", searcher.spent.refusals, searcher.tally())),
+        Some(found) => searcher.note(format!("routed at {} sites by {}; {} refused while built, {} cuts; {}", found.solution.sites, found.backend.name(), searcher.spent.refusals, searcher.cuts, searcher.tally())),
+        None => searcher.note(format!("no layout; {} refused while built, {} cuts; {}", searcher.spent.refusals, searcher.cuts, searcher.tally())),
     }
     Ok(SearchReport {
         found,
@@ -950,6 +1182,8 @@ pub fn search(setup: &Setup, options: &Options) -> Result<SearchReport, String> 
         smt_count: searcher.spent.smt,
         refusals: searcher.spent.refusals,
         refused_count: searcher.spent.refused,
+        cuts: searcher.cuts,
+        refusal_seconds: searcher.spent.refusal_seconds,
         ilp_seconds: searcher.spent.ilp_seconds,
         smt_seconds: searcher.spent.smt_seconds,
         log: searcher.log,
@@ -957,31 +1191,100 @@ pub fn search(setup: &Setup, options: &Options) -> Result<SearchReport, String> 
     })
 }
 
+/// A placement's frame, and the refusals of every frame tried where each was refused, with
+/// the last gate column that each rests on (`learn::window`).
+pub struct Framed {
+    pub frame: Frame,
+    pub refused: Option<Vec<crate::refusal::Refusal>>,
+    pub windows: Vec<Option<(usize, usize)>>,
+    /// Every frame with one narrow gap fewer held the placement and was tried.
+    pub whole: bool,
+}
+
 /// The frame of one placement, as every search, replay and view builds it: its uncontacted
 /// gaps narrowed left to right (`place::frame_of`), unless that routing model is refused while
 /// it is built and one narrow gap fewer, dropped from the right, gives a frame that still holds
 /// the placement and a model that is not refused (design review X11). A placement that routes
-/// in the first frame keeps it, since a refusal is never wrong.
-pub fn frame_of(setup: &Setup, sites: i64, metal2: bool, placement: &Placement) -> Result<Frame, String> {
+/// in the first frame keeps it, since a refusal is never wrong. A gap right of the window of
+/// the first refusal leaves that refusal standing, so its frame is not tried.
+pub fn framed(setup: &Setup, sites: i64, metal2: bool, placement: &Placement) -> Result<Framed, String> {
     let (rules, template, problem) = (&setup.rules, &setup.template, &setup.problem);
     let frame = place::frame_of(rules, template, problem, sites, metal2, placement)?;
-    if frame.narrow.is_empty() || !refused(setup, &frame, placement)? {
-        return Ok(frame);
-    }
+    let Some(first) = refusal_in(setup, &frame, placement)? else {
+        return Ok(Framed { frame, refused: None, windows: Vec::new(), whole: true });
+    };
     let used = placement.slot.iter().max().map_or(0, |&column| column + 1);
+    let window = window_of(setup, &frame, placement, &first)?;
+    let mut refusals = vec![first];
+    let mut windows = vec![window];
+    let mut whole = true;
     for skip in (0..frame.narrow.len()).rev() {
+        if window.is_some_and(|(_, last)| frame.narrow[skip] > last + 1) {
+            continue;
+        }
         let fewer: Vec<usize> = frame.narrow.iter().enumerate().filter(|&(index, _)| index != skip).map(|(_, &gap)| gap).collect();
-        let Ok(other) = Frame::with_gaps(rules, template, problem.length, sites, metal2, &fewer) else { continue };
-        if other.columns >= used && !refused(setup, &other, placement)? {
-            return Ok(other);
+        let other = match Frame::with_gaps(rules, template, problem.length, sites, metal2, &fewer) {
+            Ok(other) if other.columns >= used => other,
+            _ => {
+                whole = false;
+                continue;
+            }
+        };
+        match refusal_in(setup, &other, placement)? {
+            None => return Ok(Framed { frame: other, refused: None, windows: Vec::new(), whole: true }),
+            Some(refusal) => {
+                windows.push(window_of(setup, &other, placement, &refusal)?);
+                refusals.push(refusal);
+            }
         }
     }
-    Ok(frame)
+    Ok(Framed { frame, refused: Some(refusals), windows, whole })
 }
 
-fn refused(setup: &Setup, frame: &Frame, placement: &Placement) -> Result<bool, String> {
+fn window_of(setup: &Setup, frame: &Frame, placement: &Placement, refusal: &crate::refusal::Refusal) -> Result<Option<(usize, usize)>, String> {
+    let grown = route::grows_with_splits(&setup.problem, frame, &setup.rules, placement, &refusal.elements)?;
+    Ok(learn::window(frame, refusal, grown))
+}
+
+pub fn frame_of(setup: &Setup, sites: i64, metal2: bool, placement: &Placement) -> Result<Frame, String> {
+    Ok(framed(setup, sites, metal2, placement)?.frame)
+}
+
+fn refusal_in(setup: &Setup, frame: &Frame, placement: &Placement) -> Result<Option<crate::refusal::Refusal>, String> {
     let model = route::model(&setup.problem, frame, &setup.rules, placement)?;
-    Ok(crate::refusal::find(&model, &setup.problem, frame).is_some())
+    Ok(crate::refusal::find(&model, &setup.problem, frame))
+}
+
+/// The cuts that the search's drawing learns at one width and route mode in its first `draws`
+/// placements, drawn and refused as a visit draws them, with no routing between; each with the
+/// placement it was learned from.
+pub fn learned_cuts(setup: &Setup, sites: i64, metal2: bool, draws: usize, limit: u64) -> Result<Vec<(Placement, Cut)>, String> {
+    let options = Options { backend: Backend::Ilp, jobs: 1, limits: Limits::for_backend(Backend::Ilp) };
+    let folder = build_dir(&setup.root, &setup.cell).join("cuts");
+    std::fs::create_dir_all(&folder).map_err(|error| format!("{}: {error}", folder.display()))?;
+    let searcher = Searcher { setup, folder, options: &options, log: Vec::new(), spent: Spent::default(), drawing: 0, cuts: 0 };
+    let mut enumerator = searcher.enumerator(sites, metal2)?;
+    let (mut cuts, mut pending): (Vec<(Placement, Cut)>, Vec<(Placement, Cut)>) = (Vec::new(), Vec::new());
+    for draw in 0..draws {
+        if draw % ROUND == 0 {
+            for (placement, cut) in pending.drain(..) {
+                enumerator.cut(&cut)?;
+                cuts.push((placement, cut));
+            }
+        }
+        let Next::Placement(placement) = enumerator.next(limit)?.0 else { break };
+        if cuts.iter().any(|(_, cut)| cut.holds(&setup.problem, &placement)) {
+            continue;
+        }
+        let framed = framed(setup, sites, metal2, &placement)?;
+        if framed.refused.is_some() && framed.whole {
+            if let Some(cut) = learn::cut(&setup.problem, &placement, &framed.windows) {
+                pending.push((placement, cut));
+            }
+        }
+    }
+    cuts.extend(pending);
+    Ok(cuts)
 }
 
 /// Placement alone at this width in a fresh z3 process, mirror images excluded.
@@ -1205,7 +1508,9 @@ pub fn resolve(setup: &Setup, options: &Options) -> Result<(SearchReport, Option
         "smt_count": report.smt_count,
         "refusals": report.refusals,
         "refused_count": report.refused_count,
+        "cuts": report.cuts,
         "refusal_count": REFUSAL_COUNT,
+        "refusal_seconds": report.refusal_seconds,
         "ilp_seconds": report.ilp_seconds,
         "smt_seconds": report.smt_seconds,
         "z3_per_unit": Z3_PER_UNIT,

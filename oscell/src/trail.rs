@@ -1,4 +1,5 @@
 use crate::frame::Frame;
+use crate::learn::Cut;
 use crate::netlist::Kind;
 use crate::place::{self, Exit, Placement};
 use crate::problem::Problem;
@@ -21,7 +22,15 @@ pub const NODES_PER_COUNT: u64 = 100;
 pub const SHARE: u64 = 4;
 
 pub fn first_placement(problem: &Problem, frame: &Frame, limit: u64) -> Found {
-    let mut search = Search::new(problem, frame, limit);
+    let mut accept = |_: &Placement| true;
+    placement_where(problem, frame, limit, &[], &mut accept)
+}
+
+/// The first placement in the trail order that `accept` takes; those it refuses are passed by
+/// and the search goes on, within the one node limit. Columns laid with the facts of a cut are
+/// left at once where the placement cannot come out mirrored.
+pub fn placement_where(problem: &Problem, frame: &Frame, limit: u64, cuts: &[Cut], accept: &mut dyn FnMut(&Placement) -> bool) -> Found {
+    let mut search = Search::new(problem, frame, limit, cuts, accept);
     let found = search.column(0);
     let placement = found.then(|| search.placement());
     Found { placement, nodes: search.nodes }
@@ -35,6 +44,8 @@ struct Laid {
 }
 
 struct Search<'a> {
+    accept: &'a mut dyn FnMut(&Placement) -> bool,
+    cuts: &'a [Cut],
     problem: &'a Problem,
     frame: &'a Frame,
     limit: u64,
@@ -50,7 +61,7 @@ struct Search<'a> {
 }
 
 impl<'a> Search<'a> {
-    fn new(problem: &'a Problem, frame: &'a Frame, limit: u64) -> Search<'a> {
+    fn new(problem: &'a Problem, frame: &'a Frame, limit: u64, cuts: &'a [Cut], accept: &'a mut dyn FnMut(&Placement) -> bool) -> Search<'a> {
         let mut exits: Vec<Option<Exit>> = (0..problem.fets.len()).map(|_| None).collect();
         for exit in place::exits(problem, frame) {
             let device = exit.device;
@@ -58,6 +69,8 @@ impl<'a> Search<'a> {
         }
         let series = problem.narrowable(Kind::Nmos) + problem.narrowable(Kind::Pmos);
         Search {
+            accept,
+            cuts,
             problem,
             frame,
             limit,
@@ -103,13 +116,31 @@ impl<'a> Search<'a> {
             }
             self.nodes += 1;
             self.lay(&choice);
-            let good = self.exits_left_of(column) && self.column(column + 1);
+            let good = self.exits_left_of(column) && !self.cut_off(column) && self.column(column + 1);
             if good {
                 return true;
             }
             self.unlay(&choice);
         }
         false
+    }
+
+    /// Whether the columns up to this one hold every fact of a cut that ends here. The model
+    /// keeps a placement whose device 0 lies in the left half, so with device 0 laid at half
+    /// this column or less, the placement comes out as laid.
+    fn cut_off(&self, column: usize) -> bool {
+        let Some(first) = self.columns.iter().position(|laid| laid.iter().flatten().any(|laid| laid.device == 0)) else { return false };
+        if 2 * first > column {
+            return false;
+        }
+        self.cuts.iter().any(|cut| {
+            cut.from_left()
+                && cut.facts.iter().map(|fact| fact.column).max() == Some(column)
+                && cut.facts.iter().all(|fact| {
+                    let index = if fact.kind == Kind::Nmos { 0 } else { 1 };
+                    self.columns[fact.column][index].map(|laid| (laid.device, laid.flip)) == fact.device
+                })
+        })
     }
 
     fn lay(&mut self, choice: &[Option<Laid>; 2]) {
@@ -328,7 +359,11 @@ impl<'a> Search<'a> {
             return false;
         }
         let pitch = 2 * self.frame.half_pitch;
-        pitch * last as i64 - self.frame.saving * self.narrow_count() as i64 <= self.budget
+        if pitch * last as i64 - self.frame.saving * self.narrow_count() as i64 > self.budget {
+            return false;
+        }
+        let placement = self.placement();
+        (self.accept)(&placement)
     }
 
     /// The placement laid, mirrored where the model keeps the mirror image.

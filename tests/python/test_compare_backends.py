@@ -194,6 +194,107 @@ def test_no_rate_without_a_long_search():
     assert "of this run that spent" not in text and "a CP-SAT unit." not in text
 
 
+def test_missing_cuts_fails(tmp_path):
+    record = compare.json.loads((CASES / "refused" / "osc_pg_1.ilp.json").read_text())
+    del record["cuts"]
+    path = tmp_path / "search.json"
+    path.write_text(compare.json.dumps(record))
+    with pytest.raises(compare.CompareError, match="missing key 'cuts'") as error:
+        compare.read_search(path, "osc_pg_1", "ilp")
+    assert str(error.value).startswith(str(path))
+
+
+def test_refusal_seconds_must_be_a_number(tmp_path):
+    record = compare.json.loads((CASES / "refused" / "osc_pg_1.ilp.json").read_text())
+    record["refusal_seconds"] = "0.9"
+    path = tmp_path / "search.json"
+    path.write_text(compare.json.dumps(record))
+    with pytest.raises(compare.CompareError, match='refusal_seconds is "0.9", expected number'):
+        compare.read_search(path, "osc_pg_1", "ilp")
+
+
+@pytest.mark.parametrize("refused", [599, 601])
+def test_refused_count_is_refusals_times_refusal_count(tmp_path, refused):
+    # 3 refusals at 200 units each are booked at 600
+    record = compare.json.loads((CASES / "refused" / "osc_pg_1.ilp.json").read_text())
+    path = tmp_path / "search.json"
+    path.write_text(compare.json.dumps(record))
+    assert compare.read_search(path, "osc_pg_1", "ilp")["refused_count"] == 600
+    record["refused_count"] = refused
+    path.write_text(compare.json.dumps(record))
+    with pytest.raises(compare.CompareError, match=f"refused_count is {refused}, expected refusals x refusal_count "
+                                                   r"= 3 x 200 = 600"):
+        compare.read_search(path, "osc_pg_1", "ilp")
+
+
+def test_refusal_rate():
+    # ilp first: 3 refusals in 0.9 s, smt first: 1 refusal in 0.5 s, so 4 refusals in 1.4 s and 0.35 s a
+    # refusal. CP-SAT pooled: 600 units in 6 s and 400 in 4 s, so 1,000 in 10 s or 100 a second, and
+    # 200 units stand for 2.0 s.
+    results = load("refused")
+    backwards = {"osc_pg_1": dict(reversed(results["osc_pg_1"].items()))}
+    assert list(backwards["osc_pg_1"]) == ["smt", "ilp"]
+    for searches in (results, backwards):
+        found = compare.refusal_rate(searches)
+        assert (found["searches"], found["refusals"], found["refusal_count"]) == (2, 4, 200)
+        assert found["seconds"] == pytest.approx(1.4)
+        assert found["mean_seconds"] == pytest.approx(0.35)
+        assert found["ilp_rate"] == pytest.approx(100.0)
+        assert found["count_seconds"] == pytest.approx(2.0)
+    text = " ".join(section(compare.render(results, CONTEXT), "Refusals").split())
+    assert text == ("The search books a refused placement at 200 CP-SAT units. Over the 2 searches of this run that "
+                    "refused a placement, 4 placements were refused in 1.40 s, that is 0.350 s a refusal. At the "
+                    "CP-SAT rate of this run, 100.0 units a second, 200 CP-SAT units stand for 2.00 s.")
+
+
+def test_refusal_rate_without_a_cp_sat_rate():
+    # neither search spends more than a second in CP-SAT, so the run has no CP-SAT rate
+    results = load("refused")
+    for search in results["osc_pg_1"].values():
+        search["ilp_seconds"] = 0.5
+    found = compare.refusal_rate(results)
+    assert found["mean_seconds"] == pytest.approx(0.35)
+    assert "ilp_rate" not in found and "count_seconds" not in found
+    text = " ".join(section(compare.render(results, CONTEXT), "Refusals").split())
+    assert text.endswith("that is 0.350 s a refusal. The CP-SAT rate could not be measured in this run, so the time "
+                         "that 200 CP-SAT units stand for is not known.")
+    assert "units a second" not in text
+
+
+def test_searches_must_agree_on_the_refusal_count():
+    results = load("refused")
+    results["osc_pg_1"]["smt"]["refusal_count"] = 300
+    with pytest.raises(compare.CompareError, match="disagree on refusal_count: 200 by osc_pg_1 ilp; 300 by osc_pg_1 smt"):
+        compare.refusal_rate(results)
+
+
+def test_table_lists_refusals_and_cuts():
+    results = load("refused")
+    study = compare.render(results, CONTEXT)
+    for backend in compare.BACKENDS:
+        assert (f"     - {backend} placements\n     - {backend} refused\n     - {backend} cuts\n"
+                f"     - {backend} count\n") in study
+    assert "     - 4\n     - 3\n     - 2\n     - 1400 (CP-SAT deterministic time, ms): ilp 600, smt 1340000\n" in study
+    assert "     - 4\n     - 1\n     - 1\n     - 24120000 (z3 rlimit): ilp 400, smt 20100000\n" in study
+
+    # a search without a layout still has its refusals
+    search = copy.deepcopy(results["osc_pg_1"]["smt"])
+    search.update(status="none", width_sites=None, metal2=None, wire_length=None, metal2_length=None, routed_by=None)
+    search["widths"][1]["outcome"] = "undecided"
+    assert compare.backend_cells(search)[4:7] == ["n/a", "1", "1"]
+
+
+def test_no_refusals():
+    results = load("ilp_faster")
+    found = compare.refusal_rate(results)
+    assert (found["searches"], found["refusals"], found["seconds"]) == (0, 0, 0.0)
+    assert "mean_seconds" not in found
+    study = compare.render(results, CONTEXT)
+    assert section(study, "Refusals").strip() == \
+        "No search of this run refused a placement while its routing model was built."
+    assert "     - 3\n     - 0\n     - 0\n     - 29566 (CP-SAT deterministic time, ms)" in study
+
+
 # END TO END with a fake oscell
 
 @pytest.fixture
