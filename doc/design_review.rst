@@ -1131,3 +1131,26 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        written), ``committed_and_test_layouts_are_not_refused`` (osc_pg_1 at 11 and 13 sites,
        aoi221, maj3i, muxcore at 8 and 9) and ``a_split_gate_with_no_way_out_is_refused`` in
        ``oscell/tests/solver.rs``.
+   * - Y8
+     - Issue "Negotiated routing as the model's hint": the exact back ends take long to find a
+       routing of a placement that routes, and a negotiation tried at 61be409 routed aoi221's
+       kit placement in 13 rounds and osc_pg_1's committed placement in 25.
+     - costs
+     - ``oscell/src/negotiate.rs`` negotiates over the route model: each routed net takes its
+       cheapest tree from its first terminal group to the nearest group left, never through
+       another group of its own; a net that is not routed (a supply region's straps, a tie that
+       must be used) takes the cheapest element of each group it must use. An element costs its
+       wire length, Metal2 four times Metal1, times one plus its present conflicts (other nets on
+       it, and elements of other nets that a two-literal rule of the model forbids beside it),
+       plus a history that grows on every element of a rule left broken. After the first round
+       only the nets on a broken rule are routed again. Every rule of the model is checked on
+       the result, and only a result that breaks none is routed. At this commit it does not
+       converge: after 100 rounds, 9 rules stay broken on aoi221's kit placement and 34 on
+       osc_pg_1's committed one (0.1 and 0.4 s), most of them a gate pad or a strap beside
+       another net's pin access or wire, so it is not used by the search, and the hint to
+       CP-SAT and z3 is not built.
+     - ``two_nets_on_one_element_are_not_routed``,
+       ``a_net_with_a_second_way_gives_the_element_up`` and
+       ``broken_rules_are_read_from_the_assignment`` in ``oscell/src/negotiate.rs``;
+       ``negotiation_routes_the_kit_placement_of_aoi221`` in ``oscell/tests/solver.rs``,
+       ignored and listed as ``negotiation:converge``.

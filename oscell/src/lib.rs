@@ -11,6 +11,7 @@ pub mod layout;
 pub mod learn;
 pub mod liberty;
 pub mod logic;
+pub mod negotiate;
 pub mod netlist;
 pub mod place;
 pub mod place_ilp;

@@ -1748,3 +1748,17 @@ fn one_job_and_three_draw_the_same_placements_and_cuts() {
     }
     assert!(one.1["cuts"].as_u64().unwrap() >= 10, "{}", one.1);
 }
+
+#[test]
+#[ignore = "listed miss negotiation:converge in signoff/pending: 9 rules stay broken after 100 rounds"]
+fn negotiation_routes_the_kit_placement_of_aoi221() {
+    let root = scratch("negotiate-aoi221", "aoi221.cdl");
+    std::fs::copy(project().join("tests/cases/aoi221_kit.toml"), root.join("cells/aoi221/solve.txt")).unwrap();
+    let setup = solve::load(&root, "aoi221", "ihp-sg13g2").unwrap();
+    let record = solve::read_record(&root, "aoi221").unwrap().unwrap();
+    let frame = solve::frame_of(&setup, record.width_sites, record.metal2, &record.placement).unwrap();
+    let model = oscell::route::model(&setup.problem, &frame, &setup.rules, &record.placement).unwrap();
+    let negotiated = oscell::negotiate::negotiate(&model, oscell::negotiate::ROUNDS);
+    assert!(negotiated.routed(), "{} rules broken after {} rounds", negotiated.broken.len(), negotiated.rounds);
+    assert_eq!(oscell::negotiate::negotiate(&model, oscell::negotiate::ROUNDS), negotiated);
+}
