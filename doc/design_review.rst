@@ -1142,15 +1142,19 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        must be used) takes the cheapest element of each group it must use. An element costs its
        wire length, Metal2 four times Metal1, times one plus its present conflicts (other nets on
        it, and elements of other nets that a two-literal rule of the model forbids beside it),
-       plus a history that grows on every element of a rule left broken. After the first round
-       only the nets on a broken rule are routed again. Every rule of the model is checked on
-       the result, and only a result that breaks none is routed. At this commit it does not
-       converge: after 100 rounds, 9 rules stay broken on aoi221's kit placement and 34 on
-       osc_pg_1's committed one (0.1 and 0.4 s), most of them a gate pad or a strap beside
-       another net's pin access or wire, so it is not used by the search, and the hint to
-       CP-SAT and z3 is not built.
+       plus a history that grows on every element of a rule left broken, by four mean element
+       costs a round, and a strap's cost is held to four median wire costs so that history can
+       move it. After the first round only the nets on a broken rule are routed again. Every
+       rule of the model is checked on the result, and only a result that breaks none is
+       routed. On aoi221's kit placement it routes in 9 rounds (0.01 s) and on osc_pg_1's
+       committed placement in 83 (0.4 s), in probes at this commit. With the history grown by
+       one element's own cost it had not converged on either in 100 rounds, and with eight mean
+       costs osc_pg_1 still had 15 rules broken after 1,000. On the 18-site Metal2 placement
+       of mfa28 that the search of ``make compare`` at 1d69697 handed to CP-SAT, which left it
+       undecided at 60,000 units, 123 rules stay broken after 300 rounds (12.7 s). The search
+       does not use it yet, and the hint to CP-SAT and z3 is not built.
      - ``two_nets_on_one_element_are_not_routed``,
        ``a_net_with_a_second_way_gives_the_element_up`` and
        ``broken_rules_are_read_from_the_assignment`` in ``oscell/src/negotiate.rs``;
-       ``negotiation_routes_the_kit_placement_of_aoi221`` in ``oscell/tests/solver.rs``,
-       ignored and listed as ``negotiation:converge``.
+       ``negotiation_routes_aoi221s_kit_placement_and_osc_pg_1s_committed_one`` in
+       ``oscell/tests/solver.rs``.

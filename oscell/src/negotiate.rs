@@ -11,9 +11,10 @@ pub const ROUNDS: usize = 100;
 /// unit of deterministic time); doc/studies/backends.rst gives the rate of its run.
 pub const POPS_PER_COUNT: u64 = 2_000;
 
-/// Growth limits of the present cost, and the history added to each element of a broken rule.
+/// Growth limit of the present cost, and the history added to each element of a broken rule
+/// each round, in mean element costs.
 const PRESENT_CAP: i64 = 64;
-const HISTORY_STEP: i64 = 2;
+const HISTORY_STEP: i64 = 4;
 
 /// Nets of the conflict lists that stand for any net, and for any net but the element's own.
 const ANY: usize = usize::MAX;
@@ -58,6 +59,9 @@ pub fn negotiate(model: &Model, rounds: usize) -> Negotiated {
     let mut history = vec![0i64; elements];
     let mut present_factor = 1i64;
     let singles = requirements(model);
+    // history grows by the mean cost of an element, so that a cheap element that stays in a
+    // broken rule soon costs more than its dearer alternatives
+    let step = (base.iter().sum::<i64>() / base.len().max(1) as i64).max(1);
     let mut trees: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
     let mut result = Negotiated { trees: BTreeMap::new(), chosen: BTreeMap::new(), rounds: 0, broken: Vec::new(), unreached: Vec::new(), pops: 0 };
     for round in 0..rounds {
@@ -133,7 +137,7 @@ pub fn negotiate(model: &Model, rounds: usize) -> Negotiated {
         }
         for &index in &result.broken {
             for element in rule_elements(&model.constraints[index]) {
-                history[element] += HISTORY_STEP * base[element];
+                history[element] += HISTORY_STEP * step;
             }
         }
         present_factor = (present_factor * 3 / 2 + 1).min(PRESENT_CAP);
@@ -198,6 +202,15 @@ fn base_costs(model: &Model) -> Vec<i64> {
     let mut base = vec![1i64; model.candidates.len()];
     for &(element, length, metal2) in &model.costs {
         base[element] += if metal2 { 4 * length / unit } else { length / unit };
+    }
+    // a strap that leaves contacts out weighs more than any wire in the objective, but here it
+    // must stay within reach of the wires it makes room for
+    let wires: Vec<i64> = model.costs.iter().filter(|cost| !model.access[cost.0]).map(|cost| base[cost.0]).collect();
+    let mut sorted = wires.clone();
+    sorted.sort_unstable();
+    let cap = 4 * sorted.get(sorted.len() / 2).copied().unwrap_or(1);
+    for value in &mut base {
+        *value = (*value).min(cap);
     }
     base
 }

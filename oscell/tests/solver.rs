@@ -1750,8 +1750,7 @@ fn one_job_and_three_draw_the_same_placements_and_cuts() {
 }
 
 #[test]
-#[ignore = "listed miss negotiation:converge in signoff/pending: 9 rules stay broken after 100 rounds"]
-fn negotiation_routes_the_kit_placement_of_aoi221() {
+fn negotiation_routes_aoi221s_kit_placement_and_osc_pg_1s_committed_one() {
     let root = scratch("negotiate-aoi221", "aoi221.cdl");
     std::fs::copy(project().join("tests/cases/aoi221_kit.toml"), root.join("cells/aoi221/solve.txt")).unwrap();
     let setup = solve::load(&root, "aoi221", "ihp-sg13g2").unwrap();
@@ -1760,5 +1759,18 @@ fn negotiation_routes_the_kit_placement_of_aoi221() {
     let model = oscell::route::model(&setup.problem, &frame, &setup.rules, &record.placement).unwrap();
     let negotiated = oscell::negotiate::negotiate(&model, oscell::negotiate::ROUNDS);
     assert!(negotiated.routed(), "{} rules broken after {} rounds", negotiated.broken.len(), negotiated.rounds);
+    assert!(oscell::negotiate::broken(&model, &negotiated.carried(model.candidates.len())).is_empty());
     assert_eq!(oscell::negotiate::negotiate(&model, oscell::negotiate::ROUNDS), negotiated);
+    // the committed placement of osc_pg_1 as well, in more rounds
+    let root = scratch("negotiate-osc_pg_1", "inv.cdl");
+    std::fs::create_dir_all(root.join("cells/osc_pg_1")).unwrap();
+    for file in ["osc_pg_1.cdl", "cell.toml", "solve.txt"] {
+        std::fs::copy(project().join("cells/osc_pg_1").join(file), root.join("cells/osc_pg_1").join(file)).unwrap();
+    }
+    let setup = solve::load(&root, "osc_pg_1", "ihp-sg13g2").unwrap();
+    let record = solve::read_record(&root, "osc_pg_1").unwrap().unwrap();
+    let frame = solve::frame_of(&setup, record.width_sites, record.metal2, &record.placement).unwrap();
+    let model = oscell::route::model(&setup.problem, &frame, &setup.rules, &record.placement).unwrap();
+    let negotiated = oscell::negotiate::negotiate(&model, oscell::negotiate::ROUNDS);
+    assert!(negotiated.routed(), "{} rules broken after {} rounds", negotiated.broken.len(), negotiated.rounds);
 }

@@ -129,18 +129,25 @@ recorded placement too, and fails if they refuse it (design review R18). `oscell
 
 The search is an offline step. `make resolve CELL=NAME` starts at the placement lower bound
 (`oscell bound NAME`) and works on one count for the whole search, 300,000 units of CP-SAT
-deterministic time (about half an hour of one core). On its first visit a width may start
-placements until an eighth of the count is spent. Its placements are taken in order of net
-span, first every one for Metal1 alone and then those with Metal2. A placement once started is
-routed at the whole limits, because CP-SAT and z3 keep nothing of a stopped query. Each
-placement is routed by the back end named first (ilp unless `BACKEND=smt`), and a routing that
-it leaves undecided at its whole limit goes to the other back end. Both draw on the one count,
-at 6,700 z3 rlimit counts a CP-SAT unit (`doc/studies/backends.rst`). A width left undecided is
-passed over. Once a wider width routes, the undecided widths under it are taken up again,
-widest first, each with an equal part of what is left, and the search keeps the narrowest width
-that routed. A line on standard error reports every placement and every visit of a width, with
-the count used and the count of the search. `solve.txt` keeps the outcome and count of each
-width, and the search's counts apart from the replay's.
+deterministic time (about half an hour of one core). On its first visit a width gets an eighth
+of the count. The Metal1 pass takes a quarter of a visit and the Metal2 pass the rest, and each
+pass draws placements on at most half of its part. Placements are drawn in rounds of four, from
+the diffusion-trail search first (each confirmed by CP-SAT with every column fixed) and then by
+CP-SAT in order of net span. Each is checked as its routing model is built: a model that unit
+propagation and probing show no routing can meet is refused before any file is written, booked
+at 200 units, and a cut learned from the devices around the refused spot keeps the same pattern
+out of later rounds at that width and route mode (design review Y7, R23). The placements left
+wait in a pool and are routed in the order drawn before the next round, and those a visit does
+not reach carry into the next. A placement once started is routed at the whole limits, because
+CP-SAT and z3 keep nothing of a stopped query. Each placement is routed by the back end named
+first (ilp unless `BACKEND=smt`), and a routing that it leaves undecided at its whole limit goes
+to the other back end. Both draw on the one count, at 6,700 z3 rlimit counts a CP-SAT unit
+(`doc/studies/backends.rst`). A width left undecided is passed over. Once a wider width routes,
+the undecided widths under it are taken up again, widest first, each with an equal part of what
+is left, and the search keeps the narrowest width that routed. A line on standard error reports
+every placement and every visit of a width, with the count used and the count of the search.
+`solve.txt` keeps the outcome and count of each width, and the search's counts apart from the
+replay's; `search.json` also gives the refusals, their count and wall time, and the cuts.
 
 A cell may name its stages in `cell.toml` (`solve.stages`, a list of device-name lists that
 holds every device once), as a designer floorplans the carry and sum stages of a mirror adder
@@ -149,10 +156,11 @@ columns, in an order of the stages that the placement model chooses, and claims 
 a width that only staged placements were tried at. The width proof ignores stages. The scale
 netlists have stage lists beside them (`tests/cases/NAME_stages.toml`).
 
-`JOBS` placements are routed side by side only where the count left holds every one of them at
-its whole limit. Counts are booked in span order, as one job would spend them, so the answer
-does not depend on `JOBS`. At the default count no visit holds that much, so a search uses one
-core whatever `JOBS` is (design review X1).
+`JOBS` placements of the pool are routed side by side only where the visit holds every one of
+them at its whole limit. Counts are booked in the order drawn, as one job would spend them, and
+the cuts of a round apply from the next round on, so the answer does not depend on `JOBS`
+(design review X1, R26). At the default count no visit holds that much, so a search uses one
+core whatever `JOBS` is.
 
 A planted fault that patches a cell's netlist (a patch under `tests/faults/` that changes
 `cells/NAME/NAME.cdl`) carries the faulty cell's `solve.txt`, so its build replays in seconds.
