@@ -1151,10 +1151,22 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        one element's own cost it had not converged on either in 100 rounds, and with eight mean
        costs osc_pg_1 still had 15 rules broken after 1,000. On the 18-site Metal2 placement
        of mfa28 that the search of ``make compare`` at 1d69697 handed to CP-SAT, which left it
-       undecided at 60,000 units, 123 rules stay broken after 300 rounds (12.7 s). The search
-       does not use it yet, and the hint to CP-SAT and z3 is not built.
+       undecided at 60,000 units, 123 rules stay broken after 300 rounds (12.7 s). The ILP
+       back end negotiates every placement it is given, booked at 8,000 steps a count
+       (``STEPS_PER_COUNT``), and where every rule holds it hands CP-SAT the whole answer as a
+       hint (``--sol_hint``, the flow of each net filled from its tree, every row checked
+       before the file is written) with a count of 20 units (``HINTED_LIMIT``); CP-SAT's
+       presolve of osc_pg_1's model takes about 6 units, after which the hint is its first
+       solution. Where CP-SAT does not answer within that count it starts again without the
+       hint on the count left. ``oscell route osc_pg_1`` routed the committed placement in
+       20,015 counts (15 of them negotiation) where CP-SAT alone was undecided at 60,000. z3
+       does not yet take the negotiated routing as assumptions, the search does not yet order
+       negotiated placements ahead of congested ones, and ``solve.txt`` does not yet record
+       whether a layout started from a hint.
      - ``two_nets_on_one_element_are_not_routed``,
        ``a_net_with_a_second_way_gives_the_element_up`` and
        ``broken_rules_are_read_from_the_assignment`` in ``oscell/src/negotiate.rs``;
-       ``negotiation_routes_aoi221s_kit_placement_and_osc_pg_1s_committed_one`` in
-       ``oscell/tests/solver.rs``.
+       ``negotiation_routes_aoi221s_kit_placement_and_osc_pg_1s_committed_one`` and
+       ``a_negotiated_hint_routes_osc_pg_1s_committed_placement`` in
+       ``oscell/tests/solver.rs``; ``a_hint_is_written_whole_or_not_at_all`` in
+       ``oscell/src/ilp.rs``.

@@ -1,5 +1,3 @@
-// Integer linear models, written as MPS and run with the OR-Tools `solve` binary on CP-SAT.
-
 use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::Path;
@@ -284,17 +282,45 @@ pub fn check(model: &Model, values: &[i64]) -> Result<(), String> {
 
 /// Runs CP-SAT on one worker within a deterministic-time limit given in thousandths.
 pub fn solve(model: &Model, path: &Path, limit: u64) -> Result<Answer, String> {
+    solve_hinted(model, path, limit, None)
+}
+
+/// Writes a complete answer as a Miplib .sol file; Err where it misses a variable or breaks a
+/// row, so that a hint is never passed on short.
+pub fn write_hint(model: &Model, values: &[i64], path: &Path) -> Result<(), String> {
+    if values.len() != model.variables.len() {
+        return Err(format!("the hint has {} values for {} variables", values.len(), model.variables.len()));
+    }
+    check(model, values)?;
+    let objective: i64 = model.objective.iter().map(|&(variable, coefficient)| coefficient * values[variable]).sum();
+    let mut text = format!("=obj= {objective}\n");
+    for (variable, value) in model.variables.iter().zip(values) {
+        let _ = writeln!(text, "{} {value}", variable.name);
+    }
+    std::fs::write(path, text).map_err(|error| format!("{}: {error}", path.display()))
+}
+
+/// CP-SAT as `solve`, started from a complete answer where one is given.
+pub fn solve_hinted(model: &Model, path: &Path, limit: u64, hint: Option<&[i64]>) -> Result<Answer, String> {
     let stem = path.with_extension("");
     let title = stem.file_name().and_then(|name| name.to_str()).unwrap_or("model").to_string();
     std::fs::write(path, model.mps(&title)).map_err(|error| format!("{}: {error}", path.display()))?;
     let solution = stem.with_extension("sol");
     let _ = std::fs::remove_file(&solution);
+    let mut hinted = Vec::new();
+    if let Some(values) = hint {
+        let file = stem.with_extension("hint.sol");
+        write_hint(model, values, &file)?;
+        hinted = vec!["--sol_hint".to_string(), file.display().to_string()];
+    }
     let solver = binary();
     let params = format!("num_workers:1,random_seed:1,max_deterministic_time:{}", limit as f64 / 1000.0);
     let output = Command::new(&solver)
         .arg("--input")
         .arg(path)
-        .args(["--solver", "sat", "--num_threads", "1", "--params", &params, "--sol_file"])
+        .args(["--solver", "sat", "--num_threads", "1", "--params", &params])
+        .args(&hinted)
+        .arg("--sol_file")
         .arg(&solution)
         .output()
         .map_err(|error| format!("cannot run the ILP solver '{solver}': {error}"))?;
@@ -359,6 +385,19 @@ mod tests {
 
         let summary = "x\nCpSolverResponse summary:\nstatus: FEASIBLE\nobjective: 1\ndeterministic_time: 0.25\n";
         assert_eq!(read_summary(summary).unwrap(), (Status::Feasible, 250));
+    }
+
+    #[test]
+    fn a_hint_is_written_whole_or_not_at_all() {
+        let model = pair();
+        let path = std::env::temp_dir().join(format!("oscell-hint-{}.sol", std::process::id()));
+        write_hint(&model, &[1, 0], &path).unwrap();
+        assert_eq!(std::fs::read_to_string(&path).unwrap(), "=obj= 1\nx 1\ny 0\n");
+        std::fs::remove_file(&path).unwrap();
+        // one value short, or a row broken
+        assert!(write_hint(&model, &[1], &path).unwrap_err().contains("1 values for 2 variables"));
+        assert!(write_hint(&model, &[0, 0], &path).unwrap_err().contains("row r0"));
+        assert!(!path.exists());
     }
 
     #[test]

@@ -7,9 +7,11 @@ use crate::route::Model;
 /// Rounds of negotiation before a placement goes to the back end without a routing.
 pub const ROUNDS: usize = 100;
 
-/// Elements taken off the queue that the search books as one count (a thousandth of a CP-SAT
-/// unit of deterministic time); doc/studies/backends.rst gives the rate of its run.
-pub const POPS_PER_COUNT: u64 = 2_000;
+/// Steps of negotiation (elements taken off a queue, and elements priced before a net is
+/// routed) that the search books as one count, a thousandth of a CP-SAT unit: osc_pg_1's
+/// committed placement took 400,967 steps in 0.32 s, and CP-SAT spends a thousandth of a unit
+/// in about 6.5 ms (doc/studies/backends.rst).
+pub const STEPS_PER_COUNT: u64 = 8_000;
 
 /// Growth limit of the present cost, and the history added to each element of a broken rule
 /// each round, in mean element costs.
@@ -30,7 +32,8 @@ pub struct Negotiated {
     pub broken: Vec<usize>,
     /// Nets that found no tree at all in the last round.
     pub unreached: Vec<usize>,
-    pub pops: u64,
+    /// Steps taken, on which the count is booked.
+    pub steps: u64,
 }
 
 impl Negotiated {
@@ -40,7 +43,7 @@ impl Negotiated {
 
     /// The search's count for this negotiation.
     pub fn count(&self) -> u64 {
-        self.pops.div_ceil(POPS_PER_COUNT)
+        self.steps.div_ceil(STEPS_PER_COUNT)
     }
 
     /// Nets carried by each element.
@@ -63,7 +66,7 @@ pub fn negotiate(model: &Model, rounds: usize) -> Negotiated {
     // broken rule soon costs more than its dearer alternatives
     let step = (base.iter().sum::<i64>() / base.len().max(1) as i64).max(1);
     let mut trees: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
-    let mut result = Negotiated { trees: BTreeMap::new(), chosen: BTreeMap::new(), rounds: 0, broken: Vec::new(), unreached: Vec::new(), pops: 0 };
+    let mut result = Negotiated { trees: BTreeMap::new(), chosen: BTreeMap::new(), rounds: 0, broken: Vec::new(), unreached: Vec::new(), steps: 0 };
     for round in 0..rounds {
         result.rounds = round + 1;
         // after the first round only the nets on a broken rule are routed again
@@ -100,6 +103,7 @@ pub fn negotiate(model: &Model, rounds: usize) -> Negotiated {
                 continue;
             }
             trees.remove(&net);
+            result.steps += elements as u64;
             let cost = cost_for(&trees, net, &history);
             let mut taken: Vec<usize> = Vec::new();
             for group in groups {
@@ -122,7 +126,8 @@ pub fn negotiate(model: &Model, rounds: usize) -> Negotiated {
             }
             trees.remove(&net);
             let cost = cost_for(&trees, net, &history);
-            match route_net(model, net, groups, &cost, &mut result.pops) {
+            result.steps += elements as u64;
+            match route_net(model, net, groups, &cost, &mut result.steps) {
                 Some((tree, chosen)) => {
                     trees.insert(net, tree);
                     result.chosen.insert(net, chosen);
@@ -268,7 +273,7 @@ fn conflicts(model: &Model) -> Vec<Vec<(usize, usize, usize)>> {
 
 /// The cheapest tree of one net: from the first terminal group, the nearest group not yet
 /// joined each time, with no element of another group of the net on the way.
-fn route_net(model: &Model, net: usize, groups: &[Vec<usize>], cost: &dyn Fn(usize) -> i64, pops: &mut u64) -> Option<(Vec<usize>, Vec<usize>)> {
+fn route_net(model: &Model, net: usize, groups: &[Vec<usize>], cost: &dyn Fn(usize) -> i64, steps: &mut u64) -> Option<(Vec<usize>, Vec<usize>)> {
     let elements = model.candidates.len();
     let open = |element: usize| !model.rails[element] && model.candidates[element].contains(&net);
     let mut group_of: Vec<Option<usize>> = vec![None; elements];
@@ -302,7 +307,7 @@ fn route_net(model: &Model, net: usize, groups: &[Vec<usize>], cost: &dyn Fn(usi
         }
         let mut reached = None;
         while let Some(Reverse((here, element))) = queue.pop() {
-            *pops += 1;
+            *steps += 1;
             if here > distance[element] {
                 continue;
             }

@@ -7,6 +7,7 @@ use crate::geom::{union_area, Rect};
 use crate::ilp::{self, Linear};
 use crate::netlist::Kind;
 use crate::place::{self, Placement, Region};
+use crate::negotiate;
 use crate::refusal;
 use crate::problem::Problem;
 use crate::rules::Rules;
@@ -998,6 +999,57 @@ pub fn ilp_model(model: &Model, extra: &[Constraint]) -> ilp::Model {
     rows
 }
 
+/// CP-SAT's count with a negotiated routing as its hint, to shorten the wire from it.
+pub const HINTED_LIMIT: u64 = 20_000;
+
+/// Every variable of the ILP form from a negotiated routing: each element's net, and on the
+/// tree of each routed net, from the element it takes in its first group, the flow to the
+/// groups beyond each element. None where the answer breaks a row of the form.
+pub fn hint_values(model: &Model, rows: &ilp::Model, negotiated: &negotiate::Negotiated) -> Option<Vec<i64>> {
+    let mut values = vec![0i64; rows.variables.len()];
+    for (&net, tree) in &negotiated.trees {
+        for &element in tree {
+            if let Some(variable) = rows.index(&format!("u{element}_{net}")) {
+                values[variable] = 1;
+            }
+        }
+    }
+    for (&net, groups) in &model.groups {
+        if groups.len() < 2 {
+            continue;
+        }
+        let (tree, chosen) = (negotiated.trees.get(&net)?, negotiated.chosen.get(&net)?);
+        let on_tree: BTreeSet<usize> = tree.iter().copied().collect();
+        // parents from the first group's element, then flows from the leaves in
+        let root = chosen[0];
+        let mut parent: BTreeMap<usize, usize> = BTreeMap::new();
+        let mut order = vec![root];
+        let mut seen: BTreeSet<usize> = [root].into_iter().collect();
+        let mut next = 0;
+        while next < order.len() {
+            let element = order[next];
+            next += 1;
+            for &other in &model.adjacent[element] {
+                if on_tree.contains(&other) && seen.insert(other) {
+                    parent.insert(other, element);
+                    order.push(other);
+                }
+            }
+        }
+        let mut below: BTreeMap<usize, i64> = chosen[1..].iter().map(|&element| (element, 1)).collect();
+        for &element in order.iter().rev() {
+            let Some(&up) = parent.get(&element) else { continue };
+            let flow = below.get(&element).copied().unwrap_or(0);
+            if flow > 0 {
+                values[rows.index(&format!("f{up}_{element}_{net}"))?] = flow;
+                *below.entry(up).or_default() += flow;
+            }
+        }
+    }
+    ilp::check(rows, &values).ok()?;
+    Some(values)
+}
+
 fn nets_from(model: &Model, problem: &Problem, frame: &Frame, rows: &ilp::Model, values: &[i64]) -> Vec<usize> {
     (0..frame.items.len())
         .map(|element| match frame.items[element].element {
@@ -1034,19 +1086,36 @@ pub fn route_ilp(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Pl
     if let Some(refusal) = refusal::find(&model, problem, frame) {
         return Ok((Outcome::Refused(refusal.reason), 0));
     }
-    let mut extra: Vec<Constraint> = Vec::new();
+    // a negotiated routing, where one is found, starts CP-SAT on a short count; the
+    // negotiation is booked within the limit
+    let negotiated = negotiate::negotiate(&model, negotiate::ROUNDS);
+    let booked = negotiated.count().min(limit);
+    if booked >= limit {
+        return Ok((Outcome::Undecided("limit reached".into()), booked));
+    }
+    let mut hint = if negotiated.routed() { hint_values(&model, &ilp_model(&model, &[]), &negotiated) } else { None };
+    let limit = limit - booked;
     let mut spent = 0u64;
+    let mut extra: Vec<Constraint> = Vec::new();
     for round in 0..rounds {
         if spent >= limit {
             break;
         }
         let rows = ilp_model(&model, &extra);
         let file = if round == 0 { path.to_path_buf() } else { path.with_file_name(format!("{}_{round}.mps", path.file_stem().unwrap().to_string_lossy())) };
-        let answer = ilp::solve(&rows, &file, limit - spent)?;
+        let mut answer = match hint.take() {
+            Some(values) => ilp::solve_hinted(&rows, &file, (limit - spent).min(HINTED_LIMIT), Some(&values))?,
+            None => ilp::solve(&rows, &file, limit - spent)?,
+        };
+        // a hint not taken within its count: the rest of the limit without it
+        if matches!(answer.status, ilp::Status::Unknown(_)) && spent + answer.count < limit && round == 0 && answer.count >= HINTED_LIMIT.min(limit) {
+            spent += answer.count;
+            answer = ilp::solve(&rows, &file, limit - spent)?;
+        }
         spent += answer.count;
         let optimal = match answer.status {
-            ilp::Status::Infeasible => return Ok((Outcome::Unroutable, spent)),
-            ilp::Status::Unknown(reason) => return Ok((Outcome::Undecided(reason), spent)),
+            ilp::Status::Infeasible => return Ok((Outcome::Unroutable, spent + booked)),
+            ilp::Status::Unknown(reason) => return Ok((Outcome::Undecided(reason), spent + booked)),
             ilp::Status::Optimal => true,
             ilp::Status::Feasible => false,
         };
@@ -1058,7 +1127,7 @@ pub fn route_ilp(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Pl
         }
         let (wire_length, metal2_length) = lengths(&model, &nets);
         let cost = model.total_wire * metal2_length + wire_length;
-        return Ok((Outcome::Routed(Routing { nets, cost, wire_length, metal2_length, optimal }), spent));
+        return Ok((Outcome::Routed(Routing { nets, cost, wire_length, metal2_length, optimal }), spent + booked));
     }
-    Ok((Outcome::Undecided(format!("count limit reached after {} island cuts", extra.len())), spent))
+    Ok((Outcome::Undecided(format!("count limit reached after {} island cuts", extra.len())), spent + booked))
 }

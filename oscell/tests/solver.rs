@@ -1774,3 +1774,20 @@ fn negotiation_routes_aoi221s_kit_placement_and_osc_pg_1s_committed_one() {
     let negotiated = oscell::negotiate::negotiate(&model, oscell::negotiate::ROUNDS);
     assert!(negotiated.routed(), "{} rules broken after {} rounds", negotiated.broken.len(), negotiated.rounds);
 }
+
+#[test]
+fn a_negotiated_hint_routes_osc_pg_1s_committed_placement() {
+    // CP-SAT left this placement undecided at 60 units; from the negotiated routing it routes
+    // within the hinted count
+    let root = scratch("hinted-osc_pg_1", "inv.cdl");
+    std::fs::create_dir_all(root.join("cells/osc_pg_1")).unwrap();
+    for file in ["osc_pg_1.cdl", "cell.toml", "solve.txt"] {
+        std::fs::copy(project().join("cells/osc_pg_1").join(file), root.join("cells/osc_pg_1").join(file)).unwrap();
+    }
+    let setup = solve::load(&root, "osc_pg_1", "ihp-sg13g2").unwrap();
+    let (outcome, count) = solve::route_recorded(&setup, Backend::Ilp, 60_000).unwrap();
+    assert!(matches!(outcome, oscell::route::Outcome::Routed(_)), "{outcome:?}");
+    assert!(count <= oscell::route::HINTED_LIMIT + 100, "{count}");
+    let hint = root.join("build/cells/osc_pg_1/recorded_ilp.hint.sol");
+    assert!(std::fs::read_to_string(&hint).unwrap().starts_with("=obj= "));
+}

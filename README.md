@@ -141,7 +141,9 @@ wait in a pool and are routed in the order drawn before the next round, and thos
 not reach carry into the next. A placement once started is routed at the whole limits, because
 CP-SAT and z3 keep nothing of a stopped query. Each placement is routed by the back end named
 first (ilp unless `BACKEND=smt`), and a routing that it leaves undecided at its whole limit goes
-to the other back end. Both draw on the one count, at 6,700 z3 rlimit counts a CP-SAT unit
+to the other back end. The ILP back end first negotiates a routing over the route model
+(`oscell/src/negotiate.rs`), and where one meets every rule, CP-SAT starts from it as a complete
+hint and shortens the wire within 20 units (design review Y8). Both draw on the one count, at 6,700 z3 rlimit counts a CP-SAT unit
 (`doc/studies/backends.rst`). A width left undecided is passed over. Once a wider width routes,
 the undecided widths under it are taken up again, widest first, each with an equal part of what
 is left, and the search keeps the narrowest width that routed. A line on standard error reports
