@@ -605,7 +605,7 @@ def render(results, context):
                            f"{', '.join(wins[BACKENDS[1]])}), so no default back end is named. {timing}")
     elif faster is not None and wins[faster]:
         lines += paragraph(f"Only {faster} found the narrower layout on {', '.join(wins[faster])}, so "
-                           f"we use {faster} as the default back end for search. {timing}")
+                           f"this study favours {faster} as the back end tried first. {timing}")
     elif shared == 0:
         lines += paragraph("No cell was routed by both back ends, so no default back end is named.")
     elif faster is None:
@@ -617,7 +617,7 @@ def render(results, context):
                     f"against {totals[slower]:.1f} s for {slower}")
         if totals[faster] > 0:
             sentence += f", {totals[slower] / totals[faster]:.1f} times faster"
-        lines += paragraph(f"{sentence}. We use {faster} as the default back end for search.")
+        lines += paragraph(f"{sentence}. This study favours {faster} as the back end tried first.")
 
     lines += heading("Misses", "-")
     found = misses(results)

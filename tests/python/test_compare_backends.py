@@ -87,7 +87,7 @@ def test_faster_backend_is_default(scenario, faster, slower, totals, ratio):
     assert (seconds[faster], seconds[slower]) == totals
     study = compare.render(results, CONTEXT)
     sentence = (f"{faster} routed in {totals[0]:.1f} s against {totals[1]:.1f} s for {slower}, "
-                f"{ratio} times faster. We use {faster} as the default")
+                f"{ratio} times faster. This study favours {faster} as the back end tried first")
     assert sentence in " ".join(section(study, "Default back end").split())
 
 

@@ -174,22 +174,24 @@ answers. The ILP form is written as MPS and run by the OR-Tools `solve` binary o
 one worker, and joins each net by a single-commodity flow. Limits are counts (z3 rlimit, CP-SAT
 deterministic time), never seconds, and an undecided answer is never a pass. `make compare`
 searches every cell and test netlist from scratch twice, once with each back end first, and
-writes `doc/studies/backends.rst`. Search uses ilp first unless told otherwise, because in the
-study at 4bf224e only the search with ilp first reached the 11 sites of osc_pg_1. In the study
-at c51b2fe, with the ways out of a split column (design review Y1) and the chain bound (Y4),
-both back ends reach 11 sites for osc_pg_1 (ilp first in 1,254 s, smt first in 1,570 s), 8 for
+writes `doc/studies/backends.rst`. Search uses ilp first unless told otherwise: in the study at
+4bf224e only the search with ilp first reached the 11 sites of osc_pg_1, and the negotiated hint
+of design review Y8 is in the ILP back end alone. In `make compare` at 1d69697, before the hint,
+both back ends reach 11 sites for osc_pg_1 (ilp first in 1,047 s, smt first in 1,148 s), 8 for
 aoi221, the width of the kit's sg13g2_a221oi_1, 6 for maj3i and 8 for muxcore. Neither routes
 the larger test netlists within the search's count of 300,000 CP-SAT units:
 
-| Netlist | Devices | Lower bound (sites) | Searched from scratch, ilp first / smt first | Nearest kit width (sites) |
+| Netlist | Devices | Lower bound (sites) | Searched from scratch at 1d69697, ilp first / smt first | Nearest kit width (sites) |
 |---|---|---|---|---|
-| mfa28 | 28 | 17 | none up to 20 / none up to 27 | 25, the kit-cell full adder of `benches/kit_full_adder.toml` |
-| dffr30 | 30 | 21 | none up to 26 / none up to 28 | 27, sg13g2_dfrbpq_1 |
-| sdffr40 | 40 | 26 | none up to 32 / none up to 37 | |
+| mfa28 | 28 | 17 | none up to 21 / none up to 23 | 25, the kit-cell full adder of `benches/kit_full_adder.toml` |
+| dffr30 | 30 | 21 | none up to 33 / none up to 28 | 27, sg13g2_dfrbpq_1 |
+| sdffr40 | 40 | 26 | none up to 34 / none up to 38 | 35, sg13g2_sdfrbpq_1 |
 
-Fewer placements are refused at once than in the study at 235753b (3 of the 9 that mfa28's
-search with ilp first drew, 4 of dffr30's 10), and most of the count goes to Metal2 routings that CP-SAT leaves undecided at its
-60,000 units and z3 after it. These are `scale:mfa28` and `scale:dffr30` in `signoff/pending`.
+Of the placements that reached CP-SAT, two were refused in its presolve (sdffr40, smt first). dffr30's placements are refused
+while their models are built (all 1,060 that the search with ilp first drew), and mfa28's
+accepted Metal2 placements leave CP-SAT undecided at its 60,000 units and z3 after it
+(`doc/studies/refusals.rst`). These are `scale:mfa28`, `scale:dffr30` and `scale:sdffr40` in
+`signoff/pending`.
 Placement alone (`oscell place`) first tries a placement by diffusion trails, laid column by
 column, which CP-SAT then confirms, and searches with CP-SAT where the trails find none within
 their share of the count (design review Y5). It decides the bounds of all three within 60 units:
