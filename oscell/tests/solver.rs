@@ -1501,6 +1501,15 @@ fn refusals_are_booked_on_the_count() {
 #[test]
 fn committed_and_test_layouts_are_not_refused() {
     // every recorded placement routes, so a refusal of one is unsound
+    for (setup, record) in recorded_layouts("not-refused") {
+        let frame = oscell::place::frame_of(&setup.rules, &setup.template, &setup.problem, record.width_sites, record.metal2, &record.placement).unwrap();
+        let model = oscell::route::model(&setup.problem, &frame, &setup.rules, &record.placement).unwrap();
+        assert_eq!(oscell::refusal::find(&model, &setup.problem, &frame), None, "{}, {}", setup.cell, record.width_sites);
+    }
+}
+
+/// The committed and test layouts, each in a scratch project of its own.
+fn recorded_layouts(prefix: &str) -> Vec<(solve::Setup, solve::Record)> {
     let cases = [
         ("cells/osc_pg_1/osc_pg_1.cdl", "cells/osc_pg_1/solve.txt", "osc_pg_1"),
         ("cells/osc_pg_1/osc_pg_1.cdl", "tests/cases/osc_pg_1_13.toml", "osc_pg_1"),
@@ -1509,17 +1518,17 @@ fn committed_and_test_layouts_are_not_refused() {
         ("tests/cases/muxcore.cdl", "tests/cases/muxcore_8.toml", "muxcore"),
         ("tests/cases/muxcore.cdl", "tests/cases/muxcore_9.toml", "muxcore"),
     ];
+    let mut found = Vec::new();
     for (netlist, record, cell) in cases {
-        let root = scratch(&format!("not-refused-{}", record.replace('/', "_")), "inv.cdl");
+        let root = scratch(&format!("{prefix}-{}", record.replace('/', "_")), "inv.cdl");
         std::fs::create_dir_all(root.join("cells").join(cell)).unwrap();
         std::fs::copy(project().join(netlist), root.join(format!("cells/{cell}/{cell}.cdl"))).unwrap();
         std::fs::copy(project().join(record), root.join(format!("cells/{cell}/solve.txt"))).unwrap();
         let setup = solve::load(&root, cell, "ihp-sg13g2").unwrap();
         let record = solve::read_record(&root, cell).unwrap().unwrap();
-        let frame = oscell::place::frame_of(&setup.rules, &setup.template, &setup.problem, record.width_sites, record.metal2, &record.placement).unwrap();
-        let model = oscell::route::model(&setup.problem, &frame, &setup.rules, &record.placement).unwrap();
-        assert_eq!(oscell::refusal::find(&model, &setup.problem, &frame), None, "{cell}, {}", record.width_sites);
+        found.push((setup, record));
     }
+    found
 }
 
 #[test]
@@ -1680,27 +1689,13 @@ fn committed_and_test_layouts_hold_no_cut_that_their_drawing_learns() {
     // a cut that holds on a layout that routes would remove it from the search; three rounds
     // of drawing at each recorded width and route mode learn no cut at these cells, so this
     // guards the cases and the next test samples the cuts of one that learns many
-    let cases = [
-        ("cells/osc_pg_1/osc_pg_1.cdl", "cells/osc_pg_1/solve.txt", "osc_pg_1"),
-        ("cells/osc_pg_1/osc_pg_1.cdl", "tests/cases/osc_pg_1_13.toml", "osc_pg_1"),
-        ("tests/cases/aoi221.cdl", "tests/cases/aoi221_kit.toml", "aoi221"),
-        ("tests/cases/maj3i.cdl", "tests/cases/maj3i_6.toml", "maj3i"),
-        ("tests/cases/muxcore.cdl", "tests/cases/muxcore_8.toml", "muxcore"),
-        ("tests/cases/muxcore.cdl", "tests/cases/muxcore_9.toml", "muxcore"),
-    ];
     let mut learned = Vec::new();
-    for (netlist, record, cell) in cases {
-        let root = scratch(&format!("own-cuts-{}", record.replace('/', "_")), "inv.cdl");
-        std::fs::create_dir_all(root.join("cells").join(cell)).unwrap();
-        std::fs::copy(project().join(netlist), root.join(format!("cells/{cell}/{cell}.cdl"))).unwrap();
-        std::fs::copy(project().join(record), root.join(format!("cells/{cell}/solve.txt"))).unwrap();
-        let setup = solve::load(&root, cell, "ihp-sg13g2").unwrap();
-        let record = solve::read_record(&root, cell).unwrap().unwrap();
+    for (setup, record) in recorded_layouts("own-cuts") {
         let cuts = solve::learned_cuts(&setup, record.width_sites, record.metal2, 3 * solve::ROUND, 30_000).unwrap();
         for (_, cut) in &cuts {
-            assert!(!cut.holds(&setup.problem, &record.placement), "{cell} at {}: {cut:?}", record.width_sites);
+            assert!(!cut.holds(&setup.problem, &record.placement), "{} at {}: {cut:?}", setup.cell, record.width_sites);
         }
-        learned.push(format!("{cell} {} {}", record.width_sites, cuts.len()));
+        learned.push(format!("{} {} {}", setup.cell, record.width_sites, cuts.len()));
     }
     eprintln!("cuts learned: {}", learned.join(", "));
 }
