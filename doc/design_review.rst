@@ -1163,9 +1163,9 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        solution. Where CP-SAT does not answer within that count it starts again without the
        hint on the count left. ``oscell route osc_pg_1`` routed the committed placement in
        20,015 counts (15 of them negotiation) where CP-SAT alone was undecided at 60,000. z3
-       does not yet take the negotiated routing as assumptions, the search does not yet order
-       negotiated placements ahead of congested ones, and ``solve.txt`` does not yet record
-       whether a layout started from a hint.
+       does not yet take the negotiated routing as assumptions, and the search does not yet
+       order negotiated placements ahead of congested ones. ``solve.txt`` and ``search.json``
+       record whether the layout started from a hint (``hinted``).
      - ``two_nets_on_one_element_are_not_routed``,
        ``a_net_with_a_second_way_gives_the_element_up`` and
        ``broken_rules_are_read_from_the_assignment`` in ``oscell/src/negotiate.rs``;

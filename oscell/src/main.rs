@@ -179,8 +179,9 @@ fn run(arguments: Arguments) -> Result<ExitCode, String> {
             let unit = arguments.backend.unit();
             match outcome {
                 oscell::route::Outcome::Routed(routing) => println!(
-                    "{cell}: {}: routed, cost {}, Metal1 {} nm, Metal2 {} nm{}, count {count} ({unit})",
+                    "{cell}: {}: routed{}, cost {}, Metal1 {} nm, Metal2 {} nm{}, count {count} ({unit})",
                     arguments.backend.name(),
+                    if routing.hinted { " from a negotiated hint" } else { "" },
                     routing.cost,
                     routing.wire_length,
                     routing.metal2_length,

@@ -24,6 +24,8 @@ pub struct Routing {
     pub wire_length: i64,
     pub metal2_length: i64,
     pub optimal: bool,
+    /// CP-SAT started from a negotiated routing.
+    pub hinted: bool,
 }
 
 #[derive(Clone, Debug)]
@@ -848,7 +850,7 @@ pub fn replay(
     }
     let (wire_length, metal2_length) = lengths(&model, &nets);
     let cost = model.total_wire * metal2_length + wire_length;
-    Ok((Replay::Accepted(Routing { nets, cost, wire_length, metal2_length, optimal: false }), count))
+    Ok((Replay::Accepted(Routing { nets, cost, wire_length, metal2_length, optimal: false, hinted: false }), count))
 }
 
 /// Routes one placement with z3: connects, adding cuts while it answers, then shortens within the limits.
@@ -907,6 +909,7 @@ pub fn route(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
             wire_length: number("wire_length")?,
             metal2_length: number("metal2_length")?,
             optimal: false,
+            hinted: false,
         };
         session.send(&format!("(assert (< cost {}))", routing.cost))?;
         best = Some(routing);
@@ -1096,6 +1099,7 @@ pub fn route_ilp(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Pl
     let mut hint = if negotiated.routed() { hint_values(&model, &ilp_model(&model, &[]), &negotiated) } else { None };
     let limit = limit - booked;
     let mut spent = 0u64;
+    let mut hinted = false;
     let mut extra: Vec<Constraint> = Vec::new();
     for round in 0..rounds {
         if spent >= limit {
@@ -1104,11 +1108,15 @@ pub fn route_ilp(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Pl
         let rows = ilp_model(&model, &extra);
         let file = if round == 0 { path.to_path_buf() } else { path.with_file_name(format!("{}_{round}.mps", path.file_stem().unwrap().to_string_lossy())) };
         let mut answer = match hint.take() {
-            Some(values) => ilp::solve_hinted(&rows, &file, (limit - spent).min(HINTED_LIMIT), Some(&values))?,
+            Some(values) => {
+                hinted = true;
+                ilp::solve_hinted(&rows, &file, (limit - spent).min(HINTED_LIMIT), Some(&values))?
+            }
             None => ilp::solve(&rows, &file, limit - spent)?,
         };
         // a hint not taken within its count: the rest of the limit without it
         if matches!(answer.status, ilp::Status::Unknown(_)) && spent + answer.count < limit && round == 0 && answer.count >= HINTED_LIMIT.min(limit) {
+            hinted = false;
             spent += answer.count;
             answer = ilp::solve(&rows, &file, limit - spent)?;
         }
@@ -1127,7 +1135,7 @@ pub fn route_ilp(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Pl
         }
         let (wire_length, metal2_length) = lengths(&model, &nets);
         let cost = model.total_wire * metal2_length + wire_length;
-        return Ok((Outcome::Routed(Routing { nets, cost, wire_length, metal2_length, optimal }), spent + booked));
+        return Ok((Outcome::Routed(Routing { nets, cost, wire_length, metal2_length, optimal, hinted }), spent + booked));
     }
     Ok((Outcome::Undecided(format!("count limit reached after {} island cuts", extra.len())), spent + booked))
 }

@@ -194,6 +194,9 @@ pub struct SearchRecord {
     #[serde(default)]
     pub smt_count: u64,
     pub optimal: bool,
+    /// CP-SAT started the recorded routing from a negotiated one.
+    #[serde(default)]
+    pub hinted: bool,
     pub widths: Vec<WidthOutcome>,
 }
 
@@ -633,6 +636,7 @@ pub struct Found {
     pub solution: Solution,
     pub placements: usize,
     pub backend: Backend,
+    pub hinted: bool,
 }
 
 pub struct SearchReport {
@@ -803,7 +807,7 @@ impl<'a> Searcher<'a> {
             routed.counts.push((backend, count, started.elapsed().as_secs_f64()));
             routed.backend = backend;
             let text = match &outcome {
-                Outcome::Routed(routing) => format!("routed, cost {}{}", routing.cost, if routing.optimal { " (optimal)" } else { "" }),
+                Outcome::Routed(routing) => format!("routed{}, cost {}{}", if routing.hinted { " from a negotiated hint" } else { "" }, routing.cost, if routing.optimal { " (optimal)" } else { "" }),
                 Outcome::Unroutable => "no routing".into(),
                 Outcome::Refused(_) => unreachable!(),
                 Outcome::Undecided(reason) => format!("undecided ({reason})"),
@@ -1029,6 +1033,7 @@ impl<'a> Searcher<'a> {
         ));
         match routed.outcome {
             Outcome::Routed(routing) => {
+                let hinted = routing.hinted;
                 let solution = Solution {
                     cell: self.setup.cell.clone(),
                     sites,
@@ -1041,7 +1046,7 @@ impl<'a> Searcher<'a> {
                     wire_length: routing.wire_length,
                     optimal: routing.optimal,
                 };
-                Ok(Some(Found { solution, placements: pass.tried, backend: routed.backend }))
+                Ok(Some(Found { solution, placements: pass.tried, backend: routed.backend, hinted }))
             }
             Outcome::Unroutable | Outcome::Refused(_) => Ok(None),
             Outcome::Undecided(_) => {
@@ -1515,6 +1520,7 @@ pub fn resolve(setup: &Setup, options: &Options) -> Result<(SearchReport, Option
         "smt_seconds": report.smt_seconds,
         "z3_per_unit": Z3_PER_UNIT,
         "routed_by": report.found.as_ref().map(|found| found.backend.name()),
+        "hinted": report.found.as_ref().map(|found| found.hinted),
         "seconds": report.seconds,
         "widths": report.widths,
     });
@@ -1547,6 +1553,7 @@ pub fn resolve(setup: &Setup, options: &Options) -> Result<(SearchReport, Option
             ilp_count: report.ilp_count,
             smt_count: report.smt_count,
             optimal: solution.optimal,
+            hinted: found.hinted,
             widths: report.widths.clone(),
         },
         replay: ReplayRecord::default(),

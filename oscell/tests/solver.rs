@@ -659,6 +659,8 @@ fn an_undecided_width_is_taken_up_again_after_a_wider_one_routes() {
     assert_eq!((four.sites, four.outcome.as_str(), four.visits), (4, "routed", 2));
     assert!(record.search.count <= 7_000, "{}", record.search.count);
     assert_eq!(record.replay.proof, "placement");
+    // whether CP-SAT started from a negotiated routing, in both records
+    assert_eq!(search_json(&root, "stack3")["hinted"].as_bool(), Some(record.search.hinted));
 }
 
 #[test]
@@ -1781,7 +1783,7 @@ fn a_negotiated_hint_routes_osc_pg_1s_committed_placement() {
     }
     let setup = solve::load(&root, "osc_pg_1", "ihp-sg13g2").unwrap();
     let (outcome, count) = solve::route_recorded(&setup, Backend::Ilp, 60_000).unwrap();
-    assert!(matches!(outcome, oscell::route::Outcome::Routed(_)), "{outcome:?}");
+    assert!(matches!(&outcome, oscell::route::Outcome::Routed(routing) if routing.hinted), "{outcome:?}");
     assert!(count <= oscell::route::HINTED_LIMIT + 100, "{count}");
     let hint = root.join("build/cells/osc_pg_1/recorded_ilp.hint.sol");
     assert!(std::fs::read_to_string(&hint).unwrap().starts_with("=obj= "));
