@@ -342,10 +342,12 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        plan named that placement for CI.
      - costs
      - The plan names the fixed 13-site Metal1 placement of ``tests/cases/osc_pg_1_13.toml``,
-       where both back ends decide, as the project already ran (R17). The committed placement
-       stays out of CI, listed as ``backends:osc_pg_1``.
-     - ``back_ends_agree_on_a_fixed_placement_of_osc_pg_1`` in ``oscell/tests/solver.rs`` and
-       ``make backends`` in ``make test``.
+       where both back ends decide, as the project already ran (R17). Since both back ends start
+       from the negotiated routing (Y8), each routes the committed placement within a search's
+       routing limits, and CI runs that as well.
+     - ``back_ends_agree_on_a_fixed_placement_of_osc_pg_1`` and
+       ``both_back_ends_route_osc_pg_1s_committed_placement_from_the_negotiated_routing`` in
+       ``oscell/tests/solver.rs``, and ``make backends`` in ``make test``.
    * - S1
      - A placement and routing model solved as one z3 query did not finish for 14
        transistors in a minute, at any width up to 14 sites.
@@ -703,8 +705,8 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
      - costs
      - The back-end test on that placement gives z3 300M counts, which costs about three minutes
        of one core in CI. z3 still routes aoi221 from scratch within CI's 120M.
-     - ``back_ends_agree_on_a_fixed_placement_of_osc_pg_1``; ``backends:osc_pg_1`` in
-       ``signoff/pending``; ``doc/studies/backends.rst``.
+     - ``back_ends_agree_on_a_fixed_placement_of_osc_pg_1``; ``doc/studies/backends.rst``.
+       The committed placement is routed by both back ends from the negotiated routing (Y8).
    * - W5
      - The Metal1 placement pass still asked each net that crosses the gate row to cross at an
        end of the devices (S2). With straps short of the rail a crossing inside the cell leaves
@@ -1163,13 +1165,17 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        solution. Where CP-SAT does not answer within that count it starts again without the
        hint on the count left. ``oscell route osc_pg_1`` routed the committed placement in
        20,015 counts (15 of them negotiation) where CP-SAT alone was undecided at 60,000. z3
-       does not yet take the negotiated routing as assumptions, and the search does not yet
-       order negotiated placements ahead of congested ones. ``solve.txt`` and ``search.json``
+       takes the negotiated routing as the assumption of its first check (a literal ``hint``
+       that fixes every element's net) and, where that check is ``sat``, keeps the routing and
+       shortens it without the assumption; on the committed placement it routed within its
+       60M counts (60,012,120 with the shortening, ``oscell route osc_pg_1 --backend smt``)
+       where it was undecided before, so ``backends:osc_pg_1`` leaves ``signoff/pending``. The
+       search does not yet order negotiated placements ahead of congested ones. ``solve.txt`` and ``search.json``
        record whether the layout started from a hint (``hinted``).
      - ``two_nets_on_one_element_are_not_routed``,
        ``a_net_with_a_second_way_gives_the_element_up`` and
        ``broken_rules_are_read_from_the_assignment`` in ``oscell/src/negotiate.rs``;
        ``negotiation_routes_aoi221s_kit_placement_and_osc_pg_1s_committed_one`` and
-       ``a_negotiated_hint_routes_osc_pg_1s_committed_placement`` in
+       ``both_back_ends_route_osc_pg_1s_committed_placement_from_the_negotiated_routing`` in
        ``oscell/tests/solver.rs``; ``a_hint_is_written_whole_or_not_at_all`` in
        ``oscell/src/ilp.rs``.

@@ -866,8 +866,16 @@ pub fn route(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
         .map(|element| format!("n{element}"))
         .chain(["cost", "wire_length", "metal2_length"].map(String::from))
         .collect();
+    // a negotiated routing, where one is found, is the assumption of the first check; the
+    // negotiation is booked within the budget at the search's rate
+    let negotiated = negotiate::negotiate(&model, negotiate::ROUNDS);
+    let booked = negotiated.count().saturating_mul(crate::solve::Z3_PER_UNIT).min(limits.budget);
+    let mut assume = negotiated.routed();
+    if assume {
+        session.send(&hint_text(&model, &negotiated))?;
+    }
     let mut best: Option<Routing> = None;
-    let mut spent = 0u64;
+    let mut spent = booked;
     let mut rounds = 0;
     let mut tightened = 0;
     loop {
@@ -876,7 +884,14 @@ pub fn route(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
             return Ok((best.map(Outcome::Routed).unwrap_or(Outcome::Undecided(reason)), spent));
         }
         rounds += 1;
-        let (answer, count) = session.check(limits.check.min(limits.budget - spent))?;
+        let check = limits.check.min(limits.budget - spent);
+        let hinted = std::mem::take(&mut assume);
+        let (answer, count) = if hinted { session.check_assuming(check, "hint")? } else { session.check(check)? };
+        // the negotiated routing refused, or not decided: the model without it
+        if hinted && answer != Answer::Sat {
+            spent += count;
+            continue;
+        }
         spent += count;
         match answer {
             Answer::Unsat => {
@@ -909,7 +924,7 @@ pub fn route(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
             wire_length: number("wire_length")?,
             metal2_length: number("metal2_length")?,
             optimal: false,
-            hinted: false,
+            hinted: hinted || best.as_ref().is_some_and(|best| best.hinted),
         };
         session.send(&format!("(assert (< cost {}))", routing.cost))?;
         best = Some(routing);
@@ -918,6 +933,22 @@ pub fn route(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
             return Ok((Outcome::Routed(best.unwrap()), spent));
         }
     }
+}
+
+/// A literal `hint` that holds every element of the model to its net in a negotiated routing.
+fn hint_text(model: &Model, negotiated: &negotiate::Negotiated) -> String {
+    let carried = negotiated.carried(model.candidates.len());
+    let mut terms = Vec::new();
+    for (element, candidates) in model.candidates.iter().enumerate() {
+        if model.rails[element] {
+            continue;
+        }
+        for &net in candidates {
+            let name = format!("u{element}_{net}");
+            terms.push(if carried[element].contains(&net) { name } else { format!("(not {name})") });
+        }
+    }
+    format!("(declare-const hint Bool)\n(assert (=> hint {}))", and(&terms))
 }
 
 /// Routing rows for CP-SAT: every constraint, a single-commodity flow over the elements of each

@@ -1773,18 +1773,29 @@ fn negotiation_routes_aoi221s_kit_placement_and_osc_pg_1s_committed_one() {
 }
 
 #[test]
-fn a_negotiated_hint_routes_osc_pg_1s_committed_placement() {
-    // CP-SAT left this placement undecided at 60 units; from the negotiated routing it routes
-    // within the hinted count
+fn both_back_ends_route_osc_pg_1s_committed_placement_from_the_negotiated_routing() {
+    // CP-SAT left this placement undecided at 60 units and z3 at 60M counts; started from the
+    // negotiated routing, each routes it within the limits of a search's routing
     let root = scratch("hinted-osc_pg_1", "inv.cdl");
     std::fs::create_dir_all(root.join("cells/osc_pg_1")).unwrap();
     for file in ["osc_pg_1.cdl", "cell.toml", "solve.txt"] {
         std::fs::copy(project().join("cells/osc_pg_1").join(file), root.join("cells/osc_pg_1").join(file)).unwrap();
     }
     let setup = solve::load(&root, "osc_pg_1", "ihp-sg13g2").unwrap();
-    let (outcome, count) = solve::route_recorded(&setup, Backend::Ilp, 60_000).unwrap();
-    assert!(matches!(&outcome, oscell::route::Outcome::Routed(routing) if routing.hinted), "{outcome:?}");
-    assert!(count <= oscell::route::HINTED_LIMIT + 100, "{count}");
+    let outcomes: Vec<(oscell::route::Outcome, u64)> = std::thread::scope(|scope| {
+        let jobs: Vec<_> = [Backend::Ilp, Backend::Smt]
+            .into_iter()
+            .map(|backend| {
+                let setup = &setup;
+                scope.spawn(move || solve::route_recorded(setup, backend, Limits::for_backend(backend).route).unwrap())
+            })
+            .collect();
+        jobs.into_iter().map(|job| job.join().unwrap()).collect()
+    });
+    for (outcome, _) in &outcomes {
+        assert!(matches!(outcome, oscell::route::Outcome::Routed(routing) if routing.hinted), "{outcome:?}");
+    }
+    assert!(outcomes[0].1 <= oscell::route::HINTED_LIMIT + 100, "{}", outcomes[0].1);
     let hint = root.join("build/cells/osc_pg_1/recorded_ilp.hint.sol");
     assert!(std::fs::read_to_string(&hint).unwrap().starts_with("=obj= "));
 }

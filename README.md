@@ -141,9 +141,10 @@ wait in a pool and are routed in the order drawn before the next round, and thos
 not reach carry into the next. A placement once started is routed at the whole limits, because
 CP-SAT and z3 keep nothing of a stopped query. Each placement is routed by the back end named
 first (ilp unless `BACKEND=smt`), and a routing that it leaves undecided at its whole limit goes
-to the other back end. The ILP back end first negotiates a routing over the route model
+to the other back end. Both back ends first negotiate a routing over the route model
 (`oscell/src/negotiate.rs`), and where one meets every rule, CP-SAT starts from it as a complete
-hint and shortens the wire within 20 units (design review Y8). Both draw on the one count, at 6,700 z3 rlimit counts a CP-SAT unit
+hint and shortens the wire within 20 units, and z3 takes it as the assumption of its first check
+(design review Y8). Both draw on the one count, at 6,700 z3 rlimit counts a CP-SAT unit
 (`doc/studies/backends.rst`). A width left undecided is passed over. Once a wider width routes,
 the undecided widths under it are taken up again, widest first, each with an equal part of what
 is left, and the search keeps the narrowest width that routed. A line on standard error reports
@@ -176,7 +177,7 @@ deterministic time), never seconds, and an undecided answer is never a pass. `ma
 searches every cell and test netlist from scratch twice, once with each back end first, and
 writes `doc/studies/backends.rst`. Search uses ilp first unless told otherwise: in the study at
 4bf224e only the search with ilp first reached the 11 sites of osc_pg_1, and the negotiated hint
-of design review Y8 is in the ILP back end alone. In `make compare` at 1d69697, before the hint,
+of design review Y8 shortens CP-SAT's routing within 20 units. In `make compare` at 1d69697, before the hint,
 both back ends reach 11 sites for osc_pg_1 (ilp first in 1,047 s, smt first in 1,148 s), 8 for
 aoi221, the width of the kit's sg13g2_a221oi_1, 6 for maj3i and 8 for muxcore. Neither routes
 the larger test netlists within the search's count of 300,000 CP-SAT units:
