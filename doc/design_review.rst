@@ -241,8 +241,10 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        ended 3,182 CP-SAT units past its 300,000 in ``make compare`` at 4bf224e, and the
        inverter of the tests below one unit past its 30 while its placement came from CP-SAT,
        two since it comes from the trail search (z3 then gets 27 units and stops 13,264 counts
-       past them). This stays open as ``search:count_overshoot``.
-     - ``oscell/tests/solver.rs``, both ignored as the listed miss:
+       past them), and stack3's search with a revisit at 7,000 units ends at 7,001. This stays
+       open as ``search:count_overshoot``.
+     - ``oscell/tests/solver.rs``, ignored as the listed miss:
+       ``a_search_with_a_revisit_stops_at_the_one_count``,
        ``fallbacks_stop_within_a_solver_step_of_the_one_count`` and
        ``fallbacks_stop_at_the_one_count`` (the inverter with a
        CP-SAT routing limit of 1 and a search of 30 units: z3 takes the routing, which needs
@@ -1170,7 +1172,12 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        shortens it without the assumption; on the committed placement it routed within its
        60M counts (60,012,120 with the shortening, ``oscell route osc_pg_1 --backend smt``)
        where it was undecided before, so ``backends:osc_pg_1`` leaves ``signoff/pending``. The
-       search does not yet order negotiated placements ahead of congested ones. ``solve.txt`` and ``search.json``
+       search negotiates each placement as it joins the pool, booked as CP-SAT counts, and the
+       pool routes the negotiated placements first, in the order drawn, and then the others by
+       the rules their negotiation left broken. In ``make compare`` at 8c715b1, before that
+       order, osc_pg_1's search with ilp first still took 276,496 units to route 11 sites: the
+       trail search's 11-site Metal2 placements did not negotiate, and CP-SAT left two of them
+       undecided at 60,000 units. ``solve.txt`` and ``search.json``
        record whether the layout started from a hint (``hinted``).
      - ``two_nets_on_one_element_are_not_routed``,
        ``a_net_with_a_second_way_gives_the_element_up`` and

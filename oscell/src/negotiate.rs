@@ -56,6 +56,12 @@ impl Negotiated {
 /// rule of the model forbids beside another net's element, grows in present cost each round and
 /// in history cost where a rule stays broken, until no rule is broken or `rounds` are spent.
 pub fn negotiate(model: &Model, rounds: usize) -> Negotiated {
+    negotiate_within(model, rounds, u64::MAX)
+}
+
+/// `negotiate`, stopped before the next net once `steps` are taken; a stopped negotiation has
+/// not routed.
+pub fn negotiate_within(model: &Model, rounds: usize, steps: u64) -> Negotiated {
     let elements = model.candidates.len();
     let base = base_costs(model);
     let conflicts = conflicts(model);
@@ -122,6 +128,10 @@ pub fn negotiate(model: &Model, rounds: usize) -> Negotiated {
 
         for (&net, groups) in &model.groups {
             if !again(net) {
+                continue;
+            }
+            if result.steps >= steps {
+                result.unreached.push(net);
                 continue;
             }
             trees.remove(&net);

@@ -855,6 +855,11 @@ pub fn replay(
 
 /// Routes one placement with z3: connects, adding cuts while it answers, then shortens within the limits.
 pub fn route(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placement, transcript: &Path, limits: Limits) -> Result<(Outcome, u64), String> {
+    route_from(problem, frame, rules, placement, transcript, limits, None)
+}
+
+/// `route` with the negotiation done already, and booked, where one is given.
+pub fn route_from(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placement, transcript: &Path, limits: Limits, given: Option<&negotiate::Negotiated>) -> Result<(Outcome, u64), String> {
     let model = model(problem, frame, rules, placement)?;
     if let Some(refusal) = refusal::find(&model, problem, frame) {
         return Ok((Outcome::Refused(refusal.reason), 0));
@@ -868,8 +873,8 @@ pub fn route(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placem
         .collect();
     // a negotiated routing, where one is found, is the assumption of the first check; the
     // negotiation is booked within the budget at the search's rate
-    let negotiated = negotiate::negotiate(&model, negotiate::ROUNDS);
-    let booked = negotiated.count().saturating_mul(crate::solve::Z3_PER_UNIT).min(limits.budget);
+    let negotiated = given.cloned().unwrap_or_else(|| negotiate::negotiate(&model, negotiate::ROUNDS));
+    let booked = if given.is_some() { 0 } else { negotiated.count().saturating_mul(crate::solve::Z3_PER_UNIT).min(limits.budget) };
     let mut assume = negotiated.routed();
     if assume {
         session.send(&hint_text(&model, &negotiated))?;
@@ -1116,14 +1121,20 @@ fn lengths(model: &Model, nets: &[usize]) -> (i64, i64) {
 /// island under M1.d, which can only form across Metal2, or a loop of wire that joins no
 /// terminal, is cut where an answer has one, and the model is run again.
 pub fn route_ilp(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placement, path: &Path, limit: u64, rounds: usize) -> Result<(Outcome, u64), String> {
+    route_ilp_from(problem, frame, rules, placement, path, limit, rounds, None)
+}
+
+/// `route_ilp` with the negotiation done already, and booked, where one is given.
+#[allow(clippy::too_many_arguments)]
+pub fn route_ilp_from(problem: &Problem, frame: &Frame, rules: &Rules, placement: &Placement, path: &Path, limit: u64, rounds: usize, given: Option<&negotiate::Negotiated>) -> Result<(Outcome, u64), String> {
     let model = model(problem, frame, rules, placement)?;
     if let Some(refusal) = refusal::find(&model, problem, frame) {
         return Ok((Outcome::Refused(refusal.reason), 0));
     }
     // a negotiated routing, where one is found, starts CP-SAT on a short count; the
     // negotiation is booked within the limit
-    let negotiated = negotiate::negotiate(&model, negotiate::ROUNDS);
-    let booked = negotiated.count().min(limit);
+    let negotiated = given.cloned().unwrap_or_else(|| negotiate::negotiate(&model, negotiate::ROUNDS));
+    let booked = if given.is_some() { 0 } else { negotiated.count().min(limit) };
     if booked >= limit {
         return Ok((Outcome::Undecided("limit reached".into()), booked));
     }

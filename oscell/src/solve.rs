@@ -7,6 +7,7 @@ use serde::{Deserialize, Serialize};
 use crate::frame::{self, Frame};
 use crate::lattice;
 use crate::learn::{self, Cut};
+use crate::negotiate;
 use crate::netlist;
 use crate::place::{self, Placement};
 use crate::place_ilp;
@@ -679,8 +680,9 @@ struct Pass {
     tried: usize,
     /// A placement was left undecided.
     undecided: bool,
-    /// Placements drawn and not refused, in the order drawn, waiting to be routed.
-    pool: VecDeque<(Placement, Frame)>,
+    /// Placements drawn and not refused, waiting to be routed: those negotiated first, in the
+    /// order drawn, then the others by the rules their negotiation left broken.
+    pool: VecDeque<Waiting>,
     /// Cuts learned in the round being drawn, and those applied.
     pending: Vec<Cut>,
     cuts: Vec<Cut>,
@@ -727,6 +729,23 @@ impl WidthState {
     }
 }
 
+/// A placement in a pass's pool, with its frame and its negotiation.
+struct Waiting {
+    placement: Placement,
+    frame: Frame,
+    negotiated: negotiate::Negotiated,
+}
+
+impl Waiting {
+    fn rank(&self) -> usize {
+        if self.negotiated.routed() {
+            0
+        } else {
+            1 + self.negotiated.broken.len() + self.negotiated.unreached.len()
+        }
+    }
+}
+
 struct Searcher<'a> {
     setup: &'a Setup,
     folder: PathBuf,
@@ -764,21 +783,21 @@ impl<'a> Searcher<'a> {
         Frame::new(&self.setup.rules, &self.setup.template, self.setup.problem.length, sites, metal2)
     }
 
-    fn route_with(&self, backend: Backend, frame: &Frame, placement: &Placement, name: &str, limit: u64) -> Result<(Outcome, u64), String> {
-        let setup = self.setup;
+    fn route_with(&self, backend: Backend, waiting: &Waiting, name: &str, limit: u64) -> Result<(Outcome, u64), String> {
+        let (setup, frame, placement, negotiated) = (self.setup, &waiting.frame, &waiting.placement, Some(&waiting.negotiated));
         let file = format!("{}_{}", name.replace([' ', '(', ')', ','], "_"), backend.name());
         match backend {
             Backend::Smt => {
                 let limits = route::Limits { check: limit.min(CHECK_LIMIT), budget: limit, rounds: ROUTING_ROUNDS, tighten: TIGHTEN_STEPS };
-                route::route(&setup.problem, frame, &setup.rules, placement, &self.folder.join(format!("{file}.smt2")), limits)
+                route::route_from(&setup.problem, frame, &setup.rules, placement, &self.folder.join(format!("{file}.smt2")), limits, negotiated)
             }
-            Backend::Ilp => route::route_ilp(&setup.problem, frame, &setup.rules, placement, &self.folder.join(format!("{file}.mps")), limit, ISLAND_ROUNDS),
+            Backend::Ilp => route::route_ilp_from(&setup.problem, frame, &setup.rules, placement, &self.folder.join(format!("{file}.mps")), limit, ISLAND_ROUNDS, negotiated),
         }
     }
 
     /// Routes one placement within `room` (first back end's unit): the first back end up to its
     /// limit, then the other back end if the first was undecided at its whole limit.
-    fn route_one(&self, frame: &Frame, placement: &Placement, name: &str, room: u64) -> Result<Routed, String> {
+    fn route_one(&self, waiting: &Waiting, name: &str, room: u64) -> Result<Routed, String> {
         let first = self.first();
         let limits = self.options.limits;
         let mut routed = Routed { outcome: Outcome::Undecided(String::new()), backend: first, counts: Vec::new(), cut: false, text: String::new() };
@@ -790,7 +809,7 @@ impl<'a> Searcher<'a> {
                 break;
             }
             let started = Instant::now();
-            let (outcome, count) = self.route_with(backend, frame, placement, name, limit)?;
+            let (outcome, count) = self.route_with(backend, waiting, name, limit)?;
             if let Outcome::Refused(reason) = &outcome {
                 // a refusal is booked whole, so a search with less left stops undecided
                 if native(first, Backend::Ilp, room) < REFUSAL_COUNT {
@@ -919,7 +938,16 @@ impl<'a> Searcher<'a> {
             let started = Instant::now();
             let framed = framed(self.setup, sites, pass.metal2, &placement)?;
             let Some(refusals) = framed.refused else {
-                pass.pool.push_back((placement, framed.frame));
+                // negotiated now, so that the pool routes the negotiated placements first
+                let started = Instant::now();
+                let model = route::model(&self.setup.problem, &framed.frame, &self.setup.rules, &placement)?;
+                // within the count left, and booked up to it
+                let left = native(first, Backend::Ilp, self.left());
+                let negotiated = negotiate::negotiate_within(&model, negotiate::ROUNDS, left.saturating_mul(negotiate::STEPS_PER_COUNT));
+                self.spent.add(Backend::Ilp, negotiated.count().min(left), started.elapsed().as_secs_f64());
+                let waiting = Waiting { placement, frame: framed.frame, negotiated };
+                let at = pass.pool.iter().position(|other| other.rank() > waiting.rank()).unwrap_or(pass.pool.len());
+                pass.pool.insert(at, waiting);
                 continue;
             };
             self.spent.refusal_seconds += started.elapsed().as_secs_f64();
@@ -979,7 +1007,7 @@ impl<'a> Searcher<'a> {
             }
             let jobs = self.options.jobs.max(1);
             let jobs = if room >= worst.saturating_mul(jobs as u64 + 1) { jobs } else { 1 };
-            let batch: Vec<(Placement, Frame)> = (0..jobs.min(pass.pool.len())).filter_map(|_| pass.pool.pop_front()).collect();
+            let batch: Vec<Waiting> = (0..jobs.min(pass.pool.len())).filter_map(|_| pass.pool.pop_front()).collect();
             let names: Vec<String> = (0..batch.len()).map(|index| format!("route {sites} {layer} {}", pass.tried + index + 1)).collect();
             if batch.len() > 1 {
                 self.note(format!("{sites} sites, {layer}: {} placements routed side by side", batch.len()));
@@ -989,9 +1017,9 @@ impl<'a> Searcher<'a> {
                     let handles: Vec<_> = batch
                         .iter()
                         .zip(&names)
-                        .map(|((placement, frame), name)| {
+                        .map(|(waiting, name)| {
                             let searcher = &*self;
-                            scope.spawn(move || searcher.route_one(frame, placement, name, worst))
+                            scope.spawn(move || searcher.route_one(waiting, name, worst))
                         })
                         .collect();
                     handles.into_iter().map(|handle| Some(handle.join().unwrap_or_else(|_| Err("a routing job panicked".into())))).collect()
@@ -999,12 +1027,12 @@ impl<'a> Searcher<'a> {
             } else {
                 batch.iter().map(|_| None).collect()
             };
-            for (index, (placement, frame)) in batch.into_iter().enumerate() {
+            for (index, waiting) in batch.into_iter().enumerate() {
                 let routed = match results[index].take() {
                     Some(routed) => routed?,
-                    None => self.route_one(&frame, &placement, &names[index], self.left())?,
+                    None => self.route_one(&waiting, &names[index], self.left())?,
                 };
-                if let Some(found) = self.settle(sites, pass, placement, &frame, routed)? {
+                if let Some(found) = self.settle(sites, pass, waiting.placement, &waiting.frame, routed)? {
                     return Ok(Some(found));
                 }
             }

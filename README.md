@@ -137,8 +137,9 @@ CP-SAT in order of net span. Each is checked as its routing model is built: a mo
 propagation and probing show no routing can meet is refused before any file is written, booked
 at 200 units, and a cut learned from the devices around the refused spot keeps the same pattern
 out of later rounds at that width and route mode (design review Y7, R23). The placements left
-wait in a pool and are routed in the order drawn before the next round, and those a visit does
-not reach carry into the next. A placement once started is routed at the whole limits, because
+wait in a pool, each negotiated as it joins (design review Y8), and are routed before the next
+round, the negotiated ones first in the order drawn and then the others by the rules their
+negotiation left broken; those a visit does not reach carry into the next. A placement once started is routed at the whole limits, because
 CP-SAT and z3 keep nothing of a stopped query. Each placement is routed by the back end named
 first (ilp unless `BACKEND=smt`), and a routing that it leaves undecided at its whole limit goes
 to the other back end. Both back ends first negotiate a routing over the route model
