@@ -1133,7 +1133,7 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        of ``doc/studies/backends.rst`` states the rate of its run: in ``make compare`` at
        1d69697, 1,844 refusals took 2,737 s, 1.48 s a refusal, where 200 units stand for 0.95 s
        at that run's CP-SAT rate, so refusals are booked at about two thirds of their time
-       (``doc/studies/refusals.rst``).
+       (``doc/studies/refusals.rst``); the study at 8c715b1 gives 1.43 s a refusal.
      - ``a_gate_whose_only_pad_meets_another_is_refused_while_the_model_is_built`` (no MPS file
        written), ``committed_and_test_layouts_are_not_refused`` (osc_pg_1 at 11 and 13 sites,
        aoi221, maj3i, muxcore at 8 and 9) and ``a_split_gate_with_no_way_out_is_refused`` in

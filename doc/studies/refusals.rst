@@ -14,8 +14,10 @@ by span. Design review R23, R24, R26 and Y7 give the rules.
 Runs
 ----
 
-Without stages, the searches are those of ``make compare`` at 1d69697, one core a search (its
-study was not committed, see ``unbuilt:search:study`` in ``signoff/pending``). With stages,
+Without stages, the searches are those of ``make compare`` at 1d69697, one core a search, whose
+study was not kept; ``doc/studies/backends.rst`` is the later run at 8c715b1, with CP-SAT
+started from negotiated routings, where these cells end at the same widths with about the same
+refusals and cuts. With stages,
 the test netlist's stage list (``tests/cases/NAME_stages.toml``) was the cell's ``cell.toml``,
 in one search with ilp first on one core each, at faf6fae, whose search is that of 1d69697:
 
