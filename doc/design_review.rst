@@ -239,16 +239,14 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        the other one, and every limit is cut to the count left, so the search stops at its
        count. It may end a little past it, because a solver stops a little after its limit: fan18
        ended 3,182 CP-SAT units past its 300,000 in ``make compare`` at 4bf224e, and the
-       inverter of the tests below one unit past its 30 while its placement came from CP-SAT,
-       two since it comes from the trail search (z3 then gets 27 units and stops 13,264 counts
+       inverter of the tests below one unit past its 30 (z3 gets 27 units after the draw, its
+       negotiation and CP-SAT's unit, starts from the negotiated routing and stops 1,201 counts
        past them), and stack3's search with a revisit at 7,000 units ends at 7,001. This stays
        open as ``search:count_overshoot``.
-     - ``oscell/tests/solver.rs``, ignored as the listed miss:
-       ``a_search_with_a_revisit_stops_at_the_one_count``,
-       ``fallbacks_stop_within_a_solver_step_of_the_one_count`` and
-       ``fallbacks_stop_at_the_one_count`` (the inverter with a
-       CP-SAT routing limit of 1 and a search of 30 units: z3 takes the routing, which needs
-       about 500,000 counts, with what is left, and the search ends undecided within 30 units);
+     - ``oscell/tests/solver.rs``: ``fallbacks_stop_within_a_solver_step_of_the_one_count`` and,
+       ignored as the listed miss, ``fallbacks_stop_at_the_one_count`` (the inverter with a
+       CP-SAT routing limit of 1 and a search of 30 units: z3 takes the routing with what is
+       left) and ``a_search_with_a_revisit_stops_at_the_one_count``;
        ``a_routing_that_ilp_leaves_undecided_goes_to_smt`` (the same routing with the whole
        count is routed by z3, and the record's count is the CP-SAT count plus the z3 count at
        the rate).
@@ -1172,7 +1170,9 @@ Severity: *blocks* (nothing after it can run), *breaks* (a requirement is not me
        shortens it without the assumption; on the committed placement it routed within its
        60M counts (60,012,120 with the shortening, ``oscell route osc_pg_1 --backend smt``)
        where it was undecided before, so ``backends:osc_pg_1`` leaves ``signoff/pending``. The
-       search negotiates each placement as it joins the pool, booked as CP-SAT counts, and the
+       search negotiates each placement as it joins the pool, booked as CP-SAT counts on the
+       drawing part of the visit (booked on the routing part, it spent small visits before any
+       placement was routed), reusing the routing model built for the refusal check, and the
        pool routes the negotiated placements first, in the order drawn, and then the others by
        the rules their negotiation left broken. In ``make compare`` at 8c715b1, before that
        order, osc_pg_1's search with ilp first still took 276,496 units to route 11 sites: the

@@ -1149,6 +1149,7 @@ pub fn route_ilp_from(problem: &Problem, frame: &Frame, rules: &Rules, placement
         }
         let rows = ilp_model(&model, &extra);
         let file = if round == 0 { path.to_path_buf() } else { path.with_file_name(format!("{}_{round}.mps", path.file_stem().unwrap().to_string_lossy())) };
+        let from_hint = hint.is_some();
         let mut answer = match hint.take() {
             Some(values) => {
                 hinted = true;
@@ -1157,7 +1158,7 @@ pub fn route_ilp_from(problem: &Problem, frame: &Frame, rules: &Rules, placement
             None => ilp::solve(&rows, &file, limit - spent)?,
         };
         // a hint not taken within its count: the rest of the limit without it
-        if matches!(answer.status, ilp::Status::Unknown(_)) && spent + answer.count < limit && round == 0 && answer.count >= HINTED_LIMIT.min(limit) {
+        if from_hint && matches!(answer.status, ilp::Status::Unknown(_)) && spent + answer.count < limit {
             hinted = false;
             spent += answer.count;
             answer = ilp::solve(&rows, &file, limit - spent)?;

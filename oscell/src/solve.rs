@@ -940,11 +940,14 @@ impl<'a> Searcher<'a> {
             let Some(refusals) = framed.refused else {
                 // negotiated now, so that the pool routes the negotiated placements first
                 let started = Instant::now();
-                let model = route::model(&self.setup.problem, &framed.frame, &self.setup.rules, &placement)?;
+                let model = framed.model.ok_or("an accepted frame has no routing model")?;
                 // within the count left, and booked up to it
                 let left = native(first, Backend::Ilp, self.left());
                 let negotiated = negotiate::negotiate_within(&model, negotiate::ROUNDS, left.saturating_mul(negotiate::STEPS_PER_COUNT));
-                self.spent.add(Backend::Ilp, negotiated.count().min(left), started.elapsed().as_secs_f64());
+                // on the drawing part, so that the routing part is left to route the pool
+                let booked = negotiated.count().min(left);
+                self.spent.add(Backend::Ilp, booked, started.elapsed().as_secs_f64());
+                self.drawing += in_first(first, Backend::Ilp, booked);
                 let waiting = Waiting { placement, frame: framed.frame, negotiated };
                 let at = pass.pool.iter().position(|other| other.rank() > waiting.rank()).unwrap_or(pass.pool.len());
                 pass.pool.insert(at, waiting);
@@ -1228,6 +1231,8 @@ pub fn search(setup: &Setup, options: &Options) -> Result<SearchReport, String> 
 /// the last gate column that each rests on (`learn::window`).
 pub struct Framed {
     pub frame: Frame,
+    /// The routing model of `frame`, where it is not refused.
+    pub model: Option<route::Model>,
     pub refused: Option<Vec<crate::refusal::Refusal>>,
     pub windows: Vec<Option<(usize, usize)>>,
     /// Every frame with one narrow gap fewer held the placement and was tried.
@@ -1243,8 +1248,9 @@ pub struct Framed {
 pub fn framed(setup: &Setup, sites: i64, metal2: bool, placement: &Placement) -> Result<Framed, String> {
     let (rules, template, problem) = (&setup.rules, &setup.template, &setup.problem);
     let frame = place::frame_of(rules, template, problem, sites, metal2, placement)?;
-    let Some(first) = refusal_in(setup, &frame, placement)? else {
-        return Ok(Framed { frame, refused: None, windows: Vec::new(), whole: true });
+    let (model, first) = refusal_in(setup, &frame, placement)?;
+    let Some(first) = first else {
+        return Ok(Framed { frame, model: Some(model), refused: None, windows: Vec::new(), whole: true });
     };
     let used = placement.slot.iter().max().map_or(0, |&column| column + 1);
     let window = window_of(setup, &frame, placement, &first)?;
@@ -1264,14 +1270,14 @@ pub fn framed(setup: &Setup, sites: i64, metal2: bool, placement: &Placement) ->
             }
         };
         match refusal_in(setup, &other, placement)? {
-            None => return Ok(Framed { frame: other, refused: None, windows: Vec::new(), whole: true }),
-            Some(refusal) => {
+            (model, None) => return Ok(Framed { frame: other, model: Some(model), refused: None, windows: Vec::new(), whole: true }),
+            (_, Some(refusal)) => {
                 windows.push(window_of(setup, &other, placement, &refusal)?);
                 refusals.push(refusal);
             }
         }
     }
-    Ok(Framed { frame, refused: Some(refusals), windows, whole })
+    Ok(Framed { frame, model: None, refused: Some(refusals), windows, whole })
 }
 
 fn window_of(setup: &Setup, frame: &Frame, placement: &Placement, refusal: &crate::refusal::Refusal) -> Result<Option<(usize, usize)>, String> {
@@ -1283,9 +1289,10 @@ pub fn frame_of(setup: &Setup, sites: i64, metal2: bool, placement: &Placement) 
     Ok(framed(setup, sites, metal2, placement)?.frame)
 }
 
-fn refusal_in(setup: &Setup, frame: &Frame, placement: &Placement) -> Result<Option<crate::refusal::Refusal>, String> {
+fn refusal_in(setup: &Setup, frame: &Frame, placement: &Placement) -> Result<(route::Model, Option<crate::refusal::Refusal>), String> {
     let model = route::model(&setup.problem, frame, &setup.rules, placement)?;
-    Ok(crate::refusal::find(&model, &setup.problem, frame))
+    let refusal = crate::refusal::find(&model, &setup.problem, frame);
+    Ok((model, refusal))
 }
 
 /// The cuts that the search's drawing learns at one width and route mode in its first `draws`

@@ -692,26 +692,18 @@ fn a_routing_that_ilp_leaves_undecided_goes_to_smt() {
 }
 
 /// The inverter with a CP-SAT routing limit of 1 and a search of 30 units: z3 takes the
-/// routing, which needs about 500,000 counts, with what is left of the 30 units.
+/// routing with what is left of the 30 units, from the negotiated routing.
 fn fallback_past_the_count(name: &str) -> serde_json::Value {
     let root = scratch(name, "inv.cdl");
     let output = oscell(&root, &["resolve", "inv", "--route-limit", "1", "--limit", "30"]);
     assert!(output.status.success(), "{}", text(&output));
-    assert!(text(&output).contains("no routed layout"), "{}", text(&output));
-    assert!(text(&output).contains("smt undecided"), "{}", text(&output));
-    assert!(text(&output).contains("(cut to the count left)"), "{}", text(&output));
-    assert!(!root.join("cells/inv/solve.txt").exists());
+    assert!(text(&output).contains("ilp undecided (limit reached), count 1; smt "), "{}", text(&output));
     let search = search_json(&root, "inv");
-    assert_eq!(search["status"], "none");
     assert!(search["smt_count"].as_u64().unwrap() > 0, "{search}");
-    for width in search["widths"].as_array().unwrap() {
-        assert_eq!(width["outcome"], "undecided", "{search}");
-    }
     search
 }
 
 #[test]
-#[ignore = "listed miss search:count_overshoot in signoff/pending: with placements drawn from the trail search z3 gets 27 units here and stops 13,264 counts past them"]
 fn fallbacks_stop_within_a_solver_step_of_the_one_count() {
     // z3 stops a little after the limit it was given, at most a CP-SAT unit here
     let search = fallback_past_the_count("fallback-count");
@@ -1758,29 +1750,36 @@ fn one_job_and_three_draw_the_same_placements_and_cuts() {
     assert!(one.1["cuts"].as_u64().unwrap() >= 10, "{}", one.1);
 }
 
+/// A scratch project holding osc_pg_1 with its committed layout.
+fn committed_osc_pg_1(name: &str) -> solve::Setup {
+    let root = scratch(name, "inv.cdl");
+    std::fs::create_dir_all(root.join("cells/osc_pg_1")).unwrap();
+    for file in ["osc_pg_1.cdl", "cell.toml", "solve.txt"] {
+        std::fs::copy(project().join("cells/osc_pg_1").join(file), root.join("cells/osc_pg_1").join(file)).unwrap();
+    }
+    solve::load(&root, "osc_pg_1", "ihp-sg13g2").unwrap()
+}
+
+/// The route model of a cell's recorded layout, and its negotiation.
+fn negotiate_recorded(setup: &solve::Setup) -> (oscell::route::Model, oscell::negotiate::Negotiated) {
+    let record = solve::read_record(&setup.root, &setup.cell).unwrap().unwrap();
+    let frame = solve::frame_of(setup, record.width_sites, record.metal2, &record.placement).unwrap();
+    let model = oscell::route::model(&setup.problem, &frame, &setup.rules, &record.placement).unwrap();
+    let negotiated = oscell::negotiate::negotiate(&model, oscell::negotiate::ROUNDS);
+    (model, negotiated)
+}
+
 #[test]
 fn negotiation_routes_aoi221s_kit_placement_and_osc_pg_1s_committed_one() {
     let root = scratch("negotiate-aoi221", "aoi221.cdl");
     std::fs::copy(project().join("tests/cases/aoi221_kit.toml"), root.join("cells/aoi221/solve.txt")).unwrap();
     let setup = solve::load(&root, "aoi221", "ihp-sg13g2").unwrap();
-    let record = solve::read_record(&root, "aoi221").unwrap().unwrap();
-    let frame = solve::frame_of(&setup, record.width_sites, record.metal2, &record.placement).unwrap();
-    let model = oscell::route::model(&setup.problem, &frame, &setup.rules, &record.placement).unwrap();
-    let negotiated = oscell::negotiate::negotiate(&model, oscell::negotiate::ROUNDS);
+    let (model, negotiated) = negotiate_recorded(&setup);
     assert!(negotiated.routed(), "{} rules broken after {} rounds", negotiated.broken.len(), negotiated.rounds);
     assert!(oscell::negotiate::broken(&model, &negotiated.carried(model.candidates.len())).is_empty());
     assert_eq!(oscell::negotiate::negotiate(&model, oscell::negotiate::ROUNDS), negotiated);
     // the committed placement of osc_pg_1 as well, in more rounds
-    let root = scratch("negotiate-osc_pg_1", "inv.cdl");
-    std::fs::create_dir_all(root.join("cells/osc_pg_1")).unwrap();
-    for file in ["osc_pg_1.cdl", "cell.toml", "solve.txt"] {
-        std::fs::copy(project().join("cells/osc_pg_1").join(file), root.join("cells/osc_pg_1").join(file)).unwrap();
-    }
-    let setup = solve::load(&root, "osc_pg_1", "ihp-sg13g2").unwrap();
-    let record = solve::read_record(&root, "osc_pg_1").unwrap().unwrap();
-    let frame = solve::frame_of(&setup, record.width_sites, record.metal2, &record.placement).unwrap();
-    let model = oscell::route::model(&setup.problem, &frame, &setup.rules, &record.placement).unwrap();
-    let negotiated = oscell::negotiate::negotiate(&model, oscell::negotiate::ROUNDS);
+    let (_, negotiated) = negotiate_recorded(&committed_osc_pg_1("negotiate-osc_pg_1"));
     assert!(negotiated.routed(), "{} rules broken after {} rounds", negotiated.broken.len(), negotiated.rounds);
 }
 
@@ -1788,12 +1787,8 @@ fn negotiation_routes_aoi221s_kit_placement_and_osc_pg_1s_committed_one() {
 fn both_back_ends_route_osc_pg_1s_committed_placement_from_the_negotiated_routing() {
     // CP-SAT left this placement undecided at 60 units and z3 at 60M counts; started from the
     // negotiated routing, each routes it within the limits of a search's routing
-    let root = scratch("hinted-osc_pg_1", "inv.cdl");
-    std::fs::create_dir_all(root.join("cells/osc_pg_1")).unwrap();
-    for file in ["osc_pg_1.cdl", "cell.toml", "solve.txt"] {
-        std::fs::copy(project().join("cells/osc_pg_1").join(file), root.join("cells/osc_pg_1").join(file)).unwrap();
-    }
-    let setup = solve::load(&root, "osc_pg_1", "ihp-sg13g2").unwrap();
+    let setup = committed_osc_pg_1("hinted-osc_pg_1");
+    let root = setup.root.clone();
     let outcomes: Vec<(oscell::route::Outcome, u64)> = std::thread::scope(|scope| {
         let jobs: Vec<_> = [Backend::Ilp, Backend::Smt]
             .into_iter()
